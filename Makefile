@@ -1,0 +1,36 @@
+# Cavetta per-cell flow. `make library` builds every cell of data/cells.yaml (make -j runs
+# cells in parallel, rebuilding only what changed); `make test` runs the tests by level.
+PYTHON_BOOT ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SRC := $(wildcard cavetta/*.py cavetta/verify/*.py) $(wildcard data/*.yaml)
+TOOLS := magic netgen klayout ngspice openroad sta iverilog
+
+.PHONY: library cells test check-env report clean
+library: check-env $(VENV)/.stamp
+	$(MAKE) cells CELLS="$$($(PY) -m cavetta cells)"
+	$(MAKE) report CELLS="$$($(PY) -m cavetta cells)"
+
+cells: $(addprefix build/results/,$(addsuffix .json,$(CELLS)))
+
+build/results/%.json: $(SRC) $(VENV)/.stamp
+	$(PY) -m cavetta cell --cell $*
+
+report:
+	$(PY) -m cavetta report $(addprefix --cell ,$(CELLS))
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+check-env:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "error: '$$t' not found on PATH (see README)"; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT is not set or has no sky130A"; exit 1; }
+	@test -d "$$FLOW_HOME/platforms/sky130hs" || { echo "error: FLOW_HOME is not set or has no platforms/sky130hs"; exit 1; }
+
+test: library
+	$(PY) -m unittest discover -s tests -t . -v
+
+clean:
+	rm -rf build

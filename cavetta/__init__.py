@@ -1,0 +1,1 @@
+"""Cavetta: footed domino standard cells for SKY130 (sky130hs rows)."""

@@ -1,0 +1,52 @@
+"""python -m cavetta cell|drc|lvs|extract|sim|report --cell C [--gds FILE]"""
+import argparse
+import sys
+
+from .tools import CavettaError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="cavetta")
+    ap.add_argument("command", choices=["cell", "drc", "lvs", "extract", "sim", "report", "cells"])
+    ap.add_argument("--cell", action="append", default=[])
+    ap.add_argument("--gds")
+    ap.add_argument("--netlist")
+    a = ap.parse_args(argv)
+    from . import flow, report, sim, topology
+    from .verify import drc, extract, lvs
+    try:
+        for name in a.cell:
+            topology.split_name(name)
+        if a.command == "cells":
+            print(" ".join(topology.library_data()["cells"]))
+        elif a.command == "report":
+            report.slice_report(a.cell or topology.library_data()["cells"])
+        for name in a.cell if a.command not in ("report", "cells") else []:
+            if a.command == "cell":
+                flow.run_cell(name)
+            elif a.command == "drc":
+                res = {**{f"magic {k}": v for k, v in drc.magic_drc(name, a.gds).items()},
+                       **{f"klayout {k}": v for k, v in drc.klayout_drc(name, a.gds).items()}}
+                for k, (n, text) in res.items():
+                    print(f"{name} {k}: {n} errors" + (f"\n{text}" if n else ""))
+                if any(n for n, _ in res.values()):
+                    return 1
+            elif a.command == "extract":
+                print(extract.extract(name, a.gds))
+            elif a.command == "lvs":
+                layout_net = extract.extract(name, a.gds)["lvs"]
+                ok, summary = lvs.lvs(name, layout_net)
+                print(summary)
+                if not ok:
+                    return 1
+            elif a.command == "sim":
+                netlist = a.netlist or extract.extract(name, a.gds)["rc"]
+                sim.main_sim(name, netlist)
+    except CavettaError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

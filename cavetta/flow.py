@@ -1,0 +1,58 @@
+"""The per-cell flow: schematic -> layout -> DRC -> extraction -> LVS -> simulation.
+Each stage is timed; results go to build/results/<cell>.json (written atomically)."""
+import json
+import time
+
+from . import layout, sim, topology
+from .tools import BUILD, CavettaError, progress, write_atomic
+from .verify import drc, extract, lvs
+
+
+def write_views(name):
+    """Schematic CDL and GDS of one cell (both from the topology, never from each other)."""
+    cell = topology.build(name)
+    write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
+    from .tools import atomic_path
+    with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
+        try:
+            _, width, _ = layout.write_gds(name, tmp)
+        except layout.LayoutError as e:
+            raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
+    return cell, width
+
+
+def run_cell(name):
+    t0 = time.time()
+    times, res = {}, {"cell": name}
+
+    def stage(label, fn):
+        progress(name, label, t0)
+        s = time.time()
+        out = fn()
+        times[label] = round(time.time() - s, 2)
+        return out
+
+    cell, width = stage("layout", lambda: write_views(name))
+    res["width_sites"] = int(round(width / 0.48))
+    res["devices"] = [[d.name, d.model, d.w, d.l] for d in cell.devices]
+    mag = stage("drc_magic", lambda: drc.magic_drc(name))
+    kl = stage("drc_klayout", lambda: drc.klayout_drc(name))
+    res["drc"] = {f"magic_{k}": v[0] for k, v in mag.items()} | {f"klayout_{k}": v[0] for k, v in kl.items()}
+    for k, v in list(mag.items()) + list(kl.items()):
+        if v[0]:
+            raise CavettaError(name, "drc", "magic/klayout", f"{k}: {v[0]} errors: {v[1][:400]}")
+    paths = stage("extract", lambda: extract.extract(name))
+    ok, summary = stage("lvs", lambda: lvs.lvs(name))
+    if not ok:
+        raise CavettaError(name, "lvs", "netgen", summary[:400])
+    res["lvs"] = "match"
+    sims = stage("sim", lambda: sim.main_sim(name, paths["rc"]))
+    res["sim"] = {c: {"function_ok": r["function_ok"], "clk_cap_ff": round(r["clk_cap_ff"], 3),
+                      "eval_rise_ps": round(r["delays"]["eval_rise_ps"], 1),
+                      "pre_fall_ps": round(r["delays"]["pre_fall_ps"], 1),
+                      "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
+                  for c, r in sims.items()}
+    res["times_s"] = times
+    write_atomic(BUILD / "results" / f"{name}.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
+    progress(name, "done", t0)
+    return res

@@ -1,0 +1,83 @@
+"""Running external tools: environment checks, clear errors, atomic outputs."""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("CAVETTA_BUILD", ROOT / "build"))
+REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "iverilog")
+
+
+class CavettaError(RuntimeError):
+    """An error that names the cell, the stage and the tool."""
+
+    def __init__(self, cell, stage, tool, message):
+        self.cell, self.stage, self.tool = cell, stage, tool
+        super().__init__(f"[{cell}] {stage} ({tool}): {message}")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "sky130A").is_dir():
+        raise CavettaError("-", "setup", "env", "PDK_ROOT is not set or has no sky130A")
+    return Path(root) / "sky130A"
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home or not Path(home, "platforms", "sky130hs").is_dir():
+        raise CavettaError("-", "setup", "env", "FLOW_HOME is not set or has no platforms/sky130hs")
+    return Path(home)
+
+
+def require_tool(tool, cell="-", stage="setup"):
+    if shutil.which(tool) is None:
+        raise CavettaError(cell, stage, tool, f"'{tool}' not found on PATH")
+
+
+def run(cmd, cell, stage, tool, cwd=None, timeout=1800, env=None, check=True):
+    """Run a tool; on failure raise CavettaError with the first lines of its own message."""
+    require_tool(tool, cell, stage)
+    try:
+        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
+                              timeout=timeout, env=env)
+    except subprocess.TimeoutExpired:
+        raise CavettaError(cell, stage, tool, f"timed out after {timeout} s")
+    if check and proc.returncode != 0:
+        raise CavettaError(cell, stage, tool,
+                           f"exit {proc.returncode}: " + first_lines(proc.stderr or proc.stdout))
+    return proc
+
+
+def first_lines(text, n=6):
+    lines = [l for l in text.strip().splitlines() if l.strip()]
+    return " | ".join(lines[:n]) if lines else "(no output)"
+
+
+@contextmanager
+def atomic_path(path):
+    """Yield a temporary path beside `path`; rename it over `path` only on success."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix="." + path.name + ".", suffix=path.suffix)
+    os.close(fd)
+    try:
+        yield Path(tmp)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+
+
+def write_atomic(path, text):
+    with atomic_path(path) as tmp:
+        Path(tmp).write_text(text)
+
+
+def progress(cell, stage, t0):
+    print(f"[{time.time() - t0:7.1f}s] {cell:<16} {stage}", file=sys.stderr, flush=True)

@@ -1,0 +1,1 @@
+"""Verification stage: DRC in placement contexts, extraction, LVS."""

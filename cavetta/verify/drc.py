@@ -1,0 +1,157 @@
+"""DRC of a cell in placement contexts (taps, mirrored array), with Magic and KLayout."""
+import re
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gdstk
+
+from cavetta.tools import BUILD, CavettaError, atomic_path, flow_home, pdk_root, run
+
+ROW_H = 3.33
+SITE = 0.48
+KIT = "sky130_fd_sc_hs__"
+TAP, LEFT, RIGHT = KIT + "tapvpwrvgnd_1", KIT + "inv_1", KIT + "nand2_1"
+
+
+def cell_gds(cell, gds=None):
+    path = Path(gds) if gds else BUILD / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        raise CavettaError(cell, "drc", "gdstk", f"no GDS at {path}")
+    return path.resolve()
+
+
+def _width(cell):
+    """Cell width from its prBoundary (236/0), else from its met1 rails."""
+    boxes = [p.bounding_box() for p in cell.get_polygons(layer=236, datatype=0)]
+    boxes = boxes or [p.bounding_box() for p in cell.get_polygons(layer=68, datatype=20)]
+    if not boxes:
+        raise CavettaError(cell.name, "drc", "gdstk", "no prBoundary and no met1 to size the cell")
+    w = max(b[1][0] for b in boxes)
+    if abs(w / SITE - round(w / SITE)) > 1e-6:
+        raise CavettaError(cell.name, "drc", "gdstk", f"width {w} is not a multiple of {SITE}")
+    return round(w / SITE) * SITE
+
+
+def build_contexts(cell, gds=None):
+    """Write build/drc/<cell>/{taps,array}.gds (flat) around the cell; return {context: path}."""
+    src = gdstk.read_gds(str(cell_gds(cell, gds)))
+    tops = {c.name: c for c in src.cells}
+    if cell not in tops:
+        raise CavettaError(cell, "drc", "gdstk", f"no top cell '{cell}' in GDS")
+    kit = {c.name: c for c in gdstk.read_gds(str(flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds")).cells}
+    parts = {n: kit[n] for n in (TAP, LEFT, RIGHT)}
+    parts[cell] = tops[cell]  # ours wins if it shares a kit name
+    widths = {n: _width(c) for n, c in parts.items()}
+
+    def row(top, names, y, mirror):
+        x = 0.0
+        for n in names:
+            top.add(gdstk.Reference(parts[n], (x, y), x_reflection=mirror))
+            x += widths[n]
+
+    rows = {"taps": [[TAP, cell, TAP]],
+            "array": [[TAP, LEFT, cell, cell, RIGHT, TAP]] * 2}
+    out = {}
+    for ctx, names in rows.items():
+        top = gdstk.Cell(f"{cell}_{ctx}")
+        for i, r in enumerate(names):  # odd rows mirrored about their lower rail
+            row(top, r, ROW_H * (i + (i % 2)), bool(i % 2))
+        top.flatten()
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(top)
+        path = BUILD / "drc" / cell / f"{ctx}.gds"
+        with atomic_path(path) as tmp:
+            lib.write_gds(str(tmp))
+        out[ctx] = path
+    return out
+
+
+def _contexts(cell, gds):
+    """{context: (gds, top cell)}. The tapless cell alone is not checked: it lacks taps by design."""
+    return {k: (p, f"{cell}_{k}") for k, p in build_contexts(cell, gds).items()}
+
+
+def _parallel(fn, ctx):
+    with ThreadPoolExecutor(len(ctx)) as ex:
+        futures = {k: ex.submit(fn, k, *v) for k, v in ctx.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+MAGIC_DRC = r"""
+if {[catch {
+    drc style drc(full)
+    gds read %(gds)s
+    if {[lsearch -exact [cellname list allcells] %(top)s] < 0} {error "no cell %(top)s in %(gds)s"}
+    load %(top)s
+    flatten %(top)s_flat
+    load %(top)s_flat
+    select top cell
+    drc check
+    drc catchup
+    set um [cif scale out]
+    puts "CAVETTA_COUNT [drc listall count total]"
+    foreach {why boxes} [drc listall why] {
+        set b [lindex $boxes 0]
+        puts [format "CAVETTA_WHY %%s: %%d boxes, first at (%%.3f, %%.3f) um" $why [llength $boxes] \
+            [expr {[lindex $b 0] * $um}] [expr {[lindex $b 1] * $um}]]
+    }
+} err]} {
+    puts "CAVETTA_ERROR $err"
+}
+quit -noprompt
+"""
+
+
+def magic_rc():
+    return pdk_root() / "libs.tech/magic/sky130A.magicrc"
+
+
+def run_magic(cell, stage, script, path):
+    """Run a Magic Tcl script (written to `path`) in batch; return stdout, raise on a Tcl error."""
+    path.write_text(script)
+    proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(path)],
+               cell, stage, "magic", cwd=path.parent)
+    errors = [l[14:] for l in proc.stdout.splitlines() if l.startswith("CAVETTA_ERROR ")]
+    if errors:
+        raise CavettaError(cell, stage, "magic", errors[0])
+    return proc.stdout
+
+
+def magic_drc(cell, gds=None):
+    """Magic drc(full) on the flattened cell and contexts: {context: (count, text)}."""
+    def one(ctx, path, top):
+        out = run_magic(cell, "drc", MAGIC_DRC % {"gds": path, "top": top},
+                        BUILD / "drc" / cell / f"{ctx}_magic.tcl")
+        counts = re.findall(r"^CAVETTA_COUNT (\d+)\s*$", out, re.M)
+        whys = re.findall(r"^CAVETTA_WHY (.*)$", out, re.M)
+        if len(counts) != 1 or (int(counts[0]) == 0) != (not whys):
+            raise CavettaError(cell, "drc", "magic", f"{ctx}: no readable error count in output")
+        return int(counts[0]), "\n".join(whys)
+    return _parallel(one, _contexts(cell, gds))
+
+
+def klayout_drc(cell, gds=None):
+    """KLayout sky130A_mr.drc (feol, beol, offgrid) on the cell and contexts: {context: (count, text)}."""
+    deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+    def one(ctx, path, top):
+        report = BUILD / "drc" / cell / f"{ctx}.lyrdb"
+        report.unlink(missing_ok=True)
+        run(["klayout", "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"top_cell={top}",
+             "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+             "-rd", "thr=2"], cell, "drc", "klayout")
+        try:
+            items = ET.parse(report).getroot().find("items")
+            if items is None:
+                raise ET.ParseError("no <items>")
+        except (OSError, ET.ParseError) as e:
+            raise CavettaError(cell, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
+        count, lines = 0, []
+        for it in items.iter("item"):
+            n = int(it.findtext("multiplicity") or 1)
+            count += n
+            if len(lines) < 10:
+                lines.append(f"{it.findtext('category').strip(chr(39))}: {it.findtext('values/value')}")
+        return count, "\n".join(lines)
+    return _parallel(one, _contexts(cell, gds))
