@@ -1,0 +1,111 @@
+"""Single cells: the built library passes every gate, and each planted fault is caught."""
+import json
+import shutil
+import unittest
+
+import gdstk
+import yaml
+
+from cavetta import layout, sim, topology
+from cavetta.tools import BUILD, ROOT, CavettaError
+from cavetta.verify import drc, extract, lvs
+
+CELLS = topology.library_data()["cells"]
+FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
+CELL = "dmn_nand2_kj"
+
+
+class BuiltCells(unittest.TestCase):
+    def test_every_cell_passed_every_gate(self):
+        for name in CELLS:
+            r = json.loads((BUILD / "results" / f"{name}.json").read_text())
+            self.assertEqual(sum(r["drc"].values()), 0, name)
+            self.assertEqual(len(r["drc"]), 4, name)           # magic+klayout x taps+array
+            self.assertEqual(r["lvs"], "match", name)
+            for corner in ("tt", "ss"):
+                self.assertTrue(r["sim"][corner]["function_ok"], (name, corner))
+
+    def test_schematic_written_from_topology(self):
+        for name in CELLS:
+            text = (BUILD / "cdl" / f"{name}.cdl").read_text()
+            self.assertEqual(text, topology.cdl(topology.build(name)))
+
+
+def damaged(name, tag, edit):
+    """Copy of the cell's fresh GDS with `edit(cell)` applied, as <name> in build/faults/."""
+    lib = gdstk.read_gds(str(BUILD / "gds" / f"{name}.gds"))
+    cell = lib.top_level()[0]
+    edit(cell)
+    out = BUILD / "faults" / tag / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(out))
+    return out
+
+
+def same_box(poly, rect):
+    (a, b), (c, d) = poly.bounding_box()
+    return all(abs(u - v) < 1e-4 for u, v in zip((a, b, c, d), rect))
+
+
+class PlantedFaults(unittest.TestCase):
+    def setUp(self):
+        self.cell, self.width, self.sh = layout.cell_shapes(CELL)
+
+    def test_spacing_cut_caught_by_both_drc_tools(self):
+        f = FAULTS["spacing_cut"]
+        gds = damaged(CELL, "spacing", lambda c: c.add(gdstk.rectangle(*[f["met1_rect"][:2], f["met1_rect"][2:]],
+                                                                      layer=68, datatype=20)))
+        for tool in (drc.magic_drc, drc.klayout_drc):
+            counts = tool(CELL, gds)
+            self.assertTrue(all(n > 0 for n, _ in counts.values()), (tool.__name__, counts))
+
+    def test_contact_removed_caught_by_lvs(self):
+        f = FAULTS["contact_removed"]
+        target = [r[1:5] for r in self.sh.rects if r[0] == f["layer"] and r[5] == f["net"]
+                  and r[2] < layout.L_LO]
+        self.assertEqual(len(target), 1)
+
+        def edit(c):
+            hit = [p for p in c.polygons if (p.layer, p.datatype) == (66, 44) and same_box(p, target[0])]
+            self.assertEqual(len(hit), 1)
+            c.remove(*hit)
+        gds = damaged(CELL, "contact", edit)
+        self.assertFalse(lvs.lvs(CELL, extract.extract(CELL, gds)["lvs"])[0])
+
+    def test_inputs_swapped_caught_by_lvs(self):
+        a, b = FAULTS["inputs_swapped"]["pins"]
+
+        def edit(c):
+            for label in c.labels:
+                if label.text in (a, b):
+                    label.text = b if label.text == a else a
+        gds = damaged(CELL, "swap", edit)
+        self.assertFalse(lvs.lvs(CELL, extract.extract(CELL, gds)["lvs"])[0])
+
+    def test_series_node_cut_caught_by_function(self):
+        f = FAULTS["series_node_cut"]
+        cols, _ = layout.place(self.cell)
+        slot = next(c.x1 for c in cols if c.n and f["net"] in (c.n[1], c.n[2]) and c.n[2] == f["net"])
+        cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, 1.5))
+
+        def edit(c):
+            diff = [p for p in c.polygons if (p.layer, p.datatype) == (65, 20)]
+            c.remove(*diff)
+            for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
+                c.add(p)
+        gds = damaged(CELL, "cut", edit)
+        rc = extract.extract(CELL, gds)["rc"]
+        r = sim.run_cell(CELL, rc, "tt")
+        self.assertFalse(r["function_ok"])
+
+    def test_bad_inputs_give_one_clear_error(self):
+        with self.assertRaisesRegex(CavettaError, r"\[dmn_nand9_kj\] topology"):
+            topology.build("dmn_nand9_kj")
+        with self.assertRaisesRegex(CavettaError, r"outside \[0, 1\]"):
+            topology.build(CELL, {"s": 1.5})
+        with self.assertRaisesRegex(CavettaError, r"difftap.2"):
+            topology.build(CELL, {"w_eval": 0.2})
+
+
+if __name__ == "__main__":
+    unittest.main()
