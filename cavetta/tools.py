@@ -81,3 +81,10 @@ def write_atomic(path, text):
 
 def progress(cell, stage, t0):
     print(f"[{time.time() - t0:7.1f}s] {cell:<16} {stage}", file=sys.stderr, flush=True)
+
+
+def check_root(cell, gds):
+    """Where checks of `gds` write: build/ for the cell's own GDS, else beside that GDS,
+    so that checking a damaged copy never replaces the cell's good outputs."""
+    own = (BUILD / "gds" / f"{cell}.gds").resolve()
+    return BUILD if Path(gds).resolve() == own else Path(gds).resolve().parent / "checks"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from cavetta.tools import BUILD, CavettaError, atomic_path, flow_home, pdk_root, run
+from cavetta.tools import BUILD, check_root, CavettaError, atomic_path, flow_home, pdk_root, run
 
 ROW_H = 3.33
 SITE = 0.48
@@ -60,7 +60,7 @@ def build_contexts(cell, gds=None):
         top.flatten()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(top)
-        path = BUILD / "drc" / cell / f"{ctx}.gds"
+        path = check_root(cell, cell_gds(cell, gds)) / "drc" / cell / f"{ctx}.gds"
         with atomic_path(path) as tmp:
             lib.write_gds(str(tmp))
         out[ctx] = path
@@ -122,7 +122,7 @@ def magic_drc(cell, gds=None):
     """Magic drc(full) on the flattened cell and contexts: {context: (count, text)}."""
     def one(ctx, path, top):
         out = run_magic(cell, "drc", MAGIC_DRC % {"gds": path, "top": top},
-                        BUILD / "drc" / cell / f"{ctx}_magic.tcl")
+                        Path(path).parent / f"{ctx}_magic.tcl")
         counts = re.findall(r"^CAVETTA_COUNT (\d+)\s*$", out, re.M)
         whys = re.findall(r"^CAVETTA_WHY (.*)$", out, re.M)
         if len(counts) != 1 or (int(counts[0]) == 0) != (not whys):
@@ -136,7 +136,7 @@ def klayout_drc(cell, gds=None):
     deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
 
     def one(ctx, path, top):
-        report = BUILD / "drc" / cell / f"{ctx}.lyrdb"
+        report = Path(path).parent / f"{ctx}.lyrdb"
         report.unlink(missing_ok=True)
         run(["klayout", "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"top_cell={top}",
              "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",

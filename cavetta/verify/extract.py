@@ -4,7 +4,7 @@ import shutil
 
 import gdstk
 
-from cavetta.tools import BUILD, CavettaError, atomic_path
+from cavetta.tools import BUILD, check_root, CavettaError, atomic_path
 from cavetta.verify.drc import cell_gds, run_magic
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
@@ -72,7 +72,7 @@ def _fix(cell, path, pins):
 def extract(cell, gds=None):
     """Write build/ext/<cell>/<cell>.spice (LVS) and <cell>_rc.spice (R+C); return their paths."""
     gds = cell_gds(cell, gds)
-    out = BUILD / "ext" / cell
+    out = check_root(cell, gds) / "ext" / cell
     work = out / "work"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
