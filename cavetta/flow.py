@@ -4,7 +4,7 @@ import json
 import time
 
 from . import layout, sim, topology
-from .tools import BUILD, CavettaError, progress, write_atomic
+from .tools import BUILD, CavettaError, atomic_path, progress, write_atomic
 from .verify import drc, extract, lvs
 
 
@@ -12,7 +12,6 @@ def write_views(name):
     """Schematic CDL and GDS of one cell (both from the topology, never from each other)."""
     cell = topology.build(name)
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
-    from .tools import atomic_path
     with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
         try:
             _, width, _ = layout.write_gds(name, tmp)

@@ -85,7 +85,7 @@ class PlantedFaults(unittest.TestCase):
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]
         cols, _ = layout.place(self.cell)
-        slot = next(c.x1 for c in cols if c.n and f["net"] in (c.n[1], c.n[2]) and c.n[2] == f["net"])
+        slot = next(c.x1 for c in cols if c.n and c.n[2] == f["net"])
         cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, 1.5))
 
         def edit(c):
