@@ -26,7 +26,6 @@ LI_PAD_HALF_Y = tech.LICON / 2 + tech.LI_LICON_ENC2                             
 DIFF_EXT = tech.LICON / 2 + tech.LICON_DIFF_ENC                                           # (licon.5a)
 N_LICON_Y = N_BOT + tech.LICON_DIFF_ENC2                                                  # (licon.5c)
 P_LICON_TOPS = (P_TOP - tech.LICON_DIFF_ENC2, P_TOP - tech.LICON_DIFF_ENC2 - tech.LICON - tech.LICON_SPACE)
-P_STRIP_MIN = L_HI + LI_PAD_HALF_Y + tech.LI_SPACE                                       # (li.3) clear of pfet pads
 HVTP_TOP = tech.ROW_HEIGHT - tech.VT_LAYER_SPACE / 2                                      # (hvtp.2) vs mirrored row
 SPACING = {"li1": tech.LI_SPACE, "met1": tech.M1_SPACE, "met2": tech.M2_SPACE,
            "mcon": tech.MCON_SPACE, "via": tech.VIA_SPACE, "poly": tech.POLY_SPACE}
@@ -97,12 +96,13 @@ def span_for(*devs):
     return max(1, math.ceil(r3((l + 2 * tech.LICON_GATE_SPACE + tech.LICON) / S)))   # (licon.11)
 
 
-def place(cell):
-    """Columns, left to right: keeper/evaluate part, CLK column, output inverter."""
+def placements(cell):
+    """Candidate column orders, best first: keeper/evaluate part, CLK column, output
+    inverter. Scored by width, then split (unshared) gates, then shared gates."""
     devs = {d.name: d for d in cell.devices}
     evals = [d for d in cell.devices if d.role == "eval"]
     keeps = [d for d in cell.devices if d.role == "keep"]
-    best = None
+    found = []
     for n_chain in chains(evals, "F"):
         for p_islands in split_chains(keeps, "X"):
             p_tokens = []
@@ -118,21 +118,25 @@ def place(cell):
                 cols[width - 1 - len(p_tokens) + i].p = t
             if p_tokens:
                 cols[-1].p_pass = "X"          # keeps hvt keepers 2 gates from the precharge (hvtp.4)
+            cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
+            cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
             shared = sum(1 for c in cols if c.n and c.p and c.n[0].g == c.p[0].g)
             routes = sum(1 for c in cols if c.n and c.p and c.n[0].g != c.p[0].g)
-            score = (width, routes, -shared)
-            if best is None or score < best[0]:
-                best = (score, cols)
-    cols = best[1] if best else []
-    cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
-    cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
-    x = S
-    for c in cols:
-        c.span = span_for(c.n and c.n[0], c.p and c.p[0])
-        c.x0 = x
-        x += c.span * S
-    width = x + S
-    return cols, r3(width)
+            key = tuple((c.n and (c.n[0].name, c.n[1]), c.p and (c.p[0].name, c.p[1])) for c in cols)
+            found.append(((width, routes, -shared, key), cols))
+    found.sort(key=lambda f: f[0])
+    return [cols for _, cols in found]
+
+
+def set_spans(cols, widen=()):
+    """Column spans from gate lengths (one site more for columns in `widen`, which gives
+    the router room) and x positions; returns new columns and the cell width."""
+    out, x = [], S
+    for i, c in enumerate(cols):
+        span = span_for(c.n and c.n[0], c.p and c.p[0]) + (1 if i in widen else 0)
+        out.append(Column(n=c.n, p=c.p, p_pass=c.p_pass, span=span, x0=x))
+        x += span * S
+    return out, r3(x + S)
 
 
 # --- geometry -------------------------------------------------------------------
@@ -146,12 +150,14 @@ class Shapes:
     def clashes(self, layer, x0, y0, x1, y1, net):
         s = SPACING.get(layer)
         for l, a0, b0, a1, b1, n in self.rects:
-            if l != layer or n == net or n is None:
+            if l != layer or n is None:
                 continue
             gx = max(a0 - x1, x0 - a1)
             gy = max(b0 - y1, y0 - b1)
-            if gx < s - 1e-6 and gy < s - 1e-6:
+            if n != net and gx < s - 1e-6 and gy < s - 1e-6:
                 return True
+            if n == net and gx < -1e-6 and 1e-6 < gy < s - 1e-6:
+                return True            # a notch between shapes of one net on adjacent lines
         return False
 
 
@@ -195,8 +201,7 @@ def diffusion(cols):
     return rows
 
 
-def draw_cell(cell):
-    cols, width = place(cell)
+def draw_cell(cell, cols):
     sh = Shapes()
     terminals = []   # (net, x, kind) kind: n | p | lo | hi
     for c in cols:
@@ -250,7 +255,7 @@ def draw_cell(cell):
         sh.add("li1", x - tech.LI_WIDTH / 2, y_lo, x + tech.LI_WIDTH / 2, y_hi, net)
         if net not in ("VPWR", "VGND"):
             terminals.append((net, x, row))
-    return cols, width, sh, terminals
+    return sh, terminals
 
 
 # --- routing: met1 lines, met2 trunks --------------------------------------------
@@ -259,37 +264,44 @@ M1_HALF_Y = tech.MCON / 2 + tech.M1_MCON_ENC            # (m1.4)
 M1_END = tech.MCON / 2 + tech.M1_MCON_ENC2              # (m1.5)
 V1_M1 = (tech.VIA / 2 + tech.M1_VIA_ENC2, tech.VIA / 2 + tech.M1_VIA_ENC)   # (via.4a, via.5a)
 V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # (m2.4, m2.5)
-M1_MIN_LEN = 0.40                                        # (m1.6) area with a 0.23 line
 
 
 ALL_LINES = (L0, L_LO, L_HI, L4, L5)
+VIA_COST, M2_ALONG_COST = 0.5, 1.5      # met1 along the lines is preferred
+NOTCH_LOOKBACK = 3                       # path steps checked for same-net notches
+ROUTE_ORDERS = 24                        # net orders tried per placement
 
 
 def access_shapes(x, kind, y):
     hl = tech.MCON / 2
     out = [("mcon", x - hl, y - hl, x + hl, y + hl),
            ("met1", x - M1_END, y - M1_HALF_Y, x + M1_END, y + M1_HALF_Y)]
-    if kind == "p" and y < P_STRIP_MIN + 0.3:
+    if kind == "p":                      # li1 down from the contact strip to the mcon
         out.append(("li1", x - tech.LI_WIDTH / 2, y - hl, x + tech.LI_WIDTH / 2, P_TOP))
     return out
 
 
 def edge_shapes(a, b):
-    """Shapes of one maze step between grid nodes (x, y): met1 along a line, met2 across."""
-    (xa, ya), (xb, yb) = a, b
+    """Shapes of one maze step between grid nodes (x, y, metal): a wire along a line
+    (met1 or met2), a met2 wire across lines, or a via1 between the two metals."""
+    (xa, ya, ma), (xb, yb, mb) = a, b
+    if ma != mb:
+        hv = tech.VIA / 2
+        return [("via", xa - hv, ya - hv, xa + hv, ya + hv),
+                ("met1", xa - V1_M1[0], ya - V1_M1[1], xa + V1_M1[0], ya + V1_M1[1]),
+                ("met2", xa - V1_M2[0], ya - V1_M2[1], xa + V1_M2[0], ya + V1_M2[1])]
+    if ma == 1:
+        hw = tech.M1_WIDTH / 2                             # (m1.1) ends sit on pads
+        return [("met1", min(xa, xb), ya - hw, max(xa, xb), ya + hw)]
     if ya == yb:
-        return [("met1", min(xa, xb) - M1_END, ya - M1_HALF_Y, max(xa, xb) + M1_END, ya + M1_HALF_Y)]
-    hv = tech.VIA / 2
-    out = [("met2", xa - V1_M2[0], min(ya, yb) - V1_M2[1], xa + V1_M2[0], max(ya, yb) + V1_M2[1])]
-    for y in (ya, yb):
-        out += [("via", xa - hv, y - hv, xa + hv, y + hv),
-                ("met1", xa - V1_M1[0], y - V1_M1[1], xa + V1_M1[0], y + V1_M1[1])]
-    return out
+        hw = tech.M2_WIDTH / 2                             # (m2.1)
+        return [("met2", min(xa, xb), ya - hw, max(xa, xb), ya + hw)]
+    return [("met2", xa - V1_M2[0], min(ya, yb), xa + V1_M2[0], max(ya, yb))]   # as wide as a via pad
 
 
-def route(sh, terminals, width, cell_name, pin_nets):
-    """Maze-route every net with more than one terminal on a grid of 0.24 um columns
-    by the met1 lines; nets are tried in several orders."""
+def route(sh, terminals, width):
+    """Maze-route every net with more than one terminal on a grid of 0.24 um columns by
+    the met1 lines, met1 or met2 along a line and met2 across; nets tried in several orders."""
     nets = {}
     for net, x, kind in terminals:
         nets.setdefault(net, []).append((r3(x), kind))
@@ -301,12 +313,12 @@ def route(sh, terminals, width, cell_name, pin_nets):
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
     xs = [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
-    for order in itertools.islice(itertools.permutations(todo), 120):
+    for order in itertools.islice(itertools.permutations(todo), ROUTE_ORDERS):
         trial = Shapes(list(sh.rects))
         if all(route_net(trial, reserved, net, nets[net], xs) for net in order):
             sh.rects[:] = trial.rects
-            return
-    raise LayoutError(f"{cell_name}: no routing found for nets {', '.join(todo)}")
+            return True
+    return False
 
 
 def route_net(sh, reserved, net, terms, xs):
@@ -314,25 +326,37 @@ def route_net(sh, reserved, net, terms, xs):
         return not any(sh.clashes(*s, net) or reserved.clashes(*s, net) for s in shapes)
 
     def neighbours(node):
-        x, y = node
-        i, j = xs.index(x), ALL_LINES.index(y)
+        x, y, m = node
+        i = xs.index(x)
         for k in (i - 1, i + 1):
             if 0 <= k < len(xs):
-                yield (xs[k], y), abs(xs[k] - x)
-        for k, y2 in enumerate(ALL_LINES):
-            if k != j:
-                yield (x, y2), 1.0 + abs(y2 - y)
+                yield (xs[k], y, m), abs(xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
+        yield (x, y, 3 - m), VIA_COST
+        if m == 2:
+            for y2 in ALL_LINES:
+                if y2 != y:
+                    yield (x, y2, 2), abs(y2 - y)
+
+    def notch(node, nb, prev):
+        """A step whose shapes leave a notch with the path's own last steps."""
+        recent, a = Shapes(), node
+        for _ in range(NOTCH_LOOKBACK):
+            if a not in prev:
+                break
+            recent.rects += [(l, *r, net) for l, *r in edge_shapes(prev[a], a)]
+            a = prev[a]
+        return any(recent.clashes(*s, net) for s in edge_shapes(node, nb))
 
     tree = set()
     first, rest = terms[0], terms[1:]
-    starts = [(first[0], y) for y in LINES[first[1]] if legal(access_shapes(first[0], first[1], y))]
+    starts = [(first[0], y, 1) for y in LINES[first[1]] if legal(access_shapes(first[0], first[1], y))]
     if not starts:
         return False
     added = []
     tree = {starts[0]}
     added += access_shapes(first[0], first[1], starts[0][1])
     for x, kind in sorted(rest, key=lambda t: abs(t[0] - first[0])):
-        goals = {(x, y) for y in LINES[kind] if legal(access_shapes(x, kind, y))}
+        goals = {(x, y, 1) for y in LINES[kind] if legal(access_shapes(x, kind, y))}
         dist, prev, heap = {n: 0.0 for n in tree}, {}, [(0.0, n) for n in tree]
         found = None
         while heap:
@@ -344,7 +368,7 @@ def route_net(sh, reserved, net, terms, xs):
                 break
             for nb, c in neighbours(node):
                 nd = d + c
-                if nd < dist.get(nb, 1e9) and legal(edge_shapes(node, nb)):
+                if nd < dist.get(nb, 1e9) and legal(edge_shapes(node, nb)) and not notch(node, nb, prev):
                     dist[nb], prev[nb] = nd, node
                     heapq.heappush(heap, (nd, nb))
         if found is None:
@@ -364,15 +388,33 @@ def route_net(sh, reserved, net, terms, xs):
 
 
 # --- the whole cell -----------------------------------------------------------------
+MAX_WIDEN, MAX_PLACEMENTS = 2, 6
+
+
+def place_and_route(cell):
+    """The narrowest placement that routes: candidate orders first as they are, then
+    with one or two columns a site wider."""
+    cands = placements(cell)[:MAX_PLACEMENTS]
+    for extra in range(MAX_WIDEN + 1):
+        tries = []
+        for cols in cands:
+            for widen in itertools.combinations(range(len(cols)), extra):
+                placed, width = set_spans(cols, widen)
+                tries.append((width, placed))
+        for width, placed in sorted(tries, key=lambda t: t[0]):
+            sh, terminals = draw_cell(cell, placed)
+            if route(sh, terminals, width):
+                return placed, width, sh
+    raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} columns widened")
+
+
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
 
 
 def cell_shapes(name, overrides=None):
     """All drawn rectangles of a cell (layer, x0, y0, x1, y1, net) and its width."""
     cell = build(name, overrides)
-    cols, width, sh, terminals = draw_cell(cell)
-    pin_nets = set(cell.inputs) | {"CLK"}
-    route(sh, terminals, width, name, pin_nets)
+    cols, width, sh = place_and_route(cell)
     pf, we = tech.platform(), tech.well_edges()
     H = tech.ROW_HEIGHT
     for y in (0.0, H):                                   # rails as the hs cells draw them

@@ -30,8 +30,9 @@ Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds F
 ## Cell floorplan
 Gates sit on the site grid, contacts on site edges. nfets 0.37-0.91 um, pfets 2.05-2.96 um,
 nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
-(0.555; 2.145/2.515) and over each pad row; a maze router joins nets with met1 along those
-lines and met2 between them. Keepers (`pfet_01v8_hvt`) stay two gates from any `pfet_01v8`
+(0.555; 2.145/2.515) and over each pad row; a maze router joins nets with met1 or met2 along
+those lines and met2 between them, widening a column by a site when a placement does not
+route. Steps that would leave a same-net notch are refused. Keepers (`pfet_01v8_hvt`) stay two gates from any `pfet_01v8`
 (hvtp.4). Input pins are the li1 gate pads, kept free of met1 for the router's access.
 
 ## Sizing (R5)
@@ -48,5 +49,7 @@ netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) 
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
 
 ## Status
-Built and signed off: `dmn_nand2_kj`. `dmn_nand2_kc` has a schematic but no layout yet:
-its keeper inputs need a second gate pad per input, and the router finds no legal route.
+Built and signed off (DRC, LVS, extracted sim at tt/ss): the nand2/3/4, nor2, aoi21/22 and
+oai21/22 `_kj` cells and the nand2/3/4 and nor2 `_kc` cells (`data/cells.yaml`). nor3/nor4
+(both keepers) and the aoi/oai `_kc` cells have schematics but no layout yet: the router
+finds no legal route in their placements. Figures: `reports/slice.md`.
