@@ -3,18 +3,26 @@
 PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-SRC := $(wildcard cavetta/*.py cavetta/verify/*.py) $(wildcard data/*.yaml)
+SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells test check-env report clean
+.PHONY: library cells chars views test check-env report clean
 library: check-env $(VENV)/.stamp
-	$(MAKE) cells CELLS="$$($(PY) -m cavetta cells)"
-	$(MAKE) report CELLS="$$($(PY) -m cavetta cells)"
+	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
+	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
 
 cells: $(addprefix build/results/,$(addsuffix .json,$(CELLS)))
+chars: $(addprefix build/char/,$(addsuffix .json,$(CELLS)))
 
 build/results/%.json: $(SRC) $(VENV)/.stamp
 	$(PY) -m cavetta cell --cell $*
+
+build/char/%.json: build/results/%.json
+	$(PY) -m cavetta char --cell $*
+
+# lib/: merged LEF, Liberty (tt, ss), Verilog, CDL, datasheets
+views:
+	$(PY) -m cavetta views $(addprefix --cell ,$(CELLS))
 
 report:
 	$(PY) -m cavetta report $(addprefix --cell ,$(CELLS))

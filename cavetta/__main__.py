@@ -1,4 +1,4 @@
-"""python -m cavetta cell|drc|lvs|extract|sim|report --cell C [--gds FILE]"""
+"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells --cell C [--gds FILE]"""
 import argparse
 import sys
 
@@ -7,13 +7,14 @@ from .tools import CavettaError
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
-    ap.add_argument("command", choices=["cell", "drc", "lvs", "extract", "sim", "report", "cells"])
+    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "cells"])
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
     a = ap.parse_args(argv)
-    from . import flow, report, sim, topology
+    from . import characterise, flow, report, sim, topology
     from .verify import drc, extract, lvs
+    from .views import release
     try:
         for name in a.cell:
             topology.split_name(name)
@@ -21,9 +22,13 @@ def main(argv=None):
             print(" ".join(topology.library_data()["cells"]))
         elif a.command == "report":
             report.slice_report(a.cell or topology.library_data()["cells"])
-        for name in a.cell if a.command not in ("report", "cells") else []:
+        elif a.command == "views":
+            release.write_library(a.cell or topology.library_data()["cells"])
+        for name in a.cell if a.command not in ("report", "cells", "views") else []:
             if a.command == "cell":
                 flow.run_cell(name)
+            elif a.command == "char":
+                characterise.run_cell(name)
             elif a.command == "drc":
                 res = {**{f"magic {k}": v for k, v in drc.magic_drc(name, a.gds).items()},
                        **{f"klayout {k}": v for k, v in drc.klayout_drc(name, a.gds).items()}}

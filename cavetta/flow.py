@@ -6,17 +6,20 @@ import time
 from . import layout, sim, topology
 from .tools import BUILD, CavettaError, atomic_path, progress, write_atomic
 from .verify import drc, extract, lvs
+from .views import lef
 
 
 def write_views(name):
-    """Schematic CDL and GDS of one cell (both from the topology, never from each other)."""
+    """Schematic CDL, GDS and LEF macro of one cell (CDL and GDS both from the topology,
+    never from each other; the LEF from the drawn shapes)."""
     cell = topology.build(name)
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
     with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
         try:
-            _, width, _ = layout.write_gds(name, tmp)
+            _, width, sh = layout.write_gds(name, tmp)
         except layout.LayoutError as e:
             raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
+    write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, sh))
     return cell, width
 
 
@@ -49,6 +52,7 @@ def run_cell(name):
     res["sim"] = {c: {"function_ok": r["function_ok"], "clk_cap_ff": round(r["clk_cap_ff"], 3),
                       "eval_rise_ps": round(r["delays"]["eval_rise_ps"], 1),
                       "pre_fall_ps": round(r["delays"]["pre_fall_ps"], 1),
+                      "eval_vector": r["delays"]["eval_vector"],
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}
     res["times_s"] = times

@@ -502,12 +502,10 @@ def design_to_gds(design, name, width, sh, cell, path):
 
 
 def pin_shapes(cell, sh):
-    """Signal pins: their li1 (and, for Z, met1) shapes; rails: met1 as in the hs LEF."""
+    """Signal pins: every li1, met1 and met2 shape of the net; rails: met1 as in the hs LEF."""
     pins = {}
     for layer, x0, y0, x1, y1, net in sh.rects:
-        if net in cell.inputs + ["CLK"] and layer == "li1":
-            pins.setdefault(net, []).append((layer, x0, y0, x1, y1))
-        elif net == "Z" and layer in ("li1",):
+        if net in cell.inputs + ["CLK", "Z"] and layer in ("li1", "met1", "met2"):
             pins.setdefault(net, []).append((layer, x0, y0, x1, y1))
         elif net in ("VPWR", "VGND") and layer == "met1" and x0 == 0:
             pins.setdefault(net, []).append((layer, x0, y0, x1, y1))

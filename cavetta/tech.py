@@ -19,7 +19,7 @@ LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
     "npc": (95, 20), "li1": (67, 20), "li1.pin": (67, 16), "li1.label": (67, 5),
     "mcon": (67, 44), "met1": (68, 20), "met1.pin": (68, 16), "met1.label": (68, 5),
-    "via": (68, 44), "met2": (69, 20),
+    "via": (68, 44), "met2": (69, 20), "met2.pin": (69, 16), "met2.label": (69, 5),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
     "areaid.standardc": (81, 4), "prBoundary": (235, 4),
 }
@@ -148,3 +148,19 @@ def well_edges():
 # --- cell floorplan (derived from the rules above; see layout.py) -----------------
 N_ROW_WMAX = 0.54      # nfet row: 0.37 .. 0.91, gate pads clear by (licon.14)
 P_ROW_WMAX = 0.91      # pfet row: 2.05 .. 2.96 (licon.9 + psdm.5a to the pads), under hvtp kept 0.19 from the row edge (hvtp.2)
+
+
+HS_LIB_TT = "lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
+HS_REFERENCE_CELL = "sky130_fd_sc_hs__nand2_1"
+
+
+@lru_cache(None)
+def hs_table_range():
+    """Slew (ns) and load (pF) ranges of the hs Liberty delay tables, from its nand2_1."""
+    text = (flow_home() / "platforms" / "sky130hs" / HS_LIB_TT).read_text()
+    cell = text[text.index(f'cell ("{HS_REFERENCE_CELL}")'):]
+    table = cell[cell.index("cell_rise"):]
+    idx = [list(map(float, re.search(rf'{k}\("([^"]+)"\)', table).group(1).split(","))) for k in ("index_1", "index_2")]
+    slews, loads = idx
+    return {"slew": (min(slews), max(slews)), "load": (min(loads), max(loads)),
+            "load_min_nonzero": min(l for l in loads if l > 0)}

@@ -1,0 +1,133 @@
+"""Library views (level: library): committed lib/ equals the rebuild, LEF pins on their GDS
+shapes, OpenROAD reads the LEF and OpenSTA the Liberty cleanly, and one Liberty arc per
+cell agrees with a fresh simulation. Each check is proven by a planted fault."""
+import difflib
+import re
+import subprocess
+import tempfile
+import unittest
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cavetta import tech, topology
+from cavetta.tools import BUILD, ROOT
+from cavetta.views import lef, liberty
+
+CELLS = topology.library_data()["cells"]
+LIB = ROOT / "lib"
+LIBS = [LIB / f"{n}.lib" for n in liberty.LIB_NAMES.values()]
+
+
+def committed_diff(path, text=None):
+    """Lines by which `text` (default: the file as rebuilt) differs from the committed file."""
+    rel = path.relative_to(ROOT).as_posix()
+    old = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True, text=True)
+    if old.returncode:
+        return [f"{rel} is not committed"]
+    new = path.read_text() if text is None else text
+    return list(difflib.unified_diff(old.stdout.splitlines(), new.splitlines(), rel, "rebuilt", lineterm="", n=0))
+
+
+def openroad_lef_messages(lef_path):
+    tlef = tech.lef_dir() / "sky130_fd_sc_hs.tlef"
+    with tempfile.TemporaryDirectory() as d:
+        script = Path(d, "read.tcl")
+        script.write_text(f"read_lef {tlef}\nread_lef {lef_path}\nexit\n")
+        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                           capture_output=True, text=True, timeout=300)
+    out = p.stdout + p.stderr
+    return [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR)\b", l)] + ([f"exit {p.returncode}"] if p.returncode else [])
+
+
+def sta_report(lib_paths):
+    cmds = [f"read_liberty {p}" for p in lib_paths]
+    for p in lib_paths:
+        name = re.search(r'library \("([^"]+)"\)', Path(p).read_text()).group(1)
+        cmds += [f"report_lib_cell {name}/{c}" for c in CELLS]
+    with tempfile.TemporaryDirectory() as d:
+        script = Path(d, "read.tcl")
+        script.write_text("\n".join(cmds) + "\nexit\n")
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                           capture_output=True, text=True, timeout=300)
+    return p.returncode, p.stdout + p.stderr
+
+
+class CommittedViews(unittest.TestCase):
+    def test_lib_equals_rebuild(self):
+        files = sorted(LIB.rglob("*.lef")) + sorted(LIB.rglob("*.lib")) + sorted(LIB.rglob("*.v")) \
+            + sorted(LIB.rglob("*.cdl")) + sorted(LIB.rglob("*.md"))
+        self.assertTrue(files)
+        for f in files:
+            self.assertEqual(committed_diff(f), [], f"{f.name} differs from the committed file")
+
+    def test_planted_change_is_seen(self):
+        text = (LIB / "cavetta.lef").read_text().replace("SITE unit", "SITE unitdbl", 1)
+        self.assertTrue(committed_diff(LIB / "cavetta.lef", text))
+
+
+class LefChecks(unittest.TestCase):
+    def test_pins_on_gds_shapes(self):
+        text = (LIB / "cavetta.lef").read_text()
+        for c in CELLS:
+            self.assertEqual(lef.check_against_gds(text, c, BUILD / "gds" / f"{c}.gds"), [], c)
+
+    def test_moved_pin_is_caught(self):
+        text = (LIB / "cavetta.lef").read_text()
+        for c in CELLS[:2]:
+            macro = text[text.index(f"MACRO {c}\n"):]
+            start = macro.index("  PIN CLK")
+            m = re.search(r"RECT ([\d.]+) ", macro[start:])
+            x = float(m.group(1))
+            pos = text.index(f"MACRO {c}\n") + start + m.start(1)
+            moved = text[:pos] + f"{x + 0.1:.3f}" + text[pos + len(m.group(1)):]
+            self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
+
+    def test_openroad_reads_lef_without_warnings(self):
+        self.assertEqual(openroad_lef_messages(LIB / "cavetta.lef"), [])
+
+    def test_openroad_check_sees_a_bad_layer(self):
+        with tempfile.TemporaryDirectory() as d:
+            bad = Path(d, "bad.lef")
+            bad.write_text((LIB / "cavetta.lef").read_text().replace("LAYER li1 ;", "LAYER li9 ;", 1))
+            self.assertTrue(openroad_lef_messages(bad))
+
+
+class LibertyChecks(unittest.TestCase):
+    def test_sta_reads_both_and_reports_every_cell(self):
+        rc, out = sta_report(LIBS)
+        self.assertEqual(rc, 0, out[-800:])
+        self.assertNotRegex(out, r"(?i)\berror\b|\bwarning\b")
+        blocks = re.findall(r"^Cell (\S+)\n(.*?)(?=^Cell |\Z)", out, re.S | re.M)
+        for c in CELLS:
+            arcs = [b for name, b in blocks if name == c and "CLK -> Z" in b and "setup" in b]
+            self.assertEqual(len(arcs), len(LIBS), f"{c}: no CLK->Z and setup arcs reported")
+
+    def test_one_arc_per_cell_resimulated(self):
+        text = LIBS[0].read_text()
+
+        def check(c):
+            return liberty.check_arc(text, c, "tt", BUILD / "ext" / c / f"{c}_rc.spice")
+        with ThreadPoolExecutor(4) as pool:
+            problems = [p for ps in pool.map(check, CELLS) for p in ps]
+        self.assertEqual(problems, [])
+
+    def test_halved_cap_and_delay_are_caught(self):
+        text = LIBS[0].read_text()
+        c = CELLS[0]
+        cap, _, _, rows = liberty.read_clk_arc(text, c)
+        body = text.index(f'cell ("{c}")')
+        clk = text.index('pin ("CLK")', body)
+        pos = text.index(f"capacitance : {liberty.num(cap)};", clk)
+        half_cap = text[:pos] + f"capacitance : {liberty.num(cap / 2)};" + text[pos + len(f"capacitance : {liberty.num(cap)};"):]
+        arc = text.index('cell_rise("cavetta_7x7")', text.index('related_pin : "CLK";\n        timing_sense', body))
+        end = text.index("}", arc)
+        halved = re.sub(r"[-\d.]+", lambda m: liberty.num(float(m.group(0)) / 2), text[arc + 25:end])
+        half_delay = text[:arc + 25] + halved + text[end:]
+        netlist = BUILD / "ext" / c / f"{c}_rc.spice"
+        for name, bad in (("cap", half_cap), ("delay", half_delay)):
+            problems = liberty.check_arc(bad, c, "tt", netlist, tag=f"planted_{name}")
+            self.assertTrue(any(("capacitance" if name == "cap" else "rise") in p for p in problems), name)
+
+
+if __name__ == "__main__":
+    unittest.main()

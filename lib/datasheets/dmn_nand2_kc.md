@@ -1,0 +1,27 @@
+# dmn_nand2_kc
+
+Footed domino nand2 with CDL keeper.
+Z = CLK & (A & B) (precharge while CLK is low; monotonic while high).
+
+- Pins: inputs A, B; clock CLK; output Z; VPWR, VGND, VPB, VNB
+- Area: 23.976 um2 (15 sites of 0.48 um x 3.33 um)
+- Knobs: s = 0.15, r = 1.0, t = 10.0
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.72 | 1.0 |
+| MPKA | sky130_fd_pr__pfet_01v8_hvt | 0.72 | 1.0 |
+| MPKB | sky130_fd_pr__pfet_01v8_hvt | 0.72 | 1.0 |
+| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
+| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 |
+
+| corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
+|---|---|---|---|---|---|
+| tt | 1.752 | 211.5 | 217.9 | 65.79 | 0.387 |
+| ss | 1.719 | 324.0 | 325.3 | 51.58 | 2.243 |
+
+Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -1,0 +1,25 @@
+# dmn_nand2_kj
+
+Footed domino nand2 with jam-latch keeper.
+Z = CLK & (A & B) (precharge while CLK is low; monotonic while high).
+
+- Pins: inputs A, B; clock CLK; output Z; VPWR, VGND, VPB, VNB
+- Area: 15.984 um2 (10 sites of 0.48 um x 3.33 um)
+- Knobs: s = 0.15, t = 4.0
+
+| device | model | W (um) | L (um) |
+|---|---|---|---|
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
+| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.17 |
+| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.54 | 0.15 |
+| MPOUT | sky130_fd_pr__pfet_01v8 | 0.91 | 0.15 |
+
+| corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
+|---|---|---|---|---|---|
+| tt | 1.732 | 191.4 | 196.0 | 61.73 | 0.444 |
+| ss | 1.699 | 286.5 | 289.2 | 49.5 | 2.465 |
+
+Noise margin and hysteresis: not yet measured (margin tests pending).
