@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells chars views test check-env report clean
+.PHONY: library cells chars views block test check-env report clean
 library: check-env $(VENV)/.stamp
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
 	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
@@ -37,7 +37,11 @@ check-env:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT is not set or has no sky130A"; exit 1; }
 	@test -d "$$FLOW_HOME/platforms/sky130hs" || { echo "error: FLOW_HOME is not set or has no platforms/sky130hs"; exit 1; }
 
-test: library
+# the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md)
+block: library
+	$(PY) -m cavetta block
+
+test: library block
 	$(PY) -m unittest discover -s tests -t . -v
 
 clean:

@@ -7,7 +7,7 @@ from .tools import CavettaError
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
-    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "cells"])
+    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells"])
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
@@ -22,9 +22,12 @@ def main(argv=None):
             print(" ".join(topology.library_data()["cells"]))
         elif a.command == "report":
             report.slice_report(a.cell or topology.library_data()["cells"])
+        elif a.command == "block":
+            from . import block
+            block.run_block()
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
-        for name in a.cell if a.command not in ("report", "cells", "views") else []:
+        for name in a.cell if a.command not in ("report", "cells", "views", "block") else []:
             if a.command == "cell":
                 flow.run_cell(name)
             elif a.command == "char":

@@ -7,6 +7,7 @@ Floorplan of every cell (um, y up from VGND):
   pfet row: diff P_TOP-W .. P_TOP, li1 strips, met1 lines L4 / L5
 Columns sit on the 0.48 um site grid; contacts ("slots") on site edges, gates between.
 """
+import datetime
 import heapq
 import itertools
 import math
@@ -408,6 +409,7 @@ def place_and_route(cell):
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} columns widened")
 
 
+GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
 
 
@@ -498,17 +500,19 @@ def design_to_gds(design, name, width, sh, cell, path):
         top.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=tech.LAYERS[layer][0], texttype=5))
     top.add(gdstk.Label("VPB", (width / 2, tech.ROW_HEIGHT - 0.12), layer=64, texttype=5))
     top.add(gdstk.Label("VNB", (width / 2, 0.12), layer=64, texttype=59))
-    lib.write_gds(str(path), timestamp=__import__("datetime").datetime(2000, 1, 1))
+    lib.write_gds(str(path), timestamp=GDS_TIME)
 
 
 def pin_shapes(cell, sh):
-    """Signal pins: every li1, met1 and met2 shape of the net; rails: met1 as in the hs LEF."""
+    """Signal pins: the net's met1 and met2 shapes where it has met1 (so a block router
+    lands on metal, clear of our contacts), else its li1 shapes; rails: met1 as in the hs LEF."""
     pins = {}
-    for layer, x0, y0, x1, y1, net in sh.rects:
-        if net in cell.inputs + ["CLK", "Z"] and layer in ("li1", "met1", "met2"):
-            pins.setdefault(net, []).append((layer, x0, y0, x1, y1))
-        elif net in ("VPWR", "VGND") and layer == "met1" and x0 == 0:
-            pins.setdefault(net, []).append((layer, x0, y0, x1, y1))
+    for net in cell.inputs + ["CLK", "Z"]:
+        layers = ("met1", "met2") if any(l == "met1" and n == net for l, *_, n in sh.rects) else ("li1",)
+        pins[net] = [(l, x0, y0, x1, y1) for l, x0, y0, x1, y1, n in sh.rects if n == net and l in layers]
+    for net in ("VPWR", "VGND"):
+        pins[net] = [(l, x0, y0, x1, y1) for l, x0, y0, x1, y1, n in sh.rects
+                     if n == net and l == "met1" and x0 == 0]
     return dict(sorted(pins.items()))
 
 

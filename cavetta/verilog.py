@@ -35,9 +35,9 @@ module {cell.name} (
     reg Z;
     wire f = {expression(cell.network)};  // Z while CLK is 1 (network of {cell.function})
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 """

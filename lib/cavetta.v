@@ -19,9 +19,9 @@ module dmn_nand2_kj (
     reg Z;
     wire f = (A & B);  // Z while CLK is 1 (network of nand2)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -46,9 +46,9 @@ module dmn_nand3_kj (
     reg Z;
     wire f = (A & B & C);  // Z while CLK is 1 (network of nand3)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -74,9 +74,9 @@ module dmn_nand4_kj (
     reg Z;
     wire f = (A & B & C & D);  // Z while CLK is 1 (network of nand4)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -100,9 +100,9 @@ module dmn_nor2_kj (
     reg Z;
     wire f = (A | B);  // Z while CLK is 1 (network of nor2)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -127,9 +127,9 @@ module dmn_aoi21_kj (
     reg Z;
     wire f = ((A1 & A2) | B1);  // Z while CLK is 1 (network of aoi21)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -155,9 +155,9 @@ module dmn_aoi22_kj (
     reg Z;
     wire f = ((A1 & A2) | (B1 & B2));  // Z while CLK is 1 (network of aoi22)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -182,9 +182,9 @@ module dmn_oai21_kj (
     reg Z;
     wire f = ((A1 | A2) & B1);  // Z while CLK is 1 (network of oai21)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -210,9 +210,9 @@ module dmn_oai22_kj (
     reg Z;
     wire f = ((A1 | A2) & (B1 | B2));  // Z while CLK is 1 (network of oai22)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -236,9 +236,9 @@ module dmn_nand2_kc (
     reg Z;
     wire f = (A & B);  // Z while CLK is 1 (network of nand2)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -263,9 +263,9 @@ module dmn_nand3_kc (
     reg Z;
     wire f = (A & B & C);  // Z while CLK is 1 (network of nand3)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -291,9 +291,9 @@ module dmn_nand4_kc (
     reg Z;
     wire f = (A & B & C & D);  // Z while CLK is 1 (network of nand4)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -317,8 +317,8 @@ module dmn_nor2_kc (
     reg Z;
     wire f = (A | B);  // Z while CLK is 1 (network of nor2)
     initial Z = 1'b0;
-    always @(*)
-        if (!CLK) Z = 1'b0;          // precharge
-        else if (f) Z = 1'b1;        // evaluate, monotonic: holds 1 until CLK falls
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
 endmodule
 `endcelldefine

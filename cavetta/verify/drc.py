@@ -118,40 +118,45 @@ def run_magic(cell, stage, script, path):
     return proc.stdout
 
 
+def magic_count(cell, ctx, path, top):
+    """Magic drc(full) error count and summary of `top` in the GDS at `path`."""
+    out = run_magic(cell, "drc", MAGIC_DRC % {"gds": path, "top": top},
+                    Path(path).parent / f"{ctx}_magic.tcl")
+    counts = re.findall(r"^CAVETTA_COUNT (\d+)\s*$", out, re.M)
+    whys = re.findall(r"^CAVETTA_WHY (.*)$", out, re.M)
+    if len(counts) != 1 or (int(counts[0]) == 0) != (not whys):
+        raise CavettaError(cell, "drc", "magic", f"{ctx}: no readable error count in output")
+    return int(counts[0]), "\n".join(whys)
+
+
 def magic_drc(cell, gds=None):
     """Magic drc(full) on the flattened cell and contexts: {context: (count, text)}."""
-    def one(ctx, path, top):
-        out = run_magic(cell, "drc", MAGIC_DRC % {"gds": path, "top": top},
-                        Path(path).parent / f"{ctx}_magic.tcl")
-        counts = re.findall(r"^CAVETTA_COUNT (\d+)\s*$", out, re.M)
-        whys = re.findall(r"^CAVETTA_WHY (.*)$", out, re.M)
-        if len(counts) != 1 or (int(counts[0]) == 0) != (not whys):
-            raise CavettaError(cell, "drc", "magic", f"{ctx}: no readable error count in output")
-        return int(counts[0]), "\n".join(whys)
-    return _parallel(one, _contexts(cell, gds))
+    return _parallel(lambda ctx, path, top: magic_count(cell, ctx, path, top), _contexts(cell, gds))
+
+
+def klayout_count(cell, ctx, path, top):
+    """KLayout sky130A_mr.drc (feol, beol, offgrid) error count and summary of `top`."""
+    deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+    report = Path(path).parent / f"{ctx}.lyrdb"
+    report.unlink(missing_ok=True)
+    run(["klayout", "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"top_cell={top}",
+         "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+         "-rd", "thr=2"], cell, "drc", "klayout")
+    try:
+        items = ET.parse(report).getroot().find("items")
+        if items is None:
+            raise ET.ParseError("no <items>")
+    except (OSError, ET.ParseError) as e:
+        raise CavettaError(cell, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
+    count, lines = 0, []
+    for it in items.iter("item"):
+        n = int(it.findtext("multiplicity") or 1)
+        count += n
+        if len(lines) < 10:
+            lines.append(f"{it.findtext('category').strip(chr(39))}: {it.findtext('values/value')}")
+    return count, "\n".join(lines)
 
 
 def klayout_drc(cell, gds=None):
     """KLayout sky130A_mr.drc (feol, beol, offgrid) on the cell and contexts: {context: (count, text)}."""
-    deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
-
-    def one(ctx, path, top):
-        report = Path(path).parent / f"{ctx}.lyrdb"
-        report.unlink(missing_ok=True)
-        run(["klayout", "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"top_cell={top}",
-             "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-             "-rd", "thr=2"], cell, "drc", "klayout")
-        try:
-            items = ET.parse(report).getroot().find("items")
-            if items is None:
-                raise ET.ParseError("no <items>")
-        except (OSError, ET.ParseError) as e:
-            raise CavettaError(cell, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
-        count, lines = 0, []
-        for it in items.iter("item"):
-            n = int(it.findtext("multiplicity") or 1)
-            count += n
-            if len(lines) < 10:
-                lines.append(f"{it.findtext('category').strip(chr(39))}: {it.findtext('values/value')}")
-        return count, "\n".join(lines)
-    return _parallel(one, _contexts(cell, gds))
+    return _parallel(lambda ctx, path, top: klayout_count(cell, ctx, path, top), _contexts(cell, gds))

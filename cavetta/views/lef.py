@@ -5,6 +5,7 @@ from .. import tech
 from ..layout import pin_shapes
 
 ROUTING = ("li1", "met1", "met2")
+CUTS = ("mcon", "via")
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
@@ -13,11 +14,12 @@ def rect(r):
 
 
 def obstructions(sh, pins):
-    """Merged polygons per routing layer of every shape that is not a pin."""
+    """Merged polygons per layer of every routing shape that is not a pin, and of every
+    contact and via (so that a block router keeps its cuts clear of ours)."""
     import gdstk
     out = {}
     pin_rects = {(layer, *r) for net, rs in pins.items() for layer, *r in rs}
-    for layer in ROUTING:
+    for layer in ROUTING + CUTS:
         polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, net in sh.rects
                  if l == layer and (l, a, b, c, d) not in pin_rects and not (net in ("VPWR", "VGND") and l == "met1")]
         merged = gdstk.boolean(polys, [], "or") if polys else []

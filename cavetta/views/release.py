@@ -3,7 +3,8 @@ all regenerated from build/ (written atomically, byte-identical on a rebuild).""
 import json
 
 from .. import sim, topology, verilog
-from ..tools import BUILD, ROOT, CavettaError, write_atomic
+from ..layout import GDS_TIME
+from ..tools import BUILD, ROOT, CavettaError, atomic_path, write_atomic
 from . import lef, liberty
 
 LIB = ROOT / "lib"
@@ -40,6 +41,17 @@ def datasheet(name, char, res):
     return "\n".join(out)
 
 
+def merged_gds(cells, path):
+    """One GDS with every cell (for ADDITIONAL_GDS of a block); build output, not lib/."""
+    import gdstk
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    for c in cells:
+        for cell in gdstk.read_gds(str(BUILD / "gds" / f"{c}.gds")).cells:
+            lib.add(cell)
+    with atomic_path(path) as tmp:
+        lib.write_gds(str(tmp), timestamp=GDS_TIME)
+
+
 def write_library(cells):
     chars, results = load(cells)
     macros = []
@@ -53,3 +65,4 @@ def write_library(cells):
     write_atomic(LIB / "cavetta.cdl", "".join(topology.cdl(topology.build(c)) for c in cells))
     for c in cells:
         write_atomic(LIB / "datasheets" / f"{c}.md", datasheet(c, chars[c], results[c]))
+    merged_gds(cells, BUILD / "gds" / "cavetta.gds")

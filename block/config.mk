@@ -1,0 +1,23 @@
+# OpenROAD-flow-scripts configuration of the cmp4 block on sky130hs with the Cavetta
+# views of a fresh `make library` (run through `make block` from the repository root).
+BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+CAVETTA := $(abspath $(BLOCK_DIR)/..)
+
+export DESIGN_NAME = cmp4
+export DESIGN_NICKNAME = cmp4
+export PLATFORM = sky130hs
+export VERILOG_FILES = $(BLOCK_DIR)/cmp4.v
+export SDC_FILE = $(BLOCK_DIR)/cmp4.sdc
+export ADDITIONAL_LEFS = $(CAVETTA)/lib/cavetta.lef
+export ADDITIONAL_LIBS = $(CAVETTA)/lib/cavetta__tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(CAVETTA)/build/gds/cavetta.gds
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+export ABC_AREA = 1
+export ADDER_MAP_FILE :=
+export EQUIVALENCE_CHECK = 0
+# keep the hand-written netlist: no gate cloning, pin swapping or remapping of our cells
+export SKIP_GATE_CLONING = 1
+export SKIP_PIN_SWAP = 1
+export GDS_LAYER_MAP = $(BLOCK_DIR)/sky130_lefdef.map

@@ -1,0 +1,73 @@
+"""Block level: cmp4 against its reference model in Icarus, and the routed block's sign-off
+(`make block` has run): every library cell used, DRC zero in both tools, timing met."""
+import json
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+import gdstk
+
+from cavetta import topology
+from cavetta.tools import BUILD, ROOT
+from cavetta.verify import drc
+
+CASES = ROOT / "tests" / "cases"
+BLOCK_V = ROOT / "block" / "cmp4.v"
+
+
+def simulate(netlist_text):
+    with tempfile.TemporaryDirectory() as d:
+        v = Path(d, "cmp4.v")
+        v.write_text(netlist_text)
+        exe = Path(d, "tb")
+        subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(CASES / "tb_cmp4.v"), str(CASES / "hs_models.v"),
+                        str(v), str(ROOT / "lib" / "cavetta.v")], check=True, capture_output=True, text=True)
+        return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+
+
+class Function(unittest.TestCase):
+    def test_block_matches_reference(self):
+        self.assertIn("PASS 400", simulate(BLOCK_V.read_text()))
+
+    def test_wrong_wiring_is_caught(self):
+        text = BLOCK_V.read_text()
+        wrong = text.replace(".B1(g[3])", ".B1(l[3])")
+        self.assertNotEqual(wrong, text)
+        self.assertIn("FAIL", simulate(wrong))
+
+
+class Signoff(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.res = json.loads((BUILD / "block" / "result.json").read_text())
+
+    def test_every_cell_used(self):
+        for c in topology.library_data()["cells"]:
+            self.assertGreaterEqual(self.res["cells"].get(c, 0), 1, c)
+
+    def test_drc_zero(self):
+        self.assertEqual(self.res["drc"], {"magic": 0, "klayout": 0}, self.res["drc_text"])
+
+    def test_lvs_match(self):
+        self.assertTrue(self.res["lvs"]["ok"], self.res["lvs"]["result"])
+
+    def test_timing_met(self):
+        self.assertGreaterEqual(self.res["timing"]["SETUP_WNS"], 0)
+        self.assertGreaterEqual(self.res["timing"]["HOLD_WNS"], 0)
+
+    def test_planted_spacing_fault_caught(self):
+        lib = gdstk.read_gds(str(BUILD / "block" / "cmp4.gds"))
+        top = next(c for c in lib.top_level() if c.name == "cmp4")
+        wire = next(p for p in top.paths if p.layers[0] == 68)
+        (x0, y0), (x1, y1) = wire.to_polygons()[0].bounding_box()
+        top.add(gdstk.rectangle((x1 + 0.05, y0), (x1 + 0.4, y1), layer=68, datatype=20))
+        bad = BUILD / "block" / "faults" / "spacing.gds"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(bad))
+        self.assertGreater(drc.magic_count("cmp4", "spacing", bad, "cmp4")[0], 0)
+        self.assertGreater(drc.klayout_count("cmp4", "spacing_kl", bad, "cmp4")[0], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -74,6 +74,20 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   (f=0); pin capacitances from the pin's charge over its edge; leakage with CLK low.
   Clock energy per cycle = C_CLK VDD^2 + CLK rise + fall internal energy.
 
+## Block (`block/`, `make block`)
+`block/cmp4.v` is a hand-written registered 4-bit magnitude comparator with operand flags:
+dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_1`), so
+they change while CLK is low and stay through evaluate; domino results are captured by
+the same flops on the next falling edge. It instantiates every library cell.
+`make block` runs OpenROAD-flow-scripts (`block/config.mk`, sky130hs, our LEF/Liberty/GDS
+through `ADDITIONAL_*`, work in `build/orfs`) to a final GDS, with `block/sky130_lefdef.map`
+so that routing is written on the sky130 GDS layers. Then: Magic drc(full) and KLayout
+sky130A_mr.drc on the GDS, Magic extraction against the routed netlist by netgen (our CDL,
+kit cells extracted from the platform GDS; VPB/VNB tied to the rails, as the taps do),
+OpenSTA with the SPEF; `reports/block.md`. The functional test runs the block in Icarus
+with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) against a
+reference model (`tests/cases/tb_cmp4.v`).
+
 ## Status
 Built and signed off (DRC, LVS, extracted sim at tt/ss): the nand2/3/4, nor2, aoi21/22 and
 oai21/22 `_kj` cells and the nand2/3/4 and nor2 `_kc` cells (`data/cells.yaml`). nor3/nor4

@@ -20,7 +20,7 @@ Z = CLK & ((A1 & A2) | B1) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.739 | 207.6 | 239.1 | 67.81 | 0.447 |
-| ss | 1.707 | 311.4 | 350.1 | 54.16 | 2.471 |
+| tt | 1.739 | 207.5 | 239.0 | 67.81 | 0.447 |
+| ss | 1.707 | 311.3 | 350.0 | 54.16 | 2.471 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

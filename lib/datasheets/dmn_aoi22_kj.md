@@ -21,7 +21,7 @@ Z = CLK & ((A1 & A2) | (B1 & B2)) (precharge while CLK is low; monotonic while h
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.700 | 218.2 | 257.5 | 69.43 | 0.447 |
-| ss | 1.667 | 325.9 | 374.7 | 55.23 | 2.470 |
+| tt | 1.700 | 218.1 | 257.4 | 69.43 | 0.447 |
+| ss | 1.667 | 325.8 | 374.6 | 55.23 | 2.470 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

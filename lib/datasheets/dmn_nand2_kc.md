@@ -21,7 +21,7 @@ Z = CLK & (A & B) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.752 | 211.5 | 217.9 | 65.79 | 0.387 |
-| ss | 1.719 | 324.0 | 325.3 | 51.58 | 2.243 |
+| tt | 1.752 | 211.4 | 217.8 | 65.79 | 0.387 |
+| ss | 1.719 | 323.9 | 325.2 | 51.58 | 2.243 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -19,7 +19,7 @@ Z = CLK & (A & B) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.732 | 191.4 | 196.0 | 61.73 | 0.444 |
-| ss | 1.699 | 286.5 | 289.2 | 49.5 | 2.465 |
+| tt | 1.732 | 191.3 | 196.0 | 61.73 | 0.444 |
+| ss | 1.699 | 286.4 | 289.1 | 49.5 | 2.465 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -23,7 +23,7 @@ Z = CLK & (A & B & C) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.751 | 237.5 | 233.8 | 65.68 | 0.387 |
-| ss | 1.718 | 371.6 | 345.3 | 51.52 | 2.242 |
+| tt | 1.751 | 237.4 | 233.7 | 65.68 | 0.387 |
+| ss | 1.718 | 371.5 | 345.2 | 51.52 | 2.242 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -20,7 +20,7 @@ Z = CLK & (A & B & C) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.731 | 231.9 | 210.5 | 67.13 | 0.444 |
+| tt | 1.731 | 231.8 | 210.4 | 67.13 | 0.444 |
 | ss | 1.698 | 352.9 | 306.0 | 53.59 | 2.462 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -25,7 +25,7 @@ Z = CLK & (A & B & C & D) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.753 | 267.6 | 247.8 | 65.17 | 0.387 |
-| ss | 1.720 | 428.2 | 364.7 | 51.02 | 2.242 |
+| tt | 1.753 | 267.6 | 247.7 | 65.17 | 0.387 |
+| ss | 1.720 | 428.1 | 364.6 | 51.02 | 2.242 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -21,7 +21,7 @@ Z = CLK & (A & B & C & D) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.729 | 283.6 | 231.0 | 73.87 | 0.444 |
-| ss | 1.696 | 441.2 | 334.2 | 58.79 | 2.460 |
+| tt | 1.729 | 283.5 | 230.9 | 73.87 | 0.444 |
+| ss | 1.696 | 441.1 | 334.1 | 58.79 | 2.460 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

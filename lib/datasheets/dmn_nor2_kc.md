@@ -21,7 +21,7 @@ Z = CLK & (A | B) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.687 | 157.5 | 230.7 | 56.81 | 0.390 |
+| tt | 1.687 | 157.4 | 230.7 | 56.81 | 0.390 |
 | ss | 1.655 | 226.4 | 338.3 | 45.41 | 2.246 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -19,7 +19,7 @@ Z = CLK & (A | B) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.701 | 186.1 | 229.2 | 68.05 | 0.447 |
-| ss | 1.669 | 266.3 | 337.0 | 54.37 | 2.470 |
+| tt | 1.701 | 186.0 | 229.1 | 68.05 | 0.447 |
+| ss | 1.669 | 266.2 | 337.0 | 54.37 | 2.470 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -20,7 +20,7 @@ Z = CLK & ((A1 | A2) & B1) (precharge while CLK is low; monotonic while high).
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.701 | 215.3 | 246.1 | 69.65 | 0.447 |
-| ss | 1.669 | 323.8 | 361.1 | 55.56 | 2.470 |
+| tt | 1.701 | 215.2 | 246.1 | 69.65 | 0.447 |
+| ss | 1.669 | 323.7 | 361.0 | 55.56 | 2.470 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).

@@ -21,7 +21,7 @@ Z = CLK & ((A1 | A2) & (B1 | B2)) (precharge while CLK is low; monotonic while h
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | 1.703 | 231.7 | 282.1 | 73.49 | 0.447 |
+| tt | 1.703 | 231.7 | 282.0 | 73.49 | 0.447 |
 | ss | 1.671 | 342.6 | 407.5 | 58.16 | 2.470 |
 
 Noise margin and hysteresis: not yet measured (margin tests pending).
