@@ -147,19 +147,6 @@ class Shapes:
     def add(self, layer, x0, y0, x1, y1, net=None):
         self.rects.append((layer, r3(x0), r3(y0), r3(x1), r3(y1), net))
 
-    def clashes(self, layer, x0, y0, x1, y1, net):
-        s = SPACING.get(layer)
-        for l, a0, b0, a1, b1, n in self.rects:
-            if l != layer or n is None:
-                continue
-            gx = max(a0 - x1, x0 - a1)
-            gy = max(b0 - y1, y0 - b1)
-            if n != net and gx < s - 1e-6 and gy < s - 1e-6:
-                return True
-            if n == net and gx < -1e-6 and 1e-6 < gy < s - 1e-6:
-                return True            # a notch between shapes of one net on adjacent lines
-        return False
-
 
 def gate_geometry(sh, col):
     """Poly gates and their contact pads; returns pad terminals (net, x, y, kind)."""
@@ -266,10 +253,13 @@ V1_M1 = (tech.VIA / 2 + tech.M1_VIA_ENC2, tech.VIA / 2 + tech.M1_VIA_ENC)   # (v
 V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # (m2.4, m2.5)
 
 
-ALL_LINES = (L0, L_LO, L_HI, L4, L5)
+M1_LINES = (L0, L_LO, L_HI, L4, L5)
+Y_B = r3(L0 - V1_M2[1] - tech.M2_SPACE - tech.M2_WIDTH / 2)   # met2 only, over VGND (m2.2)
+Y_T = r3(L5 + V1_M2[1] + tech.M2_SPACE + tech.M2_WIDTH / 2)   # met2 only, below VPWR (m2.2)
+M2_LINES = (Y_B,) + M1_LINES + (Y_T,)
 VIA_COST, M2_ALONG_COST = 0.5, 1.5      # met1 along the lines is preferred
-NOTCH_LOOKBACK = 3                       # path steps checked for same-net notches
-ROUTE_ORDERS = 24                        # net orders tried per placement
+ROUTE_ROUNDS = 12                        # rounds of negotiated congestion
+PRES_START, PRES_GROWTH, HIST_STEP = 0.5, 2.0, 0.5     # price of sharing, its growth, history
 
 
 def access_shapes(x, kind, y):
@@ -300,91 +290,191 @@ def edge_shapes(a, b):
 
 
 def route(sh, terminals, width):
-    """Maze-route every net with more than one terminal on a grid of 0.24 um columns by
-    the met1 lines, met1 or met2 along a line and met2 across; nets tried in several orders."""
+    """Route every net with more than one terminal on a grid of 0.24 um columns by the
+    lines: met1 or met2 along a line, met2 across. Negotiated congestion: nets may
+    overlap at a price that grows each round, plus a history cost on contested steps,
+    until no two nets clash. The cell's own shapes and terminal contacts are hard."""
     nets = {}
     for net, x, kind in terminals:
         nets.setdefault(net, []).append((r3(x), kind))
-    reserved = Shapes()        # contact spots of single-line terminals, kept for their own net
-    for net, pts in nets.items():
+    fixed = Index(sh.rects)
+    for net, pts in nets.items():     # contact spots of single-line terminals, kept for their net
         for x, kind in pts:
             if len(LINES[kind]) == 1:
-                reserved.rects += [(l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2]]
+                fixed.add_all((l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2])
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
     xs = [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
-    for order in itertools.islice(itertools.permutations(todo), ROUTE_ORDERS):
-        trial = Shapes(list(sh.rects))
-        if all(route_net(trial, reserved, net, nets[net], xs) for net in order):
-            sh.rects[:] = trial.rects
+    grid = Grid(xs, fixed)
+    routes, hist, pres = {}, {}, PRES_START
+    for _ in range(ROUTE_ROUNDS):
+        for net in todo:
+            others = Index(r for n, steps in routes.items() if n != net for _, rects in steps for r in rects)
+            steps = route_net(grid, others, hist, pres, net, nets[net])
+            if steps is None:
+                return False
+            routes[net] = steps
+        everything = Index(r for steps in routes.values() for _, rects in steps for r in rects)
+        contested = [key for steps in routes.values() for key, rects in steps
+                     if any(everything.hits(r) or grid.fixed.hits(r) for r in rects)]
+        if not contested:
+            sh.rects += [r for steps in routes.values() for _, rects in steps for r in rects]
             return True
+        for key in contested:
+            hist[key] = hist.get(key, 0) + HIST_STEP
+        pres *= PRES_GROWTH
     return False
 
 
-def route_net(sh, reserved, net, terms, xs):
-    def legal(shapes):
-        return not any(sh.clashes(*s, net) or reserved.clashes(*s, net) for s in shapes)
+def clash(a, b):
+    """Rectangles (layer, x0, y0, x1, y1, net) of different nets closer than the layer's spacing."""
+    s = SPACING.get(a[0])
+    if s is None or a[0] != b[0] or b[5] is None or a[5] == b[5]:
+        return False
+    return max(b[1] - a[3], a[1] - b[3]) < s - 1e-6 and max(b[2] - a[4], a[2] - b[4]) < s - 1e-6
 
-    def neighbours(node):
+
+def notch_fills(rects):
+    """Metal filling each gap narrower than the spacing between two shapes of one net
+    that face each other (m1.2, m2.2), unless a shape of the net already covers it."""
+    fills = []
+    while True:
+        new = []
+        metal = [r for r in rects + fills if r[0] in ("met1", "met2")]
+        for a, b in itertools.combinations(metal, 2):
+            if a[0] != b[0]:
+                continue
+            s = SPACING[a[0]]
+            lo_x, hi_x = sorted((a, b), key=lambda r: r[1])
+            lo_y, hi_y = sorted((a, b), key=lambda r: r[2])
+            gx, gy = hi_x[1] - lo_x[3], hi_y[2] - lo_y[4]
+            if gx < -1e-6 and 1e-6 < gy < s - 1e-6:
+                g = (a[0], max(a[1], b[1]), lo_y[4], min(a[3], b[3]), hi_y[2], a[5])
+            elif gy < -1e-6 and 1e-6 < gx < s - 1e-6:
+                g = (a[0], lo_x[3], max(a[2], b[2]), hi_x[1], min(a[4], b[4]), a[5])
+            else:
+                continue
+            if not any(c[0] == g[0] and c[1] <= g[1] + 1e-6 and c[2] <= g[2] + 1e-6 and
+                       c[3] >= g[3] - 1e-6 and c[4] >= g[4] - 1e-6 for c in metal + new):
+                new.append(g)
+        if not new:
+            return fills
+        fills += new
+
+
+class Index:
+    """Rectangles bucketed by layer and x, for the spacing checks."""
+    BUCKET = 0.5
+
+    def __init__(self, rects=()):
+        self.buckets = {}
+        self.add_all(rects)
+
+    def add_all(self, rects):
+        for r in rects:
+            for k in range(int(r[1] // self.BUCKET), int(r[3] // self.BUCKET) + 1):
+                self.buckets.setdefault((r[0], k), []).append(r)
+
+    def near(self, r):
+        s = SPACING.get(r[0], 0)
+        for k in range(int((r[1] - s) // self.BUCKET), int((r[3] + s) // self.BUCKET) + 1):
+            yield from self.buckets.get((r[0], k), ())
+
+    def hits(self, r):
+        return any(clash(r, b) for b in self.near(r))
+
+    def nets_hit(self, r):
+        return {b[5] for b in self.near(r) if clash(r, b)}
+
+
+class Grid:
+    """The routing grid: nodes (x, line y, metal), steps with their shapes, each step's
+    legality against the cell's fixed shapes (cached per net)."""
+
+    def __init__(self, xs, fixed):
+        self.xs, self.at, self.fixed, self.legal = xs, {x: i for i, x in enumerate(xs)}, fixed, {}
+
+    def neighbours(self, node):
         x, y, m = node
-        i = xs.index(x)
+        i = self.at[x]
         for k in (i - 1, i + 1):
-            if 0 <= k < len(xs):
-                yield (xs[k], y, m), abs(xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
-        yield (x, y, 3 - m), VIA_COST
+            if 0 <= k < len(self.xs):
+                yield (self.xs[k], y, m), abs(self.xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
+        if y in M1_LINES:
+            yield (x, y, 3 - m), VIA_COST
         if m == 2:
-            for y2 in ALL_LINES:
+            for y2 in M2_LINES:
                 if y2 != y:
                     yield (x, y2, 2), abs(y2 - y)
 
-    def notch(node, nb, prev):
-        """A step whose shapes leave a notch with the path's own last steps."""
-        recent, a = Shapes(), node
-        for _ in range(NOTCH_LOOKBACK):
-            if a not in prev:
-                break
-            recent.rects += [(l, *r, net) for l, *r in edge_shapes(prev[a], a)]
-            a = prev[a]
-        return any(recent.clashes(*s, net) for s in edge_shapes(node, nb))
+    def rects(self, net, key):
+        """Shapes of a step (a, b) or of a terminal's access ("T", x, kind, y)."""
+        shapes = access_shapes(*key[1:]) if key[0] == "T" else edge_shapes(*key)
+        return [(l, *map(r3, r), net) for l, *r in shapes]
 
-    tree = set()
-    first, rest = terms[0], terms[1:]
-    starts = [(first[0], y, 1) for y in LINES[first[1]] if legal(access_shapes(first[0], first[1], y))]
-    if not starts:
-        return False
-    added = []
-    tree = {starts[0]}
-    added += access_shapes(first[0], first[1], starts[0][1])
-    for x, kind in sorted(rest, key=lambda t: abs(t[0] - first[0])):
-        goals = {(x, y, 1) for y in LINES[kind] if legal(access_shapes(x, kind, y))}
-        dist, prev, heap = {n: 0.0 for n in tree}, {}, [(0.0, n) for n in tree]
-        found = None
+    def ok(self, net, key):
+        if (net, key) not in self.legal:
+            self.legal[net, key] = not any(self.fixed.hits(r) for r in self.rects(net, key))
+        return self.legal[net, key]
+
+
+def route_net(grid, others, hist, pres, net, terms):
+    """One net as a tree of steps [(key, rects)], grown from its first terminal to the
+    nearest unconnected one; other nets' shapes are allowed at a price. None if a
+    terminal cannot be reached at all."""
+    steps = []
+
+    def cost(key):
+        rects = grid.rects(net, key)
+        hit = set().union(*(others.nets_hit(r) for r in rects))
+        return pres * len(hit) + hist.get(key, 0)
+
+    def access(i):
+        x, kind = terms[i]
+        return [((x, y, 1), ("T", x, kind, y)) for y in LINES[kind] if grid.ok(net, ("T", x, kind, y))]
+
+    tree, left = set(), set(range(1, len(terms)))
+    tick = itertools.count()
+    while left:
+        goals = {node: (i, key) for i in left for node, key in access(i)}
+        if tree:
+            dist, prev = {n: 0.0 for n in tree}, {}
+        else:                         # start from the first terminal's contacts
+            starts = access(0)
+            dist, prev = {n: cost(k) for n, k in starts}, {n: k for n, k in starts}
+        heap, found = [(d, next(tick), n) for n, d in dist.items()], None
         while heap:
-            d, node = heapq.heappop(heap)
-            if d > dist.get(node, 1e9):
-                continue
-            if node in goals:
+            d, _, node = heapq.heappop(heap)
+            if node[0] == "T":
                 found = node
                 break
-            for nb, c in neighbours(node):
-                nd = d + c
-                if nd < dist.get(nb, 1e9) and legal(edge_shapes(node, nb)) and not notch(node, nb, prev):
-                    dist[nb], prev[nb] = nd, node
-                    heapq.heappush(heap, (nd, nb))
+            if d > dist[node]:
+                continue
+            if node in goals:
+                i, key = goals[node]
+                heapq.heappush(heap, (d + cost(key), next(tick), ("T", i, node, key)))
+            for nb, c in grid.neighbours(node):
+                key = (node, nb)
+                if d + c < dist.get(nb, 1e9) and grid.ok(net, key):
+                    nd = d + c + cost(key)
+                    if nd < dist.get(nb, 1e9):
+                        dist[nb], prev[nb] = nd, node
+                        heapq.heappush(heap, (nd, next(tick), nb))
         if found is None:
-            return False
-        added += access_shapes(x, kind, found[1])
-        node = found
+            return None
+        _, i, node, key = found
+        left.discard(i)
+        added = [key]
         while node not in tree:
-            added += edge_shapes(prev[node], node)
+            p = prev[node]
+            added.append(p if p[0] == "T" else (p, node))
             tree.add(node)
-            node = prev[node]
-        for s in added:
-            sh.add(*s, net)
-        added = []
-    for s in added:
-        sh.add(*s, net)
-    return True
+            if p[0] == "T":
+                break
+            node = p
+        steps += [(k, grid.rects(net, k)) for k in added]
+    fills = notch_fills([r for _, rects in steps for r in rects])
+    return steps + [(("F",) + f[1:5], [f]) for f in fills]
 
 
 # --- the whole cell -----------------------------------------------------------------
