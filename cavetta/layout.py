@@ -78,7 +78,7 @@ def split_chains(devices, end_node):
 class Column:
     n: tuple = None      # (device, left node, right node)
     p: tuple = None
-    p_pass: str = None   # pfet diffusion passing through with no gate (node name)
+    pass_: dict = field(default_factory=dict)   # row -> node whose diffusion passes with no gate
     span: int = 1
     x0: float = 0.0      # left slot x
 
@@ -98,7 +98,8 @@ def span_for(*devs):
 
 def placements(cell):
     """Candidate column orders, best first: keeper/evaluate part, CLK column, output
-    inverter. Scored by width, then split (unshared) gates, then shared gates."""
+    inverter. The evaluate chain may sit left of its end, its last node passing through
+    to the foot. Scored by width, then gate pads beyond one per gate net, then split columns."""
     devs = {d.name: d for d in cell.devices}
     evals = [d for d in cell.devices if d.role == "eval"]
     keeps = [d for d in cell.devices if d.role == "keep"]
@@ -111,20 +112,23 @@ def placements(cell):
                     p_tokens += [None, None]   # break: two columns without pfet (difftap.3)
                 p_tokens += island
             width = max(len(n_chain), len(p_tokens) + 1 if p_tokens else 0)
-            cols = [Column() for _ in range(width)]
-            for i, t in enumerate(n_chain):
-                cols[width - len(n_chain) + i].n = t
-            for i, t in enumerate(p_tokens):
-                cols[width - 1 - len(p_tokens) + i].p = t
-            if p_tokens:
-                cols[-1].p_pass = "X"          # keeps hvt keepers 2 gates from the precharge (hvtp.4)
-            cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
-            cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
-            shared = sum(1 for c in cols if c.n and c.p and c.n[0].g == c.p[0].g)
-            routes = sum(1 for c in cols if c.n and c.p and c.n[0].g != c.p[0].g)
-            key = tuple((c.n and (c.n[0].name, c.n[1]), c.p and (c.p[0].name, c.p[1])) for c in cols)
-            found.append(((width, routes, -shared, key), cols))
-    found.sort(key=lambda f: f[0])
+            for off in range(width - len(n_chain) + 1):
+                cols = [Column() for _ in range(width)]
+                for i, t in enumerate(n_chain):
+                    cols[off + i].n = t
+                for c in cols[off + len(n_chain):]:
+                    c.pass_ = {"n": "F"}
+                for i, t in enumerate(p_tokens):
+                    cols[width - 1 - len(p_tokens) + i].p = t
+                if p_tokens:                   # keeps hvt keepers 2 gates from the precharge (hvtp.4)
+                    cols[-1].pass_ = dict(cols[-1].pass_, p="X")
+                cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
+                cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
+                pads = [c.n[0].g for c in cols if c.n] + [c.p[0].g for c in cols if c.p and not (
+                    c.n and c.n[0].g == c.p[0].g)]
+                split = sum(1 for c in cols if c.n and c.p and c.n[0].g != c.p[0].g)
+                found.append(((width, len(pads) - len(set(pads)), split), cols))
+    found.sort(key=lambda f: f[0])             # stable: ties keep the enumeration order
     return [cols for _, cols in found]
 
 
@@ -134,7 +138,7 @@ def set_spans(cols, widen=()):
     out, x = [], S
     for i, c in enumerate(cols):
         span = span_for(c.n and c.n[0], c.p and c.p[0]) + (1 if i in widen else 0)
-        out.append(Column(n=c.n, p=c.p, p_pass=c.p_pass, span=span, x0=x))
+        out.append(Column(n=c.n, p=c.p, pass_=c.pass_, span=span, x0=x))
         x += span * S
     return out, r3(x + S)
 
@@ -183,8 +187,8 @@ def diffusion(cols):
             if t:
                 d, a, b = t
                 rows[row].append((c.x0, c.x1, a, b, d.w))
-            elif row == "p" and c.p_pass:
-                rows[row].append((c.x0, c.x1, c.p_pass, c.p_pass, None))
+            elif row in c.pass_:
+                rows[row].append((c.x0, c.x1, c.pass_[row], c.pass_[row], None))
     return rows
 
 
@@ -219,9 +223,9 @@ def draw_cell(cell, cols):
         count[net] = count.get(net, 0) + 1
     for net, *_ in terminals:
         count[net] = count.get(net, 0) + 1
-    passes = {(r3(c.x0), c.p_pass) for c in cols if c.p_pass}
+    passes = {(row, r3(c.x0), net) for c in cols for row, net in c.pass_.items()}
     for (row, x), (net, widths) in sorted(slot_nets.items()):
-        if (x, net) in passes and row == "p":
+        if (row, x, net) in passes:
             continue
         if net not in ("VPWR", "VGND") and count[net] < 2:
             continue
