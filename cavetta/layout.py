@@ -5,12 +5,14 @@ Floorplan of every cell (um, y up from VGND):
   nfet row: diff 0.37 .. 0.37+W, one contact per slot, li1 strip, met1 line L0
   gate pads: nfet gates at L_LO, pfet gates at L_HI, shared gates at L_LO
   pfet row: diff P_TOP-W .. P_TOP, li1 strips, met1 lines L4 / L5
-Columns sit on the 0.48 um site grid; contacts ("slots") on site edges, gates between.
+  met2 only: Y_B over the VGND rail, Y_T below the VPWR rail
+Each row's devices sit on the 0.48 um site grid, contacts ("slots") on site edges, gates
+between; the rows are placed independently but for gates that both share (one poly).
 """
 import heapq
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -74,21 +76,28 @@ def split_chains(devices, end_node):
     raise LayoutError("no diffusion chain")
 
 
-@dataclass
-class Column:
-    n: tuple = None      # (device, left node, right node)
-    p: tuple = None
-    pass_: dict = field(default_factory=dict)   # row -> node whose diffusion passes with no gate
+@dataclass(frozen=True)
+class Seg:
+    """A device in its row, or diffusion passing with no gate (dev None), from site x0
+    (counted after the one-site margin) over `span` sites; positions in um below."""
+    row: str
+    dev: object
+    left: str
+    right: str
+    x0: int
     span: int = 1
-    x0: float = 0.0      # left slot x
+
+    @property
+    def xl(self):
+        return r3(S * (1 + self.x0))
+
+    @property
+    def xr(self):
+        return r3(S * (1 + self.x0 + self.span))
 
     @property
     def xc(self):
-        return self.x0 + self.span * S / 2
-
-    @property
-    def x1(self):
-        return self.x0 + self.span * S
+        return r3(S * (1 + self.x0 + self.span / 2))
 
 
 def span_for(*devs):
@@ -97,50 +106,108 @@ def span_for(*devs):
 
 
 def placements(cell):
-    """Candidate column orders, best first: keeper/evaluate part, CLK column, output
-    inverter. The evaluate chain may sit left of its end, its last node passing through
-    to the foot. Scored by width, then gate pads beyond one per gate net, then split columns."""
+    """Candidate placements (lists of Seg), best first. The rows are placed each on its
+    own, right-aligned on the CLK column and the output inverter: the pfet keepers end
+    one site before the precharge (hvtp.4), the evaluate chain may stretch its nodes and
+    pass its end F to the foot, so that nfets and pfets of one input share a gate.
+    Scored by width, then gate pads beyond one per gate net, then stretched sites."""
     devs = {d.name: d for d in cell.devices}
     evals = [d for d in cell.devices if d.role == "eval"]
     keeps = [d for d in cell.devices if d.role == "keep"]
     found = []
-    for n_chain in chains(evals, "F"):
-        for p_islands in split_chains(keeps, "X"):
-            p_tokens = []
-            for i, island in enumerate(p_islands):
-                if i:
-                    p_tokens += [None, None]   # break: two columns without pfet (difftap.3)
-                p_tokens += island
-            width = max(len(n_chain), len(p_tokens) + 1 if p_tokens else 0)
-            for off in range(width - len(n_chain) + 1):
-                cols = [Column() for _ in range(width)]
-                for i, t in enumerate(n_chain):
-                    cols[off + i].n = t
-                for c in cols[off + len(n_chain):]:
-                    c.pass_ = {"n": "F"}
-                for i, t in enumerate(p_tokens):
-                    cols[width - 1 - len(p_tokens) + i].p = t
-                if p_tokens:                   # keeps hvt keepers 2 gates from the precharge (hvtp.4)
-                    cols[-1].pass_ = dict(cols[-1].pass_, p="X")
-                cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
-                cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
-                pads = [c.n[0].g for c in cols if c.n] + [c.p[0].g for c in cols if c.p and not (
-                    c.n and c.n[0].g == c.p[0].g)]
-                split = sum(1 for c in cols if c.n and c.p and c.n[0].g != c.p[0].g)
-                found.append(((width, len(pads) - len(set(pads)), split), cols))
+    for p_islands in split_chains(keeps, "X"):
+        p_tokens = []
+        for i, island in enumerate(p_islands):
+            if i:
+                p_tokens.append(None)          # break: two sites without pfet (difftap.3)
+            p_tokens += island
+        p_len = sum(span_for(t[0]) if t else 2 for t in p_tokens) + (1 if p_tokens else 0)
+        for n_chain in chains(evals, "F"):
+            width = max(p_len, sum(span_for(d) for d, *_ in n_chain))
+            foot, out = span_for(devs["MNFOOT"], devs["MPPRE"]), span_for(devs["MNOUT"], devs["MPOUT"])
+            segs = [Seg("n", devs["MNFOOT"], "F", "VGND", width, foot), Seg("p", devs["MPPRE"], "X", "VPWR", width, foot),
+                    Seg("n", devs["MNOUT"], "VGND", "Z", width + foot, out),
+                    Seg("p", devs["MPOUT"], "VPWR", "Z", width + foot, out)]
+            x = width
+            if p_tokens:
+                x -= 1
+                segs.append(Seg("p", None, "X", "X", x))
+            for t in reversed(p_tokens):
+                x -= span_for(t[0]) if t else 2
+                if t:
+                    segs.append(Seg("p", t[0], t[1], t[2], x, span_for(t[0])))
+            segs += place_n_row(n_chain, width, segs)
+            pads = [gate[0].dev.g if gate[0] else gate[1].dev.g for gate in gates(segs)]
+            found.append(((width, len(pads) - len(set(pads)), sum(g.span for g in segs if g.row == "n" and not g.dev)),
+                          segs))
     found.sort(key=lambda f: f[0])             # stable: ties keep the enumeration order
-    return [cols for _, cols in found]
+    return [segs for _, segs in found]
 
 
-def set_spans(cols, widen=()):
-    """Column spans from gate lengths (one site more for columns in `widen`, which gives
-    the router room) and x positions; returns new columns and the cell width."""
-    out, x = [], S
-    for i, c in enumerate(cols):
-        span = span_for(c.n and c.n[0], c.p and c.p[0]) + (1 if i in widen else 0)
-        out.append(Column(n=c.n, p=c.p, pass_=c.pass_, span=span, x0=x))
-        x += span * S
-    return out, r3(x + S)
+def place_n_row(n_chain, width, p_segs):
+    """The evaluate chain in sites 0..width, its end passing to the foot at `width`:
+    most gates shared with pfets of the same input (an nfet may take its pfet's span),
+    then fewest stretched sites (dynamic programming over the chain's devices)."""
+    centres = {(g.dev.g, 2 * g.x0 + g.span) for g in p_segs if g.dev}
+    best = {0: ((0, 0), None)}        # end site -> ((shared, -stretch), (previous end, start, span))
+    layers = []
+    for i, (d, *_) in enumerate(n_chain):
+        nxt = {}
+        for end, (score, _) in best.items():
+            for span in {span_for(d)} | {g.span for g in p_segs if g.dev and g.dev.g == d.g}:
+                for start in range(end if i else 0, width - span + 1):
+                    sc = (score[0] + ((d.g, 2 * start + span) in centres), score[1] - (start - end if i else 0))
+                    if sc > nxt.get(start + span, ((-1, 0),))[0]:
+                        nxt[start + span] = (sc, (end, start, span))
+        layers.append(nxt)
+        best = nxt
+    end = max(best, key=lambda e: (best[e][0][0], best[e][0][1] - (width - e)))
+    segs = [] if end == width else [Seg("n", None, "F", "F", end, width - end)]
+    for (d, a, b), layer in zip(reversed(n_chain), reversed(layers)):
+        prev, start, span = layer[end][1]
+        if start + span < end:
+            segs.append(Seg("n", None, b, b, start + span, end - start - span))
+        segs.append(Seg("n", d, a, b, start, span))
+        end = prev
+    return segs
+
+
+def shared_with(seg, segs):
+    """The device of the other row whose gate continues this one's (same net, same centre)."""
+    if not seg.dev:
+        return None
+    return next((o for o in segs if o.row != seg.row and o.dev and o.dev.g == seg.dev.g and o.xc == seg.xc), None)
+
+
+def widened(segs, widen=()):
+    """The segments with one more site at each site boundary in
+    `widen` (room for the router): a node there stretches by a gateless site, a device
+    may not straddle it. Returns (segments, cell width in um), or None."""
+    if any(g.dev and g.x0 < k < g.x0 + g.span for g in segs for k in widen):
+        return None
+    out = [replace(g, x0=g.x0 + sum(k <= g.x0 for k in widen), span=g.span + sum(g.x0 < k < g.x0 + g.span for k in widen))
+           for g in segs]
+    out += [Seg(g.row, None, g.right, g.right, k + sum(j < k for j in widen)) for k in widen for g in segs
+            if g.x0 + g.span == k and any(h.row == g.row and h.x0 == k for h in segs)]
+    return out, r3(S * (max(g.x0 + g.span for g in out) + 2))
+
+
+def gates(segs):
+    """Gates as (nfet seg or None, pfet seg or None): a shared gate joins both."""
+    out = [(g, shared_with(g, segs)) for g in segs if g.row == "n" and g.dev]
+    return out + [(None, g) for g in segs if g.row == "p" and g.dev and not shared_with(g, segs)]
+
+
+def gates_clear(segs):
+    """No two gates' poly closer than poly.2 (a shared gate crosses the pad rows)."""
+    polys = []
+    for gate in gates(segs):
+        sh = Shapes()
+        gate_geometry(sh, *gate)
+        polys.append([r for r in sh.rects if r[0] == "poly"])
+    return not any(max(b[1] - a[3], a[1] - b[3]) < tech.POLY_SPACE - 1e-6 and
+                   max(b[2] - a[4], a[2] - b[4]) < tech.POLY_SPACE - 1e-6
+                   for pa, pb in itertools.combinations(polys, 2) for a in pa for b in pb)
 
 
 # --- geometry -------------------------------------------------------------------
@@ -152,11 +219,11 @@ class Shapes:
         self.rects.append((layer, r3(x0), r3(y0), r3(x1), r3(y1), net))
 
 
-def gate_geometry(sh, col):
-    """Poly gates and their contact pads; returns pad terminals (net, x, y, kind)."""
+def gate_geometry(sh, n_seg, p_seg):
+    """Poly of one gate (nfet, pfet or both) and its contact pads; returns pad terminals (net, x, y, kind)."""
     pads = []
-    x = col.xc
-    n, p = col.n and col.n[0], col.p and col.p[0]
+    x = (n_seg or p_seg).xc
+    n, p = n_seg and n_seg.dev, p_seg and p_seg.dev
     hx, hy = PAD_HALF
 
     def pad(net, y, kind):
@@ -165,7 +232,7 @@ def gate_geometry(sh, col):
         sh.add("li1", x - tech.LI_WIDTH / 2, y - LI_PAD_HALF_Y, x + tech.LI_WIDTH / 2, y + LI_PAD_HALF_Y, net)
         pads.append((net, x, y, kind))
 
-    shared = n and p and n.g == p.g
+    shared = n and p
     y_n = L_HI if shared and n.g == "X" else L_LO      # the inverter input joins X above
     if n:
         sh.add("poly", x - n.l / 2, N_BOT - tech.POLY_ENDCAP, x + n.l / 2, y_n, n.g)
@@ -178,38 +245,25 @@ def gate_geometry(sh, col):
     return pads
 
 
-def diffusion(cols):
-    """Per row: list of slots (x, net, devices' widths) and diffusion rectangles."""
-    rows = {"n": [], "p": []}
-    for row in "np":
-        for c in cols:
-            t = getattr(c, row)
-            if t:
-                d, a, b = t
-                rows[row].append((c.x0, c.x1, a, b, d.w))
-            elif row in c.pass_:
-                rows[row].append((c.x0, c.x1, c.pass_[row], c.pass_[row], None))
-    return rows
-
-
-def draw_cell(cell, cols):
+def draw_cell(cell, segs):
     sh = Shapes()
     terminals = []   # (net, x, kind) kind: n | p | lo | hi
-    for c in cols:
-        terminals += [(net, x, kind) for net, x, y, kind in gate_geometry(sh, c)]
+    for gate in gates(segs):
+        terminals += [(net, x, kind) for net, x, y, kind in gate_geometry(sh, *gate)]
     for d in cell.devices:
         lim = N_WMAX if d.row == "n" else P_WMAX
         if d.w > lim + 1e-9:
             raise LayoutError(f"{d.name} W={d.w} exceeds the {lim} um row")
-    slot_nets = {}
-    for row, segs in diffusion(cols).items():
-        pass_w = min((w for *_, w in segs if w), default=None)
-        widths = [w or pass_w for *_, w in segs]
-        for i, (x0, x1, a, b, _) in enumerate(segs):
+    slot_nets, skip = {}, {(g.row, g.xl) for g in segs if not g.dev}   # no contact where a node passes on
+    for row in "np":
+        rs = sorted((g.xl, g.xr, g.left, g.right, g.dev and g.dev.w) for g in segs if g.row == row)
+        pass_w = min((w for *_, w in rs if w), default=None)
+        widths = [w or pass_w for *_, w in rs]
+        for i, (x0, x1, a, b, _) in enumerate(rs):
             w = widths[i]
             ext = []       # a wider neighbour's diffusion stops short of the narrower gate (poly.4)
             for j, xs, xe in ((i - 1, x0 - DIFF_EXT, x0), (i + 1, x1, x1 + DIFF_EXT)):
-                touching = 0 <= j < len(segs) and r3(segs[j][1 if j < i else 0]) == r3(x0 if j < i else x1)
+                touching = 0 <= j < len(rs) and r3(rs[j][1 if j < i else 0]) == r3(x0 if j < i else x1)
                 ext.append((xs, xe, min(w, widths[j]) if touching else w))
             hl = tech.LICON / 2          # keeps 0.25 past the gate (poly.7)
             for xa, xb, we in [(x0 - hl, x1 + hl, w)] + ext:
@@ -218,15 +272,11 @@ def draw_cell(cell, cols):
             for x, net in ((x0, a), (x1, b)):
                 slot_nets.setdefault((row, r3(x)), [net, []])[1].append(w)
     # which slots need a contact: rails, and nets seen more than once (slots or gate pads)
+    slot_nets = {k: v for k, v in slot_nets.items() if k not in skip}
     count = {}
-    for (row, x), (net, _) in slot_nets.items():
+    for net, *_ in list(slot_nets.values()) + terminals:
         count[net] = count.get(net, 0) + 1
-    for net, *_ in terminals:
-        count[net] = count.get(net, 0) + 1
-    passes = {(row, r3(c.x0), net) for c in cols for row, net in c.pass_.items()}
     for (row, x), (net, widths) in sorted(slot_nets.items()):
-        if (row, x, net) in passes:
-            continue
         if net not in ("VPWR", "VGND") and count[net] < 2:
             continue
         w = min(widths)
@@ -486,20 +536,19 @@ MAX_WIDEN, MAX_PLACEMENTS = 2, 6
 
 
 def place_and_route(cell):
-    """The narrowest placement that routes: candidate orders first as they are, then
-    with one or two columns a site wider."""
-    cands = placements(cell)[:MAX_PLACEMENTS]
+    """The narrowest placement that routes: the best candidates first as they are, then
+    with one or two site boundaries a site wider."""
+    cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []
-        for cols in cands:
-            for widen in itertools.combinations(range(len(cols)), extra):
-                placed, width = set_spans(cols, widen)
-                tries.append((width, placed))
-        for width, placed in sorted(tries, key=lambda t: t[0]):
+        for segs in cands:
+            for widen in itertools.combinations(range(1, max(g.x0 + g.span for g in segs)), extra):
+                tries += filter(None, [widened(segs, widen)])
+        for placed, width in sorted(tries, key=lambda t: t[1]):
             sh, terminals = draw_cell(cell, placed)
             if route(sh, terminals, width):
                 return placed, width, sh
-    raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} columns widened")
+    raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
 
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
@@ -508,7 +557,7 @@ BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry 
 def cell_shapes(name, overrides=None):
     """All drawn rectangles of a cell (layer, x0, y0, x1, y1, net) and its width."""
     cell = build(name, overrides)
-    cols, width, sh = place_and_route(cell)
+    segs, width, sh = place_and_route(cell)
     pf, we = tech.platform(), tech.well_edges()
     H = tech.ROW_HEIGHT
     for y in (0.0, H):                                   # rails as the hs cells draw them
@@ -527,15 +576,14 @@ def cell_shapes(name, overrides=None):
     hl = tech.LICON / 2 + tech.NPC_LICON_ENC                                 # (licon.15)
     sh.add("npc", 0, L_LO - hl, width, L_HI + hl)
     runs = []
-    for c in cols:                                                          # hvtp over keepers
-        d = c.p and c.p[0]
+    for g in sorted(segs, key=lambda g: g.x0):                              # hvtp over keepers
+        d = g.dev
         if d and d.model == tech.PFET_HVT:
-            x0, x1 = c.xc - d.l / 2 - tech.VT_GATE_ENC, c.xc + d.l / 2 + tech.VT_GATE_ENC
+            x0, x1 = g.xc - d.l / 2 - tech.VT_GATE_ENC, g.xc + d.l / 2 + tech.VT_GATE_ENC
             if runs and x0 - runs[-1][1] < tech.VT_LAYER_SPACE:
                 runs[-1][1] = x1
             else:
                 runs.append([x0, x1])
-    wp = min(d.w for d in cell.devices if d.model == tech.PFET_HVT) if runs else 0
     for x0, x1 in runs:
         sh.add("hvtp", x0, P_TOP - P_WMAX - tech.VT_GATE_ENC, x1, HVTP_TOP)
     sh.add("areaid.standardc", 0, 0, width, H)

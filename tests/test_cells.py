@@ -84,8 +84,8 @@ class PlantedFaults(unittest.TestCase):
 
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]
-        cols, _, _ = layout.place_and_route(self.cell)
-        slot = next(c.x1 for c in cols if c.n and c.n[2] == f["net"])
+        segs, _, _ = layout.place_and_route(self.cell)
+        slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == f["net"])
         cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, 1.5))
 
         def edit(c):

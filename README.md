@@ -30,10 +30,16 @@ Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds F
 ## Cell floorplan
 Gates sit on the site grid, contacts on site edges. nfets 0.37-0.91 um, pfets 2.05-2.96 um,
 nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
-(0.555; 2.145/2.515) and over each pad row; a maze router joins nets with met1 or met2 along
-those lines and met2 between them, widening a column by a site when a placement does not
-route. Steps that would leave a same-net notch are refused. Keepers (`pfet_01v8_hvt`) stay two gates from any `pfet_01v8`
-(hvtp.4). Input pins are the li1 gate pads, kept free of met1 for the router's access.
+(0.555; 2.145/2.515) and over each pad row, and a met2-only line over each rail. The two rows
+are placed each on its own, right-aligned on the CLK column and the output inverter; an nfet
+and a pfet of one input share one gate (one pad) where their centres meet, which the
+evaluate chain seeks by stretching its nodes. A maze router joins nets with met1 or met2
+along those lines and met2 between them, by negotiated congestion: nets may overlap at a
+price that rises each round, contested steps grow a history cost, until no two nets clash.
+Gaps under the spacing left between shapes of one net are filled. A placement that does
+not route gets a site more at one or two site boundaries. Keepers (`pfet_01v8_hvt`) stay
+a site from any `pfet_01v8` (hvtp.4). Input pins are the li1 gate pads, kept free of met1
+for the router's access.
 
 ## Sizing (R5)
 The keeper's conductance is `s` x the evaluate network's (pfet/nfet 2:1); below minimum W
@@ -49,7 +55,6 @@ netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) 
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
 
 ## Status
-Built and signed off (DRC, LVS, extracted sim at tt/ss): the nand2/3/4, nor2, aoi21/22 and
-oai21/22 `_kj` cells and the nand2/3/4 and nor2 `_kc` cells (`data/cells.yaml`). nor3/nor4
-(both keepers) and the aoi/oai `_kc` cells have schematics but no layout yet: the router
-finds no legal route in their placements. Figures: `reports/slice.md`.
+Built and signed off (DRC, LVS, extracted sim at tt/ss): all twenty cells, the nand2/3/4,
+nor2/3/4, aoi21/22 and oai21/22 functions with both keepers (`data/cells.yaml`).
+Figures: `reports/slice.md`.
