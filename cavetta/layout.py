@@ -5,13 +5,15 @@ Floorplan of every cell (um, y up from VGND):
   nfet row: diff 0.37 .. 0.37+W, one contact per slot, li1 strip, met1 line L0
   gate pads: nfet gates at L_LO, pfet gates at L_HI, shared gates at L_LO
   pfet row: diff P_TOP-W .. P_TOP, li1 strips, met1 lines L4 / L5
-Columns sit on the 0.48 um site grid; contacts ("slots") on site edges, gates between.
+  met2 only: Y_B over the VGND rail, Y_T below the VPWR rail
+Each row's devices sit on the 0.48 um site grid, contacts ("slots") on site edges, gates
+between; the rows are placed independently but for gates that both share (one poly).
 """
 import datetime
 import heapq
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -75,21 +77,28 @@ def split_chains(devices, end_node):
     raise LayoutError("no diffusion chain")
 
 
-@dataclass
-class Column:
-    n: tuple = None      # (device, left node, right node)
-    p: tuple = None
-    p_pass: str = None   # pfet diffusion passing through with no gate (node name)
+@dataclass(frozen=True)
+class Seg:
+    """A device in its row, or diffusion passing with no gate (dev None), from site x0
+    (counted after the one-site margin) over `span` sites; positions in um below."""
+    row: str
+    dev: object
+    left: str
+    right: str
+    x0: int
     span: int = 1
-    x0: float = 0.0      # left slot x
+
+    @property
+    def xl(self):
+        return r3(S * (1 + self.x0))
+
+    @property
+    def xr(self):
+        return r3(S * (1 + self.x0 + self.span))
 
     @property
     def xc(self):
-        return self.x0 + self.span * S / 2
-
-    @property
-    def x1(self):
-        return self.x0 + self.span * S
+        return r3(S * (1 + self.x0 + self.span / 2))
 
 
 def span_for(*devs):
@@ -98,46 +107,108 @@ def span_for(*devs):
 
 
 def placements(cell):
-    """Candidate column orders, best first: keeper/evaluate part, CLK column, output
-    inverter. Scored by width, then split (unshared) gates, then shared gates."""
+    """Candidate placements (lists of Seg), best first. The rows are placed each on its
+    own, right-aligned on the CLK column and the output inverter: the pfet keepers end
+    one site before the precharge (hvtp.4), the evaluate chain may stretch its nodes and
+    pass its end F to the foot, so that nfets and pfets of one input share a gate.
+    Scored by width, then gate pads beyond one per gate net, then stretched sites."""
     devs = {d.name: d for d in cell.devices}
     evals = [d for d in cell.devices if d.role == "eval"]
     keeps = [d for d in cell.devices if d.role == "keep"]
     found = []
-    for n_chain in chains(evals, "F"):
-        for p_islands in split_chains(keeps, "X"):
-            p_tokens = []
-            for i, island in enumerate(p_islands):
-                if i:
-                    p_tokens += [None, None]   # break: two columns without pfet (difftap.3)
-                p_tokens += island
-            width = max(len(n_chain), len(p_tokens) + 1 if p_tokens else 0)
-            cols = [Column() for _ in range(width)]
-            for i, t in enumerate(n_chain):
-                cols[width - len(n_chain) + i].n = t
-            for i, t in enumerate(p_tokens):
-                cols[width - 1 - len(p_tokens) + i].p = t
+    for p_islands in split_chains(keeps, "X"):
+        p_tokens = []
+        for i, island in enumerate(p_islands):
+            if i:
+                p_tokens.append(None)          # break: two sites without pfet (difftap.3)
+            p_tokens += island
+        p_len = sum(span_for(t[0]) if t else 2 for t in p_tokens) + (1 if p_tokens else 0)
+        for n_chain in chains(evals, "F"):
+            width = max(p_len, sum(span_for(d) for d, *_ in n_chain))
+            foot, out = span_for(devs["MNFOOT"], devs["MPPRE"]), span_for(devs["MNOUT"], devs["MPOUT"])
+            segs = [Seg("n", devs["MNFOOT"], "F", "VGND", width, foot), Seg("p", devs["MPPRE"], "X", "VPWR", width, foot),
+                    Seg("n", devs["MNOUT"], "VGND", "Z", width + foot, out),
+                    Seg("p", devs["MPOUT"], "VPWR", "Z", width + foot, out)]
+            x = width
             if p_tokens:
-                cols[-1].p_pass = "X"          # keeps hvt keepers 2 gates from the precharge (hvtp.4)
-            cols.append(Column(n=(devs["MNFOOT"], "F", "VGND"), p=(devs["MPPRE"], "X", "VPWR")))
-            cols.append(Column(n=(devs["MNOUT"], "VGND", "Z"), p=(devs["MPOUT"], "VPWR", "Z")))
-            shared = sum(1 for c in cols if c.n and c.p and c.n[0].g == c.p[0].g)
-            routes = sum(1 for c in cols if c.n and c.p and c.n[0].g != c.p[0].g)
-            key = tuple((c.n and (c.n[0].name, c.n[1]), c.p and (c.p[0].name, c.p[1])) for c in cols)
-            found.append(((width, routes, -shared, key), cols))
-    found.sort(key=lambda f: f[0])
-    return [cols for _, cols in found]
+                x -= 1
+                segs.append(Seg("p", None, "X", "X", x))
+            for t in reversed(p_tokens):
+                x -= span_for(t[0]) if t else 2
+                if t:
+                    segs.append(Seg("p", t[0], t[1], t[2], x, span_for(t[0])))
+            segs += place_n_row(n_chain, width, segs)
+            pads = [gate[0].dev.g if gate[0] else gate[1].dev.g for gate in gates(segs)]
+            found.append(((width, len(pads) - len(set(pads)), sum(g.span for g in segs if g.row == "n" and not g.dev)),
+                          segs))
+    found.sort(key=lambda f: f[0])             # stable: ties keep the enumeration order
+    return [segs for _, segs in found]
 
 
-def set_spans(cols, widen=()):
-    """Column spans from gate lengths (one site more for columns in `widen`, which gives
-    the router room) and x positions; returns new columns and the cell width."""
-    out, x = [], S
-    for i, c in enumerate(cols):
-        span = span_for(c.n and c.n[0], c.p and c.p[0]) + (1 if i in widen else 0)
-        out.append(Column(n=c.n, p=c.p, p_pass=c.p_pass, span=span, x0=x))
-        x += span * S
-    return out, r3(x + S)
+def place_n_row(n_chain, width, p_segs):
+    """The evaluate chain in sites 0..width, its end passing to the foot at `width`:
+    most gates shared with pfets of the same input (an nfet may take its pfet's span),
+    then fewest stretched sites (dynamic programming over the chain's devices)."""
+    centres = {(g.dev.g, 2 * g.x0 + g.span) for g in p_segs if g.dev}
+    best = {0: ((0, 0), None)}        # end site -> ((shared, -stretch), (previous end, start, span))
+    layers = []
+    for i, (d, *_) in enumerate(n_chain):
+        nxt = {}
+        for end, (score, _) in best.items():
+            for span in {span_for(d)} | {g.span for g in p_segs if g.dev and g.dev.g == d.g}:
+                for start in range(end if i else 0, width - span + 1):
+                    sc = (score[0] + ((d.g, 2 * start + span) in centres), score[1] - (start - end if i else 0))
+                    if sc > nxt.get(start + span, ((-1, 0),))[0]:
+                        nxt[start + span] = (sc, (end, start, span))
+        layers.append(nxt)
+        best = nxt
+    end = max(best, key=lambda e: (best[e][0][0], best[e][0][1] - (width - e)))
+    segs = [] if end == width else [Seg("n", None, "F", "F", end, width - end)]
+    for (d, a, b), layer in zip(reversed(n_chain), reversed(layers)):
+        prev, start, span = layer[end][1]
+        if start + span < end:
+            segs.append(Seg("n", None, b, b, start + span, end - start - span))
+        segs.append(Seg("n", d, a, b, start, span))
+        end = prev
+    return segs
+
+
+def shared_with(seg, segs):
+    """The device of the other row whose gate continues this one's (same net, same centre)."""
+    if not seg.dev:
+        return None
+    return next((o for o in segs if o.row != seg.row and o.dev and o.dev.g == seg.dev.g and o.xc == seg.xc), None)
+
+
+def widened(segs, widen=()):
+    """The segments with one more site at each site boundary in
+    `widen` (room for the router): a node there stretches by a gateless site, a device
+    may not straddle it. Returns (segments, cell width in um), or None."""
+    if any(g.dev and g.x0 < k < g.x0 + g.span for g in segs for k in widen):
+        return None
+    out = [replace(g, x0=g.x0 + sum(k <= g.x0 for k in widen), span=g.span + sum(g.x0 < k < g.x0 + g.span for k in widen))
+           for g in segs]
+    out += [Seg(g.row, None, g.right, g.right, k + sum(j < k for j in widen)) for k in widen for g in segs
+            if g.x0 + g.span == k and any(h.row == g.row and h.x0 == k for h in segs)]
+    return out, r3(S * (max(g.x0 + g.span for g in out) + 2))
+
+
+def gates(segs):
+    """Gates as (nfet seg or None, pfet seg or None): a shared gate joins both."""
+    out = [(g, shared_with(g, segs)) for g in segs if g.row == "n" and g.dev]
+    return out + [(None, g) for g in segs if g.row == "p" and g.dev and not shared_with(g, segs)]
+
+
+def gates_clear(segs):
+    """No two gates' poly closer than poly.2 (a shared gate crosses the pad rows)."""
+    polys = []
+    for gate in gates(segs):
+        sh = Shapes()
+        gate_geometry(sh, *gate)
+        polys.append([r for r in sh.rects if r[0] == "poly"])
+    return not any(max(b[1] - a[3], a[1] - b[3]) < tech.POLY_SPACE - 1e-6 and
+                   max(b[2] - a[4], a[2] - b[4]) < tech.POLY_SPACE - 1e-6
+                   for pa, pb in itertools.combinations(polys, 2) for a in pa for b in pb)
 
 
 # --- geometry -------------------------------------------------------------------
@@ -148,25 +219,12 @@ class Shapes:
     def add(self, layer, x0, y0, x1, y1, net=None):
         self.rects.append((layer, r3(x0), r3(y0), r3(x1), r3(y1), net))
 
-    def clashes(self, layer, x0, y0, x1, y1, net):
-        s = SPACING.get(layer)
-        for l, a0, b0, a1, b1, n in self.rects:
-            if l != layer or n is None:
-                continue
-            gx = max(a0 - x1, x0 - a1)
-            gy = max(b0 - y1, y0 - b1)
-            if n != net and gx < s - 1e-6 and gy < s - 1e-6:
-                return True
-            if n == net and gx < -1e-6 and 1e-6 < gy < s - 1e-6:
-                return True            # a notch between shapes of one net on adjacent lines
-        return False
 
-
-def gate_geometry(sh, col):
-    """Poly gates and their contact pads; returns pad terminals (net, x, y, kind)."""
+def gate_geometry(sh, n_seg, p_seg):
+    """Poly of one gate (nfet, pfet or both) and its contact pads; returns pad terminals (net, x, y, kind)."""
     pads = []
-    x = col.xc
-    n, p = col.n and col.n[0], col.p and col.p[0]
+    x = (n_seg or p_seg).xc
+    n, p = n_seg and n_seg.dev, p_seg and p_seg.dev
     hx, hy = PAD_HALF
 
     def pad(net, y, kind):
@@ -175,7 +233,7 @@ def gate_geometry(sh, col):
         sh.add("li1", x - tech.LI_WIDTH / 2, y - LI_PAD_HALF_Y, x + tech.LI_WIDTH / 2, y + LI_PAD_HALF_Y, net)
         pads.append((net, x, y, kind))
 
-    shared = n and p and n.g == p.g
+    shared = n and p
     y_n = L_HI if shared and n.g == "X" else L_LO      # the inverter input joins X above
     if n:
         sh.add("poly", x - n.l / 2, N_BOT - tech.POLY_ENDCAP, x + n.l / 2, y_n, n.g)
@@ -188,38 +246,25 @@ def gate_geometry(sh, col):
     return pads
 
 
-def diffusion(cols):
-    """Per row: list of slots (x, net, devices' widths) and diffusion rectangles."""
-    rows = {"n": [], "p": []}
-    for row in "np":
-        for c in cols:
-            t = getattr(c, row)
-            if t:
-                d, a, b = t
-                rows[row].append((c.x0, c.x1, a, b, d.w))
-            elif row == "p" and c.p_pass:
-                rows[row].append((c.x0, c.x1, c.p_pass, c.p_pass, None))
-    return rows
-
-
-def draw_cell(cell, cols):
+def draw_cell(cell, segs):
     sh = Shapes()
     terminals = []   # (net, x, kind) kind: n | p | lo | hi
-    for c in cols:
-        terminals += [(net, x, kind) for net, x, y, kind in gate_geometry(sh, c)]
+    for gate in gates(segs):
+        terminals += [(net, x, kind) for net, x, y, kind in gate_geometry(sh, *gate)]
     for d in cell.devices:
         lim = N_WMAX if d.row == "n" else P_WMAX
         if d.w > lim + 1e-9:
             raise LayoutError(f"{d.name} W={d.w} exceeds the {lim} um row")
-    slot_nets = {}
-    for row, segs in diffusion(cols).items():
-        pass_w = min((w for *_, w in segs if w), default=None)
-        widths = [w or pass_w for *_, w in segs]
-        for i, (x0, x1, a, b, _) in enumerate(segs):
+    slot_nets, skip = {}, {(g.row, g.xl) for g in segs if not g.dev}   # no contact where a node passes on
+    for row in "np":
+        rs = sorted((g.xl, g.xr, g.left, g.right, g.dev and g.dev.w) for g in segs if g.row == row)
+        pass_w = min((w for *_, w in rs if w), default=None)
+        widths = [w or pass_w for *_, w in rs]
+        for i, (x0, x1, a, b, _) in enumerate(rs):
             w = widths[i]
             ext = []       # a wider neighbour's diffusion stops short of the narrower gate (poly.4)
             for j, xs, xe in ((i - 1, x0 - DIFF_EXT, x0), (i + 1, x1, x1 + DIFF_EXT)):
-                touching = 0 <= j < len(segs) and r3(segs[j][1 if j < i else 0]) == r3(x0 if j < i else x1)
+                touching = 0 <= j < len(rs) and r3(rs[j][1 if j < i else 0]) == r3(x0 if j < i else x1)
                 ext.append((xs, xe, min(w, widths[j]) if touching else w))
             hl = tech.LICON / 2          # keeps 0.25 past the gate (poly.7)
             for xa, xb, we in [(x0 - hl, x1 + hl, w)] + ext:
@@ -228,15 +273,11 @@ def draw_cell(cell, cols):
             for x, net in ((x0, a), (x1, b)):
                 slot_nets.setdefault((row, r3(x)), [net, []])[1].append(w)
     # which slots need a contact: rails, and nets seen more than once (slots or gate pads)
+    slot_nets = {k: v for k, v in slot_nets.items() if k not in skip}
     count = {}
-    for (row, x), (net, _) in slot_nets.items():
+    for net, *_ in list(slot_nets.values()) + terminals:
         count[net] = count.get(net, 0) + 1
-    for net, *_ in terminals:
-        count[net] = count.get(net, 0) + 1
-    passes = {(r3(c.x0), c.p_pass) for c in cols if c.p_pass}
     for (row, x), (net, widths) in sorted(slot_nets.items()):
-        if (x, net) in passes and row == "p":
-            continue
         if net not in ("VPWR", "VGND") and count[net] < 2:
             continue
         w = min(widths)
@@ -267,10 +308,13 @@ V1_M1 = (tech.VIA / 2 + tech.M1_VIA_ENC2, tech.VIA / 2 + tech.M1_VIA_ENC)   # (v
 V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # (m2.4, m2.5)
 
 
-ALL_LINES = (L0, L_LO, L_HI, L4, L5)
+M1_LINES = (L0, L_LO, L_HI, L4, L5)
+Y_B = r3(L0 - V1_M2[1] - tech.M2_SPACE - tech.M2_WIDTH / 2)   # met2 only, over VGND (m2.2)
+Y_T = r3(L5 + V1_M2[1] + tech.M2_SPACE + tech.M2_WIDTH / 2)   # met2 only, below VPWR (m2.2)
+M2_LINES = (Y_B,) + M1_LINES + (Y_T,)
 VIA_COST, M2_ALONG_COST = 0.5, 1.5      # met1 along the lines is preferred
-NOTCH_LOOKBACK = 3                       # path steps checked for same-net notches
-ROUTE_ORDERS = 24                        # net orders tried per placement
+ROUTE_ROUNDS = 12                        # rounds of negotiated congestion
+PRES_START, PRES_GROWTH, HIST_STEP = 0.5, 2.0, 0.5     # price of sharing, its growth, history
 
 
 def access_shapes(x, kind, y):
@@ -301,91 +345,191 @@ def edge_shapes(a, b):
 
 
 def route(sh, terminals, width):
-    """Maze-route every net with more than one terminal on a grid of 0.24 um columns by
-    the met1 lines, met1 or met2 along a line and met2 across; nets tried in several orders."""
+    """Route every net with more than one terminal on a grid of 0.24 um columns by the
+    lines: met1 or met2 along a line, met2 across. Negotiated congestion: nets may
+    overlap at a price that grows each round, plus a history cost on contested steps,
+    until no two nets clash. The cell's own shapes and terminal contacts are hard."""
     nets = {}
     for net, x, kind in terminals:
         nets.setdefault(net, []).append((r3(x), kind))
-    reserved = Shapes()        # contact spots of single-line terminals, kept for their own net
-    for net, pts in nets.items():
+    fixed = Index(sh.rects)
+    for net, pts in nets.items():     # contact spots of single-line terminals, kept for their net
         for x, kind in pts:
             if len(LINES[kind]) == 1:
-                reserved.rects += [(l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2]]
+                fixed.add_all((l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2])
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
     xs = [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
-    for order in itertools.islice(itertools.permutations(todo), ROUTE_ORDERS):
-        trial = Shapes(list(sh.rects))
-        if all(route_net(trial, reserved, net, nets[net], xs) for net in order):
-            sh.rects[:] = trial.rects
+    grid = Grid(xs, fixed)
+    routes, hist, pres = {}, {}, PRES_START
+    for _ in range(ROUTE_ROUNDS):
+        for net in todo:
+            others = Index(r for n, steps in routes.items() if n != net for _, rects in steps for r in rects)
+            steps = route_net(grid, others, hist, pres, net, nets[net])
+            if steps is None:
+                return False
+            routes[net] = steps
+        everything = Index(r for steps in routes.values() for _, rects in steps for r in rects)
+        contested = [key for steps in routes.values() for key, rects in steps
+                     if any(everything.hits(r) or grid.fixed.hits(r) for r in rects)]
+        if not contested:
+            sh.rects += [r for steps in routes.values() for _, rects in steps for r in rects]
             return True
+        for key in contested:
+            hist[key] = hist.get(key, 0) + HIST_STEP
+        pres *= PRES_GROWTH
     return False
 
 
-def route_net(sh, reserved, net, terms, xs):
-    def legal(shapes):
-        return not any(sh.clashes(*s, net) or reserved.clashes(*s, net) for s in shapes)
+def clash(a, b):
+    """Rectangles (layer, x0, y0, x1, y1, net) of different nets closer than the layer's spacing."""
+    s = SPACING.get(a[0])
+    if s is None or a[0] != b[0] or b[5] is None or a[5] == b[5]:
+        return False
+    return max(b[1] - a[3], a[1] - b[3]) < s - 1e-6 and max(b[2] - a[4], a[2] - b[4]) < s - 1e-6
 
-    def neighbours(node):
+
+def notch_fills(rects):
+    """Metal filling each gap narrower than the spacing between two shapes of one net
+    that face each other (m1.2, m2.2), unless a shape of the net already covers it."""
+    fills = []
+    while True:
+        new = []
+        metal = [r for r in rects + fills if r[0] in ("met1", "met2")]
+        for a, b in itertools.combinations(metal, 2):
+            if a[0] != b[0]:
+                continue
+            s = SPACING[a[0]]
+            lo_x, hi_x = sorted((a, b), key=lambda r: r[1])
+            lo_y, hi_y = sorted((a, b), key=lambda r: r[2])
+            gx, gy = hi_x[1] - lo_x[3], hi_y[2] - lo_y[4]
+            if gx < -1e-6 and 1e-6 < gy < s - 1e-6:
+                g = (a[0], max(a[1], b[1]), lo_y[4], min(a[3], b[3]), hi_y[2], a[5])
+            elif gy < -1e-6 and 1e-6 < gx < s - 1e-6:
+                g = (a[0], lo_x[3], max(a[2], b[2]), hi_x[1], min(a[4], b[4]), a[5])
+            else:
+                continue
+            if not any(c[0] == g[0] and c[1] <= g[1] + 1e-6 and c[2] <= g[2] + 1e-6 and
+                       c[3] >= g[3] - 1e-6 and c[4] >= g[4] - 1e-6 for c in metal + new):
+                new.append(g)
+        if not new:
+            return fills
+        fills += new
+
+
+class Index:
+    """Rectangles bucketed by layer and x, for the spacing checks."""
+    BUCKET = 0.5
+
+    def __init__(self, rects=()):
+        self.buckets = {}
+        self.add_all(rects)
+
+    def add_all(self, rects):
+        for r in rects:
+            for k in range(int(r[1] // self.BUCKET), int(r[3] // self.BUCKET) + 1):
+                self.buckets.setdefault((r[0], k), []).append(r)
+
+    def near(self, r):
+        s = SPACING.get(r[0], 0)
+        for k in range(int((r[1] - s) // self.BUCKET), int((r[3] + s) // self.BUCKET) + 1):
+            yield from self.buckets.get((r[0], k), ())
+
+    def hits(self, r):
+        return any(clash(r, b) for b in self.near(r))
+
+    def nets_hit(self, r):
+        return {b[5] for b in self.near(r) if clash(r, b)}
+
+
+class Grid:
+    """The routing grid: nodes (x, line y, metal), steps with their shapes, each step's
+    legality against the cell's fixed shapes (cached per net)."""
+
+    def __init__(self, xs, fixed):
+        self.xs, self.at, self.fixed, self.legal = xs, {x: i for i, x in enumerate(xs)}, fixed, {}
+
+    def neighbours(self, node):
         x, y, m = node
-        i = xs.index(x)
+        i = self.at[x]
         for k in (i - 1, i + 1):
-            if 0 <= k < len(xs):
-                yield (xs[k], y, m), abs(xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
-        yield (x, y, 3 - m), VIA_COST
+            if 0 <= k < len(self.xs):
+                yield (self.xs[k], y, m), abs(self.xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
+        if y in M1_LINES:
+            yield (x, y, 3 - m), VIA_COST
         if m == 2:
-            for y2 in ALL_LINES:
+            for y2 in M2_LINES:
                 if y2 != y:
                     yield (x, y2, 2), abs(y2 - y)
 
-    def notch(node, nb, prev):
-        """A step whose shapes leave a notch with the path's own last steps."""
-        recent, a = Shapes(), node
-        for _ in range(NOTCH_LOOKBACK):
-            if a not in prev:
-                break
-            recent.rects += [(l, *r, net) for l, *r in edge_shapes(prev[a], a)]
-            a = prev[a]
-        return any(recent.clashes(*s, net) for s in edge_shapes(node, nb))
+    def rects(self, net, key):
+        """Shapes of a step (a, b) or of a terminal's access ("T", x, kind, y)."""
+        shapes = access_shapes(*key[1:]) if key[0] == "T" else edge_shapes(*key)
+        return [(l, *map(r3, r), net) for l, *r in shapes]
 
-    tree = set()
-    first, rest = terms[0], terms[1:]
-    starts = [(first[0], y, 1) for y in LINES[first[1]] if legal(access_shapes(first[0], first[1], y))]
-    if not starts:
-        return False
-    added = []
-    tree = {starts[0]}
-    added += access_shapes(first[0], first[1], starts[0][1])
-    for x, kind in sorted(rest, key=lambda t: abs(t[0] - first[0])):
-        goals = {(x, y, 1) for y in LINES[kind] if legal(access_shapes(x, kind, y))}
-        dist, prev, heap = {n: 0.0 for n in tree}, {}, [(0.0, n) for n in tree]
-        found = None
+    def ok(self, net, key):
+        if (net, key) not in self.legal:
+            self.legal[net, key] = not any(self.fixed.hits(r) for r in self.rects(net, key))
+        return self.legal[net, key]
+
+
+def route_net(grid, others, hist, pres, net, terms):
+    """One net as a tree of steps [(key, rects)], grown from its first terminal to the
+    nearest unconnected one; other nets' shapes are allowed at a price. None if a
+    terminal cannot be reached at all."""
+    steps = []
+
+    def cost(key):
+        rects = grid.rects(net, key)
+        hit = set().union(*(others.nets_hit(r) for r in rects))
+        return pres * len(hit) + hist.get(key, 0)
+
+    def access(i):
+        x, kind = terms[i]
+        return [((x, y, 1), ("T", x, kind, y)) for y in LINES[kind] if grid.ok(net, ("T", x, kind, y))]
+
+    tree, left = set(), set(range(1, len(terms)))
+    tick = itertools.count()
+    while left:
+        goals = {node: (i, key) for i in left for node, key in access(i)}
+        if tree:
+            dist, prev = {n: 0.0 for n in tree}, {}
+        else:                         # start from the first terminal's contacts
+            starts = access(0)
+            dist, prev = {n: cost(k) for n, k in starts}, {n: k for n, k in starts}
+        heap, found = [(d, next(tick), n) for n, d in dist.items()], None
         while heap:
-            d, node = heapq.heappop(heap)
-            if d > dist.get(node, 1e9):
-                continue
-            if node in goals:
+            d, _, node = heapq.heappop(heap)
+            if node[0] == "T":
                 found = node
                 break
-            for nb, c in neighbours(node):
-                nd = d + c
-                if nd < dist.get(nb, 1e9) and legal(edge_shapes(node, nb)) and not notch(node, nb, prev):
-                    dist[nb], prev[nb] = nd, node
-                    heapq.heappush(heap, (nd, nb))
+            if d > dist[node]:
+                continue
+            if node in goals:
+                i, key = goals[node]
+                heapq.heappush(heap, (d + cost(key), next(tick), ("T", i, node, key)))
+            for nb, c in grid.neighbours(node):
+                key = (node, nb)
+                if d + c < dist.get(nb, 1e9) and grid.ok(net, key):
+                    nd = d + c + cost(key)
+                    if nd < dist.get(nb, 1e9):
+                        dist[nb], prev[nb] = nd, node
+                        heapq.heappush(heap, (nd, next(tick), nb))
         if found is None:
-            return False
-        added += access_shapes(x, kind, found[1])
-        node = found
+            return None
+        _, i, node, key = found
+        left.discard(i)
+        added = [key]
         while node not in tree:
-            added += edge_shapes(prev[node], node)
+            p = prev[node]
+            added.append(p if p[0] == "T" else (p, node))
             tree.add(node)
-            node = prev[node]
-        for s in added:
-            sh.add(*s, net)
-        added = []
-    for s in added:
-        sh.add(*s, net)
-    return True
+            if p[0] == "T":
+                break
+            node = p
+        steps += [(k, grid.rects(net, k)) for k in added]
+    fills = notch_fills([r for _, rects in steps for r in rects])
+    return steps + [(("F",) + f[1:5], [f]) for f in fills]
 
 
 # --- the whole cell -----------------------------------------------------------------
@@ -393,20 +537,19 @@ MAX_WIDEN, MAX_PLACEMENTS = 2, 6
 
 
 def place_and_route(cell):
-    """The narrowest placement that routes: candidate orders first as they are, then
-    with one or two columns a site wider."""
-    cands = placements(cell)[:MAX_PLACEMENTS]
+    """The narrowest placement that routes: the best candidates first as they are, then
+    with one or two site boundaries a site wider."""
+    cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []
-        for cols in cands:
-            for widen in itertools.combinations(range(len(cols)), extra):
-                placed, width = set_spans(cols, widen)
-                tries.append((width, placed))
-        for width, placed in sorted(tries, key=lambda t: t[0]):
+        for segs in cands:
+            for widen in itertools.combinations(range(1, max(g.x0 + g.span for g in segs)), extra):
+                tries += filter(None, [widened(segs, widen)])
+        for placed, width in sorted(tries, key=lambda t: t[1]):
             sh, terminals = draw_cell(cell, placed)
             if route(sh, terminals, width):
                 return placed, width, sh
-    raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} columns widened")
+    raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
 
 GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical
@@ -416,7 +559,7 @@ BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry 
 def cell_shapes(name, overrides=None):
     """All drawn rectangles of a cell (layer, x0, y0, x1, y1, net) and its width."""
     cell = build(name, overrides)
-    cols, width, sh = place_and_route(cell)
+    segs, width, sh = place_and_route(cell)
     pf, we = tech.platform(), tech.well_edges()
     H = tech.ROW_HEIGHT
     for y in (0.0, H):                                   # rails as the hs cells draw them
@@ -435,15 +578,14 @@ def cell_shapes(name, overrides=None):
     hl = tech.LICON / 2 + tech.NPC_LICON_ENC                                 # (licon.15)
     sh.add("npc", 0, L_LO - hl, width, L_HI + hl)
     runs = []
-    for c in cols:                                                          # hvtp over keepers
-        d = c.p and c.p[0]
+    for g in sorted(segs, key=lambda g: g.x0):                              # hvtp over keepers
+        d = g.dev
         if d and d.model == tech.PFET_HVT:
-            x0, x1 = c.xc - d.l / 2 - tech.VT_GATE_ENC, c.xc + d.l / 2 + tech.VT_GATE_ENC
+            x0, x1 = g.xc - d.l / 2 - tech.VT_GATE_ENC, g.xc + d.l / 2 + tech.VT_GATE_ENC
             if runs and x0 - runs[-1][1] < tech.VT_LAYER_SPACE:
                 runs[-1][1] = x1
             else:
                 runs.append([x0, x1])
-    wp = min(d.w for d in cell.devices if d.model == tech.PFET_HVT) if runs else 0
     for x0, x1 in runs:
         sh.add("hvtp", x0, P_TOP - P_WMAX - tech.VT_GATE_ENC, x1, HVTP_TOP)
     sh.add("areaid.standardc", 0, 0, width, H)
