@@ -2,6 +2,7 @@
 routed GDS (Magic and KLayout DRC), OpenSTA with parasitics, and reports/block.md.
 Runs under build/orfs; nothing of it is committed."""
 import json
+import os
 import re
 import shutil
 import time
@@ -18,8 +19,11 @@ HS_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
 def orfs(target):
+    """ORFS in its own make, serial (its steps parallelise inside openroad), free of our
+    make's job flags."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", target],
-        DESIGN, target, "openroad-flow-scripts", timeout=3600)
+        DESIGN, f"openroad-flow-scripts {target}", "make", timeout=3600, env=env)
 
 
 def step_times():

@@ -33,9 +33,10 @@ def settle(ramp, load_pf):
 
 PUSHOUT = 0.10           # setup: CLK->Z may grow by this fraction
 GLITCH = sim.GLITCH      # hold / fall setup: Z stays below this fraction of VDD
-BISECT_STEPS = 10
+BISECT_STEPS = 8        # 2 ns / 2^8: 8 ps resolution
 LEAD_RANGE = (-1.0e-9, 1.0e-9)
 CONSTRAINT_LOAD_PF = 0.005
+MAX_STEP = "20p"         # caps the time step in the flat parts; edges are step-controlled
 
 
 def table_indices():
@@ -88,7 +89,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens):
         return out + [f"alterparam tin={tin:.5g}"]
 
     def run_tran(stop):
-        return ["reset", f"tran 2p {stop} 0 20p"]
+        return ["reset", f"tran 5p {stop} 0 {MAX_STEP}"]
 
     # CLK -> Z arcs and transition energies
     for i, s in enumerate(slews):

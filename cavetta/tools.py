@@ -43,6 +43,8 @@ def require_tool(tool, cell="-", stage="setup"):
 def run(cmd, cell, stage, tool, cwd=None, timeout=1800, env=None, check=True):
     """Run a tool; on failure raise CavettaError with the first lines of its own message."""
     require_tool(tool, cell, stage)
+    if tool == "ngspice" and cwd:   # one thread per session (default 2): parallelism is make -j's
+        Path(cwd, ".spiceinit").write_text("set num_threads=1\n")
     try:
         proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
                               timeout=timeout, env=env)

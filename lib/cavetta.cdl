@@ -41,6 +41,29 @@ XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.54 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
 .ends dmn_nor2_kj
+* dmn_nor3_kj: footed domino nor3, keeper kj
+.subckt dmn_nor3_kj A B C CLK Z VPWR VGND VPB VNB
+XMNA X A F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.54 L=1
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+.ends dmn_nor3_kj
+* dmn_nor4_kj: footed domino nor4, keeper kj
+.subckt dmn_nor4_kj A B C D CLK Z VPWR VGND VPB VNB
+XMNA X A F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMND X D F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.54 L=1
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+.ends dmn_nor4_kj
 * dmn_aoi21_kj: footed domino aoi21, keeper kj
 .subckt dmn_aoi21_kj A1 A2 B1 CLK Z VPWR VGND VPB VNB
 XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
@@ -141,3 +164,93 @@ XMPKB K1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.26
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nor2_kc
+* dmn_nor3_kc: footed domino nor3, keeper kc
+.subckt dmn_nor3_kc A B C CLK Z VPWR VGND VPB VNB
+XMNA X A F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.19
+XMPKA K0 A K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.19
+XMPKB K1 B K2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.19
+XMPKC K2 C VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.19
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_nor3_kc
+* dmn_nor4_kc: footed domino nor4, keeper kc
+.subckt dmn_nor4_kc A B C D CLK Z VPWR VGND VPB VNB
+XMNA X A F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMND X D F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.16
+XMPKA K0 A K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.16
+XMPKB K1 B K2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.16
+XMPKC K2 C K3 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.16
+XMPKD K3 D VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.16
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_nor4_kc
+* dmn_aoi21_kc: footed domino aoi21, keeper kc
+.subckt dmn_aoi21_kc A1 A2 B1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 N1 A2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 X B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA2 K0 A2 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB1 K1 B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_aoi21_kc
+* dmn_aoi22_kc: footed domino aoi22, keeper kc
+.subckt dmn_aoi22_kc A1 A2 B1 B2 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 N1 A2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 X B1 N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB2 N2 B2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA2 K0 A2 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB1 K1 B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB2 K1 B2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_aoi22_kc
+* dmn_oai21_kc: footed domino oai21, keeper kc
+.subckt dmn_oai21_kc A1 A2 B1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 X A2 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 N1 B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA2 K1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB1 K0 B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_oai21_kc
+* dmn_oai22_kc: footed domino oai22, keeper kc
+.subckt dmn_oai22_kc A1 A2 B1 B2 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 X A2 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 N1 B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB2 N1 B2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKA2 K1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB1 K0 B1 K2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMPKB2 K2 B2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.39
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_oai22_kc

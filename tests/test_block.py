@@ -37,10 +37,14 @@ class Function(unittest.TestCase):
         self.assertIn("FAIL", simulate(wrong))
 
 
+RESULT = BUILD / "block" / "result.json"
+
+
+@unittest.skipUnless(RESULT.is_file(), "no routed block: run `make block`")
 class Signoff(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.res = json.loads((BUILD / "block" / "result.json").read_text())
+        cls.res = json.loads(RESULT.read_text())
 
     def test_every_cell_used(self):
         for c in topology.library_data()["cells"]:

@@ -95,6 +95,12 @@ with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) aga
 reference model (`tests/cases/tb_cmp4.v`).
 
 ## Status
-Built and signed off (DRC, LVS, extracted sim at tt/ss): all twenty cells, the nand2/3/4,
-nor2/3/4, aoi21/22 and oai21/22 functions with both keepers (`data/cells.yaml`).
-Figures: `reports/slice.md`.
+Built and signed off (DRC, LVS, extracted sim at tt/ss, views): all twenty cells, the
+nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers (`data/cells.yaml`).
+Figures: `reports/slice.md`, `lib/datasheets/`.
+
+The block is not yet signed off. cmp4 synthesises, places and passes CTS with all 20
+cells, but TritonRoute's detailed route stalls at about 44 met1 shorts and spacing
+violations where it reaches our met1 pins. With li1 pins instead, it finds no pin access:
+our own mcons occupy the pads. So `make block` is separate from `make test`. The block's
+functional test runs in `make test`.
