@@ -66,7 +66,18 @@ def _fix(cell, path, pins):
         raise CavettaError(cell, "extract", "magic", f"pins not extracted as ports: {sorted(missing)}")
     text = re.sub(r"^\.subckt\s.*$", f".subckt {cell} {' '.join(port_order(cell, ports))}",
                   text, count=1, flags=re.M)
-    path.write_text(text)
+    path.write_text(canonical_caps(text))
+
+
+def canonical_caps(text):
+    """Magic writes coupling capacitors in hash order; sort and renumber them so that a
+    rebuild gives the same netlist (and ngspice the same numbers to the last digit)."""
+    lines = text.splitlines()
+    idx = [i for i, l in enumerate(lines) if re.match(r"C\d+\s", l)]
+    caps = sorted(lines[i].split(None, 1)[1] for i in idx)
+    for k, (i, body) in enumerate(zip(idx, caps)):
+        lines[i] = f"C{k} {body}"
+    return "\n".join(lines) + "\n"
 
 
 def extract(cell, gds=None):
