@@ -38,8 +38,8 @@ along those lines and met2 between them, by negotiated congestion: nets may over
 price that rises each round, contested steps grow a history cost, until no two nets clash.
 Gaps under the spacing left between shapes of one net are filled. A placement that does
 not route gets a site more at one or two site boundaries. Keepers (`pfet_01v8_hvt`) stay
-a site from any `pfet_01v8` (hvtp.4). Input pins are the li1 gate pads, kept free of met1
-for the router's access.
+a site from any `pfet_01v8` (hvtp.4). A pin is its net's met1 and met2 where the net has
+met1 (a block router then lands on metal, not beside our mcons), else its li1 gate pads.
 
 ## Sizing (R5)
 The keeper's conductance is `s` x the evaluate network's (pfet/nfet 2:1); below minimum W
