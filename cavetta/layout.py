@@ -71,7 +71,7 @@ def split_chains(devices, end_node):
         for first in itertools.combinations(devices, k):
             rest = [d for d in devices if d not in first]
             for tail in chains(rest, end_node):
-                for node in {n for d in first for n in (d.s, d.d)}:
+                for node in sorted({n for d in first for n in (d.s, d.d)}):   # sorted: str hashes vary per run
                     for head in chains(first, node):
                         return [[head, tail]]
     raise LayoutError("no diffusion chain")
