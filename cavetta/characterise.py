@@ -12,7 +12,6 @@ Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
 """
 import itertools
 import json
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -158,7 +157,6 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens):
                  ("hold_rise", 1, t_fall50, f"meas tran d max v(z) from={t_fall50 - st / 2:.5g} to={stop}",
                   f"d < {GLITCH * vdd:g}"))
         for name, rising, edge, meas, ok in kinds:
-            start = vec if rising else vec          # falling: starts at the sensitising vector
             sign = "-" if name.startswith("setup") else "+"
             # lead > 0: input 50 % point before the edge (setup); after the edge (hold)
             lines += [f"set lo = {LEAD_RANGE[0]:g}", f"set hi = {LEAD_RANGE[1]:g}"]
@@ -166,7 +164,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens):
                 lines += ["let mid = ($lo + $hi) / 2",
                           f"let tin = {edge:.6g} {sign} mid - {r_mid / 2:.6g}",
                           "alterparam tin = $&tin"]
-                lines += [l for l in setup(start, p, rising, 0) if not l.startswith("alterparam tin")]
+                lines += [l for l in setup(vec, p, rising, 0) if not l.startswith("alterparam tin")]
                 lines += base + run_tran(stop) + ["let d = 1", meas,
                                                   f"if {ok}", "set hi = \"$&mid\"", "else",
                                                   "set lo = \"$&mid\"", "end", "destroy all"]
