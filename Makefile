@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells chars views block test check-env report clean
+.PHONY: library cells chars views block test check-env report clean optimise optimise-report
 library: check-env $(VENV)/.stamp
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
 	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
@@ -36,6 +36,15 @@ check-env:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "error: '$$t' not found on PATH (see README)"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT is not set or has no sky130A"; exit 1; }
 	@test -d "$$FLOW_HOME/platforms/sky130hs" || { echo "error: FLOW_HOME is not set or has no platforms/sky130hs"; exit 1; }
+
+# the optimiser (README, Optimiser): search every cell (and the whole lattice of the grid
+# cells), write the chosen knobs to data/knobs.yaml and reports/optimise.md; a rerun
+# continues from build/opt's cache. Then `make library` rebuilds the optimised cells.
+optimise: check-env $(VENV)/.stamp
+	$(PY) -m cavetta optimise --grid --apply
+
+optimise-report: $(VENV)/.stamp
+	$(PY) -m cavetta optimise-report
 
 # the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md);
 # not yet part of `make test`: its detailed route is not clean (see README, Status)

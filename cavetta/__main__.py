@@ -1,4 +1,4 @@
-"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells --cell C [--gds FILE]"""
+"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells|optimise|evaluate --cell C [--gds FILE]"""
 import argparse
 import sys
 
@@ -7,10 +7,14 @@ from .tools import CavettaError
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
-    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells"])
+    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
+                                       "optimise", "optimise-report", "evaluate"])
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
+    ap.add_argument("--knobs", help="evaluate: knob values as JSON")
+    ap.add_argument("--grid", action="store_true", help="optimise: also evaluate the whole lattice of the grid_cells")
+    ap.add_argument("--apply", action="store_true", help="optimise: write the chosen knobs to data/knobs.yaml")
     a = ap.parse_args(argv)
     from . import characterise, flow, report, sim, topology
     from .verify import drc, extract, lvs
@@ -25,9 +29,30 @@ def main(argv=None):
         elif a.command == "block":
             from . import block
             block.run_block()
+        elif a.command == "optimise":
+            from . import optimise
+            for name in a.cell or topology.library_data()["cells"]:
+                optimise.optimise(name, grid=a.grid and name in optimise.settings()["grid_cells"])
+            if a.apply:
+                optimise.apply(a.cell or topology.library_data()["cells"])
+            from . import optimise_report
+            optimise_report.write(topology.library_data()["cells"])
+        elif a.command == "optimise-report":
+            from . import optimise_report
+            optimise_report.write(a.cell or topology.library_data()["cells"])
+        elif a.command == "evaluate":
+            import json
+            from . import optimise
+            from .tools import BUILD, ROOT
+            if BUILD == ROOT / "build":
+                raise CavettaError(a.cell[0] if a.cell else "-", "optimise", "cavetta",
+                                   "evaluate writes a candidate's views: set CAVETTA_BUILD to its own folder")
+            for name in a.cell:
+                print(json.dumps(optimise.evaluate_here(name, json.loads(a.knobs))))
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
-        for name in a.cell if a.command not in ("report", "cells", "views", "block") else []:
+        for name in a.cell if a.command not in ("report", "cells", "views", "block",
+                                                          "optimise", "optimise-report", "evaluate") else []:
             if a.command == "cell":
                 flow.run_cell(name)
             elif a.command == "char":

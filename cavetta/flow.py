@@ -9,14 +9,14 @@ from .verify import drc, extract, lvs
 from .views import lef
 
 
-def write_views(name):
+def write_views(name, overrides=None):
     """Schematic CDL, GDS and LEF macro of one cell (CDL and GDS both from the topology,
-    never from each other; the LEF from the drawn shapes)."""
-    cell = topology.build(name)
+    never from each other; the LEF from the drawn shapes); `overrides` replace knobs."""
+    cell = topology.build(name, overrides)
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
     with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
         try:
-            _, width, sh = layout.write_gds(name, tmp)
+            _, width, sh = layout.write_gds(name, tmp, overrides)
         except layout.LayoutError as e:
             raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
     write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, sh))

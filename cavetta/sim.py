@@ -19,6 +19,7 @@ CAP_WINDOW = 300e-12  # CLK charge integrated from the rising edge start over th
 LOW, HIGH = 0.1, 0.9  # logic thresholds, fraction of VDD
 GLITCH = 0.1         # max Z during an f=0 evaluate, fraction of VDD
 DIP = 0.05           # max drop of Z below its running max after it passed 50 % VDD
+NOISE_DROP = 0.1     # noise margin: X may fall by the same 10 % VDD the function check allows Z
 FAIL_TEXT = ("timestep too small", "simulation(s) aborted", "singular matrix",
              "fatal", "could not find", "unknown subckt", "error on line", "no such vector")
 
@@ -35,7 +36,30 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.4g} {v:g}" for t, v in points) + ")"
 
 
-def deck(cell, netlist, corner, load_ff, probe):
+def dynamic_node(netlist):
+    """The dynamic node X of a schematic or extracted netlist: the precharge pfet's
+    (sky130_fd_pr__pfet_01v8 gated by CLK) terminal that is not VPWR."""
+    for line in Path(netlist).read_text().splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][0] in "Xx" and f[5] == "sky130_fd_pr__pfet_01v8" and f[2].split(".")[0] == "CLK":
+            return next(n for n in (f[1], f[3]) if n.split(".")[0] != "VPWR")
+    raise CavettaError(Path(netlist).stem, "sim", "cavetta", f"no precharge pfet in {netlist}")
+
+
+def noise_bench(cell, netlist, vdd):
+    """DC input noise margin of the dynamic node (an instance of its own, own supply):
+    CLK high, every input at one DC level Vn swept up from 0; the margin is the Vn at
+    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset)."""
+    x = f"xnm.{dynamic_node(netlist).lower()}"
+    conn = {p: "vn" for p in cell.inputs} | {"CLK": "vddn", "Z": "zn", "VPWR": "vddn",
+                                              "VPB": "vddn", "VGND": "vss", "VNB": "vss"}
+    inst = [f"Vddn vddn 0 {vdd}", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
+            f"Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
+    ctrl = [f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1"]
+    return inst, ctrl
+
+
+def deck(cell, netlist, corner, load_ff, probe, noise=False):
     lib, temp, vdd = CORNERS[corner]
     vecs, toggle, quiet = sequence(cell)
     ncyc = len(vecs)
@@ -58,7 +82,9 @@ def deck(cell, netlist, corner, load_ff, probe):
     conn = {p: f"in_{p}" for p in cell.inputs} | {"CLK": "clk", "Z": "z", "VPWR": "vdd",
                                                    "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
     lines += [f"Xdut {' '.join(conn[p] for p in cell.pins)} {cell.name}",
-              f"Cload z 0 {load_ff:g}f", ".control",
+              f"Cload z 0 {load_ff:g}f"]
+    noise_inst, noise_ctrl = noise_bench(cell, netlist, vdd) if noise else ([], [])
+    lines += noise_inst + [".control",
               f"tran 1p {ncyc * PERIOD:.4g} 0 5p",
               "let pclk = -v(clk)*i(vclk)", "let idd = -i(vdd)", "let iclk = -i(vclk)"]
     half = vdd / 2
@@ -76,7 +102,7 @@ def deck(cell, netlist, corner, load_ff, probe):
                   f"meas tran eclk_{tag} integ pclk from={a:.5g} to={b:.5g}"]
     r = quiet * PERIOD + PERIOD / 2
     lines += [f"meas tran qclk integ iclk from={r:.5g} to={r + CAP_WINDOW:.5g}",
-              "set wr_singlescale", "wrdata wave.txt v(z) v(clk)", "echo BENCH_DONE",
+              "set wr_singlescale", "wrdata wave.txt v(z) v(clk)"] + noise_ctrl + ["echo BENCH_DONE",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", vecs, toggle, quiet
 
@@ -107,13 +133,14 @@ def logic(v, vdd):
     return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else "x"
 
 
-def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None):
-    """One ngspice session for `cell_name` at `corner`; returns the measurement dict."""
+def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, noise=False, wd=None):
+    """One ngspice session for `cell_name` at `corner` (with the DC noise margin if `noise`);
+    returns the measurement dict."""
     t_start = time.time()
     cell = topology.build(cell_name)
     _, temp, vdd = CORNERS[corner]
-    text, vecs, toggle, quiet = deck(cell, netlist_path, corner, load_ff, probe)
-    wd = BUILD / "sim" / cell_name / corner
+    text, vecs, toggle, quiet = deck(cell, netlist_path, corner, load_ff, probe, noise)
+    wd = wd or BUILD / "sim" / cell_name / corner
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "wave.txt").unlink(missing_ok=True)
     write_atomic(wd / "bench.sp", text)
@@ -167,7 +194,8 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None):
             "delays": {"eval_rise_ps": wr[0], "eval_vector": wr[1],
                        "pre_fall_ps": wf_[0], "pre_vector": wf_[1]},
             "energies": {"toggle": energies["tog"], "quiet": energies["qui"]},
-            "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start}
+            "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start,
+            **({"noise_margin_v": m.get("vnoise")} if noise else {})}
 
 
 def main_sim(cell, netlist, corners=("tt", "ss")):
