@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells chars views block test check-env report clean optimise optimise-report
+.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells
 library: check-env $(VENV)/.stamp
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
 	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
@@ -41,7 +41,13 @@ check-env:
 # cells), write the chosen knobs to data/knobs.yaml and reports/optimise.md; a rerun
 # continues from build/opt's cache. Then `make library` rebuilds the optimised cells.
 optimise: check-env $(VENV)/.stamp
-	$(PY) -m cavetta optimise --grid --apply
+	$(MAKE) opt-cells CELLS="$$($(PY) -m cavetta cells)"
+	$(PY) -m cavetta optimise-report --apply
+
+opt-cells: $(addprefix build/opt/,$(addsuffix /summary.json,$(CELLS)))
+
+build/opt/%/summary.json: data/optimise.yaml $(VENV)/.stamp
+	$(PY) -m cavetta optimise --grid --cell $*
 
 optimise-report: $(VENV)/.stamp
 	$(PY) -m cavetta optimise-report

@@ -14,7 +14,7 @@ def main(argv=None):
     ap.add_argument("--netlist")
     ap.add_argument("--knobs", help="evaluate: knob values as JSON")
     ap.add_argument("--grid", action="store_true", help="optimise: also evaluate the whole lattice of the grid_cells")
-    ap.add_argument("--apply", action="store_true", help="optimise: write the chosen knobs to data/knobs.yaml")
+    ap.add_argument("--apply", action="store_true", help="optimise-report: first write the chosen knobs to data/knobs.yaml")
     a = ap.parse_args(argv)
     from . import characterise, flow, report, sim, topology
     from .verify import drc, extract, lvs
@@ -33,13 +33,12 @@ def main(argv=None):
             from . import optimise
             for name in a.cell or topology.library_data()["cells"]:
                 optimise.optimise(name, grid=a.grid and name in optimise.settings()["grid_cells"])
-            if a.apply:
-                optimise.apply(a.cell or topology.library_data()["cells"])
-            from . import optimise_report
-            optimise_report.write(topology.library_data()["cells"])
         elif a.command == "optimise-report":
-            from . import optimise_report
-            optimise_report.write(a.cell or topology.library_data()["cells"])
+            from . import optimise, optimise_report
+            cells = a.cell or topology.library_data()["cells"]
+            if a.apply:
+                optimise.apply(cells)
+            optimise_report.write(cells)
         elif a.command == "evaluate":
             import json
             from . import optimise

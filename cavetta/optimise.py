@@ -10,6 +10,7 @@ The search is a pattern search on the lattice from the rule-of-thumb start: all 
 neighbours of the best point are evaluated in parallel, the best feasible one is taken,
 until no neighbour improves.
 """
+import hashlib
 import itertools
 import json
 import math
@@ -35,6 +36,19 @@ TERMS = ("clk_cap_ff", "energy_fj", "delay_ps", "width_sites")
 @lru_cache(None)
 def settings():
     return yaml.safe_load(DATA.read_text())
+
+
+@lru_cache(None)
+def source_hash():
+    """Fingerprint of what a candidate's figures depend on besides its knobs (the flow's
+    code, the cell list, the sizing reference); cache records of another one are stale."""
+    h = hashlib.sha256()
+    for p in sorted((ROOT / "cavetta").rglob("*.py")):
+        if not p.name.startswith("optimise"):
+            h.update(p.read_bytes())
+    h.update((ROOT / "data" / "cells.yaml").read_bytes())
+    h.update(json.dumps(topology.knob_data()["reference"], sort_keys=True).encode())
+    return h.hexdigest()[:12]
 
 
 def space(name):
@@ -95,7 +109,8 @@ class Evaluator:
             for line in self.cache_file.read_text().splitlines():
                 if line.strip():
                     rec = json.loads(line)
-                    self.cache[key(rec["knobs"])] = rec
+                    if rec.get("source") == source_hash():
+                        self.cache[key(rec["knobs"])] = rec
         self.workers = workers or os.cpu_count()
         self.lock = threading.Lock()
         self.requested = set()   # distinct candidates this run asked for (cached or not)
@@ -113,6 +128,7 @@ class Evaluator:
         else:
             rec = {"knobs": knobs, "status": "fail", "error": first_lines(proc.stderr or proc.stdout, 3)}
         rec["wall_s"] = round(time.time() - t0, 1)
+        rec["source"] = source_hash()
         with self.lock:
             self.cache[k] = rec
             with open(self.cache_file, "a") as f:

@@ -8,7 +8,7 @@ import yaml
 
 from cavetta import layout, sim, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
-from cavetta.verify import drc, extract, lvs
+from cavetta.verify import drc, extract, lvs, xor
 
 CELLS = topology.library_data()["cells"]
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
@@ -109,3 +109,20 @@ class PlantedFaults(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class KitXor(unittest.TestCase):
+    """R16: an XOR of diff, poly and met1 finds no cell equal to a kit cell."""
+
+    def test_no_cell_equals_a_kit_cell(self):
+        for name in CELLS:
+            self.assertEqual(xor.equal_kit_cells(name), [], name)
+
+    def test_renamed_kit_cell_is_caught(self):
+        kit = xor.kit_cells()["sky130_fd_sc_hs__nand2_1"].copy(CELL, deep_copy=True)
+        lib = gdstk.Library()
+        lib.add(kit.flatten())
+        out = BUILD / "faults" / "kit_copy" / f"{CELL}.gds"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(out))
+        self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1"])
