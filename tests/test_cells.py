@@ -107,10 +107,6 @@ class PlantedFaults(unittest.TestCase):
             topology.build(CELL, {"w_eval": 0.2})
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class KitXor(unittest.TestCase):
     """R16: an XOR of diff, poly and met1 finds no cell equal to a kit cell."""
 
@@ -126,3 +122,7 @@ class KitXor(unittest.TestCase):
         out.parent.mkdir(parents=True, exist_ok=True)
         lib.write_gds(str(out))
         self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1"])
+
+
+if __name__ == "__main__":
+    unittest.main()
