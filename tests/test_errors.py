@@ -1,0 +1,79 @@
+"""Bad input gets one clear error and loses nothing (level: command line): each case exits
+non-zero with a message naming the cell, stage and tool, and leaves the cell's outputs
+and the committed views as they were."""
+import hashlib
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from cavetta.tools import BUILD, ROOT
+
+CELL = "dmn_nand2_kj"
+KEPT = [ROOT / "lib" / "cavetta__tt_025C_1v80.lib", ROOT / "lib" / "cavetta.lef",
+        BUILD / "char" / f"{CELL}.json", BUILD / "results" / f"{CELL}.json",
+        BUILD / "gds" / f"{CELL}.gds", BUILD / "ext" / CELL / f"{CELL}_rc.spice"]
+
+
+def digest():
+    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in KEPT}
+
+
+def fake_tool(folder, name, script):
+    path = Path(folder) / name
+    path.write_text("#!/bin/sh\n" + script + "\n")
+    path.chmod(0o755)
+
+
+class CommandErrors(unittest.TestCase):
+    def cavetta(self, args, env_change=None, drop=()):
+        env = {k: v for k, v in os.environ.items() if k not in drop} | (env_change or {})
+        before = digest()
+        p = subprocess.run([sys.executable, "-m", "cavetta", *args], cwd=ROOT, env=env,
+                           capture_output=True, text=True, timeout=900)
+        self.assertEqual(digest(), before, f"outputs changed by {args}")
+        self.assertEqual(p.returncode, 2, p.stdout[-500:] + p.stderr[-500:])
+        self.assertEqual(len([l for l in p.stderr.splitlines() if l.startswith("error:")]), 1, p.stderr)
+        return p.stderr
+
+    def test_unknown_cell(self):
+        self.assertIn("[dmn_nand9_kj] topology (cavetta): unknown cell", self.cavetta(["cell", "--cell", "dmn_nand9_kj"]))
+
+    def test_knob_outside_range(self):
+        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"s": 1.5}'],
+                           {"CAVETTA_BUILD": tempfile.mkdtemp()})
+        self.assertIn(f"[{CELL}] sizing (cavetta): knob s=1.5 outside [0, 1]", err)
+
+    def test_width_below_minimum_names_the_rule(self):
+        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"w_eval": 0.3}'],
+                           {"CAVETTA_BUILD": tempfile.mkdtemp()})
+        self.assertIn("w_eval=0.3 um below the 0.42 um minimum (difftap.2", err)
+
+    def test_missing_tool(self):
+        with tempfile.TemporaryDirectory() as d:
+            err = self.cavetta(["drc", "--cell", CELL], {"PATH": d})
+        self.assertIn(f"[{CELL}] drc (magic): 'magic' not found on PATH", err)
+
+    def test_missing_pdk_root(self):
+        self.assertIn("PDK_ROOT is not set", self.cavetta(["char", "--cell", CELL], drop=("PDK_ROOT",)))
+
+    def test_crashing_tool(self):
+        with tempfile.TemporaryDirectory() as d:
+            fake_tool(d, "ngspice", "echo 'Segmentation fault' >&2; kill -SEGV $$")
+            err = self.cavetta(["char", "--cell", CELL], {"PATH": f"{d}:{os.environ['PATH']}"})
+        self.assertIn(f"[{CELL}] characterise (ngspice)", err)
+        self.assertIn("Segmentation fault", err)
+
+    def test_simulation_that_does_not_converge(self):
+        with tempfile.TemporaryDirectory() as d:
+            fake_tool(d, "ngspice", "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'; "
+                                    "echo 'tran simulation(s) aborted'; exit 1")
+            err = self.cavetta(["sim", "--cell", CELL], {"PATH": f"{d}:{os.environ['PATH']}"})
+        self.assertIn(f"[{CELL}] sim (ngspice)", err)
+        self.assertIn("Timestep too small", err)
+
+
+if __name__ == "__main__":
+    unittest.main()
