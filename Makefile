@@ -59,7 +59,7 @@ block: library
 	$(PY) -m unittest tests.test_block -v
 
 test: library
-	$(PY) -m unittest discover -s tests -t . -v
+	$(PY) -m tests.run
 
 clean:
 	rm -rf build

@@ -1,0 +1,83 @@
+"""The test command (`make test`, CI): every test by level, then a summary: per gate the
+cells that passed, the planted damage kinds caught, the wall time of each stage; the last
+line is `N passed, N failed`."""
+import json
+import sys
+import time
+import unittest
+
+from cavetta import topology
+from cavetta.tools import BUILD
+
+GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 == r["drc"].get("magic_array"),
+         "DRC klayout (taps, array)": lambda r: r["drc"].get("klayout_taps") == 0 == r["drc"].get("klayout_array"),
+         "LVS netgen": lambda r: r["lvs"] == "match",
+         "extracted sim = Verilog, tt": lambda r: r["sim"]["tt"]["function_ok"],
+         "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"]}
+
+
+class Recorder(unittest.TextTestResult):
+    def __init__(self, *a, **k):
+        super().__init__(*a, **k)
+        self.times, self.outcome = {}, {}
+
+    def startTest(self, test):
+        self._t0 = time.time()
+        super().startTest(test)
+
+    def stopTest(self, test):
+        self.times[test.id()] = time.time() - self._t0
+        self.outcome.setdefault(test.id(), "pass")
+        super().stopTest(test)
+
+    def addFailure(self, test, err):
+        self.outcome[test.id()] = "fail"
+        super().addFailure(test, err)
+
+    def addError(self, test, err):
+        self.outcome[test.id()] = "fail"
+        super().addError(test, err)
+
+    def addSkip(self, test, reason):
+        self.outcome[test.id()] = "skip"
+        super().addSkip(test, reason)
+
+
+def summary(res):
+    out = ["", "== summary =="]
+    cells = topology.library_data()["cells"]
+    results = {c: json.loads(p.read_text()) for c in cells if (p := BUILD / "results" / f"{c}.json").is_file()}
+    out.append("gate                            cells passed / total")
+    for gate, ok in GATES.items():
+        out.append(f"  {gate:<30} {sum(ok(r) for r in results.values()):>3} / {len(cells)}")
+    chars = sum((BUILD / "char" / f"{c}.json").is_file() for c in cells)
+    out.append(f"  {'characterised (tt, ss)':<30} {chars:>3} / {len(cells)}")
+    damage = {t: o for t, o in res.outcome.items() if "caught" in t.rsplit(".", 1)[-1]}
+    out.append(f"damage kinds caught / planted: {sum(o == 'pass' for o in damage.values())} / {len(damage)}")
+    for t, o in sorted(damage.items()):
+        out.append(f"  {'caught' if o == 'pass' else o.upper():<7} {t.rsplit('.', 1)[-1]}")
+    stage_s = {}
+    for r in results.values():
+        for k, v in r["times_s"].items():
+            stage_s[k] = stage_s.get(k, 0) + v
+    out.append("cell flow, seconds summed over cells: " + ", ".join(f"{k} {v:.0f}" for k, v in stage_s.items()))
+    levels = {}
+    for t, s in res.times.items():
+        levels[t.split(".")[1]] = levels.get(t.split(".")[1], 0) + s
+    out.append("tests, wall seconds by level: " + ", ".join(f"{k} {v:.0f}" for k, v in levels.items()))
+    n = {o: sum(v == o for v in res.outcome.values()) for o in ("pass", "fail", "skip")}
+    out.append(f"{n['skip']} skipped")
+    out.append(f"{n['pass']} passed, {n['fail']} failed")
+    return "\n".join(out)
+
+
+def main():
+    suite = unittest.defaultTestLoader.discover("tests", top_level_dir=".")
+    runner = unittest.TextTestRunner(verbosity=2, resultclass=Recorder, stream=sys.stdout)
+    res = runner.run(suite)
+    print(summary(res), flush=True)
+    return 0 if res.wasSuccessful() else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
