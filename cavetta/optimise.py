@@ -97,6 +97,14 @@ def figures(r, width):
 
 
 # --- cache and parallel evaluation ------------------------------------------------
+def records(name, source):
+    """Cached candidate records of `name` made by the code with fingerprint `source`
+    (all of them if `source` is None)."""
+    path = OPT / name / "cache.jsonl"
+    lines = path.read_text().splitlines() if path.is_file() else []
+    return [rec for rec in map(json.loads, filter(str.strip, lines)) if source in (None, rec.get("source"))]
+
+
 class Evaluator:
     """Evaluates candidates of one cell in parallel processes, through the cache."""
 
@@ -104,13 +112,7 @@ class Evaluator:
         self.name, self.dir = name, OPT / name
         self.dir.mkdir(parents=True, exist_ok=True)
         self.cache_file = self.dir / "cache.jsonl"
-        self.cache = {}
-        if self.cache_file.is_file():
-            for line in self.cache_file.read_text().splitlines():
-                if line.strip():
-                    rec = json.loads(line)
-                    if rec.get("source") == source_hash():
-                        self.cache[key(rec["knobs"])] = rec
+        self.cache = {key(rec["knobs"]): rec for rec in records(name, source_hash())}
         self.workers = workers or os.cpu_count()
         self.lock = threading.Lock()
         self.requested = set()   # distinct candidates this run asked for (cached or not)
@@ -224,7 +226,7 @@ def optimise(name, grid=False):
     batch_cost = lambda kl: [cost(r, ref) for r in ev.batch(kl)]
     progress(name, "search", t0)
     best, best_cost = pattern_search(space(name), start, batch_cost)
-    out = {"cell": name, "start": start, "chosen": best, "cost": best_cost,
+    out = {"cell": name, "source": source_hash(), "start": start, "chosen": best, "cost": best_cost,
            "floor_v": settings()["noise_floor"] * ref["noise_margin_v"],
            "start_figures": ref, "chosen_figures": ev.cache[key(best)]["figures"],
            "evaluations": len(ev.requested), "wall_s": round(time.time() - t0, 1),

@@ -69,8 +69,8 @@ def plots(rows):
     for function, group in by_function.items():
         fig, ax = plt.subplots(figsize=(5, 3.5))
         for r in group:
-            ev = optimise.Evaluator(r["cell"], workers=1)
-            pts = [(rec["knobs"]["s"], optimise.cost(rec, r["start_figures"])) for rec in ev.cache.values()]
+            recs = optimise.records(r["cell"], r.get("source"))
+            pts = [(rec["knobs"]["s"], optimise.cost(rec, r["start_figures"])) for rec in recs]
             pts = [(s, c) for s, c in pts if not math.isinf(c)]
             ax.scatter([p[0] for p in pts], [p[1] for p in pts], s=10, label=topology.split_name(r["cell"])[1])
             ax.scatter([r["chosen"]["s"]], [r["cost"]], marker="*", s=120, edgecolor="k")
