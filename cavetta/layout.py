@@ -30,6 +30,7 @@ DIFF_EXT = tech.LICON / 2 + tech.LICON_DIFF_ENC                                 
 N_LICON_Y = N_BOT + tech.LICON_DIFF_ENC2                                                  # (licon.5c)
 P_LICON_TOPS = (P_TOP - tech.LICON_DIFF_ENC2, P_TOP - tech.LICON_DIFF_ENC2 - tech.LICON - tech.LICON_SPACE)
 HVTP_TOP = tech.ROW_HEIGHT - tech.VT_LAYER_SPACE / 2                                      # (hvtp.2) vs mirrored row
+CUTS = ("mcon", "via")
 SPACING = {"li1": tech.LI_SPACE, "met1": tech.M1_SPACE, "met2": tech.M2_SPACE,
            "mcon": tech.MCON_SPACE, "via": tech.VIA_SPACE, "poly": tech.POLY_SPACE}
 
@@ -164,11 +165,11 @@ def place_n_row(n_chain, width, p_segs):
         best = nxt
     end = max(best, key=lambda e: (best[e][0][0], best[e][0][1] - (width - e)))
     segs = [] if end == width else [Seg("n", None, "F", "F", end, width - end)]
-    for (d, a, b), layer in zip(reversed(n_chain), reversed(layers)):
+    for i, ((d, a, b), layer) in reversed(list(enumerate(zip(n_chain, layers)))):
         prev, start, span = layer[end][1]
-        if start + span < end:
-            segs.append(Seg("n", None, b, b, start + span, end - start - span))
         segs.append(Seg("n", d, a, b, start, span))
+        if i and start > prev:                       # a stretched node
+            segs.append(Seg("n", None, a, a, prev, start - prev))
         end = prev
     return segs
 
@@ -181,15 +182,24 @@ def shared_with(seg, segs):
 
 
 def widened(segs, widen=()):
-    """The segments with one more site at each site boundary in
-    `widen` (room for the router): a node there stretches by a gateless site, a device
-    may not straddle it. Returns (segments, cell width in um), or None."""
-    if any(g.dev and g.x0 < k < g.x0 + g.span for g in segs for k in widen):
+    """The segments with one more site at each site boundary in `widen` (room for the
+    router): a node there stretches by a gateless site. In a row where a device straddles
+    the boundary, the site goes in at that device's right end instead; gates shared by
+    the rows must stay aligned. Returns (segments, cell width in um), or None."""
+    out, moved = [], {}
+    for row in "np":
+        rs = [g for g in segs if g.row == row]
+        ks = [next((g.x0 + g.span for g in rs if g.dev and g.x0 < k < g.x0 + g.span), k) for k in widen]
+        if len(set(ks)) < len(ks):
+            return None
+        for g in rs:
+            moved[g] = replace(g, x0=g.x0 + sum(k <= g.x0 for k in ks),
+                               span=g.span + sum(g.x0 < k < g.x0 + g.span for k in ks))
+        out += [moved[g] for g in rs]
+        out += [Seg(row, None, g.right, g.right, k + sum(j < k for j in ks)) for k in ks for g in rs
+                if g.x0 + g.span == k and any(h.x0 == k for h in rs)]
+    if any(moved[g].xc != moved[p].xc for g in segs if g.row == "n" and g.dev for p in [shared_with(g, segs)] if p):
         return None
-    out = [replace(g, x0=g.x0 + sum(k <= g.x0 for k in widen), span=g.span + sum(g.x0 < k < g.x0 + g.span for k in widen))
-           for g in segs]
-    out += [Seg(g.row, None, g.right, g.right, k + sum(j < k for j in widen)) for k in widen for g in segs
-            if g.x0 + g.span == k and any(h.row == g.row and h.x0 == k for h in segs)]
     return out, r3(S * (max(g.x0 + g.span for g in out) + 2))
 
 
@@ -215,6 +225,7 @@ def gates_clear(segs):
 @dataclass
 class Shapes:
     rects: list = field(default_factory=list)     # (layer, x0, y0, x1, y1, net)
+    pins: dict = field(default_factory=dict)      # signal net -> its met2 pin pad (x0, y0, x1, y1)
 
     def add(self, layer, x0, y0, x1, y1, net=None):
         self.rects.append((layer, r3(x0), r3(y0), r3(x1), r3(y1), net))
@@ -344,6 +355,11 @@ def edge_shapes(a, b):
     return [("met2", xa - V1_M2[0], min(ya, yb), xa + V1_M2[0], max(ya, yb))]   # as wide as a via pad
 
 
+def columns(width):
+    """Routing columns: every half site, a site in from each cell edge."""
+    return [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
+
+
 def route(sh, terminals, width):
     """Route every net with more than one terminal on a grid of 0.24 um columns by the
     lines: met1 or met2 along a line, met2 across. Negotiated congestion: nets may
@@ -359,8 +375,7 @@ def route(sh, terminals, width):
                 fixed.add_all((l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2])
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
-    xs = [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
-    grid = Grid(xs, fixed)
+    grid = Grid(columns(width), fixed)
     routes, hist, pres = {}, {}, PRES_START
     for _ in range(ROUTE_ROUNDS):
         for net in todo:
@@ -382,9 +397,10 @@ def route(sh, terminals, width):
 
 
 def clash(a, b):
-    """Rectangles (layer, x0, y0, x1, y1, net) of different nets closer than the layer's spacing."""
+    """Rectangles (layer, x0, y0, x1, y1, net) of different nets closer than the layer's
+    spacing; cuts (ct.2, via.2) of any net, unless they are the same cut."""
     s = SPACING.get(a[0])
-    if s is None or a[0] != b[0] or b[5] is None or a[5] == b[5]:
+    if s is None or a[0] != b[0] or b[5] is None or (a[5] == b[5] and (a[0] not in CUTS or a[1:5] == b[1:5])):
         return False
     return max(b[1] - a[3], a[1] - b[3]) < s - 1e-6 and max(b[2] - a[4], a[2] - b[4]) < s - 1e-6
 
@@ -532,6 +548,73 @@ def route_net(grid, others, hist, pres, net, terms):
     return steps + [(("F",) + f[1:5], [f]) for f in fills]
 
 
+# --- pin pads: where a block router lands ------------------------------------------
+PIN_PAD = (tech.VIA2 / 2 + tech.M2_VIA2_ENC, tech.VIA2 / 2 + tech.M2_VIA2_ENC2)   # (via2.4, via2.4a)
+
+
+def pad_stack(sh, net, x, y, terminals):
+    """Shapes that bring `net` up to a met2 pin pad centred at (x, y): none below met2 if
+    the net's met2 is there, a via1 if its met1 is, mcon + met1 + via1 on its li1 gate pad;
+    None if the net has none of these there."""
+    def on(layer):
+        return any(l == layer and n == net and a <= x <= c and b <= y <= d for l, a, b, c, d, n in sh.rects)
+    pad = [("met2", x - PIN_PAD[0], y - PIN_PAD[1], x + PIN_PAD[0], y + PIN_PAD[1])]
+    if on("met2"):
+        return pad
+    via1 = edge_shapes((x, y, 1), (x, y, 2))
+    if on("met1"):
+        return via1 + pad
+    for n, tx, kind in terminals:
+        if n == net and kind in ("lo", "hi") and r3(tx) == x and LINES[kind][0] == y:
+            return access_shapes(x, kind, y) + via1 + pad
+    return None
+
+
+def reserve_input_pads(sh, nets, terminals):
+    """Before routing: a pin pad stack on each input's first gate pad, so that the cell's
+    own routes keep clear of it. False if two stacks clash."""
+    for net in nets:
+        x, kind = next((x, kind) for n, x, kind in terminals if n == net and kind in ("lo", "hi"))
+        y = LINES[kind][0]
+        new = [(l, *map(r3, r), net) for l, *r in pad_stack(sh, net, r3(x), y, terminals)]
+        if any(Index(sh.rects).hits(r) for r in new):
+            return False
+        sh.rects += new
+        sh.pins[net] = new[-1][1:5]
+    return True
+
+
+def pin_pads(sh, nets, terminals, width):
+    """One met2 pin pad per signal net (the LEF pin: a block router drops its via2 on it),
+    clear of every other net's metal and cuts; pads spread apart, on met2 tracks (site
+    centres) first. False if a net has no such spot."""
+    for net in nets:
+        others = Index(sh.rects)
+        own = [r for r in sh.rects if r[5] == net]
+        best = None
+        for x in columns(width):
+            for y in sorted(set(M2_LINES)):
+                stack = pad_stack(sh, net, x, y, terminals)
+                if stack is None:
+                    continue
+                new = [(l, *map(r3, r), net) for l, *r in stack]
+                new = [r for r in new if r not in own]
+                metal = [r for r in own + new if r[0] in ("met1", "met2")]
+                new += [f for f in notch_fills(metal) if f not in own]
+                if any(others.hits(r) for r in new):
+                    continue
+                spread = min([math.dist((x, y), ((a + c) / 2, (b + d) / 2)) for a, b, c, d in sh.pins.values()] + [1.0])
+                score = (r3(x / S - 0.5) % 1 == 0, min(spread, 1.0), -len(new), -x, -y)
+                if best is None or score > best[0]:
+                    best = (score, new, (x, y))
+        if best is None:
+            return False
+        _, new, (x, y) = best
+        sh.rects += new
+        sh.pins[net] = tuple(r3(v) for v in (x - PIN_PAD[0], y - PIN_PAD[1], x + PIN_PAD[0], y + PIN_PAD[1]))
+    return True
+
+
 # --- the whole cell -----------------------------------------------------------------
 MAX_WIDEN, MAX_PLACEMENTS = 2, 6
 
@@ -547,7 +630,8 @@ def place_and_route(cell):
                 tries += filter(None, [widened(segs, widen)])
         for placed, width in sorted(tries, key=lambda t: t[1]):
             sh, terminals = draw_cell(cell, placed)
-            if route(sh, terminals, width):
+            if (reserve_input_pads(sh, cell.inputs + ["CLK"], terminals) and route(sh, terminals, width)
+                    and pin_pads(sh, ["Z"], terminals, width)):
                 return placed, width, sh
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
@@ -646,12 +730,9 @@ def design_to_gds(design, name, width, sh, cell, path):
 
 
 def pin_shapes(cell, sh):
-    """Signal pins: the net's met1 and met2 shapes where it has met1 (so a block router
-    lands on metal, clear of our contacts), else its li1 shapes; rails: met1 as in the hs LEF."""
-    pins = {}
-    for net in cell.inputs + ["CLK", "Z"]:
-        layers = ("met1", "met2") if any(l == "met1" and n == net for l, *_, n in sh.rects) else ("li1",)
-        pins[net] = [(l, x0, y0, x1, y1) for l, x0, y0, x1, y1, n in sh.rects if n == net and l in layers]
+    """Signal pins: the net's met2 pin pad (the rest of its metal is OBS in the LEF);
+    rails: met1 as in the hs LEF."""
+    pins = {net: [("met2", *sh.pins[net])] for net in cell.inputs + ["CLK", "Z"]}
     for net in ("VPWR", "VGND"):
         pins[net] = [(l, x0, y0, x1, y1) for l, x0, y0, x1, y1, n in sh.rects
                      if n == net and l == "met1" and x0 == 0]

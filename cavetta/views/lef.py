@@ -14,15 +14,15 @@ def rect(r):
 
 
 def obstructions(sh, pins):
-    """Merged polygons per layer of every routing shape that is not a pin, and of every
-    contact and via (so that a block router keeps its cuts clear of ours)."""
+    """Merged polygons per layer of every routing shape and every contact and via (so that
+    a block router keeps its cuts clear of ours), less the pins."""
     import gdstk
     out = {}
-    pin_rects = {(layer, *r) for net, rs in pins.items() for layer, *r in rs}
     for layer in ROUTING + CUTS:
         polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, net in sh.rects
-                 if l == layer and (l, a, b, c, d) not in pin_rects and not (net in ("VPWR", "VGND") and l == "met1")]
-        merged = gdstk.boolean(polys, [], "or") if polys else []
+                 if l == layer and not (net in ("VPWR", "VGND") and l == "met1")]
+        pin_polys = [gdstk.rectangle((a, b), (c, d)) for rs in pins.values() for l, a, b, c, d in rs if l == layer]
+        merged = gdstk.boolean(polys, pin_polys, "not") if polys else []
         out[layer] = sorted(tuple(tuple(round(float(v), 3) for v in p) for p in poly.points) for poly in merged)
     return out
 
