@@ -12,8 +12,8 @@ export ADDITIONAL_LEFS = $(CAVETTA)/lib/cavetta.lef
 export ADDITIONAL_LIBS = $(CAVETTA)/lib/cavetta__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(CAVETTA)/build/gds/cavetta.gds
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 export ABC_AREA = 1
 export ADDER_MAP_FILE :=
 export EQUIVALENCE_CHECK = 0
@@ -21,3 +21,6 @@ export EQUIVALENCE_CHECK = 0
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
 export GDS_LAYER_MAP = $(BLOCK_DIR)/sky130_lefdef.map
+# IO pins on the top and bottom edges only (met2): on the side edges the platform's met3
+# pins came within 0.3 um of the PDN's met3 at the die edge (met3.2)
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

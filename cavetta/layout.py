@@ -550,73 +550,76 @@ def route_net(grid, others, hist, pres, net, terms):
 
 # --- pin pads: where a block router lands ------------------------------------------
 PIN_PAD = (tech.VIA2 / 2 + tech.M2_VIA2_ENC, tech.VIA2 / 2 + tech.M2_VIA2_ENC2)   # (via2.4, via2.4a)
+PIN = "/pin"
+PIN_APART = r3(tech.VIA2 + 2 * tech.M3_VIA2_ENC + tech.M3_SPACE)   # two via2 met3 landings (met3.4, met3.2)
 
 
-def pad_stack(sh, net, x, y, terminals):
-    """Shapes that bring `net` up to a met2 pin pad centred at (x, y): none below met2 if
-    the net's met2 is there, a via1 if its met1 is, mcon + met1 + via1 on its li1 gate pad;
-    None if the net has none of these there."""
-    def on(layer):
-        return any(l == layer and n == net and a <= x <= c and b <= y <= d for l, a, b, c, d, n in sh.rects)
-    pad = [("met2", x - PIN_PAD[0], y - PIN_PAD[1], x + PIN_PAD[0], y + PIN_PAD[1])]
-    if on("met2"):
-        return pad
-    via1 = edge_shapes((x, y, 1), (x, y, 2))
-    if on("met1"):
-        return via1 + pad
-    for n, tx, kind in terminals:
-        if n == net and kind in ("lo", "hi") and r3(tx) == x and LINES[kind][0] == y:
-            return access_shapes(x, kind, y) + via1 + pad
-    return None
+def apart(p, pins):
+    """Pad centre p far enough from every pin pad in `pins` for both via2s' met3 landings."""
+    return all(abs(p[0] - (a + c) / 2) >= PIN_APART - 1e-6 or abs(p[1] - (d - PIN_PAD[1])) >= PIN_APART - 1e-6
+               for a, b, c, d in pins.values())
 
 
-def reserve_input_pads(sh, nets, terminals):
-    """Before routing: a pin pad stack on each input's first gate pad, so that the cell's
-    own routes keep clear of it. False if two stacks clash."""
-    for net in nets:
-        x, kind = next((x, kind) for n, x, kind in terminals if n == net and kind in ("lo", "hi"))
+def pad_rect(x, y):
+    return ("met2", x - PIN_PAD[0], y - PIN_PAD[1], x + PIN_PAD[0], y + PIN_PAD[1])
+
+
+def pin_stacks(net, terminals):
+    """Candidate pin stacks of a signal net, as (pad centre, shapes): on each of its
+    terminals, mcon + met1 + via1 + pad on a line of it; from an nfet gate pad, also a met1
+    stub up to a via1 on the pad row above and the pad PIN_APART above the gate pad (so
+    that neighbouring inputs can alternate low and high)."""
+    out = []
+    for n, x, kind in terminals:
+        if n != net:
+            continue
+        for y in LINES[kind]:
+            out.append(((x, y), access_shapes(x, kind, y) + edge_shapes((x, y, 1), (x, y, 2)) + [pad_rect(x, y)]))
         y = LINES[kind][0]
-        new = [(l, *map(r3, r), net) for l, *r in pad_stack(sh, net, r3(x), y, terminals)]
-        if any(Index(sh.rects).hits(r) for r in new):
-            return False
-        sh.rects += new
-        sh.pins[net] = new[-1][1:5]
-    return True
+        base = access_shapes(x, kind, y)
+        if kind == "lo":
+            hw = tech.M1_WIDTH / 2
+            top = pad_rect(x, y + PIN_APART)         # grown down over the via1's met2: one pin shape
+            out.append(((x, r3(y + PIN_APART)), base + [("met1", x - hw, y, x + hw, L_HI)] +
+                        edge_shapes((x, L_HI, 1), (x, L_HI, 2)) + [(*top[:2], L_HI - V1_M2[1], *top[3:])]))
+    return sorted(out, key=lambda c: c[0][1])
 
 
-def pin_pads(sh, nets, terminals, width):
-    """One met2 pin pad per signal net (the LEF pin: a block router drops its via2 on it),
-    clear of every other net's metal and cuts; pads spread apart, on met2 tracks (site
-    centres) first. False if a net has no such spot."""
-    for net in nets:
-        others = Index(sh.rects)
-        own = [r for r in sh.rects if r[5] == net]
-        best = None
-        for x in columns(width):
-            for y in sorted(set(M2_LINES)):
-                stack = pad_stack(sh, net, x, y, terminals)
-                if stack is None:
-                    continue
-                new = [(l, *map(r3, r), net) for l, *r in stack]
-                new = [r for r in new if r not in own]
-                metal = [r for r in own + new if r[0] in ("met1", "met2")]
-                new += [f for f in notch_fills(metal) if f not in own]
-                if any(others.hits(r) for r in new):
-                    continue
-                spread = min([math.dist((x, y), ((a + c) / 2, (b + d) / 2)) for a, b, c, d in sh.pins.values()] + [1.0])
-                score = (r3(x / S - 0.5) % 1 == 0, min(spread, 1.0), -len(new), -x, -y)
-                if best is None or score > best[0]:
-                    best = (score, new, (x, y))
-        if best is None:
-            return False
-        _, new, (x, y) = best
-        sh.rects += new
-        sh.pins[net] = tuple(r3(v) for v in (x - PIN_PAD[0], y - PIN_PAD[1], x + PIN_PAD[0], y + PIN_PAD[1]))
+def reserve_pins(sh, nets, terminals):
+    """Before routing: a pin stack for every signal net (a search over pin_stacks: inputs'
+    low pads first, Z's top line first), clear of other nets and of each other's met3
+    landings. Its via1 and met2 carry the net's name + PIN, so that the cell's own routes,
+    the net's too, keep their met2 clear of the pin (the rest of the net is OBS in the
+    LEF). Yields with sh holding each choice in turn."""
+    def search(i):
+        if i == len(nets):
+            yield
+            return
+        stacks = pin_stacks(nets[i], terminals)
+        for (x, y), shapes in (stacks[::-1] if nets[i] == "Z" else stacks):
+            new = [(l, *map(r3, r), nets[i] + PIN if l in ("via", "met2") else nets[i]) for l, *r in shapes]
+            if not apart((x, y), sh.pins) or any(Index(sh.rects).hits(r) for r in new):
+                continue
+            sh.rects += new
+            sh.pins[nets[i]] = new[-1][1:5]
+            yield from search(i + 1)
+            del sh.rects[-len(new):], sh.pins[nets[i]]
+    return search(0)
+
+
+def fill_pin_notches(sh):
+    """Pins joined to their nets, and metal filling the gaps under the spacing between a
+    pin stack and its net's routes; False if a fill would come too near another net."""
+    rects = [(*r[:5], r[5].removesuffix(PIN) if r[5] else r[5]) for r in sh.rects]
+    fills = [f for net in sh.pins for f in notch_fills([r for r in rects if r[5] == net and r[0] in ("met1", "met2")])]
+    if any(Index(rects).hits(f) for f in fills):
+        return False
+    sh.rects = rects + fills
     return True
 
 
 # --- the whole cell -----------------------------------------------------------------
-MAX_WIDEN, MAX_PLACEMENTS = 2, 6
+MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES = 3, 6, 4
 
 
 def place_and_route(cell):
@@ -630,9 +633,11 @@ def place_and_route(cell):
                 tries += filter(None, [widened(segs, widen)])
         for placed, width in sorted(tries, key=lambda t: t[1]):
             sh, terminals = draw_cell(cell, placed)
-            if (reserve_input_pads(sh, cell.inputs + ["CLK"], terminals) and route(sh, terminals, width)
-                    and pin_pads(sh, ["Z"], terminals, width)):
-                return placed, width, sh
+            for _ in itertools.islice(reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals), PIN_TRIES):
+                if route(sh, terminals, width):
+                    if fill_pin_notches(sh):
+                        return placed, width, sh
+                    break                         # sh now holds the routes: next placement
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
 
