@@ -37,13 +37,15 @@ evaluate chain seeks by stretching its nodes. A maze router joins nets with met1
 along those lines and met2 between them, by negotiated congestion: nets may overlap at a
 price that rises each round, contested steps grow a history cost, until no two nets clash.
 Gaps under the spacing left between shapes of one net are filled. A placement that does
-not route gets a site more at one or two site boundaries (in a row where a device spans
+not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
 `pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.28 x 0.37 um, the met2 of the
-kit's via2, M2M3_PR) on which a block router drops a via2 from met3: for an input, a
-stack of mcon, met1, via1 and the pad on one of its gate pads, reserved before the cell
-is routed so that its own routes keep 0.14 um away; for Z, placed after routing on Z's
-met1 or met2 where it clears every other net. Everything else is OBS in the LEF.
+kit's via2, M2M3_PR) on which a block router drops a via2 from met3: a stack of mcon,
+met1, via1 and the pad on a terminal of the net (a gate pad; for Z an output contact),
+reserved before the cell is routed, so that its routes, the pin net's too, keep their
+met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in x or y (two via2 met3
+landings, met3.2): adjacent inputs alternate between the gate pad and a pad 0.63 um
+above it, reached by a met1 stub. Everything else is OBS in the LEF.
 
 ## Sizing (R5)
 The keeper's conductance is `s` x the evaluate network's (pfet/nfet 2:1); below minimum W
@@ -103,8 +105,11 @@ Built and signed off (DRC, LVS, extracted sim at tt/ss, views): all twenty cells
 nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers (`data/cells.yaml`).
 Figures: `reports/slice.md`, `lib/datasheets/`.
 
-The block is not yet signed off. cmp4 synthesises, places and passes CTS with all 20
-cells, but TritonRoute's detailed route stalls at about 44 met1 shorts and spacing
-violations where it reaches our met1 pins. With li1 pins instead, it finds no pin access:
-our own mcons occupy the pads. So `make block` is separate from `make test`. The block's
-functional test runs in `make test`.
+The block is not yet signed off. Pins are now met2 pads a router reaches by via2
+(see Cell floorplan): global routing finds access to every pin (no DRT-0085/0073), and
+TritonRoute's detailed route went from a 44-violation stall to 0 in one run (an earlier
+pad variant; merged-GDS DRC then still showed a met2 notch in one cell, met3 IO pins
+0.055 um from the PDN's met3 at the die edge, and an LVS mismatch in that cell). With the
+present pads and IO pins on the top and bottom edges only, the route was still running at
+2 violations when this was written. So `make block` stays separate from `make test`; the
+block's functional test runs in `make test`.
