@@ -42,6 +42,7 @@ check-env:
 # continues from build/opt's cache. Then `make library` rebuilds the optimised cells.
 optimise: check-env $(VENV)/.stamp
 	$(MAKE) opt-cells CELLS="$$($(PY) -m cavetta cells)"
+	$(PY) -m cavetta optimise-verify
 	$(PY) -m cavetta optimise-report --apply
 
 opt-cells: $(addprefix build/opt/,$(addsuffix /summary.json,$(CELLS)))

@@ -8,7 +8,7 @@ from .tools import CavettaError
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
-                                       "optimise", "optimise-report", "evaluate"])
+                                       "optimise", "optimise-verify", "optimise-report", "evaluate"])
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
@@ -33,6 +33,11 @@ def main(argv=None):
             from . import optimise
             for name in a.cell or topology.library_data()["cells"]:
                 optimise.optimise(name, grid=a.grid and name in optimise.settings()["grid_cells"])
+        elif a.command == "optimise-verify":
+            from concurrent.futures import ThreadPoolExecutor
+            from . import optimise
+            with ThreadPoolExecutor(4) as pool:
+                list(pool.map(optimise.verify, a.cell or topology.library_data()["cells"]))
         elif a.command == "optimise-report":
             from . import optimise, optimise_report
             cells = a.cell or topology.library_data()["cells"]
@@ -51,7 +56,7 @@ def main(argv=None):
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
         for name in a.cell if a.command not in ("report", "cells", "views", "block",
-                                                          "optimise", "optimise-report", "evaluate") else []:
+                                                          "optimise", "optimise-verify", "optimise-report", "evaluate") else []:
             if a.command == "cell":
                 flow.run_cell(name)
             elif a.command == "char":

@@ -243,13 +243,39 @@ def optimise(name, grid=False):
     return out
 
 
+def verify(name):
+    """Re-evaluate the start and the chosen knobs with the current code (the search may
+    have run on an earlier layout); the choice stands only if it still holds the noise
+    floor and the clock energy and costs less. Adds `verified` to the summary."""
+    t0 = time.time()
+    path = OPT / name / "summary.json"
+    summary = json.loads(path.read_text())
+    a, b = Evaluator(name).batch([summary["start"], summary["chosen"]])
+    if a["status"] != "ok":
+        raise CavettaError(name, "optimise", "cavetta", f"the start point failed: {a['error']}")
+    ok = b["status"] == "ok" and cost(b, a["figures"]) < cost(a, a["figures"])
+    summary["verified"] = {"source": source_hash(), "start_figures": a["figures"],
+                           "chosen_figures": b.get("figures"), "accepted": ok,
+                           "cost": cost(b, a["figures"]), "floor_v": settings()["noise_floor"] * a["figures"]["noise_margin_v"],
+                           "schematic": {tag: schematic_figures(name, kn) for tag, kn in
+                                         (("start", summary["start"]), ("chosen", summary["chosen"]))}}
+    write_atomic(path, json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    progress(name, f"verified: {'accepted' if ok else 'start kept'}", t0)
+    return summary
+
+
 def apply(cells):
-    """Write the chosen knobs of `cells` into data/knobs.yaml (its `cells:` section)."""
+    """Write the verified chosen knobs of `cells` into data/knobs.yaml (its `cells:` section);
+    a cell whose choice did not verify keeps its start knobs."""
     path = ROOT / "data" / "knobs.yaml"
     head, _, _ = path.read_text().partition("\ncells:")
     chosen = dict(topology.knob_data().get("cells") or {})
     for c in cells:
-        chosen[c] = json.loads((OPT / c / "summary.json").read_text())["chosen"]
+        summary = json.loads((OPT / c / "summary.json").read_text())
+        if summary.get("verified", {}).get("accepted"):
+            chosen[c] = summary["chosen"]
+        else:
+            chosen.pop(c, None)
     body = "".join(f"  {c}: {{{', '.join(f'{k}: {v:g}' for k, v in sorted(chosen[c].items()))}}}\n"
                    for c in sorted(chosen))
     write_atomic(path, head + "\ncells:\n" + body)

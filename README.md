@@ -78,7 +78,10 @@ process of its own under `build/opt/<cell>/<knobs>/` (`python -m cavetta evaluat
   `grid_cells` are also evaluated over the whole lattice as a reference (`reports/optimise.md`).
 - **Cache**: `build/opt/<cell>/cache.jsonl`; a rerun continues from it. A failed candidate
   (DRC, LVS, a sim that fails or does not converge) is recorded with its error and never chosen.
-- `make optimise` writes the chosen knobs into `data/knobs.yaml` (`cells:`) and
+- **Verify**: the start and the chosen knobs are evaluated again with the current code (the search
+  may have run on an earlier layout); the choice is kept only if it still routes, holds the floor
+  and the clock energy and costs less, else the cell keeps its start knobs.
+- `make optimise` writes the kept knobs into `data/knobs.yaml` (`cells:`) and
   `reports/optimise.md` (plots of cost vs s in `build/opt/plots/`); `make library` then
   rebuilds the optimised cells from that data without searching again.
 
