@@ -52,6 +52,7 @@ def run_cell(name):
     res["sim"] = {c: {"function_ok": r["function_ok"], "clk_cap_ff": round(r["clk_cap_ff"], 3),
                       "eval_rise_ps": round(r["delays"]["eval_rise_ps"], 1),
                       "pre_fall_ps": round(r["delays"]["pre_fall_ps"], 1),
+                      "noise_margin_v": r["noise_margin_v"] and round(r["noise_margin_v"], 3),
                       "eval_vector": r["delays"]["eval_vector"],
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}

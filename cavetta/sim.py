@@ -199,17 +199,18 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, noise=Fal
 
 
 def main_sim(cell, netlist, corners=("tt", "ss")):
-    """Run every corner (in parallel), then the Verilog check; print a table, return results."""
+    """Run every corner (in parallel, with the DC noise margin), then the Verilog check;
+    print a table, return results."""
     from . import verilog
     with ThreadPoolExecutor(len(corners)) as pool:
-        res = dict(zip(corners, pool.map(lambda c: run_cell(cell, netlist, c), corners)))
-    print(f"{cell}  corner  func  rise_ps  fall_ps  E_tog_fJ  E_qui_fJ  Eclk_fJ  Cclk_fF  wall_s")
+        res = dict(zip(corners, pool.map(lambda c: run_cell(cell, netlist, c, noise=True), corners)))
+    print(f"{cell}  corner  func  rise_ps  fall_ps  E_tog_fJ  E_qui_fJ  Eclk_fJ  Cclk_fF  noise_V  wall_s")
     for c, r in res.items():
         d, e = r["delays"], r["energies"]
         print(f"{'':{len(cell)}}  {c:<6}  {'ok' if r['function_ok'] else 'FAIL':<4}  "
               f"{d['eval_rise_ps'] or float('nan'):7.1f}  {d['pre_fall_ps'] or float('nan'):7.1f}  "
               f"{e['toggle']['vpwr_fj']:8.2f}  {e['quiet']['vpwr_fj']:8.2f}  "
-              f"{e['toggle']['clk_fj']:7.2f}  {r['clk_cap_ff']:7.2f}  {r['wall_s']:6.1f}")
+              f"{e['toggle']['clk_fj']:7.2f}  {r['clk_cap_ff']:7.2f}  {r['noise_margin_v'] or float('nan'):7.3f}  {r['wall_s']:6.1f}")
     for c, r in res.items():
         if not r["function_ok"]:
             bad = next(v for v in r["vectors"] if not v["ok"])

@@ -6,14 +6,16 @@ import sys
 import time
 import unittest
 
-from cavetta import topology
+from cavetta import optimise, topology
 from cavetta.tools import BUILD
 
 GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 == r["drc"].get("magic_array"),
          "DRC klayout (taps, array)": lambda r: r["drc"].get("klayout_taps") == 0 == r["drc"].get("klayout_array"),
          "LVS netgen": lambda r: r["lvs"] == "match",
          "extracted sim = Verilog, tt": lambda r: r["sim"]["tt"]["function_ok"],
-         "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"]}
+         "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"],
+         "noise margin >= floor, tt": lambda r: (r["sim"]["tt"].get("noise_margin_v") or 0)
+                                                 >= optimise.settings()["noise_test_floor_v"]}
 
 
 class Recorder(unittest.TextTestResult):

@@ -6,13 +6,15 @@ import unittest
 import gdstk
 import yaml
 
-from cavetta import layout, sim, topology
+from cavetta import layout, optimise, sim, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc, extract, lvs, xor
+from tests import seed
 
 CELLS = topology.library_data()["cells"]
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
 CELL = "dmn_nand2_kj"
+NOISE_FLOOR = optimise.settings()["noise_test_floor_v"]
 
 
 class BuiltCells(unittest.TestCase):
@@ -24,6 +26,7 @@ class BuiltCells(unittest.TestCase):
             self.assertEqual(r["lvs"], "match", name)
             for corner in ("tt", "ss"):
                 self.assertTrue(r["sim"][corner]["function_ok"], (name, corner))
+            self.assertGreaterEqual(r["sim"]["tt"]["noise_margin_v"], NOISE_FLOOR, name)
 
     def test_schematic_written_from_topology(self):
         for name in CELLS:
@@ -122,6 +125,22 @@ class KitXor(unittest.TestCase):
         out.parent.mkdir(parents=True, exist_ok=True)
         lib.write_gds(str(out))
         self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1"])
+
+
+class KeeperRemoved(unittest.TestCase):
+    """R14: a _kj cell whose keeper is deleted from its extracted netlist fails the noise test."""
+
+    def test_keeper_removed_caught_by_noise_test(self):
+        for name in seed.pick([c for c in CELLS if c.endswith("_kj")], 2, "keeper_removed"):
+            with self.subTest(cell=name):
+                lines = (BUILD / "ext" / name / f"{name}_rc.spice").read_text().splitlines()
+                keeper = [l for l in lines if "sky130_fd_pr__pfet_01v8_hvt" in l]
+                self.assertEqual(len(keeper), 1, name)
+                bad = BUILD / "faults" / "keeper" / name / f"{name}_rc.spice"
+                bad.parent.mkdir(parents=True, exist_ok=True)
+                bad.write_text("\n".join(l for l in lines if l not in keeper) + "\n")
+                r = sim.run_cell(name, bad, "tt", noise=True, wd=bad.parent / "sim")
+                self.assertLess(r["noise_margin_v"], NOISE_FLOOR, name)
 
 
 if __name__ == "__main__":

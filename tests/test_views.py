@@ -12,6 +12,7 @@ from pathlib import Path
 from cavetta import tech, topology
 from cavetta.tools import BUILD, ROOT
 from cavetta.views import lef, liberty
+from tests import seed
 
 CELLS = topology.library_data()["cells"]
 LIB = ROOT / "lib"
@@ -73,7 +74,7 @@ class LefChecks(unittest.TestCase):
 
     def test_moved_pin_is_caught(self):
         text = (LIB / "cavetta.lef").read_text()
-        for c in CELLS[:2]:
+        for c in seed.pick(CELLS, 2, "lef_pin_moved"):
             macro = text[text.index(f"MACRO {c}\n"):]
             start = macro.index("  PIN CLK")
             m = re.search(r"RECT ([\d.]+) ", macro[start:])
@@ -112,8 +113,12 @@ class LibertyChecks(unittest.TestCase):
         self.assertEqual(problems, [])
 
     def test_halved_cap_and_delay_are_caught(self):
+        for c in seed.pick(CELLS, 2, "liberty_halved"):
+            with self.subTest(cell=c):
+                self.halve_and_check(c)
+
+    def halve_and_check(self, c):
         text = LIBS[0].read_text()
-        c = CELLS[0]
         cap, _, _, rows = liberty.read_clk_arc(text, c)
         body = text.index(f'cell ("{c}")')
         clk = text.index('pin ("CLK")', body)

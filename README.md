@@ -59,6 +59,8 @@ ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the Mag
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
+The same session measures the DC noise margin of the dynamic node (see Optimiser); the
+**noise test** requires at least `noise_test_floor_v` (0.5 V, `data/optimise.yaml`) at tt.
 
 ## Optimiser (`make optimise`, R1, R8)
 `cavetta/optimise.py`, settings in `data/optimise.yaml`. Each candidate (a point of a lattice
@@ -126,9 +128,17 @@ with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) aga
 reference model (`tests/cases/tb_cmp4.v`).
 
 ## Status
-Built and signed off (DRC, LVS, extracted sim at tt/ss, views): all twenty cells, the
-nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers (`data/cells.yaml`).
+Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all twenty
+cells, the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers
+(`data/cells.yaml`), 18 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
 Figures: `reports/slice.md`, `lib/datasheets/`.
+
+`make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
+each gate, the planted damage kinds caught, stage times, and `N passed, N failed`. The
+cells that damage tests use are drawn by a seed it prints (`CAVETTA_SEED=<n>` repeats a run).
+
+The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5)
+are on branch `margin`, not yet in main.
 
 The block is not yet signed off. Pins are now met2 pads a router reaches by via2
 (see Cell floorplan): global routing finds access to every pin (no DRT-0085/0073), and
