@@ -4,7 +4,7 @@ A candidate is one point of the knob lattice of data/optimise.yaml. It is evalua
 process of its own (`python -m cavetta evaluate`) whose build folder is
 build/opt/<cell>/<key>/: layout, Magic DRC, extraction, LVS, then one ngspice session at tt
 on the RC netlist giving CLK capacitance, energy, delay and the DC noise margin of the
-dynamic node. Results append to build/opt/<cell>/cache.jsonl, so an interrupted run
+dynamic node (and a function check at ss, a gate only). Results append to build/opt/<cell>/cache.jsonl, so an interrupted run
 continues where it stopped; a failed candidate is recorded with its error and never chosen.
 The search is a pattern search on the lattice from the rule-of-thumb start: all one-level
 neighbours of the best point are evaluated in parallel, the best feasible one is taken,
@@ -80,9 +80,11 @@ def evaluate_here(name, knobs):
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:300])
     r = sim.run_cell(name, paths["rc"], "tt", noise=True)
-    if not r["function_ok"]:
-        bad = next(v for v in r["vectors"] if not v["ok"])
-        raise CavettaError(name, "sim", "ngspice", f"tt: vector {bad['index']}: {bad['reason']}")
+    gate = sim.run_cell(name, paths["rc"], "ss")   # a gate only: the ss models must accept it
+    for corner, res in (("tt", r), ("ss", gate)):
+        if not res["function_ok"]:
+            bad = next(v for v in res["vectors"] if not v["ok"])
+            raise CavettaError(name, "sim", "ngspice", f"{corner}: vector {bad['index']}: {bad['reason']}")
     if r["noise_margin_v"] is None:
         raise CavettaError(name, "sim", "ngspice", "tt: the dynamic node never fell in the noise sweep")
     return figures(r, width)

@@ -65,7 +65,8 @@ The same session measures the DC noise margin of the dynamic node (see Optimiser
 ## Optimiser (`make optimise`, R1, R8)
 `cavetta/optimise.py`, settings in `data/optimise.yaml`. Each candidate (a point of a lattice
 over s, r for `_kc`, t, `w_eval` and `w_pre`) is laid out, checked by Magic DRC, extracted,
-compared by LVS and simulated in **one ngspice session** at tt on its RC netlist, in a
+compared by LVS and simulated in **one ngspice session** at tt on its RC netlist (plus a
+function check at ss, a gate only: the ss models must accept its devices), in a
 process of its own under `build/opt/<cell>/<knobs>/` (`python -m cavetta evaluate`).
 - **Cost** = 0.35 CLK cap + 0.35 energy of a Z-toggling cycle + 0.2 CLK->Z delay + 0.1 width,
   each divided by its value at the rule-of-thumb start (`knobs.yaml` defaults), so the start costs 1.
@@ -130,7 +131,7 @@ reference model (`tests/cases/tb_cmp4.v`).
 ## Status
 Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all twenty
 cells, the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers
-(`data/cells.yaml`), 18 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
+(`data/cells.yaml`), 17 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
 Figures: `reports/slice.md`, `lib/datasheets/`.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
