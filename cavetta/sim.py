@@ -49,13 +49,14 @@ def dynamic_node(netlist):
 def noise_bench(cell, netlist, vdd):
     """DC input noise margin of the dynamic node (an instance of its own, own supply):
     CLK high, every input at one DC level Vn swept up from 0; the margin is the Vn at
-    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset)."""
+    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset). Its supply is 0 V
+    in the transient (so it takes no part there) and VDD from the DC sweep on."""
     x = f"xnm.{dynamic_node(netlist).lower()}"
     conn = {p: "vn" for p in cell.inputs} | {"CLK": "vddn", "Z": "zn", "VPWR": "vddn",
                                               "VPB": "vddn", "VGND": "vss", "VNB": "vss"}
-    inst = [f"Vddn vddn 0 {vdd}", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
+    inst = ["Vddn vddn 0 0", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
             f"Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
-    ctrl = [f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1"]
+    ctrl = [f"alter vddn dc={vdd:g}", f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1"]
     return inst, ctrl
 
 

@@ -131,7 +131,7 @@ reference model (`tests/cases/tb_cmp4.v`).
 ## Status
 Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all twenty
 cells, the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers
-(`data/cells.yaml`), 17 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
+(`data/cells.yaml`), 15 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
 Figures: `reports/slice.md`, `lib/datasheets/`.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
