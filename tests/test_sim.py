@@ -63,7 +63,7 @@ class FaultTest(unittest.TestCase):
     def test_broken_netlist_raises(self):
         bad = BUILD / "tmp" / "dmn_nand2_kj_badmodel.cdl"
         write_atomic(bad, topology.cdl(topology.build("dmn_nand2_kj")).replace(
-            "sky130_fd_pr__nfet_01v8_lvt W=0.54", "no_such_model W=0.54", 1))
+            "sky130_fd_pr__nfet_01v8_lvt W=", "no_such_model W=", 1))
         with self.assertRaises(CavettaError) as cm:
             sim.run_cell("dmn_nand2_kj", bad, "tt")
         self.assertEqual((cm.exception.stage, cm.exception.tool), ("sim", "ngspice"))
