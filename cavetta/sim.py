@@ -49,14 +49,16 @@ def dynamic_node(netlist):
 def noise_bench(cell, netlist, vdd):
     """DC input noise margin of the dynamic node (an instance of its own, own supply):
     CLK high, every input at one DC level Vn swept up from 0; the margin is the Vn at
-    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset). Its supply is 0 V
+    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset; 0 if X is already
+    that low with quiet inputs, as without a keeper). Its supply is 0 V
     in the transient (so it takes no part there) and VDD from the DC sweep on."""
     x = f"xnm.{dynamic_node(netlist).lower()}"
     conn = {p: "vn" for p in cell.inputs} | {"CLK": "vddn", "Z": "zn", "VPWR": "vddn",
                                               "VPB": "vddn", "VGND": "vss", "VNB": "vss"}
     inst = ["Vddn vddn 0 0", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
             f"Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
-    ctrl = [f"alter vddn dc={vdd:g}", f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1"]
+    ctrl = [f"alter vddn dc={vdd:g}", f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1",
+            f"meas dc xquiet find v({x}) at=0"]
     return inst, ctrl
 
 
@@ -130,6 +132,16 @@ def waveform_faults(t, z, vdd, t_eval, t_end, f):
     return f"non-monotonic: Z dipped {drop:.3f} V > {DIP:.0%} VDD" if drop > DIP * vdd else ""
 
 
+def noise_margin(m, vdd):
+    """The swept Vn at which X fell by NOISE_DROP x VDD; 0 if it was down already at Vn=0;
+    None if it never fell (the caller treats that as a failed measurement)."""
+    if m.get("vnoise") is not None:
+        return m["vnoise"]
+    if m.get("xquiet") is not None and m["xquiet"] <= vdd * (1 - NOISE_DROP):
+        return 0.0
+    return None
+
+
 def logic(v, vdd):
     return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else "x"
 
@@ -196,7 +208,7 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, noise=Fal
                        "pre_fall_ps": wf_[0], "pre_vector": wf_[1]},
             "energies": {"toggle": energies["tog"], "quiet": energies["qui"]},
             "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start,
-            **({"noise_margin_v": m.get("vnoise")} if noise else {})}
+            **({"noise_margin_v": noise_margin(m, vdd)} if noise else {})}
 
 
 def main_sim(cell, netlist, corners=("tt", "ss")):

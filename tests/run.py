@@ -40,6 +40,11 @@ class Recorder(unittest.TextTestResult):
         self.outcome[test.id()] = "fail"
         super().addError(test, err)
 
+    def addSubTest(self, test, subtest, err):
+        if err is not None:
+            self.outcome[test.id()] = "fail"
+        super().addSubTest(test, subtest, err)
+
     def addSkip(self, test, reason):
         self.outcome[test.id()] = "skip"
         super().addSkip(test, reason)
