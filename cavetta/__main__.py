@@ -4,6 +4,8 @@ import sys
 
 from .tools import CavettaError
 
+PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run once per --cell
+
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
@@ -55,8 +57,7 @@ def main(argv=None):
                 print(json.dumps(optimise.evaluate_here(name, json.loads(a.knobs))))
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
-        for name in a.cell if a.command not in ("report", "cells", "views", "block",
-                                                          "optimise", "optimise-verify", "optimise-report", "evaluate") else []:
+        for name in a.cell if a.command in PER_CELL else []:
             if a.command == "cell":
                 flow.run_cell(name)
             elif a.command == "char":

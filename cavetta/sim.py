@@ -56,7 +56,7 @@ def noise_bench(cell, netlist, vdd):
     conn = {p: "vn" for p in cell.inputs} | {"CLK": "vddn", "Z": "zn", "VPWR": "vddn",
                                               "VPB": "vddn", "VGND": "vss", "VNB": "vss"}
     inst = ["Vddn vddn 0 0", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
-            f"Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
+            "Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
     ctrl = [f"alter vddn dc={vdd:g}", f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1",
             f"meas dc xquiet find v({x}) at=0"]
     return inst, ctrl
