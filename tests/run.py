@@ -8,6 +8,7 @@ import unittest
 
 from cavetta import optimise, topology
 from cavetta.tools import BUILD
+from tests import seed
 
 GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 == r["drc"].get("magic_array"),
          "DRC klayout (taps, array)": lambda r: r["drc"].get("klayout_taps") == 0 == r["drc"].get("klayout_array"),
@@ -63,6 +64,8 @@ def summary(res):
     out.append(f"damage kinds caught / planted: {sum(o == 'pass' for o in damage.values())} / {len(damage)}")
     for t, o in sorted(damage.items()):
         out.append(f"  {'caught' if o == 'pass' else o.upper():<7} {t.rsplit('.', 1)[-1]}")
+    out.append(f"damaged cells (CAVETTA_SEED={seed.SEED}):")
+    out += [f"  {kind:<22} {', '.join(cells)}" for kind, cells in sorted(seed.PICKED.items())]
     stage_s = {}
     for r in results.values():
         for k, v in r["times_s"].items():

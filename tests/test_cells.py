@@ -6,7 +6,7 @@ import unittest
 import gdstk
 import yaml
 
-from cavetta import layout, optimise, sim, topology
+from cavetta import layout, optimise, sim, tech, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc, extract, lvs, xor
 from tests import seed
@@ -51,55 +51,69 @@ def same_box(poly, rect):
 
 
 class PlantedFaults(unittest.TestCase):
-    def setUp(self):
-        self.cell, self.width, self.sh = layout.cell_shapes(CELL)
+    """R14: each damage kind on cells drawn by the seed, so a check that knows one cell is found out."""
 
     def test_spacing_cut_caught_by_both_drc_tools(self):
         f = FAULTS["spacing_cut"]
-        gds = damaged(CELL, "spacing", lambda c: c.add(gdstk.rectangle(*[f["met1_rect"][:2], f["met1_rect"][2:]],
-                                                                      layer=68, datatype=20)))
-        for tool in (drc.magic_drc, drc.klayout_drc):
-            counts = tool(CELL, gds)
-            self.assertTrue(all(n > 0 for n, _ in counts.values()), (tool.__name__, counts))
+        y0 = tech.platform()["rail_half_width"] + f["gap"]
+        for name in seed.pick(CELLS, 2, "spacing_cut"):
+            with self.subTest(cell=name):
+                _, width, _ = layout.cell_shapes(name)
+                x0 = round(width / 2 - f["width"] / 2, 3)
+                rect = gdstk.rectangle((x0, y0), (x0 + f["width"], y0 + f["height"]), layer=68, datatype=20)
+                gds = damaged(name, "spacing", lambda c: c.add(rect))
+                for tool in (drc.magic_drc, drc.klayout_drc):
+                    counts = tool(name, gds)
+                    self.assertTrue(all(n > 0 and f["rule"] in text for n, text in counts.values()),
+                                    (name, tool.__name__, counts))
 
     def test_contact_removed_caught_by_lvs(self):
         f = FAULTS["contact_removed"]
-        target = [r[1:5] for r in self.sh.rects if r[0] == f["layer"] and r[5] == f["net"]
-                  and r[2] < layout.L_LO]
-        self.assertEqual(len(target), 1)
+        for name in seed.pick(CELLS, 2, "contact_removed"):
+            with self.subTest(cell=name):
+                _, _, sh = layout.cell_shapes(name)
+                contacts = {net: [r[1:5] for r in sh.rects if r[0] == f["layer"] and r[5] == net
+                                  and r[2] < layout.L_LO] for net in f["nets"]}
+                target = next(c for c in contacts.values() if len(c) == 1)
 
-        def edit(c):
-            hit = [p for p in c.polygons if (p.layer, p.datatype) == (66, 44) and same_box(p, target[0])]
-            self.assertEqual(len(hit), 1)
-            c.remove(*hit)
-        gds = damaged(CELL, "contact", edit)
-        self.assertFalse(lvs.lvs(CELL, extract.extract(CELL, gds)["lvs"])[0])
+                def edit(c):
+                    hit = [p for p in c.polygons if (p.layer, p.datatype) == (66, 44) and same_box(p, target[0])]
+                    self.assertEqual(len(hit), 1)
+                    c.remove(*hit)
+                gds = damaged(name, "contact", edit)
+                self.assertFalse(lvs.lvs(name, extract.extract(name, gds)["lvs"])[0], name)
 
-    def test_inputs_swapped_caught_by_lvs(self):
-        a, b = FAULTS["inputs_swapped"]["pins"]
-
-        def edit(c):
-            for label in c.labels:
-                if label.text in (a, b):
-                    label.text = b if label.text == a else a
-        gds = damaged(CELL, "swap", edit)
-        self.assertFalse(lvs.lvs(CELL, extract.extract(CELL, gds)["lvs"])[0])
+    def test_inputs_swapped_caught_by_lvs_and_function(self):
+        f = FAULTS["inputs_swapped"]
+        a, b = f["pins"]
+        asymmetric = [c for c in CELLS if c.split("_")[1].startswith(tuple(f["families"]))]
+        for name in seed.pick(asymmetric, 2, "inputs_swapped"):
+            with self.subTest(cell=name):
+                def edit(c):
+                    for label in c.labels:
+                        if label.text in (a, b):
+                            label.text = b if label.text == a else a
+                ext = extract.extract(name, damaged(name, "swap", edit))
+                self.assertFalse(lvs.lvs(name, ext["lvs"])[0], name)
+                self.assertFalse(sim.run_cell(name, ext["rc"], "tt")["function_ok"], name)
 
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]
-        segs, _, _ = layout.place_and_route(self.cell)
-        slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == f["net"])
-        cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, 1.5))
+        stacked = [c for c in CELLS if c.split("_")[1].startswith(tuple(f["families"]))]
+        for name in seed.pick(stacked, 2, "series_node_cut"):
+            with self.subTest(cell=name):
+                cell, _, _ = layout.cell_shapes(name)
+                segs, _, _ = layout.place_and_route(cell)
+                slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == f["net"])
+                cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, layout.L_LO))
 
-        def edit(c):
-            diff = [p for p in c.polygons if (p.layer, p.datatype) == (65, 20)]
-            c.remove(*diff)
-            for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
-                c.add(p)
-        gds = damaged(CELL, "cut", edit)
-        rc = extract.extract(CELL, gds)["rc"]
-        r = sim.run_cell(CELL, rc, "tt")
-        self.assertFalse(r["function_ok"])
+                def edit(c):
+                    diff = [p for p in c.polygons if (p.layer, p.datatype) == (65, 20)]
+                    c.remove(*diff)
+                    for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
+                        c.add(p)
+                rc = extract.extract(name, damaged(name, "cut", edit))["rc"]
+                self.assertFalse(sim.run_cell(name, rc, "tt")["function_ok"], name)
 
     def test_bad_inputs_give_one_clear_error(self):
         with self.assertRaisesRegex(CavettaError, r"\[dmn_nand9_kj\] topology"):

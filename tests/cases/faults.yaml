@@ -1,6 +1,7 @@
-# Planted faults on a freshly built cell, written by us (R14, R15). Each names the damage
-# and the check that must catch it.
-spacing_cut:      {check: drc, met1_rect: [1.0, 0.30, 1.5, 0.40]}   # 0.055 from the VGND rail (m1.2)
-contact_removed:  {check: lvs, net: X, layer: licon1, row: n}      # the only contact of X in the nfet row
-inputs_swapped:   {check: lvs, pins: [A, B]}                       # A and B labels exchanged
-series_node_cut:  {check: sim, net: N1, cut_width: 0.12}           # diffusion cut at the A-B series node
+# Planted faults on freshly built cells, written by us (R14, R15). Each names the damage,
+# the check that must catch it, and which cells it can be planted on; the test draws two
+# of those cells with the printed seed.
+spacing_cut:      {check: drc, gap: 0.055, width: 0.5, height: 0.14, rule: "1.2"}  # met1 0.055 above the VGND rail (m1.2)
+contact_removed:  {check: lvs, nets: [X, Z], layer: licon1}           # the only nfet-row contact of X (of Z if X has two)
+inputs_swapped:   {check: [lvs, sim], pins: [A1, B1], families: [aoi, oai]}  # A1 and B1 labels exchanged
+series_node_cut:  {check: sim, net: N1, cut_width: 0.12, families: [nand, aoi21]}  # diffusion cut at the N1 series node
