@@ -2,15 +2,18 @@
 shapes, OpenROAD reads the LEF and OpenSTA the Liberty cleanly, and one Liberty arc per
 cell agrees with a fresh simulation. Each check is proven by a planted fault."""
 import difflib
+import os
 import re
 import subprocess
+import sys
 import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cavetta import tech, topology
+from cavetta import tech, topology, verilog
 from cavetta.tools import BUILD, ROOT
+from cavetta.tools import CavettaError
 from cavetta.views import lef, liberty
 from tests import seed
 
@@ -132,6 +135,53 @@ class LibertyChecks(unittest.TestCase):
         for name, bad in (("cap", half_cap), ("delay", half_delay)):
             problems = liberty.check_arc(bad, c, "tt", netlist, tag=f"planted_{name}")
             self.assertTrue(any(("capacitance" if name == "cap" else "rise") in p for p in problems), name)
+
+
+def rebuild(cell, build):
+    """The cell flow and characterisation of `cell` again, from source, into `build`."""
+    env = dict(os.environ, CAVETTA_BUILD=str(build))
+    for step in ("cell", "char"):
+        p = subprocess.run([sys.executable, "-m", "cavetta", step, "--cell", cell], cwd=ROOT, env=env,
+                           capture_output=True, text=True, timeout=1800)
+        if p.returncode:
+            raise CavettaError(cell, step, "cavetta", p.stderr[-600:])
+
+
+def view_bytes(cell, build):
+    """Every view of `cell` in `build` as bytes: GDS, LEF, Liberty (tt, ss), Verilog, CDL."""
+    import json
+    char = json.loads((build / "char" / f"{cell}.json").read_text())
+    views = {"gds": (build / "gds" / f"{cell}.gds").read_bytes(),
+             "lef": (build / "lef" / f"{cell}.lef").read_bytes(),
+             "cdl": (build / "cdl" / f"{cell}.cdl").read_bytes(),
+             "v": verilog.model(topology.build(cell)).encode()}
+    for corner in liberty.LIB_NAMES:
+        views[f"lib {corner}"] = liberty.library(corner, {cell: char}).encode()
+    return views
+
+
+class Reproducible(unittest.TestCase):
+    """Two builds in a row give byte-identical views, checked on two cells drawn by the seed
+    (a whole second library build would double the CI time)."""
+
+    def test_rebuild_is_byte_identical(self):
+        cells = seed.pick(CELLS, 2, "rebuild")
+        second = BUILD / "rebuild"
+        with ThreadPoolExecutor(2) as pool:
+            list(pool.map(lambda c: rebuild(c, second), cells))
+        for c in cells:
+            first, again = view_bytes(c, BUILD), view_bytes(c, second)
+            self.assertEqual([k for k in first if first[k] != again[k]], [], c)
+
+    def test_a_dated_gds_is_seen(self):
+        """Planted: the same cell written with today's date in its GDS header, as gdstk does
+        by default, is not byte-identical."""
+        import gdstk
+        c = CELLS[0]
+        dated = BUILD / "faults" / "dated" / f"{c}.gds"
+        dated.parent.mkdir(parents=True, exist_ok=True)
+        gdstk.read_gds(str(BUILD / "gds" / f"{c}.gds")).write_gds(str(dated))
+        self.assertNotEqual(dated.read_bytes(), (BUILD / "gds" / f"{c}.gds").read_bytes())
 
 
 if __name__ == "__main__":
