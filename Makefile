@@ -8,8 +8,10 @@ TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
 .PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells
 library: check-env $(VENV)/.stamp
+	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
 	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
+	@echo $$(( $$(date +%s) - $$(cat build/ci/library.start) )) > build/ci/library_wall_s
 
 cells: $(addprefix build/results/,$(addsuffix .json,$(CELLS)))
 chars: $(addprefix build/char/,$(addsuffix .json,$(CELLS)))

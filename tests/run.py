@@ -2,6 +2,7 @@
 cells that passed, the planted damage kinds caught, the wall time of each stage; the last
 line is `N passed, N failed`."""
 import json
+import os
 import sys
 import time
 import unittest
@@ -81,11 +82,28 @@ def summary(res):
     return "\n".join(out)
 
 
+def record(res, tests_s):
+    """This run's wall times by stage and outcome, for reports/ci.md (tests/ci_report.py)."""
+    def number(path, key=None):
+        if not path.is_file():
+            return None
+        return json.loads(path.read_text())[key] if key else float(path.read_text())
+    n = {o: sum(v == o for v in res.outcome.values()) for o in ("pass", "fail", "skip")}
+    cores = len(os.sched_getaffinity(0))
+    run = {"cores": cores, "seed": seed.SEED, "library_s": number(BUILD / "ci" / "library_wall_s"),
+           "block_s": number(BUILD / "block" / "result.json", "wall_s"), "tests_s": round(tests_s),
+           "passed": n["pass"], "failed": n["fail"], "skipped": n["skip"]}
+    (BUILD / "ci").mkdir(parents=True, exist_ok=True)
+    (BUILD / "ci" / f"run-{cores}cores.json").write_text(json.dumps(run, indent=1) + "\n")
+
+
 def main():
+    t0 = time.time()
     suite = unittest.defaultTestLoader.discover("tests", top_level_dir=".")
     runner = unittest.TextTestRunner(verbosity=2, resultclass=Recorder, stream=sys.stdout)
     res = runner.run(suite)
     print(summary(res), flush=True)
+    record(res, time.time() - t0)
     return 0 if res.wasSuccessful() else 1
 
 
