@@ -1,4 +1,5 @@
-"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells|optimise|evaluate --cell C [--gds FILE]"""
+"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells|optimise|evaluate --cell C [--gds FILE]
+   python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]"""
 import argparse
 import sys
 
@@ -10,7 +11,10 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
-                                       "optimise", "optimise-verify", "optimise-report", "evaluate"])
+                                       "optimise", "optimise-verify", "optimise-report", "evaluate", "margin"])
+    ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
+    ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
+    ap.add_argument("--reduced", action="store_true", help="margin: coarse s sweep")
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
@@ -55,6 +59,9 @@ def main(argv=None):
                                    "evaluate writes a candidate's views: set CAVETTA_BUILD to its own folder")
             for name in a.cell:
                 print(json.dumps(optimise.evaluate_here(name, json.loads(a.knobs))))
+        elif a.command == "margin":
+            from . import margin
+            return margin.main(a.test, a.cell, a.s, a.reduced)
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
         for name in a.cell if a.command in PER_CELL else []:

@@ -65,9 +65,11 @@ def chains(devices, end_node):
 
 def split_chains(devices, end_node):
     """Chains, else the fewest islands (each a chain) separated by breaks."""
+    if not devices:            # no keeper (s = 0)
+        return [[]]
     c = chains(devices, end_node)
-    if c or not devices:
-        return [[x] for x in c] if c else [[]]
+    if c:
+        return [[x] for x in c]
     for k in range(1, len(devices)):
         for first in itertools.combinations(devices, k):
             rest = [d for d in devices if d not in first]
