@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells
+.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells margins-library margins
 library: check-env $(VENV)/.stamp
 	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
@@ -21,6 +21,17 @@ build/results/%.json: $(SRC) $(VENV)/.stamp
 
 build/char/%.json: build/results/%.json
 	$(PY) -m cavetta char --cell $*
+
+# margins of each library netlist at its own s, for the datasheets (build/margin/library)
+margins-library: $(addprefix build/margin/library/,$(addsuffix .json,$(CELLS)))
+build/margin/library/%.json: build/results/%.json
+	$(PY) -m cavetta margin library --cell $*
+
+# the full margin sweep over s (every cell rebuilt per s under build/margin/variants),
+# then reports/margins.md and the figures under build/margin
+margins: library
+	$(PY) -m cavetta margin all
+	$(PY) -m cavetta margin report
 
 # lib/: merged LEF, Liberty (tt, ss), Verilog, CDL, datasheets
 views:

@@ -20,9 +20,8 @@ RAMP = 100e-12          # 0-100 % edge of noise pulses and aggressor ramps (abou
 LOAD_FF = 5.0           # output load of every bench (the sizing rule's reference load)
 T_CLK = 0.3e-9          # CLK rises here (precharge before), noise starts at T_NOISE
 T_NOISE = 0.8e-9
-WIDTHS_PS = (0, 15, 30, 50, 75, 110, 160, 230, 330, 470, 670, 950, 1350, 1900, 2700, 3800,
-             5400, 7600, 10000)   # plateau of the VDD/2 pulse
-SHARES = tuple(round(0.05 * k, 2) for k in range(21))
+WIDTHS_PS = (0, 25, 50, 100, 160, 250, 400, 600, 900, 1400, 2200, 3500, 6000)   # VDD/2 plateau
+SHARES = tuple(round(0.1 * k, 1) for k in range(11))
 HYST_RAMP = 200e-9      # quasi-static input ramp, each direction
 HOLD_T = 20e-6          # longest evaluate phase simulated at 125 C
 HOLD_NOISE = 0.5        # DC input level during hold, as a fraction of the 125 C Vth
@@ -318,8 +317,244 @@ def static_netlist(function):
     return out
 
 
+# --- sweeps, results and report ------------------------------------------------------------
+S_FULL = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0)     # plus each cell's library s
+S_REDUCED = (0.0,)                             # plus the library s
+REDUCED_CELLS = ("dmn_nand2_kj", "dmn_nor2_kc", "dmn_aoi21_kj", "dmn_oai21_kc")
+TESTS = ("noise", "crosstalk", "hysteresis", "hold")
+
+
+def s_points(name, reduced):
+    return sorted({*(S_REDUCED if reduced else S_FULL), topology.build(name).knobs["s"]})
+
+
+def measure(name, netlist, tests=TESTS):
+    """Every margin of one netlist of `name` at both corners (hold: both 125 C corners), and
+    whether it still functions (the extracted-netlist function sim)."""
+    kc = topology.split_name(name)[1] == "kc"
+    res = {"function": {c: sim.run_cell(name, netlist, c, workdir=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+                        ["function_ok"] for c in sim.CORNERS}}
+    for c in sim.CORNERS:
+        if "noise" in tests:
+            res.setdefault("noise_ps", {})[c] = noise_margin(name, netlist, c)
+        if "crosstalk" in tests:
+            peaks = crosstalk_sweep(name, netlist, c)
+            res.setdefault("crosstalk", {})[c] = {
+                "max_l": min(1.0, crossing(list(SHARES), peaks, vth(sim.CORNERS[c]))), "peak_v_l1": peaks[-1]}
+        if "hysteresis" in tests and kc:
+            res.setdefault("hysteresis_v", {})[c] = hysteresis(name, netlist, c)
+        if "hold" in tests:
+            res.setdefault("hold_s", {})[c] = hold_time(name, netlist, c)
+    return res
+
+
+def measure_static(function):
+    """Noise and crosstalk of the nearest hs cell (cached beside its netlist)."""
+    net = static_netlist(function)
+    cache = net.parent / "margins.json"
+    if cache.is_file():
+        return json.loads(cache.read_text())
+    out = {"cell": subckt(net)[0], "noise_ps": {}, "crosstalk": {}}
+    for c in sim.CORNERS:
+        out["noise_ps"][c] = noise_margin(out["cell"], net, c)
+        peaks = crosstalk_sweep(out["cell"], net, c)
+        out["crosstalk"][c] = {"max_l": min(1.0, crossing(list(SHARES), peaks, vth(sim.CORNERS[c]))),
+                               "peak_v_l1": peaks[-1]}
+    write_atomic(cache, json.dumps(out, indent=1, sort_keys=True) + "\n")
+    return out
+
+
+def sweep_point(args):
+    name, s, tests = args
+    return name, s, measure(name, netlist_for(name, s), tests)
+
+
+def sweep(cells, reduced, tests=TESTS):
+    """Every test over s for `cells`, in parallel; written to build/margin/sweep/<cell>.json."""
+    from concurrent.futures import ProcessPoolExecutor
+    import os
+    jobs = [(c, s, tests) for c in cells for s in s_points(c, reduced)]
+    functions = sorted({topology.split_name(c)[0] for c in cells})
+    out = {c: {"cell": c, "s_library": topology.build(c).knobs["s"],
+               "vth": {k: vth(v) for k, v in sim.CORNERS.items()},
+               "vth_125c": {k: vth(v) for k, v in HOLD_CORNERS.items()}, "points": {}} for c in cells}
+    with ProcessPoolExecutor(os.cpu_count()) as pool:
+        statics = dict(zip(functions, pool.map(measure_static, functions)))
+        for name, s, r in pool.map(sweep_point, jobs):   # jobs are grouped by cell
+            out[name]["points"][f"{s:g}"] = r
+            if len(out[name]["points"]) == len(s_points(name, reduced)):
+                out[name]["static"] = statics[topology.split_name(name)[0]]
+                write_atomic(WORK / "sweep" / f"{name}.json",
+                             json.dumps(out[name], indent=1, sort_keys=True) + "\n")
+    return out
+
+
+def datasheet_margins(name):
+    """Margins of the library netlist (build/margin/library/<cell>.json) for the datasheet."""
+    path = WORK / "library" / f"{name}.json"
+    f = topology.split_name(name)[0]
+    res = {"cell": name, "margins": measure(name, library_netlist(name)), "static": measure_static(f)}
+    write_atomic(path, json.dumps(res, indent=1, sort_keys=True) + "\n")
+    return res
+
+
+def fmt_ps(v):
+    return "> %.0f" % (WIDTHS_PS[-1] + RAMP * 1e12) if v == float("inf") else f"{v:.0f}"
+
+
+def fmt_ratio(a, b):
+    if a == float("inf") and b == float("inf"):
+        return "both >"
+    if b == float("inf"):
+        return f"< {a / (WIDTHS_PS[-1] + RAMP * 1e12):.2f}"
+    return "> %.2f" % ((WIDTHS_PS[-1] + RAMP * 1e12) / b) if a == float("inf") else f"{a / b:.2f}"
+
+
+def fmt_hold(t):
+    return f"> {HOLD_T * 1e6:g} us" if t == float("inf") else f"{t * 1e6:.2f} us"
+
+
+def load_sweeps(cells):
+    out = {}
+    for c in cells:
+        path = WORK / "sweep" / f"{c}.json"
+        if path.is_file():
+            out[c] = json.loads(path.read_text())
+    return out
+
+
+def plot_figures(sweeps):
+    """Figures like the study's 6 and 8 (noise width vs s, normalised to the static cell)
+    and 7 (CDL switching point vs s), under build/margin/."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    paths = []
+    for fig_name, family in (("fig6_nand", "nand"), ("fig8_nor", "nor"), ("fig_aoi_oai", "o")):
+        fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+        for ax, corner in zip(axes, sim.CORNERS):
+            for c, r in sweeps.items():
+                if family not in topology.split_name(c)[0]:
+                    continue
+                static = r["static"]["noise_ps"][corner]
+                pts = sorted((float(k), p) for k, p in r["points"].items())
+                xs = [s for s, p in pts if all(p["function"].values())]
+                ys = [min(p["noise_ps"][corner], WIDTHS_PS[-1] + RAMP * 1e12) / min(static, WIDTHS_PS[-1] + RAMP * 1e12)
+                      for s, p in pts if all(p["function"].values())]
+                ax.plot(xs, ys, "o-" if c.endswith("kj") else "s--", label=c[4:])
+            ax.axhline(1, color="k", lw=0.6)
+            ax.set_title(f"{corner}: propagated noise width / static hs cell")
+            ax.set_xlabel("keeper knob s")
+        axes[0].legend(fontsize=6)
+        fig.tight_layout()
+        path = WORK / f"{fig_name}.png"
+        fig.savefig(path, dpi=100)
+        plt.close(fig)
+        paths.append(path)
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for c, r in sweeps.items():
+        pts = sorted((float(k), p["hysteresis_v"]["tt"][0]) for k, p in r["points"].items() if "hysteresis_v" in p)
+        if pts:
+            ax.plot(*zip(*pts), "s-", label=c[4:])
+    ax.set_xlabel("keeper knob s")
+    ax.set_ylabel("tt: input rising switching point (V)")
+    ax.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(WORK / "fig7_cdl_switching.png", dpi=100)
+    plt.close(fig)
+    return paths + [WORK / "fig7_cdl_switching.png"]
+
+
+def margin_report(cells):
+    """reports/margins.md from build/margin/library (library s) and build/margin/sweep (s sweep)."""
+    lib = {c: json.loads((WORK / "library" / f"{c}.json").read_text())
+           for c in cells if (WORK / "library" / f"{c}.json").is_file()}
+    sweeps = load_sweeps(cells)
+    v = {k: vth(d) for k, d in sim.CORNERS.items()}
+    v125 = {k: vth(d) for k, d in HOLD_CORNERS.items()}
+    out = ["# Margins (R9-R12)", "",
+           "Generated by `make margins` (`python -m cavetta margin all`, then `margin report`), on the Magic "
+           "RC netlists. Method (after the CDL study, sections 4, 5.2, 6):", "",
+           f"- **Threshold**: the nfet_01v8_lvt Vth of the corner, derived by simulation: constant current, "
+           f"W=1 L=0.15 um, Vds=0.1 V, Vgs at Id = 100 nA x W/L. tt 25 C: {v['tt'] * 1e3:.0f} mV; ss 100 C: "
+           f"{v['ss'] * 1e3:.0f} mV; tt 125 C: {v125['tt'] * 1e3:.0f} mV; ss 125 C: {v125['ss'] * 1e3:.0f} mV.",
+           f"- **Propagated noise** (R9): CLK high, f=0, every input pulsed together to VDD/2 "
+           f"({RAMP * 1e12:.0f} ps ramps, plateau swept over {len(WIDTHS_PS)} copies in one transient), "
+           f"{LOAD_FF:g} fF load; tolerated width = width at half the pulse height (plateau + one ramp) at which "
+           f"the dynamic node X has dropped by Vth (linear between swept points). The static hs cell gets the "
+           f"same bench (its output Y is the node watched). '> {fmt_ps(float('inf'))[2:]}' = longest swept "
+           f"pulse tolerated.",
+           f"- **Crosstalk** (R10): total output cap {LOAD_FF:g} fF, share l coupled to an aggressor ramping 0 -> VDD "
+           f"in {RAMP * 1e12:.0f} ps, output low (domino f=0; static cell inputs high); l swept 0-1 in steps of "
+           f"0.1; max l = largest l with the output moving by less than Vth. Z is driven by the output "
+           f"inverter, so the keeper does not enter this figure.",
+           f"- **Hysteresis** (R11, `_kc`): all inputs tied, quasi-static triangle 0 -> VDD -> 0 "
+           f"({HYST_RAMP * 1e9:.0f} ns each way) with CLK high; switching points where Z crosses VDD/2. "
+           "A footed domino gate never returns in evaluate (nothing pulls X up until precharge), so the "
+           "falling point is absent and the loop spans from V_up down to 0 V: hysteresis >= V_up. "
+           "The study reports > 600 mV at 1.8 V for large CDL keepers (set-reset gates); not held to it.",
+           f"- **Hold** (R12): 125 C, CLK held high, every input at a DC noise level of {HOLD_NOISE:g} x Vth(125 C) "
+           f"(clean inputs hold for microseconds even with no keeper: the off precharge pfet's leakage holds X); "
+           f"hold time = evaluate time until Z passes {sim.LOW:.0%} VDD, simulated to {HOLD_T * 1e6:g} us.",
+           "- s variants: the cell rebuilt (layout, Magic extraction, LVS) with keeper knob s under "
+           "build/margin/variants/; the library's outputs untouched. 'function' = the extracted-netlist "
+           "function sim of the variant at tt and ss (a too-strong jam latch stops the gate switching).", ""]
+    if lib:
+        out += ["## Library cells (their own s), per corner", "",
+                "| cell | s | corner | noise width (ps) | / static | static cell | max l | Z move at l=1 (mV) / static | hold 125 C | V_up (mV) |",
+                "|---|---|---|---|---|---|---|---|---|---|"]
+        for c, r in lib.items():
+            m, st = r["margins"], r["static"]
+            for corner in sim.CORNERS:
+                hy = m.get("hysteresis_v", {}).get(corner)
+                out.append(f"| {c} | {topology.build(c).knobs['s']:g} | {corner} | {fmt_ps(m['noise_ps'][corner])} | "
+                           f"{fmt_ratio(m['noise_ps'][corner], st['noise_ps'][corner])} | {st['cell'][17:]} | "
+                           f"{m['crosstalk'][corner]['max_l']:.2f} | {m['crosstalk'][corner]['peak_v_l1'] * 1e3:.0f} / "
+                           f"{st['crosstalk'][corner]['peak_v_l1'] * 1e3:.0f} | {fmt_hold(m['hold_s'][corner])} | "
+                           f"{'-' if hy is None else f'{hy[0] * 1e3:.0f}'} |")
+        out.append("")
+    if sweeps:
+        out += ["## Sweeps over s", "",
+                "| cell | s | function | noise tt (ps) | / static | noise ss (ps) | / static | max l tt/ss | "
+                "hold 125 C tt | hold 125 C ss | V_up tt/ss (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c, r in sweeps.items():
+            st = r["static"]
+            for sk, p in sorted(r["points"].items(), key=lambda kv: float(kv[0])):
+                hy = p.get("hysteresis_v")
+                out.append(f"| {c} | {sk} | {'ok' if all(p['function'].values()) else 'fails'} | "
+                           + " | ".join(f"{fmt_ps(p['noise_ps'][k])} | {fmt_ratio(p['noise_ps'][k], st['noise_ps'][k])}"
+                                        for k in sim.CORNERS)
+                           + f" | {p['crosstalk']['tt']['max_l']:.2f}/{p['crosstalk']['ss']['max_l']:.2f} | "
+                           f"{fmt_hold(p['hold_s']['tt'])} | {fmt_hold(p['hold_s']['ss'])} | "
+                           + ("-" if not hy else f"{hy['tt'][0] * 1e3:.0f}/{hy['ss'][0] * 1e3:.0f}") + " |")
+        out += ["", "Static hs references: " + ", ".join(
+            f"{r['static']['cell'][17:]} noise {fmt_ps(r['static']['noise_ps']['tt'])}/"
+            f"{fmt_ps(r['static']['noise_ps']['ss'])} ps (tt/ss)" for r in {x["static"]["cell"]: x for x in sweeps.values()}.values()), ""]
+        figs = plot_figures(sweeps)
+        out += ["Figures (drawn by `make margins` under build/margin/, not committed): "
+                + ", ".join(f"`build/margin/{p.name}`" for p in figs), ""]
+    write_atomic(ROOT / "reports" / "margins.md", "\n".join(out))
+
+
 def main(test, cells, s, reduced):
     if test == "variant":
         variant_here(cells[0], s)
         return 0
-    raise NotImplementedError
+    if test == "library":
+        for c in cells:
+            datasheet_margins(c)
+        return 0
+    if test == "report":
+        margin_report(cells or topology.library_data()["cells"])
+        return 0
+    tests = TESTS if test == "all" else (test,)
+    cells = cells or topology.library_data()["cells"]
+    for c, r in sweep(cells, reduced, tests).items():
+        print(c)
+        for sk, p in r["points"].items():
+            print(f"  s={sk:<5} function {'ok' if all(p['function'].values()) else 'FAIL'}", end="")
+            for k in ("noise_ps", "crosstalk", "hysteresis_v", "hold_s"):
+                if k in p:
+                    print(f"  {k} {json.dumps(p[k])}", end="")
+            print()
+    return 0
