@@ -58,11 +58,16 @@ def header(corner_def, title):
 def vth(corner_def):
     """nfet_01v8_lvt Vth (W=1, L=0.15) at Id = 100 nA x W/L, Vds = 0.1 V (constant current)."""
     lib, temp, vdd = corner_def
+    cache = WORK / "vth" / f"{lib}_{temp:g}_{vdd:g}.json"   # the models do not change under a build
+    if cache.is_file():
+        return json.loads(cache.read_text())["vth"]
     text = header(corner_def, "vth") + [
         "Vd d 0 0.1", "Vg g 0 0", "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15",
         ".control", f"dc Vg 0 {vdd} 0.001", "let id = -i(vd)",
         f"meas dc vth when id={VTH_I_PER_SQ / 0.15:.6g}", "echo BENCH_DONE", ".endc", ".end"]
-    return session(f"vth_{lib}_{temp:g}", "\n".join(text) + "\n", "-")["vth"]
+    v = session(f"vth_{lib}_{temp:g}", "\n".join(text) + "\n", "-")["vth"]
+    write_atomic(cache, json.dumps({"vth": v}) + "\n")
+    return v
 
 
 # --- netlists ---------------------------------------------------------------------
