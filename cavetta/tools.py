@@ -17,8 +17,11 @@ class CavettaError(RuntimeError):
     """An error that names the cell, the stage and the tool."""
 
     def __init__(self, cell, stage, tool, message):
-        self.cell, self.stage, self.tool = cell, stage, tool
+        self.cell, self.stage, self.tool, self.message = cell, stage, tool, message
         super().__init__(f"[{cell}] {stage} ({tool}): {message}")
+
+    def __reduce__(self):   # picklable, so that it crosses a process pool intact
+        return CavettaError, (self.cell, self.stage, self.tool, self.message)
 
 
 def pdk_root():

@@ -7,9 +7,11 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from cavetta.tools import BUILD, ROOT
+from cavetta import topology
+from cavetta.tools import BUILD, ROOT, CavettaError
 
 CELL = "dmn_nand2_kj"
 KEPT = [ROOT / "lib" / "cavetta__tt_025C_1v80.lib", ROOT / "lib" / "cavetta.lef",
@@ -73,6 +75,11 @@ class CommandErrors(unittest.TestCase):
             err = self.cavetta(["sim", "--cell", CELL], {"PATH": f"{d}:{os.environ['PATH']}"})
         self.assertIn(f"[{CELL}] sim (ngspice)", err)
         self.assertIn("Timestep too small", err)
+
+    def test_error_crosses_a_process_pool(self):
+        with ProcessPoolExecutor(1) as pool:
+            with self.assertRaisesRegex(CavettaError, r"^\[dmn_nand9_kj\] topology \(cavetta\): unknown cell"):
+                pool.submit(topology.build, "dmn_nand9_kj").result()
 
 
 if __name__ == "__main__":
