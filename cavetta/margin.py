@@ -79,16 +79,6 @@ def subckt(netlist):
     return m.group(1), m.group(2).split()
 
 
-def dynamic_node(netlist):
-    """X of a domino netlist: the drain of the CLK-gated pfet_01v8 (precharge) that is not VPWR."""
-    for line in Path(netlist).read_text().splitlines():
-        f = line.split()
-        if len(f) > 5 and f[0][0] in "XxMm" and f[5] == "sky130_fd_pr__pfet_01v8" \
-                and f[2].split(".")[0] == "CLK":
-            return next(n for n in (f[1], f[3]) if n.split(".")[0] != "VPWR")
-    raise CavettaError("-", "margin", "cavetta", f"no precharge pfet in {netlist}")
-
-
 def instance(idx, netlist, nets):
     """An instance of the netlist's subckt; `nets` maps port -> net (rails implied)."""
     name, ports = subckt(netlist)
@@ -138,7 +128,7 @@ def noise_sweep(name, netlist, corner):
     _, ports = subckt(netlist)
     inputs = [p for p in ports if p not in RAILS and p not in ("CLK", "Z", "Y")]
     out = "Y" if static else "Z"
-    node = out.lower() if static else dynamic_node(netlist).lower()
+    node = out.lower() if static else sim.dynamic_node(netlist).lower()
     lines = header(corner_def, f"noise {name} {corner}") + [f".include {Path(netlist).resolve()}",
                                                             clk_source(vdd)]
     t_end = T_NOISE + 2 * RAMP + WIDTHS_PS[-1] * 1e-12 + 0.5e-9
@@ -337,7 +327,7 @@ def measure(name, netlist, tests=TESTS):
     """Every margin of one netlist of `name` at both corners (hold: both 125 C corners), and
     whether it still functions (the extracted-netlist function sim)."""
     kc = topology.split_name(name)[1] == "kc"
-    res = {"function": {c: sim.run_cell(name, netlist, c, workdir=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+    res = {"function": {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
                         ["function_ok"] for c in sim.CORNERS}}
     for c in sim.CORNERS:
         if "noise" in tests:

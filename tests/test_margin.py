@@ -49,7 +49,7 @@ def without_keeper(name):
 
 def run_function(name, netlist):
     """The tt function sim of `netlist`, kept apart from the library's own sim outputs."""
-    return sim.run_cell(name, netlist, "tt", workdir=BUILD / "faults" / "sim" / margin.digest(netlist))
+    return sim.run_cell(name, netlist, "tt", wd=BUILD / "faults" / "sim" / margin.digest(netlist))
 
 
 class ReducedSweep(unittest.TestCase):
