@@ -2,8 +2,9 @@
 Each stage is timed; results go to build/results/<cell>.json (written atomically)."""
 import json
 import time
+from pathlib import Path
 
-from . import layout, sim, topology
+from . import layout, noise, sim, topology
 from .tools import BUILD, CavettaError, atomic_path, progress, write_atomic
 from .verify import drc, extract, lvs
 from .views import lef
@@ -21,6 +22,14 @@ def write_views(name, overrides=None):
             raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
     write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, sh))
     return cell, width
+
+
+def noise_test(name, rc, folder=None):
+    """The noise test's two figures at tt: the tolerated propagated-noise width of `rc` and
+    of the same netlist with its keeper cut off X (the bare dynamic gate, written to
+    `folder`, default build/noise/<cell>)."""
+    bare = noise.without_keeper(rc, Path(folder or BUILD / "noise" / name) / f"{name}_bare.spice")
+    return {k: round(noise.noise_margin(name, n, "tt"), 1) for k, n in (("keeper", rc), ("bare", bare))}
 
 
 def run_cell(name):
@@ -52,10 +61,10 @@ def run_cell(name):
     res["sim"] = {c: {"function_ok": r["function_ok"], "clk_cap_ff": round(r["clk_cap_ff"], 3),
                       "eval_rise_ps": round(r["delays"]["eval_rise_ps"], 1),
                       "pre_fall_ps": round(r["delays"]["pre_fall_ps"], 1),
-                      "noise_margin_v": r["noise_margin_v"] and round(r["noise_margin_v"], 3),
                       "eval_vector": r["delays"]["eval_vector"],
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}
+    res["noise_ps"] = stage("noise", lambda: noise_test(name, paths["rc"]))
     res["times_s"] = times
     write_atomic(BUILD / "results" / f"{name}.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
     progress(name, "done", t0)

@@ -4,7 +4,8 @@ A candidate is one point of the knob lattice of data/optimise.yaml. It is evalua
 process of its own (`python -m cavetta evaluate`) whose build folder is
 build/opt/<cell>/<key>/: layout, Magic DRC, extraction, LVS, then one ngspice session at tt
 on the RC netlist giving CLK capacitance, energy, delay and the DC noise margin of the
-dynamic node (and a function check at ss, a gate only). Results append to build/opt/<cell>/cache.jsonl, so an interrupted run
+dynamic node; then the propagated-noise width (noise.noise_margin, the one noise-margin function
+of the project, R9) and a function check at ss (a gate only). Results append to build/opt/<cell>/cache.jsonl, so an interrupted run
 continues where it stopped; a failed candidate is recorded with its error and never chosen.
 The search is a pattern search on the lattice from the rule-of-thumb start: all one-level
 neighbours of the best point are evaluated in parallel, the best feasible one is taken,
@@ -24,7 +25,7 @@ from functools import lru_cache
 
 import yaml
 
-from . import flow, sim, topology
+from . import flow, noise, sim, topology
 from .tools import BUILD, ROOT, CavettaError, first_lines, progress, write_atomic
 from .verify import drc, extract, lvs
 
@@ -79,23 +80,21 @@ def evaluate_here(name, knobs):
     ok, summary = lvs.lvs(name)
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:300])
-    r = sim.run_cell(name, paths["rc"], "tt", noise=True)
+    r = sim.run_cell(name, paths["rc"], "tt")
     gate = sim.run_cell(name, paths["rc"], "ss")   # a gate only: the ss models must accept it
     for corner, res in (("tt", r), ("ss", gate)):
         if not res["function_ok"]:
             bad = next(v for v in res["vectors"] if not v["ok"])
             raise CavettaError(name, "sim", "ngspice", f"{corner}: vector {bad['index']}: {bad['reason']}")
-    if r["noise_margin_v"] is None:
-        raise CavettaError(name, "sim", "ngspice", "tt: the dynamic node never fell in the noise sweep")
-    return figures(r, width)
+    return figures(r, width, noise.noise_margin(name, paths["rc"], "tt"))
 
 
-def figures(r, width):
+def figures(r, width, noise_ps):
     e, vdd = r["energies"], r["vdd"]
     return {"clk_cap_ff": r["clk_cap_ff"], "delay_ps": r["delays"]["eval_rise_ps"],
             "energy_fj": e["toggle"]["vpwr_fj"] + e["toggle"]["clk_fj"],
             "clock_energy_fj": r["clk_cap_ff"] * vdd ** 2 + e["quiet"]["clk_fj"],
-            "width_sites": int(round(width / 0.48)), "noise_margin_v": r["noise_margin_v"]}
+            "width_sites": int(round(width / 0.48)), "noise_margin_ps": noise_ps}
 
 
 # --- cache and parallel evaluation ------------------------------------------------
@@ -158,7 +157,7 @@ def cost(rec, ref):
     if rec["status"] != "ok":
         return math.inf
     f, w = rec["figures"], settings()["weights"]
-    if f["noise_margin_v"] < settings()["noise_floor"] * ref["noise_margin_v"]:
+    if f["noise_margin_ps"] < settings()["noise_floor"] * ref["noise_margin_ps"]:
         return math.inf
     if f["clock_energy_fj"] > ref["clock_energy_fj"]:
         return math.inf
@@ -229,7 +228,7 @@ def optimise(name, grid=False):
     progress(name, "search", t0)
     best, best_cost = pattern_search(space(name), start, batch_cost)
     out = {"cell": name, "source": source_hash(), "start": start, "chosen": best, "cost": best_cost,
-           "floor_v": settings()["noise_floor"] * ref["noise_margin_v"],
+           "floor_ps": settings()["noise_floor"] * ref["noise_margin_ps"],
            "start_figures": ref, "chosen_figures": ev.cache[key(best)]["figures"],
            "evaluations": len(ev.requested), "wall_s": round(time.time() - t0, 1),
            "failed": sum(ev.cache[k]["status"] != "ok" for k in ev.requested),
@@ -258,7 +257,7 @@ def verify(name):
     ok = b["status"] == "ok" and cost(b, a["figures"]) < cost(a, a["figures"])
     summary["verified"] = {"source": source_hash(), "start_figures": a["figures"],
                            "chosen_figures": b.get("figures"), "accepted": ok,
-                           "cost": cost(b, a["figures"]), "floor_v": settings()["noise_floor"] * a["figures"]["noise_margin_v"],
+                           "cost": cost(b, a["figures"]), "floor_ps": settings()["noise_floor"] * a["figures"]["noise_margin_ps"],
                            "schematic": {tag: schematic_figures(name, kn) for tag, kn in
                                          (("start", summary["start"]), ("chosen", summary["chosen"]))}}
     write_atomic(path, json.dumps(summary, indent=1, sort_keys=True) + "\n")

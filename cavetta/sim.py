@@ -19,7 +19,6 @@ CAP_WINDOW = 300e-12  # CLK charge integrated from the rising edge start over th
 LOW, HIGH = 0.1, 0.9  # logic thresholds, fraction of VDD
 GLITCH = 0.1         # max Z during an f=0 evaluate, fraction of VDD
 DIP = 0.05           # max drop of Z below its running max after it passed 50 % VDD
-NOISE_DROP = 0.1     # noise margin: X may fall by the same 10 % VDD the function check allows Z
 FAIL_TEXT = ("timestep too small", "simulation(s) aborted", "singular matrix",
              "fatal", "could not find", "unknown subckt", "error on line", "no such vector")
 
@@ -46,23 +45,7 @@ def dynamic_node(netlist):
     raise CavettaError(Path(netlist).stem, "sim", "cavetta", f"no precharge pfet in {netlist}")
 
 
-def noise_bench(cell, netlist, vdd):
-    """DC input noise margin of the dynamic node (an instance of its own, own supply):
-    CLK high, every input at one DC level Vn swept up from 0; the margin is the Vn at
-    which X has fallen by NOISE_DROP x VDD (X starts at VDD: .nodeset; 0 if X is already
-    that low with quiet inputs, as without a keeper). Its supply is 0 V
-    in the transient (so it takes no part there) and VDD from the DC sweep on."""
-    x = f"xnm.{dynamic_node(netlist).lower()}"
-    conn = {p: "vn" for p in cell.inputs} | {"CLK": "vddn", "Z": "zn", "VPWR": "vddn",
-                                              "VPB": "vddn", "VGND": "vss", "VNB": "vss"}
-    inst = ["Vddn vddn 0 0", "Vn vn 0 0", f"Xnm {' '.join(conn[p] for p in cell.pins)} {cell.name}",
-            "Cnm zn 0 5f", f".nodeset v({x})={vdd}"]
-    ctrl = [f"alter vddn dc={vdd:g}", f"dc Vn 0 {vdd:g} 2m", f"meas dc vnoise when v({x})={vdd * (1 - NOISE_DROP):g} fall=1",
-            f"meas dc xquiet find v({x}) at=0"]
-    return inst, ctrl
-
-
-def deck(cell, netlist, corner, load_ff, probe, noise=False):
+def deck(cell, netlist, corner, load_ff, probe):
     lib, temp, vdd = CORNERS[corner]
     vecs, toggle, quiet = sequence(cell)
     ncyc = len(vecs)
@@ -86,8 +69,7 @@ def deck(cell, netlist, corner, load_ff, probe, noise=False):
                                                    "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
     lines += [f"Xdut {' '.join(conn[p] for p in cell.pins)} {cell.name}",
               f"Cload z 0 {load_ff:g}f"]
-    noise_inst, noise_ctrl = noise_bench(cell, netlist, vdd) if noise else ([], [])
-    lines += noise_inst + [".control",
+    lines += [".control",
               f"tran 1p {ncyc * PERIOD:.4g} 0 5p",
               "let pclk = -v(clk)*i(vclk)", "let idd = -i(vdd)", "let iclk = -i(vclk)"]
     half = vdd / 2
@@ -105,7 +87,7 @@ def deck(cell, netlist, corner, load_ff, probe, noise=False):
                   f"meas tran eclk_{tag} integ pclk from={a:.5g} to={b:.5g}"]
     r = quiet * PERIOD + PERIOD / 2
     lines += [f"meas tran qclk integ iclk from={r:.5g} to={r + CAP_WINDOW:.5g}",
-              "set wr_singlescale", "wrdata wave.txt v(z) v(clk)"] + noise_ctrl + ["echo BENCH_DONE",
+              "set wr_singlescale", "wrdata wave.txt v(z) v(clk)", "echo BENCH_DONE",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", vecs, toggle, quiet
 
@@ -132,27 +114,16 @@ def waveform_faults(t, z, vdd, t_eval, t_end, f):
     return f"non-monotonic: Z dipped {drop:.3f} V > {DIP:.0%} VDD" if drop > DIP * vdd else ""
 
 
-def noise_margin(m, vdd):
-    """The swept Vn at which X fell by NOISE_DROP x VDD; 0 if it was down already at Vn=0;
-    None if it never fell (the caller treats that as a failed measurement)."""
-    if m.get("vnoise") is not None:
-        return m["vnoise"]
-    if m.get("xquiet") is not None and m["xquiet"] <= vdd * (1 - NOISE_DROP):
-        return 0.0
-    return None
-
-
 def logic(v, vdd):
     return 1 if v > HIGH * vdd else 0 if v < LOW * vdd else "x"
 
 
-def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, noise=False, wd=None):
-    """One ngspice session for `cell_name` at `corner` (with the DC noise margin if `noise`);
-    returns the measurement dict."""
+def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, wd=None):
+    """One ngspice session for `cell_name` at `corner`; returns the measurement dict."""
     t_start = time.time()
     cell = topology.build(cell_name)
     _, temp, vdd = CORNERS[corner]
-    text, vecs, toggle, quiet = deck(cell, netlist_path, corner, load_ff, probe, noise)
+    text, vecs, toggle, quiet = deck(cell, netlist_path, corner, load_ff, probe)
     wd = wd or BUILD / "sim" / cell_name / corner
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "wave.txt").unlink(missing_ok=True)
@@ -207,23 +178,22 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, noise=Fal
             "delays": {"eval_rise_ps": wr[0], "eval_vector": wr[1],
                        "pre_fall_ps": wf_[0], "pre_vector": wf_[1]},
             "energies": {"toggle": energies["tog"], "quiet": energies["qui"]},
-            "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start,
-            **({"noise_margin_v": noise_margin(m, vdd)} if noise else {})}
+            "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start}
 
 
 def main_sim(cell, netlist, corners=("tt", "ss")):
-    """Run every corner (in parallel, with the DC noise margin), then the Verilog check;
+    """Run every corner (in parallel), then the Verilog check;
     print a table, return results."""
     from . import verilog
     with ThreadPoolExecutor(len(corners)) as pool:
-        res = dict(zip(corners, pool.map(lambda c: run_cell(cell, netlist, c, noise=True), corners)))
-    print(f"{cell}  corner  func  rise_ps  fall_ps  E_tog_fJ  E_qui_fJ  Eclk_fJ  Cclk_fF  noise_V  wall_s")
+        res = dict(zip(corners, pool.map(lambda c: run_cell(cell, netlist, c), corners)))
+    print(f"{cell}  corner  func  rise_ps  fall_ps  E_tog_fJ  E_qui_fJ  Eclk_fJ  Cclk_fF  wall_s")
     for c, r in res.items():
         d, e = r["delays"], r["energies"]
         print(f"{'':{len(cell)}}  {c:<6}  {'ok' if r['function_ok'] else 'FAIL':<4}  "
               f"{d['eval_rise_ps'] or float('nan'):7.1f}  {d['pre_fall_ps'] or float('nan'):7.1f}  "
               f"{e['toggle']['vpwr_fj']:8.2f}  {e['quiet']['vpwr_fj']:8.2f}  "
-              f"{e['toggle']['clk_fj']:7.2f}  {r['clk_cap_ff']:7.2f}  {r['noise_margin_v'] or float('nan'):7.3f}  {r['wall_s']:6.1f}")
+              f"{e['toggle']['clk_fj']:7.2f}  {r['clk_cap_ff']:7.2f}  {r['wall_s']:6.1f}")
     for c, r in res.items():
         if not r["function_ok"]:
             bad = next(v for v in r["vectors"] if not v["ok"])

@@ -7,7 +7,7 @@ import sys
 import time
 import unittest
 
-from cavetta import optimise, topology
+from cavetta import margin, noise, optimise, topology
 from cavetta.tools import BUILD
 from tests import seed
 
@@ -16,8 +16,8 @@ GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 ==
          "LVS netgen": lambda r: r["lvs"] == "match",
          "extracted sim = Verilog, tt": lambda r: r["sim"]["tt"]["function_ok"],
          "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"],
-         "noise margin >= floor, tt": lambda r: (r["sim"]["tt"].get("noise_margin_v") or 0)
-                                                 >= optimise.settings()["noise_test_floor_v"]}
+         "noise test (keeper gain), tt": lambda r: "noise_ps" in r and noise.passes(
+             r["noise_ps"], optimise.settings()["noise_test_gain"])}
 
 
 class Recorder(unittest.TextTestResult):
@@ -61,6 +61,17 @@ def summary(res):
         out.append(f"  {gate:<30} {sum(ok(r) for r in results.values()):>3} / {len(cells)}")
     chars = sum((BUILD / "char" / f"{c}.json").is_file() for c in cells)
     out.append(f"  {'characterised (tt, ss)':<30} {chars:>3} / {len(cells)}")
+    out.append("margins, reduced sweep at tt (s=0 -> library s): noise width ps, crosstalk max l, hold 125 C")
+    for c in margin.REDUCED_CELLS:
+        path = BUILD / "margin" / "reduced" / f"{c}.json"
+        if not path.is_file():
+            out.append(f"  {c:<16} not run")
+            continue
+        r = json.loads(path.read_text())
+        p = [r["points"]["0"], r["points"][f"{r['s_library']:g}"]]
+        out.append(f"  {c:<16} " + "  ".join(" -> ".join(f(x) for x in p) for f in (
+            lambda x: margin.fmt_ps(x["noise_ps"]["tt"]), lambda x: f"{x['crosstalk']['tt']['max_l']:.2f}",
+            lambda x: margin.fmt_hold(x["hold_s"]["tt"]))))
     damage = {t: o for t, o in res.outcome.items() if "caught" in t.rsplit(".", 1)[-1]}
     out.append(f"damage kinds caught / planted: {sum(o == 'pass' for o in damage.values())} / {len(damage)}")
     for t, o in sorted(damage.items()):

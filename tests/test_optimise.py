@@ -60,7 +60,7 @@ class SearchTest(unittest.TestCase):
 
 class CostTest(unittest.TestCase):
     REF = {"clk_cap_ff": 1.7, "energy_fj": 57.0, "delay_ps": 176.0, "width_sites": 9,
-           "clock_energy_fj": 5.6, "noise_margin_v": 0.73}
+           "clock_energy_fj": 5.6, "noise_margin_ps": 420.0}
 
     def rec(self, **change):
         return {"status": "ok", "figures": {**self.REF, **change}}
@@ -70,7 +70,7 @@ class CostTest(unittest.TestCase):
                                sum(optimise.settings()["weights"].values()))
 
     def test_noise_margin_below_floor_is_infeasible(self):
-        self.assertTrue(math.isinf(optimise.cost(self.rec(noise_margin_v=0.72), self.REF)))
+        self.assertTrue(math.isinf(optimise.cost(self.rec(noise_margin_ps=419.0), self.REF)))
 
     def test_more_clock_energy_is_infeasible(self):
         self.assertTrue(math.isinf(optimise.cost(self.rec(clock_energy_fj=5.61), self.REF)))
@@ -112,7 +112,7 @@ class CommittedSizesTest(unittest.TestCase):
             a, b = optimise.Evaluator(self.CELL).batch([start, chosen])
         self.assertEqual((a["status"], b["status"]), ("ok", "ok"), (a.get("error"), b.get("error")))
         fa, fb = a["figures"], b["figures"]
-        self.assertGreaterEqual(fb["noise_margin_v"], fa["noise_margin_v"])
+        self.assertGreaterEqual(fb["noise_margin_ps"], fa["noise_margin_ps"])
         self.assertLessEqual(fb["clock_energy_fj"], fa["clock_energy_fj"])
         self.assertLess(optimise.cost(b, fa), optimise.cost(a, fa))
 
