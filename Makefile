@@ -3,10 +3,12 @@
 PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-SRC := $(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py) $(wildcard data/*.yaml)
+# what a cell's build depends on (the margin sweep and the optimiser are not part of it)
+SRC := $(filter-out cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py,\
+	$(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py)) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
-.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells margins-library margins
+.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells margins margin-cells
 library: check-env $(VENV)/.stamp
 	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
@@ -22,16 +24,18 @@ build/results/%.json: $(SRC) $(VENV)/.stamp
 build/char/%.json: build/results/%.json
 	$(PY) -m cavetta char --cell $*
 
-# margins of each library netlist at its own s, for the datasheets (build/margin/library)
-margins-library: $(addprefix build/margin/library/,$(addsuffix .json,$(CELLS)))
-build/margin/library/%.json: build/results/%.json
-	$(PY) -m cavetta margin library --cell $*
-
-# the full margin sweep over s (every cell rebuilt per s under build/margin/variants),
-# then reports/margins.md and the figures under build/margin
+# the margin sweep over s (R9-R12), not part of `make library` or `make test` (which runs a
+# reduced one): one job per cell (make -j), rerun only for cells whose build or the margin
+# code changed; variants at other s under build/margin/variants. Then reports/margins.md,
+# reports/margins.json (read by the datasheets), the figures under build/margin, and lib/.
 margins: library
-	$(PY) -m cavetta margin all
+	$(MAKE) margin-cells CELLS="$$($(PY) -m cavetta cells)"
 	$(PY) -m cavetta margin report
+	$(MAKE) views CELLS="$$($(PY) -m cavetta cells)"
+
+margin-cells: $(addprefix build/margin/,$(addsuffix .json,$(CELLS)))
+build/margin/%.json: build/results/%.json cavetta/margin.py cavetta/noise.py
+	$(PY) -m cavetta margin all --cell $*
 
 # lib/: merged LEF, Liberty (tt, ss), Verilog, CDL, datasheets
 views:

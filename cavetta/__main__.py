@@ -12,7 +12,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
                                        "optimise", "optimise-verify", "optimise-report", "evaluate", "margin"])
-    ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "library", "report", "variant"])
+    ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
     ap.add_argument("--reduced", action="store_true", help="margin: coarse s sweep")
     ap.add_argument("--cell", action="append", default=[])

@@ -1,194 +1,69 @@
-"""Margin tests of the study (R9-R12) on extracted RC netlists: propagated noise, crosstalk,
-hysteresis of the CDL cells and hold at 125 C. Each test of one netlist and corner is one
-ngspice session; the swept quantity (pulse width, coupled share l) is swept by copies of the
-cell in one transient, so a sweep costs one run. The threshold is the nfet_01v8_lvt Vth of
-the corner, derived by simulation (constant current)."""
+"""Margin tests of the study (R10-R12; R9's propagated noise is noise.py) on extracted RC
+netlists: crosstalk, hysteresis of the CDL cells and hold at 125 C, swept over the keeper
+knob s, and reports/margins.md. Each bench of one netlist and corner is one ngspice
+session; a swept quantity (coupled share l) is swept by copies of the cell in one transient."""
+import fcntl
 import hashlib
 import json
-import re
-from functools import lru_cache
+import os
+import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import sim, topology
-from .tools import BUILD, ROOT, CavettaError, flow_home, pdk_root, run, write_atomic
+from .noise import (LOAD_FF, RAMP, T_CLK, T_NOISE, WIDTHS_PS, WORK, clk_source, crossing, digest, header,
+                    inputs_of, instance, noise_margin, session, subckt, vth, watched_node)
+from .tools import BUILD, ROOT, CavettaError, flow_home, run, write_atomic
 
-WORK = BUILD / "margin"
 HOLD_CORNERS = {"tt": ("tt", 125.0, 1.8), "ss": ("ss", 125.0, 1.6)}
-RAMP = 100e-12          # 0-100 % edge of noise pulses and aggressor ramps (about an hs FO4)
-LOAD_FF = 5.0           # output load of every bench (the sizing rule's reference load)
-T_CLK = 0.3e-9          # CLK rises here (precharge before), noise starts at T_NOISE
-T_NOISE = 0.8e-9
-WIDTHS_PS = (0, 25, 50, 100, 160, 250, 400, 600, 900, 1400, 2200, 3500, 6000)   # VDD/2 plateau
 SHARES = tuple(round(0.1 * k, 1) for k in range(11))
 HYST_RAMP = 200e-9      # quasi-static input ramp, each direction
 HOLD_T = 20e-6          # longest evaluate phase simulated at 125 C
 HOLD_NOISE = 0.5        # DC input level during hold, as a fraction of the 125 C Vth
-VTH_I_PER_SQ = 100e-9   # constant-current Vth criterion: Id = 100 nA x W/L at Vds = 0.1 V
 STATIC = {"nand2": "nand2_1", "nand3": "nand3_1", "nand4": "nand4_1", "nor2": "nor2_1",
           "nor3": "nor3_1", "nor4": "nor4_1", "aoi21": "a21oi_1", "aoi22": "a22oi_1",
           "oai21": "o21ai_1", "oai22": "o22ai_1"}
-RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-
-
-def session(tag, text, cell):
-    """Run one ngspice deck under build/margin/runs/<tag>; return its measurements."""
-    wd = WORK / "runs" / tag
-    wd.mkdir(parents=True, exist_ok=True)
-    write_atomic(wd / "bench.sp", text)
-    proc = run(["ngspice", "-b", "bench.sp"], cell, "margin", "ngspice", cwd=wd, timeout=900,
-               check=False)
-    log = proc.stdout + proc.stderr
-    write_atomic(wd / "ngspice.log", log)
-    bad = [l.strip()[:120] for l in log.splitlines() if any(s in l.lower() for s in sim.FAIL_TEXT)]
-    if bad or "BENCH_DONE" not in log:
-        raise CavettaError(cell, "margin", "ngspice", f"{tag}: " + " | ".join(
-            (bad or log.strip().splitlines()[-3:])[:3]))
-    return sim.parse_meas(log)
-
-
-def header(corner_def, title):
-    lib, temp, vdd = corner_def
-    return [f"* {title}", f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}",
-            f".temp {temp:g}", f"Vdd vdd 0 {vdd}"]
-
-
-@lru_cache(None)
-def vth(corner_def):
-    """nfet_01v8_lvt Vth (W=1, L=0.15) at Id = 100 nA x W/L, Vds = 0.1 V (constant current)."""
-    lib, temp, vdd = corner_def
-    cache = WORK / "vth" / f"{lib}_{temp:g}_{vdd:g}.json"   # the models do not change under a build
-    if cache.is_file():
-        return json.loads(cache.read_text())["vth"]
-    text = header(corner_def, "vth") + [
-        "Vd d 0 0.1", "Vg g 0 0", "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15",
-        ".control", f"dc Vg 0 {vdd} 0.001", "let id = -i(vd)",
-        f"meas dc vth when id={VTH_I_PER_SQ / 0.15:.6g}", "echo BENCH_DONE", ".endc", ".end"]
-    v = session(f"vth_{lib}_{temp:g}", "\n".join(text) + "\n", "-")["vth"]
-    write_atomic(cache, json.dumps({"vth": v}) + "\n")
-    return v
-
-
-# --- netlists ---------------------------------------------------------------------
-def subckt(netlist):
-    """(name, ports) of the netlist's one subckt."""
-    m = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
-    if not m:
-        raise CavettaError("-", "margin", "cavetta", f"no .subckt in {netlist}")
-    return m.group(1), m.group(2).split()
-
-
-def instance(idx, netlist, nets):
-    """An instance of the netlist's subckt; `nets` maps port -> net (rails implied)."""
-    name, ports = subckt(netlist)
-    return f"Xd{idx} " + " ".join(nets.get(p, RAILS.get(p, "0")) for p in ports) + f" {name}"
-
-
-def pulse(plateau, vhi):
-    """0 -> vhi over RAMP at T_NOISE, held `plateau`, back to 0 over RAMP."""
-    a = T_NOISE
-    return sim.pwl([(0, 0), (a, 0), (a + RAMP, vhi), (a + RAMP + plateau, vhi),
-                    (a + 2 * RAMP + plateau, 0)])
-
-
-def clk_source(vdd):
-    return f"Vclk clk 0 {sim.pwl([(0, 0), (T_CLK, 0), (T_CLK + sim.SLEW, vdd)])}"
-
-
-def crossing(xs, ys, limit):
-    """Largest x before ys first reaches `limit` (ys rising with x), linearly interpolated;
-    inf if it never does, 0 if the first point already does."""
-    ys = np.asarray(ys)
-    over = np.nonzero(ys >= limit)[0]
-    if not len(over):
-        return float("inf")
-    k = over[0]
-    if k == 0:
-        return 0.0
-    return xs[k - 1] + (limit - ys[k - 1]) * (xs[k] - xs[k - 1]) / (ys[k] - ys[k - 1])
-
-
-def digest(netlist):
-    """Short tag of a netlist path, so that runs of different netlists keep apart."""
-    return hashlib.sha1(str(Path(netlist).resolve()).encode()).hexdigest()[:8]
-
-
-def is_static(netlist):
-    return subckt(netlist)[0].startswith("sky130_fd_sc_hs__")
-
-
-# --- propagated noise (R9) ---------------------------------------------------------------
-def noise_sweep(name, netlist, corner):
-    """Drop of the switching node (X of the domino cell, Y of a static cell) for each plateau
-    of WIDTHS_PS, all inputs pulsed together to VDD/2, CLK high; one transient."""
-    corner_def = sim.CORNERS[corner]
-    vdd = corner_def[2]
-    static = is_static(netlist)
-    _, ports = subckt(netlist)
-    inputs = [p for p in ports if p not in RAILS and p not in ("CLK", "Z", "Y")]
-    out = "Y" if static else "Z"
-    node = out.lower() if static else sim.dynamic_node(netlist).lower()
-    lines = header(corner_def, f"noise {name} {corner}") + [f".include {Path(netlist).resolve()}",
-                                                            clk_source(vdd)]
-    t_end = T_NOISE + 2 * RAMP + WIDTHS_PS[-1] * 1e-12 + 0.5e-9
-    meas = []
-    for k, w in enumerate(WIDTHS_PS):
-        lines.append(f"Vn{k} n{k} 0 {pulse(w * 1e-12, vdd / 2)}")
-        lines.append(instance(k, netlist, {**{p: f"n{k}" for p in inputs}, "CLK": "clk", out: f"o{k}"}))
-        lines.append(f"Cl{k} o{k} 0 {LOAD_FF:g}f")
-        probe = f"o{k}" if static else f"xd{k}.{node}"
-        meas += [f"meas tran v0_{k} find v({probe}) at={T_NOISE:.4g}",
-                 f"meas tran vmin_{k} min v({probe}) from={T_NOISE:.4g} to={t_end:.4g}"]
-    lines += [".control", f"tran 2p {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
-    m = session(f"noise_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
-    return [m[f"v0_{k}"] - m[f"vmin_{k}"] for k in range(len(WIDTHS_PS))]
-
-
-def noise_margin(name, netlist, corner):
-    """Tolerated propagated-noise pulse width in ps (width at half the VDD/2 pulse height,
-    so plateau + one ramp): the longest pulse on all inputs after which the switching node
-    has moved by less than the corner's nfet_01v8_lvt Vth. inf if the longest swept pulse
-    is tolerated. One ngspice session on `netlist` (any extracted netlist of `name`)."""
-    corner_def = sim.CORNERS[corner]
-    drops = noise_sweep(name, netlist, corner)
-    plateau = crossing(list(WIDTHS_PS), drops, vth(corner_def))
-    return 0.0 if plateau == 0 else plateau + RAMP * 1e12
+S_FULL = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0)     # plus each cell's library s
+REDUCED_CELLS = ("dmn_nand2_kj", "dmn_nor2_kc", "dmn_aoi21_kj", "dmn_oai21_kc")   # one per family
+# the layout sources a variant's extracted netlist depends on (its staleness stamp)
+VARIANT_SOURCES = ("cavetta/layout.py", "cavetta/topology.py", "cavetta/tech.py", "cavetta/verify",
+                   "data/cells.yaml", "data/knobs.yaml")
 
 
 # --- crosstalk (R10) -----------------------------------------------------------------------
 def crosstalk_sweep(name, netlist, corner):
-    """Peak rise of the output (low: domino f=0, static cell inputs all high) for each share l
-    of the LOAD_FF output cap coupled to an aggressor ramping 0 -> VDD; one transient."""
+    """Drop of the node that can be disturbed (the domino cell's dynamic node X, held high by
+    the keeper with f = 0 and CLK high; a static cell's output Y, high with its inputs low)
+    for each share l of LOAD_FF on that node coupled to an aggressor ramping VDD -> 0 in
+    RAMP, the rest to ground (total constant). One transient, a copy of the cell per l."""
     corner_def = sim.CORNERS[corner]
     vdd = corner_def[2]
-    static = is_static(netlist)
-    _, ports = subckt(netlist)
-    inputs = [p for p in ports if p not in RAILS and p not in ("CLK", "Z", "Y")]
-    out = "Y" if static else "Z"
+    out, node = watched_node(netlist)
     t_end = T_NOISE + RAMP + 1.5e-9
     lines = header(corner_def, f"crosstalk {name} {corner}") + [
-        f".include {Path(netlist).resolve()}", clk_source(vdd),
-        f"Vin in 0 {vdd if static else 0}",
-        f"Vagg agg 0 {sim.pwl([(0, 0), (T_NOISE, 0), (T_NOISE + RAMP, vdd)])}"]
+        f".include {Path(netlist).resolve()}", clk_source(vdd), "Vin in 0 0",
+        f"Vagg agg 0 {sim.pwl([(0, vdd), (T_NOISE, vdd), (T_NOISE + RAMP, 0)])}"]
     meas = []
     for k, l in enumerate(SHARES):
-        lines.append(instance(k, netlist, {**dict.fromkeys(inputs, "in"), "CLK": "clk", out: f"o{k}"}))
+        lines.append(instance(k, netlist, {**dict.fromkeys(inputs_of(netlist), "in"), "CLK": "clk", out: f"o{k}"}))
+        victim = f"o{k}" if out == "Y" else f"xd{k}.{node}"
+        if out == "Z":
+            lines.append(f"Cz{k} o{k} 0 {LOAD_FF:g}f")
         if l < 1:
-            lines.append(f"Cg{k} o{k} 0 {(1 - l) * LOAD_FF:.4g}f")
+            lines.append(f"Cg{k} {victim} 0 {(1 - l) * LOAD_FF:.4g}f")
         if l > 0:
-            lines.append(f"Cc{k} o{k} agg {l * LOAD_FF:.4g}f")
-        meas += [f"meas tran v0_{k} find v(o{k}) at={T_NOISE:.4g}",
-                 f"meas tran vmax_{k} max v(o{k}) from={T_NOISE:.4g} to={t_end:.4g}"]
-    lines += [".control", f"tran 1p {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
+            lines.append(f"Cc{k} {victim} agg {l * LOAD_FF:.4g}f")
+        meas += [f"meas tran v0_{k} find v({victim}) at={T_NOISE:.4g}",
+                 f"meas tran vmin_{k} min v({victim}) from={T_NOISE:.4g} to={t_end:.4g}"]
+    lines += [".control", f"tran 5p {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
     m = session(f"xtalk_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
-    return [m[f"vmax_{k}"] - m[f"v0_{k}"] for k in range(len(SHARES))]
+    return [m[f"v0_{k}"] - m[f"vmin_{k}"] for k in range(len(SHARES))]
 
 
 def crosstalk_margin(name, netlist, corner):
-    """Largest coupled share l (0-1) at which the output moves by less than Vth."""
-    return min(1.0, crossing(list(SHARES), crosstalk_sweep(name, netlist, corner),
-                             vth(sim.CORNERS[corner])))
+    """{max_l: largest coupled share at which the node moves by less than Vth (linear between
+    the swept l; 1 if l = 1 is tolerated), drop_v_l1: its drop at l = 1}."""
+    drops = crosstalk_sweep(name, netlist, corner)
+    return {"max_l": min(1.0, crossing(list(SHARES), drops, vth(sim.CORNERS[corner]))), "drop_v_l1": drops[-1]}
 
 
 # --- hysteresis (R11) ----------------------------------------------------------------------
@@ -208,9 +83,11 @@ def hysteresis(name, netlist, corner):
         f"meas tran tdn when v(z)={vdd / 2:g} fall=1 td={t0 + HYST_RAMP:.4g}",
         "echo BENCH_DONE", ".endc", ".end"]
     m = session(f"hyst_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
-    ramp_v = lambda t: vdd * (t - t0) / HYST_RAMP if t < t0 + HYST_RAMP else vdd * (t0 + 2 * HYST_RAMP - t) / HYST_RAMP
     if "tup" not in m:
         raise CavettaError(name, "margin", "ngspice", f"hysteresis {corner}: Z never switched")
+
+    def ramp_v(t):
+        return vdd * (t - t0) / HYST_RAMP if t < t0 + HYST_RAMP else vdd * (t0 + 2 * HYST_RAMP - t) / HYST_RAMP
     return ramp_v(m["tup"]), (ramp_v(m["tdn"]) if "tdn" in m else None)
 
 
@@ -220,11 +97,11 @@ def hold_time(name, netlist, corner):
     input held at HOLD_NOISE x Vth (DC input noise) at 125 C; inf if it holds HOLD_T."""
     corner_def = HOLD_CORNERS[corner]
     vdd = corner_def[2]
-    noise = HOLD_NOISE * vth(corner_def)
+    level = HOLD_NOISE * vth(corner_def)
     lines = header(corner_def, f"hold {name} {corner}") + [
-        f".include {Path(netlist).resolve()}", clk_source(vdd), f"Vin in 0 {noise:.4g}",
+        f".include {Path(netlist).resolve()}", clk_source(vdd), f"Vin in 0 {level:.4g}",
         instance(0, netlist, {**{p: "in" for p in topology.build(name).inputs}, "CLK": "clk", "Z": "z"}),
-        f"Cl z 0 {LOAD_FF:g}f", ".control", f"tran 1n {HOLD_T:.4g} 0 20n",
+        f"Cl z 0 {LOAD_FF:g}f", ".control", f"tran 10n {HOLD_T:.4g}",
         f"meas tran tfail when v(z)={sim.LOW * vdd:g} rise=1 td={T_CLK + 0.2e-9:.4g}",
         "echo BENCH_DONE", ".endc", ".end"]
     m = session(f"hold_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
@@ -232,20 +109,25 @@ def hold_time(name, netlist, corner):
 
 
 # --- netlists under test: s variants and the static kit cell ------------------------------
-def variant_dir(name, s):
-    return WORK / "variants" / f"{name}_s{s:g}"
+def variant_stamp():
+    h = hashlib.sha256()
+    for rel in VARIANT_SOURCES:
+        p = ROOT / rel
+        for f in sorted(p.rglob("*.py")) if p.is_dir() else [p]:
+            h.update(f.read_bytes())
+    return h.hexdigest()[:12]
 
 
 def build_variant(name, s):
     """Layout, extraction and LVS of `name` rebuilt with keeper knob s, in its own build
-    folder (CAVETTA_BUILD) so the library's outputs are never touched; returns the RC netlist."""
-    import os
-    import sys
-    root = variant_dir(name, s)
-    rc = root / "ext" / name / f"{name}_rc.spice"
-    if not rc.is_file():
+    folder (CAVETTA_BUILD) so the library's outputs are never touched; rebuilt when the
+    layout sources changed (stamp). Returns the RC netlist."""
+    root = WORK / "variants" / f"{name}_s{s:g}"
+    rc, stamp = root / "ext" / name / f"{name}_rc.spice", root / "stamp"
+    if not (rc.is_file() and stamp.is_file() and stamp.read_text() == variant_stamp()):
         run([sys.executable, "-m", "cavetta", "margin", "variant", "--cell", name, "--s", f"{s:g}"],
             name, "margin", "python", env={**os.environ, "CAVETTA_BUILD": str(root)}, cwd=ROOT)
+        write_atomic(stamp, variant_stamp())
     return rc
 
 
@@ -267,11 +149,6 @@ def library_netlist(name):
     if not rc.is_file():
         raise CavettaError(name, "margin", "cavetta", f"missing {rc}: run `make library` first")
     return rc
-
-
-def netlist_for(name, s):
-    """The library's own extracted netlist at the cell's knob s, else a rebuilt variant."""
-    return library_netlist(name) if s == topology.build(name).knobs["s"] else build_variant(name, s)
 
 
 MAGIC_KIT = r"""
@@ -312,97 +189,91 @@ def static_netlist(function):
     return out
 
 
-# --- sweeps, results and report ------------------------------------------------------------
-S_FULL = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0)     # plus each cell's library s
-S_REDUCED = (0.0,)                             # plus the library s
-REDUCED_CELLS = ("dmn_nand2_kj", "dmn_nor2_kc", "dmn_aoi21_kj", "dmn_oai21_kc")
-TESTS = ("noise", "crosstalk", "hysteresis", "hold")
-
-
-def s_points(name, reduced):
-    return sorted({*(S_REDUCED if reduced else S_FULL), topology.build(name).knobs["s"]})
-
-
-def measure(name, netlist, tests=TESTS):
-    """Every margin of one netlist of `name` at both corners (hold: both 125 C corners), and
-    whether it still functions (the extracted-netlist function sim)."""
-    kc = topology.split_name(name)[1] == "kc"
-    res = {"function": {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
-                        ["function_ok"] for c in sim.CORNERS}}
-    for c in sim.CORNERS:
-        if "noise" in tests:
-            res.setdefault("noise_ps", {})[c] = noise_margin(name, netlist, c)
-        if "crosstalk" in tests:
-            peaks = crosstalk_sweep(name, netlist, c)
-            res.setdefault("crosstalk", {})[c] = {
-                "max_l": min(1.0, crossing(list(SHARES), peaks, vth(sim.CORNERS[c]))), "peak_v_l1": peaks[-1]}
-        if "hysteresis" in tests and kc:
-            res.setdefault("hysteresis_v", {})[c] = hysteresis(name, netlist, c)
-        if "hold" in tests:
-            res.setdefault("hold_s", {})[c] = hold_time(name, netlist, c)
-    return res
-
-
-def measure_static(function):
-    """Noise and crosstalk of the nearest hs cell (cached beside its netlist)."""
-    net = static_netlist(function)
-    cache = net.parent / "margins.json"
-    if cache.is_file():
-        return json.loads(cache.read_text())
-    out = {"cell": subckt(net)[0], "noise_ps": {}, "crosstalk": {}}
-    for c in sim.CORNERS:
-        out["noise_ps"][c] = noise_margin(out["cell"], net, c)
-        peaks = crosstalk_sweep(out["cell"], net, c)
-        out["crosstalk"][c] = {"max_l": min(1.0, crossing(list(SHARES), peaks, vth(sim.CORNERS[c]))),
-                               "peak_v_l1": peaks[-1]}
-    write_atomic(cache, json.dumps(out, indent=1, sort_keys=True) + "\n")
+def measure_static(function, corners):
+    """Noise and crosstalk of the nearest hs cell, each corner cached in
+    build/margin/static/<function>_<corner>.json (under a lock: the two cells of a function
+    may ask at once)."""
+    out = {"noise_ps": {}, "crosstalk": {}}
+    for c in corners:
+        path = WORK / "static" / f"{function}_{c}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path.with_suffix(".lock"), "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not path.is_file():
+                net = static_netlist(function)
+                cell = subckt(net)[0]
+                write_atomic(path, json.dumps({"cell": cell, "noise_ps": noise_margin(cell, net, c),
+                                               "crosstalk": crosstalk_margin(cell, net, c)}) + "\n")
+        r = json.loads(path.read_text())
+        out["cell"], out["noise_ps"][c], out["crosstalk"][c] = r["cell"], r["noise_ps"], r["crosstalk"]
     return out
 
 
-def sweep_point(args):
-    name, s, tests = args
-    return name, s, measure(name, netlist_for(name, s), tests)
-
-
-def sweep(cells, reduced, tests=TESTS):
-    """Every test over s for `cells`, in parallel; written to build/margin/sweep/<cell>.json."""
-    from concurrent.futures import ProcessPoolExecutor
-    import os
-    jobs = [(c, s, tests) for c in cells for s in s_points(c, reduced)]
-    functions = sorted({topology.split_name(c)[0] for c in cells})
-    out = {c: {"cell": c, "s_library": topology.build(c).knobs["s"],
-               "vth": {k: vth(v) for k, v in sim.CORNERS.items()},
-               "vth_125c": {k: vth(v) for k, v in HOLD_CORNERS.items()}, "points": {}} for c in cells}
-    with ProcessPoolExecutor(os.cpu_count()) as pool:
-        statics = dict(zip(functions, pool.map(measure_static, functions)))
-        for name, s, r in pool.map(sweep_point, jobs):   # jobs are grouped by cell
-            out[name]["points"][f"{s:g}"] = r
-            if len(out[name]["points"]) == len(s_points(name, reduced)):
-                out[name]["static"] = statics[topology.split_name(name)[0]]
-                write_atomic(WORK / "sweep" / f"{name}.json",
-                             json.dumps(out[name], indent=1, sort_keys=True) + "\n")
-    return out
-
-
-def datasheet_margins(name):
-    """Margins of the library netlist (build/margin/library/<cell>.json) for the datasheet."""
-    path = WORK / "library" / f"{name}.json"
-    f = topology.split_name(name)[0]
-    res = {"cell": name, "margins": measure(name, library_netlist(name)), "static": measure_static(f)}
-    write_atomic(path, json.dumps(res, indent=1, sort_keys=True) + "\n")
+# --- one cell over s -----------------------------------------------------------------------
+def measure(name, netlist, corners, stronger):
+    """Every margin of one netlist of `name`, and, for a variant with a `stronger` keeper than
+    the library's, whether it still functions (the function sim on it: a jam latch can be
+    too strong to evaluate). A weaker keeper only helps the evaluate network; the library
+    netlist's function sims are the cell flow's."""
+    res = {}
+    if stronger:
+        res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+                           ["function_ok"] for c in corners}
+        if not all(res["function"].values()):
+            return res            # a keeper too strong to evaluate: no margins to speak of
+    res["noise_ps"] = {c: noise_margin(name, netlist, c) for c in corners}
+    res["crosstalk"] = {c: crosstalk_margin(name, netlist, c) for c in corners}
+    if topology.split_name(name)[1] == "kc":
+        res["hysteresis_v"] = {c: hysteresis(name, netlist, c) for c in corners}
+    res["hold_s"] = {c: hold_time(name, netlist, c) for c in corners}
     return res
 
 
+def measure_point(name, s, corners):
+    s_lib = topology.build(name).knobs["s"]
+    return measure(name, library_netlist(name) if s == s_lib else build_variant(name, s), corners, s > s_lib)
+
+
+def sweep(cells, reduced=False, workers=1):
+    """Margins of `cells` over s: S_FULL and the library s at tt and ss, with the static
+    cell's for the normalisation; or (reduced, for `make test`) s = 0 and the library s at
+    tt only, no static cell. The (cell, s) points run on `workers` threads (each bench is
+    an ngspice process). Each cell written to build/margin/<cell>.json, or
+    build/margin/reduced/<cell>.json."""
+    from concurrent.futures import ThreadPoolExecutor
+    corners = ("tt",) if reduced else tuple(sim.CORNERS)
+    out = {}
+    for c in cells:
+        s_lib = topology.build(c).knobs["s"]
+        out[c] = {"cell": c, "s_library": s_lib, "corners": corners, "points": {},
+                  "vth": {k: vth(sim.CORNERS[k]) for k in corners},
+                  "vth_125c": {k: vth(HOLD_CORNERS[k]) for k in corners}}
+        for s in sorted({0.0, s_lib} if reduced else {*S_FULL, s_lib}):
+            out[c]["points"][f"{s:g}"] = None
+    with ThreadPoolExecutor(workers) as pool:
+        statics = {} if reduced else {c: pool.submit(measure_static, topology.split_name(c)[0], corners) for c in cells}
+        points = {(c, s): pool.submit(measure_point, c, float(s), corners) for c in cells for s in out[c]["points"]}
+        for (c, s), f in points.items():
+            out[c]["points"][s] = f.result()
+        for c, f in statics.items():
+            out[c]["static"] = f.result()
+    for c, r in out.items():
+        write_atomic(WORK / ("reduced" if reduced else "") / f"{c}.json", json.dumps(r, indent=1, sort_keys=True) + "\n")
+    return out
+
+
+# --- report ----------------------------------------------------------------------------------
 def fmt_ps(v):
     return "> %.0f" % (WIDTHS_PS[-1] + RAMP * 1e12) if v == float("inf") else f"{v:.0f}"
 
 
 def fmt_ratio(a, b):
+    top = WIDTHS_PS[-1] + RAMP * 1e12
     if a == float("inf") and b == float("inf"):
         return "both >"
     if b == float("inf"):
-        return f"< {a / (WIDTHS_PS[-1] + RAMP * 1e12):.2f}"
-    return "> %.2f" % ((WIDTHS_PS[-1] + RAMP * 1e12) / b) if a == float("inf") else f"{a / b:.2f}"
+        return f"< {a / top:.2f}"
+    return f"> {top / b:.2f}" if a == float("inf") else f"{a / b:.2f}"
 
 
 def fmt_hold(t):
@@ -410,37 +281,55 @@ def fmt_hold(t):
 
 
 def load_sweeps(cells):
+    return {c: json.loads(p.read_text()) for c in cells if (p := WORK / f"{c}.json").is_file()}
+
+
+def library_summary(sweeps):
+    """The margins of each cell at its library s, rounded so that last-digit simulator
+    noise does not change a page (widths to 10 ps, hold to 0.1 us, voltages to 10 mV):
+    reports/margins.json, which the datasheets read."""
+    ten = lambda v: v if v == float("inf") else round(v, -1)
     out = {}
-    for c in cells:
-        path = WORK / "sweep" / f"{c}.json"
-        if path.is_file():
-            out[c] = json.loads(path.read_text())
+    for c, r in sweeps.items():
+        p, st = r["points"][f"{r['s_library']:g}"], r["static"]
+        out[c] = {"s": r["s_library"], "static_cell": st["cell"],
+                  "noise_ps": {k: ten(v) for k, v in p["noise_ps"].items()},
+                  "static_noise_ps": {k: ten(v) for k, v in st["noise_ps"].items()},
+                  "max_l": {k: round(v["max_l"], 2) for k, v in p["crosstalk"].items()},
+                  "static_max_l": {k: round(v["max_l"], 2) for k, v in st["crosstalk"].items()},
+                  "hold_us": {k: v if v == float("inf") else round(v * 1e6, 1) for k, v in p["hold_s"].items()},
+                  **({"v_up_mv": {k: round(v[0] * 100) * 10 for k, v in p["hysteresis_v"].items()}}
+                     if "hysteresis_v" in p else {})}
     return out
 
 
 def plot_figures(sweeps):
-    """Figures like the study's 6 and 8 (noise width vs s, normalised to the static cell)
-    and 7 (CDL switching point vs s), under build/margin/."""
+    """Figures like the study's 6 and 8 (noise width and max l vs s, normalised to the static
+    cell) and 7 (CDL switching point vs s), under build/margin/."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    top = WIDTHS_PS[-1] + RAMP * 1e12
     paths = []
     for fig_name, family in (("fig6_nand", "nand"), ("fig8_nor", "nor"), ("fig_aoi_oai", "o")):
-        fig, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-        for ax, corner in zip(axes, sim.CORNERS):
+        fig, axes = plt.subplots(2, 2, figsize=(9, 6.4), sharex=True)
+        for col, corner in enumerate(sim.CORNERS):
             for c, r in sweeps.items():
                 if family not in topology.split_name(c)[0]:
                     continue
-                static = r["static"]["noise_ps"][corner]
-                pts = sorted((float(k), p) for k, p in r["points"].items())
-                xs = [s for s, p in pts if all(p["function"].values())]
-                ys = [min(p["noise_ps"][corner], WIDTHS_PS[-1] + RAMP * 1e12) / min(static, WIDTHS_PS[-1] + RAMP * 1e12)
-                      for s, p in pts if all(p["function"].values())]
-                ax.plot(xs, ys, "o-" if c.endswith("kj") else "s--", label=c[4:])
-            ax.axhline(1, color="k", lw=0.6)
-            ax.set_title(f"{corner}: propagated noise width / static hs cell")
-            ax.set_xlabel("keeper knob s")
-        axes[0].legend(fontsize=6)
+                st = r["static"]
+                pts = sorted((float(k), p) for k, p in r["points"].items() if "noise_ps" in p)
+                style = "o-" if c.endswith("kj") else "s--"
+                axes[0][col].plot([s for s, _ in pts], [min(p["noise_ps"][corner], top) / min(st["noise_ps"][corner], top)
+                                                         for _, p in pts], style, label=c[4:])
+                axes[1][col].plot([s for s, _ in pts], [p["crosstalk"][corner]["max_l"] / st["crosstalk"][corner]["max_l"]
+                                                         for _, p in pts], style, label=c[4:])
+            axes[0][col].set_title(f"{corner}: propagated noise width / static", fontsize=9)
+            axes[1][col].set_title(f"{corner}: crosstalk max l / static", fontsize=9)
+            axes[1][col].set_xlabel("keeper knob s")
+            for ax in (axes[0][col], axes[1][col]):
+                ax.axhline(1, color="k", lw=0.6)
+        axes[0][0].legend(fontsize=6)
         fig.tight_layout()
         path = WORK / f"{fig_name}.png"
         fig.savefig(path, dpi=100)
@@ -461,95 +350,97 @@ def plot_figures(sweeps):
 
 
 def margin_report(cells):
-    """reports/margins.md from build/margin/library (library s) and build/margin/sweep (s sweep)."""
-    lib = {c: json.loads((WORK / "library" / f"{c}.json").read_text())
-           for c in cells if (WORK / "library" / f"{c}.json").is_file()}
+    """reports/margins.md and reports/margins.json from build/margin/<cell>.json."""
     sweeps = load_sweeps(cells)
     v = {k: vth(d) for k, d in sim.CORNERS.items()}
     v125 = {k: vth(d) for k, d in HOLD_CORNERS.items()}
     out = ["# Margins (R9-R12)", "",
-           "Generated by `make margins` (`python -m cavetta margin all`, then `margin report`), on the Magic "
-           "RC netlists. Method (after the CDL study, sections 4, 5.2, 6):", "",
+           f"Generated by `make margins` (`python -m cavetta margin all --cell C` per cell, then `margin report`) "
+           f"on the Magic RC netlists; {len(sweeps)} of {len(cells)} cells measured. Method (after the CDL study, "
+           "sections 4, 5.2, 6):", "",
            f"- **Threshold**: the nfet_01v8_lvt Vth of the corner, derived by simulation: constant current, "
            f"W=1 L=0.15 um, Vds=0.1 V, Vgs at Id = 100 nA x W/L. tt 25 C: {v['tt'] * 1e3:.0f} mV; ss 100 C: "
            f"{v['ss'] * 1e3:.0f} mV; tt 125 C: {v125['tt'] * 1e3:.0f} mV; ss 125 C: {v125['ss'] * 1e3:.0f} mV.",
-           f"- **Propagated noise** (R9): CLK high, f=0, every input pulsed together to VDD/2 "
-           f"({RAMP * 1e12:.0f} ps ramps, plateau swept over {len(WIDTHS_PS)} copies in one transient), "
-           f"{LOAD_FF:g} fF load; tolerated width = width at half the pulse height (plateau + one ramp) at which "
-           f"the dynamic node X has dropped by Vth (linear between swept points). The static hs cell gets the "
-           f"same bench (its output Y is the node watched). '> {fmt_ps(float('inf'))[2:]}' = longest swept "
-           f"pulse tolerated.",
-           f"- **Crosstalk** (R10): total output cap {LOAD_FF:g} fF, share l coupled to an aggressor ramping 0 -> VDD "
-           f"in {RAMP * 1e12:.0f} ps, output low (domino f=0; static cell inputs high); l swept 0-1 in steps of "
-           f"0.1; max l = largest l with the output moving by less than Vth. Z is driven by the output "
-           f"inverter, so the keeper does not enter this figure.",
+           f"- **Propagated noise** (R9, `noise.noise_margin`, also the library's noise test and the optimiser's "
+           f"floor): CLK high, f=0, every input pulsed together to VDD/2 ({RAMP * 1e12:.0f} ps ramps, plateau "
+           f"swept over {len(WIDTHS_PS)} copies in one transient), {LOAD_FF:g} fF on Z; tolerated width = width at "
+           f"half the pulse height (plateau + one ramp) at which the dynamic node X has dropped by Vth (linear "
+           f"between swept points). The static hs cell gets the same bench (its output Y watched). "
+           f"'{fmt_ps(float('inf'))}' = longest swept pulse tolerated.",
+           f"- **Crosstalk** (R10, study Figure 5): the gate's output node that can be disturbed, the dynamic "
+           f"node X (held high by the keeper, f=0, CLK high; Z keeps its {LOAD_FF:g} fF), carries {LOAD_FF:g} fF of "
+           f"which a share l couples to an aggressor and 1-l goes to ground (total constant); the aggressor "
+           f"ramps VDD -> 0 in {RAMP * 1e12:.0f} ps, which moves X toward ground (the study: all simulations switch "
+           f"the output closer to ground). The static cell's output Y (high, inputs low) gets the same "
+           f"{LOAD_FF:g} fF and aggressor. max l = largest l with the node moving by less than Vth (l in steps "
+           f"of 0.1, linear between).",
            f"- **Hysteresis** (R11, `_kc`): all inputs tied, quasi-static triangle 0 -> VDD -> 0 "
            f"({HYST_RAMP * 1e9:.0f} ns each way) with CLK high; switching points where Z crosses VDD/2. "
            "A footed domino gate never returns in evaluate (nothing pulls X up until precharge), so the "
-           "falling point is absent and the loop spans from V_up down to 0 V: hysteresis >= V_up. "
+           "falling point is absent and the loop spans from V_up down to 0 V: hysteresis = V_up. "
            "The study reports > 600 mV at 1.8 V for large CDL keepers (set-reset gates); not held to it.",
            f"- **Hold** (R12): 125 C, CLK held high, every input at a DC noise level of {HOLD_NOISE:g} x Vth(125 C) "
            f"(clean inputs hold for microseconds even with no keeper: the off precharge pfet's leakage holds X); "
-           f"hold time = evaluate time until Z passes {sim.LOW:.0%} VDD, simulated to {HOLD_T * 1e6:g} us.",
+           f"hold time = evaluate time until Z passes {sim.LOW:.0%} VDD, simulated to {HOLD_T * 1e6:g} us; the "
+           f"lowest clock frequency a cell survives is 1 / (2 x hold time).",
            "- s variants: the cell rebuilt (layout, Magic extraction, LVS) with keeper knob s under "
            "build/margin/variants/; the library's outputs untouched. 'function' = the extracted-netlist "
-           "function sim of the variant at tt and ss (a too-strong jam latch stops the gate switching).", ""]
+           "function sim of the variant at tt and ss (a too-strong jam latch stops the gate switching; such a "
+           "point has no margins).", ""]
+    lib = library_summary(sweeps)
     if lib:
-        out += ["## Library cells (their own s), per corner", "",
-                "| cell | s | corner | noise width (ps) | / static | static cell | max l | Z move at l=1 (mV) / static | hold 125 C | V_up (mV) |",
-                "|---|---|---|---|---|---|---|---|---|---|"]
+        out += ["## Library cells at their own s", "",
+                "| cell | s | corner | noise width (ps) | / static | max l | / static | hold 125 C | V_up = hysteresis (mV) |",
+                "|---|---|---|---|---|---|---|---|---|"]
         for c, r in lib.items():
-            m, st = r["margins"], r["static"]
-            for corner in sim.CORNERS:
-                hy = m.get("hysteresis_v", {}).get(corner)
-                out.append(f"| {c} | {topology.build(c).knobs['s']:g} | {corner} | {fmt_ps(m['noise_ps'][corner])} | "
-                           f"{fmt_ratio(m['noise_ps'][corner], st['noise_ps'][corner])} | {st['cell'][17:]} | "
-                           f"{m['crosstalk'][corner]['max_l']:.2f} | {m['crosstalk'][corner]['peak_v_l1'] * 1e3:.0f} / "
-                           f"{st['crosstalk'][corner]['peak_v_l1'] * 1e3:.0f} | {fmt_hold(m['hold_s'][corner])} | "
-                           f"{'-' if hy is None else f'{hy[0] * 1e3:.0f}'} |")
-        out.append("")
-    if sweeps:
+            for k in sim.CORNERS:
+                out.append(f"| {c} | {r['s']:g} | {k} | {fmt_ps(r['noise_ps'][k])} | "
+                           f"{fmt_ratio(r['noise_ps'][k], r['static_noise_ps'][k])} | {r['max_l'][k]:.2f} | "
+                           f"{r['max_l'][k] / r['static_max_l'][k]:.2f} | {fmt_hold(r['hold_us'][k] * 1e-6)} | "
+                           f"{r.get('v_up_mv', {}).get(k, '-')} |")
+        out += ["", "Static hs references (same benches): " + ", ".join(sorted(
+            {f"{r['static_cell'][17:]} noise {fmt_ps(r['static_noise_ps']['tt'])}/{fmt_ps(r['static_noise_ps']['ss'])} ps, "
+             f"max l {r['static_max_l']['tt']:.2f}/{r['static_max_l']['ss']:.2f} (tt/ss)" for r in lib.values()})), ""]
         out += ["## Sweeps over s", "",
                 "| cell | s | function | noise tt (ps) | / static | noise ss (ps) | / static | max l tt/ss | "
                 "hold 125 C tt | hold 125 C ss | V_up tt/ss (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
         for c, r in sweeps.items():
             st = r["static"]
             for sk, p in sorted(r["points"].items(), key=lambda kv: float(kv[0])):
+                if "noise_ps" not in p:
+                    out.append(f"| {c} | {sk} | fails | - | - | - | - | - | - | - | - |")
+                    continue
                 hy = p.get("hysteresis_v")
-                out.append(f"| {c} | {sk} | {'ok' if all(p['function'].values()) else 'fails'} | "
+                out.append(f"| {c} | {sk} | {'library' if float(sk) == r['s_library'] else 'ok'} | "
                            + " | ".join(f"{fmt_ps(p['noise_ps'][k])} | {fmt_ratio(p['noise_ps'][k], st['noise_ps'][k])}"
                                         for k in sim.CORNERS)
                            + f" | {p['crosstalk']['tt']['max_l']:.2f}/{p['crosstalk']['ss']['max_l']:.2f} | "
                            f"{fmt_hold(p['hold_s']['tt'])} | {fmt_hold(p['hold_s']['ss'])} | "
                            + ("-" if not hy else f"{hy['tt'][0] * 1e3:.0f}/{hy['ss'][0] * 1e3:.0f}") + " |")
-        out += ["", "Static hs references: " + ", ".join(
-            f"{r['static']['cell'][17:]} noise {fmt_ps(r['static']['noise_ps']['tt'])}/"
-            f"{fmt_ps(r['static']['noise_ps']['ss'])} ps (tt/ss)" for r in {x["static"]["cell"]: x for x in sweeps.values()}.values()), ""]
         figs = plot_figures(sweeps)
-        out += ["Figures (drawn by `make margins` under build/margin/, not committed): "
+        out += ["", "Figures (drawn by `make margins` under build/margin/, not committed): "
                 + ", ".join(f"`build/margin/{p.name}`" for p in figs), ""]
     write_atomic(ROOT / "reports" / "margins.md", "\n".join(out))
+    write_atomic(ROOT / "reports" / "margins.json", json.dumps(lib, indent=1, sort_keys=True) + "\n")
+
+
+BENCHES = {"noise": noise_margin, "crosstalk": crosstalk_margin, "hysteresis": hysteresis}
 
 
 def main(test, cells, s, reduced):
+    """`margin noise|crosstalk|hysteresis|hold --cell C`: one bench on the library netlist at
+    both corners; `margin all --cell C`: the sweep over s; `margin report`; `margin variant`
+    (internal: the body of build_variant)."""
     if test == "variant":
         variant_here(cells[0], s)
-        return 0
-    if test == "library":
-        for c in cells:
-            datasheet_margins(c)
-        return 0
-    if test == "report":
+    elif test == "report":
         margin_report(cells or topology.library_data()["cells"])
-        return 0
-    tests = TESTS if test == "all" else (test,)
-    cells = cells or topology.library_data()["cells"]
-    for c, r in sweep(cells, reduced, tests).items():
-        print(c)
-        for sk, p in r["points"].items():
-            print(f"  s={sk:<5} function {'ok' if all(p['function'].values()) else 'FAIL'}", end="")
-            for k in ("noise_ps", "crosstalk", "hysteresis_v", "hold_s"):
-                if k in p:
-                    print(f"  {k} {json.dumps(p[k])}", end="")
-            print()
+    elif test in BENCHES or test == "hold":
+        for c in cells:
+            for k in (HOLD_CORNERS if test == "hold" else sim.CORNERS):
+                print(c, test, k, (hold_time if test == "hold" else BENCHES[test])(c, library_netlist(c), k))
+    else:
+        for c, r in sweep(cells, reduced).items():
+            for sk, p in r["points"].items():
+                print(c, f"s={sk}", json.dumps(p))
     return 0

@@ -1,7 +1,8 @@
 """Single cells: the built library passes every gate, and each planted fault is caught."""
 import json
-import shutil
+import math
 import unittest
+from pathlib import Path
 
 import gdstk
 import yaml
@@ -14,7 +15,7 @@ from tests import seed
 CELLS = topology.library_data()["cells"]
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
 CELL = "dmn_nand2_kj"
-NOISE_FLOOR = optimise.settings()["noise_test_floor_v"]
+NOISE_GAIN = optimise.settings()["noise_test_gain"]
 
 
 class BuiltCells(unittest.TestCase):
@@ -26,7 +27,7 @@ class BuiltCells(unittest.TestCase):
             self.assertEqual(r["lvs"], "match", name)
             for corner in ("tt", "ss"):
                 self.assertTrue(r["sim"][corner]["function_ok"], (name, corner))
-            self.assertGreaterEqual(r["sim"]["tt"]["noise_margin_v"], NOISE_FLOOR, name)
+            self.assertTrue(noise.passes(r["noise_ps"], NOISE_GAIN), (name, r["noise_ps"]))
 
     def test_schematic_written_from_topology(self):
         for name in CELLS:
@@ -43,6 +44,34 @@ def damaged(name, tag, edit):
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
     return out
+
+
+def swapped(name, a, b):
+    """The cell's GDS with the labels of pins `a` and `b` exchanged."""
+    def edit(c):
+        for label in c.labels:
+            if label.text in (a, b):
+                label.text = b if label.text == a else a
+    return damaged(name, "swap", edit)
+
+
+def series_cut(name, net, width):
+    """The cell's GDS with its nfet diffusion cut across the series node `net`."""
+    segs, _, _ = layout.place_and_route(topology.build(name))
+    slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == net)
+    cut = gdstk.rectangle((slot - width / 2, 0), (slot + width / 2, 1.5))
+
+    def edit(c):
+        diff = [p for p in c.polygons if (p.layer, p.datatype) == (65, 20)]
+        c.remove(*diff)
+        for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
+            c.add(p)
+    return damaged(name, "cut", edit)
+
+
+def function_sim(name, gds):
+    """The tt function sim of the extracted damaged copy, apart from the cell's own sim."""
+    return sim.run_cell(name, extract.extract(name, gds)["rc"], "tt", wd=Path(gds).parent / "sim")
 
 
 def same_box(poly, rect):
@@ -115,6 +144,13 @@ class PlantedFaults(unittest.TestCase):
                 rc = extract.extract(name, damaged(name, "cut", edit))["rc"]
                 self.assertFalse(sim.run_cell(name, rc, "tt")["function_ok"], name)
 
+    def test_nand3_series_node_cut_caught_by_function(self):
+        f = FAULTS["nand3_series_node_cut"]
+        r = function_sim(f["cell"], series_cut(f["cell"], f["net"], f["cut_width"]))
+        self.assertFalse(r["function_ok"])
+        bad = [v for v in r["vectors"] if not v["ok"]]
+        self.assertTrue(all(all(v["inputs"].values()) for v in bad))   # only the all-ones vector
+
     def test_bad_inputs_give_one_clear_error(self):
         with self.assertRaisesRegex(CavettaError, r"\[dmn_nand9_kj\] topology"):
             topology.build("dmn_nand9_kj")
@@ -142,19 +178,21 @@ class KitXor(unittest.TestCase):
 
 
 class KeeperRemoved(unittest.TestCase):
-    """R14: a _kj cell whose keeper is deleted from its extracted netlist fails the noise test."""
+    """R14: a _kj cell whose keeper is deleted from its extracted netlist fails the noise
+    test and the hold test (at 125 C, both corners), which its intact netlist passes."""
 
-    def test_keeper_removed_caught_by_noise_test(self):
-        for name in seed.pick([c for c in CELLS if c.endswith("_kj")], 2, "keeper_removed"):
+    def test_keeper_removed_caught_by_noise_and_hold_tests(self):
+        f = FAULTS["keeper_removed"]
+        for name in seed.pick([c for c in CELLS if c.endswith("_kj")], f["picked"], "keeper_removed"):
             with self.subTest(cell=name):
-                lines = (BUILD / "ext" / name / f"{name}_rc.spice").read_text().splitlines()
-                keeper = [l for l in lines if "sky130_fd_pr__pfet_01v8_hvt" in l]
-                self.assertEqual(len(keeper), 1, name)
-                bad = BUILD / "faults" / "keeper" / name / f"{name}_rc.spice"
-                bad.parent.mkdir(parents=True, exist_ok=True)
-                bad.write_text("\n".join(l for l in lines if l not in keeper) + "\n")
-                r = sim.run_cell(name, bad, "tt", noise=True, wd=bad.parent / "sim")
-                self.assertLess(r["noise_margin_v"], NOISE_FLOOR, name)
+                rc = BUILD / "ext" / name / f"{name}_rc.spice"
+                folder = BUILD / "faults" / "keeper" / name
+                bad = noise.without_keeper(rc, folder / f"{name}_rc.spice")
+                self.assertEqual(len(rc.read_text().splitlines()) - len(bad.read_text().splitlines()), 1)
+                self.assertFalse(noise.passes(flow.noise_test(name, bad, folder), NOISE_GAIN), name)
+                for corner in margin.HOLD_CORNERS:
+                    self.assertEqual(margin.hold_time(name, rc, corner), math.inf, (name, corner))
+                    self.assertLess(margin.hold_time(name, bad, corner), margin.HOLD_T, (name, corner))
 
 
 if __name__ == "__main__":

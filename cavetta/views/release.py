@@ -44,27 +44,21 @@ def datasheet(name, char, res):
 
 
 def margin_lines(name):
-    """The cell's margins (build/margin/library/<cell>.json, `make library`), rounded so that
-    last-digit simulator noise does not change the page: widths to 10 ps, hold to 0.1 us,
-    voltages to 10 mV."""
+    """The cell's margins from reports/margins.json (`make margins`), when it has them."""
     from .. import margin
-    path = BUILD / "margin" / "library" / f"{name}.json"
-    if not path.is_file():
-        raise CavettaError(name, "views", "cavetta", f"missing {path}: run the margin tests first")
-    r = json.loads(path.read_text())
-    m, st = r["margins"], r["static"]
-    ten = lambda v: v if v == float("inf") else round(v, -1)
-    out = ["Margins (extracted netlist; method in `reports/margins.md`):", "",
-           f"| corner | propagated noise width (ps) | / {st['cell']} | crosstalk max l | Z move at l=1 (mV) | "
+    path = ROOT / "reports" / "margins.json"
+    r = json.loads(path.read_text()).get(name) if path.is_file() else None
+    if not r:
+        return ["Margins: not measured yet (`make margins`)."]
+    out = [f"Margins at s={r['s']:g} (extracted netlist, `make margins`; method in `reports/margins.md`):", "",
+           f"| corner | propagated noise width (ps) | / {r['static_cell']} | crosstalk max l | / {r['static_cell']} | "
            "hold at 125 C, inputs at Vth/2 |", "|---|---|---|---|---|---|"]
     for c in sim.CORNERS:
-        w, ws = ten(m["noise_ps"][c]), ten(st["noise_ps"][c])
-        out.append(f"| {c} | {margin.fmt_ps(w)} | {margin.fmt_ratio(w, ws)} | {m['crosstalk'][c]['max_l']:.2f} | "
-                   f"{round(m['crosstalk'][c]['peak_v_l1'], 2) * 1e3:.0f} | "
-                   f"{margin.fmt_hold(m['hold_s'][c] if m['hold_s'][c] == float('inf') else round(m['hold_s'][c], 7))} |")
-    if "hysteresis_v" in m:
+        out.append(f"| {c} | {margin.fmt_ps(r['noise_ps'][c])} | {margin.fmt_ratio(r['noise_ps'][c], r['static_noise_ps'][c])} | "
+                   f"{r['max_l'][c]:.2f} | {r['max_l'][c] / r['static_max_l'][c]:.2f} | {margin.fmt_hold(r['hold_us'][c] * 1e-6)} |")
+    if "v_up_mv" in r:
         out += ["", "Hysteresis (inputs tied, CLK high): Z switches up at " + ", ".join(
-            f"{round(m['hysteresis_v'][c][0], 2) * 1e3:.0f} mV ({c})" for c in sim.CORNERS)
+            f"{r['v_up_mv'][c]} mV ({c})" for c in sim.CORNERS)
             + "; it does not switch back before precharge, so the loop spans down to 0 V "
               "(the study: > 600 mV at 1.8 V with large CDL keepers)."]
     return out

@@ -60,8 +60,10 @@ ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the Mag
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
-The same session measures the DC noise margin of the dynamic node (see Optimiser); the
-**noise test** requires at least `noise_test_floor_v` (0.5 V, `data/optimise.yaml`) at tt.
+The **noise test** (tt) uses the project's one noise-margin function, `noise.noise_margin`
+(the propagated-noise width, see Margins): the cell's width must be at least
+`noise_test_gain` (1.2, `data/optimise.yaml`) times that of the same RC netlist with the
+keeper cut off X (the bare dynamic gate); `build/results/<cell>.json`, `noise_ps`.
 
 ## Optimiser (`make optimise`, R1, R8)
 `cavetta/optimise.py`, settings in `data/optimise.yaml`. Each candidate (a point of a lattice
@@ -72,11 +74,11 @@ process of its own under `build/opt/<cell>/<knobs>/` (`python -m cavetta evaluat
 - **Cost** = 0.35 CLK cap + 0.35 energy of a Z-toggling cycle + 0.2 CLK->Z delay + 0.1 width,
   each divided by its value at the rule-of-thumb start (`knobs.yaml` defaults), so the start costs 1.
 - **Constraints**: the function sim passes; clock energy per cycle (C_CLK VDD^2 + CLK internal
-  energy of a quiet cycle) is at most the start's; the **noise floor**: the DC noise margin of the
-  dynamic node is at least the start's. That margin is measured in the same session on a second
-  instance with CLK high and every input at one DC level Vn swept up from 0 V: the Vn at which X
-  has fallen by 10 % VDD (the limit the function check allows Z). The floor is the start's margin
-  so that the optimised cell is never less noise-tolerant than the rule-of-thumb one.
+  energy of a quiet cycle) is at most the start's; the **noise floor**: the propagated-noise
+  width (`noise.noise_margin`, the function of the margin tests and the noise test, one more
+  ngspice session) is at least the start's, so that the optimised cell is never less
+  noise-tolerant than the rule-of-thumb one. (The committed knobs were chosen with an earlier
+  DC noise margin as the floor; `make optimise` has not been rerun since.)
 - **Search**: pattern search on the lattice from the start; all one-level neighbours of the best
   point are evaluated in parallel, then the winning knob keeps stepping while it improves.
   `grid_cells` are also evaluated over the whole lattice as a reference (`reports/optimise.md`).
@@ -89,35 +91,41 @@ process of its own under `build/opt/<cell>/<knobs>/` (`python -m cavetta evaluat
   `reports/optimise.md` (plots of cost vs s in `build/opt/plots/`); `make library` then
   rebuilds the optimised cells from that data without searching again.
 
-## Margins (R9-R12; `cavetta/margin.py`, `reports/margins.md`)
-`python -m cavetta margin noise|crosstalk|hysteresis|hold|all --cell C [--reduced]` sweeps the
-keeper knob s (0, 0.1, 0.25, 0.5, 0.75, 1 and the cell's own s; `--reduced`: 0 and its own);
-`margin report` writes `reports/margins.md` and figures like the study's 6, 7, 8 under
-`build/margin/`. Every figure is on a Magic RC netlist at tt (25 C, 1.8 V) and ss (100 C, 1.6 V);
-each test of one netlist and corner is one ngspice session, the swept pulse width or share
-being copies of the cell in one transient. A cell at another s is rebuilt (layout, extraction,
-LVS) in `build/margin/variants/<cell>_s<s>/` (its own `CAVETTA_BUILD`), never over the library.
+## Margins (R9-R12; `cavetta/noise.py`, `cavetta/margin.py`, `reports/margins.md`)
+`make -j3 margins` (not part of `make library` or `make test`) runs `python -m cavetta margin all
+--cell C` per cell (one make job each, rerun only when the cell's build or the margin code
+changed) into `build/margin/<cell>.json`, then `margin report`: `reports/margins.md`,
+`reports/margins.json` (the datasheets' margins; a datasheet says "not measured" without it)
+and figures like the study's 6, 7, 8 under `build/margin/`. `python -m cavetta margin
+noise|crosstalk|hysteresis|hold --cell C` runs one bench on the library netlist.
+The sweep covers s = 0, 0.1, 0.25, 0.5, 0.75, 1 and the cell's own s, at tt (25 C, 1.8 V) and
+ss (100 C, 1.6 V), on Magic RC netlists; each bench of one netlist and corner is one ngspice
+session, a swept pulse width or share being copies of the cell in one transient. A cell at
+another s is rebuilt (layout, extraction, LVS) in `build/margin/variants/<cell>_s<s>/` (its
+own `CAVETTA_BUILD`, rebuilt when the layout sources change), never over the library; a
+variant with a stronger keeper than the library's must pass the function sim first.
 - **Threshold**: nfet_01v8_lvt Vth per corner by simulation, constant current (W=1, L=0.15,
   Vds=0.1 V, Id=100 nA x W/L): tt 598 mV, ss 100 C 599 mV, tt 125 C 524 mV, ss 125 C 581 mV.
-- **Propagated noise**: CLK high, all inputs pulsed together to VDD/2 (100 ps ramps), 5 fF
-  load; the tolerated width (at half pulse height) is where X has dropped by Vth. The nearest
-  hs cell (nand2_1 ... o22ai_1, extracted from the platform GDS into `build/margin/kit/`) gets
-  the same bench, its output watched, for the normalisation. `margin.noise_margin(name,
-  netlist, corner)` returns this width in ps (inf beyond the longest pulse, 6.1 ns) from one
-  session; the optimiser's noise floor uses it.
-- **Crosstalk**: 5 fF total on Z, a share l coupled to a 0->VDD aggressor ramp (100 ps); max l
-  with Z moving less than Vth. Z is driven by the output inverter, so every cell reaches l=1;
-  the Z bump at l=1 is reported too.
+- **Propagated noise** (`noise.noise_margin(name, netlist, corner)`, also the noise test and
+  the optimiser's floor): CLK high, all inputs pulsed together to VDD/2 (100 ps ramps), 5 fF
+  on Z; the tolerated width (at half pulse height) is where X has dropped by Vth (inf beyond
+  the longest pulse, 6.1 ns). The nearest hs cell (nand2_1 ... o22ai_1, extracted from the
+  platform GDS into `build/margin/kit/`) gets the same bench, its output Y watched.
+- **Crosstalk** (the study's Figure 5): the node that can be disturbed, the dynamic node X
+  (high, held by the keeper), carries 5 fF of which a share l couples to an aggressor ramping
+  VDD -> 0 in 100 ps and 1-l goes to ground; max l with X moving less than Vth. The static
+  cell's output Y gets the same. (Z is driven by the output inverter: coupled there, every
+  cell reached l = 1.)
 - **Hysteresis** (`_kc`): inputs tied, 200 ns triangle with CLK high; Z switches up at V_up and
   never back before precharge (nothing pulls X up in evaluate), so the loop spans V_up..0 V.
 - **Hold**: 125 C, CLK high, inputs at DC 0.5 x Vth(125 C) (clean inputs hold microseconds
   even without a keeper, the off precharge pfet's leakage holding X); time until Z passes
   10 % VDD, simulated to 20 us.
-`make library` also measures every library cell at its own s (`build/margin/library/`) for
-the datasheets. `make test` runs the reduced sweep on nand2_kj, nor2_kc, aoi21_kj, oai21_kc,
-and the planted faults: keeper deleted from the RC netlist of nand2_kj and aoi21_kj fails the
-noise test (under 90 % of the published width) and the hold test; A1/B1 labels of aoi21_kj
-swapped and the N1 diffusion of nand3_kj cut each fail the extracted function sim.
+`make test` runs the reduced sweep (`tests/test_margin.py`: nand2_kj, nor2_kc, aoi21_kj,
+oai21_kc; s = 0 and the library s; tt; no static cell) and, in `tests/test_cells.py` with
+`tests/cases/faults.yaml`, the planted faults: the keeper cut off X in the RC netlist of two
+seeded `_kj` cells fails the noise test and the hold test (tt and ss at 125 C); A1/B1 labels
+of aoi21_kj swapped and the N1 diffusion of nand3_kj cut each fail the extracted function sim.
 
 ## Views (`lib/`, regenerated by `make library`, committed)
 | file | from |
@@ -169,8 +177,8 @@ Figures: `reports/slice.md`, `lib/datasheets/`.
 each gate, the planted damage kinds caught, stage times, and `N passed, N failed`. The
 cells that damage tests use are drawn by a seed it prints (`CAVETTA_SEED=<n>` repeats a run).
 
-The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5)
-are on branch `margin`, not yet in main.
+The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5):
+`make margins`, `reports/margins.md`.
 
 The block is not yet signed off. Pins are now met2 pads a router reaches by via2
 (see Cell floorplan): global routing finds access to every pin (no DRT-0085/0073), and
