@@ -40,10 +40,35 @@ def session(tag, text, cell):
     return sim.parse_meas(log)
 
 
-def header(corner_def, title):
+def fet_models(lib):
+    """The combined library's `.lib <lib>` section with only its parameter and FET model
+    includes (absolute paths), written to build/margin/models/<lib>.spice. Every device of
+    the benches is a FET; the section's other models (legacy discrete, RF, SONOS, SRAM)
+    take most of ngspice's 10 s start. Its results equal the whole section's (tests)."""
+    out = WORK / "models" / f"{lib}.spice"
+    if not out.is_file():
+        src = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+        m = re.search(rf"^\.lib {lib}\n(.*?)^\.endl {lib}", src.read_text(), re.M | re.S)
+        keep = [l.replace(".include ", f".include {src.parent}/", 1) if l.startswith(".include") else l
+                for l in m.group(1).splitlines()
+                if not l.startswith(".include") or re.match(r"\.include continuous/(parameters_|models_global|models_fet)", l)]
+        write_atomic(out, f"* {lib}: the FET models of {src}\n" + "\n".join(keep) + "\n")
+    return out
+
+
+def header(corner_def, title, full=False):
+    """Deck head: the corner's FET models (`full`: the whole combined-library section)."""
     lib, temp, vdd = corner_def
-    return [f"* {title}", f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}",
-            f".temp {temp:g}", f"Vdd vdd 0 {vdd}"]
+    models = f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}" if full else f".include {fet_models(lib)}"
+    return [f"* {title}", models, f".temp {temp:g}", f"Vdd vdd 0 {vdd}"]
+
+
+def vth_bench(corner_def, full=False):
+    vdd = corner_def[2]
+    return header(corner_def, "vth", full) + [
+        "Vd d 0 0.1", "Vg g 0 0", "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15",
+        ".control", f"dc Vg 0 {vdd} 0.001", "let id = -i(vd)",
+        f"meas dc vth when id={VTH_I_PER_SQ / 0.15:.6g}", "echo BENCH_DONE", ".endc", ".end"]
 
 
 @lru_cache(None)
@@ -53,11 +78,7 @@ def vth(corner_def):
     cache = WORK / "vth" / f"{lib}_{temp:g}_{vdd:g}.json"   # the models do not change under a build
     if cache.is_file():
         return json.loads(cache.read_text())["vth"]
-    text = header(corner_def, "vth") + [
-        "Vd d 0 0.1", "Vg g 0 0", "X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15",
-        ".control", f"dc Vg 0 {vdd} 0.001", "let id = -i(vd)",
-        f"meas dc vth when id={VTH_I_PER_SQ / 0.15:.6g}", "echo BENCH_DONE", ".endc", ".end"]
-    v = session(f"vth_{lib}_{temp:g}", "\n".join(text) + "\n", "-")["vth"]
+    v = session(f"vth_{lib}_{temp:g}", "\n".join(vth_bench(corner_def)) + "\n", "-")["vth"]
     write_atomic(cache, json.dumps({"vth": v}) + "\n")
     return v
 

@@ -5,7 +5,7 @@ import json
 import math
 import unittest
 
-from cavetta import margin, sim
+from cavetta import margin, noise, sim
 from cavetta.tools import BUILD
 
 SWEEP = {}
@@ -27,6 +27,12 @@ class ReducedSweep(unittest.TestCase):
         v = {c: margin.vth(d) for c, d in sim.CORNERS.items()}
         self.assertTrue(all(0.2 < x < 0.9 for x in v.values()), v)
         self.assertLess(margin.vth(margin.HOLD_CORNERS["tt"]), v["tt"])   # Vth falls with temperature
+
+    def test_fet_models_equal_the_whole_section(self):
+        for c, d in sim.CORNERS.items():
+            full, fet = (noise.session(f"vth_check_{c}_{tag}", "\n".join(noise.vth_bench(d, full=tag == "full")) + "\n", "-")
+                         ["vth"] for tag in ("full", "fet"))
+            self.assertEqual(fet, full, c)
 
     def test_keeper_raises_noise_width(self):
         for c, r in reduced().items():
