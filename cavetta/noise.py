@@ -40,26 +40,10 @@ def session(tag, text, cell):
     return sim.parse_meas(log)
 
 
-def fet_models(lib):
-    """The combined library's `.lib <lib>` section with only its parameter and FET model
-    includes (absolute paths), written to build/margin/models/<lib>.spice. Every device of
-    the benches is a FET; the section's other models (legacy discrete, RF, SONOS, SRAM)
-    take most of ngspice's 10 s start. Its results equal the whole section's (tests)."""
-    out = WORK / "models" / f"{lib}.spice"
-    if not out.is_file():
-        src = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-        m = re.search(rf"^\.lib {lib}\n(.*?)^\.endl {lib}", src.read_text(), re.M | re.S)
-        keep = [l.replace(".include ", f".include {src.parent}/", 1) if l.startswith(".include") else l
-                for l in m.group(1).splitlines()
-                if not l.startswith(".include") or re.match(r"\.include continuous/(parameters_|models_global|models_fet)", l)]
-        write_atomic(out, f"* {lib}: the FET models of {src}\n" + "\n".join(keep) + "\n")
-    return out
-
-
 def header(corner_def, title, full=False):
     """Deck head: the corner's FET models (`full`: the whole combined-library section)."""
     lib, temp, vdd = corner_def
-    models = f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}" if full else f".include {fet_models(lib)}"
+    models = f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}" if full else f".include {sim.fet_models(lib)}"
     return [f"* {title}", models, f".temp {temp:g}", f"Vdd vdd 0 {vdd}"]
 
 

@@ -31,6 +31,22 @@ def sequence(cell):
     return vecs + [ones, zeros, zeros], len(vecs), len(vecs) + 2
 
 
+def fet_models(lib):
+    """The combined library's `.lib <lib>` section with only its parameter and FET model
+    includes (absolute paths), written to build/models/<lib>.spice. Every device of
+    the benches is a FET; the section's other models (legacy discrete, RF, SONOS, SRAM)
+    take most of ngspice's 10 s start. Its results equal the whole section's (tests)."""
+    out = BUILD / "models" / f"{lib}.spice"
+    if not out.is_file():
+        src = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+        m = re.search(rf"^\.lib {lib}\n(.*?)^\.endl {lib}", src.read_text(), re.M | re.S)
+        keep = [l.replace(".include ", f".include {src.parent}/", 1) if l.startswith(".include") else l
+                for l in m.group(1).splitlines()
+                if not l.startswith(".include") or re.match(r"\.include continuous/(parameters_|models_global|models_fet)", l)]
+        write_atomic(out, f"* {lib}: the FET models of {src}\n" + "\n".join(keep) + "\n")
+    return out
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.4g} {v:g}" for t, v in points) + ")"
 
@@ -54,7 +70,7 @@ def deck(cell, netlist, corner, load_ff, probe):
         r, f = k * PERIOD + PERIOD / 2, (k + 1) * PERIOD
         clk += [(r, 0), (r + SLEW, vdd), (f, vdd), (f + SLEW, 0)]
     lines = [f"* {cell.name} {corner}",
-             f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}",
+             f".include {fet_models(lib)}",
              f".include {Path(netlist).resolve()}", f".temp {temp:g}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vclk clk 0 {pwl(clk)}"]
     for pin in cell.inputs:

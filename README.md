@@ -60,6 +60,10 @@ ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the Mag
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
+The decks of `sim.py` and the margin benches load only the corner's FET models
+(`sim.fet_models`: the combined library's `.lib` section without its legacy discrete, RF
+and SRAM includes, written to `build/models/`): identical results, and ngspice starts in
+under a second instead of about 10 s (`characterise.py` still loads the whole section).
 The **noise test** (tt) uses the project's one noise-margin function, `noise.noise_margin`
 (the propagated-noise width, see Margins): the cell's width must be at least
 `noise_test_gain` (1.2, `data/optimise.yaml`) times that of the same RC netlist with the
