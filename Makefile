@@ -4,7 +4,7 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # what a cell's build depends on (the margin sweep and the optimiser are not part of it)
-SRC := $(filter-out cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py,\
+SRC := $(filter-out cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/views/release.py,\
 	$(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py)) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog
 
