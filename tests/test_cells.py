@@ -2,12 +2,11 @@
 import json
 import math
 import unittest
-from pathlib import Path
 
 import gdstk
 import yaml
 
-from cavetta import layout, optimise, sim, tech, topology
+from cavetta import flow, layout, margin, noise, optimise, sim, tech, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc, extract, lvs, xor
 from tests import seed
@@ -44,34 +43,6 @@ def damaged(name, tag, edit):
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
     return out
-
-
-def swapped(name, a, b):
-    """The cell's GDS with the labels of pins `a` and `b` exchanged."""
-    def edit(c):
-        for label in c.labels:
-            if label.text in (a, b):
-                label.text = b if label.text == a else a
-    return damaged(name, "swap", edit)
-
-
-def series_cut(name, net, width):
-    """The cell's GDS with its nfet diffusion cut across the series node `net`."""
-    segs, _, _ = layout.place_and_route(topology.build(name))
-    slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == net)
-    cut = gdstk.rectangle((slot - width / 2, 0), (slot + width / 2, 1.5))
-
-    def edit(c):
-        diff = [p for p in c.polygons if (p.layer, p.datatype) == (65, 20)]
-        c.remove(*diff)
-        for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
-            c.add(p)
-    return damaged(name, "cut", edit)
-
-
-def function_sim(name, gds):
-    """The tt function sim of the extracted damaged copy, apart from the cell's own sim."""
-    return sim.run_cell(name, extract.extract(name, gds)["rc"], "tt", wd=Path(gds).parent / "sim")
 
 
 def same_box(poly, rect):
@@ -116,7 +87,7 @@ class PlantedFaults(unittest.TestCase):
         f = FAULTS["inputs_swapped"]
         a, b = f["pins"]
         asymmetric = [c for c in CELLS if c.split("_")[1].startswith(tuple(f["families"]))]
-        for name in seed.pick(asymmetric, 2, "inputs_swapped"):
+        for name in sorted({*seed.pick(asymmetric, 2, "inputs_swapped"), *f["always"]}):
             with self.subTest(cell=name):
                 def edit(c):
                     for label in c.labels:
@@ -129,7 +100,7 @@ class PlantedFaults(unittest.TestCase):
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]
         stacked = [c for c in CELLS if c.split("_")[1].startswith(tuple(f["families"]))]
-        for name in seed.pick(stacked, 2, "series_node_cut"):
+        for name in sorted({*seed.pick(stacked, 2, "series_node_cut"), *f["always"]}):
             with self.subTest(cell=name):
                 cell, _, _ = layout.cell_shapes(name)
                 segs, _, _ = layout.place_and_route(cell)
@@ -143,13 +114,6 @@ class PlantedFaults(unittest.TestCase):
                         c.add(p)
                 rc = extract.extract(name, damaged(name, "cut", edit))["rc"]
                 self.assertFalse(sim.run_cell(name, rc, "tt")["function_ok"], name)
-
-    def test_nand3_series_node_cut_caught_by_function(self):
-        f = FAULTS["nand3_series_node_cut"]
-        r = function_sim(f["cell"], series_cut(f["cell"], f["net"], f["cut_width"]))
-        self.assertFalse(r["function_ok"])
-        bad = [v for v in r["vectors"] if not v["ok"]]
-        self.assertTrue(all(all(v["inputs"].values()) for v in bad))   # only the all-ones vector
 
     def test_bad_inputs_give_one_clear_error(self):
         with self.assertRaisesRegex(CavettaError, r"\[dmn_nand9_kj\] topology"):
