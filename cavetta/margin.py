@@ -137,7 +137,10 @@ def variant_here(name, s):
     from .verify import extract, lvs
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(topology.build(name, {"s": s})))
     (BUILD / "gds").mkdir(parents=True, exist_ok=True)
-    layout.write_gds(name, BUILD / "gds" / f"{name}.gds", {"s": s})
+    try:
+        layout.write_gds(name, BUILD / "gds" / f"{name}.gds", {"s": s})
+    except layout.LayoutError as e:
+        raise CavettaError(name, "layout", "laygo2/gdstk", f"variant s={s}: {e}")
     extract.extract(name)
     ok, summary = lvs.lvs(name)
     if not ok:
@@ -217,8 +220,11 @@ def measure(name, netlist, corners, stronger):
     netlist's function sims are the cell flow's."""
     res = {}
     if stronger:
-        res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
-                           ["function_ok"] for c in corners}
+        try:
+            res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+                               ["function_ok"] for c in corners}
+        except CavettaError as e:    # e.g. a keeper geometry the ss models reject
+            return {"error": e.message}
         if not all(res["function"].values()):
             return res            # a keeper too strong to evaluate: no margins to speak of
     res["noise_ps"] = {c: noise_margin(name, netlist, c) for c in corners}
@@ -230,8 +236,15 @@ def measure(name, netlist, corners, stronger):
 
 
 def measure_point(name, s, corners):
+    """measure() at keeper knob s; a variant that cannot be built is recorded as {error}."""
     s_lib = topology.build(name).knobs["s"]
-    return measure(name, library_netlist(name) if s == s_lib else build_variant(name, s), corners, s > s_lib)
+    if s == s_lib:
+        return measure(name, library_netlist(name), corners, False)
+    try:
+        net = build_variant(name, s)
+    except CavettaError as e:
+        return {"error": e.message}
+    return measure(name, net, corners, s > s_lib)
 
 
 def sweep(cells, reduced=False, workers=1):
@@ -408,7 +421,8 @@ def margin_report(cells):
             st = r["static"]
             for sk, p in sorted(r["points"].items(), key=lambda kv: float(kv[0])):
                 if "noise_ps" not in p:
-                    out.append(f"| {c} | {sk} | fails | - | - | - | - | - | - | - | - |")
+                    why = p["error"].split(" | ")[0][:90] if "error" in p else "function fails"
+                    out.append(f"| {c} | {sk} | {why} | - | - | - | - | - | - | - | - |")
                     continue
                 hy = p.get("hysteresis_v")
                 out.append(f"| {c} | {sk} | {'library' if float(sk) == r['s_library'] else 'ok'} | "
