@@ -182,7 +182,12 @@ each gate, the planted damage kinds caught, stage times, and `N passed, N failed
 cells that damage tests use are drawn by a seed it prints (`CAVETTA_SEED=<n>` repeats a run).
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5):
-`make margins`, `reports/margins.md`.
+`make margins`, `reports/margins.md`, all 20 cells at tt and ss. Open points: 18 of the 120
+variants at other s do not lay out (the CDL Z-gated keeper pfet outgrows the 0.91 um row at
+large s; oai22_kj and some nor/aoi variants find no routed placement), nand4_kj s=0.75 trips
+the ss model's parameter check and nand3_kj s=0.75 fails the ss function sim while s=1 passes
+(the keeper geometry is not monotonic in s); the hysteresis figure (V_up, no return in
+evaluate) is about as large without the CDL keeper (s=0: 540-710 mV) as with it.
 
 The block is not yet signed off. Pins are now met2 pads a router reaches by via2
 (see Cell floorplan): global routing finds access to every pin (no DRT-0085/0073), and
