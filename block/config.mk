@@ -12,6 +12,9 @@ export ADDITIONAL_LEFS = $(CAVETTA)/lib/cavetta.lef
 export ADDITIONAL_LIBS = $(CAVETTA)/lib/cavetta__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(CAVETTA)/build/gds/cavetta.gds
 
+# the machine is shared: OpenROAD on at most 4 threads unless told otherwise
+export NUM_CORES ?= 4
+
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
 export ABC_AREA = 1

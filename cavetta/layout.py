@@ -551,6 +551,7 @@ def route_net(grid, others, hist, pres, net, terms):
 # --- pin pads: where a block router lands ------------------------------------------
 PIN_PAD = (tech.VIA2 / 2 + tech.M2_VIA2_ENC, tech.VIA2 / 2 + tech.M2_VIA2_ENC2)   # (via2.4, via2.4a)
 PIN = "/pin"
+LANE = "/lane"
 PIN_APART = r3(tech.VIA2 + 2 * tech.M3_VIA2_ENC + tech.M3_SPACE)   # two via2 met3 landings (met3.4, met3.2)
 
 
@@ -585,19 +586,32 @@ def pin_stacks(net, terminals):
     return sorted(out, key=lambda c: c[0][1])
 
 
-def reserve_pins(sh, nets, terminals):
+def lanes(pad):
+    """The met2 escape lanes of a pin pad, shortest first: the pad's width from the pad to
+    the cell's bottom or top edge."""
+    x0, y0, x1, y1 = pad
+    return sorted([("met2", x0, 0.0, x1, y0), ("met2", x0, y1, x1, tech.ROW_HEIGHT)], key=lambda r: r[4] - r[2])
+
+
+def reserve_pins(sh, nets, terminals, with_lanes):
     """Before routing: a pin stack for every signal net (a search over pin_stacks: inputs'
     low pads first, Z's top line first), clear of other nets and of each other's met3
-    landings. Its via1 and met2 carry the net's name + PIN, so that the cell's own routes,
-    the net's too, keep their met2 clear of the pin (the rest of the net is OBS in the
-    LEF). Yields with sh holding each choice in turn."""
+    landings; `with_lanes`, each with a lane to the cell's top or bottom edge that no met2
+    of the cell may enter (a block router then reaches the pad in met2 along its column,
+    not only by via2 from met3). The stack's via1 and met2 carry the net's name + PIN and
+    the lane the net's name + LANE, so that the cell's own routes, the net's too, keep
+    their met2 clear of both (the rest of the net is OBS in the LEF). Yields with sh
+    holding each choice in turn."""
     def search(i):
         if i == len(nets):
             yield
             return
         stacks = pin_stacks(nets[i], terminals)
-        for (x, y), shapes in (stacks[::-1] if nets[i] == "Z" else stacks):
+        for ((x, y), shapes), lane in ((s, lane) for s in (stacks[::-1] if nets[i] == "Z" else stacks)
+                                       for lane in (lanes(s[1][-1][1:]) if with_lanes else [None])):
             new = [(l, *map(r3, r), nets[i] + PIN if l in ("via", "met2") else nets[i]) for l, *r in shapes]
+            if lane:
+                new.insert(0, (lane[0], *map(r3, lane[1:]), nets[i] + LANE))
             if not apart((x, y), sh.pins) or any(Index(sh.rects).hits(r) for r in new):
                 continue
             sh.rects += new
@@ -610,9 +624,10 @@ def reserve_pins(sh, nets, terminals):
 def fill_pin_notches(sh):
     """Pins joined to their nets, and metal filling the gaps under the spacing between a
     pin stack and its net's routes; False if a fill would come too near another net."""
-    rects = [(*r[:5], r[5].removesuffix(PIN) if r[5] else r[5]) for r in sh.rects]
+    lane_rects = [r for r in sh.rects if r[5] and r[5].endswith(LANE)]
+    rects = [(*r[:5], r[5].removesuffix(PIN) if r[5] else r[5]) for r in sh.rects if r not in lane_rects]
     fills = [f for net in sh.pins for f in notch_fills([r for r in rects if r[5] == net and r[0] in ("met1", "met2")])]
-    if any(Index(rects).hits(f) for f in fills):
+    if any(Index(rects + lane_rects).hits(f) for f in fills):
         return False
     sh.rects = rects + fills
     return True
@@ -623,8 +638,18 @@ MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES = 3, 6, 4
 
 
 def place_and_route(cell):
-    """The narrowest placement that routes: the best candidates first as they are, then
-    with one or two site boundaries a site wider."""
+    """The narrowest placement that routes, then the same with pin lanes if one routes
+    that is no wider."""
+    placed = route_cell(cell, False)
+    try:
+        return route_cell(cell, True, placed[1])
+    except LayoutError:
+        return placed
+
+
+def route_cell(cell, with_lanes, max_width=math.inf):
+    """The narrowest placement (up to `max_width`) that routes: the best candidates first
+    as they are, then with one or two site boundaries a site wider."""
     cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []
@@ -632,8 +657,10 @@ def place_and_route(cell):
             for widen in itertools.combinations(range(1, max(g.x0 + g.span for g in segs)), extra):
                 tries += filter(None, [widened(segs, widen)])
         for placed, width in sorted(tries, key=lambda t: t[1]):
+            if width > max_width + 1e-6:
+                continue
             sh, terminals = draw_cell(cell, placed)
-            for _ in itertools.islice(reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals), PIN_TRIES):
+            for _ in itertools.islice(reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals, with_lanes), PIN_TRIES):
                 if route(sh, terminals, width):
                     if fill_pin_notches(sh):
                         return placed, width, sh
