@@ -120,7 +120,7 @@ def report(res, sta_out):
            f"| worst hold slack (ns) | {t['HOLD_WNS']:.3f} |",
            f"| Magic DRC (full) errors | {res['drc']['magic']} |",
            f"| KLayout sky130A_mr.drc errors | {res['drc']['klayout']} |",
-           f"| LVS (netgen, Magic extraction vs routed netlist) | {res['lvs']['result']} |"]
+           f"| LVS (netgen, Magic extraction vs routed netlist) | {' '.join(res['lvs']['result'].split())} |"]
     out += [f"| {k} | {v} |" for k, v in res["area"].items()]
     out += ["", "Cavetta cells: " + ", ".join(f"{k} x{v}" for k, v in ours.items()), "",
             "Kit cells: " + ", ".join(f"{k} x{v}" for k, v in kit.items()), "",

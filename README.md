@@ -45,7 +45,10 @@ met1, via1 and the pad on a terminal of the net (a gate pad; for Z an output con
 reserved before the cell is routed, so that its routes, the pin net's too, keep their
 met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in x or y (two via2 met3
 landings, met3.2): adjacent inputs alternate between the gate pad and a pad 0.63 um
-above it, reached by a met1 stub. Everything else is OBS in the LEF.
+above it, reached by a met1 stub. Where a placement of the same width still routes, each
+pad also gets a lane, the pad's width from the pad to the cell's top or bottom edge, that
+no met2 of the cell enters, so that a block router can also reach the pad in met2 along
+its column. Everything else is OBS in the LEF.
 
 ## Sizing (R5)
 The keeper's conductance is `s` x the evaluate network's (pfet/nfet 2:1); below minimum W
@@ -141,11 +144,12 @@ cells that damage tests use are drawn by a seed it prints (`CAVETTA_SEED=<n>` re
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5)
 are on branch `margin`, not yet in main.
 
-The block is not yet signed off. Pins are now met2 pads a router reaches by via2
-(see Cell floorplan): global routing finds access to every pin (no DRT-0085/0073), and
-TritonRoute's detailed route went from a 44-violation stall to 0 in one run (an earlier
-pad variant; merged-GDS DRC then still showed a met2 notch in one cell, met3 IO pins
-0.055 um from the PDN's met3 at the die edge, and an LVS mismatch in that cell). With the
-present pads and IO pins on the top and bottom edges only, the route was still running at
-2 violations when this was written. So `make block` stays separate from `make test`; the
-block's functional test runs in `make test`.
+The block is not yet signed off. With pin lanes (see Cell floorplan) TritonRoute's
+detailed route ends at 0 violations (306 after the first pass, 0 at the 7th), the merged
+GDS is DRC clean in Magic (full) and KLayout, and timing is met at 4 ns (`reports/block.md`).
+LVS does not match: in dmn_nor4_kc and dmn_nor3_kj the foot node F, carried on the
+met2-only line over VGND (0.115-0.255 um), overlaps the met2 of the PDN's via stack on the
+VGND rail under a met4 strap (0.16 um either side of the rail) and is shorted to VSS; no
+router or DRC deck sees it (the shapes merge). The fix is to drop that line (the line below
+VPWR clears the rail via); cells that used it then route slower and some grow a site. So
+`make block` stays separate from `make test`; the block's functional test runs in `make test`.
