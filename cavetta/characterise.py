@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import sim, tech, topology
-from .tools import BUILD, CavettaError, pdk_root, progress, run, write_atomic
+from .tools import BUILD, CavettaError, progress, run, write_atomic
 
 N_INDEX = 7
 SLEW_SPAN = 0.6          # 20-80 % of a linear ramp
@@ -66,7 +66,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens):
                                                   "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
     # CLK: rises at T_START, falls {st} later. Inputs: static level, or one ramp at {tin}.
     lines = [f"* {cell.name} characterisation {corner}",
-             f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}",
+             f".include {sim.fet_models(lib)}",
              f".include {Path(netlist).resolve()}", f".temp {temp:g}",
              ".param rc=83.3p rin=83.3p cl=5f tin=100n st=8n",
              f".param t1={T_START} t2={{{T_START}+rc+st}}",

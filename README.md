@@ -198,6 +198,14 @@ GDS is DRC clean in Magic (full) and KLayout, and timing is met at 4 ns (`report
 LVS does not match: in dmn_nor4_kc and dmn_nor3_kj the foot node F, carried on the
 met2-only line over VGND (0.115-0.255 um), overlaps the met2 of the PDN's via stack on the
 VGND rail under a met4 strap (0.16 um either side of the rail) and is shorted to VSS; no
-router or DRC deck sees it (the shapes merge). The fix is to drop that line (the line below
-VPWR clears the rail via); cells that used it then route slower and some grow a site. So
-`make block` stays separate from `make test`; the block's functional test runs in `make test`.
+router or DRC deck sees it (the shapes merge). This is a library defect, not a block one:
+any of our cells under a met4 strap of the sky130hs PDN may short that line to VGND. The
+fix is a cell floorplan with no met2 within 0.30 um of the VGND rail centre (the line below
+VPWR already clears the rail via). Tried: without that line, or with it moved up to 0.37 um
+(clear of the via, usable only where L0 has no met2), 16 of 20 cells route but
+nor3_kj, nor4_kj, aoi22_kj and oai22_kj do not, even with 6 sites added, 60 placements or
+64 pin arrangements: the jam latch's Z-gated pfet sits between the input gates, whose
+met2 pads (one per gate column, 0.48 um apart) leave Z no via column to leave its gate.
+Next: pin pads that leave a via column free beside a gate that another net must leave,
+or the Z-gated gate placed at the row's end. So `make block` stays separate from `make test`;
+the block's functional test runs in `make test`.
