@@ -36,14 +36,14 @@ def fet_models(lib):
     includes (absolute paths), written to build/models/<lib>.spice. Every device of
     the benches is a FET; the section's other models (legacy discrete, RF, SONOS, SRAM)
     take most of ngspice's 10 s start. Its results equal the whole section's (tests)."""
-    out = BUILD / "models" / f"{lib}.spice"
-    if not out.is_file():
-        src = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    src = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    out, head = BUILD / "models" / f"{lib}.spice", f"* {lib}: the FET models of {src}\n"
+    if not (out.is_file() and out.read_text().startswith(head)):
         m = re.search(rf"^\.lib {lib}\n(.*?)^\.endl {lib}", src.read_text(), re.M | re.S)
         keep = [l.replace(".include ", f".include {src.parent}/", 1) if l.startswith(".include") else l
                 for l in m.group(1).splitlines()
                 if not l.startswith(".include") or re.match(r"\.include continuous/(parameters_|models_global|models_fet)", l)]
-        write_atomic(out, f"* {lib}: the FET models of {src}\n" + "\n".join(keep) + "\n")
+        write_atomic(out, head + "\n".join(keep) + "\n")
     return out
 
 
