@@ -15,6 +15,11 @@ environment: `$PDK_ROOT` (with `sky130A`) and `$FLOW_HOME` (with `platforms/sky1
 `make` stops with a message naming whatever is missing. `make -j` builds cells in parallel;
 only cells whose sources changed are rebuilt.
 
+CI (`.ci/run`) is `make test` with `-j$(nproc)` on a clean clone. Each run records its
+stage times in `build/ci/`; `python -m tests.ci_report` writes `reports/ci.md` (the
+8-core and the 2-core run, `taskset -c 0,1 .ci/run`). The damage tests plant each kind
+on two cells drawn by a seed that the run prints; `CAVETTA_SEED=<n>` repeats a draw.
+
 ## Pipeline (one module per stage)
 
 | stage | module | output |
