@@ -4,11 +4,11 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # what a cell's build depends on (the margin sweep and the optimiser are not part of it)
-SRC := $(filter-out cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/views/release.py,\
+SRC := $(filter-out cavetta/block.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/views/release.py,\
 	$(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py)) $(wildcard data/*.yaml)
-TOOLS := magic netgen klayout ngspice openroad sta iverilog
+TOOLS := magic netgen klayout ngspice openroad sta iverilog setarch
 
-.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells margins margin-cells
+.PHONY: library cells chars views block block-grt test check-env report clean optimise optimise-report opt-cells margins margin-cells
 library: check-env $(VENV)/.stamp
 	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
@@ -70,13 +70,17 @@ build/opt/%/summary.json: data/optimise.yaml $(VENV)/.stamp
 optimise-report: $(VENV)/.stamp
 	$(PY) -m cavetta optimise-report
 
-# the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md);
-# not yet part of `make test`: its detailed route is not clean (see README, Status)
+# the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md).
+# `make test` runs it through global route only: the routed block's LVS is not clean yet
+# (README, Status), and a red sign-off would stop every landing.
 block: library
 	$(PY) -m cavetta block
 	$(PY) -m unittest tests.test_block -v
 
-test: library
+block-grt: library
+	$(PY) -m cavetta block-grt
+
+test: library block-grt
 	$(PY) -m tests.run
 
 clean:

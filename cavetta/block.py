@@ -68,8 +68,8 @@ def timing():
     return vals, out
 
 
-def cell_counts():
-    v = (RESULTS / "6_final.v").read_text()
+def cell_counts(netlist=RESULTS / "6_final.v"):
+    v = netlist.read_text()
     counts = {}
     for ref in re.findall(r"^\s*(\w+)\s+\\?[\w\[\]\.$\\]+\s*\(", v, re.M):
         if ref not in ("module", "input", "output", "wire", "assign"):
@@ -80,6 +80,21 @@ def cell_counts():
 def area():
     rpt = json.loads((LOGS / "6_report.json").read_text()) if (LOGS / "6_report.json").is_file() else {}
     return {k: v for k, v in rpt.items() if re.search(r"(die|core)__area|utilization", k) and "finish" in k}
+
+
+def run_global_route():
+    """The CI stage: ORFS through global route (placement, CTS, grt with our LEF); writes
+    build/block/grt.json with the cells of the netlist it placed and the step times."""
+    t0 = time.time()
+    progress(DESIGN, "openroad-flow-scripts grt", t0)
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    orfs("grt")
+    res = {"cells": cell_counts(RESULTS / "1_2_yosys.v"), "steps_s": step_times(),
+           "grt_odb": (RESULTS / "5_1_grt.odb").is_file(), "wall_s": round(time.time() - t0, 1)}
+    write_atomic(BUILD / "block" / "grt.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
+    progress(DESIGN, "global route done", t0)
+    return res
 
 
 def run_block():

@@ -37,6 +37,34 @@ class Function(unittest.TestCase):
         self.assertIn("FAIL", simulate(wrong))
 
 
+def missing_cells(counts):
+    """Library cells the block netlist does not use."""
+    return [c for c in topology.library_data()["cells"] if counts.get(c, 0) < 1]
+
+
+GRT = BUILD / "block" / "grt.json"
+
+
+@unittest.skipUnless(GRT.is_file(), "no globally routed block: run `make block-grt`")
+class GlobalRoute(unittest.TestCase):
+    """CI's block stage: ORFS placed, clock-tree synthesised and globally routed the block
+    with our LEF (it stops with an error on overflow or an unreachable pin), keeping
+    every library cell of the hand-written netlist."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.res = json.loads(GRT.read_text())
+
+    def test_globally_routed_with_every_cell(self):
+        self.assertTrue(self.res["grt_odb"])
+        self.assertEqual(missing_cells(self.res["cells"]), [])
+
+    def test_dropped_cell_is_caught(self):
+        counts = dict(self.res["cells"])
+        counts.pop("dmn_oai22_kc")
+        self.assertEqual(missing_cells(counts), ["dmn_oai22_kc"])
+
+
 RESULT = BUILD / "block" / "result.json"
 
 
@@ -47,8 +75,7 @@ class Signoff(unittest.TestCase):
         cls.res = json.loads(RESULT.read_text())
 
     def test_every_cell_used(self):
-        for c in topology.library_data()["cells"]:
-            self.assertGreaterEqual(self.res["cells"].get(c, 0), 1, c)
+        self.assertEqual(missing_cells(self.res["cells"]), [])
 
     def test_drc_zero(self):
         self.assertEqual(self.res["drc"], {"magic": 0, "klayout": 0}, self.res["drc_text"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import gdstk
 
-from cavetta.tools import BUILD, check_root, CavettaError, atomic_path, flow_home, pdk_root, run
+from cavetta.tools import BUILD, check_root, CavettaError, atomic_path, flow_home, pdk_root, require_tool, run
 
 ROW_H = 3.33
 SITE = 0.48
@@ -108,9 +108,13 @@ def magic_rc():
 
 
 def run_magic(cell, stage, script, path):
-    """Run a Magic Tcl script (written to `path`) in batch; return stdout, raise on a Tcl error."""
+    """Run a Magic Tcl script (written to `path`) in batch; return stdout, raise on a Tcl error.
+    Without address randomisation (setarch -R): Magic's hash tables follow addresses, and
+    the order in which extraction sums parasitics changes the last printed digit."""
     path.write_text(script)
-    proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(path)],
+    require_tool("magic", cell, stage)
+    require_tool("setarch", cell, stage)
+    proc = run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(path)],
                cell, stage, "magic", cwd=path.parent)
     errors = [l[14:] for l in proc.stdout.splitlines() if l.startswith("CAVETTA_ERROR ")]
     if errors:
