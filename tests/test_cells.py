@@ -143,7 +143,9 @@ class KitXor(unittest.TestCase):
 
 class KeeperRemoved(unittest.TestCase):
     """R14: a _kj cell whose keeper is deleted from its extracted netlist fails the noise
-    test and the hold test (at 125 C, both corners), which its intact netlist passes."""
+    test and the hold test, which its intact netlist passes. The hold test holds Z low for
+    HOLD_T at 125 C at every corner of HOLD_CORNERS; the damaged cell fails it if it lets go
+    at one (nand4_kj's four-high stack leaks too little at tt to lose X within 20 us)."""
 
     def test_keeper_removed_caught_by_noise_and_hold_tests(self):
         f = FAULTS["keeper_removed"]
@@ -156,7 +158,8 @@ class KeeperRemoved(unittest.TestCase):
                 self.assertFalse(noise.passes(flow.noise_test(name, bad, folder), NOISE_GAIN), name)
                 for corner in margin.HOLD_CORNERS:
                     self.assertEqual(margin.hold_time(name, rc, corner), math.inf, (name, corner))
-                    self.assertLess(margin.hold_time(name, bad, corner), margin.HOLD_T, (name, corner))
+                self.assertTrue(any(margin.hold_time(name, bad, corner) < margin.HOLD_T
+                                    for corner in margin.HOLD_CORNERS), name)
 
 
 if __name__ == "__main__":
