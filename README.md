@@ -212,5 +212,7 @@ nor3_kj, nor4_kj, aoi22_kj and oai22_kj do not, even with 6 sites added, 60 plac
 64 pin arrangements: the jam latch's Z-gated pfet sits between the input gates, whose
 met2 pads (one per gate column, 0.48 um apart) leave Z no via column to leave its gate.
 Next: pin pads that leave a via column free beside a gate that another net must leave,
-or the Z-gated gate placed at the row's end. So `make block` stays separate from `make test`;
-the block's functional test runs in `make test`.
+or the Z-gated gate placed at the row's end. So `make block` (the full flow and sign-off,
+about 10 min on 4 threads) stays separate from `make test`, which runs the block through
+global route (`make block-grt`: placement, CTS, grt with every library cell, about 1 min)
+and its functional test.
