@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import sim, topology
-from .noise import (LOAD_FF, RAMP, T_CLK, T_NOISE, WIDTHS_PS, WORK, clk_source, crossing, digest, header,
+from .noise import (LOAD_FF, RAMP, T_CLK, T_NOISE, WIDTHS_PS, WORK, clk_source, crossing, digest, drops, header,
                     inputs_of, instance, noise_margin, session, subckt, vth, watched_node)
 from .tools import BUILD, ROOT, CavettaError, flow_home, run, write_atomic
 
@@ -42,7 +42,7 @@ def crosstalk_sweep(name, netlist, corner):
     lines = header(corner_def, f"crosstalk {name} {corner}") + [
         f".include {Path(netlist).resolve()}", clk_source(vdd), "Vin in 0 0",
         f"Vagg agg 0 {sim.pwl([(0, vdd), (T_NOISE, vdd), (T_NOISE + RAMP, 0)])}"]
-    meas = []
+    victims = []
     for k, l in enumerate(SHARES):
         lines.append(instance(k, netlist, {**dict.fromkeys(inputs_of(netlist), "in"), "CLK": "clk", out: f"o{k}"}))
         victim = f"o{k}" if out == "Y" else f"xd{k}.{node}"
@@ -52,11 +52,8 @@ def crosstalk_sweep(name, netlist, corner):
             lines.append(f"Cg{k} {victim} 0 {(1 - l) * LOAD_FF:.4g}f")
         if l > 0:
             lines.append(f"Cc{k} {victim} agg {l * LOAD_FF:.4g}f")
-        meas += [f"meas tran v0_{k} find v({victim}) at={T_NOISE:.4g}",
-                 f"meas tran vmin_{k} min v({victim}) from={T_NOISE:.4g} to={t_end:.4g}"]
-    lines += [".control", f"tran 5p {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
-    m = session(f"xtalk_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
-    return [m[f"v0_{k}"] - m[f"vmin_{k}"] for k in range(len(SHARES))]
+        victims.append(victim)
+    return drops(f"xtalk_{name}_{corner}_{digest(netlist)}", name, lines, victims, "5p", t_end)
 
 
 def crosstalk_margin(name, netlist, corner):

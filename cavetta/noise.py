@@ -151,19 +151,25 @@ def noise_sweep(name, netlist, corner):
     lines = header(corner_def, f"noise {name} {corner}") + [f".include {Path(netlist).resolve()}",
                                                             clk_source(vdd)]
     t_end = T_NOISE + 2 * RAMP + WIDTHS_PS[-1] * 1e-12 + 0.5e-9
-    meas = []
+    probes = []
     for k, w in enumerate(WIDTHS_PS):
         lines.append(f"Vn{k} n{k} 0 {pulse(w * 1e-12, vdd / 2)}")
         lines.append(instance(k, netlist, {**dict.fromkeys(inputs_of(netlist), f"n{k}"), "CLK": "clk",
                                            out: f"o{k}"}))
         lines.append(f"Cl{k} o{k} 0 {LOAD_FF:g}f")
-        probe = f"o{k}" if out == "Y" else f"xd{k}.{node}"
-        meas += [f"meas tran v0_{k} find v({probe}) at={T_NOISE:.4g}",
-                 f"meas tran vmin_{k} min v({probe}) from={T_NOISE:.4g} to={t_end:.4g}"]
+        probes.append(f"o{k}" if out == "Y" else f"xd{k}.{node}")
     # 10 ps cap on the step: the widths agree with 2 ps to 1 mV of drop, at 60 % of the time
-    lines += [".control", f"tran 10p {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
-    m = session(f"noise_{name}_{corner}_{digest(netlist)}", "\n".join(lines) + "\n", name)
-    return [m[f"v0_{k}"] - m[f"vmin_{k}"] for k in range(len(WIDTHS_PS))]
+    return drops(f"noise_{name}_{corner}_{digest(netlist)}", name, lines, probes, "10p", t_end)
+
+
+def drops(tag, name, lines, probes, step, t_end):
+    """One transient of the deck `lines`; for each probe, its fall from T_NOISE to its
+    minimum before t_end."""
+    meas = [m for k, p in enumerate(probes) for m in (f"meas tran v0_{k} find v({p}) at={T_NOISE:.4g}",
+            f"meas tran vmin_{k} min v({p}) from={T_NOISE:.4g} to={t_end:.4g}")]
+    lines = lines + [".control", f"tran {step} {t_end:.4g}", *meas, "echo BENCH_DONE", ".endc", ".end"]
+    m = session(tag, "\n".join(lines) + "\n", name)
+    return [m[f"v0_{k}"] - m[f"vmin_{k}"] for k in range(len(probes))]
 
 
 def noise_margin(name, netlist, corner):
