@@ -82,14 +82,20 @@ def area():
     return {k: v for k, v in rpt.items() if re.search(r"(die|core)__area|utilization", k) and "finish" in k}
 
 
+def fresh_orfs(target):
+    """ORFS from an empty work folder up to `target`; returns the start time."""
+    t0 = time.time()
+    progress(DESIGN, f"openroad-flow-scripts {target}", t0)
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    orfs(target)
+    return t0
+
+
 def run_global_route():
     """The CI stage: ORFS through global route (placement, CTS, grt with our LEF); writes
     build/block/grt.json with the cells of the netlist it placed and the step times."""
-    t0 = time.time()
-    progress(DESIGN, "openroad-flow-scripts grt", t0)
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    orfs("grt")
+    t0 = fresh_orfs("grt")
     res = {"cells": cell_counts(RESULTS / "1_2_yosys.v"), "steps_s": step_times(),
            "grt_odb": (RESULTS / "5_1_grt.odb").is_file(), "wall_s": round(time.time() - t0, 1)}
     write_atomic(BUILD / "block" / "grt.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
@@ -98,11 +104,7 @@ def run_global_route():
 
 
 def run_block():
-    t0 = time.time()
-    progress(DESIGN, "openroad-flow-scripts", t0)
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    orfs("finish")
+    t0 = fresh_orfs("finish")
     gds = BUILD / "block" / f"{DESIGN}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(RESULTS / "6_final.gds", gds)

@@ -2,6 +2,7 @@
 shapes, OpenROAD reads the LEF and OpenSTA the Liberty cleanly, and one Liberty arc per
 cell agrees with a fresh simulation. Each check is proven by a planted fault."""
 import difflib
+import json
 import os
 import re
 import subprocess
@@ -11,9 +12,10 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import gdstk
+
 from cavetta import tech, topology, verilog
-from cavetta.tools import BUILD, ROOT
-from cavetta.tools import CavettaError
+from cavetta.tools import BUILD, ROOT, run
 from cavetta.views import lef, liberty
 from tests import seed
 
@@ -141,15 +143,11 @@ def rebuild(cell, build):
     """The cell flow and characterisation of `cell` again, from source, into `build`."""
     env = dict(os.environ, CAVETTA_BUILD=str(build))
     for step in ("cell", "char"):
-        p = subprocess.run([sys.executable, "-m", "cavetta", step, "--cell", cell], cwd=ROOT, env=env,
-                           capture_output=True, text=True, timeout=1800)
-        if p.returncode:
-            raise CavettaError(cell, step, "cavetta", p.stderr[-600:])
+        run([sys.executable, "-m", "cavetta", step, "--cell", cell], cell, step, sys.executable, cwd=ROOT, env=env)
 
 
 def view_bytes(cell, build):
     """Every view of `cell` in `build` as bytes: GDS, LEF, Liberty (tt, ss), Verilog, CDL."""
-    import json
     char = json.loads((build / "char" / f"{cell}.json").read_text())
     views = {"gds": (build / "gds" / f"{cell}.gds").read_bytes(),
              "lef": (build / "lef" / f"{cell}.lef").read_bytes(),
@@ -176,7 +174,6 @@ class Reproducible(unittest.TestCase):
     def test_a_dated_gds_is_seen(self):
         """Planted: the same cell written with today's date in its GDS header, as gdstk does
         by default, is not byte-identical."""
-        import gdstk
         c = CELLS[0]
         dated = BUILD / "faults" / "dated" / f"{c}.gds"
         dated.parent.mkdir(parents=True, exist_ok=True)
