@@ -8,7 +8,7 @@ SRC := $(filter-out cavetta/block.py cavetta/margin.py cavetta/optimise.py cavet
 	$(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py)) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog setarch
 
-.PHONY: library cells chars views block block-grt test check-env report clean optimise optimise-report opt-cells margins margin-cells
+.PHONY: library cells chars views block test check-env report clean optimise optimise-report opt-cells margins margin-cells
 library: check-env $(VENV)/.stamp
 	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
@@ -70,17 +70,11 @@ build/opt/%/summary.json: data/optimise.yaml $(VENV)/.stamp
 optimise-report: $(VENV)/.stamp
 	$(PY) -m cavetta optimise-report
 
-# the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md).
-# `make test` runs it through global route only: the routed block's LVS is not clean yet
-# (README, Status), and a red sign-off would stop every landing.
+# the cmp4 block through OpenROAD-flow-scripts, signed off (build/orfs, reports/block.md)
 block: library
 	$(PY) -m cavetta block
-	$(PY) -m unittest tests.test_block -v
 
-block-grt: library
-	$(PY) -m cavetta block-grt
-
-test: library block-grt
+test: library block
 	$(PY) -m tests.run
 
 clean:

@@ -10,7 +10,7 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
-    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "block-grt", "cells",
+    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
                                        "optimise", "optimise-verify", "optimise-report", "evaluate", "margin"])
     ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
@@ -35,9 +35,6 @@ def main(argv=None):
         elif a.command == "block":
             from . import block
             block.run_block()
-        elif a.command == "block-grt":
-            from . import block
-            block.run_global_route()
         elif a.command == "optimise":
             from . import optimise
             for name in a.cell or topology.library_data()["cells"]:

@@ -92,17 +92,6 @@ def fresh_orfs(target):
     return t0
 
 
-def run_global_route():
-    """The CI stage: ORFS through global route (placement, CTS, grt with our LEF); writes
-    build/block/grt.json with the cells of the netlist it placed and the step times."""
-    t0 = fresh_orfs("grt")
-    res = {"cells": cell_counts(RESULTS / "1_2_yosys.v"), "steps_s": step_times(),
-           "grt_odb": (RESULTS / "5_1_grt.odb").is_file(), "wall_s": round(time.time() - t0, 1)}
-    write_atomic(BUILD / "block" / "grt.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
-    progress(DESIGN, "global route done", t0)
-    return res
-
-
 def run_block():
     t0 = fresh_orfs("finish")
     gds = BUILD / "block" / f"{DESIGN}.gds"
@@ -200,8 +189,6 @@ def lvs():
     """Magic extraction of the routed GDS against the routed netlist (our CDL, kit cells
     extracted from the platform GDS); returns (ok, summary)."""
     from .verify.drc import run_magic
-    from .verify.lvs import FAILS, MATCH
-    from .tools import pdk_root
     d = BUILD / "block" / "lvs"
     shutil.rmtree(d, ignore_errors=True)
     (d / "kit").mkdir(parents=True)
@@ -212,11 +199,20 @@ def lvs():
     (d / "layout").mkdir()
     run_magic(DESIGN, "lvs", MAGIC_EXTRACT_BLOCK % {"gds": BUILD / "block" / f"{DESIGN}.gds", "top": DESIGN,
                                                     "out": d / "cmp4.spice"}, d / "layout" / "extract.tcl")
-    report = d / "cmp4.lvs.out"
-    (d / "lvs.tcl").write_text(NETGEN.format(layout=d / "cmp4.spice", kit=d / "kit.spice",
-                                             cdl=ROOT / "lib" / "cavetta.cdl", verilog=d / "cmp4_pwr.v", top=DESIGN,
-                                             setup=pdk_root() / "libs.tech/netgen/sky130A_setup.tcl", report=report))
-    proc = run(["netgen", "-batch", "source", str(d / "lvs.tcl")], DESIGN, "lvs", "netgen", cwd=d, timeout=1800)
+    return compare(d / "cmp4_pwr.v", d / "cmp4.lvs.out")
+
+
+def compare(verilog, report):
+    """netgen: the extracted block (build/block/lvs) against `verilog`; returns (ok, summary)."""
+    from .verify.lvs import FAILS, MATCH
+    from .tools import pdk_root
+    d = BUILD / "block" / "lvs"
+    script = report.with_suffix(".tcl")
+    script.write_text(NETGEN.format(layout=d / "cmp4.spice", kit=d / "kit.spice", cdl=ROOT / "lib" / "cavetta.cdl",
+                                    verilog=verilog, top=DESIGN, report=report,
+                                    setup=pdk_root() / "libs.tech/netgen/sky130A_setup.tcl"))
+    report.unlink(missing_ok=True)
+    proc = run(["netgen", "-batch", "source", str(script)], DESIGN, "lvs", "netgen", cwd=report.parent, timeout=1800)
     if not report.is_file():
         raise CavettaError(DESIGN, "lvs", "netgen", " | ".join(proc.stdout.strip().splitlines()[-4:]))
     text = report.read_text()

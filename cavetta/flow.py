@@ -1,12 +1,12 @@
-"""The per-cell flow: schematic -> layout -> DRC -> extraction -> LVS -> simulation.
+"""The per-cell flow: schematic -> layout -> rail keep-out, DRC -> extraction -> LVS -> simulation.
 Each stage is timed; results go to build/results/<cell>.json (written atomically)."""
 import json
 import time
 from pathlib import Path
 
-from . import layout, noise, sim, topology
+from . import layout, noise, sim, tech, topology
 from .tools import BUILD, CavettaError, atomic_path, progress, write_atomic
-from .verify import drc, extract, lvs
+from .verify import drc, extract, lvs, rails
 from .views import lef
 
 
@@ -46,6 +46,10 @@ def run_cell(name):
     cell, width = stage("layout", lambda: write_views(name))
     res["width_sites"] = int(round(width / 0.48))
     res["devices"] = [[d.name, d.model, d.w, d.l] for d in cell.devices]
+    near = stage("rails", lambda: rails.met2_near_rails(BUILD / "gds" / f"{name}.gds"))
+    res["met2_near_rails"] = len(near)
+    if near:
+        raise CavettaError(name, "rails", "gdstk", f"met2 within {tech.M2_RAIL_KEEPOUT:.2f} um of a rail: {near[:3]}")
     mag = stage("drc_magic", lambda: drc.magic_drc(name))
     kl = stage("drc_klayout", lambda: drc.klayout_drc(name))
     res["drc"] = {f"magic_{k}": v[0] for k, v in mag.items()} | {f"klayout_{k}": v[0] for k, v in kl.items()}

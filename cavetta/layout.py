@@ -2,10 +2,12 @@
 and GDS written with gdstk by walking the laygo2 design.
 
 Floorplan of every cell (um, y up from VGND):
-  nfet row: diff 0.37 .. 0.37+W, one contact per slot, li1 strip, met1 line L0
+  nfet row: diff 0.37 .. 0.37+W, one contact per slot, li1 strip up to met1 line L0
   gate pads: nfet gates at L_LO, pfet gates at L_HI, shared gates at L_LO
   pfet row: diff P_TOP-W .. P_TOP, li1 strips, met1 lines L4 / L5
-  met2 only: Y_B over the VGND rail, Y_T below the VPWR rail
+  met2 only: Y_B above the VGND rail, Y_T below the VPWR rail
+No met2 comes nearer either rail than a via1 on that rail (a power grid's via stack
+under a met4 strap) allows: the two would merge and short a signal to the rail.
 Each row's devices sit on the 0.48 um site grid, contacts ("slots") on site edges, gates
 between; the rows are placed independently but for gates that both share (one poly).
 """
@@ -23,7 +25,11 @@ from .topology import build
 S = tech.SITE_WIDTH
 N_BOT, N_WMAX = 0.37, tech.N_ROW_WMAX
 P_TOP, P_WMAX = 2.96, tech.P_ROW_WMAX
-L0, L_LO, L_HI, L4, L5 = 0.555, 1.185, 1.725, 2.145, 2.515
+V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # via1's met2 half sizes (m2.4, m2.5)
+V1_M2_L0 = V1_M2[::-1]                              # on L0 the wider enclosure runs along x (m2.5)
+Y_B = round(tech.M2_RAIL_KEEPOUT + tech.M2_WIDTH / 2, 3)              # clears a via1 on the rail
+L0 = round(Y_B + tech.M2_WIDTH / 2 + tech.M2_SPACE + V1_M2_L0[1], 3)   # a via1 on L0 clears Y_B (m2.2)
+L_LO, L_HI, L4, L5 = 1.185, 1.725, 2.145, 2.515
 PAD_HALF = (tech.LICON / 2 + tech.LICON_POLY_ENC, tech.LICON / 2 + tech.LICON_POLY_ENC2)  # (licon.8, licon.8a)
 LI_PAD_HALF_Y = tech.LICON / 2 + tech.LI_LICON_ENC2                                       # (li.5)
 DIFF_EXT = tech.LICON / 2 + tech.LICON_DIFF_ENC                                           # (licon.5a)
@@ -300,6 +306,8 @@ def draw_cell(cell, segs):
             y_lo, y_hi = ys[0] - hl - tech.LI_LICON_ENC2, ys[0] + hl + tech.LI_LICON_ENC2
             if net == "VGND":
                 y_lo = 0
+            else:                           # up to the mcon on L0
+                y_hi = max(y_hi, L0 + tech.MCON / 2)
         else:
             ys = [t - hl for t in P_LICON_TOPS if t - tech.LICON >= P_TOP - w + tech.LICON_DIFF_ENC2 - 1e-9]
             y_lo, y_hi = ys[-1] - hl - tech.LI_LICON_ENC2, ys[0] + hl + tech.LI_LICON_ENC2
@@ -318,11 +326,9 @@ LINES = {"n": (L0,), "p": (L4, L5), "lo": (L_LO,), "hi": (L_HI,)}
 M1_HALF_Y = tech.MCON / 2 + tech.M1_MCON_ENC            # (m1.4)
 M1_END = tech.MCON / 2 + tech.M1_MCON_ENC2              # (m1.5)
 V1_M1 = (tech.VIA / 2 + tech.M1_VIA_ENC2, tech.VIA / 2 + tech.M1_VIA_ENC)   # (via.4a, via.5a)
-V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # (m2.4, m2.5)
 
 
 M1_LINES = (L0, L_LO, L_HI, L4, L5)
-Y_B = r3(L0 - V1_M2[1] - tech.M2_SPACE - tech.M2_WIDTH / 2)   # met2 only, over VGND (m2.2)
 Y_T = r3(L5 + V1_M2[1] + tech.M2_SPACE + tech.M2_WIDTH / 2)   # met2 only, below VPWR (m2.2)
 M2_LINES = (Y_B,) + M1_LINES + (Y_T,)
 VIA_COST, M2_ALONG_COST = 0.5, 1.5      # met1 along the lines is preferred
@@ -345,9 +351,10 @@ def edge_shapes(a, b):
     (xa, ya, ma), (xb, yb, mb) = a, b
     if ma != mb:
         hv = tech.VIA / 2
+        hx, hy = V1_M2_L0 if ya == L0 else V1_M2
         return [("via", xa - hv, ya - hv, xa + hv, ya + hv),
                 ("met1", xa - V1_M1[0], ya - V1_M1[1], xa + V1_M1[0], ya + V1_M1[1]),
-                ("met2", xa - V1_M2[0], ya - V1_M2[1], xa + V1_M2[0], ya + V1_M2[1])]
+                ("met2", xa - hx, ya - hy, xa + hx, ya + hy)]
     if ma == 1:
         hw = tech.M1_WIDTH / 2                             # (m1.1) ends sit on pads
         return [("met1", min(xa, xb), ya - hw, max(xa, xb), ya + hw)]
@@ -370,11 +377,7 @@ def route(sh, terminals, width):
     nets = {}
     for net, x, kind in terminals:
         nets.setdefault(net, []).append((r3(x), kind))
-    fixed = Index(sh.rects)
-    for net, pts in nets.items():     # contact spots of single-line terminals, kept for their net
-        for x, kind in pts:
-            if len(LINES[kind]) == 1:
-                fixed.add_all((l, *map(r3, r), net) for l, *r in access_shapes(x, kind, LINES[kind][0])[:2])
+    fixed = Index(sh.rects + terminal_spots(terminals))
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
     grid = Grid(columns(width), fixed)
@@ -396,6 +399,12 @@ def route(sh, terminals, width):
             hist[key] = hist.get(key, 0) + HIST_STEP
         pres *= PRES_GROWTH
     return False
+
+
+def terminal_spots(terminals):
+    """The contact spots (mcon and met1) of terminals that have a single line, kept for their net."""
+    return [(l, *map(r3, r), net) for net, x, kind in terminals if len(LINES[kind]) == 1
+            for l, *r in access_shapes(x, kind, LINES[kind][0])[:2]]
 
 
 def clash(a, b):
@@ -461,11 +470,11 @@ class Index:
 
 
 class Grid:
-    """The routing grid: nodes (x, line y, metal), steps with their shapes, each step's
-    legality against the cell's fixed shapes (cached per net)."""
+    """The routing grid: nodes (x, line y, metal), steps with their shapes and each step's
+    legality against the cell's fixed shapes (both cached per net)."""
 
     def __init__(self, xs, fixed):
-        self.xs, self.at, self.fixed, self.legal = xs, {x: i for i, x in enumerate(xs)}, fixed, {}
+        self.xs, self.at, self.fixed, self.legal, self.shapes = xs, {x: i for i, x in enumerate(xs)}, fixed, {}, {}
 
     def neighbours(self, node):
         x, y, m = node
@@ -482,8 +491,10 @@ class Grid:
 
     def rects(self, net, key):
         """Shapes of a step (a, b) or of a terminal's access ("T", x, kind, y)."""
-        shapes = access_shapes(*key[1:]) if key[0] == "T" else edge_shapes(*key)
-        return [(l, *map(r3, r), net) for l, *r in shapes]
+        if (net, key) not in self.shapes:
+            shapes = access_shapes(*key[1:]) if key[0] == "T" else edge_shapes(*key)
+            self.shapes[net, key] = [(l, *map(r3, r), net) for l, *r in shapes]
+        return self.shapes[net, key]
 
     def ok(self, net, key):
         if (net, key) not in self.legal:
@@ -598,23 +609,26 @@ def lanes(pad):
 def reserve_pins(sh, nets, terminals, with_lanes):
     """Before routing: a pin stack for every signal net (a search over pin_stacks: inputs'
     low pads first, Z's top line first), clear of other nets and of each other's met3
-    landings; `with_lanes`, each with a lane to the cell's top or bottom edge that no met2
+    landings and of the contact spots other nets' terminals need; `with_lanes`, each with a lane to the cell's top or bottom edge that no met2
     of the cell may enter (a block router then reaches the pad in met2 along its column,
     not only by via2 from met3). The stack's via1 and met2 carry the net's name + PIN and
     the lane the net's name + LANE, so that the cell's own routes, the net's too, keep
     their met2 clear of both (the rest of the net is OBS in the LEF). Yields with sh
     holding each choice in turn."""
+    spots = terminal_spots(terminals)
+
     def search(i):
         if i == len(nets):
             yield
             return
         stacks = pin_stacks(nets[i], terminals)
+        taken = Index(sh.rects + spots)
         for ((x, y), shapes), lane in ((s, lane) for s in (stacks[::-1] if nets[i] == "Z" else stacks)
                                        for lane in (lanes(s[1][-1][1:]) if with_lanes else [None])):
             new = [(l, *map(r3, r), nets[i] + PIN if l in ("via", "met2") else nets[i]) for l, *r in shapes]
             if lane:
                 new.insert(0, (lane[0], *map(r3, lane[1:]), nets[i] + LANE))
-            if not apart((x, y), sh.pins) or any(Index(sh.rects).hits(r) for r in new):
+            if not apart((x, y), sh.pins) or any(taken.hits(r) for r in new):
                 continue
             sh.rects += new
             sh.pins[nets[i]] = new[-1][1:5]

@@ -102,7 +102,7 @@ def record(res, tests_s):
     n = {o: sum(v == o for v in res.outcome.values()) for o in ("pass", "fail", "skip")}
     cores = len(os.sched_getaffinity(0))
     run = {"cores": cores, "seed": seed.SEED, "library_s": number(BUILD / "ci" / "library_wall_s"),
-           "block_s": number(BUILD / "block" / "grt.json", "wall_s"), "tests_s": round(tests_s),
+           "block_s": number(BUILD / "block" / "result.json", "wall_s"), "tests_s": round(tests_s),
            "passed": n["pass"], "failed": n["fail"], "skipped": n["skip"]}
     (BUILD / "ci").mkdir(parents=True, exist_ok=True)
     (BUILD / "ci" / f"run-{cores}cores.json").write_text(json.dumps(run, indent=1) + "\n")

@@ -1,6 +1,7 @@
 """Block level: cmp4 against its reference model in Icarus, and the routed block's sign-off
-(`make block` has run): every library cell used, DRC zero in both tools, timing met."""
+(`make block` has run): every library cell used, DRC zero in both tools, LVS match, timing met."""
 import json
+import re
 import subprocess
 import tempfile
 import unittest
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 
-from cavetta import topology
+from cavetta import block, topology
 from cavetta.tools import BUILD, ROOT
 from cavetta.verify import drc
 
@@ -42,29 +43,6 @@ def missing_cells(counts):
     return [c for c in topology.library_data()["cells"] if counts.get(c, 0) < 1]
 
 
-GRT = BUILD / "block" / "grt.json"
-
-
-@unittest.skipUnless(GRT.is_file(), "no globally routed block: run `make block-grt`")
-class GlobalRoute(unittest.TestCase):
-    """CI's block stage: ORFS placed, clock-tree synthesised and globally routed the block
-    with our LEF (it stops with an error on overflow or an unreachable pin), keeping
-    every library cell of the hand-written netlist."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.res = json.loads(GRT.read_text())
-
-    def test_globally_routed_with_every_cell(self):
-        self.assertTrue(self.res["grt_odb"])
-        self.assertEqual(missing_cells(self.res["cells"]), [])
-
-    def test_dropped_cell_is_caught(self):
-        counts = dict(self.res["cells"])
-        counts.pop("dmn_oai22_kc")
-        self.assertEqual(missing_cells(counts), ["dmn_oai22_kc"])
-
-
 RESULT = BUILD / "block" / "result.json"
 
 
@@ -77,6 +55,11 @@ class Signoff(unittest.TestCase):
     def test_every_cell_used(self):
         self.assertEqual(missing_cells(self.res["cells"]), [])
 
+    def test_dropped_cell_is_caught(self):
+        counts = dict(self.res["cells"])
+        counts.pop("dmn_oai22_kc")
+        self.assertEqual(missing_cells(counts), ["dmn_oai22_kc"])
+
     def test_drc_zero(self):
         self.assertEqual(self.res["drc"], {"magic": 0, "klayout": 0}, self.res["drc_text"])
 
@@ -86,6 +69,18 @@ class Signoff(unittest.TestCase):
     def test_timing_met(self):
         self.assertGreaterEqual(self.res["timing"]["SETUP_WNS"], 0)
         self.assertGreaterEqual(self.res["timing"]["HOLD_WNS"], 0)
+
+    def test_planted_wiring_fault_caught_by_lvs(self):
+        """The first cell's B input wired to its A net in the routed netlist: netgen must
+        no longer match it to the extracted layout."""
+        good = BUILD / "block" / "lvs" / "cmp4_pwr.v"
+        text = good.read_text()
+        m = re.search(r"dmn_\w+ \w+ \(\.A\((.+?)\),\s*\.B\((.+?)\)", text)
+        bad = BUILD / "block" / "faults" / "cmp4_pwr.v"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(text[:m.start(2)] + m.group(1) + text[m.end(2):])
+        ok, summary = block.compare(bad, bad.with_suffix(".lvs.out"))
+        self.assertFalse(ok, summary)
 
     def test_planted_spacing_fault_caught(self):
         lib = gdstk.read_gds(str(BUILD / "block" / "cmp4.gds"))

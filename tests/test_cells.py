@@ -8,7 +8,7 @@ import yaml
 
 from cavetta import flow, layout, margin, noise, optimise, sim, tech, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
-from cavetta.verify import drc, extract, lvs, xor
+from cavetta.verify import drc, extract, lvs, rails, xor
 from tests import seed
 
 CELLS = topology.library_data()["cells"]
@@ -23,6 +23,7 @@ class BuiltCells(unittest.TestCase):
             r = json.loads((BUILD / "results" / f"{name}.json").read_text())
             self.assertEqual(sum(r["drc"].values()), 0, name)
             self.assertEqual(len(r["drc"]), 4, name)           # magic+klayout x taps+array
+            self.assertEqual(r["met2_near_rails"], 0, name)
             self.assertEqual(r["lvs"], "match", name)
             for corner in ("tt", "ss"):
                 self.assertTrue(r["sim"][corner]["function_ok"], (name, corner))
@@ -66,6 +67,16 @@ class PlantedFaults(unittest.TestCase):
                     counts = tool(name, gds)
                     self.assertTrue(all(n > 0 and f["rule"] in text for n, text in counts.values()),
                                     (name, tool.__name__, counts))
+
+    def test_met2_on_rail_caught_by_keepout(self):
+        f = FAULTS["met2_on_rail"]
+        for name in seed.pick(CELLS, 2, "met2_on_rail"):
+            with self.subTest(cell=name):
+                self.assertEqual(rails.met2_near_rails(BUILD / "gds" / f"{name}.gds"), [])
+                for y0 in (f["y"], tech.ROW_HEIGHT - f["y"] - f["height"]):     # over VGND, under VPWR
+                    rect = gdstk.rectangle((0, y0), (f["width"], y0 + f["height"]), *tech.LAYERS["met2"])
+                    gds = damaged(name, "met2_on_rail", lambda c: c.add(rect))
+                    self.assertEqual(len(rails.met2_near_rails(gds)), 1, (name, y0))
 
     def test_contact_removed_caught_by_lvs(self):
         f = FAULTS["contact_removed"]

@@ -36,7 +36,13 @@ Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds F
 ## Cell floorplan
 Gates sit on the site grid, contacts on site edges. nfets 0.37-0.91 um, pfets 2.05-2.96 um,
 nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
-(0.555; 2.145/2.515) and over each pad row, and a met2-only line over each rail. The two rows
+(0.71; 2.145/2.515) and over each pad row, and a met2-only line by each rail (0.37, 2.885).
+No met2 comes within 0.30 um of a rail centre (`tech.M2_RAIL_KEEPOUT`, checked per cell by
+`cavetta/verify/rails.py`): a power grid drops via1 stacks on the rails under its met4
+straps, anywhere along a row, and their met2 (0.16 um either side of the rail) would merge
+with a cell's met2 and short it to the rail, unseen by either DRC deck. The nfet contacts'
+li1 reaches up to L0 at 0.71, whose via1s have their longer met2 enclosure along x, so that
+they clear both the 0.37 line and the input pins' pads above. The two rows
 are placed each on its own, right-aligned on the CLK column and the output inverter; an nfet
 and a pfet of one input share one gate (one pad) where their centres meet, which the
 evaluate chain seeks by stretching its nodes. A maze router joins nets with met1 or met2
@@ -197,22 +203,7 @@ the ss model's parameter check and nand3_kj s=0.75 fails the ss function sim whi
 (the keeper geometry is not monotonic in s); the hysteresis figure (V_up, no return in
 evaluate) is about as large without the CDL keeper (s=0: 540-710 mV) as with it.
 
-The block is not yet signed off. With pin lanes (see Cell floorplan) TritonRoute's
-detailed route ends at 0 violations (306 after the first pass, 0 at the 7th), the merged
-GDS is DRC clean in Magic (full) and KLayout, and timing is met at 4 ns (`reports/block.md`).
-LVS does not match: in dmn_nor4_kc and dmn_nor3_kj the foot node F, carried on the
-met2-only line over VGND (0.115-0.255 um), overlaps the met2 of the PDN's via stack on the
-VGND rail under a met4 strap (0.16 um either side of the rail) and is shorted to VSS; no
-router or DRC deck sees it (the shapes merge). This is a library defect, not a block one:
-any of our cells under a met4 strap of the sky130hs PDN may short that line to VGND. The
-fix is a cell floorplan with no met2 within 0.30 um of the VGND rail centre (the line below
-VPWR already clears the rail via). Tried: without that line, or with it moved up to 0.37 um
-(clear of the via, usable only where L0 has no met2), 16 of 20 cells route but
-nor3_kj, nor4_kj, aoi22_kj and oai22_kj do not, even with 6 sites added, 60 placements or
-64 pin arrangements: the jam latch's Z-gated pfet sits between the input gates, whose
-met2 pads (one per gate column, 0.48 um apart) leave Z no via column to leave its gate.
-Next: pin pads that leave a via column free beside a gate that another net must leave,
-or the Z-gated gate placed at the row's end. So `make block` (the full flow and sign-off,
-about 10 min on 4 threads) stays separate from `make test`, which runs the block through
-global route (`make block-grt`: placement, CTS, grt with every library cell, about 1 min)
-and its functional test.
+The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
+library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns, and the
+functional test (`reports/block.md`). A wiring fault planted in the routed netlist must
+fail the LVS; a spacing fault planted in the GDS must fail both DRC tools.
