@@ -30,5 +30,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a21oi_1 | crosstalk max l | / sky130_fd_sc_hs__a21oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 200 | 1.33 | 0.72 | 0.72 | > 20 us |
-| ss | 630 | 1.85 | 0.79 | 0.79 | > 20 us |
+| tt | 200 | 1.33 | 0.71 | 0.71 | > 20 us |
+| ss | 610 | 1.79 | 0.77 | 0.77 | > 20 us |

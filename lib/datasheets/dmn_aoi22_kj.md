@@ -32,4 +32,4 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a22oi_1 | crosstalk max l | / sky130_fd_sc_hs__a22oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
 | tt | 300 | 1.30 | 0.71 | 0.71 | > 20 us |
-| ss | 2250 | 2.65 | 0.77 | 0.77 | > 20 us |
+| ss | 2260 | 2.66 | 0.77 | 0.77 | > 20 us |

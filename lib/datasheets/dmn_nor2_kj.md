@@ -29,5 +29,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nor2_1 | crosstalk max l | / sky130_fd_sc_hs__nor2_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 190 | 1.58 | 0.72 | 0.72 | > 20 us |
+| tt | 190 | 1.58 | 0.73 | 0.73 | > 20 us |
 | ss | 550 | 2.29 | 0.79 | 0.79 | > 20 us |

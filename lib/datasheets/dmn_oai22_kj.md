@@ -31,5 +31,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o22ai_1 | crosstalk max l | / sky130_fd_sc_hs__o22ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 300 | 1.20 | 0.78 | 0.78 | > 20 us |
+| tt | 310 | 1.24 | 0.79 | 0.79 | > 20 us |
 | ss | 1280 | 1.39 | 0.86 | 0.86 | > 20 us |
