@@ -59,7 +59,7 @@ class PlantedFaults(unittest.TestCase):
         y0 = tech.platform()["rail_half_width"] + f["gap"]
         for name in seed.pick(CELLS, 2, "spacing_cut"):
             with self.subTest(cell=name):
-                _, width, _ = layout.cell_shapes(name)
+                width = json.loads((BUILD / "results" / f"{name}.json").read_text())["width_sites"] * tech.SITE_WIDTH
                 x0 = round(width / 2 - f["width"] / 2, 3)
                 rect = gdstk.rectangle((x0, y0), (x0 + f["width"], y0 + f["height"]), layer=68, datatype=20)
                 gds = damaged(name, "spacing", lambda c: c.add(rect))
@@ -113,8 +113,7 @@ class PlantedFaults(unittest.TestCase):
         stacked = [c for c in CELLS if c.split("_")[1].startswith(tuple(f["families"]))]
         for name in sorted({*seed.pick(stacked, 2, "series_node_cut"), *f["always"]}):
             with self.subTest(cell=name):
-                cell, _, _ = layout.cell_shapes(name)
-                segs, _, _ = layout.place_and_route(cell)
+                segs, _, _ = layout.place_and_route(topology.build(name))
                 slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == f["net"])
                 cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, layout.L_LO))
 
