@@ -46,8 +46,8 @@ read_spef {spef}
 report_worst_slack -max
 report_worst_slack -min
 puts "PERIOD [get_property [get_clocks clk] period]"
-report_checks -path_delay max -through [get_cells -filter "ref_name =~ dmn_*" *] -format full -digits 3
-report_checks -path_delay min -through [get_cells -filter "ref_name =~ dmn_*" *] -format full -digits 3
+report_checks -path_delay max -through [get_cells -filter "ref_name =~ dmn_*" *] -format full_clock_expanded -digits 3
+report_checks -path_delay min -through [get_cells -filter "ref_name =~ dmn_*" *] -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -violators
 exit
 """

@@ -21,25 +21,25 @@ Kit cells: sky130_fd_sc_hs__buf_1 x22, sky130_fd_sc_hs__clkbuf_16 x8, sky130_fd_
 
 | flow step | wall (s) |
 |---|---|
-| 1_1_yosys_canonicalize | 0.9 |
-| 1_2_yosys | 3.5 |
-| 1_synth | 3.6 |
-| 2_1_floorplan | 3.5 |
-| 2_2_floorplan_macro | 3.1 |
-| 2_3_floorplan_tapcell | 3.1 |
-| 2_4_floorplan_pdn | 2.9 |
-| 3_1_place_gp_skip_io | 3.4 |
-| 3_2_place_iop | 3.5 |
-| 3_3_place_gp | 3.5 |
-| 3_4_place_resized | 3.8 |
-| 3_5_place_dp | 3.2 |
-| 4_1_cts | 8.6 |
-| 5_1_grt | 14.9 |
-| 5_2_route | 218.2 |
-| 5_3_fillcell | 3.4 |
-| 6_1_fill | 2.0 |
-| 6_1_merge | 4.0 |
-| 6_report | 6.3 |
+| 1_1_yosys_canonicalize | 1.2 |
+| 1_2_yosys | 3.8 |
+| 1_synth | 2.8 |
+| 2_1_floorplan | 2.1 |
+| 2_2_floorplan_macro | 2.5 |
+| 2_3_floorplan_tapcell | 2.7 |
+| 2_4_floorplan_pdn | 3.1 |
+| 3_1_place_gp_skip_io | 2.1 |
+| 3_2_place_iop | 3.2 |
+| 3_3_place_gp | 2.8 |
+| 3_4_place_resized | 2.1 |
+| 3_5_place_dp | 2.0 |
+| 4_1_cts | 6.1 |
+| 5_1_grt | 10.5 |
+| 5_2_route | 173.8 |
+| 5_3_fillcell | 1.8 |
+| 6_1_fill | 1.9 |
+| 6_1_merge | 2.3 |
+| 6_report | 3.6 |
 
 Worst paths through Cavetta cells (setup, then hold; OpenSTA with SPEF):
 
@@ -52,14 +52,33 @@ Path Type: max
    Delay     Time   Description
 -----------------------------------------------------------
    0.000    0.000   clock clk (rise edge)
-   1.986    1.986   clock network delay
-            1.986 ^ capture[1].rr/D (sky130_fd_sc_hs__dfrtn_1)
+   0.000    0.000   clock source latency
+   0.000    0.000 ^ clk (in)
+   0.077    0.077 ^ delaybuf_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.090    0.167 ^ delaybuf_1_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.089    0.255 ^ delaybuf_2_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.098    0.354 ^ clkbuf_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.123    0.477 ^ clkbuf_1_1__f_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.100    0.577 ^ clkbuf_leaf_3_clk/X (sky130_fd_sc_hs__clkbuf_16)
+   0.244    0.821 ^ e2/Z (dmn_aoi22_kc)
+   0.137    0.958 ^ clkbuf_0_e[2]/X (sky130_fd_sc_hs__clkbuf_8)
+   0.096    1.054 ^ clkbuf_1_0__f_e[2]/X (sky130_fd_sc_hs__clkbuf_8)
+   0.251    1.305 ^ eq2/Z (dmn_nand2_kc)
+   0.138    1.443 ^ clkbuf_0_eq32/X (sky130_fd_sc_hs__clkbuf_8)
+   0.092    1.535 ^ clkbuf_1_1__f_eq32/X (sky130_fd_sc_hs__clkbuf_8)
+   0.254    1.789 ^ gy/Z (dmn_aoi22_kj)
+   0.197    1.986 ^ gt2/Z (dmn_nor2_kj)
+   0.000    1.986 ^ capture[1].rr/D (sky130_fd_sc_hs__dfrtn_1)
             1.986   data arrival time
 
    2.000    2.000   clock clk (fall edge)
-   0.323    2.323   clock network delay (propagated)
+   0.000    2.000   clock source latency
+   0.000    2.000 v clk (in)
+   0.080    2.080 v clkbuf_regs_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.119    2.199 v clkbuf_0_clk_regs/X (sky130_fd_sc_hs__clkbuf_8)
+   0.123    2.322 v clkbuf_2_1__f_clk_regs/X (sky130_fd_sc_hs__clkbuf_8)
+   0.000    2.323 v capture[1].rr/CLK_N (sky130_fd_sc_hs__dfrtn_1)
    0.000    2.323   clock reconvergence pessimism
-            2.323 v capture[1].rr/CLK_N (sky130_fd_sc_hs__dfrtn_1)
   -0.096    2.226   library setup time
             2.226   data required time
 -----------------------------------------------------------
@@ -78,17 +97,28 @@ Path Type: min
    Delay     Time   Description
 -----------------------------------------------------------
    2.000    2.000   clock clk (fall edge)
-   0.326    2.326   clock network delay (propagated)
-   0.000    2.326 v launch[1].rbn/CLK_N (sky130_fd_sc_hs__dfrtn_1)
+   0.000    2.000   clock source latency
+   0.000    2.000 v clk (in)
+   0.080    2.080 v clkbuf_regs_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.119    2.199 v clkbuf_0_clk_regs/X (sky130_fd_sc_hs__clkbuf_8)
+   0.125    2.324 v clkbuf_2_2__f_clk_regs/X (sky130_fd_sc_hs__clkbuf_8)
+   0.001    2.326 v launch[1].rbn/CLK_N (sky130_fd_sc_hs__dfrtn_1)
    0.247    2.572 ^ launch[1].rbn/Q (sky130_fd_sc_hs__dfrtn_1)
    0.185    2.757 ^ g1/Z (dmn_nand2_kj)
    0.000    2.757 ^ gy/A2 (dmn_aoi22_kj)
             2.757   data arrival time
 
    2.000    2.000   clock clk (fall edge)
-   0.609    2.609   clock network delay (propagated)
+   0.000    2.000   clock source latency
+   0.000    2.000 v clk (in)
+   0.081    2.081 v delaybuf_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.094    2.175 v delaybuf_1_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.093    2.269 v delaybuf_2_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.103    2.371 v clkbuf_0_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.125    2.497 v clkbuf_1_1__f_clk/X (sky130_fd_sc_hs__clkbuf_8)
+   0.112    2.608 v clkbuf_leaf_2_clk/X (sky130_fd_sc_hs__clkbuf_16)
+   0.000    2.609 v gy/CLK (dmn_aoi22_kj)
    0.000    2.609   clock reconvergence pessimism
-            2.609 v gy/CLK (dmn_aoi22_kj)
   -0.109    2.499   library hold time
             2.499   data required time
 -----------------------------------------------------------
