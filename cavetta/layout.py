@@ -562,7 +562,7 @@ def route_net(grid, others, hist, pres, net, terms):
 
 
 # --- pin pads: where a block router lands ------------------------------------------
-PIN_PAD = (tech.VIA2 / 2 + tech.M2_VIA2_ENC, tech.VIA2 / 2 + tech.M2_VIA2_ENC2)   # (via2.4, via2.4a)
+PIN_PAD = (tech.VIA2 / 2 + tech.M2_VIA2_ENC2, tech.VIA2 / 2 + tech.M2_VIA2_ENC)   # (via2.4a, via2.4): the kit's M2M3_PR_R
 PIN = "/pin"
 LANE = "/lane"
 PIN_APART = r3(tech.VIA2 + 2 * tech.M3_VIA2_ENC + tech.M3_SPACE)   # two via2 met3 landings (met3.4, met3.2)

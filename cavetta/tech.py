@@ -66,13 +66,14 @@ M2_SPACE = 0.14            # (m2.2)
 M2_VIA_ENC = 0.055         # (m2.4)
 M2_VIA_ENC2 = 0.085        # (m2.5) in one direction
 M2_AREA = 0.0676           # (m2.6)
-# A power grid drops via1 stacks on the rails (under met4 straps, anywhere along a row):
-# their met2 reaches VIA/2 + M2_VIA_ENC2 from the rail centre (m2.5), so a cell's met2 keeps
-# M2_SPACE more away, or it merges with the grid's and shorts to the rail (m2.2).
-M2_RAIL_KEEPOUT = VIA / 2 + M2_VIA_ENC2 + M2_SPACE
 VIA2 = 0.2                 # (via2.1a)
 M2_VIA2_ENC = 0.04         # (via2.4)
 M2_VIA2_ENC2 = 0.085       # (via2.4a) in one direction
+# A power grid drops via stacks on the rails (under its met4 straps, anywhere along a row):
+# their met2 encloses a via2, VIA2/2 + M2_VIA2_ENC2 from the rail centre (via2.4a; the
+# sky130hs PDN draws it so), so a cell's met2 keeps M2_SPACE more away, or it merges with
+# the grid's and shorts to the rail (m2.2).
+M2_RAIL_KEEPOUT = VIA2 / 2 + M2_VIA2_ENC2 + M2_SPACE
 M3_VIA2_ENC = 0.065        # (met3.4)
 M3_SPACE = 0.3             # (met3.2)
 NWELL_PDIFF_ENC = 0.18     # (difftap.8)

@@ -129,7 +129,7 @@ class LibertyChecks(unittest.TestCase):
         clk = text.index('pin ("CLK")', body)
         pos = text.index(f"capacitance : {liberty.num(cap)};", clk)
         half_cap = text[:pos] + f"capacitance : {liberty.num(cap / 2)};" + text[pos + len(f"capacitance : {liberty.num(cap)};"):]
-        arc = text.index('cell_rise("cavetta_7x7")', text.index('related_pin : "CLK";\n        timing_sense', body))
+        arc = text.index('cell_rise("cavetta_7x7")', text.index('related_pin : "CLK";\n        timing_type : rising_edge', body))
         end = text.index("}", arc)
         halved = re.sub(r"[-\d.]+", lambda m: liberty.num(float(m.group(0)) / 2), text[arc + 25:end])
         half_delay = text[:arc + 25] + halved + text[end:]

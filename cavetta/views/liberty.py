@@ -102,12 +102,15 @@ def cell_group(name, d):
     out += ["    pin (\"Z\") {", "      direction : output;",
             f"      function : \"(CLK & {expression(cell.network)})\";",
             f"      max_capacitance : {num(d['loads_pf'][-1])};", f"      max_transition : {num(d['slews_ns'][-1])};"] + rel
-    out += ["      timing () {", '        related_pin : "CLK";', "        timing_sense : positive_unate;",
-            "        timing_type : combinational;"]
-    for kind, key in (("cell_rise", "clk_rise_ns"), ("rise_transition", "clk_rise_tr_ns"),
-                      ("cell_fall", "clk_fall_ns"), ("fall_transition", "clk_fall_tr_ns")):
-        out += table(kind, "cavetta_7x7", d[key], 8)
-    out.append("      }")
+    # Z launched by CLK as by a register's clock: evaluate on the rising edge, precharge on
+    # the falling one. Edge arcs end the clock network at CLK, so that a timer and CTS see
+    # Z as data, not as a clock to buffer (a combinational CLK->Z arc makes it a clock).
+    for ttype, kinds in (("rising_edge", (("cell_rise", "clk_rise_ns"), ("rise_transition", "clk_rise_tr_ns"))),
+                         ("falling_edge", (("cell_fall", "clk_fall_ns"), ("fall_transition", "clk_fall_tr_ns")))):
+        out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
+        for kind, key in kinds:
+            out += table(kind, "cavetta_7x7", d[key], 8)
+        out.append("      }")
     for p in cell.inputs:
         v = d["inputs"][p]
         out += ["      timing () {", f"        related_pin : \"{p}\";", "        timing_sense : positive_unate;",
@@ -139,7 +142,7 @@ def read_clk_arc(text, cell_name):
     body = body[:body.index('\n  cell (') if '\n  cell (' in body else len(body)]
     cap = float(re.search(r'pin \("CLK"\) \{.*?capacitance : ([-\d.eE+]+);', body, re.S).group(1))
     idx = [[float(v) for v in re.search(rf'{k} \("([^"]+)"\)', text).group(1).split(",")] for k in ("index_1", "index_2")]
-    arc = re.search(r'related_pin : "CLK";\s*timing_sense : positive_unate;.*?cell_rise\("cavetta_7x7"\) \{\s*values\((.*?)\);',
+    arc = re.search(r'related_pin : "CLK";\s*timing_type : rising_edge;.*?cell_rise\("cavetta_7x7"\) \{\s*values\((.*?)\);',
                     body, re.S).group(1)
     rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', arc)]
     return cap, idx[0], idx[1], rows

@@ -36,13 +36,14 @@ Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds F
 ## Cell floorplan
 Gates sit on the site grid, contacts on site edges. nfets 0.37-0.91 um, pfets 2.05-2.96 um,
 nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
-(0.71; 2.145/2.515) and over each pad row, and a met2-only line by each rail (0.37, 2.885).
-No met2 comes within 0.30 um of a rail centre (`tech.M2_RAIL_KEEPOUT`, checked per cell by
+(0.735; 2.145/2.515) and over each pad row, and a met2-only line by each rail (0.395, 2.885).
+No met2 comes within 0.325 um of a rail centre (`tech.M2_RAIL_KEEPOUT`, checked per cell by
 `cavetta/verify/rails.py`): a power grid drops via1 stacks on the rails under its met4
-straps, anywhere along a row, and their met2 (0.16 um either side of the rail) would merge
+straps, anywhere along a row, and their met2 (0.185 um either side of the rail, enclosing a
+via2) would merge
 with a cell's met2 and short it to the rail, unseen by either DRC deck. The nfet contacts'
-li1 reaches up to L0 at 0.71, whose via1s have their longer met2 enclosure along x, so that
-they clear both the 0.37 line and the input pins' pads above. The two rows
+li1 reaches up to L0 at 0.735, whose via1s have their longer met2 enclosure along x, so that
+they clear both the 0.395 line and the via1s of the input pins above. The two rows
 are placed each on its own, right-aligned on the CLK column and the output inverter; an nfet
 and a pfet of one input share one gate (one pad) where their centres meet, which the
 evaluate chain seeks by stretching its nodes. A maze router joins nets with met1 or met2
@@ -51,8 +52,8 @@ price that rises each round, contested steps grow a history cost, until no two n
 Gaps under the spacing left between shapes of one net are filled. A placement that does
 not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
-`pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.28 x 0.37 um, the met2 of the
-kit's via2, M2M3_PR) on which a block router drops a via2 from met3: a stack of mcon,
+`pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.37 x 0.28 um, the met2 of the
+kit's via2 M2M3_PR_R) on which a block router drops a via2 from met3: a stack of mcon,
 met1, via1 and the pad on a terminal of the net (a gate pad; for Z an output contact),
 reserved before the cell is routed, so that its routes, the pin net's too, keep their
 met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in x or y (two via2 met3
