@@ -35,7 +35,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a22oi_1 | crosstalk max l | / sky130_fd_sc_hs__a22oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 340 | 1.48 | 0.77 | 0.77 | > 20 us |
-| ss | 1040 | 1.22 | 0.83 | 0.83 | > 20 us |
+| tt | 330 | 1.43 | 0.75 | 0.75 | > 20 us |
+| ss | 1010 | 1.19 | 0.81 | 0.81 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 700 mV (tt), 700 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

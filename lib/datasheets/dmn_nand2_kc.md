@@ -31,7 +31,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nand2_1 | crosstalk max l | / sky130_fd_sc_hs__nand2_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 750 | 1.34 | 0.81 | 0.81 | > 20 us |
-| ss | 2580 | < 0.42 | 0.86 | 0.86 | > 20 us |
+| tt | 740 | 1.32 | 0.80 | 0.80 | > 20 us |
+| ss | 2560 | < 0.42 | 0.86 | 0.86 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 730 mV (tt), 730 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

@@ -33,7 +33,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nand3_1 | crosstalk max l | / sky130_fd_sc_hs__nand3_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 1240 | < 0.20 | 0.72 | 0.72 | > 20 us |
-| ss | 4800 | < 0.79 | 0.78 | 0.78 | > 20 us |
+| tt | 1230 | < 0.20 | 0.71 | 0.71 | > 20 us |
+| ss | 4770 | < 0.78 | 0.77 | 0.77 | > 20 us |
 
-Hysteresis (inputs tied, CLK high): Z switches up at 780 mV (tt), 780 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).
+Hysteresis (inputs tied, CLK high): Z switches up at 780 mV (tt), 770 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

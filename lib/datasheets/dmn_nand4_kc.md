@@ -35,7 +35,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nand4_1 | crosstalk max l | / sky130_fd_sc_hs__nand4_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 1660 | < 0.27 | 0.74 | 0.74 | > 20 us |
-| ss | > 6100 | both > | 0.80 | 0.80 | > 20 us |
+| tt | 1650 | < 0.27 | 0.73 | 0.73 | > 20 us |
+| ss | > 6100 | both > | 0.79 | 0.79 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 790 mV (tt), 790 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

@@ -30,5 +30,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o21ai_1 | crosstalk max l | / sky130_fd_sc_hs__o21ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 510 | 1.59 | 0.75 | 0.75 | > 20 us |
-| ss | > 6100 | both > | 0.82 | 0.82 | > 20 us |
+| tt | 550 | 1.72 | 0.78 | 0.78 | > 20 us |
+| ss | > 6100 | both > | 0.85 | 0.85 | > 20 us |

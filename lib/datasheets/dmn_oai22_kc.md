@@ -36,6 +36,6 @@ Margins at s=0.3 (extracted netlist, `make margins`; method in `reports/margins.
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o22ai_1 | crosstalk max l | / sky130_fd_sc_hs__o22ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
 | tt | 400 | 1.60 | 0.77 | 0.77 | > 20 us |
-| ss | 1340 | 1.46 | 0.82 | 0.82 | > 20 us |
+| ss | 1340 | 1.46 | 0.81 | 0.81 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 730 mV (tt), 720 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).
