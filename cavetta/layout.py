@@ -6,8 +6,8 @@ Floorplan of every cell (um, y up from VGND):
   gate pads: nfet gates at L_LO, pfet gates at L_HI, shared gates at L_LO
   pfet row: diff P_TOP-W .. P_TOP, li1 strips, met1 lines L4 / L5
   met2 only: Y_B above the VGND rail, Y_T below the VPWR rail
-No met2 comes nearer either rail than a via1 on that rail (a power grid's via stack
-under a met4 strap) allows: the two would merge and short a signal to the rail.
+No met2 comes within tech.M2_RAIL_KEEPOUT of either rail (a power grid's via stack under a
+met4 strap encloses a via2 in met2 there): the two would merge and short a signal to the rail.
 Each row's devices sit on the 0.48 um site grid, contacts ("slots") on site edges, gates
 between; the rows are placed independently but for gates that both share (one poly).
 """
@@ -27,7 +27,7 @@ N_BOT, N_WMAX = 0.37, tech.N_ROW_WMAX
 P_TOP, P_WMAX = 2.96, tech.P_ROW_WMAX
 V1_M2 = (tech.VIA / 2 + tech.M2_VIA_ENC, tech.VIA / 2 + tech.M2_VIA_ENC2)   # via1's met2 half sizes (m2.4, m2.5)
 V1_M2_L0 = V1_M2[::-1]                              # on L0 the wider enclosure runs along x (m2.5)
-Y_B = round(tech.M2_RAIL_KEEPOUT + tech.M2_WIDTH / 2, 3)              # clears a via1 on the rail
+Y_B = round(tech.M2_RAIL_KEEPOUT + tech.M2_WIDTH / 2, 3)              # clears the grid's via stack on the rail
 L0 = round(Y_B + tech.M2_WIDTH / 2 + tech.M2_SPACE + V1_M2_L0[1], 3)   # a via1 on L0 clears Y_B (m2.2)
 L_LO, L_HI, L4, L5 = 1.185, 1.725, 2.145, 2.515
 PAD_HALF = (tech.LICON / 2 + tech.LICON_POLY_ENC, tech.LICON / 2 + tech.LICON_POLY_ENC2)  # (licon.8, licon.8a)

@@ -1,5 +1,5 @@
 """No met2 of a cell within tech.M2_RAIL_KEEPOUT of either rail centre, where a power
-grid's via1 stack on the rail would merge with it (neither DRC deck can see that short)."""
+grid's via stack (its via2's met2) on the rail would merge with it (neither DRC deck can see that short)."""
 import gdstk
 
 from cavetta import tech
