@@ -4,7 +4,7 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # what a cell's build depends on (the margin sweep and the optimiser are not part of it)
-SRC := $(filter-out cavetta/block.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/views/release.py,\
+SRC := $(filter-out cavetta/block.py cavetta/compare.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/views/release.py cavetta/views/libread.py,\
 	$(wildcard cavetta/*.py cavetta/verify/*.py cavetta/views/*.py)) $(wildcard data/*.yaml)
 TOOLS := magic netgen klayout ngspice openroad sta iverilog setarch
 
@@ -13,6 +13,7 @@ library: check-env $(VENV)/.stamp
 	@mkdir -p build/ci && date +%s > build/ci/library.start
 	$(MAKE) chars CELLS="$$($(PY) -m cavetta cells)"
 	$(MAKE) report views CELLS="$$($(PY) -m cavetta cells)"
+	$(PY) -m cavetta compare
 	@echo $$(( $$(date +%s) - $$(cat build/ci/library.start) )) > build/ci/library_wall_s
 
 cells: $(addprefix build/results/,$(addsuffix .json,$(CELLS)))

@@ -1,4 +1,4 @@
-"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|cells|optimise|evaluate --cell C [--gds FILE]
+"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|compare|cells|optimise|evaluate --cell C [--gds FILE]
    python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]"""
 import argparse
 import sys
@@ -10,7 +10,7 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
-    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "block", "cells",
+    ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "compare", "block", "cells",
                                        "optimise", "optimise-verify", "optimise-report", "evaluate", "margin"])
     ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
@@ -32,6 +32,9 @@ def main(argv=None):
             print(" ".join(topology.library_data()["cells"]))
         elif a.command == "report":
             report.slice_report(a.cell or topology.library_data()["cells"])
+        elif a.command == "compare":
+            from . import compare
+            compare.write(a.cell)
         elif a.command == "block":
             from . import block
             block.run_block()

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import gdstk
 
-from cavetta import tech, topology, verilog
+from cavetta import compare, tech, topology, verilog
 from cavetta.tools import BUILD, ROOT, run
 from cavetta.views import lef, liberty
 from tests import seed
@@ -137,6 +137,69 @@ class LibertyChecks(unittest.TestCase):
         for name, bad in (("cap", half_cap), ("delay", half_delay)):
             problems = liberty.check_arc(bad, c, "tt", netlist, tag=f"planted_{name}")
             self.assertTrue(any(("capacitance" if name == "cap" else "rise") in p for p in problems), name)
+
+
+def sta_rise_delays(cells_pins, slew, load):
+    """OpenSTA's delay of every rising `pin ^ -> out ^` arc, one instance per (cell, pin,
+    out), its input at `slew` ns and its output at `load` pF: {(cell, pin): sorted delays}."""
+    insts = [f"  {c} u{i} (.{p}(i{i}), .{o}(o{i}));" for i, (c, p, o) in enumerate(cells_pins)]
+    ports = ", ".join(f"i{i}, o{i}" for i in range(len(cells_pins)))
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "t.v").write_text(f"module t ({ports});\n  input {', '.join(f'i{i}' for i in range(len(cells_pins)))};\n"
+                                  f"  output {', '.join(f'o{i}' for i in range(len(cells_pins)))};\n"
+                                  + "\n".join(insts) + "\nendmodule\n")
+        script = [f"read_liberty {compare.flow_home() / compare.KIT_LIB}", f"read_liberty {LIBS[0]}",
+                  f"read_verilog {d}/t.v", "link_design t", f"set_input_transition {slew} [all_inputs]",
+                  f"set_load {load} [all_outputs]"]
+        script += [f"report_dcalc -from u{i}/{p} -to u{i}/{o} -digits 6" for i, (c, p, o) in enumerate(cells_pins)]
+        Path(d, "t.tcl").write_text("\n".join(script) + "\nexit\n")
+        out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", f"{d}/t.tcl"],
+                             capture_output=True, text=True, timeout=300).stdout
+    found = {}
+    for block in out.split("Library: ")[1:]:
+        cell = re.search(r"^Cell: (\S+)", block, re.M).group(1)
+        for pin, delay in re.findall(r"^(\w+) \^ -> \w+ \^\n.*?^Delay = ([\d.]+)", block, re.M | re.S):
+            found.setdefault((cell, pin), []).append(float(delay))
+    return {k: sorted(v) for k, v in found.items()}
+
+
+class StaticComparison(unittest.TestCase):
+    """reports/static.md (R17): rebuilt equal to the committed report, and its Liberty reader
+    agreeing with OpenSTA's own table lookup on our cells and the kit's."""
+
+    def test_report_equals_committed(self):
+        path = ROOT / "reports" / "static.md"
+        self.assertEqual(committed_diff(path, compare.render(*compare.libraries(), CELLS)), [])
+
+    def test_planted_clk_cap_change_is_seen(self):
+        ours, kit = compare.libraries()
+        c = seed.pick(CELLS, 1, "static_report")[0]
+        cap = liberty.read_clk_arc(ours.text, c)[0]
+        at = ours.text.index(f"capacitance : {liberty.num(cap)};", ours.text.index('pin ("CLK")', ours.text.index(f'cell ("{c}")')))
+        bad = compare.Library(ours.text[:at] + f"capacitance : {liberty.num(cap / 2)};"
+                              + ours.text[at + len(f"capacitance : {liberty.num(cap)};"):])
+        diff = committed_diff(ROOT / "reports" / "static.md", compare.render(bad, kit, CELLS))
+        self.assertTrue(diff)
+        self.assertTrue(all(c in line for line in diff[2:] if line[:1] in "+-"), diff)
+
+    def test_reader_agrees_with_opensta(self):
+        ours, kit = compare.libraries()
+        triples = []
+        for c in seed.pick(CELLS, 2, "static_reader"):
+            hs = compare.kit_cell(c)
+            first = sorted(compare.caps(kit.cell(hs)))[0]
+            out = next(p.name for p in kit.cell(hs).all("pin") if p.attrs.get("direction") == "output")
+            triples += [(c, "CLK", "Z"), (c, topology.build(c).inputs[0], "Z"), (hs, first, out)]
+        sta = sta_rise_delays(triples, compare.SLEW_NS, compare.LOAD_PF)
+        for c, p, o in triples:
+            lib = kit if c.startswith("sky130") else ours
+            mine = sorted(lib.lookup(g, compare.SLEW_NS, compare.LOAD_PF) for t in lib.cell(c).pin(o).all("timing")
+                          if t.attrs["related_pin"] == p for g in t.groups if g.kind == "cell_rise")
+            with self.subTest(cell=c, pin=p):
+                self.assertTrue(mine)
+                self.assertEqual(len(mine), len(sta[c, p]))
+                for a, b in zip(mine, sta[c, p]):
+                    self.assertAlmostEqual(a, b, delta=2e-6)
 
 
 def rebuild(cell, build):

@@ -172,6 +172,17 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   (f=0); pin capacitances from the pin's charge over its edge; leakage with CLK low.
   Clock energy per cycle = C_CLK VDD^2 + CLK rise + fall internal energy.
 
+## Static-gate comparison (R17, `reports/static.md`)
+`make library` ends with `python -m cavetta compare`: each cell beside the `sky130_fd_sc_hs`
+cell of the same function as Z (`static:` in `data/cells.yaml`: dmn_nand2 -> and2_1,
+dmn_aoi21 -> a21o_1, ...), read from our tt Liberty and the platform's tt Liberty at run time
+(`cavetta/views/libread.py`) at 0.1 ns input slew and 5 fF: area, CLK->Z and input->Z
+against the kit cell's slowest edge, input and clock load, energy of a cycle with the output
+toggling and of a quiet one, leakage. Energies follow the timers' convention (a toggling pin
+costs its internal energy, a switched net C V^2); ours include the clock. Tests: the report
+rebuilt equals the committed one (a halved CLK capacitance is seen), and the reader's table
+lookups equal OpenSTA's `report_dcalc` on two seeded cells and their kit cells.
+
 ## Block (`block/`, `make block`)
 `block/cmp4.v` is a hand-written registered 4-bit magnitude comparator with operand flags:
 dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_1`), so
