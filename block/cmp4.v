@@ -3,15 +3,16 @@
 // low (precharge) and are stable through evaluate; results are captured as CLK falls.
 // Dual-rail operands (q and qn) keep every domino input monotonic.
 module cmp4 (clk, rst_n, a, b, eq, gt, lt, a_nz, b_nz, a_lo_nz, b_lo_nz,
-             o21a, o21b, o22a, o22b, a_lo_ones, a_ones);
+             o21a, o21b, o22a, o22b, a_lo_ones, a_ones, a211a, a211b, o211a, o211b);
   input clk, rst_n;
   input [3:0] a, b;
   output eq, gt, lt, a_nz, b_nz, a_lo_nz, b_lo_nz, o21a, o21b, o22a, o22b, a_lo_ones, a_ones;
+  output a211a, a211b, o211a, o211b;
 
   wire [3:0] qa, qan, qb, qbn, na, nb;
   wire [3:0] e, g, l;
   wire eq32, eq321, xg, yg, xl, yl;
-  wire [12:0] r;          // domino results, captured below
+  wire [16:0] r;          // domino results, captured below
 
   // launch registers: a, ~a, b, ~b
   genvar i;
@@ -60,11 +61,16 @@ module cmp4 (clk, rst_n, a, b, eq, gt, lt, a_nz, b_nz, a_lo_nz, b_lo_nz,
   dmn_oai22_kc o22b_(.A1(qa[2]), .A2(qa[3]), .B1(qb[2]), .B2(qb[3]), .CLK(clk), .Z(r[10]));
   dmn_nand3_kc lo1  (.A(qa[0]), .B(qa[1]), .C(qa[2]), .CLK(clk), .Z(r[11]));
   dmn_nand4_kc all1 (.A(qa[0]), .B(qa[1]), .C(qa[2]), .D(qa[3]), .CLK(clk), .Z(r[12]));
+  dmn_aoi211_kj a211a_(.A1(qa[3]), .A2(qb[3]), .B1(qa[2]), .C1(qb[2]), .CLK(clk), .Z(r[13]));
+  dmn_aoi211_kc a211b_(.A1(qan[3]), .A2(qbn[3]), .B1(qa[1]), .C1(qb[1]), .CLK(clk), .Z(r[14]));
+  dmn_oai211_kj o211a_(.A1(qa[0]), .A2(qb[0]), .B1(qa[1]), .C1(qb[1]), .CLK(clk), .Z(r[15]));
+  dmn_oai211_kc o211b_(.A1(qa[2]), .A2(qb[2]), .B1(qan[3]), .C1(qbn[3]), .CLK(clk), .Z(r[16]));
 
   // capture registers
-  wire [12:0] q;
-  generate for (i = 0; i < 13; i = i + 1) begin : capture
+  wire [16:0] q;
+  generate for (i = 0; i < 17; i = i + 1) begin : capture
     sky130_fd_sc_hs__dfrtn_1 rr (.CLK_N(clk), .D(r[i]), .RESET_B(rst_n), .Q(q[i]));
   end endgenerate
-  assign {a_ones, a_lo_ones, o22b, o22a, o21b, o21a, b_lo_nz, a_lo_nz, b_nz, a_nz, lt, gt, eq} = q;
+  assign {o211b, o211a, a211b, a211a, a_ones, a_lo_ones, o22b, o22a, o21b, o21a, b_lo_nz, a_lo_nz, b_nz, a_nz,
+          lt, gt, eq} = q;
 endmodule

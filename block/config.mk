@@ -17,6 +17,10 @@ export NUM_CORES ?= 4
 
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
+# a site or two between neighbours: with cells abutted, detailed routing of the 24-cell
+# block took 20 min to clear met2 spacings at input pads (2 min padded, 6 threads)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export ABC_AREA = 1
 export ADDER_MAP_FILE :=
 export EQUIVALENCE_CHECK = 0

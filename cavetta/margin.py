@@ -21,7 +21,7 @@ HOLD_T = 20e-6          # longest evaluate phase simulated at 125 C
 HOLD_NOISE = 0.5        # DC input level during hold, as a fraction of the 125 C Vth
 STATIC = {"nand2": "nand2_1", "nand3": "nand3_1", "nand4": "nand4_1", "nor2": "nor2_1",
           "nor3": "nor3_1", "nor4": "nor4_1", "aoi21": "a21oi_1", "aoi22": "a22oi_1",
-          "oai21": "o21ai_1", "oai22": "o22ai_1"}
+          "oai21": "o21ai_1", "oai22": "o22ai_1", "aoi211": "a211oi_1", "oai211": "o211ai_1"}
 S_FULL = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0)     # plus each cell's library s
 REDUCED_CELLS = ("dmn_nand2_kj", "dmn_nor2_kc", "dmn_aoi21_kj", "dmn_oai21_kc")   # one per family
 # the layout sources a variant's extracted netlist depends on (its staleness stamp)

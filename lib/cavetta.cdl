@@ -110,6 +110,30 @@ XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
 .ends dmn_oai22_kj
+* dmn_aoi211_kj: footed domino aoi211, keeper kj
+.subckt dmn_aoi211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 N1 A2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 X B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC1 X C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+.ends dmn_aoi211_kj
+* dmn_oai211_kj: footed domino oai211, keeper kj
+.subckt dmn_oai211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 X A2 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 N1 B1 N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC1 N2 C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.56
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+.ends dmn_oai211_kj
 * dmn_nand2_kc: footed domino nand2, keeper kc
 .subckt dmn_nand2_kc A B CLK Z VPWR VGND VPB VNB
 XMNA X A N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
@@ -254,3 +278,35 @@ XMPKB2 K2 B2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.25
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_oai22_kc
+* dmn_aoi211_kc: footed domino aoi211, keeper kc
+.subckt dmn_aoi211_kc A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 N1 A2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 X B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC1 X C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.29
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.29
+XMPKA2 K0 A2 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.29
+XMPKB1 K1 B1 K2 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.29
+XMPKC1 K2 C1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.29
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_aoi211_kc
+* dmn_oai211_kc: footed domino oai211, keeper kc
+.subckt dmn_oai211_kc A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
+XMNA1 X A1 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNA2 X A2 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNB1 N1 B1 N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNC1 N2 C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
+XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.81 L=1
+XMPKA1 K0 A1 K1 VPB sky130_fd_pr__pfet_01v8_hvt W=0.81 L=1
+XMPKA2 K1 A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.81 L=1
+XMPKB1 K0 B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.81 L=1
+XMPKC1 K0 C1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.81 L=1
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends dmn_oai211_kc

@@ -272,6 +272,62 @@ endmodule
 `endcelldefine
 `timescale 1ns / 1ps
 `celldefine
+module dmn_aoi211_kj (
+    A1, A2, B1, C1, CLK, Z
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  C1;
+    input  CLK;
+    output Z;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    reg Z;
+    wire f = ((A1 & A2) | B1 | C1);  // Z while CLK is 1 (network of aoi211)
+    initial Z = 1'b0;
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+endmodule
+`endcelldefine
+`timescale 1ns / 1ps
+`celldefine
+module dmn_oai211_kj (
+    A1, A2, B1, C1, CLK, Z
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  C1;
+    input  CLK;
+    output Z;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    reg Z;
+    wire f = ((A1 | A2) & B1 & C1);  // Z while CLK is 1 (network of oai211)
+    initial Z = 1'b0;
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+endmodule
+`endcelldefine
+`timescale 1ns / 1ps
+`celldefine
 module dmn_nand2_kc (
     A, B, CLK, Z
 `ifdef USE_POWER_PINS
@@ -536,6 +592,62 @@ module dmn_oai22_kc (
 `endif
     reg Z;
     wire f = ((A1 | A2) & (B1 | B2));  // Z while CLK is 1 (network of oai22)
+    initial Z = 1'b0;
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+endmodule
+`endcelldefine
+`timescale 1ns / 1ps
+`celldefine
+module dmn_aoi211_kc (
+    A1, A2, B1, C1, CLK, Z
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  C1;
+    input  CLK;
+    output Z;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    reg Z;
+    wire f = ((A1 & A2) | B1 | C1);  // Z while CLK is 1 (network of aoi211)
+    initial Z = 1'b0;
+    always @(*)                      // non-blocking: a flop clocked on the same edge
+        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+        else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+endmodule
+`endcelldefine
+`timescale 1ns / 1ps
+`celldefine
+module dmn_oai211_kc (
+    A1, A2, B1, C1, CLK, Z
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    input  A1;
+    input  A2;
+    input  B1;
+    input  C1;
+    input  CLK;
+    output Z;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+    reg Z;
+    wire f = ((A1 | A2) & B1 & C1);  // Z while CLK is 1 (network of oai211)
     initial Z = 1'b0;
     always @(*)                      // non-blocking: a flop clocked on the same edge
         if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes

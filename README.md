@@ -187,7 +187,9 @@ lookups equal OpenSTA's `report_dcalc` on two seeded cells and their kit cells.
 `block/cmp4.v` is a hand-written registered 4-bit magnitude comparator with operand flags:
 dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_1`), so
 they change while CLK is low and stay through evaluate; domino results are captured by
-the same flops on the next falling edge. It instantiates every library cell.
+the same flops on the next falling edge. It instantiates every library cell. Placement pads
+each cell by a site or two: abutted, the 24-cell block routed clean too, but detailed routing
+needed 20 min (instead of 2) to clear met2 spacings at input pads of nand2_kj and aoi22 cells.
 `make block` runs OpenROAD-flow-scripts (`block/config.mk`, sky130hs, our LEF/Liberty/GDS
 through `ADDITIONAL_*`, work in `build/orfs`) to a final GDS, with `block/sky130_lefdef.map`
 so that routing is written on the sky130 GDS layers. Then: Magic drc(full) and KLayout
@@ -198,9 +200,11 @@ with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) aga
 reference model (`tests/cases/tb_cmp4.v`).
 
 ## Status
-Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all twenty
-cells, the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions with both keepers
-(`data/cells.yaml`), 15 of them with optimised knobs (`data/knobs.yaml`, `reports/optimise.md`).
+Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all 24 cells,
+the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions of the first release and R17's
+aoi211 and oai211, each with both keepers (`data/cells.yaml`); 15 first-release cells have
+optimised knobs (`data/knobs.yaml`, `reports/optimise.md`), the others the rule-of-thumb
+start. Not yet built: R17's `_2` drives.
 Figures: `reports/slice.md`, `lib/datasheets/`.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
