@@ -217,11 +217,8 @@ def measure(name, netlist, corners, stronger):
     netlist's function sims are the cell flow's."""
     res = {}
     if stronger:
-        try:
-            res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
-                               ["function_ok"] for c in corners}
-        except CavettaError as e:    # e.g. a keeper geometry the ss models reject
-            return {"error": e.message}
+        res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+                           ["function_ok"] for c in corners}
         if not all(res["function"].values()):
             return res            # a keeper too strong to evaluate: no margins to speak of
     res["noise_ps"] = {c: noise_margin(name, netlist, c) for c in corners}
@@ -233,15 +230,16 @@ def measure(name, netlist, corners, stronger):
 
 
 def measure_point(name, s, corners):
-    """measure() at keeper knob s; a variant that cannot be built is recorded as {error}."""
+    """measure() at keeper knob s; a variant that cannot be built or that the models reject
+    (e.g. a keeper geometry outside the ss bins, weaker than the library's too) is recorded
+    as {error}."""
     s_lib = topology.build(name).knobs["s"]
     if s == s_lib:
         return measure(name, library_netlist(name), corners, False)
     try:
-        net = build_variant(name, s)
+        return measure(name, build_variant(name, s), corners, s > s_lib)
     except CavettaError as e:
         return {"error": e.message}
-    return measure(name, net, corners, s > s_lib)
 
 
 def sweep(cells, reduced=False, workers=1):

@@ -4,9 +4,10 @@ and function tests must catch are in test_cells."""
 import json
 import math
 import unittest
+from unittest import mock
 
 from cavetta import margin, noise, sim
-from cavetta.tools import BUILD
+from cavetta.tools import BUILD, CavettaError
 
 SWEEP = {}
 
@@ -62,6 +63,24 @@ class ReducedSweep(unittest.TestCase):
             if c.endswith("_kc"):
                 s0, sl = ends(r)
                 self.assertGreater(sl["hysteresis_v"]["tt"][0], s0["hysteresis_v"]["tt"][0], c)
+
+
+class VariantErrors(unittest.TestCase):
+    def test_variant_the_models_reject_is_recorded(self):
+        """A weaker variant whose bench ngspice rejects (the ss parameter check, as a
+        variant of dmn_aoi211_kc met) is a failing point of the sweep, not its end."""
+        rejected = CavettaError("dmn_nand2_kj", "margin", "ngspice", "Fatal: Dsub = -0.03 is negative.")
+        with mock.patch.object(margin, "build_variant", return_value="variant.spice"), \
+                mock.patch.object(margin, "measure", side_effect=rejected):
+            point = margin.measure_point("dmn_nand2_kj", 0.0, ("tt",))
+        self.assertEqual(point, {"error": rejected.message})
+
+    def test_library_netlist_failure_is_raised(self):
+        rejected = CavettaError("dmn_nand2_kj", "margin", "ngspice", "Fatal")
+        with mock.patch.object(margin, "measure", side_effect=rejected), \
+                mock.patch.object(margin, "library_netlist", return_value="lib.spice"):
+            with self.assertRaises(CavettaError):
+                margin.measure_point("dmn_nand2_kj", margin.topology.build("dmn_nand2_kj").knobs["s"], ("tt",))
 
 
 if __name__ == "__main__":

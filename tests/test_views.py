@@ -190,6 +190,7 @@ class StaticComparison(unittest.TestCase):
             first = sorted(compare.caps(kit.cell(hs)))[0]
             out = next(p.name for p in kit.cell(hs).all("pin") if p.attrs.get("direction") == "output")
             triples += [(c, "CLK", "Z"), (c, topology.build(c).inputs[0], "Z"), (hs, first, out)]
+        triples = list(dict.fromkeys(triples))    # two cells may share their kit cell
         sta = sta_rise_delays(triples, compare.SLEW_NS, compare.LOAD_PF)
         for c, p, o in triples:
             lib = kit if c.startswith("sky130") else ours
