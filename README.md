@@ -212,10 +212,11 @@ each gate, the planted damage kinds caught, stage times, and `N passed, N failed
 cells that damage tests use are drawn by a seed it prints (`CAVETTA_SEED=<n>` repeats a run).
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5):
-`make margins`, `reports/margins.md`, all 20 cells at tt and ss. Open points: 18 of the 120
+`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 20 of the 144
 variants at other s do not lay out (the CDL Z-gated keeper pfet outgrows the 0.91 um row at
-large s; oai22_kj and some nor/aoi variants find no routed placement), nand4_kj s=0.75 trips
-the ss model's parameter check and nand3_kj s=0.75 fails the ss function sim while s=1 passes
+large s; oai22_kj and some nor/aoi variants find no routed placement), nand4_kj s=0.75,
+oai211_kj s=0.5 and aoi211_kc s=0.1 trip the ss model's parameter check (recorded as failing
+points), and nand3_kj s=0.75 fails the ss function sim while s=1 passes
 (the keeper geometry is not monotonic in s); the hysteresis figure (V_up, no return in
 evaluate) is about as large without the CDL keeper (s=0: 540-710 mV) as with it.
 
