@@ -29,8 +29,8 @@ def caps(cell):
 
 def domino(lib, name):
     """Figures of a library cell: CLK->Z on evaluate, the slowest input->Z, pin loads and
-    the energy of a cycle with Z toggling (clock, Z, its load and the slowest-to-drive
-    input) and of a quiet one (the clock alone)."""
+    the energy of a cycle with Z toggling (clock, Z, its load and the input of largest
+    capacitance) and of a quiet one (the clock alone)."""
     cell = lib.cell(name)
     z, clk = cell.pin("Z"), cell.pin("CLK")
     v2 = lib.voltage ** 2
@@ -101,9 +101,9 @@ def render(ours, kit, cells):
     return "\n".join(out) + "\n"
 
 
-def libraries(ours_path=None):
-    ours = Library((ours_path or ROOT / "lib" / f"{LIB_NAMES['tt']}.lib").read_text())
-    return ours, Library((flow_home() / KIT_LIB).read_text())
+def libraries():
+    """(our tt Liberty, the platform's tt Liberty)."""
+    return Library((ROOT / "lib" / f"{LIB_NAMES['tt']}.lib").read_text()), Library((flow_home() / KIT_LIB).read_text())
 
 
 def write(cells=None):
