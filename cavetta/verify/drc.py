@@ -1,5 +1,8 @@
 """DRC of a cell in placement contexts (taps, mirrored array), with Magic and KLayout."""
+import os
 import re
+import shutil
+import tempfile
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -107,15 +110,29 @@ def magic_rc():
     return pdk_root() / "libs.tech/magic/sky130A.magicrc"
 
 
-def run_magic(cell, stage, script, path):
-    """Run a Magic Tcl script (written to `path`) in batch; return stdout, raise on a Tcl error.
-    Without address randomisation (setarch -R): Magic's hash tables follow addresses, and
-    the order in which extraction sums parasitics changes the last printed digit."""
+MAGIC_ENV = ("PATH", "HOME", "PDK_ROOT")
+
+
+def run_magic(cell, stage, script, path, inputs=None, outputs=None):
+    """Run a Magic Tcl script (kept at `path`) in batch; return stdout, raise on a Tcl error.
+    Magic's hash tables follow addresses, and the order in which extraction sums parasitics
+    changes the last printed digit; so Magic runs without address randomisation (setarch -R)
+    in a fresh folder whose name has a fixed length, with the same environment, the script
+    as run.tcl and `inputs` ({name: file}) copied in under their names, so that the same
+    inputs give the same addresses wherever the build lies. `outputs` ({name: file}) are
+    copied out of the folder."""
     path.write_text(script)
     require_tool("magic", cell, stage)
     require_tool("setarch", cell, stage)
-    proc = run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(path)],
-               cell, stage, "magic", cwd=path.parent)
+    with tempfile.TemporaryDirectory(prefix="cavetta-magic-") as d:
+        shutil.copy(path, Path(d, "run.tcl"))
+        for name, src in (inputs or {}).items():
+            shutil.copy(src, Path(d, name))
+        proc = run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), "run.tcl"],
+                   cell, stage, "magic", cwd=d, env={k: os.environ[k] for k in MAGIC_ENV if k in os.environ})
+        for name, dst in (outputs or {}).items():
+            if Path(d, name).is_file():
+                shutil.copy(Path(d, name), dst)
     errors = [l[14:] for l in proc.stdout.splitlines() if l.startswith("CAVETTA_ERROR ")]
     if errors:
         raise CavettaError(cell, stage, "magic", errors[0])

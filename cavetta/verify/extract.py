@@ -90,8 +90,10 @@ def extract(cell, gds=None):
     paths = {"lvs": out / f"{cell}.spice", "rc": out / f"{cell}_rc.spice"}
     pins = pin_names(cell, gds)
     with atomic_path(paths["lvs"]) as lvs, atomic_path(paths["rc"]) as rc:
-        run_magic(cell, "extract", MAGIC_EXT % {"gds": gds, "cell": cell, "flat": f"{cell}_flat",
-                                                "lvs": lvs, "rc": rc}, work / "extract.tcl")
+        # file names relative to Magic's folder: the same script wherever the build lies
+        run_magic(cell, "extract", MAGIC_EXT % {"gds": "in.gds", "cell": cell, "flat": f"{cell}_flat",
+                                                "lvs": "lvs.spice", "rc": "rc.spice"}, work / "extract.tcl",
+                  inputs={"in.gds": gds}, outputs={"lvs.spice": lvs, "rc.spice": rc})
         _fix(cell, lvs, pins)
         _fix(cell, rc, pins)
     return paths

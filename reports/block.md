@@ -21,25 +21,25 @@ Kit cells: sky130_fd_sc_hs__buf_1 x25, sky130_fd_sc_hs__buf_2 x1, sky130_fd_sc_h
 
 | flow step | wall (s) |
 |---|---|
-| 1_1_yosys_canonicalize | 0.8 |
-| 1_2_yosys | 2.8 |
+| 1_1_yosys_canonicalize | 1.1 |
+| 1_2_yosys | 3.2 |
 | 1_synth | 2.4 |
-| 2_1_floorplan | 2.4 |
-| 2_2_floorplan_macro | 2.4 |
-| 2_3_floorplan_tapcell | 2.2 |
-| 2_4_floorplan_pdn | 2.1 |
-| 3_1_place_gp_skip_io | 2.3 |
-| 3_2_place_iop | 2.6 |
-| 3_3_place_gp | 2.5 |
+| 2_1_floorplan | 2.5 |
+| 2_2_floorplan_macro | 2.6 |
+| 2_3_floorplan_tapcell | 2.5 |
+| 2_4_floorplan_pdn | 2.5 |
+| 3_1_place_gp_skip_io | 2.2 |
+| 3_2_place_iop | 2.2 |
+| 3_3_place_gp | 2.4 |
 | 3_4_place_resized | 2.3 |
 | 3_5_place_dp | 2.3 |
-| 4_1_cts | 5.5 |
-| 5_1_grt | 12.4 |
-| 5_2_route | 94.9 |
-| 5_3_fillcell | 2.0 |
-| 6_1_fill | 2.1 |
-| 6_1_merge | 2.1 |
-| 6_report | 3.4 |
+| 4_1_cts | 6.3 |
+| 5_1_grt | 10.9 |
+| 5_2_route | 95.1 |
+| 5_3_fillcell | 2.9 |
+| 6_1_fill | 2.9 |
+| 6_1_merge | 3.1 |
+| 6_report | 4.8 |
 
 Worst paths through Cavetta cells (setup, then hold; OpenSTA with SPEF):
 
