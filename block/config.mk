@@ -22,6 +22,9 @@ export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export ABC_AREA = 1
+# limits by count, never by seconds (R22): the detailed router stops here, and a route
+# that still has violations then fails `make block`, naming this count
+export DETAILED_ROUTE_END_ITERATION = 20
 export ADDER_MAP_FILE :=
 export EQUIVALENCE_CHECK = 0
 # keep the hand-written netlist: no gate cloning, pin swapping or remapping of our cells

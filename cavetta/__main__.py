@@ -1,5 +1,6 @@
 """python -m cavetta cell|char|drc|lvs|extract|sim|report|views|compare|cells|optimise|evaluate --cell C [--gds FILE]
-   python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]"""
+   python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]
+   python -m cavetta unmet|release [--unmet FILE]"""
 import argparse
 import sys
 
@@ -11,7 +12,8 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "compare", "block", "cells",
-                                       "optimise", "optimise-verify", "optimise-report", "evaluate", "margin"])
+                                       "optimise", "optimise-verify", "optimise-report", "evaluate", "margin",
+                                       "unmet", "release"])
     ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
     ap.add_argument("--reduced", action="store_true", help="margin: coarse s sweep")
@@ -21,6 +23,7 @@ def main(argv=None):
     ap.add_argument("--knobs", help="evaluate: knob values as JSON")
     ap.add_argument("--grid", action="store_true", help="optimise: also evaluate the whole lattice of the grid_cells")
     ap.add_argument("--apply", action="store_true", help="optimise-report: first write the chosen knobs to data/knobs.yaml")
+    ap.add_argument("--unmet", help="release: the unmet list to check (default reports/unmet.md)")
     a = ap.parse_args(argv)
     from . import characterise, flow, report, sim, topology
     from .verify import drc, extract, lvs
@@ -65,6 +68,12 @@ def main(argv=None):
         elif a.command == "margin":
             from . import margin
             return margin.main(a.test, a.cell, a.s, a.reduced)
+        elif a.command == "unmet":
+            from . import unmet
+            print(unmet.write(), end="")
+        elif a.command == "release":
+            from . import unmet
+            return unmet.release(a.unmet or unmet.UNMET)
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
         for name in a.cell if a.command in PER_CELL else []:

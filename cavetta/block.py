@@ -2,7 +2,6 @@
 routed GDS (Magic and KLayout DRC), OpenSTA with parasitics, and reports/block.md.
 Runs under build/orfs; nothing of it is committed."""
 import json
-import os
 import re
 import shutil
 import time
@@ -19,11 +18,33 @@ HS_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
 
 
 def orfs(target):
-    """ORFS in its own make, serial (its steps parallelise inside openroad), free of our
-    make's job flags."""
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    """ORFS in its own make, serial (its steps parallelise inside openroad), in the fixed
+    tool environment (none of our make's job flags reach it)."""
     run(["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", target],
-        DESIGN, f"openroad-flow-scripts {target}", "make", timeout=3600, env=env)
+        DESIGN, f"openroad-flow-scripts {target}", "make", cwd=WORK)
+
+
+def route_limit():
+    """The detailed router's iteration count (DETAILED_ROUTE_END_ITERATION of block/config.mk)."""
+    m = re.search(r"^export DETAILED_ROUTE_END_ITERATION\s*\??=\s*(\d+)", CONFIG.read_text(), re.M)
+    if not m:
+        raise CavettaError(DESIGN, "detailed route", "make", f"{CONFIG.name} sets no DETAILED_ROUTE_END_ITERATION")
+    return int(m.group(1))
+
+
+def route_iterations(log):
+    """(iterations run, violations left) from a detailed-route log; raises when the router
+    stopped at its iteration count with violations left (R22: limits by count)."""
+    text = log.read_text() if log.is_file() else ""
+    iterations = len(re.findall(r"DRT-0195\] Start \d+\w* [\w ]*iteration", text))   # 0th, 1st, ...
+    violations = re.findall(r"Number of violations = (\d+)", text)
+    if not iterations or not violations:
+        raise CavettaError(DESIGN, "detailed route", "openroad", f"no iteration count in {log}")
+    left = int(violations[-1])
+    if left:
+        raise CavettaError(DESIGN, "detailed route", "openroad",
+                           f"stopped after {iterations} iterations (limit {route_limit()}) with {left} violations")
+    return iterations, left
 
 
 def step_times():
@@ -59,7 +80,7 @@ def timing():
     script.write_text(STA.format(hs=flow_home() / HS_LIB, ours=ROOT / "lib" / "cavetta__tt_025C_1v80.lib",
                                  v=RESULTS / "6_final.v", d=DESIGN, sdc=RESULTS / "6_final.sdc",
                                  spef=RESULTS / "6_final.spef"))
-    out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], DESIGN, "sta", "sta").stdout
+    out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], DESIGN, "sta", "sta", cwd=script.parent).stdout
     write_atomic(BUILD / "block" / "sta.rpt", out)
     vals = {{"max": "SETUP_WNS", "min": "HOLD_WNS"}.get(k, k): float(v)
             for k, v in re.findall(r"^(?:worst slack )?(max|min|PERIOD) ([-\d.eE+]+)", out, re.M)}
@@ -94,6 +115,7 @@ def fresh_orfs(target):
 
 def run_block():
     t0 = fresh_orfs("finish")
+    iterations, _ = route_iterations(LOGS / "5_2_route.log")
     gds = BUILD / "block" / f"{DESIGN}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(RESULTS / "6_final.gds", gds)
@@ -104,7 +126,7 @@ def run_block():
     slack, sta_out = timing()
     progress(DESIGN, "lvs", t0)
     lvs_ok, lvs_text = lvs()
-    res = {"cells": cell_counts(), "steps_s": step_times(), "area": area(),
+    res = {"cells": cell_counts(), "steps_s": step_times(), "area": area(), "route_iterations": iterations,
            "lvs": {"ok": lvs_ok, "result": lvs_text},
            "drc": {k: v[0] for k, v in counts.items()}, "drc_text": {k: v[1][:600] for k, v in counts.items()},
            "timing": slack, "wall_s": round(time.time() - t0, 1)}
@@ -127,10 +149,10 @@ def report(res, sta_out):
            f"| Magic DRC (full) errors | {res['drc']['magic']} |",
            f"| KLayout sky130A_mr.drc errors | {res['drc']['klayout']} |",
            f"| LVS (netgen, Magic extraction vs routed netlist) | {' '.join(res['lvs']['result'].split())} |"]
+    out += [f"| detailed route iterations (limit {route_limit()}) | {res['route_iterations']} |"]
     out += [f"| {k} | {v} |" for k, v in res["area"].items()]
     out += ["", "Cavetta cells: " + ", ".join(f"{k} x{v}" for k, v in ours.items()), "",
-            "Kit cells: " + ", ".join(f"{k} x{v}" for k, v in kit.items()), "",
-            "| flow step | wall (s) |", "|---|---|"] + [f"| {k} | {v} |" for k, v in res["steps_s"].items()]
+            "Kit cells: " + ", ".join(f"{k} x{v}" for k, v in kit.items())]
     paths = re.findall(r"^Startpoint: .*?slack \((?:MET|VIOLATED)\)", sta_out, re.M | re.S)
     out += ["", "Worst paths through Cavetta cells (setup, then hold; OpenSTA with SPEF):", ""]
     for p in paths[:2]:
@@ -177,7 +199,7 @@ def powered_verilog(path):
     """The routed netlist with power pins; well pins (VPB, VNB: tied by the taps) added."""
     script = path.with_suffix(".tcl")
     script.write_text(f"read_db {RESULTS / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {path}\nexit\n")
-    run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], DESIGN, "lvs", "openroad")
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], DESIGN, "lvs", "openroad", cwd=path.parent)
     text = path.read_text()
     text = re.sub(r"\.VPWR\((\w+)\)\);", r".VPWR(\1), .VPB(\1));", text)
     text = re.sub(r"\.VGND\((\w+)\),", r".VGND(\1), .VNB(\1),", text)
@@ -212,7 +234,7 @@ def compare(verilog, report):
                                     verilog=verilog, top=DESIGN, report=report,
                                     setup=pdk_root() / "libs.tech/netgen/sky130A_setup.tcl"))
     report.unlink(missing_ok=True)
-    proc = run(["netgen", "-batch", "source", str(script)], DESIGN, "lvs", "netgen", cwd=report.parent, timeout=1800)
+    proc = run(["netgen", "-batch", "source", str(script)], DESIGN, "lvs", "netgen", cwd=report.parent)
     if not report.is_file():
         raise CavettaError(DESIGN, "lvs", "netgen", " | ".join(proc.stdout.strip().splitlines()[-4:]))
     text = report.read_text()

@@ -67,7 +67,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens):
     # CLK: rises at T_START, falls {st} later. Inputs: static level, or one ramp at {tin}.
     lines = [f"* {cell.name} characterisation {corner}",
              f".include {sim.fet_models(lib)}",
-             f".include {Path(netlist).resolve()}", f".temp {temp:g}",
+             f".include {Path(netlist).resolve()}", f".temp {temp:g}", sim.LIMITS,
              ".param rc=83.3p rin=83.3p cl=5f tin=100n st=8n",
              f".param t1={T_START} t2={{{T_START}+rc+st}}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -237,7 +237,7 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
     wd.mkdir(parents=True, exist_ok=True)
     write_atomic(wd / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
                                       dict.fromkeys(cell.inputs, 0), {}))
-    proc = run(["ngspice", "-b", "char.sp"], cell_name, "resim", "ngspice", cwd=wd, timeout=600, check=False)
+    proc = run(["ngspice", "-b", "char.sp"], cell_name, "resim", "ngspice", cwd=wd, check=False)
     try:
         d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], [], vdd)
     except ValueError as e:
@@ -257,8 +257,7 @@ def characterise(cell_name, netlist, corner):
     wd = BUILD / "char" / cell_name / corner
     wd.mkdir(parents=True, exist_ok=True)
     write_atomic(wd / "char.sp", deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens))
-    proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd,
-               timeout=3600, check=False)
+    proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
     write_atomic(wd / "ngspice.log", log)
     if "CHAR_DONE" not in log:

@@ -123,7 +123,7 @@ def build_variant(name, s):
     rc, stamp = root / "ext" / name / f"{name}_rc.spice", root / "stamp"
     if not (rc.is_file() and stamp.is_file() and stamp.read_text() == variant_stamp()):
         run([sys.executable, "-m", "cavetta", "margin", "variant", "--cell", name, "--s", f"{s:g}"],
-            name, "margin", "python", env={**os.environ, "CAVETTA_BUILD": str(root)}, cwd=ROOT)
+            name, "margin", "python", cwd=root, env_extra={"CAVETTA_BUILD": str(root), "PYTHONPATH": str(ROOT)})
         write_atomic(stamp, variant_stamp())
     return rc
 

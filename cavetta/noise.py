@@ -29,13 +29,12 @@ def session(tag, text, cell):
     wd = WORK / "runs" / tag
     wd.mkdir(parents=True, exist_ok=True)
     write_atomic(wd / "bench.sp", text)
-    proc = run(["ngspice", "-b", "bench.sp"], cell, "margin", "ngspice", cwd=wd, timeout=900,
-               check=False)
+    proc = run(["ngspice", "-b", "bench.sp"], cell, "margin", "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
     write_atomic(wd / "ngspice.log", log)
     bad = [l.strip()[:120] for l in log.splitlines() if any(s in l.lower() for s in sim.FAIL_TEXT)]
     if bad or "BENCH_DONE" not in log:
-        raise CavettaError(cell, "margin", "ngspice", f"{tag}: " + " | ".join(
+        raise CavettaError(cell, "margin", "ngspice", f"{tag}{sim.at_limit(bad)}: " + " | ".join(
             (bad or log.strip().splitlines()[-3:])[:3]))
     return sim.parse_meas(log)
 
@@ -44,7 +43,7 @@ def header(corner_def, title, full=False):
     """Deck head: the corner's FET models (`full`: the whole combined-library section)."""
     lib, temp, vdd = corner_def
     models = f".lib {pdk_root()}/libs.tech/combined/sky130.lib.spice {lib}" if full else f".include {sim.fet_models(lib)}"
-    return [f"* {title}", models, f".temp {temp:g}", f"Vdd vdd 0 {vdd}"]
+    return [f"* {title}", models, f".temp {temp:g}", sim.LIMITS, f"Vdd vdd 0 {vdd}"]
 
 
 def vth_bench(corner_def, full=False):

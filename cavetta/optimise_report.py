@@ -45,10 +45,10 @@ def write(cells):
         out.append(f"| {r['cell']} | {fmt_knobs(r['start'])} | {fmt_knobs(r['chosen'])} | "
                    f"{'chosen' if v['accepted'] else 'start'} | {cols} | {tail} |")
     out += ["", "Search (figures as measured during the search):", "",
-            "| cell | chosen | search cost | evaluations (failed) | wall s |", "|---|---|---|---|---|"]
+            "| cell | chosen | search cost | evaluations (failed) |", "|---|---|---|---|"]
     for r in rows:
         out.append(f"| {r['cell']} | {fmt_knobs(r['chosen'])} | {r['cost']:.3f} | "
-                   f"{r['evaluations']} ({r['failed']}) | {r['wall_s']:.0f} |")
+                   f"{r['evaluations']} ({r['failed']}) |")
     out += ["", "What extraction did (extracted / schematic, tt, verified runs):", "",
             "| cell | Cclk start | Cclk chosen | delay start | delay chosen |", "|---|---|---|---|---|"]
     for r in rows:

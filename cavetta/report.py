@@ -19,8 +19,4 @@ def slice_report(cells):
     for r in rows:
         devs = ", ".join(f"{n} {m.split('__')[1]} {w}/{l}" for n, m, w, l in r["devices"])
         out.append(f"- {r['cell']}: {devs}")
-    out += ["", "Stage wall times (s, this machine):", "",
-            "| cell | " + " | ".join(rows[0]["times_s"]) + " |", "|---" * (len(rows[0]["times_s"]) + 1) + "|"]
-    for r in rows:
-        out.append(f"| {r['cell']} | " + " | ".join(str(v) for v in r["times_s"].values()) + " |")
     write_atomic(ROOT / "reports" / "slice.md", "\n".join(out) + "\n")

@@ -19,6 +19,16 @@ CAP_WINDOW = 300e-12  # CLK charge integrated from the rising edge start over th
 LOW, HIGH = 0.1, 0.9  # logic thresholds, fraction of VDD
 GLITCH = 0.1         # max Z during an f=0 evaluate, fraction of VDD
 DIP = 0.05           # max drop of Z below its running max after it passed 50 % VDD
+# Every deck's limits by count (R22), ngspice's own defaults stated: Newton iterations of
+# the operating point (itl1), of a DC sweep point (itl2) and of a transient time point
+# (itl4); a time point that does not converge halves the step, and a step below ngspice's
+# minimum ends the run with "timestep too small" (FAIL_TEXT).
+LIMITS = ".options itl1=100 itl2=50 itl4=10"
+def at_limit(bad):
+    """' at its count limit (...)' when ngspice's failure lines say it ran out of steps."""
+    return f" at its count limit ({LIMITS[9:]})" if any("timestep too small" in l.lower() for l in bad) else ""
+
+
 FAIL_TEXT = ("timestep too small", "simulation(s) aborted", "singular matrix",
              "fatal", "could not find", "unknown subckt", "error on line", "no such vector")
 
@@ -71,7 +81,7 @@ def deck(cell, netlist, corner, load_ff, probe):
         clk += [(r, 0), (r + SLEW, vdd), (f, vdd), (f + SLEW, 0)]
     lines = [f"* {cell.name} {corner}",
              f".include {fet_models(lib)}",
-             f".include {Path(netlist).resolve()}", f".temp {temp:g}",
+             f".include {Path(netlist).resolve()}", f".temp {temp:g}", LIMITS,
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vclk clk 0 {pwl(clk)}"]
     for pin in cell.inputs:
         pts, prev = [(0, vecs[0][pin] * vdd)], vecs[0][pin]
@@ -144,15 +154,14 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, wd=None):
     wd.mkdir(parents=True, exist_ok=True)
     (wd / "wave.txt").unlink(missing_ok=True)
     write_atomic(wd / "bench.sp", text)
-    proc = run(["ngspice", "-b", "bench.sp"], cell_name, "sim", "ngspice", cwd=wd, timeout=600,
-               check=False)
+    proc = run(["ngspice", "-b", "bench.sp"], cell_name, "sim", "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
     write_atomic(wd / "ngspice.log", log)
     lines = log.splitlines() + [""]
     bad = [l.strip()[:120] + (" " + lines[i + 1].strip()[:100] if "error on line" in l.lower() else "")
            for i, l in enumerate(lines) if any(s in l.lower() for s in FAIL_TEXT)]
     if bad or "BENCH_DONE" not in log or not (wd / "wave.txt").is_file():
-        raise CavettaError(cell_name, "sim", "ngspice", f"{corner}: simulation failed: "
+        raise CavettaError(cell_name, "sim", "ngspice", f"{corner}: simulation failed{at_limit(bad)}: "
                            + " | ".join((bad or log.strip().splitlines()[-4:])[:4]))
     m = parse_meas(log)
     data = np.loadtxt(wd / "wave.txt", skiprows=1)

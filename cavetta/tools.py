@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("CAVETTA_BUILD", ROOT / "build"))
-REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "iverilog")
+REQUIRED_TOOLS = ("magic", "netgen", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "setarch")
+SYSTEM_PATH = ("/usr/local/bin", "/usr/bin", "/bin")
 
 
 class CavettaError(RuntimeError):
@@ -43,16 +44,31 @@ def require_tool(tool, cell="-", stage="setup"):
         raise CavettaError(cell, stage, tool, f"'{tool}' not found on PATH")
 
 
-def run(cmd, cell, stage, tool, cwd=None, timeout=1800, env=None, check=True):
-    """Run a tool; on failure raise CavettaError with the first lines of its own message."""
+def tool_env(home, extra=None):
+    """The environment every tool runs in, fixed by value and never copied from the caller
+    (R22): PATH holds the folders of the project's tools and the system's, HOME is the run
+    folder (so no user's dotfiles are read), the kit and flow roots, C locale, UTC, one
+    thread. `extra` adds variables of the project's own (CAVETTA_BUILD)."""
+    tools = [str(Path(w).parent) for t in REQUIRED_TOOLS if (w := shutil.which(t))]
+    env = {"PATH": ":".join(dict.fromkeys([*tools, *SYSTEM_PATH])), "HOME": str(home),
+           "LC_ALL": "C", "LANG": "C", "TZ": "UTC", "OMP_NUM_THREADS": "1", "PYTHONHASHSEED": "0",
+           "PDK_ROOT": os.environ.get("PDK_ROOT", ""), "PDK": "sky130A",
+           "FLOW_HOME": os.environ.get("FLOW_HOME", "")}
+    return env | (extra or {})
+
+
+def run(cmd, cell, stage, tool, cwd, env_extra=None, check=True):
+    """Run a tool in the folder `cwd` (also its HOME) with `tool_env`; no limit by seconds
+    (R22): the decks and flows carry their own counts. On failure raise CavettaError with
+    the first lines of the tool's own message."""
     require_tool(tool, cell, stage)
-    if tool == "ngspice" and cwd:   # one thread per session (default 2): parallelism is make -j's
+    require_tool(cmd[0], cell, stage)
+    Path(cwd).mkdir(parents=True, exist_ok=True)
+    if tool == "ngspice":   # one thread per session (default 2): parallelism is make -j's
         Path(cwd, ".spiceinit").write_text("set num_threads=1\n")
-    try:
-        proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
-                              timeout=timeout, env=env)
-    except subprocess.TimeoutExpired:
-        raise CavettaError(cell, stage, tool, f"timed out after {timeout} s")
+    # the tool as the caller's PATH finds it, by its full path: tool_env's PATH orders folders
+    proc = subprocess.run([shutil.which(cmd[0]), *cmd[1:]], cwd=cwd, capture_output=True, text=True,
+                          env=tool_env(cwd, env_extra))
     if check and proc.returncode != 0:
         raise CavettaError(cell, stage, tool,
                            f"exit {proc.returncode}: " + first_lines(proc.stderr or proc.stdout))

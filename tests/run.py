@@ -1,23 +1,16 @@
 """The test command (`make test`, CI): every test by level, then a summary: per gate the
 cells that passed, the planted damage kinds caught, the wall time of each stage; the last
-line is `N passed, N failed`."""
+line is `N passed, N failed`. A failed, erroneous or skipped test fails the run (exit 1).
+Then the unmet list (reports/unmet.md, R24) from today's figures and this run's wall time."""
 import json
 import os
 import sys
 import time
 import unittest
 
-from cavetta import margin, noise, optimise, topology
+from cavetta import margin, topology, unmet
 from cavetta.tools import BUILD
-from tests import seed
-
-GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 == r["drc"].get("magic_array"),
-         "DRC klayout (taps, array)": lambda r: r["drc"].get("klayout_taps") == 0 == r["drc"].get("klayout_array"),
-         "LVS netgen": lambda r: r["lvs"] == "match",
-         "extracted sim = Verilog, tt": lambda r: r["sim"]["tt"]["function_ok"],
-         "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"],
-         "noise test (keeper gain), tt": lambda r: "noise_ps" in r and noise.passes(
-             r["noise_ps"], optimise.settings()["noise_test_gain"])}
+from tests.damage import FAULTS
 
 
 class Recorder(unittest.TextTestResult):
@@ -57,7 +50,7 @@ def summary(res):
     cells = topology.library_data()["cells"]
     results = {c: json.loads(p.read_text()) for c in cells if (p := BUILD / "results" / f"{c}.json").is_file()}
     out.append("gate                            cells passed / total")
-    for gate, ok in GATES.items():
+    for gate, ok in unmet.GATES.items():
         out.append(f"  {gate:<30} {sum(ok(r) for r in results.values()):>3} / {len(cells)}")
     chars = sum((BUILD / "char" / f"{c}.json").is_file() for c in cells)
     out.append(f"  {'characterised (tt, ss)':<30} {chars:>3} / {len(cells)}")
@@ -76,8 +69,9 @@ def summary(res):
     out.append(f"damage kinds caught / planted: {sum(o == 'pass' for o in damage.values())} / {len(damage)}")
     for t, o in sorted(damage.items()):
         out.append(f"  {'caught' if o == 'pass' else o.upper():<7} {t.rsplit('.', 1)[-1]}")
-    out.append(f"damaged cells (CAVETTA_SEED={seed.SEED}):")
-    out += [f"  {kind:<22} {', '.join(cells)}" for kind, cells in sorted(seed.PICKED.items())]
+    out.append("damaged cells (fixed, tests/cases/faults.yaml):")
+    out += [f"  {kind:<22} " + (f"all {len(cells)}" if set(f["cells"]) == set(cells) else ", ".join(f["cells"]))
+            for kind, f in FAULTS.items()]
     stage_s = {}
     for r in results.values():
         for k, v in r["times_s"].items():
@@ -88,24 +82,32 @@ def summary(res):
         levels[t.split(".")[1]] = levels.get(t.split(".")[1], 0) + s
     out.append("tests, wall seconds by level: " + ", ".join(f"{k} {v:.0f}" for k, v in levels.items()))
     n = {o: sum(v == o for v in res.outcome.values()) for o in ("pass", "fail", "skip")}
-    out.append(f"{n['skip']} skipped")
+    out.append(f"{n['skip']} skipped" + (" (a skipped test fails the run)" if n["skip"] else ""))
     out.append(f"{n['pass']} passed, {n['fail']} failed")
     return "\n".join(out)
 
 
+def passed(res):
+    """The run's verdict: no failure, no error and no skipped test."""
+    return res.wasSuccessful() and not res.skipped
+
+
 def record(res, tests_s):
-    """This run's wall times by stage and outcome, for reports/ci.md (tests/ci_report.py)."""
+    """This run's wall times by stage and outcome (build/ci, never committed); returns the
+    run's cores and minutes in all, for the unmet list's CI row."""
     def number(path, key=None):
         if not path.is_file():
             return None
         return json.loads(path.read_text())[key] if key else float(path.read_text())
     n = {o: sum(v == o for v in res.outcome.values()) for o in ("pass", "fail", "skip")}
     cores = len(os.sched_getaffinity(0))
-    run = {"cores": cores, "seed": seed.SEED, "library_s": number(BUILD / "ci" / "library_wall_s"),
+    run = {"cores": cores, "library_s": number(BUILD / "ci" / "library_wall_s"),
            "block_s": number(BUILD / "block" / "result.json", "wall_s"), "tests_s": round(tests_s),
            "passed": n["pass"], "failed": n["fail"], "skipped": n["skip"]}
     (BUILD / "ci").mkdir(parents=True, exist_ok=True)
     (BUILD / "ci" / f"run-{cores}cores.json").write_text(json.dumps(run, indent=1) + "\n")
+    stages = [run[k] for k in ("library_s", "block_s", "tests_s")]
+    return cores, (sum(stages) / 60 if None not in stages else None)
 
 
 def main():
@@ -114,8 +116,9 @@ def main():
     runner = unittest.TextTestRunner(verbosity=2, resultclass=Recorder, stream=sys.stdout)
     res = runner.run(suite)
     print(summary(res), flush=True)
-    record(res, time.time() - t0)
-    return 0 if res.wasSuccessful() else 1
+    cores, minutes = record(res, time.time() - t0)
+    unmet.write(ci_minutes=minutes, cores=cores)
+    return 0 if passed(res) else 1
 
 
 if __name__ == "__main__":

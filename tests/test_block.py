@@ -6,11 +6,12 @@ import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import gdstk
 
 from cavetta import block, topology
-from cavetta.tools import BUILD, ROOT
+from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc
 
 CASES = ROOT / "tests" / "cases"
@@ -46,10 +47,46 @@ def missing_cells(counts):
 RESULT = BUILD / "block" / "result.json"
 
 
-@unittest.skipUnless(RESULT.is_file(), "no routed block: run `make block`")
+def route_log(violations):
+    """A detailed-route log of one iteration per entry of `violations`, as OpenROAD writes it."""
+    names = ["0th optimization", "1st optimization", "2nd optimization"] + [f"{k}th guides tiles" for k in range(3, 99)]
+    return "[INFO DRT-0194] Start detail routing.\n" + "".join(
+        f"[INFO DRT-0195] Start {n} iteration.\n[INFO DRT-0199]   Number of violations = {v}.\n"
+        for n, v in zip(names, violations))
+
+
+class RouteLimit(unittest.TestCase):
+    """R22: the detailed router stops at its iteration count (block/config.mk); a route left
+    with violations there fails, naming the count; one that ends clean passes."""
+
+    def iterations(self, violations):
+        with tempfile.TemporaryDirectory() as d:
+            log = Path(d, "5_2_route.log")
+            log.write_text(route_log(violations))
+            return block.route_iterations(log)
+
+    def test_clean_at_the_limit_passes(self):
+        n = block.route_limit()
+        self.assertEqual(self.iterations([9] * (n - 1) + [0]), (n, 0))
+
+    def test_one_violation_left_at_the_limit_fails(self):
+        n = block.route_limit()
+        with self.assertRaisesRegex(CavettaError, rf"stopped after {n} iterations \(limit {n}\) with 1 violations"):
+            self.iterations([9] * (n - 1) + [1])
+
+    def test_a_log_without_iterations_fails(self):
+        with self.assertRaisesRegex(CavettaError, "no iteration count"):
+            self.iterations([])
+
+    def test_routed_block_within_the_limit(self):
+        self.assertLessEqual(json.loads(RESULT.read_text())["route_iterations"], block.route_limit())
+
+
 class Signoff(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
+        if not RESULT.is_file():     # a missing block fails the sign-off, never skips it
+            raise AssertionError(f"no routed block: {RESULT} is missing (run `make block`)")
         cls.res = json.loads(RESULT.read_text())
 
     def test_every_cell_used(self):
@@ -93,6 +130,13 @@ class Signoff(unittest.TestCase):
         lib.write_gds(str(bad))
         self.assertGreater(drc.magic_count("cmp4", "spacing", bad, "cmp4")[0], 0)
         self.assertGreater(drc.klayout_count("cmp4", "spacing_kl", bad, "cmp4")[0], 0)
+
+
+class MissingBlock(unittest.TestCase):
+    def test_missing_block_fails_the_signoff(self):
+        with mock.patch(f"{__name__}.RESULT", BUILD / "block" / "no_such_result.json"):
+            with self.assertRaisesRegex(AssertionError, "no routed block"):
+                Signoff.setUpClass()
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ class CommandErrors(unittest.TestCase):
         env = {k: v for k, v in os.environ.items() if k not in drop} | (env_change or {})
         before = digest()
         p = subprocess.run([sys.executable, "-m", "cavetta", *args], cwd=ROOT, env=env,
-                           capture_output=True, text=True, timeout=900)
+                           capture_output=True, text=True)
         self.assertEqual(digest(), before, f"outputs changed by {args}")
         self.assertEqual(p.returncode, 2, p.stdout[-500:] + p.stderr[-500:])
         self.assertEqual(len([l for l in p.stderr.splitlines() if l.startswith("error:")]), 1, p.stderr)
@@ -74,6 +74,7 @@ class CommandErrors(unittest.TestCase):
                                     "echo 'tran simulation(s) aborted'; exit 1")
             err = self.cavetta(["sim", "--cell", CELL], {"PATH": f"{d}:{os.environ['PATH']}"})
         self.assertIn(f"[{CELL}] sim (ngspice)", err)
+        self.assertIn("at its count limit (itl1=100 itl2=50 itl4=10)", err)   # R22: the count it hit
         self.assertIn("Timestep too small", err)
 
     def test_error_crosses_a_process_pool(self):

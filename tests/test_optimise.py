@@ -99,17 +99,21 @@ class CacheTest(unittest.TestCase):
         self.assertIn("CAVETTA_BUILD", p.stderr)
 
 
+def committed_knobs(name):
+    return {k: v for k, v in topology.knobs_for(name).items() if k in optimise.space(name)}
+
+
 class CommittedSizesTest(unittest.TestCase):
-    """The committed sizes of one cell beat its rule-of-thumb start on extracted netlists."""
-    CELL = "dmn_nand2_kj"
+    """The committed sizes of one cell beat its rule-of-thumb start on extracted netlists:
+    the first library cell whose committed knobs (data/knobs.yaml) are not its start."""
 
     def test_committed_sizes_hold_floor_and_save_clock_energy(self):
-        chosen = {k: v for k, v in topology.knobs_for(self.CELL).items() if k in optimise.space(self.CELL)}
-        start = optimise.start_knobs(self.CELL)
-        if chosen == start:
-            self.skipTest(f"{self.CELL} keeps its start sizes")
+        moved = [c for c in topology.library_data()["cells"] if committed_knobs(c) != optimise.start_knobs(c)]
+        self.assertTrue(moved, "every cell keeps its start sizes: data/knobs.yaml has no optimised cell")
+        cell = moved[0]
+        start, chosen = optimise.start_knobs(cell), committed_knobs(cell)
         with tempfile.TemporaryDirectory() as d, mock.patch.object(optimise, "OPT", Path(d)):
-            a, b = optimise.Evaluator(self.CELL).batch([start, chosen])
+            a, b = optimise.Evaluator(cell).batch([start, chosen])
         self.assertEqual((a["status"], b["status"]), ("ok", "ok"), (a.get("error"), b.get("error")))
         fa, fb = a["figures"], b["figures"]
         self.assertGreaterEqual(fb["noise_margin_ps"], fa["noise_margin_ps"])

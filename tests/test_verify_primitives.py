@@ -1,13 +1,11 @@
 """Proves the verify stage on a run-time copy of the kit nand2_1 (python -m unittest)."""
-import os
 import re
-import shutil
 import time
 import unittest
 
 import gdstk
 
-from cavetta.tools import BUILD, CavettaError
+from cavetta.tools import BUILD, CavettaError, flow_home
 from cavetta.verify import drc, extract, lvs
 
 KIT = "sky130_fd_sc_hs__nand2_1"
@@ -26,7 +24,7 @@ def timed(name, fn, *args):
 
 
 def write_copy(name, pad=None):
-    src = next(c for c in gdstk.read_gds(os.environ["FLOW_HOME"] + "/platforms/sky130hs/gds/sky130_fd_sc_hs.gds").cells
+    src = next(c for c in gdstk.read_gds(str(flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds")).cells
                if c.name == KIT)
     cell = src.copy(name)
     if pad:
@@ -42,8 +40,6 @@ def write_copy(name, pad=None):
     return TMP / f"{name}.gds"
 
 
-@unittest.skipUnless(all(map(shutil.which, ("magic", "klayout", "netgen"))) and os.environ.get("FLOW_HOME"),
-                     "needs magic, klayout, netgen, PDK_ROOT and FLOW_HOME")
 class VerifyPrimitives(unittest.TestCase):
     @classmethod
     def setUpClass(cls):

@@ -17,7 +17,7 @@ import gdstk
 from cavetta import compare, tech, topology, verilog
 from cavetta.tools import BUILD, ROOT, run
 from cavetta.views import lef, liberty
-from tests import seed
+from tests import damage
 
 CELLS = topology.library_data()["cells"]
 LIB = ROOT / "lib"
@@ -40,7 +40,7 @@ def openroad_lef_messages(lef_path):
         script = Path(d, "read.tcl")
         script.write_text(f"read_lef {tlef}\nread_lef {lef_path}\nexit\n")
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
     out = p.stdout + p.stderr
     return [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR)\b", l)] + ([f"exit {p.returncode}"] if p.returncode else [])
 
@@ -54,7 +54,7 @@ def sta_report(lib_paths):
         script = Path(d, "read.tcl")
         script.write_text("\n".join(cmds) + "\nexit\n")
         p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
     return p.returncode, p.stdout + p.stderr
 
 
@@ -79,14 +79,15 @@ class LefChecks(unittest.TestCase):
 
     def test_moved_pin_is_caught(self):
         text = (LIB / "cavetta.lef").read_text()
-        for c in seed.pick(CELLS, 2, "lef_pin_moved"):
-            macro = text[text.index(f"MACRO {c}\n"):]
-            start = macro.index("  PIN CLK")
-            m = re.search(r"RECT ([\d.]+) ", macro[start:])
-            x = float(m.group(1))
-            pos = text.index(f"MACRO {c}\n") + start + m.start(1)
-            moved = text[:pos] + f"{x + 0.1:.3f}" + text[pos + len(m.group(1)):]
-            self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
+        for c in damage.cells("lef_pin_moved"):
+            with self.subTest(cell=c):
+                macro = text[text.index(f"MACRO {c}\n"):]
+                start = macro.index("  PIN CLK")
+                m = re.search(r"RECT ([\d.]+) ", macro[start:])
+                x = float(m.group(1))
+                pos = text.index(f"MACRO {c}\n") + start + m.start(1)
+                moved = text[:pos] + f"{x + 0.1:.3f}" + text[pos + len(m.group(1)):]
+                self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
 
     def test_openroad_reads_lef_without_warnings(self):
         self.assertEqual(openroad_lef_messages(LIB / "cavetta.lef"), [])
@@ -113,14 +114,12 @@ class LibertyChecks(unittest.TestCase):
 
         def check(c):
             return liberty.check_arc(text, c, "tt", BUILD / "ext" / c / f"{c}_rc.spice")
-        with ThreadPoolExecutor(4) as pool:
+        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
             problems = [p for ps in pool.map(check, CELLS) for p in ps]
         self.assertEqual(problems, [])
 
     def test_halved_cap_and_delay_are_caught(self):
-        for c in seed.pick(CELLS, 2, "liberty_halved"):
-            with self.subTest(cell=c):
-                self.halve_and_check(c)
+        damage.each(self, "liberty_halved", self.halve_and_check)
 
     def halve_and_check(self, c):
         text = LIBS[0].read_text()
@@ -154,7 +153,7 @@ def sta_rise_delays(cells_pins, slew, load):
         script += [f"report_dcalc -from u{i}/{p} -to u{i}/{o} -digits 6" for i, (c, p, o) in enumerate(cells_pins)]
         Path(d, "t.tcl").write_text("\n".join(script) + "\nexit\n")
         out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", f"{d}/t.tcl"],
-                             capture_output=True, text=True, timeout=300).stdout
+                             capture_output=True, text=True).stdout
     found = {}
     for block in out.split("Library: ")[1:]:
         cell = re.search(r"^Cell: (\S+)", block, re.M).group(1)
@@ -173,19 +172,21 @@ class StaticComparison(unittest.TestCase):
 
     def test_planted_clk_cap_change_is_seen(self):
         ours, kit = compare.libraries()
-        c = seed.pick(CELLS, 1, "static_report")[0]
-        cap = liberty.read_clk_arc(ours.text, c)[0]
-        at = ours.text.index(f"capacitance : {liberty.num(cap)};", ours.text.index('pin ("CLK")', ours.text.index(f'cell ("{c}")')))
-        bad = compare.Library(ours.text[:at] + f"capacitance : {liberty.num(cap / 2)};"
-                              + ours.text[at + len(f"capacitance : {liberty.num(cap)};"):])
-        diff = committed_diff(ROOT / "reports" / "static.md", compare.render(bad, kit, CELLS))
-        self.assertTrue(diff)
-        self.assertTrue(all(c in line for line in diff[2:] if line[:1] in "+-"), diff)
+        for c in damage.cells("static_report"):
+            with self.subTest(cell=c):
+                cap = liberty.read_clk_arc(ours.text, c)[0]
+                at = ours.text.index(f"capacitance : {liberty.num(cap)};",
+                                     ours.text.index('pin ("CLK")', ours.text.index(f'cell ("{c}")')))
+                bad = compare.Library(ours.text[:at] + f"capacitance : {liberty.num(cap / 2)};"
+                                      + ours.text[at + len(f"capacitance : {liberty.num(cap)};"):])
+                diff = committed_diff(ROOT / "reports" / "static.md", compare.render(bad, kit, CELLS))
+                self.assertTrue(diff)
+                self.assertTrue(all(c in line for line in diff[2:] if line[:1] in "+-"), diff)
 
     def test_reader_agrees_with_opensta(self):
         ours, kit = compare.libraries()
         triples = []
-        for c in seed.pick(CELLS, 2, "static_reader"):
+        for c in damage.cells("static_reader"):
             hs = compare.kit_cell(c)
             first = sorted(compare.caps(kit.cell(hs)))[0]
             out = next(p.name for p in kit.cell(hs).all("pin") if p.attrs.get("direction") == "output")
@@ -205,9 +206,9 @@ class StaticComparison(unittest.TestCase):
 
 def rebuild(cell, build):
     """The cell flow and characterisation of `cell` again, from source, into `build`."""
-    env = dict(os.environ, CAVETTA_BUILD=str(build))
     for step in ("cell", "char"):
-        run([sys.executable, "-m", "cavetta", step, "--cell", cell], cell, step, sys.executable, cwd=ROOT, env=env)
+        run([sys.executable, "-m", "cavetta", step, "--cell", cell], cell, step, sys.executable, cwd=build,
+            env_extra={"CAVETTA_BUILD": str(build), "PYTHONPATH": str(ROOT)})
 
 
 def view_bytes(cell, build):
@@ -223,13 +224,13 @@ def view_bytes(cell, build):
 
 
 class Reproducible(unittest.TestCase):
-    """Two builds in a row give byte-identical views, checked on two cells drawn by the seed
-    (a whole second library build would double the CI time)."""
+    """Two builds in a row give byte-identical views, checked on the cells of faults.yaml's
+    `rebuild` (a whole second library build would double the CI time)."""
 
     def test_rebuild_is_byte_identical(self):
-        cells = seed.pick(CELLS, 2, "rebuild")
+        cells = damage.cells("rebuild")
         second = BUILD / "rebuild"
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
             list(pool.map(lambda c: rebuild(c, second), cells))
         for c in cells:
             first, again = view_bytes(c, BUILD), view_bytes(c, second)

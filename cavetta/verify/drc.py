@@ -1,10 +1,11 @@
 """DRC of a cell in placement contexts (taps, mirrored array), with Magic and KLayout."""
-import os
+import fcntl
+import hashlib
 import re
 import shutil
-import tempfile
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import gdstk
@@ -110,26 +111,46 @@ def magic_rc():
     return pdk_root() / "libs.tech/magic/sky130A.magicrc"
 
 
-MAGIC_ENV = ("PATH", "HOME", "PDK_ROOT")
+MAGIC_RUNS = Path("/tmp/cavetta-magic")   # fixed by value: neither TMPDIR nor the checkout's path
+
+
+@contextmanager
+def magic_folder(script, inputs):
+    """A fresh folder named by the digest of the script and its inputs: the same inputs run
+    in a folder of the same name on any machine, different ones never share it (a lock
+    waits for an identical run that is still going)."""
+    digest = hashlib.sha256(script.encode())
+    for name, src in sorted(inputs.items()):
+        digest.update(name.encode() + Path(src).read_bytes())
+    d = MAGIC_RUNS / digest.hexdigest()[:16]
+    MAGIC_RUNS.mkdir(exist_ok=True)
+    with open(f"{d}.lock", "w") as lock:      # left behind, empty: removing it would race
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir()
+        try:
+            yield d
+        finally:
+            shutil.rmtree(d, ignore_errors=True)
 
 
 def run_magic(cell, stage, script, path, inputs=None, outputs=None):
     """Run a Magic Tcl script (kept at `path`) in batch; return stdout, raise on a Tcl error.
     Magic's hash tables follow addresses, and the order in which extraction sums parasitics
-    changes the last printed digit; so Magic runs without address randomisation (setarch -R)
-    in a fresh folder whose name has a fixed length, with the same environment, the script
-    as run.tcl and `inputs` ({name: file}) copied in under their names, so that the same
-    inputs give the same addresses wherever the build lies. `outputs` ({name: file}) are
+    changes the last printed digit; so Magic runs without address randomisation (setarch -R),
+    in the fixed tool environment (tools.tool_env, HOME the run folder), in a folder whose
+    name follows from its inputs alone (magic_folder), with the script as run.tcl and
+    `inputs` ({name: file}) copied in under their names: the same inputs give the same
+    addresses wherever the build lies and whoever runs it. `outputs` ({name: file}) are
     copied out of the folder."""
     path.write_text(script)
     require_tool("magic", cell, stage)
-    require_tool("setarch", cell, stage)
-    with tempfile.TemporaryDirectory(prefix="cavetta-magic-") as d:
-        shutil.copy(path, Path(d, "run.tcl"))
+    with magic_folder(script, inputs or {}) as d:
+        shutil.copy(path, d / "run.tcl")
         for name, src in (inputs or {}).items():
-            shutil.copy(src, Path(d, name))
-        proc = run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), "run.tcl"],
-                   cell, stage, "magic", cwd=d, env={k: os.environ[k] for k in MAGIC_ENV if k in os.environ})
+            shutil.copy(src, d / name)
+        proc = run(["setarch", "-R", shutil.which("magic"), "-dnull", "-noconsole", "-rcfile", str(magic_rc()), "run.tcl"],
+                   cell, stage, "magic", cwd=d)
         for name, dst in (outputs or {}).items():
             if Path(d, name).is_file():
                 shutil.copy(Path(d, name), dst)
@@ -162,7 +183,7 @@ def klayout_count(cell, ctx, path, top):
     report.unlink(missing_ok=True)
     run(["klayout", "-b", "-r", str(deck), "-rd", f"input={path}", "-rd", f"top_cell={top}",
          "-rd", f"report={report}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-         "-rd", "thr=2"], cell, "drc", "klayout")
+         "-rd", "thr=2"], cell, "drc", "klayout", cwd=report.parent / f"{ctx}_klayout")
     try:
         items = ET.parse(report).getroot().find("items")
         if items is None:

@@ -10,7 +10,9 @@ KEYS = re.compile(r"Final result|Property errors|Netlists|Mismatch|no matching|a
 
 
 def lvs(cell, layout_netlist=None, schematic_cdl=None):
-    """Compare top cells `cell` of both netlists; return (ok, summary). Report in build/lvs/<cell>/."""
+    """Compare top cells `cell` of both netlists; return (ok, summary). Report in build/lvs/<cell>/
+    for the library's own netlist, else in an lvs/ folder beside the layout netlist (a damaged
+    copy never replaces the library's report)."""
     lay = Path(layout_netlist or BUILD / "ext" / cell / f"{cell}.spice").resolve()
     sch = Path(schematic_cdl or BUILD / "cdl" / f"{cell}.cdl").resolve()
     for p in (lay, sch):
@@ -18,7 +20,8 @@ def lvs(cell, layout_netlist=None, schematic_cdl=None):
             raise CavettaError(cell, "lvs", "netgen", f"no netlist at {p}")
     if lay == sch:  # netgen cannot read one file as both circuits
         raise CavettaError(cell, "lvs", "netgen", f"layout and schematic are the same file {lay}")
-    report = BUILD / "lvs" / cell / f"{cell}.lvs.out"
+    own = lay == (BUILD / "ext" / cell / f"{cell}.spice").resolve()
+    report = (BUILD / "lvs" / cell if own else lay.parent / "lvs") / f"{cell}.lvs.out"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     proc = run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch} {cell}",

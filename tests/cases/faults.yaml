@@ -1,9 +1,32 @@
 # Planted faults on freshly built cells, written by us (R14, R15). Each names the damage,
-# the check that must catch it, and which cells it can be planted on; the test draws two
-# of those cells with the printed seed, plus the cells it is always planted on (R14).
-spacing_cut:      {check: drc, gap: 0.055, width: 0.5, height: 0.14, rule: "1.2"}  # met1 0.055 above the VGND rail (m1.2)
-met2_on_rail:     {check: rails, y: 0.115, width: 0.5, height: 0.14}      # a met2 line where the cells had one over VGND (and its mirror under VPWR)
-contact_removed:  {check: lvs, nets: [X, Z], layer: licon1}           # the only nfet-row contact of X (of Z if X has two)
-inputs_swapped:   {check: [lvs, sim], pins: [A1, B1], families: [aoi, oai], always: [dmn_aoi21_kj]}  # A1 and B1 labels exchanged
-series_node_cut:  {check: sim, net: N1, cut_width: 0.12, families: [nand, aoi21], always: [dmn_nand3_kj]}  # diffusion cut at the N1 series node
-keeper_removed:   {check: [noise, hold], picked: 2}   # the keeper cut off X in the RC netlist of _kj cells
+# the check that must catch it, and the fixed cells it is planted on (R22: no random draw;
+# tests/damage.py runs the cells of one kind in parallel). A kind that applies to every
+# function runs on all 24 cells; the others on every cell they apply to.
+spacing_cut:      {check: drc, gap: 0.055, width: 0.5, height: 0.14, rule: "1.2",   # met1 0.055 above the VGND rail (m1.2)
+                   cells: &all [dmn_nand2_kj, dmn_nand3_kj, dmn_nand4_kj, dmn_nor2_kj, dmn_nor3_kj, dmn_nor4_kj,
+                            dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj,
+                            dmn_nand2_kc, dmn_nand3_kc, dmn_nand4_kc, dmn_nor2_kc, dmn_nor3_kc, dmn_nor4_kc,
+                            dmn_aoi21_kc, dmn_aoi22_kc, dmn_oai21_kc, dmn_oai22_kc, dmn_aoi211_kc, dmn_oai211_kc]}
+# a met2 line where the cells had one over VGND (and its mirror under VPWR)
+met2_on_rail:     {check: rails, y: 0.115, width: 0.5, height: 0.14, cells: *all}
+contact_removed:  {check: lvs, nets: [X, Z], layer: licon1, cells: *all}   # the only nfet-row contact of X (of Z if X has two)
+# A1 and B1 labels exchanged: the aoi/oai cells (the others have no A1, B1)
+inputs_swapped:   {check: [lvs, sim], pins: [A1, B1],
+                   cells: [dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj,
+                           dmn_aoi21_kc, dmn_aoi22_kc, dmn_oai21_kc, dmn_oai22_kc, dmn_aoi211_kc, dmn_oai211_kc]}
+# diffusion cut at the N1 series node: the nand and aoi cells, whose N1 joins two series
+# nfets in diffusion alone (an oai cell's N1 has two contacts joined in li1: 5 of the 6 oai
+# cells still work with the cut)
+series_node_cut:  {check: sim, net: N1, cut_width: 0.12,
+                   cells: [dmn_nand2_kj, dmn_nand3_kj, dmn_nand4_kj, dmn_aoi21_kj, dmn_aoi22_kj, dmn_aoi211_kj,
+                           dmn_nand2_kc, dmn_nand3_kc, dmn_nand4_kc, dmn_aoi21_kc, dmn_aoi22_kc, dmn_aoi211_kc]}
+# the keeper cut off X in the RC netlist: the _kj cells
+keeper_removed:   {check: [noise, hold],
+                   cells: [dmn_nand2_kj, dmn_nand3_kj, dmn_nand4_kj, dmn_nor2_kj, dmn_nor3_kj, dmn_nor4_kj,
+                           dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj]}
+# Library views (tests/test_views.py)
+lef_pin_moved:    {check: lef, cells: *all}              # the CLK pin shape 0.1 um off its GDS pad
+liberty_halved:   {check: resim, cells: *all}            # CLK capacitance, then the CLK->Z rise table, halved
+static_report:    {check: static_report, cells: *all}    # the CLK capacitance halved in reports/static.md
+static_reader:    {check: opensta, cells: *all}          # not damaged: the reader's lookups against OpenSTA's
+rebuild:          {check: views, cells: [dmn_nor3_kj, dmn_aoi22_kc]}   # not damaged: rebuilt from source, byte-identical views

@@ -1,0 +1,242 @@
+"""reports/unmet.md (R24): the figures of R20 not yet met. Today's measurements against
+data/targets.yaml: one row per figure, and per cell where the figure is per cell, that misses
+its target; a figure or cell that nothing measures yet is a row too. `make release` refuses
+while the list holds a row (`release`)."""
+import itertools
+import json
+import math
+from pathlib import Path
+
+import yaml
+
+from . import compare, noise, optimise
+from .margin import fmt_ps
+from .tools import BUILD, ROOT, write_atomic
+from .topology import library_data
+
+TARGETS = ROOT / "data" / "targets.yaml"
+UNMET = ROOT / "reports" / "unmet.md"
+NOT_MEASURED = "not yet measured"
+HEADER = "| figure | cell | measured | target |"
+MILLI = 1e3   # Liberty ns, pF, pJ -> ps, fF, fJ
+# the gates of R16 on build/results/<cell>.json (as tests/run.py counts them)
+GATES = {"DRC magic (taps, array)": lambda r: r["drc"].get("magic_taps") == 0 == r["drc"].get("magic_array"),
+         "DRC klayout (taps, array)": lambda r: r["drc"].get("klayout_taps") == 0 == r["drc"].get("klayout_array"),
+         "LVS netgen": lambda r: r["lvs"] == "match",
+         "extracted sim = Verilog, tt": lambda r: r["sim"]["tt"]["function_ok"],
+         "extracted sim = Verilog, ss": lambda r: r["sim"]["ss"]["function_ok"],
+         "noise test (keeper gain), tt": lambda r: "noise_ps" in r and noise.passes(
+             r["noise_ps"], optimise.settings()["noise_test_gain"])}
+
+
+def targets():
+    return yaml.safe_load(TARGETS.read_text())["figures"]
+
+
+def md_table(text, after):
+    """The rows, as dicts by header, of the first Markdown table at or after the line holding `after`."""
+    lines = text.splitlines()
+    lines = lines[next((i for i, l in enumerate(lines) if after in l), len(lines)):]
+    lines = itertools.dropwhile(lambda l: not l.startswith("|"), lines)
+    table = [[c.strip() for c in l.strip().strip("|").split("|")]
+             for l in itertools.takewhile(lambda l: l.startswith("|"), lines)]
+    return [dict(zip(table[0], r)) for r in table[2:]]
+
+
+# --- today's figures, in the targets' units ---------------------------------------------------
+def gate_failures(cells):
+    """Per cell: the gates it fails ([]: signed off), None without a build result."""
+    out = {}
+    for c in cells:
+        path = BUILD / "results" / f"{c}.json"
+        out[c] = [g for g, ok in GATES.items() if not ok(json.loads(path.read_text()))] if path.is_file() else None
+    return out
+
+
+def liberty_figures(cells):
+    """Per figure and cell: [("", ours, kit's)] from our tt Liberty and the kit's at compare.py's
+    slew and load (ps, fF, fJ, um2); a cell not in our Liberty: None."""
+    ours, kit = compare.libraries()
+    out = {k: {} for k in ("delay", "c_in", "c_clk", "e_quiet", "area")}
+    for c in cells:
+        try:
+            d = compare.domino(ours, c)
+        except KeyError:
+            for v in out.values():
+                v[c] = None
+            continue
+        s = compare.static(kit, compare.kit_cell(c))
+        figs = {"delay": (max(d["clk_z"], d["in_z"]) * MILLI, s["delay"] * MILLI),
+                "c_in": (d["c_in"] * MILLI, s["c_in"] * MILLI), "c_clk": (d["c_clk"] * MILLI, None),
+                "e_quiet": (d["e_quiet"] * MILLI, None), "area": (d["area"], s["area"])}
+        for k, (a, b) in figs.items():
+            out[k][c] = [("", a, b)]
+    return out
+
+
+def noise_widths(cells, corners):
+    """Per cell: [(corner, ours, kit's)] propagated-noise widths (ps) from reports/margins.json
+    (`make margins`); None where a cell or corner is missing."""
+    path = ROOT / "reports" / "margins.json"
+    lib = json.loads(path.read_text()) if path.is_file() else {}
+    return {c: [(k, lib.get(c, {}).get("noise_ps", {}).get(k), lib.get(c, {}).get("static_noise_ps", {}).get(k))
+                for k in corners] for c in cells}
+
+
+def grid_comparison():
+    """[(cell, cost gap %, share of the grid's evaluations %)] from the table of search against
+    exhaustive grid in reports/optimise.md (`make optimise`); None without one."""
+    path = ROOT / "reports" / "optimise.md"
+    rows = md_table(path.read_text(), "against the exhaustive grid") if path.is_file() else []
+    return [(r["cell"], float(r["gap"].rstrip("%")), 100 * int(r["search evals"]) / int(r["grid evals"]))
+            for r in rows] or None
+
+
+def ci_runs(ci_minutes=None, cores=None):
+    """{cores: minutes} of the CI runs recorded in build/ci (tests/run.py: library, block and tests
+    stages; a run lacking one is not counted) and of this run, if given."""
+    runs = {}
+    for p in sorted((BUILD / "ci").glob("run-*cores.json")):
+        r = json.loads(p.read_text())
+        stages = [r.get(k) for k in ("library_s", "block_s", "tests_s")]
+        if None not in stages:
+            runs[r["cores"]] = sum(stages) / 60
+    return runs | ({cores: ci_minutes} if ci_minutes is not None else {})
+
+
+def measure(figures, ci_minutes=None, cores=None):
+    """Today's figures by key; a figure left out has nothing to measure it yet."""
+    cells = library_data()["cells"]
+    corners = next(f["corners"] for f in figures if f["key"] == "noise")
+    return {"cells": gate_failures(cells), **liberty_figures(cells), "noise": noise_widths(cells, corners),
+            "optimiser": grid_comparison(), "ci": ci_runs(ci_minutes, cores)}
+
+
+# --- figures against targets ------------------------------------------------------------------
+def drive(name):
+    return "_2" if name.endswith("_2") else "_1"   # R17's `_2` cells end in _2
+
+
+def pick(bound, name):
+    """A bound for cell `name`: the number, or a map's entry for its drive or keeper (None: no bound)."""
+    if not isinstance(bound, dict):
+        return bound
+    return bound.get(drive(name), bound.get(name.split("_")[2]))
+
+
+def fmt(v):
+    return f"{v:.4g}" if math.isfinite(v) else fmt_ps(v)   # inf: a noise width beyond the longest pulse
+
+
+def measured_text(ours, kit, unit):
+    if kit is None:
+        return f"{fmt(ours)} {unit}"
+    if math.isfinite(ours) and math.isfinite(kit) and kit:
+        return f"{ours / kit:.2f} x kit ({fmt(ours)} vs {fmt(kit)} {unit})"
+    return f"{fmt(ours)} vs kit {fmt(kit)} {unit}"
+
+
+def per_cell(spec, name, parts):
+    """(measured, target) if a part (label, ours, kit's) of cell `name` misses its bound or is
+    not measured, else None. `kit` bounds are factors of the kit cell's figure."""
+    side = spec.get("kit") or ("max" if "max" in spec else "min")
+    limit = pick(spec.get("factor", 1) if "kit" in spec else spec[side], name)
+    if limit is None:
+        return None
+    op = "<=" if side == "max" else ">="
+    target = (f"{op} kit" if limit == 1 else f"{op} {limit:g} x kit") if "kit" in spec else f"{op} {limit:g} {spec['unit']}"
+    missed = []
+    for label, ours, kit in parts or [("", None, None)]:
+        ref = kit if "kit" in spec else 1
+        head = f"{label}: " if label else ""
+        if ours is None or ref is None:
+            missed.append(head + NOT_MEASURED)
+        elif (ours > limit * ref) if side == "max" else (ours < limit * ref):
+            missed.append(head + measured_text(ours, kit, spec["unit"]))
+    return ("; ".join(missed), target) if missed else None
+
+
+def check_cells(spec, failures):
+    """A row per cell not signed off, and one for the count below its target."""
+    out = [(c, NOT_MEASURED if f is None else "fails " + ", ".join(f), "every gate")
+           for c, f in failures.items() if f != []]
+    signed = sum(f == [] for f in failures.values())
+    if signed < spec["min"]:
+        out.append(("-", f"{signed} signed off ({len(failures)} in data/cells.yaml)", f">= {spec['min']}"))
+    return out
+
+
+def check_optimiser(spec, grid):
+    lim = spec["max"]
+    good = [c for c, gap, share in grid if abs(gap) <= lim["cost_gap_pct"] and share <= lim["evaluations_pct"]]
+    if len(good) >= spec["min_cells"]:
+        return []
+    return [("-", "; ".join(f"{c} {gap:+.2f} % cost with {share:.1f} % of evaluations" for c, gap, share in grid),
+             f"{spec['min_cells']} cells within {lim['cost_gap_pct']:g} % with <= {lim['evaluations_pct']:g} %")]
+
+
+def check_ci(spec, runs):
+    """Per limit, the slowest run held to it: a run to the first limit with no more cores than
+    it has, else to the last."""
+    limits = spec["limits"]
+    held = lambda cores: next((l for l in limits if cores >= l["cores"]), limits[-1])
+    out = []
+    for lim in limits:
+        target = f"<= {lim['max']:g} min on {lim['cores']} cores"
+        worst = max(((m, c) for c, m in runs.items() if held(c) is lim), default=None)
+        if worst is None:
+            out.append(("-", f"{lim['cores']} cores: {NOT_MEASURED}", target))
+        elif worst[0] > lim["max"]:
+            out.append(("-", f"{worst[0]:.2f} min on {worst[1]} cores", target))
+    return out
+
+
+CHECKS = {"cells": check_cells, "optimiser": check_optimiser, "ci": check_ci}
+
+
+def rows(figures, measured):
+    """(figure, cell, measured, target) of each figure not met, in the order of R20 by cell."""
+    out = []
+    for i, spec in enumerate(figures):
+        m = measured.get(spec["key"])
+        if m is None:
+            found = [("-", NOT_MEASURED, spec["target"])]
+        elif spec["per_cell"]:
+            found = [(c, *miss) for c, parts in m.items() if (miss := per_cell(spec, c, parts))]
+        else:
+            found = CHECKS[spec["key"]](spec, m)
+        out += [(i, spec["figure"], *r) for r in found]
+    return [r[1:] for r in sorted(out)]
+
+
+def render(rows):
+    out = ["# Not yet met (R24)", "",
+           "Generated by `python -m cavetta unmet`: each figure of SPEC R20 as measured today against its "
+           "target in `data/targets.yaml`, one row per figure (per cell where the figure is per cell) that is "
+           "not met or not yet measured. `make release` refuses while a row is left.", "",
+           HEADER, "|---|---|---|---|", *(f"| {' | '.join(r)} |" for r in rows), "", f"Rows left: {len(rows)}."]
+    return "\n".join(out) + "\n"
+
+
+def write(ci_minutes=None, cores=None):
+    """Measure, write reports/unmet.md and return its text; `ci_minutes` on `cores` is the CI run
+    that has just ended (tests/run.py)."""
+    figures = targets()
+    text = render(rows(figures, measure(figures, ci_minutes, cores)))
+    write_atomic(UNMET, text)
+    return text
+
+
+def release(path=UNMET):
+    """`make release`: 1 (printing the list) while the unmet list at `path` holds a row or is not
+    an unmet list, else 0."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    if HEADER not in text:
+        print(f"release refused: no unmet list in {path} (`python -m cavetta unmet` writes it)")
+        return 1
+    n = len(md_table(text, HEADER))
+    if n:
+        print(f"{text}\nrelease refused: {path} holds {n} row(s)")
+        return 1
+    print(f"{path} holds no row: the release may be cut")
+    return 0

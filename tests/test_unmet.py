@@ -1,0 +1,157 @@
+"""The unmet list (R24): data/targets.yaml against SPEC's R20 table, the row generator on
+planted figures just inside and just past each kind of target, and `make release` on lists
+with and without a row."""
+import contextlib
+import copy
+import io
+import re
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from cavetta import unmet
+from cavetta.tools import ROOT
+
+SPEC = ROOT.parent / "shared" / "SPEC.md"
+# numbers of a figure or target, not those in names (R20, `_1`, dfxtp_1, VDD^2)
+NUMBER = re.compile(r"(?<![\w.^])\d+(?:\.\d+)?(?![\w.])")
+
+
+def r20_rows(spec_text):
+    """(figure, target) of each row of SPEC's R20 table."""
+    section = spec_text.split("## Figures (R20)", 1)[1].split("\n## ", 1)[0]
+    return [(r["figure"], r["target"]) for r in unmet.md_table(section, "| figure | target |")]
+
+
+def numbers(value):
+    """Every number held in a targets.yaml entry (not its keys, not booleans)."""
+    if isinstance(value, dict):
+        return {n for v in value.values() for n in numbers(v)}
+    if isinstance(value, list):
+        return {n for v in value for n in numbers(v)}
+    return {float(value)} if isinstance(value, (int, float)) and not isinstance(value, bool) else set()
+
+
+def mismatches(spec_text, figures):
+    """Rows whose figure or target text differs between the spec and targets.yaml, and entries
+    whose numbers are not those of their text."""
+    ours = [(f["figure"], f["target"]) for f in figures]
+    out = [f"spec {s} != targets.yaml {t}" for s, t in zip(r20_rows(spec_text), ours) if s != t]
+    if len(r20_rows(spec_text)) != len(ours):
+        out.append(f"{len(r20_rows(spec_text))} rows in the spec, {len(ours)} in targets.yaml")
+    for f in figures:
+        text = {float(n) for n in NUMBER.findall(f"{f['figure']} {f['target']}")}
+        if text != numbers(f):
+            out.append(f"{f['key']}: numbers {sorted(numbers(f))} != {sorted(text)} in its text")
+    return out
+
+
+class TargetsMatchSpec(unittest.TestCase):
+    def test_every_row_equals_the_spec(self):
+        self.assertEqual(mismatches(SPEC.read_text(), unmet.targets()), [])
+
+    def test_changed_number_in_spec_caught(self):
+        text = SPEC.read_text()
+        self.assertIn("<= 3.0 fF", text)
+        self.assertNotEqual(mismatches(text.replace("<= 3.0 fF", "<= 3.1 fF", 1), unmet.targets()), [])
+
+    def test_changed_number_in_targets_caught(self):
+        figures = copy.deepcopy(unmet.targets())
+        next(f for f in figures if f["key"] == "c_clk")["max"]["_1"] = 3.1
+        self.assertNotEqual(mismatches(SPEC.read_text(), figures), [])
+
+
+def rows_of(key, measured):
+    """The rows of figure `key` for planted figures {key: measured}."""
+    figures = unmet.targets()
+    text = next(f["figure"] for f in figures if f["key"] == key)
+    return [r for r in unmet.rows(figures, {key: measured}) if r[0] == text]
+
+
+class RowsAtTheTargets(unittest.TestCase):
+    """A figure just inside its target gives no row; just past it, a row naming the cell."""
+    CASES = {   # key: (cell, parts just inside, parts just past)
+        "delay": ("dmn_nand2_kj", [("", 0.8, 1.0)], [("", 0.8001, 1.0)]),
+        "c_in": ("dmn_nor2_kc", [("", 2.0, 2.0)], [("", 2.001, 2.0)]),
+        "c_clk": ("dmn_nand2_kj", [("", 3.0, None)], [("", 3.001, None)]),
+        "e_quiet": ("dmn_aoi21_kc", [("", 6.5, None)], [("", 6.501, None)]),
+        "area": ("dmn_nand2_kj", [("", 1.75, 1.0)], [("", 1.7501, 1.0)]),
+        "noise": ("dmn_oai21_kj", [("tt", 250.0, 250.0), ("ss", float("inf"), float("inf"))],
+                  [("tt", 250.0, 250.0), ("ss", 249.999, 250.0)])}
+
+    def test_just_inside_and_just_past(self):
+        for key, (cell, inside, past) in self.CASES.items():
+            with self.subTest(key):
+                self.assertEqual(rows_of(key, {cell: inside}), [])
+                (row,) = rows_of(key, {cell: past})
+                self.assertEqual(row[1], cell)
+
+    def test_bounds_by_keeper_and_drive(self):
+        self.assertEqual(rows_of("area", {"dmn_nand2_kc": [("", 2.25, 1.0)]}), [])
+        self.assertEqual(len(rows_of("area", {"dmn_nand2_kc": [("", 2.2501, 1.0)]})), 1)
+        self.assertEqual(rows_of("c_clk", {"dmn_nand2_kj_2": [("", 4.5, None)]}), [])
+        self.assertEqual(len(rows_of("c_clk", {"dmn_nand2_kj_2": [("", 4.501, None)]})), 1)
+
+    def test_unmeasured_is_a_row(self):
+        self.assertEqual(rows_of("c_clk", {"dmn_nand2_kj": None})[0][2], unmet.NOT_MEASURED)
+        self.assertIn(unmet.NOT_MEASURED, rows_of("noise", {"dmn_nand2_kj": [("ss", None, 250.0)]})[0][2])
+        self.assertEqual(rows_of("liberty", None)[0][1:3], ("-", unmet.NOT_MEASURED))
+
+    def test_cells(self):
+        signed = {f"cell{i}": [] for i in range(48)}
+        self.assertEqual(rows_of("cells", signed), [])
+        self.assertEqual(len(rows_of("cells", signed | {"cell0": ["LVS netgen"]})), 2)   # the cell and the count
+        self.assertEqual(len(rows_of("cells", signed | {"cell48": None})), 1)            # one more, unbuilt
+
+    def test_optimiser(self):
+        self.assertEqual(rows_of("optimiser", [("a", 2.0, 10.0), ("b", -2.0, 9.0)]), [])
+        self.assertEqual(len(rows_of("optimiser", [("a", 2.01, 10.0), ("b", 0.0, 9.0)])), 1)
+        self.assertEqual(len(rows_of("optimiser", [("a", 0.0, 10.01), ("b", 0.0, 9.0)])), 1)
+        self.assertEqual(len(rows_of("optimiser", [("a", 0.0, 5.0)])), 1)
+
+    def test_ci(self):
+        self.assertEqual(rows_of("ci", {8: 30.0, 2: 60.0}), [])
+        self.assertEqual(len(rows_of("ci", {8: 30.01, 2: 60.0})), 1)
+        self.assertEqual(len(rows_of("ci", {16: 30.0, 4: 60.01})), 1)
+        self.assertEqual([r[2] for r in rows_of("ci", {8: 30.0})], [f"2 cores: {unmet.NOT_MEASURED}"])
+
+    def test_rows_sorted_as_r20(self):
+        figures = unmet.targets()
+        rows = unmet.rows(figures, {})
+        self.assertEqual([r[0] for r in rows], [f["figure"] for f in figures])
+
+
+class Release(unittest.TestCase):
+    """`make release` refuses, printing the list, while it holds a row; else it may be cut."""
+    ROW = ("CLK pin capacitance", "dmn_nand2_kj", "3.001 fF", "<= 3 fF")
+
+    def lists(self, folder):
+        held, empty = Path(folder) / "held.md", Path(folder) / "empty.md"
+        held.write_text(unmet.render([self.ROW]))
+        empty.write_text(unmet.render([]))
+        return held, empty
+
+    def test_check(self):
+        with tempfile.TemporaryDirectory() as d:
+            held, empty = self.lists(d)
+            for path, status, printed in ((held, 1, f"| {' | '.join(self.ROW)} |"), (empty, 0, "may be cut"),
+                                          (Path(d) / "missing.md", 1, "refused")):
+                out = io.StringIO()
+                with contextlib.redirect_stdout(out):
+                    self.assertEqual(unmet.release(path), status)
+                self.assertIn(printed, out.getvalue())
+
+    def test_make_release(self):
+        with tempfile.TemporaryDirectory() as d:
+            held, empty = self.lists(d)
+            p = subprocess.run(["make", "-s", "release", f"UNMET={held}"], cwd=ROOT, capture_output=True, text=True)
+            self.assertNotEqual(p.returncode, 0)
+            self.assertIn(f"| {' | '.join(self.ROW)} |", p.stdout)
+            p = subprocess.run(["make", "-s", "release", f"UNMET={empty}"], cwd=ROOT, capture_output=True, text=True)
+            self.assertEqual(p.returncode, 0, p.stdout + p.stderr)
+            self.assertIn("may be cut", p.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -30,28 +30,28 @@ Library: start and chosen knobs re-evaluated with the current layout code (`veri
 
 Search (figures as measured during the search):
 
-| cell | chosen | search cost | evaluations (failed) | wall s |
-|---|---|---|---|---|
-| dmn_nand2_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.946 | 19 (0) | 422 |
-| dmn_nand3_kj | s=0.3 t=6 w_eval=0.42 w_pre=0.42 | 0.916 | 18 (0) | 615 |
-| dmn_nand4_kj | s=0.3 t=6 w_eval=0.48 w_pre=0.42 | 0.894 | 18 (0) | 626 |
-| dmn_nor2_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.951 | 16 (0) | 300 |
-| dmn_nor3_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.949 | 16 (0) | 509 |
-| dmn_nor4_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.948 | 16 (0) | 301 |
-| dmn_aoi21_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.950 | 19 (0) | 309 |
-| dmn_aoi22_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.950 | 19 (0) | 362 |
-| dmn_oai21_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.947 | 19 (0) | 544 |
-| dmn_oai22_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.965 | 19 (0) | 834 |
-| dmn_nand2_kc | r=1.5 s=0.15 t=10 w_eval=0.48 w_pre=0.42 | 0.913 | 26 (0) | 564 |
-| dmn_nand3_kc | r=1 s=0.15 t=10 w_eval=0.42 w_pre=0.42 | 0.966 | 15 (0) | 540 |
-| dmn_nand4_kc | r=1 s=0.15 t=10 w_eval=0.48 w_pre=0.42 | 0.994 | 15 (0) | 706 |
-| dmn_nor2_kc | r=1 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.909 | 21 (0) | 796 |
-| dmn_nor3_kc | r=1 s=0.2 t=10 w_eval=0.42 w_pre=0.42 | 0.978 | 21 (0) | 793 |
-| dmn_nor4_kc | r=1 s=0.2 t=10 w_eval=0.42 w_pre=0.42 | 0.974 | 21 (0) | 966 |
-| dmn_aoi21_kc | r=1 s=0.3 t=10 w_eval=0.54 w_pre=0.42 | 0.929 | 14 (1) | 588 |
-| dmn_aoi22_kc | r=1.5 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.924 | 29 (0) | 976 |
-| dmn_oai21_kc | r=1.5 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.937 | 34 (0) | 683 |
-| dmn_oai22_kc | r=1 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.974 | 26 (3) | 653 |
+| cell | chosen | search cost | evaluations (failed) |
+|---|---|---|---|
+| dmn_nand2_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.946 | 19 (0) |
+| dmn_nand3_kj | s=0.3 t=6 w_eval=0.42 w_pre=0.42 | 0.916 | 18 (0) |
+| dmn_nand4_kj | s=0.3 t=6 w_eval=0.48 w_pre=0.42 | 0.894 | 18 (0) |
+| dmn_nor2_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.951 | 16 (0) |
+| dmn_nor3_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.949 | 16 (0) |
+| dmn_nor4_kj | s=0.15 t=6 w_eval=0.42 w_pre=0.42 | 0.948 | 16 (0) |
+| dmn_aoi21_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.950 | 19 (0) |
+| dmn_aoi22_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.950 | 19 (0) |
+| dmn_oai21_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.947 | 19 (0) |
+| dmn_oai22_kj | s=0.2 t=6 w_eval=0.48 w_pre=0.42 | 0.965 | 19 (0) |
+| dmn_nand2_kc | r=1.5 s=0.15 t=10 w_eval=0.48 w_pre=0.42 | 0.913 | 26 (0) |
+| dmn_nand3_kc | r=1 s=0.15 t=10 w_eval=0.42 w_pre=0.42 | 0.966 | 15 (0) |
+| dmn_nand4_kc | r=1 s=0.15 t=10 w_eval=0.48 w_pre=0.42 | 0.994 | 15 (0) |
+| dmn_nor2_kc | r=1 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.909 | 21 (0) |
+| dmn_nor3_kc | r=1 s=0.2 t=10 w_eval=0.42 w_pre=0.42 | 0.978 | 21 (0) |
+| dmn_nor4_kc | r=1 s=0.2 t=10 w_eval=0.42 w_pre=0.42 | 0.974 | 21 (0) |
+| dmn_aoi21_kc | r=1 s=0.3 t=10 w_eval=0.54 w_pre=0.42 | 0.929 | 14 (1) |
+| dmn_aoi22_kc | r=1.5 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.924 | 29 (0) |
+| dmn_oai21_kc | r=1.5 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.937 | 34 (0) |
+| dmn_oai22_kc | r=1 s=0.3 t=10 w_eval=0.42 w_pre=0.42 | 0.974 | 26 (3) |
 
 What extraction did (extracted / schematic, tt, verified runs):
 
