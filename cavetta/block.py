@@ -33,8 +33,8 @@ def route_limit():
 
 
 def route_iterations(log):
-    """(iterations run, violations left) from a detailed-route log; raises when the router
-    stopped at its iteration count with violations left (R22: limits by count)."""
+    """Iterations run, from a detailed-route log; raises when the router stopped at its
+    iteration count with violations left (R22: limits by count)."""
     text = log.read_text() if log.is_file() else ""
     iterations = len(re.findall(r"DRT-0195\] Start \d+\w* [\w ]*iteration", text))   # 0th, 1st, ...
     violations = re.findall(r"Number of violations = (\d+)", text)
@@ -44,7 +44,7 @@ def route_iterations(log):
     if left:
         raise CavettaError(DESIGN, "detailed route", "openroad",
                            f"stopped after {iterations} iterations (limit {route_limit()}) with {left} violations")
-    return iterations, left
+    return iterations
 
 
 def step_times():
@@ -115,7 +115,7 @@ def fresh_orfs(target):
 
 def run_block():
     t0 = fresh_orfs("finish")
-    iterations, _ = route_iterations(LOGS / "5_2_route.log")
+    iterations = route_iterations(LOGS / "5_2_route.log")
     gds = BUILD / "block" / f"{DESIGN}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(RESULTS / "6_final.gds", gds)

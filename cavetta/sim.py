@@ -24,9 +24,12 @@ DIP = 0.05           # max drop of Z below its running max after it passed 50 % 
 # (itl4); a time point that does not converge halves the step, and a step below ngspice's
 # minimum ends the run with "timestep too small" (FAIL_TEXT).
 LIMITS = ".options itl1=100 itl2=50 itl4=10"
+
+
 def at_limit(bad):
     """' at its count limit (...)' when ngspice's failure lines say it ran out of steps."""
-    return f" at its count limit ({LIMITS[9:]})" if any("timestep too small" in l.lower() for l in bad) else ""
+    counts = LIMITS.removeprefix(".options ")
+    return f" at its count limit ({counts})" if any("timestep too small" in l.lower() for l in bad) else ""
 
 
 FAIL_TEXT = ("timestep too small", "simulation(s) aborted", "singular matrix",

@@ -92,24 +92,24 @@ def grid_comparison():
             for r in rows] or None
 
 
-def ci_runs(ci_minutes=None, cores=None):
+def ci_runs():
     """{cores: minutes} of the CI runs recorded in build/ci (tests/run.py: library, block and tests
-    stages; a run lacking one is not counted) and of this run, if given."""
+    stages; a run lacking one is not counted)."""
     runs = {}
     for p in sorted((BUILD / "ci").glob("run-*cores.json")):
         r = json.loads(p.read_text())
         stages = [r.get(k) for k in ("library_s", "block_s", "tests_s")]
         if None not in stages:
             runs[r["cores"]] = sum(stages) / 60
-    return runs | ({cores: ci_minutes} if ci_minutes is not None else {})
+    return runs
 
 
-def measure(figures, ci_minutes=None, cores=None):
+def measure(figures):
     """Today's figures by key; a figure left out has nothing to measure it yet."""
     cells = library_data()["cells"]
     corners = next(f["corners"] for f in figures if f["key"] == "noise")
     return {"cells": gate_failures(cells), **liberty_figures(cells), "noise": noise_widths(cells, corners),
-            "optimiser": grid_comparison(), "ci": ci_runs(ci_minutes, cores)}
+            "optimiser": grid_comparison(), "ci": ci_runs()}
 
 
 # --- figures against targets ------------------------------------------------------------------
@@ -218,11 +218,10 @@ def render(rows):
     return "\n".join(out) + "\n"
 
 
-def write(ci_minutes=None, cores=None):
-    """Measure, write reports/unmet.md and return its text; `ci_minutes` on `cores` is the CI run
-    that has just ended (tests/run.py)."""
+def write():
+    """Measure, write reports/unmet.md and return its text."""
     figures = targets()
-    text = render(rows(figures, measure(figures, ci_minutes, cores)))
+    text = render(rows(figures, measure(figures)))
     write_atomic(UNMET, text)
     return text
 

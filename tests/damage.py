@@ -7,6 +7,7 @@ import yaml
 
 from cavetta.tools import ROOT
 
+WORKERS = len(os.sched_getaffinity(0))   # one per core this process may use
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
 
 
@@ -18,7 +19,7 @@ def each(test, kind, check):
     """`check(cell)` on every cell of `kind`, as many at a time as this process has cores
     (threads: the work is in the tools' subprocesses); each cell's outcome, its failed
     assertion or error, is reported in its own subTest of `test`."""
-    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         done = {c: pool.submit(check, c) for c in cells(kind)}
     for c, future in done.items():
         with test.subTest(cell=c):
@@ -28,5 +29,5 @@ def each(test, kind, check):
 def in_processes(fn, kind):
     """`fn(cell)` on every cell of `kind` in processes, for Python work (the router) that
     threads would run one at a time: {cell: future}, all done; a check reads its cell's."""
-    with ProcessPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+    with ProcessPoolExecutor(WORKERS) as pool:
         return {c: pool.submit(fn, c) for c in cells(kind)}

@@ -93,8 +93,8 @@ def passed(res):
 
 
 def record(res, tests_s):
-    """This run's wall times by stage and outcome (build/ci, never committed); returns the
-    run's cores and minutes in all, for the unmet list's CI row."""
+    """This run's wall times by stage and outcome (build/ci, never committed; the unmet list's
+    CI row reads them)."""
     def number(path, key=None):
         if not path.is_file():
             return None
@@ -106,8 +106,6 @@ def record(res, tests_s):
            "passed": n["pass"], "failed": n["fail"], "skipped": n["skip"]}
     (BUILD / "ci").mkdir(parents=True, exist_ok=True)
     (BUILD / "ci" / f"run-{cores}cores.json").write_text(json.dumps(run, indent=1) + "\n")
-    stages = [run[k] for k in ("library_s", "block_s", "tests_s")]
-    return cores, (sum(stages) / 60 if None not in stages else None)
 
 
 def main():
@@ -116,8 +114,8 @@ def main():
     runner = unittest.TextTestRunner(verbosity=2, resultclass=Recorder, stream=sys.stdout)
     res = runner.run(suite)
     print(summary(res), flush=True)
-    cores, minutes = record(res, time.time() - t0)
-    unmet.write(ci_minutes=minutes, cores=cores)
+    record(res, time.time() - t0)
+    unmet.write()
     return 0 if passed(res) else 1
 
 

@@ -67,7 +67,7 @@ class RouteLimit(unittest.TestCase):
 
     def test_clean_at_the_limit_passes(self):
         n = block.route_limit()
-        self.assertEqual(self.iterations([9] * (n - 1) + [0]), (n, 0))
+        self.assertEqual(self.iterations([9] * (n - 1) + [0]), n)
 
     def test_one_violation_left_at_the_limit_fails(self):
         n = block.route_limit()

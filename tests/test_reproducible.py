@@ -3,6 +3,7 @@ different path length by callers with different HOMEs, gives the same bytes.
 (dmn_nor3_kj: one of its RC capacitances once came out 0.52975f or 0.52974f depending on
 the caller's HOME.)"""
 import difflib
+import os
 import shutil
 import subprocess
 import sys
@@ -22,7 +23,7 @@ def extract_in(build, home):
     (build / "cdl").mkdir()
     shutil.copy(BUILD / "gds" / f"{CELL}.gds", build / "gds")
     shutil.copy(BUILD / "cdl" / f"{CELL}.cdl", build / "cdl")
-    env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(home),
+    env = {"PATH": os.environ["PATH"], "HOME": str(home),
            "CAVETTA_BUILD": str(build),
            "PDK_ROOT": str(pdk_root().parent), "FLOW_HOME": str(flow_home())}
     p = subprocess.run([sys.executable, "-m", "cavetta", "extract", "--cell", CELL], cwd=ROOT, env=env,

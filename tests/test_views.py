@@ -3,7 +3,6 @@ shapes, OpenROAD reads the LEF and OpenSTA the Liberty cleanly, and one Liberty 
 cell agrees with a fresh simulation. Each check is proven by a planted fault."""
 import difflib
 import json
-import os
 import re
 import subprocess
 import sys
@@ -79,15 +78,16 @@ class LefChecks(unittest.TestCase):
 
     def test_moved_pin_is_caught(self):
         text = (LIB / "cavetta.lef").read_text()
-        for c in damage.cells("lef_pin_moved"):
-            with self.subTest(cell=c):
-                macro = text[text.index(f"MACRO {c}\n"):]
-                start = macro.index("  PIN CLK")
-                m = re.search(r"RECT ([\d.]+) ", macro[start:])
-                x = float(m.group(1))
-                pos = text.index(f"MACRO {c}\n") + start + m.start(1)
-                moved = text[:pos] + f"{x + 0.1:.3f}" + text[pos + len(m.group(1)):]
-                self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
+
+        def check(c):
+            macro = text[text.index(f"MACRO {c}\n"):]
+            start = macro.index("  PIN CLK")
+            m = re.search(r"RECT ([\d.]+) ", macro[start:])
+            x = float(m.group(1))
+            pos = text.index(f"MACRO {c}\n") + start + m.start(1)
+            moved = text[:pos] + f"{x + 0.1:.3f}" + text[pos + len(m.group(1)):]
+            self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
+        damage.each(self, "lef_pin_moved", check)
 
     def test_openroad_reads_lef_without_warnings(self):
         self.assertEqual(openroad_lef_messages(LIB / "cavetta.lef"), [])
@@ -114,7 +114,7 @@ class LibertyChecks(unittest.TestCase):
 
         def check(c):
             return liberty.check_arc(text, c, "tt", BUILD / "ext" / c / f"{c}_rc.spice")
-        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        with ThreadPoolExecutor(damage.WORKERS) as pool:
             problems = [p for ps in pool.map(check, CELLS) for p in ps]
         self.assertEqual(problems, [])
 
@@ -172,16 +172,17 @@ class StaticComparison(unittest.TestCase):
 
     def test_planted_clk_cap_change_is_seen(self):
         ours, kit = compare.libraries()
-        for c in damage.cells("static_report"):
-            with self.subTest(cell=c):
-                cap = liberty.read_clk_arc(ours.text, c)[0]
-                at = ours.text.index(f"capacitance : {liberty.num(cap)};",
-                                     ours.text.index('pin ("CLK")', ours.text.index(f'cell ("{c}")')))
-                bad = compare.Library(ours.text[:at] + f"capacitance : {liberty.num(cap / 2)};"
-                                      + ours.text[at + len(f"capacitance : {liberty.num(cap)};"):])
-                diff = committed_diff(ROOT / "reports" / "static.md", compare.render(bad, kit, CELLS))
-                self.assertTrue(diff)
-                self.assertTrue(all(c in line for line in diff[2:] if line[:1] in "+-"), diff)
+
+        def check(c):
+            cap = liberty.read_clk_arc(ours.text, c)[0]
+            at = ours.text.index(f"capacitance : {liberty.num(cap)};",
+                                 ours.text.index('pin ("CLK")', ours.text.index(f'cell ("{c}")')))
+            bad = compare.Library(ours.text[:at] + f"capacitance : {liberty.num(cap / 2)};"
+                                  + ours.text[at + len(f"capacitance : {liberty.num(cap)};"):])
+            diff = committed_diff(ROOT / "reports" / "static.md", compare.render(bad, kit, CELLS))
+            self.assertTrue(diff)
+            self.assertTrue(all(c in line for line in diff[2:] if line[:1] in "+-"), diff)
+        damage.each(self, "static_report", check)
 
     def test_reader_agrees_with_opensta(self):
         ours, kit = compare.libraries()
@@ -230,7 +231,7 @@ class Reproducible(unittest.TestCase):
     def test_rebuild_is_byte_identical(self):
         cells = damage.cells("rebuild")
         second = BUILD / "rebuild"
-        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        with ThreadPoolExecutor(damage.WORKERS) as pool:
             list(pool.map(lambda c: rebuild(c, second), cells))
         for c in cells:
             first, again = view_bytes(c, BUILD), view_bytes(c, second)

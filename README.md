@@ -228,8 +228,8 @@ compares them with the spec, so a number changed on either side fails). Sources:
 `build/results/<cell>.json` and the cell count of `data/cells.yaml` against 48; delay, input
 and CLK capacitance, quiet-cycle clock energy and area from `compare.py` (our tt Liberty and the
 kit's at 0.1 ns, 5 fF); noise widths from `reports/margins.json` (tt, ss); the grid table of
-`reports/optimise.md`; CI minutes from `build/ci/run-<n>cores.json` or `unmet.write(ci_minutes,
-cores)` at the end of a run. The Liberty check against an independent simulation (R23) and the
+`reports/optimise.md`; CI minutes from `build/ci/run-<n>cores.json`, which `tests/run.py`
+writes at the end of a run before the list. The Liberty check against an independent simulation (R23) and the
 abutted block have no measurement yet. `make release` refuses, printing the list, while it holds
 a row (`UNMET=FILE` checks another copy).
 
