@@ -97,8 +97,8 @@ def main(argv=None):
                 if not ok:
                     return 1
             elif a.command == "sim":
-                netlist = a.netlist or extract.extract(name, a.gds)["rc"]
-                sim.main_sim(name, netlist)
+                netlists = {c: a.netlist for c in sim.CORNERS} if a.netlist else extract.extract(name, a.gds)["rc"]
+                sim.main_sim(name, netlists)
     except CavettaError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import sim, tech, topology
+from .verify import extract
 from .tools import BUILD, CavettaError, progress, run, write_atomic
 
 N_INDEX = 7
@@ -273,14 +274,15 @@ def characterise(cell_name, netlist, corner):
 
 
 def run_cell(cell_name):
-    """Both corners in parallel, one ngspice session each; writes build/char/<cell>.json."""
+    """Every corner in parallel, one ngspice session each; writes build/char/<cell>.json."""
     t0 = time.time()
     progress(cell_name, "characterise", t0)
-    netlist = BUILD / "ext" / cell_name / f"{cell_name}_rc.spice"
-    if not netlist.is_file():
-        raise CavettaError(cell_name, "characterise", "magic", f"no extracted netlist {netlist}")
-    with ThreadPoolExecutor(2) as pool:
-        out = dict(zip(sim.CORNERS, pool.map(lambda c: characterise(cell_name, netlist, c), sim.CORNERS)))
+    netlists = {c: extract.rc_path(cell_name, c) for c in sim.CORNERS}   # each with its corner's style (R19)
+    for netlist in netlists.values():
+        if not netlist.is_file():
+            raise CavettaError(cell_name, "characterise", "magic", f"no extracted netlist {netlist}")
+    with ThreadPoolExecutor(len(netlists)) as pool:
+        out = dict(zip(netlists, pool.map(lambda c: characterise(cell_name, netlists[c], c), netlists)))
     write_atomic(BUILD / "char" / f"{cell_name}.json", json.dumps(out, indent=1, sort_keys=True) + "\n")
     progress(cell_name, "characterised", t0)
     return out

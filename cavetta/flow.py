@@ -68,7 +68,7 @@ def run_cell(name):
                       "eval_vector": r["delays"]["eval_vector"],
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}
-    res["noise_ps"] = stage("noise", lambda: noise_test(name, paths["rc"]))
+    res["noise_ps"] = stage("noise", lambda: noise_test(name, paths["rc"]["tt"]))
     res["times_s"] = times
     write_atomic(BUILD / "results" / f"{name}.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
     progress(name, "done", t0)

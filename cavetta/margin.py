@@ -118,10 +118,11 @@ def variant_stamp():
 def build_variant(name, s):
     """Layout, extraction and LVS of `name` rebuilt with keeper knob s, in its own build
     folder (CAVETTA_BUILD) so the library's outputs are never touched; rebuilt when the
-    layout sources changed (stamp). Returns the RC netlist."""
+    layout sources changed (stamp). Returns its RC netlists {corner: path}."""
+    from .verify import extract
     root = WORK / "variants" / f"{name}_s{s:g}"
-    rc, stamp = root / "ext" / name / f"{name}_rc.spice", root / "stamp"
-    if not (rc.is_file() and stamp.is_file() and stamp.read_text() == variant_stamp()):
+    rc, stamp = {c: extract.rc_path(name, c, root) for c in sim.CORNERS}, root / "stamp"
+    if not (all(p.is_file() for p in rc.values()) and stamp.is_file() and stamp.read_text() == variant_stamp()):
         run([sys.executable, "-m", "cavetta", "margin", "variant", "--cell", name, "--s", f"{s:g}"],
             name, "margin", "python", cwd=root, env_extra={"CAVETTA_BUILD": str(root), "PYTHONPATH": str(ROOT)})
         write_atomic(stamp, variant_stamp())
@@ -145,48 +146,25 @@ def variant_here(name, s):
 
 
 def library_netlist(name):
-    rc = BUILD / "ext" / name / f"{name}_rc.spice"
-    if not rc.is_file():
-        raise CavettaError(name, "margin", "cavetta", f"missing {rc}: run `make library` first")
+    """The library's RC netlists of `name`, {corner: path}."""
+    from .verify import extract
+    rc = {c: extract.rc_path(name, c) for c in sim.CORNERS}
+    if missing := [str(p) for p in rc.values() if not p.is_file()]:
+        raise CavettaError(name, "margin", "cavetta", f"missing {missing[0]}: run `make library` first")
     return rc
 
 
-MAGIC_KIT = r"""
-if {[catch {
-    gds read %(gds)s
-    load %(cell)s
-    select top cell
-    port makeall
-    extract all
-    extresist tolerance 10
-    ext2sim labels on
-    ext2sim
-    extresist all
-    ext2spice extresist on
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice subcircuit top on
-    ext2spice -o %(out)s
-} err]} { puts "CAVETTA_ERROR $err" }
-quit -noprompt
-"""
-
-
 def static_netlist(function):
-    """RC netlist of the nearest hs cell, extracted from the platform GDS into build/margin/kit
-    (for the normalisation only; nothing of it is committed)."""
-    from .verify.drc import run_magic
+    """RC netlists {corner: path} of the nearest hs cell, extracted from the platform GDS as
+    our cells are (each corner's style, each capacitance once) into build/margin/kit (for
+    the normalisation only; nothing of it is committed)."""
+    from .verify import extract
     cell = f"sky130_fd_sc_hs__{STATIC[function]}"
-    out = WORK / "kit" / cell / f"{cell}_rc.spice"
-    if not out.is_file():
-        work = out.parent / "work"
-        work.mkdir(parents=True, exist_ok=True)
-        gds = flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
-        run_magic(cell, "margin", MAGIC_KIT % {"gds": gds, "cell": cell, "out": work / "rc.spice"},
-                  work / "extract.tcl")
-        # Magic marks caps to its substrate node with a comment ngspice cannot parse
-        write_atomic(out, (work / "rc.spice").read_text().replace(" **FLOATING", ""))
-    return out
+    root = WORK / "kit"
+    rc = {c: extract.rc_path(cell, c, root) for c in sim.CORNERS}
+    if not all(p.is_file() for p in rc.values()):
+        extract.extract(cell, flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds", root)
+    return rc
 
 
 def measure_static(function, corners):
@@ -200,7 +178,7 @@ def measure_static(function, corners):
         with open(path.with_suffix(".lock"), "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             if not path.is_file():
-                net = static_netlist(function)
+                net = static_netlist(function)[c]
                 cell = subckt(net)[0]
                 write_atomic(path, json.dumps({"cell": cell, "noise_ps": noise_margin(cell, net, c),
                                                "crosstalk": crosstalk_margin(cell, net, c)}) + "\n")
@@ -210,22 +188,23 @@ def measure_static(function, corners):
 
 
 # --- one cell over s -----------------------------------------------------------------------
-def measure(name, netlist, corners, stronger):
-    """Every margin of one netlist of `name`, and, for a variant with a `stronger` keeper than
-    the library's, whether it still functions (the function sim on it: a jam latch can be
-    too strong to evaluate). A weaker keeper only helps the evaluate network; the library
-    netlist's function sims are the cell flow's."""
+def measure(name, netlists, corners, stronger):
+    """Every margin of `name` on its RC netlists ({corner: path}, each corner on its own),
+    and, for a variant with a `stronger` keeper than the library's, whether it still
+    functions (the function sim on it: a jam latch can be too strong to evaluate). A weaker
+    keeper only helps the evaluate network; the library netlist's function sims are the
+    cell flow's. The hold test at 125 C runs with each corner's models on its netlist."""
     res = {}
     if stronger:
-        res["function"] = {c: sim.run_cell(name, netlist, c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlist)}")
+        res["function"] = {c: sim.run_cell(name, netlists[c], c, wd=WORK / "runs" / f"func_{name}_{c}_{digest(netlists[c])}")
                            ["function_ok"] for c in corners}
         if not all(res["function"].values()):
             return res            # a keeper too strong to evaluate: no margins to speak of
-    res["noise_ps"] = {c: noise_margin(name, netlist, c) for c in corners}
-    res["crosstalk"] = {c: crosstalk_margin(name, netlist, c) for c in corners}
+    res["noise_ps"] = {c: noise_margin(name, netlists[c], c) for c in corners}
+    res["crosstalk"] = {c: crosstalk_margin(name, netlists[c], c) for c in corners}
     if topology.split_name(name)[1] == "kc":
-        res["hysteresis_v"] = {c: hysteresis(name, netlist, c) for c in corners}
-    res["hold_s"] = {c: hold_time(name, netlist, c) for c in corners}
+        res["hysteresis_v"] = {c: hysteresis(name, netlists[c], c) for c in corners}
+    res["hold_s"] = {c: hold_time(name, netlists[c], c) for c in corners}
     return res
 
 
@@ -447,7 +426,7 @@ def main(test, cells, s, reduced):
     elif test in BENCHES or test == "hold":
         for c in cells:
             for k in (HOLD_CORNERS if test == "hold" else sim.CORNERS):
-                print(c, test, k, (hold_time if test == "hold" else BENCHES[test])(c, library_netlist(c), k))
+                print(c, test, k, (hold_time if test == "hold" else BENCHES[test])(c, library_netlist(c)[k], k))
     else:
         for c, r in sweep(cells, reduced).items():
             for sk, p in r["points"].items():

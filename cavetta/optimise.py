@@ -80,13 +80,13 @@ def evaluate_here(name, knobs):
     ok, summary = lvs.lvs(name)
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:300])
-    r = sim.run_cell(name, paths["rc"], "tt")
-    gate = sim.run_cell(name, paths["rc"], "ss")   # a gate only: the ss models must accept it
+    r = sim.run_cell(name, paths["rc"]["tt"], "tt")
+    gate = sim.run_cell(name, paths["rc"]["ss"], "ss")   # a gate only: the ss models must accept it
     for corner, res in (("tt", r), ("ss", gate)):
         if not res["function_ok"]:
             bad = next(v for v in res["vectors"] if not v["ok"])
             raise CavettaError(name, "sim", "ngspice", f"{corner}: vector {bad['index']}: {bad['reason']}")
-    return figures(r, width, noise.noise_margin(name, paths["rc"], "tt"))
+    return figures(r, width, noise.noise_margin(name, paths["rc"]["tt"], "tt"))
 
 
 def figures(r, width, noise_ps):

@@ -7,11 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 from . import topology
-from .tools import BUILD, CavettaError, pdk_root, run, write_atomic
+from .tools import BUILD, ROOT, CavettaError, pdk_root, run, write_atomic
 
-CORNERS = {"tt": ("tt", 25.0, 1.8), "ss": ("ss", 100.0, 1.6)}
+SIGNOFF = yaml.safe_load((ROOT / "data" / "signoff.yaml").read_text())   # R18, R19
+# corner -> (models, temperature, VDD), in the order of data/signoff.yaml
+CORNERS = {k: (c["models"], float(c["temp_c"]), float(c["vdd"])) for k, c in SIGNOFF["corners"].items()}
 PERIOD = 2e-9        # CLK low (precharge) first half, high (evaluate) second half
 SLEW = 50e-12        # 0-100 % ramp of CLK and inputs
 SAMPLE = 20e-12      # samples taken this long before the end of each phase
@@ -209,12 +212,12 @@ def run_cell(cell_name, netlist_path, corner, load_ff=5.0, probe=None, wd=None):
             "clk_cap_ff": m["qclk"] / vdd * 1e15, "wall_s": time.time() - t_start}
 
 
-def main_sim(cell, netlist, corners=("tt", "ss")):
-    """Run every corner (in parallel), then the Verilog check;
-    print a table, return results."""
+def main_sim(cell, netlists):
+    """Run every corner of `netlists` ({corner: its R+C netlist}) in parallel, then the
+    Verilog check; print a table, return results."""
     from . import verilog
-    with ThreadPoolExecutor(len(corners)) as pool:
-        res = dict(zip(corners, pool.map(lambda c: run_cell(cell, netlist, c), corners)))
+    with ThreadPoolExecutor(len(netlists)) as pool:
+        res = dict(zip(netlists, pool.map(lambda c: run_cell(cell, netlists[c], c), netlists)))
     print(f"{cell}  corner  func  rise_ps  fall_ps  E_tog_fJ  E_qui_fJ  Eclk_fJ  Cclk_fF  wall_s")
     for c, r in res.items():
         d, e = r["delays"], r["energies"]

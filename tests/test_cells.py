@@ -113,7 +113,7 @@ class PlantedFaults(unittest.TestCase):
             ext = extract.extract(name, gds)
             self.assertFalse(lvs.lvs(name, ext["lvs"])[0], name)
             wd = check_root(name, gds) / "sim" / name      # not the library's build/sim
-            self.assertFalse(sim.run_cell(name, ext["rc"], "tt", wd=wd)["function_ok"], name)
+            self.assertFalse(sim.run_cell(name, ext["rc"]["tt"], "tt", wd=wd)["function_ok"], name)
         damage.each(self, "inputs_swapped", check)
 
     def test_series_node_cut_caught_by_function(self):
@@ -131,7 +131,7 @@ class PlantedFaults(unittest.TestCase):
                 for p in gdstk.boolean(diff, cut, "not", layer=65, datatype=20):
                     c.add(p)
             gds = damaged(name, "cut", edit)
-            rc = extract.extract(name, gds)["rc"]
+            rc = extract.extract(name, gds)["rc"]["tt"]
             wd = check_root(name, gds) / "sim" / name
             self.assertFalse(sim.run_cell(name, rc, "tt", wd=wd)["function_ok"], name)
         damage.each(self, "series_node_cut", check)
@@ -170,14 +170,15 @@ class KeeperRemoved(unittest.TestCase):
 
     def test_keeper_removed_caught_by_noise_and_hold_tests(self):
         def check(name):
-            rc = BUILD / "ext" / name / f"{name}_rc.spice"
+            rc = margin.library_netlist(name)
             folder = BUILD / "faults" / "keeper" / name
-            bad = noise.without_keeper(rc, folder / f"{name}_rc.spice")
-            self.assertEqual(len(rc.read_text().splitlines()) - len(bad.read_text().splitlines()), 1)
-            self.assertFalse(noise.passes(flow.noise_test(name, bad, folder), NOISE_GAIN), name)
+            bad = {c: noise.without_keeper(p, folder / p.name) for c, p in rc.items()}
+            for c in rc:
+                self.assertEqual(len(rc[c].read_text().splitlines()) - len(bad[c].read_text().splitlines()), 1)
+            self.assertFalse(noise.passes(flow.noise_test(name, bad["tt"], folder), NOISE_GAIN), name)
             for corner in margin.HOLD_CORNERS:
-                self.assertEqual(margin.hold_time(name, rc, corner), math.inf, (name, corner))
-            self.assertTrue(any(margin.hold_time(name, bad, corner) < margin.HOLD_T
+                self.assertEqual(margin.hold_time(name, rc[corner], corner), math.inf, (name, corner))
+            self.assertTrue(any(margin.hold_time(name, bad[corner], corner) < margin.HOLD_T
                                 for corner in margin.HOLD_CORNERS), name)
         for corner in margin.HOLD_CORNERS.values():   # the 125 C Vth first: one bench folder each
             margin.vth(corner)

@@ -16,7 +16,7 @@ from cavetta.tools import BUILD, ROOT, CavettaError
 CELL = "dmn_nand2_kj"
 KEPT = [ROOT / "lib" / "cavetta__tt_025C_1v80.lib", ROOT / "lib" / "cavetta.lef",
         BUILD / "char" / f"{CELL}.json", BUILD / "results" / f"{CELL}.json",
-        BUILD / "gds" / f"{CELL}.gds", BUILD / "ext" / CELL / f"{CELL}_rc.spice"]
+        BUILD / "gds" / f"{CELL}.gds", *(BUILD / "ext" / CELL).glob(f"{CELL}_rc_*.spice")]
 
 
 def digest():

@@ -11,7 +11,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from cavetta import sim
 from cavetta.tools import BUILD, ROOT, flow_home, pdk_root
+from cavetta.verify import extract
 
 CELL = "dmn_nor3_kj"
 
@@ -51,14 +53,14 @@ class Extraction(unittest.TestCase):
             long.mkdir(parents=True)     # (Magic given HOME as is: its last digits differ)
             one = extract_in(d / "b", short)
             two = extract_in(d / "another" / "build-folder-of-a-longer-path", long)
-        self.assertEqual(sorted(one), [f"{CELL}.spice", f"{CELL}_rc.spice"])
+        self.assertEqual(sorted(one), [f"{CELL}.spice", *(f"{CELL}_rc_{c}.spice" for c in sorted(sim.CORNERS))])
         self.assertEqual(differences(one, two), [])
         library = {f.name: f.read_bytes() for f in sorted((BUILD / "ext" / CELL).glob("*.spice"))}
         self.assertEqual(differences(one, library), [])
 
     def test_a_last_digit_is_caught(self):
         """The comparison sees one capacitance changed in its last digit."""
-        rc = (BUILD / "ext" / CELL / f"{CELL}_rc.spice").read_bytes()
+        rc = extract.rc_path(CELL, "tt").read_bytes()
         cap = next(l for l in rc.decode().splitlines() if l.startswith("C") and l.endswith("f"))
         value = cap.split()[-1]
         bumped = value[:-2] + str((int(value[-2]) + 1) % 10) + "f"

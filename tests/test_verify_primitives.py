@@ -71,12 +71,16 @@ class VerifyPrimitives(unittest.TestCase):
 
     def test_extract_and_lvs(self):
         paths = timed("extract", extract.extract, KIT, self.gds)
-        lvs_text, rc_text = paths["lvs"].read_text(), paths["rc"].read_text()
-        for text in (lvs_text, rc_text):
+        lvs_text = paths["lvs"].read_text()
+        rc_texts = [p.read_text() for p in paths["rc"].values()]
+        self.assertEqual(len(rc_texts), 2)
+        for text in (lvs_text, *rc_texts):
             self.assertIn(f".subckt {KIT} A B Y VPWR VGND VPB VNB\n", text)
             self.assertRegex(text, r"(?m)^X\S+ .* sky130_fd_pr__nfet_01v8_lvt .*w=0\.74 l=0\.15")
-        self.assertRegex(rc_text, r"(?m)^R\d+ ")
-        self.assertRegex(rc_text, r"(?m)^C\d+ ")
+        for text in rc_texts:
+            self.assertRegex(text, r"(?m)^R\d+ ")
+            self.assertRegex(text, r"(?m)^C\d+ ")
+        self.assertNotEqual(*rc_texts)      # two styles, two sets of parasitics
 
         schem = TMP / f"{KIT}.cdl"
         schem.write_text(lvs_text)

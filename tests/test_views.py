@@ -15,6 +15,7 @@ import gdstk
 
 from cavetta import compare, tech, topology, verilog
 from cavetta.tools import BUILD, ROOT, run
+from cavetta.verify import extract
 from cavetta.views import lef, liberty
 from tests import damage
 
@@ -113,7 +114,7 @@ class LibertyChecks(unittest.TestCase):
         text = LIBS[0].read_text()
 
         def check(c):
-            return liberty.check_arc(text, c, "tt", BUILD / "ext" / c / f"{c}_rc.spice")
+            return liberty.check_arc(text, c, "tt", extract.rc_path(c, "tt"))
         with ThreadPoolExecutor(damage.WORKERS) as pool:
             problems = [p for ps in pool.map(check, CELLS) for p in ps]
         self.assertEqual(problems, [])
@@ -132,7 +133,7 @@ class LibertyChecks(unittest.TestCase):
         end = text.index("}", arc)
         halved = re.sub(r"[-\d.]+", lambda m: liberty.num(float(m.group(0)) / 2), text[arc + 25:end])
         half_delay = text[:arc + 25] + halved + text[end:]
-        netlist = BUILD / "ext" / c / f"{c}_rc.spice"
+        netlist = extract.rc_path(c, "tt")
         for name, bad in (("cap", half_cap), ("delay", half_delay)):
             problems = liberty.check_arc(bad, c, "tt", netlist, tag=f"planted_{name}")
             self.assertTrue(any(("capacitance" if name == "cap" else "rise") in p for p in problems), name)

@@ -1,40 +1,64 @@
-"""Magic extraction: an LVS netlist and an R+C parasitic netlist of one cell."""
+"""Magic extraction of one cell: an LVS netlist, and per corner an R+C netlist extracted with
+the Magic style R19 pairs with that corner (data/signoff.yaml), each capacitance once.
+
+Magic's `extresist` puts the whole capacitance of a resisted net, couplings included, on its
+sub-nodes as capacitance to the substrate, and `ext2spice` then writes the couplings between
+port nets again: Z of dmn_nand2_kj carried 3.43 fF where a C-only extraction has 2.34 fF, and
+couplings to internal nets (X-Z, 0.81 fF) were lost as couplings. So each style is
+extracted twice in one Magic session, C-only (no R, cthresh 0: Magic's own per-net totals,
+each capacitor once) and with extresist (the resistor network), and `single_caps` keeps the
+resistors and devices of the second and the capacitors of the first: a net's capacitance to
+the substrate is spread over its sub-nodes in proportion to extresist's sub-node
+capacitances (where the net's geometry lies), each coupling is one capacitor between one
+node of each net (the net's port node, else its largest sub-node)."""
 import re
 import shutil
+from collections import Counter, defaultdict
+from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
 
+from cavetta import sim
 from cavetta.tools import BUILD, check_root, CavettaError, atomic_path
 from cavetta.verify.drc import cell_gds, run_magic
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 PIN_LAYERS = {(67, 5), (68, 5), (64, 5), (64, 59)}
+STYLES = {k: c["extract_style"] for k, c in sim.SIGNOFF["corners"].items()}   # R19
+NOMINAL = next(iter(STYLES))     # the corner whose extraction also gives the LVS netlist
 
 MAGIC_EXT = r"""
 if {[catch {
-    gds read %(gds)s
-    if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {error "no cell %(cell)s in %(gds)s"}
+    gds read in.gds
+    if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {error "no cell %(cell)s in in.gds"}
     load %(cell)s
-    flatten %(flat)s
-    load %(flat)s
+    flatten %(cell)s_flat
+    load %(cell)s_flat
     select top cell
     port makeall
+    extract style %(style)s
     extract all
     ext2spice lvs
-    ext2spice -o %(lvs)s
+    ext2spice -o lvs.spice
+    ext2spice cthresh 0
+    ext2spice -o c.spice
     ext2sim labels on
     ext2sim
     extresist tolerance 10
     extresist all
     ext2spice extresist on
-    ext2spice cthresh 0
     ext2spice rthresh 0
-    ext2spice -o %(rc)s
+    ext2spice -o rc.spice
 } err]} {
     puts "CAVETTA_ERROR $err"
 }
 quit -noprompt
 """
+
+
+def rc_path(cell, corner, root=None):
+    """The R+C netlist of `cell` for `corner` (extracted with that corner's style)."""
+    return (root or BUILD) / "ext" / cell / f"{cell}_rc_{corner}.spice"
 
 
 def pin_names(cell, gds):
@@ -55,45 +79,118 @@ def port_order(cell, ports):
     return sorted(p for p in ports if p not in RAILS) + [r for r in RAILS if r in ports]
 
 
-def _fix(cell, path, pins):
-    """Rename the flattened subckt to `cell`, reorder its ports, check pins and devices."""
-    text = path.read_text() if path.is_file() else ""
+def _fix(cell, text, pins, what):
+    """`text` with its flattened subckt renamed to `cell` and its ports reordered; checks
+    pins and devices."""
     heads = re.findall(r"^\.subckt\s+(\S+)(.*)$", text, re.M)
     if len(heads) != 1 or not re.search(r"^X\S*\s.*sky130_fd_pr__", text, re.M):
-        raise CavettaError(cell, "extract", "magic", f"{path.name}: expected one subckt with devices")
+        raise CavettaError(cell, "extract", "magic", f"{what}: expected one subckt with devices")
     ports = heads[0][1].split()
     if missing := pins - set(ports):
-        raise CavettaError(cell, "extract", "magic", f"pins not extracted as ports: {sorted(missing)}")
-    text = re.sub(r"^\.subckt\s.*$", f".subckt {cell} {' '.join(port_order(cell, ports))}",
+        raise CavettaError(cell, "extract", "magic", f"{what}: pins not extracted as ports: {sorted(missing)}")
+    return re.sub(r"^\.subckt\s.*$", f".subckt {cell} {' '.join(port_order(cell, ports))}",
                   text, count=1, flags=re.M)
-    path.write_text(canonical_caps(text))
 
 
-def canonical_caps(text):
-    """Magic writes coupling capacitors in hash order; sort and renumber them so that a
-    rebuild gives the same netlist (and ngspice the same numbers to the last digit)."""
-    lines = text.splitlines()
-    idx = [i for i, l in enumerate(lines) if re.match(r"C\d+\s", l)]
-    caps = sorted(lines[i].split(None, 1)[1] for i in idx)
-    for k, (i, body) in enumerate(zip(idx, caps)):
-        lines[i] = f"C{k} {body}"
-    return "\n".join(lines) + "\n"
+def capacitors(text):
+    """(node, node, fF) of every capacitor line of a Magic netlist (comments dropped)."""
+    out = []
+    for line in text.splitlines():
+        f = line.split("**")[0].split()
+        if len(f) >= 4 and re.fullmatch(r"C\d+", f[0]):
+            v = f[3]
+            out.append((f[1], f[2], float(v[:-1]) if v.endswith("f") else float(v) * 1e15))
+    return out
 
 
-def extract(cell, gds=None):
-    """Write build/ext/<cell>/<cell>.spice (LVS) and <cell>_rc.spice (R+C); return their paths."""
-    gds = cell_gds(cell, gds)
-    out = check_root(cell, gds) / "ext" / cell
+def net_of(node):
+    """The net of an extresist node (Z.n1, a_263_74.t0) or of a C-only node (a_263_74#)."""
+    return re.sub(r"\.[nt]\d+$", "", node).removesuffix("#")
+
+
+def substrate(raw_caps):
+    """The node extresist hangs its sub-node capacitances on (the substrate, VNB)."""
+    ends = Counter(b if net_of(a) != a else a for a, b, _ in raw_caps if (net_of(a) != a) != (net_of(b) != b))
+    if not ends:
+        raise CavettaError("-", "extract", "magic", "no sub-node capacitance in the R+C netlist")
+    return ends.most_common(1)[0][0]
+
+
+def single_caps(rc_text, c_text):
+    """The extresist netlist `rc_text` with its capacitors replaced by those of the C-only
+    netlist `c_text` (module docstring): every capacitor once, per net the C-only total."""
+    raw = capacitors(rc_text)
+    sub = substrate(raw)
+    weight = defaultdict(float)            # node -> its extresist capacitance to the substrate
+    nodes = defaultdict(set)               # net -> its nodes in the R+C netlist
+    for line in rc_text.splitlines():
+        f = line.split()
+        if f and f[0][0] in "RX":
+            for n in f[1:3] if f[0][0] == "R" else f[1:5]:
+                nodes[net_of(n)].add(n)
+    for a, b, c in raw:
+        for n, other in ((a, b), (b, a)):
+            nodes[net_of(n)].add(n)
+            if other == sub:
+                weight[n] += c
+
+    def anchor(net, name):
+        own = nodes.get(net)
+        if not own:
+            return name                        # a net without devices or resistors
+        return net if net in own else max(sorted(own), key=lambda n: weight[n])
+
+    caps = []
+    for a, b, c in capacitors(c_text):
+        if c == 0:
+            continue
+        if sub in (a, b):
+            n = b if a == sub else a
+            own = sorted(nodes.get(net_of(n), ()))
+            total = sum(weight[k] for k in own)
+            if total > 0:
+                caps += [(k, sub, c * weight[k] / total) for k in own if weight[k] > 0]
+                continue
+            caps.append((anchor(net_of(n), n), sub, c))
+        else:
+            caps.append((anchor(net_of(a), a), anchor(net_of(b), b), c))
+    if missing := {net_of(a) for a, b, _ in raw} - {net_of(n) for a, b, _ in caps for n in (a, b)} - {net_of(sub)}:
+        raise CavettaError("-", "extract", "magic", f"nets of the R+C netlist absent from the C-only one: {sorted(missing)}")
+    body = [l for l in rc_text.splitlines() if not re.match(r"C\d+\s", l)]
+    end = max(i for i, l in enumerate(body) if l.strip().lower() == ".ends")
+    lines = [f"C{k} {a} {b} {c:.6g}f" for k, (a, b, c) in enumerate(sorted(caps))]
+    return "\n".join(body[:end] + lines + body[end:]) + "\n"
+
+
+def _extract_corner(cell, gds, out, corner, pins):
+    """One Magic session in `corner`'s style; writes the R+C netlist (and, for the nominal
+    corner, the LVS netlist)."""
     work = out / "work"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    paths = {"lvs": out / f"{cell}.spice", "rc": out / f"{cell}_rc.spice"}
-    pins = pin_names(cell, gds)
-    with atomic_path(paths["lvs"]) as lvs, atomic_path(paths["rc"]) as rc:
+    script = MAGIC_EXT % {"cell": cell, "style": STYLES[corner]}
+    with atomic_path(work / f"lvs_{corner}.spice") as lvs, atomic_path(work / f"c_{corner}.spice") as c, \
+            atomic_path(work / f"rcraw_{corner}.spice") as rc:
         # file names relative to Magic's folder: the same script wherever the build lies
-        run_magic(cell, "extract", MAGIC_EXT % {"gds": "in.gds", "cell": cell, "flat": f"{cell}_flat",
-                                                "lvs": "lvs.spice", "rc": "rc.spice"}, work / "extract.tcl",
-                  inputs={"in.gds": gds}, outputs={"lvs.spice": lvs, "rc.spice": rc})
-        _fix(cell, lvs, pins)
-        _fix(cell, rc, pins)
-    return paths
+        run_magic(cell, "extract", script, work / f"extract_{corner}.tcl", inputs={"in.gds": gds},
+                  outputs={"lvs.spice": lvs, "c.spice": c, "rc.spice": rc})
+        texts = {k: p.read_text() if p.is_file() else "" for k, p in (("lvs", lvs), ("c", c), ("rc", rc))}
+    fixed = {k: _fix(cell, t, pins, f"{k} netlist ({STYLES[corner]})") for k, t in texts.items()}
+    with atomic_path(rc_path(cell, corner, out.parent.parent)) as tmp:
+        tmp.write_text(single_caps(fixed["rc"], fixed["c"]))
+    if corner == NOMINAL:
+        with atomic_path(out / f"{cell}.spice") as tmp:
+            tmp.write_text(fixed["lvs"])
+
+
+def extract(cell, gds=None, root=None):
+    """Write <root>/ext/<cell>/<cell>.spice (LVS) and <cell>_rc_<corner>.spice per corner
+    (R+C, one Magic session per corner, in parallel); return {"lvs": path, "rc": {corner: path}}.
+    `root`: build/ for the cell's own GDS, else beside `gds` (tools.check_root)."""
+    gds = cell_gds(cell, gds)
+    root = root or check_root(cell, gds)
+    out = root / "ext" / cell
+    shutil.rmtree(out / "work", ignore_errors=True)
+    (out / "work").mkdir(parents=True)
+    pins = pin_names(cell, gds)
+    with ThreadPoolExecutor(len(STYLES)) as pool:
+        list(pool.map(lambda c: _extract_corner(cell, gds, out, c, pins), STYLES))
+    return {"lvs": out / f"{cell}.spice", "rc": {c: rc_path(cell, c, root) for c in STYLES}}
