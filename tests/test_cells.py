@@ -1,12 +1,16 @@
 """Single cells: the built library passes every gate, and each planted fault is caught."""
 import json
 import math
+import re
 import unittest
+from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 
 import gdstk
 
 from cavetta import flow, layout, margin, noise, optimise, sim, tech, topology
-from cavetta.tools import BUILD, CavettaError, check_root
+from cavetta.tools import BUILD, ROOT, CavettaError, check_root
 from cavetta.verify import drc, extract, lvs, rails, xor
 from tests import damage
 
@@ -183,6 +187,102 @@ class KeeperRemoved(unittest.TestCase):
         for corner in margin.HOLD_CORNERS.values():   # the 125 C Vth first: one bench folder each
             margin.vth(corner)
         damage.each(self, "keeper_removed", check)
+
+
+C_ONLY = (ROOT / "tests" / "cases" / "c_only.tcl").read_text()
+SUBSTRATE = "VNB"          # the cells' substrate net (pwell pin), where ground capacitance ends
+CAP_TOLERANCE = 0.02       # per-net totals and couplings against the C-only extraction
+
+
+@lru_cache(None)
+def c_only(name, corner):
+    """A C-only Magic extraction of the cell's GDS in `corner`'s style (tests/cases/c_only.tcl)."""
+    out = BUILD / "tests" / "c_only" / f"{name}_{corner}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drc.run_magic(name, "test c-only", C_ONLY % {"cell": name, "style": sim.SIGNOFF["corners"][corner]["extract_style"]},
+                  out.with_suffix(".tcl"), inputs={"in.gds": BUILD / "gds" / f"{name}.gds"}, outputs={"c.spice": out})
+    return out.read_text()
+
+
+def node_net(node):
+    """The net of a node: extresist's sub-nodes (Z.n1, a_263_74.t0) and Magic's a_263_74# alike."""
+    return re.sub(r"\.[nt]\d+$", "", node).rstrip("#")
+
+
+def capacitances(text):
+    """{net pair (frozenset): [each capacitor between them, fF]}."""
+    out = defaultdict(list)
+    for line in text.splitlines():
+        f = line.split("**")[0].split()
+        if len(f) >= 4 and re.fullmatch(r"C\d+", f[0]) and node_net(f[1]) != node_net(f[2]):
+            v = f[3]
+            out[frozenset((node_net(f[1]), node_net(f[2])))].append(float(v[:-1]) if v.endswith("f") else float(v) * 1e15)
+    return out
+
+
+def cap_problems(rc_text, ref_text):
+    """Where an R+C netlist's capacitances differ from the C-only reference's: a net's total
+    (ground and couplings) or a coupling beyond CAP_TOLERANCE, a coupling written twice."""
+    rc, ref = capacitances(rc_text), capacitances(ref_text)
+
+    def totals(caps):
+        out = defaultdict(float)
+        for pair, values in caps.items():
+            for net in pair:
+                out[net] += sum(values)
+        return out
+    problems = []
+    got, want = totals(rc), totals(ref)
+    for net in sorted(set(got) | set(want)):
+        if abs(got[net] - want[net]) > CAP_TOLERANCE * want[net]:
+            problems.append(f"{net}: {got[net]:.4f} fF in all, C-only {want[net]:.4f} fF")
+    for pair in sorted(set(rc) | set(ref), key=sorted):
+        if SUBSTRATE in pair:
+            continue
+        a, b = sorted(pair)
+        if len(rc.get(pair, [])) > 1:
+            problems.append(f"{a}-{b}: {len(rc[pair])} coupling capacitors")
+        if abs(sum(rc.get(pair, [])) - sum(ref.get(pair, []))) > CAP_TOLERANCE * sum(ref.get(pair, [])):
+            problems.append(f"{a}-{b}: coupling {sum(rc.get(pair, [])):.4f} fF, C-only {sum(ref.get(pair, [])):.4f} fF")
+    return problems
+
+
+def grown(text, net, share):
+    """`text` with `net`'s largest coupling grown so that the net's total grows by `share`."""
+    caps = [(l, l.split()) for l in text.splitlines() if re.match(r"C\d+\s", l)]
+    total = sum(float(f[3][:-1]) for _, f in caps if net in map(node_net, f[1:3]))
+    line, f = max(((l, f) for l, f in caps if net in map(node_net, f[1:3]) and SUBSTRATE not in map(node_net, f[1:3])),
+                  key=lambda lf: float(lf[1][3][:-1]))
+    return text.replace(line + "\n", f"{f[0]} {f[1]} {f[2]} {float(f[3][:-1]) + share * total:.6g}f\n", 1)
+
+
+class SingleCaps(unittest.TestCase):
+    """Issue 15: each R+C netlist (every cell, every corner's style) counts every capacitor
+    once: per net the total of a C-only extraction of the same GDS within 2 %, each coupling
+    one capacitor. Magic's own extresist netlist (double-counting) and planted faults fail."""
+
+    def test_every_netlist_against_c_only(self):
+        def check(job):
+            name, corner = job
+            return [f"{name} {corner} {p}" for p in cap_problems(extract.rc_path(name, corner).read_text(),
+                                                                  c_only(name, corner))]
+        with ThreadPoolExecutor(damage.WORKERS) as pool:
+            problems = [p for ps in pool.map(check, [(c, k) for c in CELLS for k in sim.CORNERS]) for p in ps]
+        self.assertEqual(problems, [])
+
+    def test_planted_double_counts_are_caught(self):
+        def check(name):
+            rc = extract.rc_path(name, "tt").read_text()
+            ref = c_only(name, "tt")
+            raw = (extract.rc_path(name, "tt").parent / "work" / "rcraw_tt.spice").read_text()
+            self.assertTrue(cap_problems(raw, ref), f"{name}: extresist's own netlist")
+            coupling = next(l for l in rc.splitlines() if re.match(r"C\d+\s", l) and SUBSTRATE not in l.split()[1:3])
+            twice = rc.replace(coupling + "\n", coupling + "\n" + "C999999" + coupling[coupling.index(" "):] + "\n", 1)
+            self.assertTrue(any("2 coupling capacitors" in p for p in cap_problems(twice, ref)), name)
+            self.assertTrue(cap_problems(grown(rc, "Z", 0.021), ref), f"{name}: Z 2.1 % heavier")
+            self.assertEqual([p for p in cap_problems(grown(rc, "Z", 0.019), ref) if p.startswith("Z:")], [],
+                             f"{name}: Z 1.9 % heavier")
+        damage.each(self, "capacitance_doubled", check)
 
 
 if __name__ == "__main__":

@@ -30,3 +30,6 @@ liberty_halved:   {check: resim, cells: *all}            # CLK capacitance, then
 static_report:    {check: static_report, cells: *all}    # the CLK capacitance halved in reports/static.md
 static_reader:    {check: opensta, cells: *all}          # not damaged: the reader's lookups against OpenSTA's
 rebuild:          {check: views, cells: [dmn_nor3_kj, dmn_aoi22_kc]}   # not damaged: rebuilt from source, byte-identical views
+# Extraction (tests/test_cells.py SingleCaps): Magic's extresist netlist as written, one
+# coupling written twice, Z 2.1 % heavier (1.9 % passes), against a C-only extraction
+capacitance_doubled: {check: single_caps, cells: *all}

@@ -82,8 +82,33 @@ whose ss model fails its parameter check). The output inverter has fanout `t` ov
 gates plus the 5 fF reference load. lvt nfets start at W=0.42 um: the combined model
 library has no `nfet_01v8_lvt` bin below it, though R4 allows 0.36 um.
 
+## Extraction: one RC netlist per corner, each capacitance once (R19)
+Corners and the Magic style each is extracted with are data (`data/signoff.yaml`, R19):
+tt `extract style ngspice()`, ss `ngspice(hrhc)`. `verify/extract.py` runs one Magic session
+per corner (in parallel) and writes `build/ext/<cell>/<cell>_rc_<corner>.spice`; the LVS
+netlist comes from the tt session. Every simulation at a corner (function sim,
+characterisation, margins, optimiser) reads that corner's netlist.
+
+Magic's `extresist` puts the whole capacitance of a resisted net, its couplings included, on
+the net's sub-nodes as capacitance to the substrate, and `ext2spice` then writes the
+couplings between port nets a second time (Z of dmn_nand2_kj: 3.43 fF, against 2.34 fF in a
+C-only extraction), while couplings to internal nets (X-Z, 0.81 fF) are lost as couplings.
+So each session extracts twice, C-only (no R, `cthresh 0`) and with `extresist`, and the
+netlist keeps the resistors and devices of the second and the capacitors of the first: a
+net's capacitance to the substrate is spread over its sub-nodes in proportion to
+extresist's sub-node capacitances (which follow where the net's geometry lies), and each
+coupling is one capacitor between one node of each net (its port node, else its largest
+sub-node). We chose this over subtracting the couplings from the sub-node capacitances
+because extresist does not keep the couplings to internal nets at all: the X-Z coupling acts
+as a Miller capacitance on the output inverter, which a grounded capacitance would hide.
+The sub-node resistances are tens to hundreds of ohms, so where along a net a coupling sits
+moves a delay by well under a picosecond. `tests/test_cells.py` (SingleCaps) extracts each
+cell C-only again with its own script and checks every net's total (within 2 %) and that
+each coupling is one capacitor; Magic's extresist netlist as written, a coupling written
+twice and Z made 2.1 % heavier fail it (1.9 % passes).
+
 ## Checks of the simulation
-ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the Magic RC
+ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the corner's RC
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
