@@ -22,6 +22,11 @@ export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export ABC_AREA = 1
+# placement by wirelength and density alone, not by slack: with R18's SDC (uncertainty,
+# derates, input transition) the timing-driven placement moved cells so that detailed routing
+# stopped at its limit with 3 met2 violations at pins of dmn_aoi22_kc and dmn_oai22_kj
+# (the old SDC routed clean in 10); the block has ample slack at 4 ns
+export GPL_TIMING_DRIVEN = 0
 # limits by count, never by seconds (R22): the detailed router stops here, and a route
 # that still has violations then fails `make block`, naming this count
 export DETAILED_ROUTE_END_ITERATION = 20

@@ -11,6 +11,7 @@ from .verify import drc
 
 DESIGN = "cmp4"
 CONFIG = ROOT / "block" / "config.mk"
+SDC = ROOT / "block" / "cmp4.sdc"
 WORK = BUILD / "orfs"
 RESULTS = WORK / "results" / "sky130hs" / DESIGN / "base"
 LOGS = WORK / "logs" / "sky130hs" / DESIGN / "base"
@@ -58,14 +59,22 @@ def step_times():
     return out
 
 
+# R18's environment (clock uncertainty, input transition, output load, derates, max_transition):
+# the sign-off STA applies these commands of block/cmp4.sdc again after ORFS's final SDC, so
+# that they hold whatever OpenSTA's write_sdc keeps of them (it writes the derates merged, one
+# line per early/late; the clock, its propagation and the IO delays come from the final SDC).
+ENVIRONMENT = ("set_clock_uncertainty", "set_input_transition", "set_load", "set_timing_derate", "set_max_transition")
+
 STA = """read_liberty {hs}
 read_liberty {ours}
 read_verilog {v}
 link_design {d}
 read_sdc {sdc}
+# R18's environment, from {block_sdc}
+{environment}
 read_spef {spef}
-report_worst_slack -max
-report_worst_slack -min
+report_worst_slack -max -digits 3
+report_worst_slack -min -digits 3
 puts "PERIOD [get_property [get_clocks clk] period]"
 report_checks -path_delay max -through [get_cells -filter "ref_name =~ dmn_*" *] -format full_clock_expanded -digits 3
 report_checks -path_delay min -through [get_cells -filter "ref_name =~ dmn_*" *] -format full_clock_expanded -digits 3
@@ -74,12 +83,28 @@ exit
 """
 
 
+def environment(sdc_text):
+    """The lines of an SDC that set R18's environment (ENVIRONMENT), in their order."""
+    lines = [line.strip() for line in sdc_text.replace("\\\n", " ").splitlines()
+             if line.split()[:1] and line.split()[0] in ENVIRONMENT]
+    missing = [c for c in ENVIRONMENT if not any(line.split()[0] == c for line in lines)]
+    if missing:
+        raise CavettaError(DESIGN, "sta", "sdc", f"{SDC.name} has no {', '.join(missing)}")
+    return lines
+
+
+def sta_script():
+    """The sign-off STA script as run: the routed netlist, ORFS's final SDC and R18's
+    environment from block/cmp4.sdc, the SPEF of OpenRCX."""
+    return STA.format(hs=flow_home() / HS_LIB, ours=ROOT / "lib" / "cavetta__tt_025C_1v80.lib",
+                      v=RESULTS / "6_final.v", d=DESIGN, sdc=RESULTS / "6_final.sdc", block_sdc=SDC,
+                      environment="\n".join(environment(SDC.read_text())), spef=RESULTS / "6_final.spef")
+
+
 def timing():
     script = BUILD / "block" / "sta.tcl"
     script.parent.mkdir(parents=True, exist_ok=True)
-    script.write_text(STA.format(hs=flow_home() / HS_LIB, ours=ROOT / "lib" / "cavetta__tt_025C_1v80.lib",
-                                 v=RESULTS / "6_final.v", d=DESIGN, sdc=RESULTS / "6_final.sdc",
-                                 spef=RESULTS / "6_final.spef"))
+    script.write_text(sta_script())
     out = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], DESIGN, "sta", "sta", cwd=script.parent).stdout
     write_atomic(BUILD / "block" / "sta.rpt", out)
     vals = {{"max": "SETUP_WNS", "min": "HOLD_WNS"}.get(k, k): float(v)
