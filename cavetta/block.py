@@ -34,10 +34,12 @@ def route_limit():
 
 
 def route_iterations(log):
-    """Iterations run, from a detailed-route log; raises when the router stopped at its
-    iteration count with violations left (R22: limits by count)."""
+    """Iterations of the longest detailed-route pass in a log (ORFS may route a second time,
+    each pass counting from its 0th); raises when the router stopped at its iteration count
+    with violations left (R22: limits by count)."""
     text = log.read_text() if log.is_file() else ""
-    iterations = len(re.findall(r"DRT-0195\] Start \d+\w* [\w ]*iteration", text))   # 0th, 1st, ...
+    starts = re.findall(r"DRT-0195\] Start (\d+)\w* [\w ]*iteration", text)     # 0th, 1st, ...
+    iterations = max((int(n) + 1 for n in starts), default=0)
     violations = re.findall(r"Number of violations = (\d+)", text)
     if not iterations or not violations:
         raise CavettaError(DESIGN, "detailed route", "openroad", f"no iteration count in {log}")

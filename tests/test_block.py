@@ -74,6 +74,14 @@ class RouteLimit(unittest.TestCase):
         with self.assertRaisesRegex(CavettaError, rf"stopped after {n} iterations \(limit {n}\) with 1 violations"):
             self.iterations([9] * (n - 1) + [1])
 
+    def test_a_second_pass_is_not_added(self):
+        n = block.route_limit()
+        self.assertEqual(self.iterations([9] * (n - 2) + [0]), n - 1)
+        with tempfile.TemporaryDirectory() as d:
+            log = Path(d, "5_2_route.log")
+            log.write_text(route_log([9] * (n - 2) + [3]) + route_log([5, 0]))
+            self.assertEqual(block.route_iterations(log), n - 1)
+
     def test_a_log_without_iterations_fails(self):
         with self.assertRaisesRegex(CavettaError, "no iteration count"):
             self.iterations([])
