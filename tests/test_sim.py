@@ -18,7 +18,7 @@ def schematic(cell):
 
 def results(cell):
     if cell not in RESULTS:
-        RESULTS[cell] = sim.main_sim(cell, schematic(cell))
+        RESULTS[cell] = sim.main_sim(cell, dict.fromkeys(sim.CORNERS, schematic(cell)))
     return RESULTS[cell]
 
 

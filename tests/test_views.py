@@ -10,11 +10,12 @@ import tempfile
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from unittest import mock
 
 import gdstk
 
-from cavetta import compare, tech, topology, verilog
-from cavetta.tools import BUILD, ROOT, run
+from cavetta import characterise, compare, tech, topology, verilog
+from cavetta.tools import BUILD, ROOT, CavettaError, run
 from cavetta.verify import extract
 from cavetta.views import lef, liberty
 from tests import damage
@@ -137,6 +138,39 @@ class LibertyChecks(unittest.TestCase):
         for name, bad in (("cap", half_cap), ("delay", half_delay)):
             problems = liberty.check_arc(bad, c, "tt", netlist, tag=f"planted_{name}")
             self.assertTrue(any(("capacitance" if name == "cap" else "rise") in p for p in problems), name)
+
+
+class SettledEnergiesAndLimits(unittest.TestCase):
+    """The characteriser's energy windows and Z's max_capacitance (issue 15), on one cell at
+    ss (the slower corner) with the tables' corner points only. Planted: an energy window cut
+    short (the first window of the old characteriser, 20 ns/pF, never lengthened) fails as
+    unsettled, and a max_capacitance at the table's largest load fails its transition check;
+    the same short first window, lengthened in rounds, settles with every Z energy positive."""
+    CELL, CORNER = "dmn_nand2_kj", "ss"
+
+    def characterise(self, tag, **kw):
+        slews, loads = characterise.table_indices()
+        return characterise.characterise(self.CELL, extract.rc_path(self.CELL, self.CORNER), self.CORNER,
+                                         [slews[0], slews[-1]], [loads[0], loads[-1]], tag=tag, **kw)
+
+    def test_short_window_settles_in_rounds(self):
+        with mock.patch.object(characterise, "ENERGY_PER_PF", characterise.WINDOW_PER_PF):
+            d = self.characterise("short_window")
+        for key in ("z_rise_energy_pj", "z_fall_energy_pj"):
+            self.assertGreater(min(map(min, d[key])), 0, key)
+        self.assertLess(d["max_capacitance_pf"], d["loads_pf"][-1])
+        self.assertLessEqual(d["max_capacitance_tr_ns"], liberty.MAX_TRANSITION_NS)
+
+    def test_energy_window_cut_short_fails(self):
+        with mock.patch.object(characterise, "ENERGY_PER_PF", characterise.WINDOW_PER_PF):
+            with self.assertRaisesRegex(CavettaError, rf"\[{self.CELL}\] characterise \(ngspice\): "
+                                                      rf"{self.CORNER}: CLK->Z at slew .* not settled"):
+                self.characterise("window_cut_short", settle_rounds=0)
+
+    def test_max_capacitance_at_the_table_edge_fails(self):
+        edge = characterise.table_indices()[1][-1]
+        with self.assertRaisesRegex(CavettaError, f"at max_capacitance {edge:g} pF, over max_transition"):
+            self.characterise("max_capacitance_at_edge", max_capacitance_pf=edge)
 
 
 def sta_rise_delays(cells_pins, slew, load):

@@ -193,4 +193,7 @@ def extract(cell, gds=None, root=None):
     pins = pin_names(cell, gds)
     with ThreadPoolExecutor(len(STYLES)) as pool:
         list(pool.map(lambda c: _extract_corner(cell, gds, out, c, pins), STYLES))
-    return {"lvs": out / f"{cell}.spice", "rc": {c: rc_path(cell, c, root) for c in STYLES}}
+    paths = {"lvs": out / f"{cell}.spice", "rc": {c: rc_path(cell, c, root) for c in STYLES}}
+    for stale in set(out.glob("*.spice")) - {paths["lvs"], *paths["rc"].values()}:
+        stale.unlink()            # a netlist of an earlier build's naming (a corner no longer built)
+    return paths

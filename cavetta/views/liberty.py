@@ -5,6 +5,7 @@ from ..verilog import expression
 
 LIB_NAMES = {"tt": "cavetta__tt_025C_1v80", "ss": "cavetta__ss_100C_1v60"}
 PROCESS = {"tt": 1.0, "ss": 1.0}
+MAX_TRANSITION_NS = sim.SIGNOFF["library"]["max_transition_ns"]   # R18: default and every pin
 
 
 def num(v):
@@ -46,7 +47,7 @@ def header(corner, slews, loads):
   nom_process : {PROCESS[corner]:.1f};
   nom_temperature : {temp:.1f};
   nom_voltage : {vdd:.2f};
-  default_max_transition : {num(slews[-1])};
+  default_max_transition : {num(MAX_TRANSITION_NS)};
   operating_conditions ("{corner}") {{
     process : {PROCESS[corner]:.1f};
     temperature : {temp:.1f};
@@ -82,16 +83,18 @@ def cell_group(name, d):
            f"    cell_leakage_power : {num(d['leakage_nw'])};"]
     for pg, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
         out += [f"    pg_pin (\"{pg}\") {{", f"      pg_type : {kind};", f"      voltage_name : \"{pg}\";", "    }"]
-    rel = ['      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+    each_pin = [f"      max_transition : {num(MAX_TRANSITION_NS)};",   # R18, and the pin's supplies
+                '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
     out += ["    pin (\"CLK\") {", "      direction : input;", "      clock : true;",
-            f"      capacitance : {num(d['clk_cap_pf'])};"] + rel
+            f"      capacitance : {num(d['clk_cap_pf'])};"] + each_pin
     out += ["      internal_power () {"]
     out += table("rise_power", "cavetta_power_7", d["clk_quiet_rise_pj"], 8, index2=False)
     out += table("fall_power", "cavetta_power_7", d["clk_quiet_fall_pj"], 8, index2=False)
     out += ["      }", "    }"]
     for p in cell.inputs:
         v = d["inputs"][p]
-        out += [f"    pin (\"{p}\") {{", "      direction : input;", f"      capacitance : {num(v['cap_pf'])};"] + rel
+        out += [f"    pin (\"{p}\") {{", "      direction : input;",
+                f"      capacitance : {num(v['cap_pf'])};"] + each_pin
         for ttype, ckind in (("setup_rising", (("rise_constraint", "setup_rise"), ("fall_constraint", "setup_fall"))),
                              ("hold_falling", (("rise_constraint", "hold_rise"),))):
             out += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {ttype};"]
@@ -101,7 +104,7 @@ def cell_group(name, d):
         out.append("    }")
     out += ["    pin (\"Z\") {", "      direction : output;",
             f"      function : \"(CLK & {expression(cell.network)})\";",
-            f"      max_capacitance : {num(d['loads_pf'][-1])};", f"      max_transition : {num(d['slews_ns'][-1])};"] + rel
+            f"      max_capacitance : {num(d['max_capacitance_pf'])};"] + each_pin
     # Z launched by CLK as by a register's clock: evaluate on the rising edge, precharge on
     # the falling one. Edge arcs end the clock network at CLK, so that a timer and CTS see
     # Z as data, not as a clock to buffer (a combinational CLK->Z arc makes it a clock).

@@ -112,10 +112,10 @@ ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the cor
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
-The decks of `sim.py` and the margin benches load only the corner's FET models
-(`sim.fet_models`: the combined library's `.lib` section without its legacy discrete, RF
-and SRAM includes, written to `build/models/`): identical results, and ngspice starts in
-under a second instead of about 10 s (`characterise.py` still loads the whole section).
+The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
+models (`sim.fet_models`: the combined library's `.lib` section without its legacy
+discrete, RF and SRAM includes, written to `build/models/`): identical results, and
+ngspice starts in under a second instead of about 10 s.
 The **noise test** (tt) uses the project's one noise-margin function, `noise.noise_margin`
 (the propagated-noise width, see Margins): the cell's width must be at least
 `noise_test_gain` (1.2, `data/optimise.yaml`) times that of the same RC netlist with the
@@ -216,6 +216,19 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   rise, which STA counts as switching power); CLK pin internal energy in a quiet cycle
   (f=0); pin capacitances from the pin's charge over its edge; leakage with CLK low.
   Clock energy per cycle = C_CLK VDD^2 + CLK rise + fall internal energy.
+  Each energy is integrated over a complete transition: its window (evaluate, then
+  precharge; first 1 ns + 1.5 ramps + 80 ns/pF) is doubled, up to 3 times in the same
+  session, until at the end of each Z is within 1e-4 VDD of its rail and the VPWR and VGND
+  currents are below 0.5 uA; otherwise characterisation fails naming the point. What is
+  left out is under 0.1 fJ each in the load (C_L VDD dV) and in the cell's nodes, about
+  1 % of the smallest Z internal energy (~11 fJ); not counted, like leakage: the evaluate
+  stack's inner nodes creeping up below threshold after precharge (~0.3 fJ per doubling).
+- **limits** (R18, `data/signoff.yaml`): max_transition 1.5 ns on every pin and as the
+  default; Z's max_capacitance is the largest load, rounded down to 0.001 pF, at which every
+  Z transition (CLK->Z rise and fall, each input->Z rise) stays within it at every table
+  slew: bracketed by the table, bisected (10 rounds) on the worst arc and slew there, then
+  every arc and slew checked at the value, in the same session (an arc still over it is
+  bisected in turn). The tables go on to 0.2248 pF, beyond max_capacitance.
 
 ## Static-gate comparison (R17, `reports/static.md`)
 `make library` ends with `python -m cavetta compare`: each cell beside the `sky130_fd_sc_hs`
@@ -240,9 +253,19 @@ through `ADDITIONAL_*`, work in `build/orfs`) to a final GDS, with `block/sky130
 so that routing is written on the sky130 GDS layers. Then: Magic drc(full) and KLayout
 sky130A_mr.drc on the GDS, Magic extraction against the routed netlist by netgen (our CDL,
 kit cells extracted from the platform GDS; VPB/VNB tied to the rails, as the taps do),
-OpenSTA with the SPEF; `reports/block.md`. The functional test runs the block in Icarus
-with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) against a
-reference model (`tests/cases/tb_cmp4.v`).
+OpenSTA with the SPEF; `reports/block.md`. The SDC (`block/cmp4.sdc`) holds R18's values:
+the clock and its period, clock uncertainty, input and output delays against the falling
+edge, input transition, output load, early/late derates on cell and net delays,
+max_transition. ORFS's final SDC keeps them all (OpenSTA's write_sdc merges each cell/net
+derate pair into one line); the sign-off STA (`block.sta_script`) applies the SDC's
+environment lines (uncertainty, transition, load, derates, max_transition) again after
+reading it, so that they hold whatever write_sdc keeps, and `tests/test_signoff.py` compares
+the SDC, that script, the Liberty limits, `data/signoff.yaml` and each extraction's Magic
+style with the spec's R18 and R19 tables. Placement is not timing-driven
+(`GPL_TIMING_DRIVEN=0`): with R18's SDC the timing-driven placement left 3 met2 violations
+at our cells' pins after the router's 20 iterations. The functional test runs the block in
+Icarus with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) against
+a reference model (`tests/cases/tb_cmp4.v`).
 
 ## Releases and the unmet list (R24, `reports/unmet.md`)
 `python -m cavetta unmet` (`cavetta/unmet.py`) measures each figure of the spec's R20 table and
