@@ -3,8 +3,8 @@ Liberty). Values are rounded to fixed digits so that a rebuild is byte-identical
 from .. import sim, topology
 from ..verilog import expression
 
-LIB_NAMES = {"tt": "cavetta__tt_025C_1v80", "ss": "cavetta__ss_100C_1v60"}
-PROCESS = {"tt": 1.0, "ss": 1.0}
+LIB_NAMES = {k: f"cavetta__{c['name']}" for k, c in sim.SIGNOFF["corners"].items()}   # R19's corners
+PROCESS = 1.0            # nom_process: one process point per corner library
 MAX_TRANSITION_NS = sim.SIGNOFF["library"]["max_transition_ns"]   # R18: default and every pin
 
 
@@ -44,12 +44,12 @@ def header(corner, slews, loads):
   slew_upper_threshold_pct_rise : 80.0;
   slew_upper_threshold_pct_fall : 80.0;
   slew_derate_from_library : 1.0;
-  nom_process : {PROCESS[corner]:.1f};
+  nom_process : {PROCESS:.1f};
   nom_temperature : {temp:.1f};
   nom_voltage : {vdd:.2f};
   default_max_transition : {num(MAX_TRANSITION_NS)};
   operating_conditions ("{corner}") {{
-    process : {PROCESS[corner]:.1f};
+    process : {PROCESS:.1f};
     temperature : {temp:.1f};
     voltage : {vdd:.2f};
   }}
