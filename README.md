@@ -298,6 +298,14 @@ cells of one kind are damaged and checked in parallel (`tests/damage.py`, one wo
 Last, it writes the unmet list (`reports/unmet.md`) with this run's minutes in the CI row;
 `.ci/run` prints it.
 
+`tests/independent.py` is a bench written apart from the characteriser (its own stimulus,
+vectors from the Liberty's `function`, its own measurements; issue 15): one ngspice session
+per cell and corner checks every Z internal-power entry at the largest table load against an
+energy integrated until Z has settled (within 10 %, R20), and Z's max_capacitance against
+R18's rule by a search on both sides of it. `tests/test_independent.py` plants a window cut
+at 96 % VDD, entries 11 % off (9 % passes), a max_capacitance at the table edge and 3 steps
+either side of the limit; each must fail.
+
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5):
 `make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 20 of the 144
 variants at other s do not lay out (the CDL Z-gated keeper pfet outgrows the 0.91 um row at
@@ -308,6 +316,6 @@ points), and nand3_kj s=0.75 fails the ss function sim while s=1 passes
 evaluate) is about as large without the CDL keeper (s=0: 540-710 mV) as with it.
 
 The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
-library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns, and the
-functional test (`reports/block.md`). A wiring fault planted in the routed netlist must
+library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns with R18's
+SDC, and the functional test (`reports/block.md`). A wiring fault planted in the routed netlist must
 fail the LVS; a spacing fault planted in the GDS must fail both DRC tools.
