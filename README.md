@@ -277,8 +277,10 @@ compares them with the spec, so a number changed on either side fails). Sources:
 and CLK capacitance, quiet-cycle clock energy and area from `compare.py` (our tt Liberty and the
 kit's at 0.1 ns, 5 fF); noise widths from `reports/margins.json` (tt, ss); the grid table of
 `reports/optimise.md`; CI minutes from `build/ci/run-<n>cores.json`, which `tests/run.py`
-writes at the end of a run before the list. The Liberty check against an independent simulation (R23) and the
-abutted block have no measurement yet. `make release` refuses, printing the list, while it holds
+writes at the end of a run before the list. The Liberty check against an independent
+simulation (R23) covers only Z's internal power and max_capacitance so far
+(`tests/independent.py`), so its row stays "not yet measured"; the abutted block has no
+measurement yet. `make release` refuses, printing the list, while it holds
 a row (`UNMET=FILE` checks another copy).
 
 ## Status
