@@ -85,6 +85,12 @@ def sensitising(cell):
     return out
 
 
+def z_transition(var, edge, vdd):
+    """The meas line of Z's 20-80 % transition time on its first `edge` (rise, fall) into `var`."""
+    a, b = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    return f"meas tran {var} trig v(z) val={a:g} {edge}=1 targ v(z) val={b:g} {edge}=1"
+
+
 def z_arcs(sens):
     """Z's transitions that bound max_capacitance, in the order of the deck's arc indices:
     CLK->Z rise and fall, each input->Z rise."""
@@ -96,7 +102,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
     """limits: find Z's max_capacitance (or, given max_capacitance_pf, only check it);
     settle_rounds: how often an unsettled energy window is lengthened."""
     lib, temp, vdd = sim.CORNERS[corner]
-    lo_th, hi_th, half = 0.2 * vdd, 0.8 * vdd, vdd / 2
+    half = vdd / 2
     n, m = len(slews), len(loads)
     arcs = z_arcs(sens)
     pins = {p: f"in_{p}" for p in cell.inputs} | {"CLK": "clk", "Z": "z", "VPWR": "vdd",
@@ -156,8 +162,8 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                                           f"let st = {first_energy_window(r, c):.5g}"]
             measures = ["let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
                         f"meas tran dr when v(z)={half:g} rise=1", f"meas tran df when v(z)={half:g} fall=1",
-                        f"meas tran trr trig v(z) val={lo_th:g} rise=1 targ v(z) val={hi_th:g} rise=1",
-                        f"meas tran trf trig v(z) val={hi_th:g} fall=1 targ v(z) val={lo_th:g} fall=1",
+                        z_transition("trr", "rise", vdd),
+                        z_transition("trf", "fall", vdd),
                         f"meas tran qr integ idd from={T_START:.5g} to=$&t2",
                         "meas tran qf integ idd from=$&t2 to=$&t_pre_end",
                         f"let tcf = t2 + {r / 2:.6g}",
@@ -188,7 +194,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                 lines += run_tran(f"{t_in + r + st:.4g}")
                 lines += ["let d = 1", "let tr = 1", f"let iin = -i(v{p.lower()})",
                           f"meas tran d when v(z)={half:g} rise=1",
-                          f"meas tran tr trig v(z) val={lo_th:g} rise=1 targ v(z) val={hi_th:g} rise=1",
+                          z_transition("tr", "rise", vdd),
                           f"meas tran qin integ iin from={t_in:.5g} to={t_in + r + 0.3e-9:.5g}",
                           f"let trtab[{tab(a, i, j)}] = tr",
                           f"echo INARC {p} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
@@ -236,7 +242,6 @@ def max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, give
     step, then every arc checked at every slew; an arc still over max_transition is bisected
     in turn. given_pf: only check that value."""
     n, m, na = len(slews), len(loads), len(arcs)
-    lo_th, hi_th = 0.2 * vdd, 0.8 * vdd
     t_in = T_START + 0.5e-9
     # made here, in the const plot, so that what a run writes into them outlives its plot
     lines = [f"let ramps = vector({n})", f"let loadtab = vector({m})",
@@ -252,15 +257,15 @@ def max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, give
         return setup(clk_vector) + window_lines() + [
             "alterparam rc = $&ramp", "alterparam st = $&st", f"let tstop = {T_START:g} + 2 * (ramp + st)",
             "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let trr = 1", "let trf = 1",
-            f"meas tran trr trig v(z) val={lo_th:g} rise=1 targ v(z) val={hi_th:g} rise=1",
-            f"meas tran trf trig v(z) val={hi_th:g} fall=1 targ v(z) val={lo_th:g} fall=1",
+            z_transition("trr", "rise", vdd),
+            z_transition("trf", "fall", vdd),
             "let tz_rise = trr", "let tz_fall = trf", "destroy all"]
 
     def input_run(p):   # p->Z at (ramp, load): tz_rise
         return setup(sens[p], p, 1, t_in) + window_lines() + [
             "alterparam rin = $&ramp", "alterparam rc=83.3p", "let st1 = st + 1e-9", "alterparam st = $&st1",
             f"let tstop = {t_in:g} + ramp + st", "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let tr = 1",
-            f"meas tran tr trig v(z) val={lo_th:g} rise=1 targ v(z) val={hi_th:g} rise=1",
+            z_transition("tr", "rise", vdd),
             "let tz_rise = tr", "destroy all"]
 
     # each run and the arcs it measures: {arc index: the vector holding its transition}
@@ -461,7 +466,7 @@ def run_cell(cell_name):
     """Every corner in parallel, one ngspice session each; writes build/char/<cell>.json."""
     t0 = time.time()
     progress(cell_name, "characterise", t0)
-    netlists = {c: extract.rc_path(cell_name, c) for c in sim.CORNERS}   # each with its corner's style (R19)
+    netlists = extract.rc_paths(cell_name)   # each with its corner's style (R19)
     for netlist in netlists.values():
         if not netlist.is_file():
             raise CavettaError(cell_name, "characterise", "magic", f"no extracted netlist {netlist}")

@@ -121,7 +121,7 @@ def build_variant(name, s):
     layout sources changed (stamp). Returns its RC netlists {corner: path}."""
     from .verify import extract
     root = WORK / "variants" / f"{name}_s{s:g}"
-    rc, stamp = {c: extract.rc_path(name, c, root) for c in sim.CORNERS}, root / "stamp"
+    rc, stamp = extract.rc_paths(name, root), root / "stamp"
     if not (all(p.is_file() for p in rc.values()) and stamp.is_file() and stamp.read_text() == variant_stamp()):
         run([sys.executable, "-m", "cavetta", "margin", "variant", "--cell", name, "--s", f"{s:g}"],
             name, "margin", "python", cwd=root, env_extra={"CAVETTA_BUILD": str(root), "PYTHONPATH": str(ROOT)})
@@ -148,7 +148,7 @@ def variant_here(name, s):
 def library_netlist(name):
     """The library's RC netlists of `name`, {corner: path}."""
     from .verify import extract
-    rc = {c: extract.rc_path(name, c) for c in sim.CORNERS}
+    rc = extract.rc_paths(name)
     if missing := [str(p) for p in rc.values() if not p.is_file()]:
         raise CavettaError(name, "margin", "cavetta", f"missing {missing[0]}: run `make library` first")
     return rc
@@ -161,7 +161,7 @@ def static_netlist(function):
     from .verify import extract
     cell = f"sky130_fd_sc_hs__{STATIC[function]}"
     root = WORK / "kit"
-    rc = {c: extract.rc_path(cell, c, root) for c in sim.CORNERS}
+    rc = extract.rc_paths(cell, root)
     if not all(p.is_file() for p in rc.values()):
         extract.extract(cell, flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds", root)
     return rc

@@ -11,13 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from cavetta import topology
 from cavetta.tools import ROOT, CavettaError
 from cavetta.verify import extract
-from cavetta.views import libread
+from cavetta.views import libread, liberty
 from tests import damage, independent
-from tests.independent import SIGNOFF, STEP_PF
+from tests.independent import STEP_PF
 
 CELLS = topology.library_data()["cells"]
 # lib/ read once: every test sees the same text
-TEXTS = {corner: (ROOT / "lib" / f"cavetta__{c['name']}.lib").read_text() for corner, c in SIGNOFF["corners"].items()}
+TEXTS = {corner: (ROOT / "lib" / f"{name}.lib").read_text() for corner, name in liberty.LIB_NAMES.items()}
 CUT_AT = 0.96    # a rise window cut short: it ends when Z reaches this fraction of VDD
 _benches, _lock = {}, threading.Lock()
 

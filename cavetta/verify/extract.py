@@ -61,6 +61,11 @@ def rc_path(cell, corner, root=None):
     return (root or BUILD) / "ext" / cell / f"{cell}_rc_{corner}.spice"
 
 
+def rc_paths(cell, root=None):
+    """{corner: R+C netlist} of `cell`, every corner of data/signoff.yaml."""
+    return {c: rc_path(cell, c, root) for c in STYLES}
+
+
 def pin_names(cell, gds):
     """Names of the pin labels (li1, met1, nwell, pwell text) of the top cell."""
     top = next((c for c in gdstk.read_gds(str(gds)).cells if c.name == cell), None)
@@ -162,9 +167,10 @@ def single_caps(rc_text, c_text):
     return "\n".join(body[:end] + lines + body[end:]) + "\n"
 
 
-def _extract_corner(cell, gds, out, corner, pins):
+def _extract_corner(cell, gds, root, corner, pins):
     """One Magic session in `corner`'s style; writes the R+C netlist (and, for the nominal
-    corner, the LVS netlist)."""
+    corner, the LVS netlist) under <root>/ext/<cell>."""
+    out = root / "ext" / cell
     work = out / "work"
     script = MAGIC_EXT % {"cell": cell, "style": STYLES[corner]}
     with atomic_path(work / f"lvs_{corner}.spice") as lvs, atomic_path(work / f"c_{corner}.spice") as c, \
@@ -174,7 +180,7 @@ def _extract_corner(cell, gds, out, corner, pins):
                   outputs={"lvs.spice": lvs, "c.spice": c, "rc.spice": rc})
         texts = {k: p.read_text() if p.is_file() else "" for k, p in (("lvs", lvs), ("c", c), ("rc", rc))}
     fixed = {k: _fix(cell, t, pins, f"{k} netlist ({STYLES[corner]})") for k, t in texts.items()}
-    with atomic_path(rc_path(cell, corner, out.parent.parent)) as tmp:
+    with atomic_path(rc_path(cell, corner, root)) as tmp:
         tmp.write_text(single_caps(fixed["rc"], fixed["c"]))
     if corner == NOMINAL:
         with atomic_path(out / f"{cell}.spice") as tmp:
@@ -192,8 +198,8 @@ def extract(cell, gds=None, root=None):
     (out / "work").mkdir(parents=True)
     pins = pin_names(cell, gds)
     with ThreadPoolExecutor(len(STYLES)) as pool:
-        list(pool.map(lambda c: _extract_corner(cell, gds, out, c, pins), STYLES))
-    paths = {"lvs": out / f"{cell}.spice", "rc": {c: rc_path(cell, c, root) for c in STYLES}}
+        list(pool.map(lambda c: _extract_corner(cell, gds, root, c, pins), STYLES))
+    paths = {"lvs": out / f"{cell}.spice", "rc": rc_paths(cell, root)}
     for stale in set(out.glob("*.spice")) - {paths["lvs"], *paths["rc"].values()}:
         stale.unlink()            # a netlist of an earlier build's naming (a corner no longer built)
     return paths
