@@ -20,7 +20,7 @@ def main(argv=None):
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
-    ap.add_argument("--knobs", help="evaluate: knob values as JSON")
+    ap.add_argument("--knobs", help="evaluate, cell: knob values as JSON (cell: in its own CAVETTA_BUILD)")
     ap.add_argument("--grid", action="store_true", help="optimise: also evaluate the whole lattice of the grid_cells")
     ap.add_argument("--apply", action="store_true", help="optimise-report: first write the chosen knobs to data/knobs.yaml")
     ap.add_argument("--unmet", help="release: the unmet list to check (default reports/unmet.md)")
@@ -59,10 +59,6 @@ def main(argv=None):
         elif a.command == "evaluate":
             import json
             from . import optimise
-            from .tools import BUILD, ROOT
-            if BUILD == ROOT / "build":
-                raise CavettaError(a.cell[0] if a.cell else "-", "optimise", "cavetta",
-                                   "evaluate writes a candidate's views: set CAVETTA_BUILD to its own folder")
             for name in a.cell:
                 print(json.dumps(optimise.evaluate_here(name, json.loads(a.knobs))))
         elif a.command == "margin":
@@ -76,9 +72,15 @@ def main(argv=None):
             return unmet.release(a.unmet or unmet.UNMET)
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
+        if a.command == "evaluate" or (a.command == "cell" and a.knobs):
+            from .tools import BUILD, ROOT
+            if BUILD == ROOT / "build":
+                raise CavettaError(a.cell[0] if a.cell else "-", a.command, "cavetta",
+                                   "other knobs than the library's need their own folder: set CAVETTA_BUILD")
         for name in a.cell if a.command in PER_CELL else []:
             if a.command == "cell":
-                flow.run_cell(name)
+                import json
+                flow.run_cell(name, json.loads(a.knobs) if a.knobs else None)
             elif a.command == "char":
                 characterise.run_cell(name)
             elif a.command == "drc":

@@ -17,10 +17,10 @@ def write_views(name, overrides=None):
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
     with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
         try:
-            _, width, sh = layout.write_gds(name, tmp, overrides)
+            _, width, _, dsn = layout.write_gds(name, tmp, overrides)
         except layout.LayoutError as e:
             raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
-    write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, sh))
+    write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, dsn))
     return cell, width
 
 
@@ -32,9 +32,10 @@ def noise_test(name, rc, folder=None):
     return {k: round(noise.noise_margin(name, n, "tt"), 1) for k, n in (("keeper", rc), ("bare", bare))}
 
 
-def run_cell(name):
+def run_cell(name, overrides=None):
+    """Every gate of one cell (`overrides` replace its knobs: run in a build folder of its own)."""
     t0 = time.time()
-    times, res = {}, {"cell": name}
+    times, res = {}, {"cell": name} | ({"knobs": overrides} if overrides else {})
 
     def stage(label, fn):
         progress(name, label, t0)
@@ -43,9 +44,9 @@ def run_cell(name):
         times[label] = round(time.time() - s, 2)
         return out
 
-    cell, width = stage("layout", lambda: write_views(name))
+    cell, width = stage("layout", lambda: write_views(name, overrides))
     res["width_sites"] = int(round(width / 0.48))
-    res["devices"] = [[d.name, d.model, d.w, d.l] for d in cell.devices]
+    res["devices"] = [[d.name, d.model, d.w, d.l, d.nf] for d in cell.devices]
     near = stage("rails", lambda: rails.met2_near_rails(BUILD / "gds" / f"{name}.gds"))
     res["met2_near_rails"] = len(near)
     if near:

@@ -25,7 +25,7 @@ STATIC = {"nand2": "nand2_1", "nand3": "nand3_1", "nand4": "nand4_1", "nor2": "n
 S_FULL = (0.0, 0.1, 0.25, 0.5, 0.75, 1.0)     # plus each cell's library s
 REDUCED_CELLS = ("dmn_nand2_kj", "dmn_nor2_kc", "dmn_aoi21_kj", "dmn_oai21_kc")   # one per family
 # the layout sources a variant's extracted netlist depends on (its staleness stamp)
-VARIANT_SOURCES = ("cavetta/layout.py", "cavetta/topology.py", "cavetta/tech.py", "cavetta/verify",
+VARIANT_SOURCES = ("cavetta/layout", "cavetta/topology.py", "cavetta/tech.py", "cavetta/verify",
                    "data/cells.yaml", "data/knobs.yaml")
 
 

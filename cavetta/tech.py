@@ -11,6 +11,7 @@ ROW_HEIGHT = 3.33      # sky130hs row height, um
 SITE_WIDTH = 0.48      # site `unit`, um
 MET1_PITCH = 0.37      # met1 routing pitch, um
 DBU = 1000             # database units per um (1 nm grid)
+GRID = 0.005           # manufacturing grid, um (x.2)
 
 # --- layers: kit name -> (GDS layer, datatype) --------------------------------
 LAYERS = {
@@ -155,7 +156,7 @@ def well_edges():
         "lvtn_inset": r(lv[0]), "lvtn_y": (r(lv[1]), r(lv[3])),
     }
 
-# --- cell floorplan (derived from the rules above; see layout.py) -----------------
+# --- cell floorplan (derived from the rules above; see layout/floorplan.py) -----------------
 N_ROW_WMAX = 0.54      # nfet row: 0.37 .. 0.91, gate pads clear by (licon.14)
 P_ROW_WMAX = 0.91      # pfet row: 2.05 .. 2.96 (licon.9 + psdm.5a to the pads), under hvtp kept 0.19 from the row edge (hvtp.2)
 

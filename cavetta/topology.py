@@ -21,9 +21,15 @@ class Device:
     d: str
     g: str
     s: str
-    w: float
+    w: float    # total width, um: nf fingers of w / nf
     l: float
     role: str   # eval | foot | pre | out | keep
+    nf: int = 1
+
+    @property
+    def wf(self):
+        """Width of one finger, um."""
+        return round(self.w / self.nf, 3)
 
     @property
     def row(self):
@@ -154,8 +160,10 @@ def check_knobs(name, k):
     if k["t"] <= 0:
         raise CavettaError(name, "sizing", "cavetta", f"knob t={k['t']} must be > 0")
     for key, wmin, rule in (("w_eval", tech.W_MIN_NFET, "difftap.2, R4 nfet in areaid.standardc"),
-                            ("w_pre", tech.W_MIN_PFET, "difftap.2, R4")):
-        if k[key] < wmin - 1e-9:
+                            ("w_foot", tech.W_MIN_NFET, "difftap.2, R4 nfet in areaid.standardc"),
+                            ("w_pre", tech.W_MIN_PFET, "difftap.2, R4"),
+                            ("w_out", tech.W_MIN_PFET, "difftap.2, R4")):
+        if key in k and k[key] < wmin - 1e-9:
             raise CavettaError(name, "sizing", "cavetta",
                                f"{key}={k[key]} um below the {wmin} um minimum ({rule})")
 
@@ -163,6 +171,26 @@ def check_knobs(name, k):
 # --- sizing ---------------------------------------------------------------------
 def grid(v, step=0.01):
     return round(round(v / step) * step, 3)
+
+
+def fingers(w, wmax, wmin, odd=False):
+    """(nf, finger width): the fewest fingers of at most `wmax` (the row's limit) that give
+    at least `w`, each on the 5 nm grid and at least `wmin`; an odd count where the device
+    must end on the other terminal than it starts (a chain in one diffusion)."""
+    nf = max(1, math.ceil(w / wmax - 1e-9))
+    nf += odd and nf % 2 == 0
+    wf = max(wmin, math.ceil(round(w / nf / tech.GRID, 6)) * tech.GRID)
+    return nf, round(wf, 3)
+
+
+def fet(name, model, d, g, s, w, l, role, odd=False, nf=None):
+    """A device of total width about `w`, split into fingers that fit its row."""
+    wmax, wmin = (tech.N_ROW_WMAX, tech.W_MIN_NFET) if "nfet" in model else (tech.P_ROW_WMAX, tech.W_MIN_PFET)
+    if nf is None:
+        nf, wf = fingers(w, wmax, wmin, odd)
+    else:
+        wf = max(wmin, math.ceil(round(w / nf / tech.GRID, 6)) * tech.GRID)
+    return Device(name, model, d, g, s, round(nf * wf, 3), l, role, nf)
 
 
 def weak_device(conductance, wmin):
@@ -183,21 +211,23 @@ def build(name, overrides=None):
     ref = knob_data()["reference"]
     tree = parse_network(library_data()["functions"][function]["network"])
     inputs = leaves(tree)
+    w_foot = k.get("w_foot", k["w_eval"])
     devs = []
-    # evaluate network between X and foot node F, then the CLK foot
+    # evaluate network between X and foot node F, then the CLK foot; the stack, foot and
+    # precharge chain in their rows' diffusion, so each has an odd finger count
     for i, (g, top, bot) in enumerate(expand(tree, "X", "F", "N", [0])):
-        devs.append(Device(f"MN{g}", tech.NFET, top, g, bot, k["w_eval"], tech.L_MIN, "eval"))
-    devs.append(Device("MNFOOT", tech.NFET, "F", "CLK", "VGND", k["w_eval"], tech.L_MIN, "foot"))
-    devs.append(Device("MPPRE", tech.PFET, "X", "CLK", "VPWR", k["w_pre"], tech.L_MIN, "pre"))
-    # keeper: conductance s x the evaluate network's, pfet mobility corrected (pn_ratio)
-    g_eval = k["w_eval"] / (depth(tree) + 1)
+        devs.append(fet(f"MN{g}", tech.NFET, top, g, bot, k["w_eval"], tech.L_MIN, "eval", odd=True))
+    devs.append(fet("MNFOOT", tech.NFET, "F", "CLK", "VGND", w_foot, tech.L_MIN, "foot", odd=True))
+    devs.append(fet("MPPRE", tech.PFET, "X", "CLK", "VPWR", k["w_pre"], tech.L_MIN, "pre", odd=True))
+    # keeper: conductance s x the evaluate network's (foot in series), pfet mobility corrected (pn_ratio)
+    g_eval = 1 / (depth(tree) / k["w_eval"] + 1 / w_foot)
     g_keep = max(k["s"] * ref["pn_ratio"] * g_eval, 1e-3)
     keeper_gate_w = 0.0
     if keeper == "kj":
-        w, l = weak_device(g_keep, tech.W_MIN_PFET) if k["s"] > 0 else (0, 0)
         if k["s"] > 0:
-            devs.append(Device("MPKZ", tech.PFET_HVT, "X", "Z", "VPWR", w, l, "keep"))
-            keeper_gate_w = w * l / tech.L_MIN
+            w, l = weak_device(g_keep, tech.W_MIN_PFET)
+            devs.append(fet("MPKZ", tech.PFET_HVT, "X", "Z", "VPWR", w, l, "keep"))
+            keeper_gate_w = devs[-1].w * l / tech.L_MIN
     elif k["s"] > 0:
         dtree = dual(tree)
         d = depth(dtree)
@@ -206,17 +236,22 @@ def build(name, overrides=None):
             raise CavettaError(name, "sizing", "cavetta", f"knob r={r} must exceed {d}/{d + 1}")
         w0 = (d + 1) * g_keep
         w, l = weak_device(g_keep / (1 - d / (r * (d + 1))), tech.W_MIN_PFET)
-        devs.append(Device("MPKZ", tech.PFET_HVT, "X", "Z", "K0", w, l, "keep"))
-        keeper_gate_w += w * l / tech.L_MIN
+        devs.append(fet("MPKZ", tech.PFET_HVT, "X", "Z", "K0", w, l, "keep", odd=True))
+        keeper_gate_w += devs[-1].w * l / tech.L_MIN
         wd, ld = weak_device(r * w0, tech.W_MIN_PFET)
         for g, top, bot in expand(dtree, "K0", "VPWR", "K", [0]):
-            devs.append(Device(f"MPK{g}", tech.PFET_HVT, top, g, bot, wd, ld, "keep"))
-    # output inverter, fanout t over keeper gates plus the reference load (2:1)
-    w_in = (keeper_gate_w + ref["load_ff"] / ref["cgate_ff_per_um"]) / k["t"]
-    wn = min(tech.N_ROW_WMAX, max(tech.W_MIN_NFET, grid(w_in / (1 + ref["pn_ratio"]))))
-    wp = min(tech.P_ROW_WMAX, max(tech.W_MIN_PFET, grid(wn * ref["pn_ratio"])))
-    devs.append(Device("MNOUT", tech.NFET, "Z", "X", "VGND", wn, tech.L_MIN, "out"))
-    devs.append(Device("MPOUT", tech.PFET, "Z", "X", "VPWR", wp, tech.L_MIN, "out"))
+            devs.append(fet(f"MPK{g}", tech.PFET_HVT, top, g, bot, wd, ld, "keep", odd=True))
+    # output inverter (2:1): its pfet `w_out` if given, else fanout t over keeper gates plus
+    # the reference load; both with the same fingers, which share their gates
+    if "w_out" in k:
+        wp, wn = k["w_out"], max(tech.W_MIN_NFET, k["w_out"] / ref["pn_ratio"])
+    else:
+        w_in = (keeper_gate_w + ref["load_ff"] / ref["cgate_ff_per_um"]) / k["t"]
+        wn = max(tech.W_MIN_NFET, grid(w_in / (1 + ref["pn_ratio"])))
+        wp = max(tech.W_MIN_PFET, grid(wn * ref["pn_ratio"]))
+    nf = max(fingers(wn, tech.N_ROW_WMAX, tech.W_MIN_NFET)[0], fingers(wp, tech.P_ROW_WMAX, tech.W_MIN_PFET)[0])
+    devs.append(fet("MNOUT", tech.NFET, "Z", "X", "VGND", wn, tech.L_MIN, "out", nf=nf))
+    devs.append(fet("MPOUT", tech.PFET, "Z", "X", "VPWR", wp, tech.L_MIN, "out", nf=nf))
     return Cell(name, function, keeper, inputs, tree, k, devs)
 
 
@@ -224,7 +259,8 @@ def cdl(cell):
     lines = [f"* {cell.name}: footed domino {cell.function}, keeper {cell.keeper}",
              f".subckt {cell.name} {' '.join(cell.pins)}"]
     for d in cell.devices:
-        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.bulk} {d.model} W={d.w:g} L={d.l:g}")
+        fingers = f" nf={d.nf}" if d.nf > 1 else ""
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {d.bulk} {d.model} W={d.w:g} L={d.l:g}{fingers}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

@@ -2,7 +2,7 @@
 import re
 
 from .. import tech
-from ..layout import pin_shapes
+from ..layout import design_shapes, pin_shapes
 
 ROUTING = ("li1", "met1", "met2")
 CUTS = ("mcon", "via")
@@ -13,13 +13,13 @@ def rect(r):
     return "RECT " + " ".join(f"{v:.3f}" for v in r)
 
 
-def obstructions(sh, pins):
+def obstructions(shapes, pins):
     """Merged polygons per layer of every routing shape and every contact and via (so that
     a block router keeps its cuts clear of ours), less the pins."""
     import gdstk
     out = {}
     for layer in ROUTING + CUTS:
-        polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, net in sh.rects
+        polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, net in shapes
                  if l == layer and not (net in ("VPWR", "VGND") and l == "met1")]
         pin_polys = [gdstk.rectangle((a, b), (c, d)) for rs in pins.values() for l, a, b, c, d in rs if l == layer]
         merged = gdstk.boolean(polys, pin_polys, "not") if polys else []
@@ -34,8 +34,9 @@ def polygon(points):
     return "POLYGON " + " ".join(f"{x:.3f} {y:.3f}" for x, y in points)
 
 
-def macro(cell, width, sh):
-    pins = pin_shapes(cell, sh)
+def macro(cell, width, dsn):
+    """The LEF macro of a cell from its laygo2 design."""
+    pins = pin_shapes(dsn)
     out = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0.000 0.000 ;",
            f"  SIZE {width:.3f} BY {tech.ROW_HEIGHT:.3f} ;", "  SYMMETRY X Y ;", "  SITE unit ;"]
     for pin in cell.inputs + ["CLK", "Z", "VGND", "VPWR"]:
@@ -53,7 +54,7 @@ def macro(cell, width, sh):
                 out += [f"        {rect(r)} ;" for r in rs]
         out += ["    END", f"  END {pin}"]
     out.append("  OBS")
-    for layer, polys in obstructions(sh, pins).items():
+    for layer, polys in obstructions(design_shapes(dsn), pins).items():
         if polys:
             out.append(f"    LAYER {layer} ;")
             out += [f"      {polygon(p)} ;" for p in polys]
