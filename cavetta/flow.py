@@ -12,15 +12,18 @@ from .views import lef
 
 def write_views(name, overrides=None):
     """Schematic CDL, GDS and LEF macro of one cell (CDL and GDS both from the topology,
-    never from each other; the LEF from the drawn shapes); `overrides` replace knobs."""
+    never from each other; the LEF from the laygo2 design), and build/layout/<cell>.json:
+    its placement, the design's device instances and shapes, and the shapes the router
+    checked; `overrides` replace knobs."""
     cell = topology.build(name, overrides)
     write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(cell))
     with atomic_path(BUILD / "gds" / f"{name}.gds") as tmp:
         try:
-            _, width, _, dsn = layout.write_gds(name, tmp, overrides)
+            _, width, sh, dsn = layout.write_gds(name, tmp, overrides)
         except layout.LayoutError as e:
             raise CavettaError(name, "layout", "laygo2/gdstk", str(e))
     write_atomic(BUILD / "lef" / f"{name}.lef", lef.macro(cell, width, dsn))
+    write_atomic(BUILD / "layout" / f"{name}.json", json.dumps(layout.record(width, sh, dsn)) + "\n")
     return cell, width
 
 
@@ -58,6 +61,7 @@ def run_cell(name, overrides=None):
         if v[0]:
             raise CavettaError(name, "drc", "magic/klayout", f"{k}: {v[0]} errors: {v[1][:400]}")
     paths = stage("extract", lambda: extract.extract(name))
+    res["caps_ff"] = {k: round(v, 2) for k, v in extract.net_caps(name).items()}
     ok, summary = stage("lvs", lambda: lvs.lvs(name))
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:400])

@@ -107,8 +107,8 @@ XMNB2 N1 B2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.1 L=0.15 nf=2
 .ends dmn_oai22_kj
 * dmn_aoi211_kj: footed domino aoi211, keeper kj
 .subckt dmn_aoi211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
@@ -119,8 +119,8 @@ XMNC1 X C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.1 L=0.15 nf=2
 .ends dmn_aoi211_kj
 * dmn_oai211_kj: footed domino oai211, keeper kj
 .subckt dmn_oai211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
@@ -131,8 +131,8 @@ XMNC1 N2 C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.56
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.91 L=0.15
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.28 L=0.15 nf=2
 .ends dmn_oai211_kj
 * dmn_nand2_kc: footed domino nand2, keeper kc
 .subckt dmn_nand2_kc A B CLK Z VPWR VGND VPB VNB

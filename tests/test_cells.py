@@ -49,8 +49,9 @@ def damaged(name, tag, edit):
     return out
 
 
-def place_and_route(name):
-    return layout.place_and_route(topology.build(name))
+def laid_out(name):
+    """build/layout/<cell>.json: the cell's placement and shapes as the flow laid it out."""
+    return json.loads((BUILD / "layout" / f"{name}.json").read_text())
 
 
 def same_box(poly, rect):
@@ -89,11 +90,9 @@ class PlantedFaults(unittest.TestCase):
 
     def test_contact_removed_caught_by_lvs(self):
         f = FAULTS["contact_removed"]
-        shapes = damage.in_processes(layout.cell_shapes, "contact_removed")
 
         def check(name):
-            _, _, sh = shapes[name].result()
-            contacts = {net: [r[1:5] for r in sh.rects if r[0] == f["layer"] and r[5] == net
+            contacts = {net: [r[1:5] for r in laid_out(name)["design"] if r[0] == f["layer"] and r[5] == net
                               and r[2] < layout.L_LO] for net in f["nets"]}
             target = next(c for c in contacts.values() if len(c) == 1)
 
@@ -122,11 +121,9 @@ class PlantedFaults(unittest.TestCase):
 
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]
-        placed = damage.in_processes(place_and_route, "series_node_cut")
 
         def check(name):
-            segs, _, _ = placed[name].result()
-            slot = next(g.xr for g in segs if g.row == "n" and g.dev and g.right == f["net"])
+            slot = next(g["xr"] for g in laid_out(name)["segments"] if g["row"] == "n" and g["dev"] and g["right"] == f["net"])
             cut = gdstk.rectangle((slot - f["cut_width"] / 2, 0), (slot + f["cut_width"] / 2, layout.L_LO))
 
             def edit(c):

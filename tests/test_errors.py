@@ -53,6 +53,15 @@ class CommandErrors(unittest.TestCase):
                            {"CAVETTA_BUILD": tempfile.mkdtemp()})
         self.assertIn("w_eval=0.3 um below the 0.42 um minimum (difftap.2", err)
 
+    def test_foot_below_minimum_names_the_rule(self):
+        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"w_foot": 0.415}'],
+                           {"CAVETTA_BUILD": tempfile.mkdtemp()})
+        self.assertIn("w_foot=0.415 um below the 0.42 um minimum (difftap.2", err)
+
+    def test_sized_variant_needs_its_own_build_folder(self):
+        err = self.cavetta(["cell", "--cell", CELL, "--knobs", '{"w_eval": 1.6}'], drop=("CAVETTA_BUILD",))
+        self.assertIn(f"[{CELL}] cell (cavetta): other knobs than the library's need their own folder", err)
+
     def test_missing_tool(self):
         with tempfile.TemporaryDirectory() as d:
             err = self.cavetta(["drc", "--cell", CELL], {"PATH": d})

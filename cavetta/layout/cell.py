@@ -12,7 +12,7 @@ from ..topology import build
 from .floorplan import HVTP_TOP, L_HI, L_LO, P_TOP, P_WMAX, N_WMAX, S, SPACING, r3
 from .grids import access_template, mn, routing_grid, site_grid
 from .pins import fill_pin_notches, reserve_pins
-from .place import LayoutError, gates, placements, widened
+from .place import LayoutError, Seg, ends, gates, placements, span_for, widened
 from .route import Shapes, route, step_shapes
 from .templates import RAILS, gate, nm, rect, template
 
@@ -118,7 +118,8 @@ def place_and_route(cell):
 
 def route_cell(cell, with_lanes, max_width=math.inf):
     """The narrowest placement (up to `max_width`) that routes: the best candidates first
-    as they are, then with one or two site boundaries a site wider."""
+    as they are, then with one to MAX_WIDEN site boundaries a site wider; for each, the pin
+    orders of `reserve_pins`, inputs low first, then high first."""
     cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []
@@ -128,12 +129,15 @@ def route_cell(cell, with_lanes, max_width=math.inf):
         for placed, width in sorted(tries, key=lambda t: t[1]):
             if width > max_width + 1e-6:
                 continue
-            sh, terminals = draw_cell(cell, placed)
-            for _ in itertools.islice(reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals, with_lanes), PIN_TRIES):
-                if route(sh, terminals, width):
-                    if fill_pin_notches(sh):
-                        return placed, width, sh
-                    break                         # sh now holds the routes: next placement
+            for inputs_high in (False, True):
+                sh, terminals = draw_cell(cell, placed)
+                pins = reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals, with_lanes, inputs_high)
+                for _ in itertools.islice(pins, PIN_TRIES):
+                    if route(sh, terminals, width):
+                        if fill_pin_notches(sh):
+                            sh.placed = placed
+                            return placed, width, sh
+                        break                     # sh now holds the routes: the next pin order
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
 
@@ -141,9 +145,16 @@ def cell_shapes(name, overrides=None):
     """A cell placed and routed, with its rails, wells and implants: (cell, width, shapes)."""
     cell = build(name, overrides)
     segs, width, sh = place_and_route(cell)
+    draw_frame(sh, width, segs)
+    return cell, width, sh
+
+
+def draw_frame(sh, width, segs):
+    """Rails (met1, li1, their mcons), wells, implants as the platform's cells draw them,
+    hvtp over the keepers, npc over the pad rows, the standard-cell area."""
     pf, we = tech.platform(), tech.well_edges()
     H = tech.ROW_HEIGHT
-    for y in (0.0, H):                                   # rails as the hs cells draw them
+    for y in (0.0, H):
         net = "VGND" if y == 0 else "VPWR"
         sh.draw("met1", 0, y - pf["rail_half_width"], width, y + pf["rail_half_width"], net)
         sh.draw("li1", 0, y - pf["li_rail_half_width"], width, y + pf["li_rail_half_width"], net)
@@ -168,7 +179,22 @@ def cell_shapes(name, overrides=None):
     for x0, x1 in runs:
         sh.draw("hvtp", x0, P_TOP - P_WMAX - tech.VT_GATE_ENC, x1, HVTP_TOP)
     sh.draw("areaid.standardc", 0, 0, width, H)
-    return cell, width, sh
+
+
+def primitive(device):
+    """One device alone in a row (a site of margin each side): its template instance with a
+    contact on every slot (sources on the rail, drains up to their met1 line), its gate pads,
+    the frame. Returns (width, shapes), for checking a template by itself."""
+    g = Seg(device.row, device, RAILS[device.row], ends(device, RAILS[device.row]), 0, span_for(device))
+    width = r3(S * (g.span + 2))
+    inst = template(device.model).generate(name=device.name, params={
+        "row": g.row, "w": device.wf, "ext": (device.wf, device.wf), "nets": [n for _, n in g.slots()],
+        "contacts": {k: device.wf for k in range(device.nf + 1)}, "nf": device.nf, "l": device.l, "fs": g.fs,
+        "gate": device.g, "gate_y": L_LO if g.row == "n" else L_HI, "pads": list(range(device.nf))})
+    site_grid().place(inst, [1, 0])
+    sh = Shapes(insts=[inst], rects=flat(inst), placed=[g])
+    draw_frame(sh, width, [g])
+    return width, sh
 
 
 def design(name, sh):
@@ -244,6 +270,16 @@ def pin_shapes(dsn):
         if net in RAILS.values() and layer == "met1" and x0 == 0:
             pins.setdefault(net, []).append((layer, x0, y0, x1, y1))
     return dict(sorted(pins.items()))
+
+
+def record(width, sh, dsn):
+    """What the tests read of a layout: the placement (segments of each row), the design's
+    device instances (name, template, nf, finger W, L) and shapes, the shapes the router checked."""
+    segs = [{"row": g.row, "dev": g.dev.name if g.dev else None, "left": g.left, "right": g.right,
+             "xl": g.xl, "xr": g.xr} for g in sh.placed]
+    insts = [{"name": i.name, "template": i.cellname} | {k: i.params[k] for k in ("nf", "w", "l")}
+             for i in dsn.virtual_instances.values() if i.params and "nf" in i.params]
+    return {"width": width, "segments": segs, "instances": insts, "design": design_shapes(dsn), "routed": sh.rects}
 
 
 def write_gds(name, path, overrides=None):

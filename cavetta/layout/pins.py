@@ -41,11 +41,12 @@ def lanes(pad):
     return sorted([("met2", x0, 0.0, x1, y0), ("met2", x0, y1, x1, tech.ROW_HEIGHT)], key=lambda r: r[4] - r[2])
 
 
-def reserve_pins(sh, nets, terminals, with_lanes):
+def reserve_pins(sh, nets, terminals, with_lanes, inputs_high=False):
     """Before routing: a pin stack for every signal net (a search over pin_stacks: inputs'
-    low pads first, Z's top line first), clear of other nets and of each other's met3
-    landings and of the contact spots other nets' terminals need; `with_lanes`, each with a lane to the cell's top or bottom edge that no met2
-    of the cell may enter (a block router then reaches the pad in met2 along its column,
+    low pads first, or with `inputs_high` their high pads first, which leave the met2 above
+    the nfet contacts free; Z's top line first), clear of other nets and of each other's met3
+    landings and of the contact spots other nets' terminals need; `with_lanes`, each with a
+    lane to the cell's top or bottom edge that no met2 of the cell may enter (a block router then reaches the pad in met2 along its column,
     not only by via2 from met3). The stack's via1 and met2 carry the net's name + PIN and
     the lane the net's name + LANE, so that the cell's own routes, the net's too, keep
     their met2 clear of both (the rest of the net is OBS in the LEF). Yields with sh
@@ -58,7 +59,8 @@ def reserve_pins(sh, nets, terminals, with_lanes):
             return
         stacks = pin_stacks(nets[i], terminals)
         taken = Index(sh.rects + spots)
-        for ((x, y), keys), lane in ((s, lane) for s in (stacks[::-1] if nets[i] == "Z" else stacks)
+        high = nets[i] == "Z" or (inputs_high and nets[i] != "CLK")
+        for ((x, y), keys), lane in ((s, lane) for s in (stacks[::-1] if high else stacks)
                                      for lane in (lanes(step_shapes(s[1][-1])[0][1:]) if with_lanes else [None])):
             new = [(l, *map(r3, r), nets[i] + PIN if l in ("via", "met2") else nets[i])
                    for key in keys for l, *r in step_shapes(key)]

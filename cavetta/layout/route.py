@@ -17,6 +17,7 @@ class Shapes:
     pins: dict = field(default_factory=dict)      # signal net -> its met2 pin pad (x0, y0, x1, y1)
     ops: list = field(default_factory=list)       # (net, step key) of every shape not in an instance
     insts: list = field(default_factory=list)     # the placed device and diffusion instances
+    placed: list = field(default_factory=list)    # the placement's segments
 
     def draw(self, layer, x0, y0, x1, y1, net=None):
         """A rectangle on no grid (a rail, a well, an implant)."""

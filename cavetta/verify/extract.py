@@ -113,6 +113,19 @@ def net_of(node):
     return re.sub(r"\.[nt]\d+$", "", node).removesuffix("#")
 
 
+def net_caps(cell, root=None):
+    """{"X": fF, "Z": fF}: per net the sum of the capacitors of the tt R+C netlist with one end
+    on it (sub-nodes included; a coupling X-Z counts in both). X is the gate net of the
+    devices whose drain or source is Z (the output inverter)."""
+    text = rc_path(cell, "tt", root).read_text()
+    devs = [[net_of(n) for n in l.split()[1:4]] for l in text.splitlines() if re.match(r"X\S*\s", l)]
+    xs = {g for d, g, s in devs if "Z" in (d, s)}
+    if len(xs) != 1:
+        raise CavettaError(cell, "extract", "-", f"output inverter gate nets: {sorted(xs)}, expected one")
+    caps = [(net_of(a), net_of(b), c) for a, b, c in capacitors(text)]
+    return {k: sum(c for a, b, c in caps if n in (a, b)) for k, n in (("X", xs.pop()), ("Z", "Z"))}
+
+
 def substrate(raw_caps):
     """The node extresist hangs its sub-node capacitances on (the substrate, VNB)."""
     ends = Counter(b if net_of(a) != a else a for a, b, _ in raw_caps if (net_of(a) != a) != (net_of(b) != b))

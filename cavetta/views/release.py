@@ -29,8 +29,8 @@ def datasheet(name, char, res):
            f"- Pins: inputs {', '.join(cell.inputs)}; clock CLK; output Z; VPWR, VGND, VPB, VNB",
            f"- Area: {char['tt']['area_um2']} um2 ({res['width_sites']} sites of 0.48 um x 3.33 um)",
            f"- Knobs: " + ", ".join(f"{a} = {b}" for a, b in k.items()), "",
-           "| device | model | W (um) | L (um) |", "|---|---|---|---|"]
-    out += [f"| {n} | {m} | {w} | {l} |" for n, m, w, l in res["devices"]]
+           "| device | model | W (um) | L (um) | fingers |", "|---|---|---|---|---|"]
+    out += [f"| {n} | {m} | {w} | {l} | {nf} |" for n, m, w, l, nf in res["devices"]]
     out += ["", "| corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |",
             "|---|---|---|---|---|---|"]
     for c in sim.CORNERS:

@@ -1,0 +1,57 @@
+"""Primitives: each device template alone in a row (one to four fingers, each model, the
+narrowest and the widest finger its row takes, a long keeper gate), written from its laygo2
+design, passes Magic and KLayout DRC between taps and in the array."""
+import unittest
+from concurrent.futures import ThreadPoolExecutor
+
+from cavetta import layout, tech
+from cavetta.layout import cell as assemble
+from cavetta.topology import Device
+from cavetta.tools import BUILD
+from cavetta.verify import drc
+from tests import damage
+
+RAIL = {"n": "VGND", "p": "VPWR"}
+
+
+def devices():
+    out = []
+    for model, wmax in ((tech.NFET, tech.N_ROW_WMAX), (tech.PFET, tech.P_ROW_WMAX), (tech.PFET_HVT, tech.P_ROW_WMAX)):
+        row = "n" if "nfet" in model else "p"
+        sizes = [(nf, wmax, tech.L_MIN) for nf in (1, 2, 3, 4)] + [(1, tech.W_MIN_NFET, tech.L_MIN)]
+        if model == tech.PFET_HVT:
+            sizes += [(1, tech.W_MIN_PFET, 1.0), (3, tech.W_MIN_PFET, 0.5)]
+        for nf, wf, l in sizes:
+            name = f"prim_{model.split('__')[1]}_nf{nf}_w{round(wf * 1000)}_l{round(l * 1000)}"
+            out.append(Device(name, model, "D", "G", RAIL[row], round(nf * wf, 3), l, "eval", nf))
+    return out
+
+
+def check(device):
+    width, sh = assemble.primitive(device)
+    gds = BUILD / "primitives" / f"{device.name}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    assemble.design_to_gds(assemble.design(device.name, sh), device.name, width, gds)
+    counts = {f"magic {k}": v for k, v in drc.magic_drc(device.name, gds).items()}
+    counts |= {f"klayout {k}": v for k, v in drc.klayout_drc(device.name, gds).items()}
+    return {k: (n, text[:300]) for k, (n, text) in counts.items() if n}
+
+
+class Primitives(unittest.TestCase):
+    def test_each_template_alone_is_drc_clean(self):
+        with ThreadPoolExecutor(damage.WORKERS) as pool:
+            results = {d.name: pool.submit(check, d) for d in devices()}
+        for name, future in results.items():
+            with self.subTest(device=name):
+                self.assertEqual(future.result(), {})
+
+    def test_primitive_has_the_devices_fingers(self):
+        for d in devices():
+            _, sh = assemble.primitive(d)
+            gates = [r for r in layout.design_shapes(assemble.design(d.name, sh)) if r[0] == "poly" and r[5] == "G"
+                     and abs(r[3] - r[1] - d.l) < 1e-6]
+            self.assertEqual(len(gates), d.nf, d.name)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -38,7 +38,7 @@ folders of different path length under two HOMEs and compares the bytes.
 |---|---|---|
 | technology facts | `cavetta/tech.py` (rules with their SKY130 names; rails, pin layer, tracks read from the hs LEF and `make_tracks.tcl`; well/implant edges measured from the hs GDS) | - |
 | topology and sizing | `cavetta/topology.py`, data in `data/cells.yaml`, `data/knobs.yaml` | `build/cdl/<cell>.cdl` |
-| layout | `cavetta/layout.py` (laygo2 `UserDefinedTemplate` on a `PlacementGrid` of the 0.48 site; GDS written with gdstk) | `build/gds/<cell>.gds` |
+| layout | `cavetta/layout/`: `floorplan` (rows, pad rows, lines), `templates` (laygo2 device templates), `grids` (laygo2 site and routing grids), `place`, `pins`, `route`, `cell` (the laygo2 design, written to GDS with gdstk) | `build/gds/<cell>.gds` |
 | verification | `cavetta/verify/{drc,extract,lvs}.py` | `build/{drc,ext,lvs}/<cell>/` |
 | simulation | `cavetta/sim.py`, `cavetta/verilog.py` | `build/sim/<cell>/` |
 | flow and reports | `cavetta/flow.py`, `cavetta/report.py` | `build/results/<cell>.json`, `reports/slice.md` |
@@ -46,7 +46,30 @@ folders of different path length under two HOMEs and compares the bytes.
 Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds FILE]`.
 
 ## Cell floorplan
-Gates sit on the site grid, contacts on site edges. nfets 0.37-0.91 um, pfets 2.05-2.96 um,
+Every device is an instance of a laygo2 template (`cavetta/layout/templates.py`, one per
+device type: `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`), generated from its W, L and
+finger count and placed on a laygo2 `PlacementGrid` of the 0.48 um site; a node carried past
+a site with no gate is an instance of a diffusion template. A template draws its fingers'
+diffusion (neighbouring fingers, and neighbouring devices, share a source or drain
+contact), each finger's gate poly up or down to its pad row, the gate pads joined by a
+poly and li1 bar, and the contacts it owns with their li1. A device wider than its row
+takes in one finger (nfet 0.54 um, pfet 0.91 um) is drawn as fingers (`topology.fingers`:
+the fewest that fit, each on the 5 nm grid and at least 0.42 um; odd counts for the
+evaluate stack, foot, precharge and CDL keeper, which chain in their diffusion, so that a
+device ends on its other terminal). The router's wires, vias and contacts are drawn on
+laygo2 `RoutingGrid`s of met1 and met2 (half-site columns by the lines below), via1 and
+contact templates at their crossings; the shapes on no grid (rails, wells, implants,
+metal filling a notch) are rectangles of the design. GDS and LEF are written from the
+laygo2 design. The flow records each layout in `build/layout/<cell>.json` (its placement,
+the design's device instances and shapes, the shapes the router checked), which the tests
+read instead of laying the cell out again: `tests/test_layout.py` checks that each device
+of the schematic is one template instance with its W, L and finger count (an instance a
+finger, a grid step of W or L, or a template off is caught) and that the design's shapes
+are those the router checked; `tests/test_primitives.py` writes each template alone in a
+row (each model, one to four fingers, the narrowest and widest finger, long keeper gates)
+and checks it with both DRC tools between taps and in the array.
+
+Gates sit on the site grid, contacts on site edges. nfet fingers 0.37-0.91 um, pfet fingers 2.05-2.96 um,
 nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
 (0.735; 2.145/2.515) and over each pad row, and a met2-only line by each rail (0.395, 2.885).
 No met2 comes within 0.325 um of a rail centre (`tech.M2_RAIL_KEEPOUT`, checked per cell by
@@ -56,12 +79,15 @@ via2) would merge
 with a cell's met2 and short it to the rail, unseen by either DRC deck. The nfet contacts'
 li1 reaches up to L0 at 0.735, whose via1s have their longer met2 enclosure along x, so that
 they clear both the 0.395 line and the via1s of the input pins above. The two rows
-are placed each on its own, right-aligned on the CLK column and the output inverter; an nfet
-and a pfet of one input share one gate (one pad) where their centres meet, which the
-evaluate chain seeks by stretching its nodes. A maze router joins nets with met1 or met2
+are placed each on its own, right-aligned on the CLK column (foot and precharge, the
+narrower followed by its rail's diffusion) and the output inverter (nfet and pfet with the
+same fingers); an nfet and a pfet of one input share one gate (one pad row) where the
+fingers of one stand on fingers of the other, which the evaluate chain seeks by
+stretching its nodes. A maze router joins nets with met1 or met2
 along those lines and met2 between them, by negotiated congestion: nets may overlap at a
 price that rises each round, contested steps grow a history cost, until no two nets clash.
-Gaps under the spacing left between shapes of one net are filled. A placement that does
+Gaps under the spacing left between shapes of one net are filled. Each placement is tried with the inputs' pin pads low first, then high first (which leaves
+the met2 above the nfet contacts to nets joining several fingers). A placement that does
 not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
 `pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.37 x 0.28 um, the met2 of the
@@ -76,10 +102,18 @@ no met2 of the cell enters, so that a block router can also reach the pad in met
 its column. Everything else is OBS in the LEF.
 
 ## Sizing (R5)
-The keeper's conductance is `s` x the evaluate network's (pfet/nfet 2:1); below minimum W
+Widths are data (`data/knobs.yaml`): `w_eval` the evaluate stack, `w_foot` the foot (default
+`w_eval`), `w_pre` the precharge pfet, `w_out` the output pfet (the nfet half of it; default
+from `t`), any width, drawn as fingers. The keeper's conductance is `s` x the evaluate
+network's (stack and foot in series; pfet/nfet 2:1); below minimum W
 the keeper's L is stretched (and kept out of the `pfet_01v8_hvt` bin L 0.5-1.0 um, W<0.55,
-whose ss model fails its parameter check). The output inverter has fanout `t` over keeper
-gates plus the 5 fF reference load. lvt nfets start at W=0.42 um: the combined model
+whose ss model fails its parameter check). Without `w_out` the output inverter has fanout
+`t` over keeper gates plus the 5 fF reference load (oai22_kj, aoi211_kj and oai211_kj, whose
+keepers are largest, get two fingers). The schematic (CDL) gives each device's total W and,
+beyond one finger, `nf`; netgen adds the extracted fingers' widths.
+`python -m cavetta cell --cell C --knobs '{"w_eval": 1.6}'` runs every gate of a sized
+variant in the build folder `CAVETTA_BUILD` names (`tests/cases/fingers.yaml`: nand2_kj and
+nor2_kc with a 1.6 um stack, 3.2 um foot and 2.5 um output pfet). lvt nfets start at W=0.42 um: the combined model
 library has no `nfet_01v8_lvt` bin below it, though R4 allows 0.36 um.
 
 ## Extraction: one RC netlist per corner, each capacitance once (R19)

@@ -7,17 +7,17 @@ Z = CLK & ((A1 & A2) | (B1 & B2)) (precharge while CLK is low; monotonic while h
 - Area: 14.3856 um2 (9 sites of 0.48 um x 3.33 um)
 - Knobs: s = 0.2, t = 6
 
-| device | model | W (um) | L (um) |
-|---|---|---|---|
-| MNA1 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNA2 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNB1 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNB2 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
-| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.43 | 1.0 |
-| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 |
+| device | model | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| MNA1 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNA2 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNB1 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNB2 | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 | 1 |
+| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.43 | 1.0 | 1 |
+| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 |
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|

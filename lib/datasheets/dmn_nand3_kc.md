@@ -7,19 +7,19 @@ Z = CLK & (A & B & C) (precharge while CLK is low; monotonic while high).
 - Area: 27.1728 um2 (17 sites of 0.48 um x 3.33 um)
 - Knobs: s = 0.15, r = 1, t = 10
 
-| device | model | W (um) | L (um) |
-|---|---|---|---|
-| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MNC | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
-| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 |
-| MPKA | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 |
-| MPKB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 |
-| MPKC | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 |
-| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 |
+| device | model | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MNC | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 | 1 |
+| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 | 1 |
+| MPKA | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 | 1 |
+| MPKB | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 | 1 |
+| MPKC | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.0 | 1 |
+| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 |
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|

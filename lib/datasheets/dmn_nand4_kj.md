@@ -7,17 +7,17 @@ Z = CLK & (A & B & C & D) (precharge while CLK is low; monotonic while high).
 - Area: 14.3856 um2 (9 sites of 0.48 um x 3.33 um)
 - Knobs: s = 0.3, t = 6
 
-| device | model | W (um) | L (um) |
-|---|---|---|---|
-| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNC | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MND | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 |
-| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 |
-| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.09 |
-| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 |
-| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 |
+| device | model | W (um) | L (um) | fingers |
+|---|---|---|---|---|
+| MNA | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNB | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNC | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MND | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MNFOOT | sky130_fd_pr__nfet_01v8_lvt | 0.48 | 0.15 | 1 |
+| MPPRE | sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 | 1 |
+| MPKZ | sky130_fd_pr__pfet_01v8_hvt | 0.42 | 1.09 | 1 |
+| MNOUT | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1 |
+| MPOUT | sky130_fd_pr__pfet_01v8 | 0.84 | 0.15 | 1 |
 
 | corner | CLK cap (fF) | CLK->Z rise @5 fF (ps) | CLK->Z fall @5 fF (ps) | energy/cycle, Z toggling, 5 fF (fJ) | leakage (nW) |
 |---|---|---|---|---|---|
