@@ -31,6 +31,11 @@ def main(argv=None):
     try:
         for name in a.cell:
             topology.split_name(name)
+        if a.command == "evaluate" or (a.command == "cell" and a.knobs):
+            from .tools import BUILD, ROOT
+            if BUILD == ROOT / "build":
+                raise CavettaError(a.cell[0] if a.cell else "-", a.command, "cavetta",
+                                   "other knobs than the library's need their own folder: set CAVETTA_BUILD")
         if a.command == "cells":
             print(" ".join(topology.library_data()["cells"]))
         elif a.command == "report":
@@ -72,11 +77,6 @@ def main(argv=None):
             return unmet.release(a.unmet or unmet.UNMET)
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
-        if a.command == "evaluate" or (a.command == "cell" and a.knobs):
-            from .tools import BUILD, ROOT
-            if BUILD == ROOT / "build":
-                raise CavettaError(a.cell[0] if a.cell else "-", a.command, "cavetta",
-                                   "other knobs than the library's need their own folder: set CAVETTA_BUILD")
         for name in a.cell if a.command in PER_CELL else []:
             if a.command == "cell":
                 import json

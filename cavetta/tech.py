@@ -157,8 +157,8 @@ def well_edges():
     }
 
 # --- cell floorplan (derived from the rules above; see layout/floorplan.py) -----------------
-N_ROW_WMAX = 0.54      # nfet row: 0.37 .. 0.91, gate pads clear by (licon.14)
-P_ROW_WMAX = 0.91      # pfet row: 2.05 .. 2.96 (licon.9 + psdm.5a to the pads), under hvtp kept 0.19 from the row edge (hvtp.2)
+N_ROW_WMAX = 0.54      # nfet finger: 0.37 .. 0.91, gate pads clear by (licon.14); wider devices take fingers
+P_ROW_WMAX = 0.91      # pfet finger: 2.05 .. 2.96 (licon.9 + psdm.5a to the pads), under hvtp kept 0.19 from the row edge (hvtp.2)
 
 
 HS_LIB_TT = "lib/sky130_fd_sc_hs__tt_025C_1v80.lib"

@@ -12,7 +12,7 @@ from functools import lru_cache
 
 import yaml
 
-from cavetta import tech, topology
+from cavetta import layout, tech, topology
 from cavetta.layout.templates import template
 from cavetta.tools import BUILD, ROOT
 
@@ -95,6 +95,16 @@ class Templates(unittest.TestCase):
                 self.assertEqual(any(i["nf"] > 1 for i in lay["instances"]), any(d.nf > 1 for d in cell.devices))
         self.assertTrue(all(any(i["nf"] > 1 for i in lay["instances"]) for label, (_, lay) in cases.items()
                             if "fingers" in label))
+
+    def test_record_is_the_design(self):
+        """The record the tests read equals the laygo2 design of the same cell laid out here."""
+        for name in ("dmn_nand2_kj", "dmn_nor2_kc"):
+            cell, width, sh = layout.cell_shapes(name)
+            dsn = layout.cell.design(name, sh)
+            live = [{"name": i.name, "template": i.cellname, "nf": i.params["nf"], "w": i.params["w"], "l": i.params["l"]}
+                    for i in dsn.virtual_instances.values() if i.params and "nf" in i.params]
+            self.assertEqual(template_problems(cell, live), [], name)
+            self.assertEqual(json.loads(json.dumps(layout.record(width, sh, dsn))), laid_out(name), name)
 
     def test_planted_instance_mismatches_are_caught(self):
         """One instance off by one finger, one grid step of W or L, or of another template,

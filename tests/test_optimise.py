@@ -12,7 +12,7 @@ from pathlib import Path
 from unittest import mock
 
 from cavetta import optimise, topology
-from cavetta.tools import ROOT
+from cavetta.tools import BUILD, ROOT
 
 LEVELS = {"s": [0.05, 0.1, 0.15, 0.2, 0.3, 0.4], "t": [3.0, 4.0, 6.0, 8.0, 12.0],
           "w_eval": [0.42, 0.48, 0.54], "w_pre": [0.42, 0.5, 0.6, 0.75]}
@@ -92,11 +92,15 @@ class CacheTest(unittest.TestCase):
                 self.assertEqual(again.batch([bad])[0]["error"], rec["error"])
 
     def test_evaluate_refuses_the_library_build_folder(self):
+        """Refused before anything is written: the library's GDS, LEF and layout record stay."""
         env = {k: v for k, v in os.environ.items() if k != "CAVETTA_BUILD"}
+        kept = [BUILD / sub / f"dmn_nand2_kj.{ext}" for sub, ext in (("gds", "gds"), ("lef", "lef"), ("layout", "json"))]
+        before = [p.stat().st_mtime_ns for p in kept]
         p = subprocess.run([sys.executable, "-m", "cavetta", "evaluate", "--cell", "dmn_nand2_kj",
                             "--knobs", json.dumps(START)], cwd=ROOT, env=env, capture_output=True, text=True)
         self.assertEqual(p.returncode, 2)
         self.assertIn("CAVETTA_BUILD", p.stderr)
+        self.assertEqual([p.stat().st_mtime_ns for p in kept], before)
 
 
 def committed_knobs(name):

@@ -9,12 +9,12 @@ import numpy as np
 
 from .. import tech
 from ..topology import build
-from .floorplan import HVTP_TOP, L_HI, L_LO, P_TOP, P_WMAX, N_WMAX, S, SPACING, r3
+from .floorplan import HVTP_TOP, L_HI, L_LO, N_WMAX, P_TOP, P_WMAX, S, r3
 from .grids import access_template, mn, routing_grid, site_grid
 from .pins import fill_pin_notches, reserve_pins
 from .place import LayoutError, Seg, ends, gates, placements, span_for, widened
 from .route import Shapes, route, step_shapes
-from .templates import RAILS, gate, nm, rect, template
+from .templates import RAILS, gate, rect, template
 
 MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES = 3, 6, 4
 GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical

@@ -2,7 +2,6 @@
 aligned on the CLK column and the output inverter; gates that an nfet and a pfet of one
 input share (one poly)."""
 import itertools
-import math
 from dataclasses import dataclass, replace
 
 from .floorplan import S, r3
