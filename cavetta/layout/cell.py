@@ -24,7 +24,8 @@ BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry 
 def gate_params(segs):
     """Per device segment (pad row, fingers carrying a pad), and the gate terminals
     (net, x, kind). A shared gate's pad row is L_LO (X's, the output inverter's input, L_HI);
-    the pfet of a shared gate adds pads only where its fingers outnumber the nfet's."""
+    the pfet of a shared gate draws pads (on all its fingers) only if it has fingers the
+    nfet lacks, so that its bar joins them."""
     params, terminals = {}, []
     for n, p in gates(segs):
         y = (L_HI if n.dev.g == "X" else L_LO) if n and p else L_LO if n else L_HI

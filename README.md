@@ -86,8 +86,12 @@ fingers of one stand on fingers of the other, which the evaluate chain seeks by
 stretching its nodes. A maze router joins nets with met1 or met2
 along those lines and met2 between them, by negotiated congestion: nets may overlap at a
 price that rises each round, contested steps grow a history cost, until no two nets clash.
-Gaps under the spacing left between shapes of one net are filled. Each placement is tried with the inputs' pin pads low first, then high first (which leaves
-the met2 above the nfet contacts to nets joining several fingers). A placement that does
+Gaps under the spacing left between shapes of one net are filled. A device's contacts of
+one net on several fingers are terminals like any other: nfet contacts reach only L0, so
+two nets that alternate along a fingered stack (X and N1, X and F) are joined one in met1,
+the other in met2 above or below. Each placement is tried with the inputs' pin pads low
+first, then high first (which leaves the met2 above the nfet contacts to nets joining
+several fingers). A placement that does
 not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
 `pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.37 x 0.28 um, the met2 of the
@@ -322,8 +326,11 @@ Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all 
 the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions of the first release and R17's
 aoi211 and oai211, each with both keepers (`data/cells.yaml`); 15 first-release cells have
 optimised knobs (`data/knobs.yaml`, `reports/optimise.md`), the others the rule-of-thumb
-start. Not yet built: R17's `_2` drives.
-Figures: `reports/slice.md`, `lib/datasheets/`.
+start (the committed knobs were chosen when every device was one finger of at most 0.54 um
+nfet / 0.91 um pfet; the optimiser's lattice does not yet reach wider devices). Not yet
+built: R17's `_2` drives.
+Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
+one-finger reference layout, `data/reference_layout.yaml`), `lib/datasheets/`.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
 each gate, the planted damage kinds caught, stage times, and `N passed, N failed`; a skipped
