@@ -349,10 +349,11 @@ R18's rule by a search on both sides of it. `tests/test_independent.py` plants a
 at 96 % VDD, entries 11 % off (9 % passes), a max_capacitance at the table edge and 3 steps
 either side of the limit; each must fail.
 
-The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold; issue 5):
-`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 20 of the 144
-variants at other s do not lay out (the CDL Z-gated keeper pfet outgrows the 0.91 um row at
-large s; oai22_kj and some nor/aoi variants find no routed placement), nand4_kj s=0.75,
+The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
+`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 8 of the 144
+variants at other s find no routed placement (nor3_kj 0.5, oai22_kj 0.25 and 1, aoi21_kc 0.1
+and 1, aoi22_kc 1, aoi211_kc 0.75 and 1; keepers wider than a finger are now drawn as
+fingers), and a variant that does not route costs minutes of router time; nand4_kj s=0.75,
 oai211_kj s=0.5 and aoi211_kc s=0.1 trip the ss model's parameter check (recorded as failing
 points), and nand3_kj s=0.75 fails the ss function sim while s=1 passes
 (the keeper geometry is not monotonic in s); the hysteresis figure (V_up, no return in

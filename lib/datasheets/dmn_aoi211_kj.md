@@ -31,5 +31,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a211oi_1 | crosstalk max l | / sky130_fd_sc_hs__a211oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 170 | 1.42 | 0.83 | 0.86 | > 20 us |
-| ss | 440 | 1.76 | 0.94 | 0.95 | > 20 us |
+| tt | 180 | 1.50 | 0.87 | 0.91 | > 20 us |
+| ss | 470 | 1.88 | 1.00 | 1.01 | > 20 us |

@@ -33,7 +33,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a21oi_1 | crosstalk max l | / sky130_fd_sc_hs__a21oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 240 | 1.71 | 0.78 | 0.78 | > 20 us |
-| ss | 640 | 1.94 | 0.87 | 0.87 | > 20 us |
+| tt | 240 | 1.71 | 0.76 | 0.76 | > 20 us |
+| ss | 640 | 1.94 | 0.85 | 0.85 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 650 mV (tt), 660 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

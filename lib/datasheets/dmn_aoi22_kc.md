@@ -36,6 +36,6 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a22oi_1 | crosstalk max l | / sky130_fd_sc_hs__a22oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
 | tt | 330 | 1.43 | 0.76 | 0.76 | > 20 us |
-| ss | 1060 | 1.28 | 0.85 | 0.85 | > 20 us |
+| ss | 1070 | 1.29 | 0.85 | 0.85 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 700 mV (tt), 710 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

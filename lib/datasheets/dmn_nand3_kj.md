@@ -30,5 +30,5 @@ Margins at s=0.3 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nand3_1 | crosstalk max l | / sky130_fd_sc_hs__nand3_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | > 6100 | both > | 0.71 | 0.71 | > 20 us |
-| ss | > 6100 | both > | 0.79 | 0.79 | > 20 us |
+| tt | > 6100 | both > | 0.72 | 0.72 | > 20 us |
+| ss | > 6100 | both > | 0.80 | 0.80 | > 20 us |

@@ -34,6 +34,6 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nor3_1 | crosstalk max l | / sky130_fd_sc_hs__nor3_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
 | tt | 170 | 1.55 | 0.77 | 0.83 | > 20 us |
-| ss | 430 | 2.05 | 0.88 | 0.90 | > 20 us |
+| ss | 410 | 1.95 | 0.86 | 0.88 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 640 mV (tt), 630 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

@@ -31,5 +31,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o211ai_1 | crosstalk max l | / sky130_fd_sc_hs__o211ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 790 | < 0.13 | 0.80 | 0.80 | > 20 us |
-| ss | > 6100 | both > | 0.91 | 0.91 | > 20 us |
+| tt | 850 | < 0.14 | 0.84 | 0.84 | > 20 us |
+| ss | > 6100 | both > | 0.95 | 0.95 | > 20 us |

@@ -33,7 +33,7 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o21ai_1 | crosstalk max l | / sky130_fd_sc_hs__o21ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 390 | 1.30 | 0.75 | 0.75 | > 20 us |
-| ss | 1370 | < 0.22 | 0.83 | 0.83 | > 20 us |
+| tt | 390 | 1.30 | 0.76 | 0.76 | > 20 us |
+| ss | 1370 | < 0.22 | 0.84 | 0.84 | > 20 us |
 
 Hysteresis (inputs tied, CLK high): Z switches up at 730 mV (tt), 760 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

@@ -30,5 +30,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o21ai_1 | crosstalk max l | / sky130_fd_sc_hs__o21ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 530 | 1.77 | 0.79 | 0.79 | > 20 us |
-| ss | > 6100 | both > | 0.89 | 0.89 | > 20 us |
+| tt | 490 | 1.63 | 0.74 | 0.74 | > 20 us |
+| ss | > 6100 | both > | 0.83 | 0.83 | > 20 us |

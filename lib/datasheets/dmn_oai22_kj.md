@@ -31,5 +31,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o22ai_1 | crosstalk max l | / sky130_fd_sc_hs__o22ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 310 | 1.29 | 0.80 | 0.80 | > 20 us |
-| ss | 1310 | 1.46 | 0.91 | 0.91 | > 20 us |
+| tt | 330 | 1.38 | 0.85 | 0.85 | > 20 us |
+| ss | 1480 | 1.64 | 0.98 | 0.98 | > 20 us |
