@@ -158,22 +158,27 @@ def notch_fills(rects):
 
 
 class Index:
-    """Rectangles bucketed by layer and x, for the spacing checks."""
+    """Rectangles bucketed by layer, x and y, for the spacing checks."""
     BUCKET = 0.5
 
     def __init__(self, rects=()):
         self.buckets = {}
         self.add_all(rects)
 
+    def keys(self, r, margin=0.0):
+        b = self.BUCKET
+        for kx in range(int((r[1] - margin) // b), int((r[3] + margin) // b) + 1):
+            for ky in range(int((r[2] - margin) // b), int((r[4] + margin) // b) + 1):
+                yield r[0], kx, ky
+
     def add_all(self, rects):
         for r in rects:
-            for k in range(int(r[1] // self.BUCKET), int(r[3] // self.BUCKET) + 1):
-                self.buckets.setdefault((r[0], k), []).append(r)
+            for k in self.keys(r):
+                self.buckets.setdefault(k, []).append(r)
 
     def near(self, r):
-        s = SPACING.get(r[0], 0)
-        for k in range(int((r[1] - s) // self.BUCKET), int((r[3] + s) // self.BUCKET) + 1):
-            yield from self.buckets.get((r[0], k), ())
+        for k in self.keys(r, SPACING.get(r[0], 0)):
+            yield from self.buckets.get(k, ())
 
     def hits(self, r):
         return any(clash(r, b) for b in self.near(r))
@@ -218,12 +223,13 @@ def route_net(grid, others, hist, pres, net, terms):
     """One net as a tree of steps [(key, rects)], grown from its first terminal to the
     nearest unconnected one; other nets' shapes are allowed at a price. None if a
     terminal cannot be reached at all."""
-    steps = []
+    steps, costs = [], {}
 
     def cost(key):
-        rects = grid.rects(net, key)
-        hit = set().union(*(others.nets_hit(r) for r in rects))
-        return pres * len(hit) + hist.get(key, 0)
+        if key not in costs:
+            hit = set().union(*(others.nets_hit(r) for r in grid.rects(net, key)))
+            costs[key] = pres * len(hit) + hist.get(key, 0)
+        return costs[key]
 
     def access(i):
         x, kind = terms[i]
