@@ -254,7 +254,7 @@ def grown(text, net, share):
 
 
 class SingleCaps(unittest.TestCase):
-    """Issue 15: each R+C netlist (every cell, every corner's style) counts every capacitor
+    """R19: each R+C netlist (every cell, every corner's style) counts every capacitor
     once: per net the total of a C-only extraction of the same GDS within 2 %, each coupling
     one capacitor. Magic's own extresist netlist (double-counting) and planted faults fail."""
 

@@ -342,7 +342,7 @@ Last, it writes the unmet list (`reports/unmet.md`) with this run's minutes in t
 `.ci/run` prints it.
 
 `tests/independent.py` is a bench written apart from the characteriser (its own stimulus,
-vectors from the Liberty's `function`, its own measurements; issue 15): one ngspice session
+vectors from the Liberty's `function`, its own measurements): one ngspice session
 per cell and corner checks every Z internal-power entry at the largest table load against an
 energy integrated until Z has settled (within 10 %, R20), and Z's max_capacitance against
 R18's rule by a search on both sides of it. `tests/test_independent.py` plants a window cut
