@@ -1,5 +1,5 @@
 """The Liberty's Z internal power and Z max_capacitance against tests/independent.py, a bench
-written apart from the characteriser (R18, R20, R23; issue 15), on every cell at every
+written apart from the characteriser (R18, R20, R23), on every cell at every
 corner, one ngspice session each. Each check is proven by faults planted on a copy of the
 Liberty text: a zero entry, an energy window cut short, entries 11 % off (9 % passes), a
 max_capacitance at the table edge, 3 steps above the limit and 3 steps below it."""

@@ -141,7 +141,7 @@ class LibertyChecks(unittest.TestCase):
 
 
 class SettledEnergiesAndLimits(unittest.TestCase):
-    """The characteriser's energy windows and Z's max_capacitance (issue 15), on one cell at
+    """The characteriser's energy windows and Z's max_capacitance (R18, R23), on one cell at
     ss (the slower corner) with the tables' corner points only. Planted: an energy window cut
     short (the first window of the old characteriser, 20 ns/pF, never lengthened) fails as
     unsettled, and a max_capacitance at the table's largest load fails its transition check;
