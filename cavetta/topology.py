@@ -173,23 +173,24 @@ def grid(v, step=0.01):
     return round(round(v / step) * step, 3)
 
 
+def finger_width(w, nf, wmin):
+    """Width of each of nf fingers giving at least `w`: on the 5 nm grid, at least `wmin`."""
+    return round(max(wmin, math.ceil(round(w / nf / tech.GRID, 6)) * tech.GRID), 3)
+
+
 def fingers(w, wmax, wmin, odd=False):
     """(nf, finger width): the fewest fingers of at most `wmax` (the row's limit) that give
     at least `w`, each on the 5 nm grid and at least `wmin`; an odd count where the device
     must end on the other terminal than it starts (a chain in one diffusion)."""
     nf = max(1, math.ceil(w / wmax - 1e-9))
     nf += odd and nf % 2 == 0
-    wf = max(wmin, math.ceil(round(w / nf / tech.GRID, 6)) * tech.GRID)
-    return nf, round(wf, 3)
+    return nf, finger_width(w, nf, wmin)
 
 
 def fet(name, model, d, g, s, w, l, role, odd=False, nf=None):
-    """A device of total width about `w`, split into fingers that fit its row."""
+    """A device of total width about `w`, split into fingers that fit its row (or into `nf`)."""
     wmax, wmin = (tech.N_ROW_WMAX, tech.W_MIN_NFET) if "nfet" in model else (tech.P_ROW_WMAX, tech.W_MIN_PFET)
-    if nf is None:
-        nf, wf = fingers(w, wmax, wmin, odd)
-    else:
-        wf = max(wmin, math.ceil(round(w / nf / tech.GRID, 6)) * tech.GRID)
+    nf, wf = fingers(w, wmax, wmin, odd) if nf is None else (nf, finger_width(w, nf, wmin))
     return Device(name, model, d, g, s, round(nf * wf, 3), l, role, nf)
 
 

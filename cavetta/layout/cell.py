@@ -4,6 +4,7 @@ them; the laygo2 design written to GDS with gdstk."""
 import datetime
 import itertools
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -130,13 +131,13 @@ def route_cell(cell, with_lanes, max_width=math.inf):
         for placed, width in sorted(tries, key=lambda t: t[1]):
             if width > max_width + 1e-6:
                 continue
+            drawn, terminals = draw_cell(cell, placed)
             for inputs_high in (False, True):
-                sh, terminals = draw_cell(cell, placed)
+                sh = replace(drawn, rects=list(drawn.rects), pins={}, ops=[])
                 pins = reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals, with_lanes, inputs_high)
                 for _ in itertools.islice(pins, PIN_TRIES):
                     if route(sh, terminals, width):
                         if fill_pin_notches(sh):
-                            sh.placed = placed
                             return placed, width, sh
                         break                     # sh now holds the routes: the next pin order
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
@@ -146,6 +147,7 @@ def cell_shapes(name, overrides=None):
     """A cell placed and routed, with its rails, wells and implants: (cell, width, shapes)."""
     cell = build(name, overrides)
     segs, width, sh = place_and_route(cell)
+    sh.placed = segs
     draw_frame(sh, width, segs)
     return cell, width, sh
 

@@ -10,6 +10,7 @@ slot -> the narrowest diffusion there) with their li1: nfet contacts up to the m
 pfet contacts over their licons, a rail's contacts into the rail. Positions are local (um),
 from the device's left contact slot; the instance is placed on the site grid."""
 import math
+from functools import lru_cache
 
 import numpy as np
 
@@ -112,19 +113,19 @@ def _template(name, shapes, width, pins):
         return np.array([[0, 0], [nm(width(params)), nm(tech.ROW_HEIGHT)]])
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        elements = {f"R{i}": rect(*s) for i, s in enumerate(shapes(params))}
+        drawn = shapes(params)
         return lo.physical.VirtualInstance(name=name, libname="cavetta", cellname=template.name, xy=np.array([0, 0]),
-                                           native_elements=elements, shape=shape, pitch=pitch,
-                                           unit_size=bbox(params)[1], pins=pins(params), transform=transform,
-                                           params=params)
-    template = UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+                                           native_elements={f"R{i}": rect(*s) for i, s in enumerate(drawn)},
+                                           shape=shape, pitch=pitch, unit_size=bbox(params)[1],
+                                           pins=pins(params, drawn), transform=transform, params=params)
+    template = UserDefinedTemplate(bbox_func=bbox, pins_func=lambda params: pins(params, shapes(params)),
+                                   generate_func=generate, name=name)
     return template
 
 
-def device_pins(p):
+def device_pins(p, shapes):
     """G on the gate pads' li1; S and D on the li1 of the first contact of each."""
     import laygo2.object as lo
-    shapes = device_shapes(p)
     out = {}
     for pin, net in (("G", p["gate"]), ("S", p["nets"][0]), ("D", p["nets"][1])):
         li = [s for s in shapes if s[0] == "li1" and s[5] == net]
@@ -133,19 +134,15 @@ def device_pins(p):
     return out
 
 
+@lru_cache(None)
 def _templates():
     out = {model: _template(model.split("__")[1], device_shapes, lambda p: p["nf"] * p["fs"] * S, device_pins)
            for model in (tech.NFET, tech.PFET, tech.PFET_HVT)}
     for row in "np":
-        out[f"{row}diff"] = _template(f"{row}diff", diffusion_shapes, lambda p: p["span"] * S, lambda p: {})
+        out[f"{row}diff"] = _template(f"{row}diff", diffusion_shapes, lambda p: p["span"] * S, lambda p, shapes: {})
     return out
-
-
-TEMPLATES = {}
 
 
 def template(kind):
     """The template of a device model (tech.NFET ...), or of diffusion ("ndiff", "pdiff")."""
-    if not TEMPLATES:
-        TEMPLATES.update(_templates())
-    return TEMPLATES[kind]
+    return _templates()[kind]
