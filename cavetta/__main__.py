@@ -39,7 +39,10 @@ def main(argv=None):
         if a.command == "cells":
             print(" ".join(topology.library_data()["cells"]))
         elif a.command == "report":
-            report.slice_report(a.cell or topology.library_data()["cells"])
+            from . import parasitics
+            cells = a.cell or topology.library_data()["cells"]
+            report.slice_report(cells)
+            parasitics.write(cells)
         elif a.command == "compare":
             from . import compare
             compare.write(a.cell)

@@ -61,7 +61,7 @@ def run_cell(name, overrides=None):
         if v[0]:
             raise CavettaError(name, "drc", "magic/klayout", f"{k}: {v[0]} errors: {v[1][:400]}")
     paths = stage("extract", lambda: extract.extract(name))
-    res["caps_ff"] = {k: round(v, 2) for k, v in extract.net_caps(name).items()}
+    res["caps_ff"] = extract.net_caps(name)
     ok, summary = stage("lvs", lambda: lvs.lvs(name))
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:400])

@@ -1,4 +1,6 @@
 """Single cells: the built library passes every gate, and each planted fault is caught."""
+import copy
+import datetime
 import json
 import math
 import re
@@ -6,11 +8,13 @@ import unittest
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
+from statistics import median
 
 import gdstk
+import yaml
 
-from cavetta import flow, layout, margin, noise, optimise, sim, tech, topology
-from cavetta.tools import BUILD, ROOT, CavettaError, check_root
+from cavetta import compare, flow, layout, margin, noise, optimise, parasitics, sim, tech, topology, unmet
+from cavetta.tools import BUILD, ROOT, CavettaError, check_root, flow_home
 from cavetta.verify import drc, extract, lvs, rails, xor
 from tests import damage
 
@@ -192,12 +196,13 @@ CAP_TOLERANCE = 0.02       # per-net totals and couplings against the C-only ext
 
 
 @lru_cache(None)
-def c_only(name, corner):
-    """A C-only Magic extraction of the cell's GDS in `corner`'s style (tests/cases/c_only.tcl)."""
+def c_only(name, corner, gds=None):
+    """A C-only Magic extraction of cell `name` in `corner`'s style (tests/cases/c_only.tcl),
+    from `gds`, by default the cell's own GDS."""
     out = BUILD / "tests" / "c_only" / f"{name}_{corner}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     drc.run_magic(name, "test c-only", C_ONLY % {"cell": name, "style": sim.SIGNOFF["corners"][corner]["extract_style"]},
-                  out.with_suffix(".tcl"), inputs={"in.gds": BUILD / "gds" / f"{name}.gds"}, outputs={"c.spice": out})
+                  out.with_suffix(".tcl"), inputs={"in.gds": gds or BUILD / "gds" / f"{name}.gds"}, outputs={"c.spice": out})
     return out.read_text()
 
 
@@ -280,6 +285,137 @@ class SingleCaps(unittest.TestCase):
             self.assertEqual([p for p in cap_problems(grown(rc, "Z", 0.019), ref) if p.startswith("Z:")], [],
                              f"{name}: Z 1.9 % heavier")
         damage.each(self, "capacitance_doubled", check)
+
+
+RAILS = ("VPWR", "VGND", "VPB", "VNB")
+KIT_GDS = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
+PARASITICS_TOLERANCE = 0.01   # each figure of reports/parasitics.md against the C-only extraction
+PRINTED_FF = 0.001            # the report's last digit: a figure may also be off by half of it
+
+
+def signal_pins(cell, gds):
+    """The texts of the li1, met1 and met2 pin labels of `cell` in `gds`, rails left out."""
+    top = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == cell)
+    pins = {l.text for l in top.get_labels() if (l.layer, l.texttype) in {(67, 5), (68, 5), (69, 5)}}
+    return sorted(pins - set(RAILS))
+
+
+def figures(text, signals):
+    """The figures of a C-only netlist whose signal pins are `signals`: "pin", the output (the
+    one signal on a drain or source); "Z" its capacitance, "X" that of the gate net of the
+    devices on it, "XZ" their coupling, "inputs" each other signal's but CLK (per net the
+    capacitors with one end on it)."""
+    devices = [[node_net(n) for n in l.split()[1:4]] for l in text.splitlines() if re.match(r"X\S*\s", l)]
+    (out,) = {p for p in signals for d, _, s in devices if p in (d, s)}
+    (x,) = {g for d, g, s in devices if out in (d, s)}
+    caps = capacitances(text)
+
+    def total(net):
+        return sum(sum(v) for pair, v in caps.items() if net in pair)
+    return {"pin": out, "X": total(x), "Z": total(out), "XZ": sum(caps.get(frozenset((x, out)), [])),
+            "inputs": {p: total(p) for p in signals if p not in (out, "CLK")}}
+
+
+@lru_cache(None)
+def platform_cells():
+    return {c.name: c for c in gdstk.read_gds(str(flow_home() / KIT_GDS)).cells}
+
+
+def cell_figures(name):
+    """`figures` of library cell `name`, from `c_only`."""
+    return figures(c_only(name, "tt"), signal_pins(name, BUILD / "gds" / f"{name}.gds"))
+
+
+def kit_figures(kit):
+    """`figures` of kit cell `kit`, written alone from the platform GDS and extracted by `c_only`."""
+    cell = platform_cells()[kit]
+    lib = gdstk.Library()
+    lib.add(cell, *cell.dependencies(True))
+    gds = BUILD / "tests" / "kit" / f"{kit}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(gds), timestamp=datetime.datetime(2000, 1, 1))
+    return figures(c_only(kit, "tt", gds), signal_pins(kit, gds))
+
+
+@lru_cache(None)
+def parasitics_references():
+    """({cell: figures}, {kit cell: figures}) at tt, of every cell and of their kit cells."""
+    kits = list(dict.fromkeys(map(compare.kit_cell, CELLS)))
+    with ThreadPoolExecutor(damage.WORKERS) as pool:
+        return dict(zip(CELLS, pool.map(cell_figures, CELLS))), dict(zip(kits, pool.map(kit_figures, kits)))
+
+
+def parasitics_problems(text, refs, kit_refs):
+    """Where the parasitics report `text` differs from the references {cell: figures} and
+    {kit cell: figures}: a cell's X, Z, X-Z or input, its kit cell's output, internal node or
+    coupling, or a median beyond PARASITICS_TOLERANCE; a kit cell, pin set or verdict that is
+    not the expected one."""
+    problems = []
+
+    def check(what, printed, want):
+        if abs(float(printed) - want) > max(PARASITICS_TOLERANCE * want, PRINTED_FF / 2):
+            problems.append(f"{what}: {printed} fF, C-only {want:.4f} fF")
+    rows = {r["cell"]: r for r in unmet.md_table(text, "| cell | X |")}
+    if sorted(rows) != sorted(refs):
+        problems.append(f"cells {sorted(rows)}, expected {sorted(refs)}")
+    for cell in set(refs) & set(rows):
+        r, ref, kit = rows[cell], refs[cell], compare.kit_cell(cell)
+        for column, key in (("X", "X"), ("Z", "Z"), ("X-Z", "XZ")):
+            check(f"{cell} {column}", r[column], ref[key])
+        inputs = dict(i.split() for i in r["inputs"].split(", "))
+        if sorted(inputs) != sorted(ref["inputs"]):
+            problems.append(f"{cell} inputs {sorted(inputs)}, expected {sorted(ref['inputs'])}")
+        for pin in set(inputs) & set(ref["inputs"]):
+            check(f"{cell} {pin}", inputs[pin], ref["inputs"][pin])
+        if (r["kit cell"], r["kit output pin"]) != (kit.split("__")[1], kit_refs[kit]["pin"]):
+            problems.append(f"{cell} kit cell {r['kit cell']} {r['kit output pin']}, "
+                            f"expected {kit} {kit_refs[kit]['pin']}")
+        for column, key in (("kit output", "Z"), ("kit internal node", "X"), ("kit coupling", "XZ")):
+            check(f"{cell} {column}", r[column], kit_refs[kit][key])
+    medians = {r["figure"]: r for r in unmet.md_table(text, "| figure | median |")}
+    bounds = yaml.safe_load((ROOT / "data" / "targets.yaml").read_text())["parasitics"]["median_max_ff"]
+    for name, key in (("X", "X"), ("Z", "Z"), ("X-Z coupling", "XZ")):
+        m = medians[name]
+        check(f"median {name}", m["median"], median(refs[c][key] for c in refs))
+        check(f"kit median {name}", m["kit cells' median"], median(kit_refs[compare.kit_cell(c)][key] for c in refs))
+        verdict = "yes" if float(m["median"]) <= bounds[key] else "no"
+        if (m["target"], m["met"]) != (f"<= {bounds[key]:.2f}", verdict):
+            problems.append(f"median {name}: target {m['target']} met {m['met']}, "
+                            f"expected <= {bounds[key]:.2f} {verdict}")
+    check("median largest input", medians["largest input"]["median"],
+          median(max(r["inputs"].values()) for r in refs.values()))
+    return problems
+
+
+class ParasiticsReport(unittest.TestCase):
+    """reports/parasitics.md: each cell's X, Z, X-Z and inputs, its kit cell's output, internal
+    node and coupling, and the medians within 1 % of C-only extractions written apart
+    (tests/cases/c_only.tcl; the kit cell written alone from the platform GDS). Planted on a
+    report rendered from altered results: Z 1.1 % heavier, X-Z or the kit cell's coupling
+    doubled fail; Z 0.9 % heavier passes."""
+
+    def test_report_against_c_only(self):
+        report = (ROOT / "reports" / "parasitics.md").read_text()
+        self.assertEqual(parasitics_problems(report, *parasitics_references()), [])
+
+    def test_planted_figure_errors_are_caught(self):
+        refs, kit_refs = parasitics_references()
+        caps = parasitics.cell_caps(CELLS)
+        kits = {k: parasitics.kit_caps(k) for k in kit_refs}
+
+        def problems(cell, key, factor, kit=False):
+            altered = copy.deepcopy(kits if kit else caps)
+            altered[compare.kit_cell(cell) if kit else cell][key] *= factor
+            text = parasitics.render(caps, altered) if kit else parasitics.render(altered, kits)
+            return parasitics_problems(text, refs, kit_refs)
+
+        def check(name):
+            self.assertTrue(any(p.startswith(f"{name} Z:") for p in problems(name, "Z", 1.011)), name)
+            self.assertEqual(problems(name, "Z", 1.009), [], name)
+            self.assertTrue(any(p.startswith(f"{name} X-Z:") for p in problems(name, "XZ", 2)), name)
+            self.assertTrue(any(p.startswith(f"{name} kit coupling:")
+                                for p in problems(name, "coupling", 2, kit=True)), name)
+        damage.each(self, "parasitics_report", check)
 
 
 if __name__ == "__main__":

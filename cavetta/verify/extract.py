@@ -10,7 +10,8 @@ each capacitor once) and with extresist (the resistor network), and `single_caps
 resistors and devices of the second and the capacitors of the first: a net's capacitance to
 the substrate is spread over its sub-nodes in proportion to extresist's sub-node
 capacitances (where the net's geometry lies), each coupling is one capacitor between one
-node of each net (the net's port node, else its largest sub-node)."""
+node of each net (the net's port node, else its largest sub-node). `c_only` runs the same
+session up to the C-only netlist on another GDS's cell (the kit cells of reports/parasitics.md)."""
 import re
 import shutil
 from collections import Counter, defaultdict
@@ -27,7 +28,7 @@ PIN_LAYERS = {(67, 5), (68, 5), (64, 5), (64, 59)}
 STYLES = {k: c["extract_style"] for k, c in sim.SIGNOFF["corners"].items()}   # R19
 NOMINAL = next(iter(STYLES))     # the corner whose extraction also gives the LVS netlist
 
-MAGIC_EXT = r"""
+MAGIC_SESSION = r"""
 if {[catch {
     gds read in.gds
     if {[lsearch -exact [cellname list allcells] %(cell)s] < 0} {error "no cell %(cell)s in in.gds"}
@@ -38,22 +39,31 @@ if {[catch {
     port makeall
     extract style %(style)s
     extract all
-    ext2spice lvs
+%(netlists)s} err]} {
+    puts "CAVETTA_ERROR $err"
+}
+quit -noprompt
+"""
+LVS_NETLIST = """    ext2spice lvs
     ext2spice -o lvs.spice
-    ext2spice cthresh 0
+"""
+C_NETLIST = """    ext2spice cthresh 0
     ext2spice -o c.spice
-    ext2sim labels on
+"""
+RC_NETLIST = """    ext2sim labels on
     ext2sim
     extresist tolerance 10
     extresist all
     ext2spice extresist on
     ext2spice rthresh 0
     ext2spice -o rc.spice
-} err]} {
-    puts "CAVETTA_ERROR $err"
-}
-quit -noprompt
 """
+
+
+def magic_script(cell, corner, netlists):
+    """One Magic session: `cell` of in.gds flattened, extracted in `corner`'s style, then the
+    `netlists` steps in order (each sets the ext2spice options of those after it)."""
+    return MAGIC_SESSION % {"cell": cell, "style": STYLES[corner], "netlists": "".join(netlists)}
 
 
 def rc_path(cell, corner, root=None):
@@ -113,17 +123,39 @@ def net_of(node):
     return re.sub(r"\.[nt]\d+$", "", node).removesuffix("#")
 
 
-def net_caps(cell, root=None):
-    """{"X": fF, "Z": fF}: per net the sum of the capacitors of the tt R+C netlist with one end
-    on it (sub-nodes included; a coupling X-Z counts in both). X is the gate net of the
-    devices whose drain or source is Z (the output inverter)."""
-    text = rc_path(cell, "tt", root).read_text()
+def ports(text):
+    """The ports of the one subckt of a Magic netlist."""
+    return re.search(r"^\.subckt\s+\S+(.*)$", text, re.M).group(1).split()
+
+
+def parasitics(cell, text, output, inputs):
+    """Capacitances (fF, to 0.1 aF) in `cell`'s netlist `text`, whose capacitors are each
+    written once (a C-only netlist, or an R+C netlist of `extract`); a net's is the sum of the
+    capacitors with one end on one of its nodes. "output": the net `output`'s; "gate": that of
+    the gate net of the devices whose drain or source is `output` (the output stage's input);
+    "coupling": the capacitors between those two nets (in both totals too); "inputs": {pin: fF}
+    of each of `inputs`."""
     devs = [[net_of(n) for n in l.split()[1:4]] for l in text.splitlines() if re.match(r"X\S*\s", l)]
-    xs = {g for d, g, s in devs if "Z" in (d, s)}
-    if len(xs) != 1:
-        raise CavettaError(cell, "extract", "-", f"output inverter gate nets: {sorted(xs)}, expected one")
+    gates = {g for d, g, s in devs if output in (d, s)}
+    if len(gates) != 1:
+        raise CavettaError(cell, "extract", "-", f"gate nets of the devices on {output}: {sorted(gates)}, expected one")
+    gate = gates.pop()
     caps = [(net_of(a), net_of(b), c) for a, b, c in capacitors(text)]
-    return {k: sum(c for a, b, c in caps if n in (a, b)) for k, n in (("X", xs.pop()), ("Z", "Z"))}
+
+    def total(net):
+        return round(sum(c for a, b, c in caps if net in (a, b)), 4)
+    return {"output": total(output), "gate": total(gate),
+            "coupling": round(sum(c for a, b, c in caps if {a, b} == {output, gate}), 4),
+            "inputs": {p: total(p) for p in inputs}}
+
+
+def net_caps(cell, root=None):
+    """{"X", "Z", "XZ", "inputs": {pin: fF}} of the tt R+C netlist (`parasitics`): X is the gate
+    net of the output inverter (the dynamic node), XZ its coupling to Z; the inputs are the
+    signal pins but CLK."""
+    text = rc_path(cell, "tt", root).read_text()
+    p = parasitics(cell, text, "Z", [q for q in ports(text) if q not in (*RAILS, "Z", "CLK")])
+    return {"X": p["gate"], "Z": p["output"], "XZ": p["coupling"], "inputs": p["inputs"]}
 
 
 def substrate(raw_caps):
@@ -185,7 +217,7 @@ def _extract_corner(cell, gds, root, corner, pins):
     corner, the LVS netlist) under <root>/ext/<cell>."""
     out = root / "ext" / cell
     work = out / "work"
-    script = MAGIC_EXT % {"cell": cell, "style": STYLES[corner]}
+    script = magic_script(cell, corner, (LVS_NETLIST, C_NETLIST, RC_NETLIST))
     with atomic_path(work / f"lvs_{corner}.spice") as lvs, atomic_path(work / f"c_{corner}.spice") as c, \
             atomic_path(work / f"rcraw_{corner}.spice") as rc:
         # file names relative to Magic's folder: the same script wherever the build lies
@@ -198,6 +230,22 @@ def _extract_corner(cell, gds, root, corner, pins):
     if corner == NOMINAL:
         with atomic_path(out / f"{cell}.spice") as tmp:
             tmp.write_text(fixed["lvs"])
+
+
+def c_only_script(cell, corner):
+    """The Magic session of `c_only`: the cells' own (`extract`) up to their C-only netlist."""
+    return magic_script(cell, corner, (LVS_NETLIST, C_NETLIST))
+
+
+def c_only(cell, gds, corner, folder):
+    """Write <folder>/<cell>_c_<corner>.spice, the C-only netlist (each capacitor once) of
+    `cell` in `gds` in `corner`'s style, written as the cells' own; return its path."""
+    path = folder / f"{cell}_c_{corner}.spice"
+    with atomic_path(path) as c:
+        run_magic(cell, "extract", c_only_script(cell, corner), folder / f"extract_{corner}.tcl",
+                  inputs={"in.gds": gds}, outputs={"c.spice": c})
+        c.write_text(_fix(cell, c.read_text(), pin_names(cell, gds), f"C-only netlist ({STYLES[corner]})"))
+    return path
 
 
 def extract(cell, gds=None, root=None):

@@ -33,3 +33,6 @@ rebuild:          {check: views, cells: [dmn_nor3_kj, dmn_aoi22_kc]}   # not dam
 # Extraction (tests/test_cells.py SingleCaps): Magic's extresist netlist as written, one
 # coupling written twice, Z 2.1 % heavier (1.9 % passes), against a C-only extraction
 capacitance_doubled: {check: single_caps, cells: *all}
+# reports/parasitics.md (tests/test_cells.py ParasiticsReport): the cell's Z 1.1 % heavier
+# (0.9 % passes), its X-Z doubled, its kit cell's coupling doubled, against C-only extractions
+parasitics_report: {check: parasitics_report, cells: *all}

@@ -41,7 +41,7 @@ folders of different path length under two HOMEs and compares the bytes.
 | layout | `cavetta/layout/`: `floorplan` (rows, pad rows, lines), `templates` (laygo2 device templates), `grids` (laygo2 site and routing grids), `place`, `pins`, `route`, `cell` (the laygo2 design, written to GDS with gdstk) | `build/gds/<cell>.gds` |
 | verification | `cavetta/verify/{drc,extract,lvs}.py` | `build/{drc,ext,lvs}/<cell>/` |
 | simulation | `cavetta/sim.py`, `cavetta/verilog.py` | `build/sim/<cell>/` |
-| flow and reports | `cavetta/flow.py`, `cavetta/report.py` | `build/results/<cell>.json`, `reports/slice.md` |
+| flow and reports | `cavetta/flow.py`, `cavetta/report.py`, `cavetta/parasitics.py` | `build/results/<cell>.json`, `reports/slice.md`, `reports/parasitics.md` |
 
 Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds FILE]`.
 
@@ -279,6 +279,20 @@ costs its internal energy, a switched net C V^2); ours include the clock. Tests:
 rebuilt equals the committed one (a halved CLK capacitance is seen), and the reader's table
 lookups equal OpenSTA's `report_dcalc` on every cell and its kit cell.
 
+## Parasitics (`reports/parasitics.md`)
+`make report` also writes, per cell, the tt capacitance of the dynamic node X (the gate net
+of the output inverter), of Z, of their coupling and of each input, as the flow stores them
+(`caps_ff` in `build/results/<cell>.json`, `extract.net_caps`: Magic C-only, each capacitor
+once), beside the kit cell of the same function extracted the same way (`extract.c_only`)
+from the platform GDS into `build/kit_ext/<kit>/` (once; again only when that cell or the
+Magic session changes): its output (pin from the platform LEF), its internal node (the gate
+net of the devices on the output) and their coupling. Then the medians over the cells
+against their bounds in `data/targets.yaml` (`parasitics`). Tests (`tests/test_cells.py`
+`ParasiticsReport`): every figure within 1 % of a C-only extraction written apart
+(`tests/cases/c_only.tcl`; each kit cell written alone from the platform GDS with gdstk);
+one cell's Z 1.1 % heavier, its X-Z or its kit cell's coupling doubled must fail, Z 0.9 %
+heavier passes.
+
 ## Block (`block/`, `make block`)
 `block/cmp4.v` is a hand-written registered 4-bit magnitude comparator with operand flags:
 dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_1`), so
@@ -330,7 +344,8 @@ start (the committed knobs were chosen when every device was one finger of at mo
 nfet / 0.91 um pfet; the optimiser's lattice does not yet reach wider devices). Not yet
 built: R17's `_2` drives.
 Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
-one-finger reference layout, `data/reference_layout.yaml`), `lib/datasheets/`.
+one-finger reference layout, `data/reference_layout.yaml`), `reports/parasitics.md`,
+`lib/datasheets/`.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
 each gate, the planted damage kinds caught, stage times, and `N passed, N failed`; a skipped
