@@ -175,3 +175,20 @@ def hs_table_range():
     slews, loads = idx
     return {"slew": (min(slews), max(slews)), "load": (min(loads), max(loads)),
             "load_min_nonzero": min(l for l in loads if l > 0)}
+
+
+WIRE_LAYERS = {"poly": r"\*poly active", "li1": "allli locali", "met1": "allm1 metal1", "met2": "allm2 metal2"}
+
+
+@lru_cache(None)
+def wire_caps():
+    """{layer: (area aF/um2, perimeter aF/um)} to the substrate, read from the kit's Magic
+    tech file (the first extraction style's defaultareacap / defaultperimeter lines)."""
+    from .tools import pdk_root
+    text = (pdk_root() / "libs.tech/magic/sky130A.tech").read_text()
+    out = {}
+    for layer, types in WIRE_LAYERS.items():
+        area = re.search(rf"^\s*defaultareacap\s+{types}\s+([\d.]+)", text, re.M)
+        perim = re.search(rf"^\s*defaultperimeter\s+{types}\s+([\d.]+)", text, re.M)
+        out[layer] = (float(area.group(1)), float(perim.group(1)))
+    return out

@@ -225,10 +225,16 @@ def build(name, overrides=None):
     g_keep = max(k["s"] * ref["pn_ratio"] * g_eval, 1e-3)
     keeper_gate_w = 0.0
     if keeper == "kj":
-        if k["s"] > 0:
-            w, l = weak_device(g_keep, tech.W_MIN_PFET)
-            devs.append(fet("MPKZ", tech.PFET_HVT, "X", "Z", "VPWR", w, l, "keep"))
-            keeper_gate_w = devs[-1].w * l / tech.L_MIN
+        if k["s"] > 0 and g_keep >= tech.W_MIN_PFET:
+            devs.append(fet("MPKZ", tech.PFET_HVT, "X", "Z", "VPWR", grid(g_keep), tech.L_MIN, "keep"))
+            keeper_gate_w = devs[-1].w
+        elif k["s"] > 0:
+            # a weak jam latch: the Z-gated pfet at its minimum, in series with an always-on pfet
+            # (gate on VGND) that carries the weakness, so that Z sees the least gate (README, Sizing)
+            devs.append(fet("MPKZ", tech.PFET_HVT, "X", "Z", "K0", tech.W_MIN_PFET, tech.L_MIN, "keep"))
+            w, l = weak_device(1 / (1 / g_keep - 1 / tech.W_MIN_PFET), tech.W_MIN_PFET)
+            devs.append(fet("MPKW", tech.PFET_HVT, "K0", "VGND", "VPWR", w, l, "keep"))
+            keeper_gate_w = tech.W_MIN_PFET
     elif k["s"] > 0:
         dtree = dual(tree)
         d = depth(dtree)

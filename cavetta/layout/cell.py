@@ -14,10 +14,10 @@ from .floorplan import HVTP_TOP, L_HI, L_LO, N_WMAX, P_TOP, P_WMAX, S, r3
 from .grids import access_template, mn, routing_grid, site_grid
 from .pins import fill_pin_notches, reserve_pins
 from .place import LayoutError, Seg, ends, gates, placements, span_for, widened
-from .route import Shapes, route, step_shapes
+from .route import Shapes, route, step_shapes, wiring_load
 from .templates import RAILS, gate, rect, template
 
-MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES = 3, 6, 4
+MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES, ROUTINGS = 3, 6, 4, 4
 GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
 
@@ -43,7 +43,7 @@ def gate_params(segs):
 def gates_clear(segs):
     """No two gates' poly closer than poly.2 (a shared gate crosses the pad rows)."""
     params, _ = gate_params(segs)
-    polys = [[r for g in pair if g for r in gate(g.row, g.finger_xs(), g.dev.l, g.dev.g, *params[g])
+    polys = [[r for g in pair if g for r in gate(g.row, g.finger_xs(), g.dev.l, g.dev.g, *params[g], g.dev.wf)
               if r[0] == "poly"] for pair in gates(segs)]
     return not any(max(b[1] - a[3], a[1] - b[3]) < tech.POLY_SPACE - 1e-6 and
                    max(b[2] - a[4], a[2] - b[4]) < tech.POLY_SPACE - 1e-6
@@ -61,7 +61,8 @@ def flat(inst):
 
 def draw_cell(cell, segs):
     """The device and diffusion instances of a placement on the site grid, their shapes and
-    the terminals the router joins (net, x, kind: n | p | lo | hi). A contact is drawn
+    the terminals the router joins (net, x, kind: n | p | lo | hi; a gate tied to a rail
+    joins one of the rail's contacts in its row). A contact is drawn
     where a rail or a net met more than once (slots and gate pads) reaches the diffusion,
     by one instance (the leftmost device with that slot), at the narrower diffusion there."""
     for d in cell.devices:
@@ -88,10 +89,11 @@ def draw_cell(cell, segs):
     for net, *_ in list(slots.values()) + terminals:
         count[net] = count.get(net, 0) + 1
     contacts = {g: {} for g in segs}
+    gate_nets = {net for net, _, _ in terminals}
     for (row, x), (net, widths, (g, k)) in sorted(slots.items()):
         if net == RAILS[row] or count[net] >= 2:
             contacts[g][k] = min(widths)
-            if net != RAILS[row]:
+            if net != RAILS[row] or net in gate_nets:       # a rail's contacts reach a gate tied to it
                 terminals.append((net, x, row))
     sh = Shapes()
     for i, g in enumerate(segs):
@@ -121,16 +123,18 @@ def place_and_route(cell):
 def route_cell(cell, with_lanes, max_width=math.inf):
     """The narrowest placement (up to `max_width`) that routes: the best candidates first
     as they are, then with one to MAX_WIDEN site boundaries a site wider; for each, the pin
-    orders of `reserve_pins`, inputs low first, then high first."""
+    orders of `reserve_pins`, inputs low first, then high first. Of up to ROUTINGS that
+    route at the narrowest width, the one whose wiring loads X and Z least."""
     cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []
         for segs in cands:
             for widen in itertools.combinations(range(1, max(g.x0 + g.span for g in segs)), extra):
                 tries += filter(None, [widened(segs, widen)])
+        routed = []
         for placed, width in sorted(tries, key=lambda t: t[1]):
-            if width > max_width + 1e-6:
-                continue
+            if width > max_width + 1e-6 or (routed and width > routed[0][2] + 1e-6) or len(routed) == ROUTINGS:
+                break
             drawn, terminals = draw_cell(cell, placed)
             for inputs_high in (False, True):
                 sh = replace(drawn, rects=list(drawn.rects), pins={}, ops=[])
@@ -138,8 +142,11 @@ def route_cell(cell, with_lanes, max_width=math.inf):
                 for _ in itertools.islice(pins, PIN_TRIES):
                     if route(sh, terminals, width):
                         if fill_pin_notches(sh):
-                            return placed, width, sh
+                            routed.append((wiring_load(sh.rects), len(routed), width, placed, sh))
                         break                     # sh now holds the routes: the next pin order
+        if routed:
+            _, _, width, placed, sh = min(routed, key=lambda r: r[:2])
+            return placed, width, sh
     raise LayoutError(f"{cell.name}: no placement routes, even with {MAX_WIDEN} sites added")
 
 
@@ -202,8 +209,8 @@ def primitive(device):
 
 def design(name, sh):
     """The cell as a laygo2 design: its device and diffusion instances as placed on the site
-    grid, each routed step on the met1 or met2 routing grid (wires by `route`, via1 by
-    `via`, a terminal's contact placed at its grid point), pin pads as pins, and the
+    grid, each routed step on the li1, met1 or met2 routing grid (wires by `route`, mcon
+    and via1 by `via`, a terminal's li1 placed at its grid point), pin pads as pins, and the
     shapes on no grid (rails, wells, implants, fills) as rectangles."""
     import laygo2.object as lo
     dsn = lo.database.Design(name=name, libname="cavetta")
@@ -223,7 +230,7 @@ def design(name, sh):
         else:
             a, b = key
             if a[2] != b[2]:
-                dsn.append(routing_grid(1).via(mn=tuple(mn(a)), params={"net": net}))
+                dsn.append(routing_grid(min(a[2], b[2])).via(mn=tuple(mn(a)), params={"net": net}))
             else:
                 wire = dsn.route(grid=routing_grid(a[2]), mn=[mn(a), mn(b)])
                 wire.netname = net

@@ -1,14 +1,14 @@
 """laygo2 grids of the floorplan: the site grid devices are placed on, and the routing
-grids in-cell routes are drawn on (half-site columns by the lines of `floorplan`): met1
-along the lines (and a pin's met1 stub across them), met2 along and across, via1 and the
-terminals' contacts at their crossings."""
+grids in-cell routes are drawn on (half-site columns by the lines of `floorplan`): li1
+along and across the lines, met1 along them (and a pin's met1 stub across them), met2
+along and across; mcon, via1 and the terminals' li1 at their crossings."""
 from functools import lru_cache
 
 import numpy as np
 
 from .. import tech
 from .floorplan import M2_LINES, S, r3
-from .route import access_shapes, edge_shapes
+from .route import access_shapes, edge_shapes, mcon_shapes
 from .templates import nm, rect
 
 COLUMN = S / 2
@@ -47,16 +47,19 @@ def _local(shapes, y):
 
 
 @lru_cache(None)
-def via1_templates():
-    """via1 with its met1 and met2 pads, per line (on L0 the met2 pad is wider along x)."""
+def via_templates(metal):
+    """Per line, the via from `metal` up: an mcon with its li1 and met1 pad (metal 0), or a
+    via1 with its met1 and met2 pads (metal 1; on L0 the met2 pad is wider along x)."""
+    if metal == 0:
+        return tuple(_shapes_template(f"mcon_{i}", _local(mcon_shapes(0, y), y)) for i, y in enumerate(M2_LINES))
     return tuple(_shapes_template(f"via1_{i}", _local(edge_shapes((0, y, 1), (0, y, 2)), y))
                  for i, y in enumerate(M2_LINES))
 
 
 @lru_cache(None)
 def access_template(kind, y):
-    """A terminal's contact onto a line: mcon and met1 pad (and li1 down to a pfet contact)."""
-    return _shapes_template(f"mcon_{kind}_{line(y)}", _local(access_shapes(0, kind, y), y))
+    """A terminal's li1 at its line (a pfet contact's reaching down to it)."""
+    return _shapes_template(f"access_{kind}_{line(y)}", _local(access_shapes(0, kind, y), y))
 
 
 @lru_cache(None)
@@ -68,23 +71,24 @@ def site_grid():
 
 @lru_cache(None)
 def routing_grid(metal):
-    """The routing grid of met1 (metal 1: horizontal wires on the lines, vertical stubs) or
-    met2 (metal 2: horizontal on the lines, vertical as wide as a via1's met2 pad), with
-    via1 at every crossing."""
+    """The routing grid of li1 (metal 0) and met1 (metal 1), along the lines and across them,
+    ends past the grid point by half a width, or met2 (metal 2: along the lines, across them as wide as a via1's met2 pad), with the
+    via to the metal above at every crossing."""
     from laygo2.object.grid import CircularMapping as CM
     from laygo2.object.grid import CircularMappingArray as CMA
     from laygo2.object.grid import OneDimGrid, RoutingGrid
-    layer = f"met{metal}"
+    layer = ("li1", "met1", "met2")[metal]
     lines = len(M2_LINES)
-    hwidth = nm(tech.M1_WIDTH if metal == 1 else tech.M2_WIDTH)                          # (m1.1, m2.1)
-    vwidth = hwidth if metal == 1 else nm(2 * (tech.VIA / 2 + tech.M2_VIA_ENC))          # (m2.4)
+    hwidth = nm((tech.LI_WIDTH, tech.M1_WIDTH, tech.M2_WIDTH)[metal])                    # (li.1, m1.1, m2.1)
+    vwidth = nm(2 * (tech.VIA / 2 + tech.M2_VIA_ENC)) if metal == 2 else hwidth          # (m2.4)
+    ext = hwidth // 2 if metal < 2 else 0
     return RoutingGrid(name=layer, vgrid=OneDimGrid(name="columns", scope=[0, nm(COLUMN)], elements=[0]),
                        hgrid=OneDimGrid(name="lines", scope=[0, nm(tech.ROW_HEIGHT)],
                                         elements=[nm(y) for y in M2_LINES]),
                        vwidth=CM([vwidth]), hwidth=CM([hwidth] * lines),
-                       vextension=CM([0]), hextension=CM([0] * lines),
+                       vextension=CM([ext]), hextension=CM([ext] * lines),
                        vlayer=CM([[layer, "drawing"]], dtype=object), hlayer=CM([[layer, "drawing"]] * lines, dtype=object),
                        pin_vlayer=CM([[layer, "pin"]], dtype=object), pin_hlayer=CM([[layer, "pin"]] * lines, dtype=object),
-                       viamap=CMA(elements=np.array([list(via1_templates())], dtype=object), dtype=object),
+                       viamap=CMA(elements=np.array([list(via_templates(min(metal, 1)))], dtype=object), dtype=object),
                        xcolor=CM([None], dtype=object), ycolor=CM([None] * lines, dtype=object),
-                       primary_grid="horizontal", vextension0=CM([0]), hextension0=CM([0] * lines))
+                       primary_grid="horizontal", vextension0=CM([ext]), hextension0=CM([ext] * lines))

@@ -17,7 +17,7 @@ def apart(p, pins):
 
 def pin_stacks(net, terminals):
     """Candidate pin stacks of a signal net, as (pad centre, step keys, the pad last): on
-    each of its terminals, mcon + met1 + via1 + pad on a line of it; from an nfet gate pad,
+    each of its terminals, li1 + mcon + met1 + via1 + pad on a line of it; from an nfet gate pad,
     also a met1 stub up to a via1 on the pad row above and the pad PIN_APART above the gate
     pad (so that neighbouring inputs can alternate low and high)."""
     out = []
@@ -25,12 +25,13 @@ def pin_stacks(net, terminals):
         if n != net:
             continue
         for y in LINES[kind]:
-            out.append(((x, y), [("T", x, kind, y), ((x, y, 1), (x, y, 2)), ("P", x, y, r3(y - PIN_PAD[1]))]))
+            out.append(((x, y), [("T", x, kind, y), ((x, y, 0), (x, y, 1)), ((x, y, 1), (x, y, 2)),
+                                 ("P", x, y, r3(y - PIN_PAD[1]))]))
         y = LINES[kind][0]
         if kind == "lo":                           # the pad grown down over the via1's met2: one pin shape
             top = r3(y + PIN_APART)
-            out.append(((x, top), [("T", x, kind, y), ((x, y, 1), (x, L_HI, 1)), ((x, L_HI, 1), (x, L_HI, 2)),
-                                   ("P", x, top, r3(L_HI - V1_M2[1]))]))
+            out.append(((x, top), [("T", x, kind, y), ((x, y, 0), (x, y, 1)), ((x, y, 1), (x, L_HI, 1)),
+                                   ((x, L_HI, 1), (x, L_HI, 2)), ("P", x, top, r3(L_HI - V1_M2[1]))]))
     return sorted(out, key=lambda c: c[0][1])
 
 

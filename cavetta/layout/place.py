@@ -108,7 +108,8 @@ def placements(cell):
     one site before the precharge (hvtp.4), the evaluate chain may stretch its nodes and
     pass its end F to the foot, so that nfets and pfets of one input share a gate. In
     the CLK column the narrower of foot and precharge is followed by its rail's diffusion.
-    Scored by width, then gate pads beyond one per gate net, then stretched sites."""
+    Scored by width, then the evaluate chain's contacts on X (each one more branch of the
+    dynamic node to wire), then gate pads beyond one per gate net, then stretched sites."""
     devs = {d.name: d for d in cell.devices}
     evals = [d for d in cell.devices if d.role == "eval"]
     keeps = [d for d in cell.devices if d.role == "keep"]
@@ -141,8 +142,9 @@ def placements(cell):
                     segs.append(Seg("p", t[0], t[1], t[2], x, span_for(t[0])))
             segs += place_n_row(n_chain, width, segs)
             pads = [gate[0].dev.g if gate[0] else gate[1].dev.g for gate in gates(segs)]
-            found.append(((width, len(pads) - len(set(pads)), sum(g.span for g in segs if g.row == "n" and not g.dev)),
-                          segs))
+            x_slots = {x for g in segs if g.row == "n" for x, net in g.slots() if net == "X"}
+            found.append(((width, len(x_slots), len(pads) - len(set(pads)),
+                           sum(g.span for g in segs if g.row == "n" and not g.dev)), segs))
     found.sort(key=lambda f: f[0])             # stable: ties keep the enumeration order
     return [segs for _, segs in found]
 

@@ -1,5 +1,7 @@
-"""In-cell routing on the lines of the floorplan: met1 or met2 along a line, met2 across
-lines at half-site columns, via1 between them; a maze router by negotiated congestion.
+"""In-cell routing on the lines of the floorplan, li1 first as the kit's cells are routed:
+li1 along a line and across lines at half-site columns, met1 along a line where li1 cannot
+reach, met2 along and across; mcon and via1 between them; a maze router by negotiated
+congestion. Nodes are (x, line y, metal): metal 0 is li1.
 Each step is kept as a key (an access, a wire or via between grid nodes, a fill), which
 `cell.py` places on the laygo2 routing grids."""
 import heapq
@@ -9,6 +11,7 @@ from dataclasses import dataclass, field
 from .. import tech
 from .floorplan import (CUTS, L0, LINES, M1_END, M1_HALF_Y, M1_LINES, M2_LINES, P_TOP, PIN_PAD, S, SPACING, V1_M1,
                         V1_M2, V1_M2_L0, r3)
+from .templates import RAILS
 
 
 @dataclass
@@ -26,18 +29,32 @@ class Shapes:
         self.ops.append((net, ("R",) + r))
 
 
-VIA_COST, M2_ALONG_COST = 0.5, 1.5      # met1 along the lines is preferred
-ROUTE_ROUNDS = 12                        # rounds of negotiated congestion
+LI_COST, M1_COST, M2_ALONG_COST, M2_ACROSS_COST = 1.0, 1.1, 1.3, 1.2   # per um, about as each loads its net
+MCON_COST, VIA_COST = 0.5, 1.0
+ALONG_COST, ACROSS_COST = (LI_COST, M1_COST, M2_ALONG_COST), (LI_COST, M1_COST, M2_ACROSS_COST)
+GUARDED = ("X", "Z")                     # the dynamic node and the output, routed first
+COUPLE_NEAR = 0.4                        # um: a run closer than that to a guarded net loads it
+COUPLE_COST = {("X", "Z"): 2.0, ("Z", "X"): 2.0}   # price per um of such a run; X-Z (Miller) most
+OTHER_COUPLE_COST = 0.7
+XZ_RUN_AF = 40.0                         # aF per um of X beside Z (about a sidewall at the spacing)
+STACK = {"poly": 0, "li1": 1, "met1": 2, "met2": 3}
+ROUTE_ROUNDS, STALL_ROUNDS = 12, 3       # rounds of negotiated congestion; given up after as many without progress
 PRES_START, PRES_GROWTH, HIST_STEP = 0.5, 2.0, 0.5     # price of sharing, its growth, history
 
 
 def access_shapes(x, kind, y):
+    """A terminal's li1 at its line: inside the contact's or gate pad's li1, and for a pfet
+    contact its li1 down from the contact strip to the line."""
+    hw = tech.LI_WIDTH / 2
+    return [("li1", x - hw, y - hw, x + hw, P_TOP if kind == "p" else y + hw)]
+
+
+def mcon_shapes(x, y):
+    """An mcon on a line with its met1 pad (m1.4, m1.5) and li1 (ct.4)."""
     hl = tech.MCON / 2
-    out = [("mcon", x - hl, y - hl, x + hl, y + hl),
-           ("met1", x - M1_END, y - M1_HALF_Y, x + M1_END, y + M1_HALF_Y)]
-    if kind == "p":                      # li1 down from the contact strip to the mcon
-        out.append(("li1", x - tech.LI_WIDTH / 2, y - hl, x + tech.LI_WIDTH / 2, P_TOP))
-    return out
+    return [("mcon", x - hl, y - hl, x + hl, y + hl),
+            ("met1", x - M1_END, y - M1_HALF_Y, x + M1_END, y + M1_HALF_Y),
+            ("li1", x - hl, y - hl, x + hl, y + hl)]
 
 
 def step_shapes(key):
@@ -55,21 +72,21 @@ def step_shapes(key):
 
 
 def edge_shapes(a, b):
-    """Shapes of one maze step between grid nodes (x, y, metal): a wire along a line
-    (met1 or met2), a met2 wire across lines (met1 too for a pin's stub), or a via1
-    between the two metals."""
+    """Shapes of one maze step between grid nodes (x, y, metal): a wire along a line (li1,
+    met1 or met2), a wire across lines (li1, met2; met1 too for a pin's stub), an mcon
+    between li1 and met1 or a via1 between met1 and met2."""
     (xa, ya, ma), (xb, yb, mb) = a, b
     if ma != mb:
+        if min(ma, mb) == 0:
+            return mcon_shapes(xa, ya)
         hv = tech.VIA / 2
         hx, hy = V1_M2_L0 if ya == L0 else V1_M2
         return [("via", xa - hv, ya - hv, xa + hv, ya + hv),
                 ("met1", xa - V1_M1[0], ya - V1_M1[1], xa + V1_M1[0], ya + V1_M1[1]),
                 ("met2", xa - hx, ya - hy, xa + hx, ya + hy)]
-    if ma == 1:
-        hw = tech.M1_WIDTH / 2                             # (m1.1) ends sit on pads
-        if xa == xb:
-            return [("met1", xa - hw, min(ya, yb), xa + hw, max(ya, yb))]
-        return [("met1", min(xa, xb), ya - hw, max(xa, xb), ya + hw)]
+    if ma < 2:                                             # (li.1, m1.1) ends past the node by half a width
+        layer, hw = ("li1", tech.LI_WIDTH / 2) if ma == 0 else ("met1", tech.M1_WIDTH / 2)
+        return [(layer, min(xa, xb) - hw, min(ya, yb) - hw, max(xa, xb) + hw, max(ya, yb) + hw)]
     if ya == yb:
         hw = tech.M2_WIDTH / 2                             # (m2.1)
         return [("met2", min(xa, xb), ya - hw, max(xa, xb), ya + hw)]
@@ -83,17 +100,16 @@ def columns(width):
 
 def route(sh, terminals, width):
     """Route every net with more than one terminal on a grid of 0.24 um columns by the
-    lines: met1 or met2 along a line, met2 across. Negotiated congestion: nets may
+    lines: li1 along and across, met1 along a line, met2 along and across. Negotiated congestion: nets may
     overlap at a price that grows each round, plus a history cost on contested steps,
-    until no two nets clash. The cell's own shapes and terminal contacts are hard."""
-    nets = {}
-    for net, x, kind in terminals:
-        nets.setdefault(net, []).append((r3(x), kind))
-    fixed = Index(sh.rects + terminal_spots(terminals))
+    until no two nets clash (or the fewest clashes so far stop falling). The cell's own shapes and terminal contacts are hard."""
+    nets = terminal_groups(terminals)
+    fixed = Index(sh.rects)
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
-                  key=lambda n: -(max(x for x, _ in nets[n]) - min(x for x, _ in nets[n])))
-    grid = Grid(columns(width), fixed)
-    routes, hist, pres = {}, {}, PRES_START
+                  key=lambda n: (n not in GUARDED, -(max(x for g in nets[n] for x, _ in g) -
+                                                    min(x for g in nets[n] for x, _ in g))))
+    grid = Grid(columns(width), fixed, sh.rects)
+    routes, hist, pres, best = {}, {}, PRES_START, []
     for _ in range(ROUTE_ROUNDS):
         for net in todo:
             others = Index(r for n, steps in routes.items() if n != net for _, rects in steps for r in rects)
@@ -108,16 +124,67 @@ def route(sh, terminals, width):
             sh.rects += [r for steps in routes.values() for _, rects in steps for r in rects]
             sh.ops += [(net, key) for net, steps in routes.items() for key, _ in steps]
             return True
+        best.append(min(len(contested), best[-1] if best else len(contested)))
+        if len(best) > STALL_ROUNDS and best[-1] == best[-1 - STALL_ROUNDS]:
+            return False                    # no fewer clashes for STALL_ROUNDS rounds
         for key in contested:
             hist[key] = hist.get(key, 0) + HIST_STEP
         pres *= PRES_GROWTH
     return False
 
 
+def terminal_groups(terminals):
+    """Per net, the terminals to join, each a list of alternatives (x, kind): a rail's
+    contacts are one terminal, the last (any of them reaches the rail)."""
+    nets = {}
+    for net, x, kind in terminals:
+        if net not in RAILS.values() or kind not in RAILS:
+            nets.setdefault(net, []).append([(r3(x), kind)])
+    for net, x, kind in terminals:
+        if net in RAILS.values() and kind in RAILS:
+            if nets[net][-1][0][1] not in RAILS:
+                nets[net].append([])
+            nets[net][-1].append((r3(x), kind))
+    return nets
+
+
 def terminal_spots(terminals):
     """The contact spots (mcon and met1) of terminals that have a single line, kept for their net."""
     return [(l, *map(r3, r), net) for net, x, kind in terminals if len(LINES[kind]) == 1
-            for l, *r in access_shapes(x, kind, LINES[kind][0])[:2]]
+            for l, *r in mcon_shapes(x, LINES[kind][0])[:2]]
+
+
+def coupling(a, b):
+    """Length (um) over which rectangles a and b run side by side closer than COUPLE_NEAR
+    on one layer, or over one another on neighbouring layers."""
+    la, lb = STACK.get(a[0]), STACK.get(b[0])
+    if la is None or lb is None or abs(la - lb) > 1:
+        return 0.0
+    gx, gy = max(b[1] - a[3], a[1] - b[3]), max(b[2] - a[4], a[2] - b[4])
+    if la != lb:
+        return max(-gx, -gy) if gx < 0 and gy < 0 else 0.0
+    if gx < 0 <= gy < COUPLE_NEAR:
+        return -gx
+    if gy < 0 <= gx < COUPLE_NEAR:
+        return -gy
+    return 0.0
+
+
+def wiring_load(rects):
+    """An estimate (aF) of the load the guarded nets' shapes put on them: each shape's area
+    and perimeter to the substrate (tech.wire_caps), and X and Z running side by side."""
+    caps = tech.wire_caps()
+    guarded = [r for r in rects if r[5] in GUARDED and r[0] in caps]
+    total = sum(caps[l][0] * (x1 - x0) * (y1 - y0) + caps[l][1] * 2 * (x1 - x0 + y1 - y0)
+                for l, x0, y0, x1, y1, _ in guarded)
+    z = Index(r for r in guarded if r[5] == "Z")
+    return total + XZ_RUN_AF * sum(z.coupling(r, "Z") for r in guarded if r[5] == "X")
+
+
+def coupling_price(index, net, rects):
+    """The price of `rects` of `net` running beside the guarded nets' shapes in `index`."""
+    return sum(COUPLE_COST.get((net, g), OTHER_COUPLE_COST) * index.coupling(r, g)
+               for g in GUARDED if g != net for r in rects)
 
 
 def clash(a, b):
@@ -131,11 +198,11 @@ def clash(a, b):
 
 def notch_fills(rects):
     """Metal filling each gap narrower than the spacing between two shapes of one net
-    that face each other (m1.2, m2.2), unless a shape of the net already covers it."""
+    that face each other (li.3, m1.2, m2.2), unless a shape of the net already covers it."""
     fills = []
     while True:
         new = []
-        metal = [r for r in rects + fills if r[0] in ("met1", "met2")]
+        metal = [r for r in rects + fills if r[0] in ("li1", "met1", "met2")]
         for a, b in itertools.combinations(metal, 2):
             if a[0] != b[0]:
                 continue
@@ -183,35 +250,56 @@ class Index:
     def hits(self, r):
         return any(clash(r, b) for b in self.near(r))
 
+    def coupling(self, r, net):
+        """r's coupling with the shapes of `net` on its layer and the neighbouring ones."""
+        found = set()
+        for layer in (l for l, k in STACK.items() if abs(k - STACK.get(r[0], -9)) <= 1):
+            for k in self.keys((layer,) + r[1:], COUPLE_NEAR):
+                found.update(b for b in self.buckets.get(k, ()) if b[5] == net)
+        return sum(coupling(r, b) for b in found)
+
     def nets_hit(self, r):
         return {b[5] for b in self.near(r) if clash(r, b)}
 
 
 class Grid:
     """The routing grid: nodes (x, line y, metal), steps with their shapes and each step's
-    legality against the cell's fixed shapes (both cached per net)."""
+    legality against the cell's fixed shapes (both cached per net); each net's own drawn
+    shapes, which its route's notches are filled against."""
 
-    def __init__(self, xs, fixed):
+    def __init__(self, xs, fixed, drawn):
         self.xs, self.at, self.fixed, self.legal, self.shapes = xs, {x: i for i, x in enumerate(xs)}, fixed, {}, {}
+        self.own = {}                  # net -> its drawn li1 and metal (contacts, gate pads, pin stacks)
+        for r in drawn:
+            if r[0] in ("li1", "met1", "met2"):
+                self.own.setdefault(r[5], []).append(r)
 
     def neighbours(self, node):
         x, y, m = node
         i = self.at[x]
         for k in (i - 1, i + 1):
             if 0 <= k < len(self.xs):
-                yield (self.xs[k], y, m), abs(self.xs[k] - x) * (1.0 if m == 1 else M2_ALONG_COST)
+                yield (self.xs[k], y, m), abs(self.xs[k] - x) * ALONG_COST[m]
         if y in M1_LINES:
-            yield (x, y, 3 - m), VIA_COST
-        if m == 2:
-            for y2 in M2_LINES:
+            for m2 in (m - 1, m + 1):
+                if 0 <= m2 <= 2:
+                    yield (x, y, m2), MCON_COST if 0 in (m, m2) else VIA_COST
+        if m != 1 or y in M1_LINES:
+            for y2 in (M2_LINES if m != 1 else M1_LINES):
                 if y2 != y:
-                    yield (x, y2, 2), abs(y2 - y)
+                    yield (x, y2, m), abs(y2 - y) * ACROSS_COST[m]
 
     def rects(self, net, key):
         """Shapes of a step (a, b) or of a terminal's access ("T", x, kind, y)."""
         if (net, key) not in self.shapes:
             self.shapes[net, key] = [(l, *map(r3, r), net) for l, *r in step_shapes(key)]
         return self.shapes[net, key]
+
+    def coupled(self, net, key):
+        """The price of a step's coupling with the fixed shapes of the guarded nets."""
+        if (net, key, "c") not in self.legal:
+            self.legal[net, key, "c"] = coupling_price(self.fixed, net, self.rects(net, key))
+        return self.legal[net, key, "c"]
 
     def ok(self, net, key):
         if (net, key) not in self.legal:
@@ -221,19 +309,21 @@ class Grid:
 
 def route_net(grid, others, hist, pres, net, terms):
     """One net as a tree of steps [(key, rects)], grown from its first terminal to the
-    nearest unconnected one; other nets' shapes are allowed at a price. None if a
+    nearest unconnected one (a terminal: its alternative contacts, `terminal_groups`); other nets' shapes are allowed at a price. None if a
     terminal cannot be reached at all."""
     steps, costs = [], {}
 
     def cost(key):
         if key not in costs:
-            hit = set().union(*(others.nets_hit(r) for r in grid.rects(net, key)))
-            costs[key] = pres * len(hit) + hist.get(key, 0)
+            rects = grid.rects(net, key)
+            hit = set().union(*(others.nets_hit(r) for r in rects))
+            couple = grid.coupled(net, key) + coupling_price(others, net, rects)
+            costs[key] = pres * len(hit) + hist.get(key, 0) + couple
         return costs[key]
 
     def access(i):
-        x, kind = terms[i]
-        return [((x, y, 1), ("T", x, kind, y)) for y in LINES[kind] if grid.ok(net, ("T", x, kind, y))]
+        return [((x, y, 0), ("T", x, kind, y)) for x, kind in terms[i] for y in LINES[kind]
+                if grid.ok(net, ("T", x, kind, y))]
 
     tree, left = set(), set(range(1, len(terms)))
     tick = itertools.count()
@@ -275,7 +365,7 @@ def route_net(grid, others, hist, pres, net, terms):
                 break
             node = p
         steps += [(k, grid.rects(net, k)) for k in added]
-    fills = notch_fills([r for _, rects in steps for r in rects])
+    fills = notch_fills([r for _, rects in steps for r in rects] + grid.own.get(net, []))
     return steps + [(("R",) + f[:5], [f]) for f in fills]
 
 

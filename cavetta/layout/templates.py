@@ -4,7 +4,7 @@ diffusion that carries a node past a site with no gate.
 A device template draws, from its params, everything of one device in one row: the
 diffusion of `nf` fingers of width `w` (each finger `fs` sites, contacts on site edges
 between them, so that neighbouring fingers share a source or drain), the gate poly of each
-finger up or down to its pad row `gate_y`, the gate pads (poly, licon, li1) of the fingers
+finger up or down to its pad row `gate_y` (past the diffusion's endcap at the narrowest poly), the gate pads (poly, licon, li1) of the fingers
 in `pads` joined by a poly and li1 bar, and the source/drain contacts it owns (`contacts`:
 slot -> the narrowest diffusion there) with their li1: nfet contacts up to the met1 line L0,
 pfet contacts over their licons, a rail's contacts into the rail. Positions are local (um),
@@ -59,13 +59,25 @@ def contact(row, x, net, w):
     return out + [("li1", x - tech.LI_WIDTH / 2, y_lo, x + tech.LI_WIDTH / 2, y_hi, net)]
 
 
-def gate(row, xs, l, net, gate_y, pads):
-    """Poly of each finger at xs between its diffusion and the pad row gate_y; pads (poly,
-    licon, li1) at the fingers of `pads`, joined by a poly and an li1 bar."""
+def gate(row, xs, l, net, gate_y, pads, w):
+    """Poly of each finger at xs over its diffusion of width w and past it by the endcaps,
+    then at the narrowest width to the pad row gate_y (a long gate's poly beyond the
+    diffusion loads its net, not the device); pads (poly, licon, li1) at the fingers of
+    `pads`, joined by a poly and an li1 bar."""
     out = []
+    neck = min(l, tech.POLY_WIDTH)                                        # (poly.1a)
     for x in xs:
-        y0, y1 = (N_BOT - tech.POLY_ENDCAP, gate_y) if row == "n" else (gate_y, P_TOP + tech.POLY_ENDCAP)
-        out.append(("poly", x - l / 2, y0, x + l / 2, y1, net))
+        if row == "n":
+            y0, y1, edge = N_BOT - tech.POLY_ENDCAP, gate_y, N_BOT + w + tech.POLY_ENDCAP   # (poly.8)
+            gate_part, neck_part = (y0, edge), (edge, y1)
+        else:
+            y0, y1, edge = gate_y, P_TOP + tech.POLY_ENDCAP, P_TOP - w - tech.POLY_ENDCAP
+            gate_part, neck_part = (edge, y1), (y0, edge)
+        if neck == l or neck_part[1] - neck_part[0] < tech.POLY_SPACE + PAD_HALF[1]:   # no notch under poly.2
+            gate_part, neck_part = (y0, y1), None
+        out.append(("poly", x - l / 2, gate_part[0], x + l / 2, gate_part[1], net))
+        if neck_part:
+            out.append(("poly", x - neck / 2, neck_part[0], x + neck / 2, neck_part[1], net))
     hx, hy = PAD_HALF
     at = [xs[i] for i in pads]
     if at:
@@ -85,7 +97,7 @@ def device_shapes(p):
     """Local shapes (layer, x0, y0, x1, y1, net) of a device from its params."""
     x1 = r3(p["nf"] * p["fs"] * S)
     out = diffusion(p["row"], 0, x1, p["w"], p["ext"])
-    out += gate(p["row"], finger_xs(p), p["l"], p["gate"], p["gate_y"], p["pads"])
+    out += gate(p["row"], finger_xs(p), p["l"], p["gate"], p["gate_y"], p["pads"], p["w"])
     for k, w in sorted(p["contacts"].items()):
         out += contact(p["row"], r3(k * p["fs"] * S), p["nets"][k], w)
     return out

@@ -24,7 +24,7 @@ from cavetta.tools import BUILD, check_root, CavettaError, atomic_path
 from cavetta.verify.drc import cell_gds, run_magic
 
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
-PIN_LAYERS = {(67, 5), (68, 5), (64, 5), (64, 59)}
+PIN_LAYERS = {(67, 5), (68, 5), (69, 5), (64, 5), (64, 59)}
 STYLES = {k: c["extract_style"] for k, c in sim.SIGNOFF["corners"].items()}   # R19
 NOMINAL = next(iter(STYLES))     # the corner whose extraction also gives the LVS netlist
 
@@ -77,7 +77,7 @@ def rc_paths(cell, root=None):
 
 
 def pin_names(cell, gds):
-    """Names of the pin labels (li1, met1, nwell, pwell text) of the top cell."""
+    """Names of the pin labels (li1, met1, met2, nwell, pwell text) of the top cell."""
     top = next((c for c in gdstk.read_gds(str(gds)).cells if c.name == cell), None)
     if top is None:
         raise CavettaError(cell, "extract", "gdstk", f"no top cell '{cell}' in {gds}")

@@ -51,8 +51,10 @@ device type: `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`), generated from its 
 finger count and placed on a laygo2 `PlacementGrid` of the 0.48 um site; a node carried past
 a site with no gate is an instance of a diffusion template. A template draws its fingers'
 diffusion (neighbouring fingers, and neighbouring devices, share a source or drain
-contact), each finger's gate poly up or down to its pad row, the gate pads joined by a
-poly and li1 bar, and the contacts it owns with their li1. A device wider than its row
+contact), each finger's gate poly over its diffusion and endcaps at the gate length, then
+at the narrowest poly (0.15 um) to its pad row (a 1 um keeper gate's poly beyond the
+diffusion loads its net, not the device), the gate pads joined by a poly and li1 bar, and
+the contacts it owns with their li1. A device wider than its row
 takes in one finger (nfet 0.54 um, pfet 0.91 um) is drawn as fingers (`topology.fingers`:
 the fewest that fit, each on the 5 nm grid and at least 0.42 um; odd counts for the
 evaluate stack, foot, precharge and CDL keeper, which chain in their diffusion, so that a
@@ -60,7 +62,7 @@ device ends on its other terminal). The router's wires, vias and contacts are dr
 laygo2 `RoutingGrid`s of met1 and met2 (half-site columns by the lines below), via1 and
 contact templates at their crossings; the shapes on no grid (rails, wells, implants,
 metal filling a notch) are rectangles of the design. GDS and LEF are written from the
-laygo2 design. The flow records each layout in `build/layout/<cell>.json` (its placement,
+laygo2 design (the routes on li1, met1 and met2 `RoutingGrid`s). The flow records each layout in `build/layout/<cell>.json` (its placement,
 the design's device instances and shapes, the shapes the router checked), which the tests
 read instead of laying the cell out again: `tests/test_layout.py` checks that each device
 of the schematic is one template instance with its W, L and finger count (an instance a
@@ -83,19 +85,26 @@ are placed each on its own, right-aligned on the CLK column (foot and precharge,
 narrower followed by its rail's diffusion) and the output inverter (nfet and pfet with the
 same fingers); an nfet and a pfet of one input share one gate (one pad row) where the
 fingers of one stand on fingers of the other, which the evaluate chain seeks by
-stretching its nodes. A maze router joins nets with met1 or met2
-along those lines and met2 between them, by negotiated congestion: nets may overlap at a
-price that rises each round, contested steps grow a history cost, until no two nets clash.
-Gaps under the spacing left between shapes of one net are filled. A device's contacts of
-one net on several fingers are terminals like any other: nfet contacts reach only L0, so
-two nets that alternate along a fingered stack (X and N1, X and F) are joined one in met1,
-the other in met2 above or below. Each placement is tried with the inputs' pin pads low
-first, then high first (which leaves the met2 above the nfet contacts to nets joining
+stretching its nodes. A maze router joins nets li1 first, as the kit's cells are routed:
+li1 along the lines and across them at half-site columns, met1 along and across where li1
+cannot pass (gate pads 0.48 um apart leave no li1 track between them), met2 last; each
+step priced by about the capacitance it adds (the kit's Magic tech file: li1 and met1
+load a net alike, ~0.085 fF/um, so length and vias are what cost), and a run of X or Z
+within 0.4 um of the other (on one layer, or over it on the next) priced extra, as other
+nets' runs beside X or Z: X and Z are routed first. Negotiated congestion: nets may
+overlap at a price that rises each round, contested steps grow a history cost, until no
+two nets clash, or the fewest clashes stop falling for three rounds. Gaps under the
+spacing left between shapes of one net (its routes, contacts and pads) are filled. A
+device's contacts of one net on several fingers are terminals like any other. Of up to
+four placements and pin orders that route at the narrowest width, the cell keeps the one
+whose wiring loads X and Z least (`route.wiring_load`: area and perimeter capacitance
+from the tech file, X-Z runs). Parasitics per cell: `reports/parasitics.md`. Each
+placement is tried with the inputs' pin pads low first, then high first (which leaves the met2 above the nfet contacts to nets joining
 several fingers). A placement that does
 not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
 `pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.37 x 0.28 um, the met2 of the
-kit's via2 M2M3_PR_R) on which a block router drops a via2 from met3: a stack of mcon,
+kit's via2 M2M3_PR_R) on which a block router drops a via2 from met3: a stack of li1, mcon,
 met1, via1 and the pad on a terminal of the net (a gate pad; for Z an output contact),
 reserved before the cell is routed, so that its routes, the pin net's too, keep their
 met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in x or y (two via2 met3
@@ -112,8 +121,29 @@ from `t`), any width, drawn as fingers. The keeper's conductance is `s` x the ev
 network's (stack and foot in series; pfet/nfet 2:1); below minimum W
 the keeper's L is stretched (and kept out of the `pfet_01v8_hvt` bin L 0.5-1.0 um, W<0.55,
 whose ss model fails its parameter check). Without `w_out` the output inverter has fanout
-`t` over keeper gates plus the 5 fF reference load (oai22_kj, aoi211_kj and oai211_kj, whose
-keepers are largest, get two fingers). The schematic (CDL) gives each device's total W and,
+`t` over keeper gates plus the 5 fF reference load.
+
+The keeper's gate capacitance is a sizing choice. A weak keeper is long, and its gate loads
+whatever drives it; so where the keeper must be weaker than a minimum pfet, the geometry
+with the least gate capacitance at the same strength is used:
+- **`_kj`: two devices in series.** The Z-gated `MPKZ` at its minimum (0.42/0.15 um), in
+  series with `MPKW`, an always-on `pfet_01v8_hvt` with its gate on VGND that carries the
+  weakness (series conductance `s` x the evaluate network's). Measured on the schematic at
+  tt (gate charge over a 0-1.8 V ramp; keeper current with X at 0.9 VDD): Z's keeper load
+  falls from 2.08 fF (nand2_kj, one 0.43/1.0 device) to 0.43 fF at the same current (3.93
+  vs 3.95 uA tt, 2.20 vs 2.28 uA ss); with the cells' wiring lumped in, CLK->Z is 9-10 %
+  faster (nand2_kj 188 -> 171 ps, nand4_kj 227 -> 207 ps, nor2_kj 163 -> 147 ps), the
+  energy per cycle 10-11 % lower, and the propagated-noise width (R9) equal or wider
+  (nand2_kj 601 -> 645 ps). The router ties MPKW's gate pad to one of the n row's VGND
+  contacts. The alternatives lose: one device with a shorter L on a wider evaluate stack
+  (w_eval 1.26 um) moves the load onto the inputs (+1 fF) and CLK (+0.8 fF).
+- **`_kc`: one device per gate, as before.** The CDL keeper's input-gated pfets are nearly
+  off under R9's noise (inputs at VDD/2: 0.02-0.14 uA); what holds X is the charge on the
+  keeper's gates, so smaller keeper gates at the same DC strength lose noise width: with
+  the input-gated pfets at 0.42/0.15 and MPKZ carrying the weakness (knob `r`), nand2_kc's
+  R9 width falls 669 -> 382 ps (tt, wiring lumped) and its current 16 %, though its input
+  load falls 3.48 -> 0.43 fF per input. Trimming `r` and `s` at equal noise margin is the
+  optimiser's job (R5, R8). The schematic (CDL) gives each device's total W and,
 beyond one finger, `nf`; netgen adds the extracted fingers' widths.
 `python -m cavetta cell --cell C --knobs '{"w_eval": 1.6}'` runs every gate of a sized
 variant in the build folder `CAVETTA_BUILD` names (`tests/cases/fingers.yaml`: nand2_kj and
