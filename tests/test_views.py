@@ -91,6 +91,18 @@ class LefChecks(unittest.TestCase):
             self.assertTrue(lef.check_against_gds(moved, c, BUILD / "gds" / f"{c}.gds"), c)
         damage.each(self, "lef_pin_moved", check)
 
+    def test_dropped_obstruction_is_caught(self):
+        """A macro's first met1 OBS shape left out (a gate tied to VGND by met1, say) must fail."""
+        text = (LIB / "cavetta.lef").read_text()
+
+        def check(c):
+            start = text.index(f"MACRO {c}\n")
+            obs = text.index("    LAYER met1 ;", text.index("  OBS", start)) + len("    LAYER met1 ;\n")
+            end = text.index("\n", obs) + 1
+            self.assertTrue(any("in no LEF pin or OBS" in p for p in
+                                lef.check_against_gds(text[:obs] + text[end:], c, BUILD / "gds" / f"{c}.gds")), c)
+        damage.each(self, "lef_obs_dropped", check)
+
     def test_openroad_reads_lef_without_warnings(self):
         self.assertEqual(openroad_lef_messages(LIB / "cavetta.lef"), [])
 

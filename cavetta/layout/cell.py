@@ -17,7 +17,7 @@ from .place import LayoutError, Seg, ends, gates, placements, span_for, widened
 from .route import Shapes, route, step_shapes, wiring_load
 from .templates import RAILS, gate, rect, template
 
-MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES, ROUTINGS = 3, 6, 4, 4
+MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES, ROUTINGS = 3, 6, 2, 4
 GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
 

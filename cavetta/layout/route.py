@@ -38,7 +38,7 @@ COUPLE_COST = {("X", "Z"): 2.0, ("Z", "X"): 2.0}   # price per um of such a run;
 OTHER_COUPLE_COST = 0.7
 XZ_RUN_AF = 40.0                         # aF per um of X beside Z (about a sidewall at the spacing)
 STACK = {"poly": 0, "li1": 1, "met1": 2, "met2": 3}
-ROUTE_ROUNDS, STALL_ROUNDS = 12, 3       # rounds of negotiated congestion; given up after as many without progress
+ROUTE_ROUNDS, STALL_ROUNDS = 12, 2       # rounds of negotiated congestion; given up after as many without progress
 PRES_START, PRES_GROWTH, HIST_STEP = 0.5, 2.0, 0.5     # price of sharing, its growth, history
 
 

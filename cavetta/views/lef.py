@@ -15,12 +15,12 @@ def rect(r):
 
 def obstructions(shapes, pins):
     """Merged polygons per layer of every routing shape and every contact and via (so that
-    a block router keeps its cuts clear of ours), less the pins."""
+    a block router keeps its cuts clear of ours), less the pins (the rails' too: a rail
+    net's metal off the rail, a gate tied to it, is an obstruction like any other)."""
     import gdstk
     out = {}
     for layer in ROUTING + CUTS:
-        polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, net in shapes
-                 if l == layer and not (net in ("VPWR", "VGND") and l == "met1")]
+        polys = [gdstk.rectangle((a, b), (c, d)) for l, a, b, c, d, _ in shapes if l == layer]
         pin_polys = [gdstk.rectangle((a, b), (c, d)) for rs in pins.values() for l, a, b, c, d in rs if l == layer]
         merged = gdstk.boolean(polys, pin_polys, "not") if polys else []
         out[layer] = sorted(tuple(tuple(round(float(v), 3) for v in p) for p in poly.points) for poly in merged)
@@ -66,9 +66,28 @@ def library(macros):
     return HEADER + "\n" + "\n".join(macros) + "END LIBRARY\n"
 
 
+def lef_shapes(text):
+    """{layer: [gdstk polygon]} of the RECTs and POLYGONs of a LEF section."""
+    import gdstk
+    out, layer = {}, None
+    for line in text.splitlines():
+        f = line.replace(";", " ").split()
+        if f[:1] == ["LAYER"]:
+            layer = f[1]
+        elif f[:1] == ["RECT"]:
+            x0, y0, x1, y1 = map(float, f[1:5])
+            out.setdefault(layer, []).append(gdstk.rectangle((x0, y0), (x1, y1)))
+        elif f[:1] == ["POLYGON"]:
+            v = list(map(float, f[1:]))
+            out.setdefault(layer, []).append(gdstk.Polygon(list(zip(v[::2], v[1::2]))))
+    return out
+
+
 def check_against_gds(lef_text, cell_name, gds_path):
     """Every LEF pin rectangle must be a pin-datatype rectangle of the same layer in the
-    GDS, and each pin's label must sit on one of its rectangles. Returns problems."""
+    GDS, each pin's label must sit on one of its rectangles, and every drawn li1, met1 and
+    met2 shape of the GDS must lie in the macro's pins or OBS (else a block router would
+    not see it). Returns problems."""
     import gdstk
     lib = gdstk.read_gds(str(gds_path))
     top = next(c for c in lib.cells if c.name == cell_name)
@@ -99,4 +118,11 @@ def check_against_gds(lef_text, cell_name, gds_path):
               r[1] <= labels[(pin, r[0])][0] <= r[3] and r[2] <= labels[(pin, r[0])][1] <= r[4]]
         if not on:
             problems.append(f"{cell_name} pin {pin}: its GDS label is on none of its LEF shapes")
+    covered = lef_shapes(body.group(1))
+    for layer in ROUTING:
+        drawn = [p for p in top.polygons if (p.layer, p.datatype) == tech.LAYERS[layer]]
+        bare = gdstk.boolean(drawn, covered.get(layer, []), "not") if drawn else []
+        if any(p.area() > 1e-6 for p in bare):
+            x, y = next(p for p in bare if p.area() > 1e-6).points[0]
+            problems.append(f"{cell_name}: {layer} at ({x:.3f}, {y:.3f}) is in no LEF pin or OBS")
     return problems

@@ -26,6 +26,7 @@ keeper_removed:   {check: [noise, hold],
                            dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj]}
 # Library views (tests/test_views.py)
 lef_pin_moved:    {check: lef, cells: *all}              # the CLK pin shape 0.1 um off its GDS pad
+lef_obs_dropped:  {check: lef, cells: *all}              # the first met1 OBS shape of the macro left out
 liberty_halved:   {check: resim, cells: *all}            # CLK capacitance, then the CLK->Z rise table, halved
 static_report:    {check: static_report, cells: *all}    # the CLK capacitance halved in reports/static.md
 static_reader:    {check: opensta, cells: *all}          # not damaged: the reader's lookups against OpenSTA's

@@ -93,7 +93,7 @@ load a net alike, ~0.085 fF/um, so length and vias are what cost), and a run of 
 within 0.4 um of the other (on one layer, or over it on the next) priced extra, as other
 nets' runs beside X or Z: X and Z are routed first. Negotiated congestion: nets may
 overlap at a price that rises each round, contested steps grow a history cost, until no
-two nets clash, or the fewest clashes stop falling for three rounds. Gaps under the
+two nets clash, or the fewest clashes stop falling for two rounds. Gaps under the
 spacing left between shapes of one net (its routes, contacts and pads) are filled. A
 device's contacts of one net on several fingers are terminals like any other. Of up to
 four placements and pin orders that route at the narrowest width, the cell keeps the one
