@@ -4,7 +4,8 @@ XMNA X A N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNB N1 B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.43 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.5 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nand2_kj
@@ -15,7 +16,8 @@ XMNB N1 B N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNC N2 C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.49 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nand3_kj
@@ -27,7 +29,8 @@ XMNC N2 C N3 VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMND N3 D F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.09
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.45 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nand4_kj
@@ -37,7 +40,8 @@ XMNA X A F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.49 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nor2_kj
@@ -48,7 +52,8 @@ XMNB X B F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.49 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nor3_kj
@@ -60,7 +65,8 @@ XMNC X C F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMND X D F VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.49 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_nor4_kj
@@ -71,7 +77,8 @@ XMNA2 N1 A2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNB1 X B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.43 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.5 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_aoi21_kj
@@ -83,7 +90,8 @@ XMNB1 X B1 N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNB2 N2 B2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.43 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.5 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_aoi22_kj
@@ -94,7 +102,8 @@ XMNA2 X A2 N1 VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNB1 N1 B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.48 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.43 L=1
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.5 L=1
 XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
 XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_oai21_kj
@@ -106,9 +115,10 @@ XMNB1 N1 B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNB2 N1 B2 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.1 L=0.15 nf=2
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.02
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_oai22_kj
 * dmn_aoi211_kj: footed domino aoi211, keeper kj
 .subckt dmn_aoi211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
@@ -118,9 +128,10 @@ XMNB1 X B1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNC1 X C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.17
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.1 L=0.15 nf=2
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.02
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_aoi211_kj
 * dmn_oai211_kj: footed domino oai211, keeper kj
 .subckt dmn_oai211_kj A1 A2 B1 C1 CLK Z VPWR VGND VPB VNB
@@ -130,9 +141,10 @@ XMNB1 N1 B1 N2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNC1 N2 C1 F VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMNFOOT F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.54 L=0.15
 XMPPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XMPKZ X Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.56
-XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2
-XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=1.28 L=0.15 nf=2
+XMPKZ X Z K0 VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
+XMPKW K0 VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1.41
+XMNOUT Z X VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMPOUT Z X VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 .ends dmn_oai211_kj
 * dmn_nand2_kc: footed domino nand2, keeper kc
 .subckt dmn_nand2_kc A B CLK Z VPWR VGND VPB VNB

@@ -375,7 +375,13 @@ nfet / 0.91 um pfet; the optimiser's lattice does not yet reach wider devices). 
 built: R17's `_2` drives.
 Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
 one-finger reference layout, `data/reference_layout.yaml`), `reports/parasitics.md`,
-`lib/datasheets/`.
+`lib/datasheets/`. Parasitics (tt, C-only, medians over the 24 cells): X 1.36 fF, Z 1.19 fF,
+X-Z 0.17 fF, against bounds of 1.00, 0.90 and 0.18 fF and the kit cells' 1.02 (internal
+node), 0.42 (output) and 0.11 fF. X and Z stay above their bounds: X spans the evaluate
+chain from its X end to the precharge in the CLK column and the output inverter beside it,
+and li1 cannot cross the pad rows (gate pads 0.48 um apart), so X and Z climb in met1 or
+around; Z carries the met2 pin stack. A floorplan with X's end under the precharge and
+staggered gate contacts is what would reach them.
 
 `make test` (`tests/run.py`) runs the tests by level and ends with a summary: cells passing
 each gate, the planted damage kinds caught, stage times, and `N passed, N failed`; a skipped
@@ -395,14 +401,14 @@ at 96 % VDD, entries 11 % off (9 % passes), a max_capacitance at the table edge 
 either side of the limit; each must fail.
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
-`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 8 of the 144
-variants at other s find no routed placement (nor3_kj 0.5, oai22_kj 0.25 and 1, aoi21_kc 0.1
-and 1, aoi22_kc 1, aoi211_kc 0.75 and 1; keepers wider than a finger are now drawn as
-fingers), and a variant that does not route costs minutes of router time; nand4_kj s=0.75,
-oai211_kj s=0.5 and aoi211_kc s=0.1 trip the ss model's parameter check (recorded as failing
-points), and nand3_kj s=0.75 fails the ss function sim while s=1 passes
-(the keeper geometry is not monotonic in s); the hysteresis figure (V_up, no return in
-evaluate) is about as large without the CDL keeper (s=0: 540-710 mV) as with it.
+`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 4 of the 144
+variants at other s find no routed placement (aoi21_kc 1, aoi22_kc 1, aoi211_kc 0.75 and
+1), and a variant that does not route costs minutes of router time; nand3_kj s=0.5,
+nor2/3/4_kj s=0.25 and aoi211_kc s=0.1 trip the ss model's parameter check (recorded as
+failing points): their keeper's weak pfet lands at W 0.42 um, L 0.44-0.45 um, which the
+`pfet_01v8_hvt` ss model rejects though `tech.HVT_BAD_L` (0.5-1.0 um) lets it through; the
+hysteresis figure (V_up, no return in
+evaluate) is about as large without the CDL keeper (s=0: 540-720 mV) as with it.
 
 The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
 library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns with R18's
