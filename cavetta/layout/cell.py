@@ -111,19 +111,19 @@ def draw_cell(cell, segs):
 
 
 def place_and_route(cell):
-    """The narrowest placement that routes, then the same with pin lanes if one routes
-    that is no wider."""
-    placed = route_cell(cell, False)
+    """The narrowest width at which a placement routes (the first that does), then the
+    best of up to ROUTINGS at that width with pin lanes, if one routes."""
+    placed = route_cell(cell, False, routings=1)
     try:
-        return route_cell(cell, True, placed[1])
+        return route_cell(cell, True, placed[1], ROUTINGS)
     except LayoutError:
         return placed
 
 
-def route_cell(cell, with_lanes, max_width=math.inf):
+def route_cell(cell, with_lanes, max_width=math.inf, routings=ROUTINGS):
     """The narrowest placement (up to `max_width`) that routes: the best candidates first
     as they are, then with one to MAX_WIDEN site boundaries a site wider; for each, the pin
-    orders of `reserve_pins`, inputs low first, then high first. Of up to ROUTINGS that
+    orders of `reserve_pins`, inputs low first, then high first. Of up to `routings` that
     route at the narrowest width, the one whose wiring loads X and Z least."""
     cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
@@ -133,7 +133,7 @@ def route_cell(cell, with_lanes, max_width=math.inf):
                 tries += filter(None, [widened(segs, widen)])
         routed = []
         for placed, width in sorted(tries, key=lambda t: t[1]):
-            if width > max_width + 1e-6 or (routed and width > routed[0][2] + 1e-6) or len(routed) == ROUTINGS:
+            if width > max_width + 1e-6 or (routed and width > routed[0][2] + 1e-6) or len(routed) == routings:
                 break
             drawn, terminals = draw_cell(cell, placed)
             for inputs_high in (False, True):

@@ -6,6 +6,7 @@ Each step is kept as a key (an access, a wire or via between grid nodes, a fill)
 `cell.py` places on the laygo2 routing grids."""
 import heapq
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from .. import tech
@@ -256,7 +257,7 @@ class Index:
         for layer in (l for l, k in STACK.items() if abs(k - STACK.get(r[0], -9)) <= 1):
             for k in self.keys((layer,) + r[1:], COUPLE_NEAR):
                 found.update(b for b in self.buckets.get(k, ()) if b[5] == net)
-        return sum(coupling(r, b) for b in found)
+        return math.fsum(coupling(r, b) for b in found)     # exact: the same in any set order
 
     def nets_hit(self, r):
         return {b[5] for b in self.near(r) if clash(r, b)}
