@@ -134,8 +134,11 @@ with the least gate capacitance at the same strength is used:
   vs 3.95 uA tt, 2.20 vs 2.28 uA ss); with the cells' wiring lumped in, CLK->Z is 9-10 %
   faster (nand2_kj 188 -> 171 ps, nand4_kj 227 -> 207 ps, nor2_kj 163 -> 147 ps), the
   energy per cycle 10-11 % lower, and the propagated-noise width (R9) equal or wider
-  (nand2_kj 601 -> 645 ps). The router ties MPKW's gate pad to one of the n row's VGND
-  contacts. The alternatives lose: one device with a shorter L on a wider evaluate stack
+  (nand2_kj 601 -> 645 ps). The library sizes MPKW from `s` by the series formula
+  (nand2_kj 0.50/1.0 um), about 13 % weaker than that equal-current 0.42/0.72: built and
+  extracted, nand2_kj's R9 width is 560 ps at tt (600 with the single keeper), nor2_kj's
+  190 ps (unchanged), aoi21_kj's 210 ps (200); `reports/margins.md`. The router ties
+  MPKW's gate pad to one of the n row's VGND contacts. The alternatives lose: one device with a shorter L on a wider evaluate stack
   (w_eval 1.26 um) moves the load onto the inputs (+1 fF) and CLK (+0.8 fF).
 - **`_kc`: one device per gate, as before.** The CDL keeper's input-gated pfets are nearly
   off under R9's noise (inputs at VDD/2: 0.02-0.14 uA); what holds X is the charge on the
