@@ -4,7 +4,7 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # what a cell's build depends on (the margin sweep and the optimiser are not part of it)
-SRC := $(filter-out cavetta/block.py cavetta/compare.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/parasitics.py cavetta/unmet.py cavetta/views/release.py cavetta/views/libread.py data/targets.yaml data/reference_layout.yaml,\
+SRC := $(filter-out cavetta/block.py cavetta/compare.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/parasitics.py cavetta/unmet.py cavetta/views/release.py cavetta/views/libread.py data/optimise.yaml data/targets.yaml data/reference_layout.yaml,\
 	$(wildcard cavetta/*.py cavetta/layout/*.py cavetta/verify/*.py cavetta/views/*.py data/*.yaml))
 TOOLS := magic netgen klayout ngspice openroad sta iverilog setarch
 
@@ -34,9 +34,10 @@ margins: library
 	$(PY) -m cavetta margin report
 	$(MAKE) views CELLS="$$($(PY) -m cavetta cells)"
 
+MARGIN_WORKERS ?= 1
 margin-cells: $(addprefix build/margin/,$(addsuffix .json,$(CELLS)))
 build/margin/%.json: build/results/%.json cavetta/margin.py cavetta/noise.py
-	$(PY) -m cavetta margin all --cell $*
+	$(PY) -m cavetta margin all --workers $(MARGIN_WORKERS) --cell $*
 
 # lib/: merged LEF, Liberty (tt, ss), Verilog, CDL, datasheets
 views:
@@ -55,18 +56,19 @@ check-env:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT is not set or has no sky130A"; exit 1; }
 	@test -d "$$FLOW_HOME/platforms/sky130hs" || { echo "error: FLOW_HOME is not set or has no platforms/sky130hs"; exit 1; }
 
-# the optimiser (README, Optimiser): search every cell (and the whole lattice of the grid
-# cells), write the chosen knobs to data/knobs.yaml and reports/optimise.md; a rerun
-# continues from build/opt's cache. Then `make library` rebuilds the optimised cells.
-optimise: check-env $(VENV)/.stamp
+# the optimiser (README, Optimiser): size, build and re-size every cell from the library's
+# build (and measure the whole lattice of the grid cells), write the chosen knobs to
+# data/knobs.yaml and reports/optimise.md; then `make library` rebuilds the cells from them.
+# OPT_WORKERS benches per cell, so `make -jN optimise` runs N x OPT_WORKERS ngspice at once.
+OPT_WORKERS ?= 2
+optimise: library
 	$(MAKE) opt-cells CELLS="$$($(PY) -m cavetta cells)"
-	$(PY) -m cavetta optimise-verify
 	$(PY) -m cavetta optimise-report --apply
 
 opt-cells: $(addprefix build/opt/,$(addsuffix /summary.json,$(CELLS)))
 
-build/opt/%/summary.json: data/optimise.yaml $(VENV)/.stamp
-	$(PY) -m cavetta optimise --grid --cell $*
+build/opt/%/summary.json: data/optimise.yaml build/results/%.json
+	$(PY) -m cavetta optimise --grid --workers $(OPT_WORKERS) --cell $*
 
 optimise-report: $(VENV)/.stamp
 	$(PY) -m cavetta optimise-report

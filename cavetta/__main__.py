@@ -1,4 +1,4 @@
-"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|compare|cells|optimise|evaluate --cell C [--gds FILE]
+"""python -m cavetta cell|char|drc|lvs|extract|sim|report|views|compare|cells|optimise --cell C [--gds FILE]
    python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]
    python -m cavetta unmet|release [--unmet FILE]"""
 import argparse
@@ -12,7 +12,7 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "compare", "block", "cells",
-                                       "optimise", "optimise-verify", "optimise-report", "evaluate", "margin",
+                                       "optimise", "optimise-report", "margin",
                                        "unmet", "release"])
     ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
@@ -20,7 +20,8 @@ def main(argv=None):
     ap.add_argument("--cell", action="append", default=[])
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
-    ap.add_argument("--knobs", help="evaluate, cell: knob values as JSON (cell: in its own CAVETTA_BUILD)")
+    ap.add_argument("--knobs", help="cell: knob values as JSON, built in its own CAVETTA_BUILD")
+    ap.add_argument("--workers", type=int, default=1, help="optimise, margin: benches or s points run at once")
     ap.add_argument("--grid", action="store_true", help="optimise: also evaluate the whole lattice of the grid_cells")
     ap.add_argument("--apply", action="store_true", help="optimise-report: first write the chosen knobs to data/knobs.yaml")
     ap.add_argument("--unmet", help="release: the unmet list to check (default reports/unmet.md)")
@@ -31,7 +32,7 @@ def main(argv=None):
     try:
         for name in a.cell:
             topology.split_name(name)
-        if a.command == "evaluate" or (a.command == "cell" and a.knobs):
+        if a.command == "cell" and a.knobs:
             from .tools import BUILD, ROOT
             if BUILD == ROOT / "build":
                 raise CavettaError(a.cell[0] if a.cell else "-", a.command, "cavetta",
@@ -52,26 +53,16 @@ def main(argv=None):
         elif a.command == "optimise":
             from . import optimise
             for name in a.cell or topology.library_data()["cells"]:
-                optimise.optimise(name, grid=a.grid and name in optimise.settings()["grid_cells"])
-        elif a.command == "optimise-verify":
-            from concurrent.futures import ThreadPoolExecutor
-            from . import optimise
-            with ThreadPoolExecutor(4) as pool:
-                list(pool.map(optimise.verify, a.cell or topology.library_data()["cells"]))
+                optimise.optimise(name, a.grid and name in optimise.settings()["grid_cells"], a.workers)
         elif a.command == "optimise-report":
             from . import optimise, optimise_report
             cells = a.cell or topology.library_data()["cells"]
             if a.apply:
                 optimise.apply(cells)
             optimise_report.write(cells)
-        elif a.command == "evaluate":
-            import json
-            from . import optimise
-            for name in a.cell:
-                print(json.dumps(optimise.evaluate_here(name, json.loads(a.knobs))))
         elif a.command == "margin":
             from . import margin
-            return margin.main(a.test, a.cell, a.s, a.reduced)
+            return margin.main(a.test, a.cell, a.s, a.reduced, a.workers)
         elif a.command == "unmet":
             from . import unmet
             print(unmet.write(), end="")

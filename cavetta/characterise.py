@@ -24,7 +24,7 @@ import numpy as np
 
 from . import sim, tech, topology
 from .verify import extract
-from .tools import BUILD, CavettaError, progress, run, write_atomic
+from .tools import BUILD, CavettaError, first_lines, progress, run, write_atomic
 
 N_INDEX = 7
 SLEW_SPAN = 0.6          # 20-80 % of a linear ramp
@@ -98,9 +98,10 @@ def z_arcs(sens):
 
 
 def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, limits=True,
-         settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None):
+         settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None, constraints=True):
     """limits: find Z's max_capacitance (or, given max_capacitance_pf, only check it);
-    settle_rounds: how often an unsettled energy window is lengthened."""
+    settle_rounds: how often an unsettled energy window is lengthened; constraints: find
+    the setup and hold times."""
     lib, temp, vdd = sim.CORNERS[corner]
     half = vdd / 2
     n, m = len(slews), len(loads)
@@ -206,7 +207,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
     t_clk50 = T_START + r_mid / 2
     t_fall50 = T_START + r_mid + st + r_mid / 2
     stop = t_end(r_mid, st)
-    for p, vec in sens.items():
+    for p, vec in sens.items() if constraints else ():
         # nominal CLK->Z with the input long settled
         lines += setup(vec) + base + run_tran(stop) + [
             "let d = 1", f"meas tran d when v(z)={half:g} rise=1", f"let dnom = d - {t_clk50:.6g}",
@@ -427,6 +428,23 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
     except ValueError as e:
         raise CavettaError(cell_name, "resim", "ngspice", f"{corner}: {e}")
     return d["clk_rise_ns"][0][0], d["clk_cap_pf"]
+
+
+def point(cell_name, netlist, corner, clk_vector, slew_ns, load_pf, wd):
+    """The tables' entries at one slew and load (CLK->Z, every input->Z, pin charges, the
+    CLK pin's quiet-cycle energy), no constraints or limits, in one session in `wd`: the
+    figures R20 reads from a Liberty, for a netlist that has none (the optimiser's)."""
+    cell = topology.build(cell_name)
+    _, _, vdd = sim.CORNERS[corner]
+    sens = sensitising(cell)
+    Path(wd).mkdir(parents=True, exist_ok=True)
+    write_atomic(Path(wd) / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
+                                            dict.fromkeys(cell.inputs, 0), sens, limits=False, constraints=False))
+    proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
+    try:
+        return parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], cell.inputs, vdd)
+    except ValueError as e:
+        raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}: " + first_lines(proc.stderr, 2))
 
 
 def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_rounds=SETTLE_ROUNDS,

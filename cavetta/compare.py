@@ -3,6 +3,10 @@ function (data/cells.yaml `static`), Liberty against Liberty at tt: ours from li
 ngspice runs), the kit's from the platform's Liberty, read at run time. Every figure is
 looked up at one input slew and one load, and energies follow the timers' convention: a
 toggling pin costs its internal energy, a switched net C V^2."""
+import statistics
+
+import yaml
+
 from .noise import LOAD_FF
 from .tools import ROOT, flow_home, write_atomic
 from .topology import library_data, split_name
@@ -12,6 +16,7 @@ from .views.liberty import LIB_NAMES
 SLEW_NS = 0.1
 LOAD_PF = LOAD_FF * 1e-3
 KIT_LIB = "platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
+TARGETS = ROOT / "data" / "targets.yaml"   # R20's delay factor
 
 
 def table_value(lib, group, kind):
@@ -93,17 +98,29 @@ def render(ours, kit, cells):
            "| cell | hs cell | area (um2) | hs area | CLK->Z (ps) | in->Z (ps) | hs delay (ps) | C_in (fF) | "
            "hs C_in (fF) | C_CLK (fF) | E toggling (fJ) | hs E toggling (fJ) | E quiet (fJ) | leakage (nW) | hs leakage (nW) |",
            "|---" * 15 + "|"]
+    ratios = []
     for name, hs, d, s in rows(ours, kit, cells):
+        ratios.append((max(d["clk_z"], d["in_z"]) / s["delay"], name))
         out.append(f"| {name} | {hs.split('__')[1]} | {d['area']:.2f} | {s['area']:.2f} | {d['clk_z'] * ps:.0f} | "
                    f"{d['in_z'] * ps:.0f} | {s['delay'] * ps:.0f} | {d['c_in'] * ff:.2f} | {s['c_in'] * ff:.2f} | "
                    f"{d['c_clk'] * ff:.2f} | {d['e_toggle'] * fj:.1f} | {s['e_toggle'] * fj:.1f} | "
                    f"{d['e_quiet'] * fj:.1f} | {d['leakage']:.2f} | {s['leakage']:.2f} |")
+    ratios.sort()
+    factor = next(f["factor"] for f in yaml.safe_load(TARGETS.read_text())["figures"] if f["key"] == "delay")
+    out += ["", f"Evaluate delay (the larger of CLK->Z and in->Z) over the hs cell's: median "
+            f"{statistics.median(r for r, _ in ratios):.2f}, worst {ratios[-1][0]:.2f} ({ratios[-1][1]}); "
+            f"{sum(r <= factor for r, _ in ratios)} of {len(ratios)} cells within R20's {factor:g}."]
     return "\n".join(out) + "\n"
+
+
+def kit_library():
+    """The platform's tt Liberty."""
+    return Library((flow_home() / KIT_LIB).read_text())
 
 
 def libraries():
     """(our tt Liberty, the platform's tt Liberty)."""
-    return Library((ROOT / "lib" / f"{LIB_NAMES['tt']}.lib").read_text()), Library((flow_home() / KIT_LIB).read_text())
+    return Library((ROOT / "lib" / f"{LIB_NAMES['tt']}.lib").read_text()), kit_library()
 
 
 def write(cells=None):

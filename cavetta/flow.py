@@ -35,18 +35,28 @@ def noise_test(name, rc, folder=None):
     return {k: round(noise.noise_margin(name, n, "tt"), 1) for k, n in (("keeper", rc), ("bare", bare))}
 
 
-def run_cell(name, overrides=None):
-    """Every gate of one cell (`overrides` replace its knobs: run in a build folder of its own)."""
-    t0 = time.time()
-    times, res = {}, {"cell": name} | ({"knobs": overrides} if overrides else {})
+class Stages:
+    """Runs and times the stages of one cell's flow, printing progress."""
 
-    def stage(label, fn):
-        progress(name, label, t0)
+    def __init__(self, name):
+        self.name, self.t0, self.times = name, time.time(), {}
+
+    def __call__(self, label, fn):
+        progress(self.name, label, self.t0)
         s = time.time()
         out = fn()
-        times[label] = round(time.time() - s, 2)
+        self.times[label] = round(time.time() - s, 2)
         return out
 
+
+def build(name, overrides=None, stage=None):
+    """The physical gates of one cell, the path every built cell takes (the library's, the
+    optimiser's and the margin sweep's, each in its own CAVETTA_BUILD): layout, rail
+    keep-out, Magic and KLayout DRC (taps and array), extraction (every corner) and LVS.
+    Returns (cell, width um, RC netlists by corner, results so far); raises at the first gate
+    that fails."""
+    stage = stage or Stages(name)
+    res = {"cell": name} | ({"knobs": overrides} if overrides else {})
     cell, width = stage("layout", lambda: write_views(name, overrides))
     res["width_sites"] = int(round(width / 0.48))
     res["devices"] = [[d.name, d.model, d.w, d.l, d.nf] for d in cell.devices]
@@ -66,15 +76,23 @@ def run_cell(name, overrides=None):
     if not ok:
         raise CavettaError(name, "lvs", "netgen", summary[:400])
     res["lvs"] = "match"
-    sims = stage("sim", lambda: sim.main_sim(name, paths["rc"]))
+    return cell, width, paths["rc"], res
+
+
+def run_cell(name, overrides=None):
+    """Every gate of one cell (`overrides` replace its knobs: run in a build folder of its own):
+    `build`, then the function sims at every corner against the Verilog model and the noise test."""
+    stage = Stages(name)
+    cell, width, rc, res = build(name, overrides, stage)
+    sims = stage("sim", lambda: sim.main_sim(name, rc))
     res["sim"] = {c: {"function_ok": r["function_ok"], "clk_cap_ff": round(r["clk_cap_ff"], 3),
                       "eval_rise_ps": round(r["delays"]["eval_rise_ps"], 1),
                       "pre_fall_ps": round(r["delays"]["pre_fall_ps"], 1),
                       "eval_vector": r["delays"]["eval_vector"],
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}
-    res["noise_ps"] = stage("noise", lambda: noise_test(name, paths["rc"]["tt"]))
-    res["times_s"] = times
+    res["noise_ps"] = stage("noise", lambda: noise_test(name, rc["tt"]))
+    res["times_s"] = stage.times
     write_atomic(BUILD / "results" / f"{name}.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
-    progress(name, "done", t0)
+    progress(name, "done", stage.t0)
     return res

@@ -130,19 +130,13 @@ def build_variant(name, s):
 
 
 def variant_here(name, s):
-    """Body of build_variant, run with BUILD set to the variant's folder."""
-    from . import layout
-    from .verify import extract, lvs
-    write_atomic(BUILD / "cdl" / f"{name}.cdl", topology.cdl(topology.build(name, {"s": s})))
-    (BUILD / "gds").mkdir(parents=True, exist_ok=True)
+    """Body of build_variant, run with BUILD set to the variant's folder: the physical gates
+    of a library cell (flow.build); its function is measure()'s to judge."""
+    from . import flow
     try:
-        layout.write_gds(name, BUILD / "gds" / f"{name}.gds", {"s": s})
-    except layout.LayoutError as e:
-        raise CavettaError(name, "layout", "laygo2/gdstk", f"variant s={s}: {e}")
-    extract.extract(name)
-    ok, summary = lvs.lvs(name)
-    if not ok:
-        raise CavettaError(name, "margin", "netgen", f"variant s={s}: LVS failed: {summary[:300]}")
+        flow.build(name, {"s": s})
+    except CavettaError as e:
+        raise CavettaError(name, "margin", e.tool, f"variant s={s}: {e.stage}: {e.message}")
 
 
 def library_netlist(name):
@@ -415,7 +409,7 @@ def margin_report(cells):
 BENCHES = {"noise": noise_margin, "crosstalk": crosstalk_margin, "hysteresis": hysteresis}
 
 
-def main(test, cells, s, reduced):
+def main(test, cells, s, reduced, workers=1):
     """`margin noise|crosstalk|hysteresis|hold --cell C`: one bench on the library netlist at
     both corners; `margin all --cell C`: the sweep over s; `margin report`; `margin variant`
     (internal: the body of build_variant)."""
@@ -428,7 +422,7 @@ def main(test, cells, s, reduced):
             for k in (HOLD_CORNERS if test == "hold" else sim.CORNERS):
                 print(c, test, k, (hold_time if test == "hold" else BENCHES[test])(c, library_netlist(c)[k], k))
     else:
-        for c, r in sweep(cells, reduced).items():
+        for c, r in sweep(cells, reduced, workers).items():
             for sk, p in r["points"].items():
                 print(c, f"s={sk}", json.dumps(p))
     return 0

@@ -1,55 +1,55 @@
-"""Optimiser (R1, R8): size -> lay out -> extract -> measure -> re-size, on extracted numbers.
+"""Optimiser (R1, R8): sizes, lays out, extracts and re-sizes each cell.
 
-A candidate is one point of the knob lattice of data/optimise.yaml. It is evaluated in a
-process of its own (`python -m cavetta evaluate`) whose build folder is
-build/opt/<cell>/<key>/: layout, Magic DRC, extraction, LVS, then one ngspice session at tt
-on the RC netlist giving CLK capacitance, energy, delay and the DC noise margin of the
-dynamic node; then the propagated-noise width (noise.noise_margin, the one noise-margin function
-of the project, R9) and a function check at ss (a gate only). Results append to build/opt/<cell>/cache.jsonl, so an interrupted run
-continues where it stopped; a failed candidate is recorded with its error and never chosen.
-The search is a pattern search on the lattice from the rule-of-thumb start: all one-level
-neighbours of the best point are evaluated in parallel, the best feasible one is taken,
-until no neighbour improves.
+The problem, per cell: minimise the clock's cost (CLK pin capacitance and clock energy of a
+quiet cycle, each over its R20 limit) subject to the function at tt and ss, R20's limits
+(CLK pin capacitance, clock energy, input pin capacitance at most the kit cell's,
+propagated-noise width at least the kit cell's at tt and ss) and the delay target (evaluate
+delay at most R20's factor times the kit cell's slowest edge). A candidate's cost falls in
+one of three tiers: limits met and delay target met, the clock cost (0 to 1); limits met,
+target missed, 1 + the share by which the delay misses (the fastest point wins); a limit
+missed, 2 + the summed relative excess (the nearest point wins). A failed function is inf.
+
+The loop: the search sizes candidates on the extracted netlists (tt and ss) of the last
+point built: each candidate's devices re-sized in them, the wiring kept (`resize`), and
+measured with the library's benches (sim, characterise.point, noise). The search's choice is
+built and checked as a library cell is (`python -m cavetta cell --knobs`, flow.run_cell) in
+build/opt/<cell>/built/<key>, and the search runs again on its extraction; at most
+`rounds` builds, or until the choice is the point built. The cell takes the built point of
+least cost. The first point built is the library's own cell (data/knobs.yaml).
+
+Figures are measured lazily: the function at tt, delays and pin loads first (`cheap`);
+the function at ss and the noise widths (`noisy`) only for candidates that could be the best
+of their batch, since they can only raise a cost (`Problem.argmin`).
 """
 import hashlib
+import inspect
 import itertools
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
+from pathlib import Path
 
 import yaml
 
-from . import flow, noise, sim, topology
+from . import characterise, noise, sim, tech, topology
 from .tools import BUILD, ROOT, CavettaError, first_lines, progress, write_atomic
-from .verify import drc, extract, lvs
+from .verify import extract
 
 DATA = ROOT / "data" / "optimise.yaml"
 OPT = BUILD / "opt"
-TERMS = ("clk_cap_ff", "energy_fj", "delay_ps", "width_sites")
+NOISE_SPAN_PS = noise.WIDTHS_PS[-1] + noise.RAMP * 1e12   # the longest pulse the bench tolerates
 
 
 @lru_cache(None)
 def settings():
     return yaml.safe_load(DATA.read_text())
-
-
-@lru_cache(None)
-def source_hash():
-    """Fingerprint of what a candidate's figures depend on besides its knobs (the flow's
-    code, the cell list, the sizing reference); cache records of another one are stale."""
-    h = hashlib.sha256()
-    for p in sorted((ROOT / "cavetta").rglob("*.py")):
-        if not p.name.startswith("optimise"):
-            h.update(p.read_bytes())
-    h.update((ROOT / "data" / "cells.yaml").read_bytes())
-    h.update(json.dumps(topology.knob_data()["reference"], sort_keys=True).encode())
-    return h.hexdigest()[:12]
 
 
 def space(name):
@@ -61,153 +61,291 @@ def key(knobs):
 
 
 def start_knobs(name):
-    """The rule-of-thumb start: the keeper style's defaults, on the lattice."""
-    d = topology.knob_data()["defaults"][topology.split_name(name)[1]]
+    """The library's knobs (data/knobs.yaml) on the lattice: the output pfet's width as built
+    where the cell gives none (the fanout rule t), the foot as the stack where it gives none."""
+    cell = topology.build(name)
+    k = dict(cell.knobs)
+    k.setdefault("w_foot", k["w_eval"])
+    k.setdefault("w_out", next(d.w for d in cell.devices if d.name == "MPOUT"))
     sp = space(name)
-    off = {k: d[k] for k in sp if d[k] not in sp[k]}
+    off = {n: k[n] for n in sp if not any(math.isclose(k[n], v) for v in sp[n])}
     if off:
-        raise CavettaError(name, "optimise", "cavetta", f"start knobs {off} are not levels of {DATA.name}")
-    return {k: d[k] for k in sp}
+        raise CavettaError(name, "optimise", "cavetta", f"library knobs {off} are not levels of {DATA.name}")
+    return {n: k[n] for n in sp}
 
 
-# --- one candidate (runs in its own process, CAVETTA_BUILD = its folder) ----------------
-def evaluate_here(name, knobs):
-    cell, width = flow.write_views(name, knobs)
-    for k, (n, text) in drc.magic_drc(name).items():
-        if n:
-            raise CavettaError(name, "drc", "magic", f"{k}: {n} errors: {text[:300]}")
-    paths = extract.extract(name)
-    ok, summary = lvs.lvs(name)
-    if not ok:
-        raise CavettaError(name, "lvs", "netgen", summary[:300])
-    r = sim.run_cell(name, paths["rc"]["tt"], "tt")
-    gate = sim.run_cell(name, paths["rc"]["ss"], "ss")   # a gate only: the ss models must accept it
-    for corner, res in (("tt", r), ("ss", gate)):
-        if not res["function_ok"]:
-            bad = next(v for v in res["vectors"] if not v["ok"])
-            raise CavettaError(name, "sim", "ngspice", f"{corner}: vector {bad['index']}: {bad['reason']}")
-    return figures(r, width, noise.noise_margin(name, paths["rc"]["tt"], "tt"))
+# --- limits and target (R20, data/targets.yaml; the kit cell's figures) ----------------------
+@lru_cache(None)
+def limits(name):
+    """The R20 bounds of `name`: c_clk_ff, e_quiet_fj, c_in_ff, noise_ps {corner: width} (the
+    kit cell's under the same bench) and the delay target delay_ps."""
+    from . import compare, margin, unmet
+    spec = {f["key"]: f for f in unmet.targets()}
+    kit = compare.static(compare.kit_library(), compare.kit_cell(name))
+    floor = margin.measure_static(topology.split_name(name)[0], spec["noise"]["corners"])["noise_ps"]
+    return {"c_clk_ff": unmet.pick(spec["c_clk"]["max"], name), "e_quiet_fj": unmet.pick(spec["e_quiet"]["max"], name),
+            "c_in_ff": kit["c_in"] * unmet.MILLI * unmet.pick(spec["c_in"].get("factor", 1), name),
+            "delay_ps": kit["delay"] * unmet.MILLI * unmet.pick(spec["delay"]["factor"], name),
+            "noise_ps": {c: min(w, NOISE_SPAN_PS) for c, w in floor.items()}}
 
 
-def figures(r, width, noise_ps):
-    e, vdd = r["energies"], r["vdd"]
-    return {"clk_cap_ff": r["clk_cap_ff"], "delay_ps": r["delays"]["eval_rise_ps"],
-            "energy_fj": e["toggle"]["vpwr_fj"] + e["toggle"]["clk_fj"],
-            "clock_energy_fj": r["clk_cap_ff"] * vdd ** 2 + e["quiet"]["clk_fj"],
-            "width_sites": int(round(width / 0.48)), "noise_margin_ps": noise_ps}
-
-
-# --- cache and parallel evaluation ------------------------------------------------
-def records(name, source):
-    """Cached candidate records of `name` made by the code with fingerprint `source`
-    (all of them if `source` is None)."""
-    path = OPT / name / "cache.jsonl"
-    lines = path.read_text().splitlines() if path.is_file() else []
-    return [rec for rec in map(json.loads, filter(str.strip, lines)) if source in (None, rec.get("source"))]
-
-
-class Evaluator:
-    """Evaluates candidates of one cell in parallel processes, through the cache."""
-
-    def __init__(self, name, workers=None):
-        self.name, self.dir = name, OPT / name
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.cache_file = self.dir / "cache.jsonl"
-        self.cache = {key(rec["knobs"]): rec for rec in records(name, source_hash())}
-        self.workers = workers or os.cpu_count()
-        self.lock = threading.Lock()
-        self.requested = set()   # distinct candidates this run asked for (cached or not)
-
-    def run_one(self, knobs):
-        k = key(knobs)
-        t0 = time.time()
-        env = dict(os.environ, CAVETTA_BUILD=str(self.dir / k), PYTHONHASHSEED="0")
-        proc = subprocess.run([sys.executable, "-m", "cavetta", "evaluate", "--cell", self.name,
-                               "--knobs", json.dumps(knobs)], cwd=ROOT, env=env,
-                              capture_output=True, text=True)
-        out = proc.stdout.strip().splitlines()
-        if proc.returncode == 0 and out:
-            rec = {"knobs": knobs, "status": "ok", "figures": json.loads(out[-1])}
-        else:
-            rec = {"knobs": knobs, "status": "fail", "error": first_lines(proc.stderr or proc.stdout, 3)}
-        rec["wall_s"] = round(time.time() - t0, 1)
-        rec["source"] = source_hash()
-        with self.lock:
-            self.cache[k] = rec
-            with open(self.cache_file, "a") as f:
-                f.write(json.dumps(rec, sort_keys=True) + "\n")
-        print(f"[opt] {self.name} {k}: {rec['status']} ({rec['wall_s']} s)"
-              + (f" {rec['error']}" if rec["status"] == "fail" else ""), file=sys.stderr, flush=True)
-        return rec
-
-    def batch(self, knob_list):
-        todo = []
-        for kn in knob_list:
-            self.requested.add(key(kn))
-            if key(kn) not in self.cache and kn not in todo:
-                todo.append(kn)
-        with ThreadPoolExecutor(self.workers) as pool:
-            list(pool.map(self.run_one, todo))
-        return [self.cache[key(kn)] for kn in knob_list]
-
-
-# --- cost and search --------------------------------------------------------------
-def cost(rec, ref):
-    """Weighted cost normalised to the start `ref` figures; inf if failed or infeasible."""
-    if rec["status"] != "ok":
-        return math.inf
-    f, w = rec["figures"], settings()["weights"]
-    if f["noise_margin_ps"] < settings()["noise_floor"] * ref["noise_margin_ps"]:
-        return math.inf
-    if f["clock_energy_fj"] > ref["clock_energy_fj"]:
-        return math.inf
-    return sum(w[t] * f[t] / ref[t] for t in TERMS)
-
-
-def neighbours(point, levels):
-    """All points one level away from `point` (a dict of knob -> level index)."""
-    out = []
-    for k in sorted(levels):
-        for d in (-1, 1):
-            i = point[k] + d
-            if 0 <= i < len(levels[k]):
-                out.append({**point, k: i})
+def excess(fig, lim):
+    """Summed relative excess over the R20 limits of the figures measured so far (0: within)."""
+    out = sum(max(0.0, fig[k] / lim[k] - 1) for k in ("c_clk_ff", "e_quiet_fj", "c_in_ff"))
+    for c, floor in fig.get("noise_ps", {}).items():
+        out += max(0.0, 1 - min(floor, NOISE_SPAN_PS) / lim["noise_ps"][c])
     return out
 
 
-def pattern_search(levels, start, batch_cost):
+def cost(fig, lim):
+    """The tiered cost of a candidate's figures (module doc); a lower bound while its noise
+    figures are not yet measured."""
+    if fig is None or not fig["function_ok"]:
+        return math.inf
+    over = excess(fig, lim)
+    if over > 0:
+        return 2 + over
+    if fig["delay_ps"] > lim["delay_ps"]:
+        return 1 + (1 - lim["delay_ps"] / fig["delay_ps"])
+    w = settings()["clock_weights"]
+    return w["c_clk"] * fig["c_clk_ff"] / lim["c_clk_ff"] + w["e_quiet"] * fig["e_quiet_fj"] / lim["e_quiet_fj"]
+
+
+# --- re-sizing an extracted netlist ---------------------------------------------------------
+DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) (.*)$")
+
+
+def resize(text, base, cand):
+    """The extracted netlist `text` of topology cell `base` with each device re-sized to
+    `cand`'s: width, area and perimeter of its diffusion scaled by the ratio of the two cells'
+    total widths, length set; the wiring kept. A device is known by its gate net and model,
+    which name one device of the topology (the dynamic node by the precharge pfet)."""
+    x = net_name(text_dynamic_node(text))
+    devices = lambda c: {(d.g, d.model): d for d in c.devices}
+    b, c = devices(base), devices(cand)
+    if b.keys() != c.keys():
+        raise CavettaError(cand.name, "optimise", "cavetta", f"devices {sorted(set(b) ^ set(c))} are not in both cells")
+    out = []
+    for line in text.splitlines():
+        m = DEVICE.match(line)
+        if not m:
+            out.append(line)
+            continue
+        g = net_name(m.group(3))
+        d_b, d_c = b[("X" if g == x else g, m.group(6))], c[("X" if g == x else g, m.group(6))]
+        f = d_c.w / d_b.w
+        params = dict(p.split("=") for p in m.group(7).split())
+        for p in ("w", "ad", "as", "pd", "ps"):
+            params[p] = f"{float(params[p]) * f:.6g}"
+        params["l"] = f"{d_c.l:g}"
+        out.append(" ".join(m.group(*range(1, 7))) + " " + " ".join(f"{k}={v}" for k, v in params.items()))
+    return "\n".join(out) + "\n"
+
+
+def net_name(node):
+    return node.split(".")[0]
+
+
+def text_dynamic_node(text):
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][0] in "Xx" and f[5] == "sky130_fd_pr__pfet_01v8" and net_name(f[2]) == "CLK":
+            return next(n for n in (f[1], f[3]) if net_name(n) != "VPWR")
+    raise CavettaError("-", "optimise", "cavetta", "no precharge pfet in the extracted netlist")
+
+
+# --- figures of one netlist pair (tt, ss) ---------------------------------------------------
+def cheap(name, nets, folder):
+    """Function at tt, evaluate delay, pin loads and quiet clock energy at R20's slew and load."""
+    from . import compare
+    r = sim.run_cell(name, nets["tt"], "tt", wd=folder / "sim_tt")
+    fig = {"function_ok": r["function_ok"]}
+    if not r["function_ok"]:
+        return fig
+    cell = topology.build(name)
+    vector = sim.sequence(cell)[0][r["delays"]["eval_vector"]]
+    p = characterise.point(name, nets["tt"], "tt", vector, compare.SLEW_NS, compare.LOAD_PF, folder / "char_tt")
+    v2, m = p["vdd"] ** 2, 1e3
+    c_clk = p["clk_cap_pf"] * m
+    return fig | {"clk_z_ps": p["clk_rise_ns"][0][0] * m,
+                  "in_z_ps": max(v["delay_ns"][0][0] for v in p["inputs"].values()) * m,
+                  "delay_ps": max(p["clk_rise_ns"][0][0], *(v["delay_ns"][0][0] for v in p["inputs"].values())) * m,
+                  "c_in_ff": max(v["cap_pf"] for v in p["inputs"].values()) * m, "c_clk_ff": c_clk,
+                  "e_quiet_fj": c_clk * v2 + (p["clk_quiet_rise_pj"][0] + p["clk_quiet_fall_pj"][0]) * m}
+
+
+def noisy(name, nets, folder):
+    """Function at ss and the propagated-noise widths (noise.noise_margin) at tt and ss."""
+    r = sim.run_cell(name, nets["ss"], "ss", wd=folder / "sim_ss")
+    if not r["function_ok"]:
+        return {"function_ok": False}
+    return {"noise_ps": {c: noise.noise_margin(name, nets[c], c) for c in ("tt", "ss")}}
+
+
+# --- points built as library cells ----------------------------------------------------------
+def build(name, knobs):
+    """Build `knobs` as a library cell (every gate of flow.run_cell) in build/opt/<cell>/built/<key>;
+    returns (its RC netlists by corner, its width in sites), or raises naming the stage."""
+    root = OPT / name / "built" / key(knobs)
+    result = root / "results" / f"{name}.json"
+    if not result.is_file():
+        env = dict(os.environ, CAVETTA_BUILD=str(root), PYTHONHASHSEED="0")
+        proc = subprocess.run([sys.executable, "-m", "cavetta", "cell", "--cell", name, "--knobs", json.dumps(knobs)],
+                              cwd=ROOT, env=env, capture_output=True, text=True)
+        if proc.returncode:
+            raise CavettaError(name, "optimise", "cavetta", f"build of {key(knobs)}: " + first_lines(proc.stderr or proc.stdout, 3))
+    return extract.rc_paths(name, root), json.loads(result.read_text())["width_sites"]
+
+
+def fingerprint(texts):
+    """Names the figures of candidates re-sized in the netlists `texts` (by corner): the
+    netlists, the benches' code and `resize`'s."""
+    h = hashlib.sha256()
+    for c in sorted(texts):
+        h.update(texts[c].encode())
+    for mod in (sim, characterise, noise, topology, tech):
+        h.update(Path(mod.__file__).read_bytes())
+    h.update(inspect.getsource(resize).encode())
+    return h.hexdigest()[:12]
+
+
+class Problem:
+    """Candidates of one cell sized on the extraction of one built point (`base`), their
+    figures cached by key, measured on `workers` threads (each bench one ngspice process)."""
+
+    def __init__(self, name, base_knobs, base_nets, workers):
+        self.name, self.workers, self.lim = name, workers, limits(name)
+        self.base = topology.build(name, base_knobs)
+        self.texts = {c: Path(p).read_text() for c, p in base_nets.items()}
+        self.dir = OPT / name / "rounds" / fingerprint(self.texts)
+        self.figs, self.lock = {}, threading.Lock()
+        self.requested, self.t0 = set(), time.time()   # distinct candidates measured
+
+    def folder(self, knobs):
+        return self.dir / key(knobs)
+
+    def nets(self, knobs):
+        folder = self.folder(knobs)
+        cand = topology.build(self.name, knobs)
+        out = {}
+        for c, text in self.texts.items():
+            out[c] = folder / f"{self.name}_rc_{c}.spice"
+            write_atomic(out[c], resize(text, self.base, cand))
+        return out
+
+    def measure_cheap(self, knobs):
+        k, saved = key(knobs), self.folder(knobs) / "figures.json"
+        if k not in self.figs and saved.is_file():
+            self.figs[k] = json.loads(saved.read_text())
+        elif k not in self.figs:
+            try:
+                fig = cheap(self.name, self.nets(knobs), self.folder(knobs))
+            except CavettaError as e:
+                fig = {"function_ok": False, "error": e.message}
+            with self.lock:
+                self.figs[k] = fig
+            write_atomic(saved, json.dumps(fig) + "\n")
+        with self.lock:
+            self.requested.add(k)
+        return self.figs[k]
+
+    def measure_noise(self, knobs):
+        fig = self.figs[key(knobs)]
+        if fig["function_ok"] and "noise_ps" not in fig:
+            try:
+                fig.update(noisy(self.name, self.nets(knobs), self.folder(knobs)))
+            except CavettaError as e:
+                fig.update(function_ok=False, error=e.message)
+            write_atomic(self.folder(knobs) / "figures.json", json.dumps(fig) + "\n")
+        return fig
+
+    def cost(self, knobs):
+        return cost(self.figs.get(key(knobs)), self.lim)
+
+    def argmin(self, knob_list):
+        """(index, cost) of the least cost of `knob_list` (lazy_argmin)."""
+        with ThreadPoolExecutor(self.workers) as pool:
+            list(pool.map(self.measure_cheap, knob_list))
+        i, c = lazy_argmin(knob_list, self.cost, self.exact_cost)
+        progress(self.name, f"{len(self.requested)} candidates, least of {len(knob_list)}: {c:.4f}", self.t0)
+        return i, c
+
+    def exact_cost(self, knobs):
+        self.measure_noise(knobs)
+        return self.cost(knobs)
+
+
+def lazy_argmin(items, bound, exact):
+    """(index, cost) of the least exact cost of `items`, given `bound(item)`, a lower bound of
+    it, for each: the exact cost is computed in the order of the bounds, only while a bound is
+    below the least exact cost found (ties: the first item)."""
+    order = sorted(range(len(items)), key=lambda i: (bound(items[i]), i))
+    best, best_cost = order[0], math.inf
+    for i in order:
+        if bound(items[i]) >= best_cost:
+            break
+        c = exact(items[i])
+        if c < best_cost or (c == best_cost and i < best):
+            best, best_cost = i, c
+    return best, best_cost
+
+
+# --- search on the lattice ---------------------------------------------------------------------
+def lines(point, levels):
+    """Every other level of one knob, the others as at `point` (knob -> level index): a width
+    that adds a finger can be worse than one more finger, so a knob's levels are all polled."""
+    return [{**point, k: i} for k in sorted(levels) for i in range(len(levels[k])) if i != point[k]]
+
+
+def diagonals(point, levels):
+    """Points one level away along two knobs at once (both up, both down, or one of each)."""
+    out = []
+    for a, b in itertools.combinations(sorted(levels), 2):
+        for da, db in ((-1, -1), (-1, 1), (1, -1), (1, 1)):
+            if 0 <= point[a] + da < len(levels[a]) and 0 <= point[b] + db < len(levels[b]):
+                out.append({**point, a: point[a] + da, b: point[b] + db})
+    return out
+
+
+def keeper_moves(point, levels):
+    """Points one level away along one knob with the keeper knob s two levels up or down: the
+    noise floor ties the keeper to every other knob, so a wider stack may need a keeper
+    stronger by more than one level to stay within it."""
+    out = []
+    for k in sorted(set(levels) - {"s"}):
+        for dk, ds in itertools.product((-1, 1), (-2, 2)):
+            if 0 <= point[k] + dk < len(levels[k]) and 0 <= point["s"] + ds < len(levels["s"]):
+                out.append({**point, k: point[k] + dk, "s": point["s"] + ds})
+    return out
+
+
+def pattern_search(levels, start, argmin):
     """Minimise over the lattice `levels` (knob -> list) from `start` (knob -> value);
-    `batch_cost` maps a list of knob dicts to their costs. Each round evaluates every
-    one-level neighbour of the best point together, then keeps stepping the winning knob
-    in its direction while that improves. Returns (best knobs, best cost)."""
+    `argmin(knob dicts)` gives (index, cost) of the least. Each round measures the lines of
+    the best point, then, if none is better, its two-knob neighbours, then the keeper moves;
+    a better point is followed in its direction while that improves. Returns (best knobs,
+    its cost)."""
     to_knobs = lambda p: {k: levels[k][i] for k, i in p.items()}
-    best = {k: levels[k].index(v) for k, v in start.items()}
-    best_cost = batch_cost([to_knobs(best)])[0]
+    best = {k: next(i for i, v in enumerate(levels[k]) if math.isclose(v, start[k])) for k in levels}
+    best_cost = argmin([to_knobs(best)])[1]
     if math.isinf(best_cost):
         return to_knobs(best), best_cost
     while True:
-        cand = neighbours(best, levels)
-        costs = batch_cost([to_knobs(p) for p in cand])
-        c, i = min(zip(costs, range(len(cand))))
-        if c >= best_cost:
+        for moves in (lines, diagonals, keeper_moves):
+            cand = moves(best, levels)
+            i, c = argmin([to_knobs(p) for p in cand]) if cand else (None, math.inf)
+            if c < best_cost:
+                break
+        else:
             return to_knobs(best), best_cost
         step = {k: cand[i][k] - best[k] for k in best}
         best, best_cost = cand[i], c
-        while True:
+        while all(0 <= best[k] + step[k] < len(levels[k]) for k in best):
             nxt = {k: best[k] + step[k] for k in best}
-            if not all(0 <= nxt[k] < len(levels[k]) for k in nxt):
-                break
-            c = batch_cost([to_knobs(nxt)])[0]
+            _, c = argmin([to_knobs(nxt)])
             if c >= best_cost:
                 break
             best, best_cost = nxt, c
-
-
-def schematic_figures(name, knobs):
-    """CLK capacitance and delay of a candidate's schematic (no parasitics), for the report."""
-    folder = OPT / name / key(knobs)
-    r = sim.run_cell(name, folder / "cdl" / f"{name}.cdl", "tt", wd=folder / "sim" / "schematic")
-    return {"clk_cap_ff": r["clk_cap_ff"], "delay_ps": r["delays"]["eval_rise_ps"]}
 
 
 def grid_points(levels):
@@ -215,68 +353,66 @@ def grid_points(levels):
     return [dict(zip(names, vals)) for vals in itertools.product(*(levels[k] for k in names))]
 
 
-def optimise(name, grid=False):
-    """Search (and, with `grid`, the whole lattice); write build/opt/<cell>/summary.json."""
+# --- the loop ---------------------------------------------------------------------------------
+def library_point(name, knobs):
+    """(RC netlists, width in sites) of the library's build of `name` if it was built from
+    `knobs`' devices, else None."""
+    path = BUILD / "results" / f"{name}.json"
+    if not path.is_file():
+        return None
+    devices = [[d.name, d.model, d.w, d.l, d.nf] for d in topology.build(name, knobs).devices]
+    res = json.loads(path.read_text())
+    return (extract.rc_paths(name), res["width_sites"]) if res["devices"] == devices else None
+
+
+def optimise(name, grid=False, workers=1):
+    """The loop of the module doc for cell `name` (with `grid`, also the whole lattice on the
+    first extraction); writes build/opt/<cell>/summary.json."""
     t0 = time.time()
-    ev = Evaluator(name)
-    start = start_knobs(name)
-    ref_rec = ev.batch([start])[0]
-    if ref_rec["status"] != "ok":
-        raise CavettaError(name, "optimise", "cavetta", f"the start point failed: {ref_rec['error']}")
-    ref = ref_rec["figures"]
-    batch_cost = lambda kl: [cost(r, ref) for r in ev.batch(kl)]
-    progress(name, "search", t0)
-    best, best_cost = pattern_search(space(name), start, batch_cost)
-    out = {"cell": name, "source": source_hash(), "start": start, "chosen": best, "cost": best_cost,
-           "floor_ps": settings()["noise_floor"] * ref["noise_margin_ps"],
-           "start_figures": ref, "chosen_figures": ev.cache[key(best)]["figures"],
-           "evaluations": len(ev.requested), "wall_s": round(time.time() - t0, 1),
-           "failed": sum(ev.cache[k]["status"] != "ok" for k in ev.requested),
-           "schematic": {tag: schematic_figures(name, kn) for tag, kn in (("start", start), ("chosen", best))}}
-    if grid:
-        progress(name, "grid", t0)
-        pts = grid_points(space(name))
-        costs = batch_cost(pts)
-        g = min(range(len(pts)), key=lambda i: costs[i])
-        out["grid"] = {"best": pts[g], "cost": costs[g], "evaluations": len(pts)}
+    start = base = start_knobs(name)
+    levels = space(name)
+    nets, width = library_point(name, start) or build(name, start)
+    built, rounds, grid_out = {}, [], None
+    for r in range(settings()["rounds"] + 1):
+        prob = Problem(name, base, nets, workers)
+        prob.argmin([base])
+        built[key(base)] = {"knobs": base, "figures": prob.figs[key(base)], "width_sites": width,
+                            "cost": prob.cost(base)}
+        progress(name, f"round {r}: search from {key(base)}", t0)
+        choice, c = pattern_search(levels, base, prob.argmin)
+        rounds.append({"base": base, "choice": choice, "cost": c, "figures": prob.figs[key(choice)],
+                       "evaluations": len(prob.requested)})
+        if r == 0 and grid:
+            pts = grid_points(levels)
+            progress(name, f"grid: {len(pts)} points", t0)
+            g = Problem(name, base, nets, workers)
+            i, gc = g.argmin(pts)
+            grid_out = {"cost": gc, "evaluations": len(pts), "best": pts[i],
+                        "search_cost": c, "search_evaluations": len(prob.requested)}
+        if key(choice) in built or r == settings()["rounds"]:
+            break
+        try:
+            nets, width = build(name, choice)
+        except CavettaError as e:
+            built[key(choice)] = {"knobs": choice, "error": e.message, "cost": math.inf}
+            break
+        base = choice
+    best = min(built.values(), key=lambda b: b["cost"])
+    out = {"cell": name, "limits": limits(name), "start": built[key(start)], "chosen": best,
+           "built": list(built.values()), "rounds": rounds, "grid": grid_out,
+           "evaluations": sum(r["evaluations"] for r in rounds)}
     write_atomic(OPT / name / "summary.json", json.dumps(out, indent=1, sort_keys=True) + "\n")
-    progress(name, f"done: cost {best_cost:.4f} in {out['evaluations']} evaluations", t0)
+    progress(name, f"done: {key(best['knobs'])}, cost {best['cost']:.4f}, {out['evaluations']} candidates", t0)
     return out
 
 
-def verify(name):
-    """Re-evaluate the start and the chosen knobs with the current code (the search may
-    have run on an earlier layout); the choice stands only if it still holds the noise
-    floor and the clock energy and costs less. Adds `verified` to the summary."""
-    t0 = time.time()
-    path = OPT / name / "summary.json"
-    summary = json.loads(path.read_text())
-    a, b = Evaluator(name).batch([summary["start"], summary["chosen"]])
-    if a["status"] != "ok":
-        raise CavettaError(name, "optimise", "cavetta", f"the start point failed: {a['error']}")
-    ok = b["status"] == "ok" and cost(b, a["figures"]) < cost(a, a["figures"])
-    summary["verified"] = {"source": source_hash(), "start_figures": a["figures"],
-                           "chosen_figures": b.get("figures"), "accepted": ok,
-                           "cost": cost(b, a["figures"]), "floor_ps": settings()["noise_floor"] * a["figures"]["noise_margin_ps"],
-                           "schematic": {tag: schematic_figures(name, kn) for tag, kn in
-                                         (("start", summary["start"]), ("chosen", summary["chosen"]))}}
-    write_atomic(path, json.dumps(summary, indent=1, sort_keys=True) + "\n")
-    progress(name, f"verified: {'accepted' if ok else 'start kept'}", t0)
-    return summary
-
-
 def apply(cells):
-    """Write the verified chosen knobs of `cells` into data/knobs.yaml (its `cells:` section);
-    a cell whose choice did not verify keeps its start knobs."""
+    """Write the chosen knobs of `cells` into data/knobs.yaml (its `cells:` section)."""
     path = ROOT / "data" / "knobs.yaml"
     head, _, _ = path.read_text().partition("\ncells:")
     chosen = dict(topology.knob_data().get("cells") or {})
     for c in cells:
-        summary = json.loads((OPT / c / "summary.json").read_text())
-        if summary.get("verified", {}).get("accepted"):
-            chosen[c] = summary["chosen"]
-        else:
-            chosen.pop(c, None)
+        chosen[c] = json.loads((OPT / c / "summary.json").read_text())["chosen"]["knobs"]
     body = "".join(f"  {c}: {{{', '.join(f'{k}: {v:g}' for k, v in sorted(chosen[c].items()))}}}\n"
                    for c in sorted(chosen))
     write_atomic(path, head + "\ncells:\n" + body)

@@ -82,7 +82,10 @@ NWELL_NDIFF_SPACE = 0.34   # (difftap.9)
 VT_GATE_ENC = 0.18         # (lvtn.4b / hvtp.3) implant enclosure of gate
 HVT_FET_SPACE = 0.36       # (hvtp.4) hvt pfet to other pfet
 VT_LAYER_SPACE = 0.38      # (lvtn.2, hvtp.2)
-HVT_BAD_L = (0.5, 1.0)     # pfet_01v8_hvt bin 45 (W<0.55) fails its ss parameter check
+# pfet_01v8_hvt at W 0.42 um fails the ss models' parameter check (Dsub, Pclm) for L from
+# 0.43 to 0.60 um (measured at 100 C; every other L and W 0.50 um or more pass): a weak
+# device that would fall there is drawn at L = 0.61 um instead (topology.weak_device)
+HVT_BAD_L = (0.43, 0.61)
 
 
 def lef_dir():

@@ -44,17 +44,17 @@ class CommandErrors(unittest.TestCase):
         self.assertIn("[dmn_nand9_kj] topology (cavetta): unknown cell", self.cavetta(["cell", "--cell", "dmn_nand9_kj"]))
 
     def test_knob_outside_range(self):
-        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"s": 1.5}'],
+        err = self.cavetta(["cell", "--cell", CELL, "--knobs", '{"s": 1.5}'],
                            {"CAVETTA_BUILD": tempfile.mkdtemp()})
         self.assertIn(f"[{CELL}] sizing (cavetta): knob s=1.5 outside [0, 1]", err)
 
     def test_width_below_minimum_names_the_rule(self):
-        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"w_eval": 0.3}'],
+        err = self.cavetta(["cell", "--cell", CELL, "--knobs", '{"w_eval": 0.3}'],
                            {"CAVETTA_BUILD": tempfile.mkdtemp()})
         self.assertIn("w_eval=0.3 um below the 0.42 um minimum (difftap.2", err)
 
     def test_foot_below_minimum_names_the_rule(self):
-        err = self.cavetta(["evaluate", "--cell", CELL, "--knobs", '{"w_foot": 0.415}'],
+        err = self.cavetta(["cell", "--cell", CELL, "--knobs", '{"w_foot": 0.415}'],
                            {"CAVETTA_BUILD": tempfile.mkdtemp()})
         self.assertIn("w_foot=0.415 um below the 0.42 um minimum (difftap.2", err)
 

@@ -119,8 +119,8 @@ Widths are data (`data/knobs.yaml`): `w_eval` the evaluate stack, `w_foot` the f
 `w_eval`), `w_pre` the precharge pfet, `w_out` the output pfet (the nfet half of it; default
 from `t`), any width, drawn as fingers. The keeper's conductance is `s` x the evaluate
 network's (stack and foot in series; pfet/nfet 2:1); below minimum W
-the keeper's L is stretched (and kept out of the `pfet_01v8_hvt` bin L 0.5-1.0 um, W<0.55,
-whose ss model fails its parameter check). Without `w_out` the output inverter has fanout
+the keeper's L is stretched (and, at W 0.42 um, kept out of L 0.43-0.60 um, where the
+`pfet_01v8_hvt` ss model fails its parameter check: drawn at L 0.61 um instead). Without `w_out` the output inverter has fanout
 `t` over keeper gates plus the 5 fF reference load.
 
 The keeper's gate capacitance is a sizing choice. A weak keeper is long, and its gate loads
@@ -193,30 +193,42 @@ The **noise test** (tt) uses the project's one noise-margin function, `noise.noi
 keeper cut off X (the bare dynamic gate); `build/results/<cell>.json`, `noise_ps`.
 
 ## Optimiser (`make optimise`, R1, R8)
-`cavetta/optimise.py`, settings in `data/optimise.yaml`. Each candidate (a point of a lattice
-over s, r for `_kc`, t, `w_eval` and `w_pre`) is laid out, checked by Magic DRC, extracted,
-compared by LVS and simulated in **one ngspice session** at tt on its RC netlist (plus a
-function check at ss, a gate only: the ss models must accept its devices), in a
-process of its own under `build/opt/<cell>/<knobs>/` (`python -m cavetta evaluate`).
-- **Cost** = 0.35 CLK cap + 0.35 energy of a Z-toggling cycle + 0.2 CLK->Z delay + 0.1 width,
-  each divided by its value at the rule-of-thumb start (`knobs.yaml` defaults), so the start costs 1.
-- **Constraints**: the function sim passes; clock energy per cycle (C_CLK VDD^2 + CLK internal
-  energy of a quiet cycle) is at most the start's; the **noise floor**: the propagated-noise
-  width (`noise.noise_margin`, the function of the margin tests and the noise test, one more
-  ngspice session) is at least the start's, so that the optimised cell is never less
-  noise-tolerant than the rule-of-thumb one. (The committed knobs were chosen with an earlier
-  DC noise margin as the floor; `make optimise` has not been rerun since.)
-- **Search**: pattern search on the lattice from the start; all one-level neighbours of the best
-  point are evaluated in parallel, then the winning knob keeps stepping while it improves.
-  `grid_cells` are also evaluated over the whole lattice as a reference (`reports/optimise.md`).
-- **Cache**: `build/opt/<cell>/cache.jsonl`; a rerun continues from it. A failed candidate
-  (DRC, LVS, a sim that fails or does not converge) is recorded with its error and never chosen.
-- **Verify**: the start and the chosen knobs are evaluated again with the current code (the search
-  may have run on an earlier layout); the choice is kept only if it still routes, holds the floor
-  and the clock energy and costs less, else the cell keeps its start knobs.
-- `make optimise` writes the kept knobs into `data/knobs.yaml` (`cells:`) and
-  `reports/optimise.md` (plots of cost vs s in `build/opt/plots/`); `make library` then
-  rebuilds the optimised cells from that data without searching again.
+`cavetta/optimise.py`, settings in `data/optimise.yaml`; it sizes, lays out, extracts and
+re-sizes each cell, from the library's own build.
+- **Problem** (R20): minimise the clock's cost, 0.5 x C_CLK / 3.0 fF + 0.5 x E_clk / 6.5 fJ
+  (E_clk: C_CLK VDD^2 + the CLK pin's internal energy of a quiet cycle), subject to the
+  function at tt and ss, R20's limits (those two, input pin capacitance at most the kit cell's,
+  propagated-noise width at least the kit cell's at tt and ss: the noise floor) and the
+  **delay target**: evaluate delay (the larger of CLK->Z and the slowest input->Z, rising) at
+  most 0.8 x the kit cell's slowest edge from the platform's tt Liberty, all at 0.1 ns and
+  5 fF as `reports/static.md` reads them. Where no candidate meets the target within the
+  limits, the fastest within them is taken (the unmet list says by how much it misses); where
+  none meets the limits, the nearest (least summed relative excess).
+- **Space**: a lattice over s (the keeper's W and L, `topology.weak_device`), r for `_kc`,
+  `w_eval`, `w_foot`, `w_pre` and `w_out`, at the widths the layout templates draw (nfet
+  fingers 0.42-0.54 um in odd counts for the stack and foot, so 1.26 and 1.62 um are three).
+- **Candidates are sized on extracted netlists**: each candidate's devices are re-sized in the
+  tt and ss RC netlists of the point built last (width, diffusion area and perimeter scaled,
+  length set; the wiring kept) and measured with the library's benches: the function sim
+  (tt, ss), `characterise.point` (the Liberty deck at one slew and load: delays, pin loads,
+  clock energy) and `noise.noise_margin` (tt, ss). The function at ss and the noise widths
+  only raise a cost, so they are measured only for a candidate that could still be the least
+  of its batch.
+- **Search**: pattern search on the lattice; each round measures the one-knob neighbours of
+  the best point, then if none is better the two-knob ones, then a knob one level with the
+  keeper two levels (the noise floor ties the keeper to every other knob); a better point is
+  followed in its direction while it improves.
+- **Rounds**: the choice is built as a library cell is (`flow.run_cell` in
+  `build/opt/<cell>/built/<knobs>/`: layout, DRC in both tools on taps and array, extraction,
+  LVS, function sims, noise test), and the search runs again on its extraction; at most
+  `rounds` builds, or until the choice is the point built. The cell takes the built point of
+  least cost, measured on its own extraction. The margin sweep's s variants take the same
+  path (`flow.build`).
+- `grid_cells` are also measured over the whole lattice on the first extraction; the report
+  sets the search beside that grid (R20: within 2 % of its best with at most 10 % of its points).
+- `make -j4 optimise` (OPT_WORKERS benches per cell) writes the chosen knobs into
+  `data/knobs.yaml` (`cells:`) and `reports/optimise.md`; `make library` then rebuilds the
+  cells from that data without searching again.
 
 ## Margins (R9-R12; `cavetta/noise.py`, `cavetta/margin.py`, `reports/margins.md`)
 `make -j3 margins` (not part of `make library` or `make test`) runs `python -m cavetta margin all
