@@ -34,9 +34,10 @@ ENERGY_PER_PF = 80e-9    # an energy window's first length per pF (then lengthen
 SETTLE_ROUNDS, SETTLE_GROWTH = 3, 2.0   # an unsettled energy window grows this often, by this factor
 # Settled: at the end of each energy window (evaluate, then precharge) Z is within SETTLED_Z
 # x VDD of its rail and the VPWR and VGND currents are below SETTLED_I. Left out: at most
-# C_L VDD (SETTLED_Z VDD) in the load, 0.07 fJ at 0.2248 pF and 1.8 V, and about VDD SETTLED_I
-# tau in the cell's nodes (tau <= 0.1 ns, fF through kOhm), 0.09 fJ: each under 1 % of the
-# smallest Z internal energy of the tables (~11 fJ). Leakage (tens of nA at most) and the
+# SETTLED_Z C_L VDD^2 in the load (1e-4 of the load's own switching energy; 0.24 fJ at the
+# largest table load, 0.737 pF, and 1.8 V), and about VDD SETTLED_I tau in the
+# cell's nodes (tau <= 0.1 ns, fF through kOhm), 0.09 fJ, under 1 % of the smallest Z internal
+# energy of the tables (~11 fJ). Leakage (tens of nA at most) and the
 # stack's inner nodes creeping up below threshold after precharge (current ~ 1/t, ~0.3 fJ
 # per doubling of the window) stay below SETTLED_I and are not counted.
 SETTLED_Z = 1e-4
@@ -52,7 +53,7 @@ MAX_STEP = "20p"         # caps the time step in the flat parts; edges are step-
 
 MAX_TRANSITION = sim.SIGNOFF["library"]["max_transition_ns"] * 1e-9        # R18
 MAX_CAP_STEP_PF = sim.SIGNOFF["library"]["max_capacitance_step_pf"]
-MAX_CAP_ROUNDS = 10      # a bracket of two table loads (<= 0.11 pF) / 2^10 < 0.2 x the step
+MAX_CAP_ROUNDS = 12      # a bracket of two table loads (<= 0.43 pF) / 2^12 < 0.2 x the step
 MAX_CAP_PASSES = 3       # an arc over max_transition at the value found is bisected in turn
 
 

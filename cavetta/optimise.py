@@ -3,7 +3,9 @@
 The problem, per cell: minimise the clock's cost (CLK pin capacitance and clock energy of a
 quiet cycle, each over its R20 limit) subject to the function at tt and ss, R20's limits
 (CLK pin capacitance, clock energy, input pin capacitance at most the kit cell's,
-propagated-noise width at least the kit cell's at tt and ss) and the delay target (evaluate
+propagated-noise width at least the kit cell's at tt and ss, area: a candidate's width is
+predicted from its placement, a built point's measured), the library's noise test (the
+keeper's gain over the bare gate) and the delay target (evaluate
 delay at most R20's factor times the kit cell's slowest edge). A candidate's cost falls in
 one of three tiers: limits met and delay target met, the clock cost (0 to 1); limits met,
 target missed, 1 + the share by which the delay misses (the fastest point wins); a limit
@@ -78,7 +80,9 @@ def start_knobs(name):
 @lru_cache(None)
 def limits(name):
     """The R20 bounds of `name`: c_clk_ff, e_quiet_fj, c_in_ff, noise_ps {corner: width} (the
-    kit cell's under the same bench) and the delay target delay_ps."""
+    kit cell's under the same bench), the delay target delay_ps, the library's noise test
+    (noise_gain, a gate of every cell) and the width in sites: R20's area, or the library
+    cell's where it is wider (a built point may not make the area worse)."""
     from . import compare, margin, unmet
     spec = {f["key"]: f for f in unmet.targets()}
     kit = compare.static(compare.kit_library(), compare.kit_cell(name))
@@ -86,7 +90,10 @@ def limits(name):
     return {"c_clk_ff": unmet.pick(spec["c_clk"]["max"], name), "e_quiet_fj": unmet.pick(spec["e_quiet"]["max"], name),
             "c_in_ff": kit["c_in"] * unmet.MILLI * unmet.pick(spec["c_in"].get("factor", 1), name),
             "delay_ps": kit["delay"] * unmet.MILLI * unmet.pick(spec["delay"]["factor"], name),
-            "noise_ps": {c: min(w, NOISE_SPAN_PS) for c, w in floor.items()}}
+            "noise_ps": {c: min(w, NOISE_SPAN_PS) for c, w in floor.items()},
+            "noise_gain": settings()["noise_test_gain"],
+            "width_sites": max(kit["area"] * unmet.pick(spec["area"]["factor"], name) / (tech.SITE_WIDTH * tech.ROW_HEIGHT),
+                               library_width(name))}
 
 
 def excess(fig, lim):
@@ -94,7 +101,8 @@ def excess(fig, lim):
     out = sum(max(0.0, fig[k] / lim[k] - 1) for k in ("c_clk_ff", "e_quiet_fj", "c_in_ff"))
     for c, floor in fig.get("noise_ps", {}).items():
         out += max(0.0, 1 - min(floor, NOISE_SPAN_PS) / lim["noise_ps"][c])
-    return out
+    out += max(0.0, 1 - fig.get("noise_gain", math.inf) / lim["noise_gain"])
+    return out + max(0.0, fig.get("width_sites", 0) / lim["width_sites"] - 1)
 
 
 def cost(fig, lim):
@@ -120,7 +128,7 @@ def resize(text, base, cand):
     `cand`'s: width, area and perimeter of its diffusion scaled by the ratio of the two cells'
     total widths, length set; the wiring kept. A device is known by its gate net and model,
     which name one device of the topology (the dynamic node by the precharge pfet)."""
-    x = net_name(text_dynamic_node(text))
+    x = net_name(sim.dynamic_node_in(text, base.name))
     devices = lambda c: {(d.g, d.model): d for d in c.devices}
     b, c = devices(base), devices(cand)
     if b.keys() != c.keys():
@@ -146,14 +154,6 @@ def net_name(node):
     return node.split(".")[0]
 
 
-def text_dynamic_node(text):
-    for line in text.splitlines():
-        f = line.split()
-        if len(f) > 5 and f[0][0] in "Xx" and f[5] == "sky130_fd_pr__pfet_01v8" and net_name(f[2]) == "CLK":
-            return next(n for n in (f[1], f[3]) if net_name(n) != "VPWR")
-    raise CavettaError("-", "optimise", "cavetta", "no precharge pfet in the extracted netlist")
-
-
 # --- figures of one netlist pair (tt, ss) ---------------------------------------------------
 def cheap(name, nets, folder):
     """Function at tt, evaluate delay, pin loads and quiet clock energy at R20's slew and load."""
@@ -175,11 +175,14 @@ def cheap(name, nets, folder):
 
 
 def noisy(name, nets, folder):
-    """Function at ss and the propagated-noise widths (noise.noise_margin) at tt and ss."""
+    """Function at ss, the propagated-noise widths (noise.noise_margin) at tt and ss, and the
+    library's noise test at tt: the width over the bare gate's (keeper cut off X)."""
     r = sim.run_cell(name, nets["ss"], "ss", wd=folder / "sim_ss")
     if not r["function_ok"]:
         return {"function_ok": False}
-    return {"noise_ps": {c: noise.noise_margin(name, nets[c], c) for c in ("tt", "ss")}}
+    widths = {c: noise.noise_margin(name, nets[c], c) for c in ("tt", "ss")}
+    bare = noise.noise_margin(name, noise.without_keeper(nets["tt"], folder / f"{name}_bare.spice"), "tt")
+    return {"noise_ps": widths, "noise_gain": widths["tt"] / bare if bare else math.inf}
 
 
 # --- points built as library cells ----------------------------------------------------------
@@ -209,13 +212,21 @@ def fingerprint(texts):
     return h.hexdigest()[:12]
 
 
-class Problem:
-    """Candidates of one cell sized on the extraction of one built point (`base`), their
-    figures cached by key, measured on `workers` threads (each bench one ngspice process)."""
+def placed_width(cell):
+    """Sites of the narrowest placement of `cell` whose gate pads clear, before routing."""
+    from .layout import cell as layout_cell, place
+    return next((max(g.x0 + g.span for g in segs) for segs in place.placements(cell) if layout_cell.gates_clear(segs)), math.inf)
 
-    def __init__(self, name, base_knobs, base_nets, workers):
+
+class Problem:
+    """Candidates of one cell sized on the extraction of one built point (`base`, `width`
+    sites), their figures cached by key, measured on `workers` threads (each bench one
+    ngspice process). A candidate's width is the base's plus the growth of its placement."""
+
+    def __init__(self, name, base_knobs, base_nets, width, workers):
         self.name, self.workers, self.lim = name, workers, limits(name)
         self.base = topology.build(name, base_knobs)
+        self.width = width - placed_width(self.base)
         self.texts = {c: Path(p).read_text() for c, p in base_nets.items()}
         self.dir = OPT / name / "rounds" / fingerprint(self.texts)
         self.figs, self.lock = {}, threading.Lock()
@@ -236,10 +247,14 @@ class Problem:
     def measure_cheap(self, knobs):
         k, saved = key(knobs), self.folder(knobs) / "figures.json"
         if k not in self.figs and saved.is_file():
-            self.figs[k] = json.loads(saved.read_text())
+            fig = json.loads(saved.read_text())
+            if fig["function_ok"]:
+                fig["width_sites"] = self.width + placed_width(topology.build(self.name, knobs))
+            self.figs[k] = fig
         elif k not in self.figs:
             try:
                 fig = cheap(self.name, self.nets(knobs), self.folder(knobs))
+                fig["width_sites"] = self.width + placed_width(topology.build(self.name, knobs))
             except CavettaError as e:
                 fig = {"function_ok": False, "error": e.message}
             with self.lock:
@@ -251,7 +266,7 @@ class Problem:
 
     def measure_noise(self, knobs):
         fig = self.figs[key(knobs)]
-        if fig["function_ok"] and "noise_ps" not in fig:
+        if fig["function_ok"] and "noise_gain" not in fig:
             try:
                 fig.update(noisy(self.name, self.nets(knobs), self.folder(knobs)))
             except CavettaError as e:
@@ -354,6 +369,10 @@ def grid_points(levels):
 
 
 # --- the loop ---------------------------------------------------------------------------------
+def library_width(name):
+    return json.loads((BUILD / "results" / f"{name}.json").read_text())["width_sites"]
+
+
 def library_point(name, knobs):
     """(RC netlists, width in sites) of the library's build of `name` if it was built from
     `knobs`' devices, else None."""
@@ -374,7 +393,7 @@ def optimise(name, grid=False, workers=1):
     nets, width = library_point(name, start) or build(name, start)
     built, rounds, grid_out = {}, [], None
     for r in range(settings()["rounds"] + 1):
-        prob = Problem(name, base, nets, workers)
+        prob = Problem(name, base, nets, width, workers)
         prob.argmin([base])
         built[key(base)] = {"knobs": base, "figures": prob.figs[key(base)], "width_sites": width,
                             "cost": prob.cost(base)}
@@ -385,7 +404,7 @@ def optimise(name, grid=False, workers=1):
         if r == 0 and grid:
             pts = grid_points(levels)
             progress(name, f"grid: {len(pts)} points", t0)
-            g = Problem(name, base, nets, workers)
+            g = Problem(name, base, nets, width, workers)
             i, gc = g.argmin(pts)
             grid_out = {"cost": gc, "evaluations": len(pts), "best": pts[i],
                         "search_cost": c, "search_evaluations": len(prob.requested)}

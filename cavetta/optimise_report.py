@@ -69,10 +69,10 @@ def write(cells):
         built = {optimise.key(b["knobs"]): b for b in r["built"]}
         for i, rd in enumerate(r["rounds"]):
             b = built.get(optimise.key(rd["choice"]), {})
-            got = lambda t: f"{b['figures'][t]:.1f}" if b.get("figures") else b.get("error", "not built")[:40]
+            got = lambda t, f: f.format(b["figures"][t]) if b.get("figures") else b.get("error", "not built")[:40]
             out.append(f"| {r['cell']} | {i} | {fmt_knobs(rd['choice'])} | {rd['evaluations']} | "
-                       f"{rd['figures']['delay_ps']:.1f} / {got('delay_ps')} | "
-                       f"{rd['figures']['c_clk_ff']:.2f} / {got('c_clk_ff')} | {rd['cost']:.4f} |")
+                       f"{rd['figures']['delay_ps']:.1f} / {got('delay_ps', '{:.1f}')} | "
+                       f"{rd['figures']['c_clk_ff']:.2f} / {got('c_clk_ff', '{:.2f}')} | {rd['cost']:.4f} |")
     grids = [r for r in rows if r.get("grid")]
     if grids:
         out += ["", "Search against the exhaustive grid over the same lattice, on the same extraction (round 0):", "",

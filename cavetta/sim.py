@@ -68,13 +68,18 @@ def pwl(points):
 
 
 def dynamic_node(netlist):
-    """The dynamic node X of a schematic or extracted netlist: the precharge pfet's
-    (sky130_fd_pr__pfet_01v8 gated by CLK) terminal that is not VPWR."""
-    for line in Path(netlist).read_text().splitlines():
+    """The dynamic node X of a schematic or extracted netlist file (`dynamic_node_in`)."""
+    return dynamic_node_in(Path(netlist).read_text(), Path(netlist).stem)
+
+
+def dynamic_node_in(text, name="-"):
+    """The dynamic node X of netlist `text`: the precharge pfet's (sky130_fd_pr__pfet_01v8
+    gated by CLK) terminal that is not VPWR."""
+    for line in text.splitlines():
         f = line.split()
         if len(f) > 5 and f[0][0] in "Xx" and f[5] == "sky130_fd_pr__pfet_01v8" and f[2].split(".")[0] == "CLK":
             return next(n for n in (f[1], f[3]) if n.split(".")[0] != "VPWR")
-    raise CavettaError(Path(netlist).stem, "sim", "cavetta", f"no precharge pfet in {netlist}")
+    raise CavettaError(name, "sim", "cavetta", "no precharge pfet in the netlist")
 
 
 def deck(cell, netlist, corner, load_ff, probe):

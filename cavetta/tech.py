@@ -165,12 +165,15 @@ P_ROW_WMAX = 0.91      # pfet finger: 2.05 .. 2.96 (licon.9 + psdm.5a to the pad
 
 
 HS_LIB_TT = "lib/sky130_fd_sc_hs__tt_025C_1v80.lib"
-HS_REFERENCE_CELL = "sky130_fd_sc_hs__nand2_1"
+# the hs cell whose delay tables give ours their slew and load range: the tables must reach
+# every cell's max_capacitance (R18), and an output inverter of 1.7-2.5 um drives as far as
+# the hs nand2_4 to nand2_8 (max_capacitance 0.25 and 0.44 pF; nand2_1: 0.15 pF)
+HS_REFERENCE_CELL = "sky130_fd_sc_hs__nand2_8"
 
 
 @lru_cache(None)
 def hs_table_range():
-    """Slew (ns) and load (pF) ranges of the hs Liberty delay tables, from its nand2_1."""
+    """Slew (ns) and load (pF) ranges of the hs Liberty delay tables, from HS_REFERENCE_CELL."""
     text = (flow_home() / "platforms" / "sky130hs" / HS_LIB_TT).read_text()
     cell = text[text.index(f'cell ("{HS_REFERENCE_CELL}")'):]
     table = cell[cell.index("cell_rise"):]

@@ -6,12 +6,13 @@ import re
 import unittest
 from unittest import mock
 
-from cavetta import compare, optimise, optimise_report, topology, unmet
+from cavetta import compare, optimise, optimise_report, sim, topology, unmet
 from cavetta.tools import BUILD, ROOT, CavettaError
 
-LIM = {"c_clk_ff": 3.0, "e_quiet_fj": 6.5, "c_in_ff": 2.4, "delay_ps": 90.0, "noise_ps": {"tt": 500.0, "ss": 6100.0}}
+LIM = {"c_clk_ff": 3.0, "e_quiet_fj": 6.5, "c_in_ff": 2.4, "delay_ps": 90.0, "noise_ps": {"tt": 500.0, "ss": 6100.0},
+       "noise_gain": 1.2, "width_sites": 10.0}
 FIG = {"function_ok": True, "delay_ps": 85.0, "c_in_ff": 2.0, "c_clk_ff": 1.8, "e_quiet_fj": 5.9,
-       "noise_ps": {"tt": 600.0, "ss": math.inf}}
+       "noise_ps": {"tt": 600.0, "ss": math.inf}, "noise_gain": 1.5}
 JUST = 1e-3   # relative step past or inside a limit
 
 
@@ -33,6 +34,14 @@ class CostTest(unittest.TestCase):
         c = optimise.cost(fig(), LIM)
         w = optimise.settings()["clock_weights"]
         self.assertAlmostEqual(c, w["c_clk"] * 1.8 / 3.0 + w["e_quiet"] * 5.9 / 6.5)
+
+    def test_width_of_a_built_point_just_past_and_at(self):
+        self.assertGreater(optimise.cost(fig(width_sites=11), {**LIM, "width_sites": 10.9}), 2)
+        self.assertLess(optimise.cost(fig(width_sites=11), {**LIM, "width_sites": 11.0}), 1)
+
+    def test_noise_test_gain_just_below_and_at(self):
+        self.assertGreater(optimise.cost(fig(noise_gain=LIM["noise_gain"] * (1 - JUST)), LIM), 2)
+        self.assertLess(optimise.cost(fig(noise_gain=LIM["noise_gain"]), LIM), 1)
 
     def test_each_upper_limit_just_past_and_just_inside(self):
         for k in ("c_clk_ff", "e_quiet_fj", "c_in_ff"):
@@ -100,7 +109,8 @@ def model(k):
             "noise_ps": {"tt": 2500 * k["s"] / g_eval * 0.2 + 40 / k["w_out"], "ss": 3 * (2500 * k["s"] / g_eval * 0.2)}}
 
 
-MODEL_LIM = {"c_clk_ff": 3.0, "e_quiet_fj": 6.5, "c_in_ff": 2.4, "delay_ps": 90.0, "noise_ps": {"tt": 520.0, "ss": 1500.0}}
+MODEL_LIM = {"c_clk_ff": 3.0, "e_quiet_fj": 6.5, "c_in_ff": 2.4, "delay_ps": 90.0, "noise_ps": {"tt": 520.0, "ss": 1500.0},
+             "noise_gain": 1.2, "width_sites": 12.0}
 
 
 class SearchTest(unittest.TestCase):
@@ -163,7 +173,7 @@ class ResizeTest(unittest.TestCase):
     def setUp(self):
         self.rc = BUILD / "ext" / self.CELL / f"{self.CELL}_rc_tt.spice"
         self.text = self.rc.read_text()
-        self.x = optimise.net_name(optimise.text_dynamic_node(self.text))
+        self.x = optimise.net_name(sim.dynamic_node_in(self.text))
 
     def test_each_device_takes_the_candidates_total_width_and_length(self):
         base = topology.build(self.CELL)
@@ -205,6 +215,8 @@ class LimitsTest(unittest.TestCase):
                 self.assertAlmostEqual(lim["c_in_ff"], kit["c_in"] * 1e3)
                 self.assertAlmostEqual(lim["delay_ps"], spec["delay"]["factor"] * kit["delay"] * 1e3)
                 self.assertEqual(set(lim["noise_ps"]), set(spec["noise"]["corners"]))
+                area = kit["area"] * spec["area"]["factor"][name.split("_")[2]] / (0.48 * 3.33)
+                self.assertAlmostEqual(lim["width_sites"], max(area, optimise.library_width(name)))
 
 
 class BuildTest(unittest.TestCase):
@@ -228,8 +240,8 @@ class CommittedSizesTest(unittest.TestCase):
             name = r["cell"]
             knobs = optimise.start_knobs(name)
             self.assertEqual(optimise_report.parse_knobs(r["knobs after"]), knobs, name)
-            nets, _ = optimise.library_point(name, knobs)
-            prob = optimise.Problem(name, knobs, nets, 2)
+            nets, width = optimise.library_point(name, knobs)
+            prob = optimise.Problem(name, knobs, nets, width, 2)
             prob.argmin([knobs])
             f = prob.figs[optimise.key(knobs)]
             with self.subTest(cell=name):

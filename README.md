@@ -311,7 +311,8 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   Z transition (CLK->Z rise and fall, each input->Z rise) stays within it at every table
   slew: bracketed by the table, bisected (10 rounds) on the worst arc and slew there, then
   every arc and slew checked at the value, in the same session (an arc still over it is
-  bisected in turn). The tables go on to 0.2248 pF, beyond max_capacitance.
+  bisected in turn). The tables span the hs nand2_8's range (to 0.737 pF), beyond the
+  max_capacitance of every cell.
 
 ## Static-gate comparison (R17, `reports/static.md`)
 `make library` ends with `python -m cavetta compare`: each cell beside the `sky130_fd_sc_hs`
@@ -383,11 +384,15 @@ a row (`UNMET=FILE` checks another copy).
 ## Status
 Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all 24 cells,
 the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions of the first release and R17's
-aoi211 and oai211, each with both keepers (`data/cells.yaml`); 15 first-release cells have
-optimised knobs (`data/knobs.yaml`, `reports/optimise.md`), the others the rule-of-thumb
-start (the committed knobs were chosen when every device was one finger of at most 0.54 um
-nfet / 0.91 um pfet; the optimiser's lattice does not yet reach wider devices). Not yet
-built: R17's `_2` drives.
+aoi211 and oai211, each with both keepers (`data/cells.yaml`), every one sized by the
+optimiser (`data/knobs.yaml`, `reports/optimise.md`). Not yet built: R17's `_2` drives.
+Speed: the evaluate delay is within R20's 0.8 x the kit cell's on a few cells only
+(`reports/static.md`); within R20's clock energy (6.5 fJ) the foot stays one finger
+(0.54 um), since the next width the layout draws for it is three fingers (1.26 um, about
+8.5 fJ), and the foot in series with the stack bounds the evaluate current. The `_kc`
+nand cells and oai21_kc/oai211_kc do not reach the noise floor (R20: the kit cell's
+propagated-noise width at tt and ss) anywhere in the lattice; they take the point nearest
+to it, at the lattice's strongest keeper.
 Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
 one-finger reference layout, `data/reference_layout.yaml`), `reports/parasitics.md`,
 `lib/datasheets/`. Parasitics (tt, C-only, medians over the 24 cells): X 1.36 fF, Z 1.19 fF,
@@ -417,13 +422,9 @@ either side of the limit; each must fail.
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
 `make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 4 of the 144
-variants at other s find no routed placement (aoi21_kc 1, aoi22_kc 1, aoi211_kc 0.75 and
-1), and a variant that does not route costs minutes of router time; nand3_kj s=0.5,
-nor2/3/4_kj s=0.25 and aoi211_kc s=0.1 trip the ss model's parameter check (recorded as
-failing points): their keeper's weak pfet lands at W 0.42 um, L 0.44-0.45 um, which the
-`pfet_01v8_hvt` ss model rejects though `tech.HVT_BAD_L` (0.5-1.0 um) lets it through; the
-hysteresis figure (V_up, no return in
-evaluate) is about as large without the CDL keeper (s=0: 540-720 mV) as with it.
+variants at other s may find no routed placement, and a variant that does not route costs
+minutes of router time; the hysteresis figure (V_up, no return in evaluate) is about as
+large without the CDL keeper (s=0: 540-720 mV) as with it.
 
 The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
 library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns with R18's

@@ -5,7 +5,7 @@ Z = CLK & (A | B | C | D) (precharge while CLK is low; monotonic while high).
 
 - Pins: inputs A, B, C, D; clock CLK; output Z; VPWR, VGND, VPB, VNB
 - Area: 15.984 um2 (10 sites of 0.48 um x 3.33 um)
-- Knobs: s = 0.2, r = 1, t = 10
+- Knobs: s = 0.2, r = 1, t = 10.0
 
 | device | model | W (um) | L (um) | fingers |
 |---|---|---|---|---|
