@@ -5,14 +5,13 @@ session; a swept quantity (coupled share l) is swept by copies of the cell in on
 import fcntl
 import hashlib
 import json
-import os
 import sys
 from pathlib import Path
 
 from . import sim, topology
 from .noise import (LOAD_FF, RAMP, T_CLK, T_NOISE, WIDTHS_PS, WORK, clk_source, crossing, digest, drops, header,
                     inputs_of, instance, noise_margin, session, subckt, vth, watched_node)
-from .tools import BUILD, ROOT, CavettaError, flow_home, run, write_atomic
+from .tools import ROOT, CavettaError, flow_home, run, write_atomic
 
 HOLD_CORNERS = {"tt": ("tt", 125.0, 1.8), "ss": ("ss", 125.0, 1.6)}
 SHARES = tuple(round(0.1 * k, 1) for k in range(11))
@@ -364,7 +363,7 @@ def margin_report(cells):
            f"(clean inputs hold for microseconds even with no keeper: the off precharge pfet's leakage holds X); "
            f"hold time = evaluate time until Z passes {sim.LOW:.0%} VDD, simulated to {HOLD_T * 1e6:g} us; the "
            f"lowest clock frequency a cell survives is 1 / (2 x hold time).",
-           "- s variants: the cell rebuilt (layout, Magic extraction, LVS) with keeper knob s under "
+           "- s variants: the cell rebuilt (layout, DRC in both tools, Magic extraction, LVS: `flow.build`) with keeper knob s under "
            "build/margin/variants/; the library's outputs untouched. 'function' = the extracted-netlist "
            "function sim of the variant at tt and ss (a too-strong jam latch stops the gate switching; such a "
            "point has no margins).", ""]

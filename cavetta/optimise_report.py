@@ -3,7 +3,7 @@ delay reached, the R20 limits and the figures before (the library's knobs) and a
 choice), each round's prediction beside its build, and the search against the exhaustive grid."""
 import json
 
-from . import optimise, topology
+from . import optimise
 from .tools import ROOT, write_atomic
 
 

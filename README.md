@@ -231,9 +231,9 @@ re-sizes each cell, from the library's own build.
   cells from that data without searching again.
 
 ## Margins (R9-R12; `cavetta/noise.py`, `cavetta/margin.py`, `reports/margins.md`)
-`make -j3 margins` (not part of `make library` or `make test`) runs `python -m cavetta margin all
---cell C` per cell (one make job each, rerun only when the cell's build or the margin code
-changed) into `build/margin/<cell>.json`, then `margin report`: `reports/margins.md`,
+`make -j4 margins MARGIN_WORKERS=2` (not part of `make library` or `make test`) runs `python -m
+cavetta margin all --cell C` per cell (one make job each, its s points MARGIN_WORKERS at a
+time; rerun only when the cell's build or the margin code changed) into `build/margin/<cell>.json`, then `margin report`: `reports/margins.md`,
 `reports/margins.json` (the datasheets' margins; a datasheet says "not measured" without it)
 and figures like the study's 6, 7, 8 under `build/margin/`. `python -m cavetta margin
 noise|crosstalk|hysteresis|hold --cell C` runs one bench on the library netlist.
@@ -421,10 +421,14 @@ at 96 % VDD, entries 11 % off (9 % passes), a max_capacitance at the table edge 
 either side of the limit; each must fail.
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
-`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 4 of the 144
-variants at other s may find no routed placement, and a variant that does not route costs
-minutes of router time; the hysteresis figure (V_up, no return in evaluate) is about as
-large without the CDL keeper (s=0: 540-720 mV) as with it.
+`make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 9 of the 144
+variants at other s are failing points: 5 find no routed placement
+(aoi21_kc, aoi22_kc and oai22_kc at s=1, aoi211_kc at 0.75 and 1), and, now that the variants
+take the library's DRC, 4 fail it (KLayout poly.4, poly 0.075 um from diffusion, on
+nand2_kc s=0.75, nand3_kc s=1 and oai21_kc s=0.25: the generator's long keeper gates;
+LU.2/LU.3 on nand4_kc s=0.1, an array of cells over 15 um wide without taps); a variant
+that does not route costs minutes of router time; the hysteresis figure (V_up, no return in
+evaluate) is about as large without the CDL keeper (s=0: 540-720 mV) as with it.
 
 The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
 library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns with R18's

@@ -31,5 +31,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a21oi_1 | crosstalk max l | / sky130_fd_sc_hs__a21oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 210 | 1.50 | 0.73 | 0.73 | > 20 us |
-| ss | 670 | 2.03 | 0.81 | 0.81 | > 20 us |
+| tt | 220 | 1.57 | 0.81 | 0.81 | > 20 us |
+| ss | 730 | 2.21 | 0.91 | 0.91 | > 20 us |

@@ -32,5 +32,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__a22oi_1 | crosstalk max l | / sky130_fd_sc_hs__a22oi_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 310 | 1.35 | 0.71 | 0.71 | > 20 us |
-| ss | 2060 | 2.48 | 0.79 | 0.79 | > 20 us |
+| tt | 330 | 1.43 | 0.82 | 0.82 | > 20 us |
+| ss | 2120 | 2.55 | 0.93 | 0.93 | > 20 us |

@@ -31,5 +31,5 @@ Margins at s=0.3 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nand3_1 | crosstalk max l | / sky130_fd_sc_hs__nand3_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | > 6100 | both > | 0.69 | 0.69 | > 20 us |
-| ss | > 6100 | both > | 0.77 | 0.77 | > 20 us |
+| tt | > 6100 | both > | 0.78 | 0.78 | > 20 us |
+| ss | > 6100 | both > | 0.87 | 0.87 | > 20 us |

@@ -30,5 +30,5 @@ Margins at s=0.15 (extracted netlist, `make margins`; method in `reports/margins
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nor2_1 | crosstalk max l | / sky130_fd_sc_hs__nor2_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 190 | 1.58 | 0.71 | 0.71 | > 20 us |
-| ss | 570 | 2.38 | 0.79 | 0.80 | > 20 us |
+| tt | 180 | 1.50 | 0.82 | 0.82 | > 20 us |
+| ss | 500 | 2.08 | 0.91 | 0.92 | > 20 us |

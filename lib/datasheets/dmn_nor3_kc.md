@@ -33,7 +33,7 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__nor3_1 | crosstalk max l | / sky130_fd_sc_hs__nor3_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 160 | 1.45 | 0.72 | 0.77 | > 20 us |
-| ss | 380 | 1.81 | 0.81 | 0.83 | > 20 us |
+| tt | 180 | 1.64 | 0.81 | 0.87 | > 20 us |
+| ss | 430 | 2.05 | 0.91 | 0.93 | > 20 us |
 
-Hysteresis (inputs tied, CLK high): Z switches up at 640 mV (tt), 620 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).
+Hysteresis (inputs tied, CLK high): Z switches up at 640 mV (tt), 630 mV (ss); it does not switch back before precharge, so the loop spans down to 0 V (the study: > 600 mV at 1.8 V with large CDL keepers).

@@ -31,5 +31,5 @@ Margins at s=0.2 (extracted netlist, `make margins`; method in `reports/margins.
 
 | corner | propagated noise width (ps) | / sky130_fd_sc_hs__o21ai_1 | crosstalk max l | / sky130_fd_sc_hs__o21ai_1 | hold at 125 C, inputs at Vth/2 |
 |---|---|---|---|---|---|
-| tt | 470 | 1.57 | 0.71 | 0.71 | > 20 us |
-| ss | > 6100 | both > | 0.80 | 0.80 | > 20 us |
+| tt | 410 | 1.37 | 0.71 | 0.71 | > 20 us |
+| ss | > 6100 | both > | 0.79 | 0.79 | > 20 us |
