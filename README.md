@@ -386,19 +386,20 @@ Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all 
 the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions of the first release and R17's
 aoi211 and oai211, each with both keepers (`data/cells.yaml`), every one sized by the
 optimiser (`data/knobs.yaml`, `reports/optimise.md`). Not yet built: R17's `_2` drives.
-Speed: the evaluate delay is within R20's 0.8 x the kit cell's on a few cells only
-(`reports/static.md`); within R20's clock energy (6.5 fJ) the foot stays one finger
-(0.54 um), since the next width the layout draws for it is three fingers (1.26 um, about
-8.5 fJ), and the foot in series with the stack bounds the evaluate current. The `_kc`
-nand cells and oai21_kc/oai211_kc do not reach the noise floor (R20: the kit cell's
-propagated-noise width at tt and ss) anywhere in the lattice; they take the point nearest
-to it, at the lattice's strongest keeper.
+Speed: the evaluate delay is within R20's 0.8 x the kit cell's on 4 of the 24 cells
+(nor3 and nor4, both keepers; median 1.04 x, `reports/static.md`); within R20's clock energy
+(6.5 fJ) the foot stays one finger (0.54 um), since the next width the layout draws for it
+is three fingers (1.26 um, about 8.5 fJ), and the foot in series with the stack bounds the
+evaluate current. The `_kc` nand cells and oai21_kc/oai211_kc do not reach the noise floor
+(R20: the kit cell's propagated-noise width at tt and ss) anywhere in the lattice; they take
+the point nearest to it, at the lattice's strongest keeper.
 Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
 one-finger reference layout, `data/reference_layout.yaml`), `reports/parasitics.md`,
-`lib/datasheets/`. Parasitics (tt, C-only, medians over the 24 cells): X 1.36 fF, Z 1.19 fF,
-X-Z 0.17 fF, against bounds of 1.00, 0.90 and 0.18 fF and the kit cells' 1.02 (internal
-node), 0.42 (output) and 0.11 fF. X and Z stay above their bounds: X spans the evaluate
-chain from its X end to the precharge in the CLK column and the output inverter beside it,
+`lib/datasheets/`. Parasitics (tt, C-only, medians over the 24 cells): X 1.75 fF, Z 1.31 fF,
+X-Z 0.24 fF, against bounds of 1.00, 0.90 and 0.18 fF and the kit cells' 1.02 (internal
+node), 0.42 (output) and 0.11 fF; the optimiser's sizes (a two-finger output inverter,
+wider stacks) raised them from 1.36, 1.19 and 0.17 fF. X spans the evaluate chain from its
+X end to the precharge in the CLK column and the output inverter beside it,
 and li1 cannot cross the pad rows (gate pads 0.48 um apart), so X and Z climb in met1 or
 around; Z carries the met2 pin stack. A floorplan with X's end under the precharge and
 staggered gate contacts is what would reach them.
