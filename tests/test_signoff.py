@@ -463,8 +463,13 @@ class Liberty(unittest.TestCase):
         self.check("tt", pin, re.sub(r"max_transition : [\d.]+", "max_transition : 2.000000", pin))
 
     def test_max_capacitance_beyond_the_table_fails(self):
+        """One step (1 fF) past the tables' largest load fails; at that load it passes."""
         pin = self.first_z("max_capacitance")
-        self.check("tt", pin, re.sub(r"max_capacitance : [\d.]+", "max_capacitance : 0.300000", pin))
+        name, text = liberty("tt")
+        edge = float(re.search(r'index_2 \("([^"]+)"\)', text).group(1).split(",")[-1])
+        at = lambda v: text.replace(pin, re.sub(r"max_capacitance : [\d.]+", f"max_capacitance : {v:.6f}", pin), 1)
+        self.check("tt", pin, re.sub(r"max_capacitance : [\d.]+", f"max_capacitance : {edge + 0.001:.6f}", pin))
+        self.assertEqual(liberty_problems(spec(), at(edge), name), [])
 
     def test_another_corner_header_fails(self):
         self.check("ss", "nom_temperature : 100.0", "nom_temperature : 125.0")
