@@ -35,6 +35,11 @@ def noise_test(name, rc, folder=None):
     return {k: round(noise.noise_margin(name, n, "tt"), 1) for k, n in (("keeper", rc), ("bare", bare))}
 
 
+def device_record(cell):
+    """The devices of a topology cell as build/results/<cell>.json records them."""
+    return [[d.name, d.model, d.w, d.l, d.nf] for d in cell.devices]
+
+
 class Stages:
     """Runs and times the stages of one cell's flow, printing progress."""
 
@@ -59,7 +64,7 @@ def build(name, overrides=None, stage=None):
     res = {"cell": name} | ({"knobs": overrides} if overrides else {})
     cell, width = stage("layout", lambda: write_views(name, overrides))
     res["width_sites"] = int(round(width / 0.48))
-    res["devices"] = [[d.name, d.model, d.w, d.l, d.nf] for d in cell.devices]
+    res["devices"] = device_record(cell)
     near = stage("rails", lambda: rails.met2_near_rails(BUILD / "gds" / f"{name}.gds"))
     res["met2_near_rails"] = len(near)
     if near:

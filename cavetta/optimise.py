@@ -236,30 +236,31 @@ class Problem:
         return self.dir / key(knobs)
 
     def nets(self, knobs):
-        folder = self.folder(knobs)
-        cand = topology.build(self.name, knobs)
-        out = {}
-        for c, text in self.texts.items():
-            out[c] = folder / f"{self.name}_rc_{c}.spice"
-            write_atomic(out[c], resize(text, self.base, cand))
+        """The candidate's re-sized netlists by corner, written once into its folder (which
+        the base's fingerprint and the candidate's knobs name, so an existing one is current)."""
+        folder, cand = self.folder(knobs), None
+        out = {c: folder / f"{self.name}_rc_{c}.spice" for c in self.texts}
+        for c, path in out.items():
+            if not path.is_file():
+                cand = cand or topology.build(self.name, knobs)
+                write_atomic(path, resize(self.texts[c], self.base, cand))
         return out
 
     def measure_cheap(self, knobs):
         k, saved = key(knobs), self.folder(knobs) / "figures.json"
-        if k not in self.figs and saved.is_file():
-            fig = json.loads(saved.read_text())
-            if fig["function_ok"]:
+        if k not in self.figs:
+            if saved.is_file():
+                fig = json.loads(saved.read_text())
+            else:
+                try:
+                    fig = cheap(self.name, self.nets(knobs), self.folder(knobs))
+                except CavettaError as e:
+                    fig = {"function_ok": False, "error": e.message}
+            if fig["function_ok"] and "width_sites" not in fig:
                 fig["width_sites"] = self.width + placed_width(topology.build(self.name, knobs))
-            self.figs[k] = fig
-        elif k not in self.figs:
-            try:
-                fig = cheap(self.name, self.nets(knobs), self.folder(knobs))
-                fig["width_sites"] = self.width + placed_width(topology.build(self.name, knobs))
-            except CavettaError as e:
-                fig = {"function_ok": False, "error": e.message}
+            write_atomic(saved, json.dumps(fig) + "\n")
             with self.lock:
                 self.figs[k] = fig
-            write_atomic(saved, json.dumps(fig) + "\n")
         with self.lock:
             self.requested.add(k)
         return self.figs[k]
@@ -379,9 +380,9 @@ def library_point(name, knobs):
     path = BUILD / "results" / f"{name}.json"
     if not path.is_file():
         return None
-    devices = [[d.name, d.model, d.w, d.l, d.nf] for d in topology.build(name, knobs).devices]
+    from . import flow
     res = json.loads(path.read_text())
-    return (extract.rc_paths(name), res["width_sites"]) if res["devices"] == devices else None
+    return (extract.rc_paths(name), res["width_sites"]) if res["devices"] == flow.device_record(topology.build(name, knobs)) else None
 
 
 def optimise(name, grid=False, workers=1):
