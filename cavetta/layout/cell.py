@@ -14,10 +14,11 @@ from .floorplan import HVTP_TOP, L_HI, L_LO, N_WMAX, P_TOP, P_WMAX, S, r3
 from .grids import access_template, mn, routing_grid, site_grid
 from .pins import fill_pin_notches, reserve_pins
 from .place import LayoutError, Seg, ends, gates, placements, span_for, widened
-from .route import Shapes, route, step_shapes, wiring_load
+from .route import RouteMemo, Shapes, route, step_shapes, wiring_load
 from .templates import RAILS, gate, rect, template
 
 MAX_WIDEN, MAX_PLACEMENTS, PIN_TRIES, ROUTINGS = 3, 6, 2, 4
+MEMO_ENTRIES = 400       # route problems remembered per cell (RouteMemo)
 GDS_TIME = datetime.datetime(2000, 1, 1)   # fixed, so that rebuilds are byte-identical
 BOUNDARY = (236, 0)      # cell boundary layer as the platform's hs cells carry it
 
@@ -113,14 +114,15 @@ def draw_cell(cell, segs):
 def place_and_route(cell):
     """The narrowest width at which a placement routes (the first that does), then the
     best of up to ROUTINGS at that width with pin lanes, if one routes."""
-    placed = route_cell(cell, False, routings=1)
+    memo, failed = RouteMemo(MEMO_ENTRIES), set()
+    placed = route_cell(cell, False, routings=1, memo=memo, failed=failed)
     try:
-        return route_cell(cell, True, placed[1], ROUTINGS)
+        return route_cell(cell, True, placed[1], ROUTINGS, memo, failed)
     except LayoutError:
         return placed
 
 
-def route_cell(cell, with_lanes, max_width=math.inf, routings=ROUTINGS):
+def route_cell(cell, with_lanes, max_width=math.inf, routings=ROUTINGS, memo=None, failed=None):
     """The narrowest placement (up to `max_width`) that routes: the best candidates first
     as they are, then with one to MAX_WIDEN site boundaries a site wider; for each, the pin
     orders of `reserve_pins`, inputs low first, then high first. Of up to `routings` that
@@ -135,15 +137,20 @@ def route_cell(cell, with_lanes, max_width=math.inf, routings=ROUTINGS):
         for placed, width in sorted(tries, key=lambda t: t[1]):
             if width > max_width + 1e-6 or (routed and width > routed[0][2] + 1e-6) or len(routed) == routings:
                 break
+            if with_lanes and tuple(placed) in failed:
+                continue
             drawn, terminals = draw_cell(cell, placed)
+            before = len(routed)
             for inputs_high in (False, True):
                 sh = replace(drawn, rects=list(drawn.rects), pins={}, ops=[])
                 pins = reserve_pins(sh, cell.inputs + ["CLK", "Z"], terminals, with_lanes, inputs_high)
                 for _ in itertools.islice(pins, PIN_TRIES):
-                    if route(sh, terminals, width):
+                    if route(sh, terminals, width, memo):
                         if fill_pin_notches(sh):
                             routed.append((wiring_load(sh.rects), len(routed), width, placed, sh))
                         break                     # sh now holds the routes: the next pin order
+            if not with_lanes and len(routed) == before:
+                failed.add(tuple(placed))
         if routed:
             _, _, width, placed, sh = min(routed, key=lambda r: r[:2])
             return placed, width, sh

@@ -4,6 +4,7 @@ reach, met2 along and across; mcon and via1 between them; a maze router by negot
 congestion. Nodes are (x, line y, metal): metal 0 is li1.
 Each step is kept as a key (an access, a wire or via between grid nodes, a fill), which
 `cell.py` places on the laygo2 routing grids."""
+import functools
 import heapq
 import itertools
 import math
@@ -39,8 +40,10 @@ COUPLE_COST = {("X", "Z"): 2.0, ("Z", "X"): 2.0}   # price per um of such a run;
 OTHER_COUPLE_COST = 0.7
 XZ_RUN_AF = 40.0                         # aF per um of X beside Z (about a sidewall at the spacing)
 STACK = {"poly": 0, "li1": 1, "met1": 2, "met2": 3}
+NEIGHBOUR_LAYERS = {a: [b for b, j in STACK.items() if abs(i - j) <= 1] for a, i in STACK.items()}
 ROUTE_ROUNDS, STALL_ROUNDS = 12, 2       # rounds of negotiated congestion; given up after as many without progress
 PRES_START, PRES_GROWTH, HIST_STEP = 0.5, 2.0, 0.5     # price of sharing, its growth, history
+STEP_SHAPES_KEPT = 100_000               # step keys whose shapes are kept (a cell's grid has about 30,000)
 
 
 def access_shapes(x, kind, y):
@@ -72,6 +75,12 @@ def step_shapes(key):
     return edge_shapes(*key)
 
 
+@functools.lru_cache(maxsize=STEP_SHAPES_KEPT)
+def step_geometry(key):
+    """The shapes of a step key on the 1 nm grid, without a net (kept: they depend on the key alone)."""
+    return tuple((l, *map(r3, r)) for l, *r in step_shapes(key))
+
+
 def edge_shapes(a, b):
     """Shapes of one maze step between grid nodes (x, y, metal): a wire along a line (li1,
     met1 or met2), a wire across lines (li1, met2; met1 too for a pin's stub), an mcon
@@ -99,39 +108,155 @@ def columns(width):
     return [r3(S + i * S / 2) for i in range(int(round((width - 2 * S) / (S / 2))) + 1)]
 
 
-def route(sh, terminals, width):
+def route(sh, terminals, width, memo=None):
     """Route every net with more than one terminal on a grid of 0.24 um columns by the
     lines: li1 along and across, met1 along a line, met2 along and across. Negotiated congestion: nets may
     overlap at a price that grows each round, plus a history cost on contested steps,
-    until no two nets clash (or the fewest clashes so far stop falling). The cell's own shapes and terminal contacts are hard."""
+    until no two nets clash (or the fewest clashes so far stop falling). The cell's own shapes and terminal contacts are hard.
+    A `RouteMemo` answers a problem it has seen (under another naming of the nets) as it ended then."""
+    if memo is not None:
+        return memo.route(sh, terminals, width)
+    steps = solve(sh.rects, terminals, width)
+    if steps is None:
+        return False
+    sh.rects += [r for _, _, rects in steps for r in rects]
+    sh.ops += [(net, key) for net, key, _ in steps]
+    return True
+
+
+def solve(rects, terminals, width):
+    """The routes of `route` as [(net, step key, shapes)] in the order they are drawn, or None."""
     nets = terminal_groups(terminals)
-    fixed = Index(sh.rects)
+    fixed = Index(rects)
     todo = sorted((n for n, p in nets.items() if len(p) > 1),
                   key=lambda n: (n not in GUARDED, -(max(x for g in nets[n] for x, _ in g) -
                                                     min(x for g in nets[n] for x, _ in g))))
-    grid = Grid(columns(width), fixed, sh.rects)
+    grid = Grid(columns(width), fixed, rects)
     routes, hist, pres, best = {}, {}, PRES_START, []
+    placed, guarded = RouteIndexes(), GuardedPrice()
     for _ in range(ROUTE_ROUNDS):
         for net in todo:
-            others = Index(r for n, steps in routes.items() if n != net for _, rects in steps for r in rects)
-            steps = route_net(grid, others, hist, pres, net, nets[net])
+            steps = route_net(grid, placed.others(net), guarded, hist, pres, net, nets[net])
             if steps is None:
-                return False
+                return None
             routes[net] = steps
+            placed.update(net, steps)
+            if net in GUARDED:
+                guarded.update(net, steps)
         everything = Index(r for steps in routes.values() for _, rects in steps for r in rects)
         contested = [key for steps in routes.values() for key, rects in steps
                      if any(everything.hits(r) or grid.fixed.hits(r) for r in rects)]
         if not contested:
-            sh.rects += [r for steps in routes.values() for _, rects in steps for r in rects]
-            sh.ops += [(net, key) for net, steps in routes.items() for key, _ in steps]
-            return True
+            return [(net, key, rects) for net, steps in routes.items() for key, rects in steps]
         best.append(min(len(contested), best[-1] if best else len(contested)))
         if len(best) > STALL_ROUNDS and best[-1] == best[-1 - STALL_ROUNDS]:
-            return False                    # no fewer clashes for STALL_ROUNDS rounds
+            return None                     # no fewer clashes for STALL_ROUNDS rounds
         for key in contested:
             hist[key] = hist.get(key, 0) + HIST_STEP
         pres *= PRES_GROWTH
-    return False
+    return None
+
+
+class RouteMemo:
+    """The route problems of one cell already solved, each by its canonical form: the nets
+    other than X, Z and the rails renamed in the order they first appear among the
+    terminals (then among the shapes, sorted), the shapes sorted. `solve` depends on a net's
+    name only through X, Z and the rails and on the shapes' order not at all (`Grid.own`
+    sorts them), so a problem of the same form ends as its first occurrence did: a failure
+    at once, a success replayed with the names mapped back. At most `entries` problems are
+    kept (the oldest forgotten first): a forgotten one is solved again, alike."""
+    KEEP = set(GUARDED) | set(RAILS.values())
+
+    def __init__(self, entries):
+        self.entries, self.solved = entries, {}
+        self.asked = self.answered = 0
+
+    def canonical(self, rects, terminals, width):
+        names = {}
+
+        def rename(net):
+            if net is None:
+                return None
+            base, sep, suffix = net.partition("/")      # a pin's stack and lane: the net + /pin, /lane
+            return net if base in self.KEEP else names.setdefault(base, f"#{len(names)}") + sep + suffix
+        terms = tuple((rename(n), x, kind) for n, x, kind in terminals)
+        shapes = tuple(sorted((r[:5] + (rename(r[5]),) for r in sorted(rects, key=shape_order)), key=shape_order))
+        return (width, terms, shapes), {v: k for k, v in names.items()}
+
+    def route(self, sh, terminals, width):
+        self.asked += 1
+        key, back = self.canonical(sh.rects, terminals, width)
+        if key in self.solved:
+            self.answered += 1
+            steps = self.solved.pop(key)
+            self.solved[key] = steps                     # the most recently used kept longest
+        else:
+            forward = {v: k for k, v in back.items()}
+            found = solve(sh.rects, terminals, width)
+            steps = None if found is None else [(rename_net(net, forward), key_, [r[:5] + (rename_net(r[5], forward),)
+                                                                               for r in rects])
+                                                for net, key_, rects in found]
+            if len(self.solved) >= self.entries:
+                del self.solved[next(iter(self.solved))]
+            self.solved[key] = steps
+        if steps is None:
+            return False
+        steps = [(rename_net(net, back), k, [r[:5] + (rename_net(r[5], back),) for r in rects]) for net, k, rects in steps]
+        sh.rects += [r for _, _, rects in steps for r in rects]
+        sh.ops += [(net, k) for net, k, _ in steps]
+        return True
+
+
+def rename_net(net, names):
+    if net is None:
+        return None
+    base, sep, suffix = net.partition("/")
+    return names.get(base, base) + sep + suffix
+
+
+def shape_order(r):
+    """A total order of shapes (layer, x0, y0, x1, y1, net); no net sorts first."""
+    return r[:5] + (r[5] or "",)
+
+
+class RouteIndexes:
+    """Each routed net's shapes in an index of its own, kept (with what it has answered)
+    while the net's route is unchanged."""
+
+    def __init__(self):
+        self.routes = {}             # net -> (step keys, Index)
+
+    def update(self, net, steps):
+        keys = [key for key, _ in steps]
+        if self.routes.get(net, (None,))[0] != keys:
+            self.routes[net] = (keys, Index(r for _, rects in steps for r in rects))
+
+    def others(self, net):
+        return [(n, index) for n, (_, index) in self.routes.items() if n != net]
+
+    def index(self, net):
+        return self.routes[net][1] if net in self.routes else Index()
+
+
+class GuardedPrice(RouteIndexes):
+    """Each step's price for running beside the routes of the guarded nets X and Z
+    (`coupling_price`), kept until one of those routes changes."""
+
+    def __init__(self):
+        super().__init__()
+        self.prices = {}
+
+    def update(self, net, steps):
+        before = self.routes.get(net)
+        super().update(net, steps)
+        if self.routes[net] is not before:
+            self.prices = {}
+
+    def price(self, net, key, rects):
+        if (net, key) not in self.prices:
+            self.prices[net, key] = sum(COUPLE_COST.get((net, g), OTHER_COUPLE_COST) * self.index(g).coupling(r, g)
+                                                       for g in GUARDED if g != net for r in rects)
+        return self.prices[net, key]
 
 
 def terminal_groups(terminals):
@@ -230,37 +355,62 @@ class Index:
     BUCKET = 0.5
 
     def __init__(self, rects=()):
-        self.buckets = {}
+        self.buckets, self.by_net, self.coupled, self.hit = {}, {}, {}, {}
         self.add_all(rects)
 
     def keys(self, r, margin=0.0):
         b = self.BUCKET
-        for kx in range(int((r[1] - margin) // b), int((r[3] + margin) // b) + 1):
-            for ky in range(int((r[2] - margin) // b), int((r[4] + margin) // b) + 1):
-                yield r[0], kx, ky
+        xs = range(int((r[1] - margin) // b), int((r[3] + margin) // b) + 1)
+        ys = range(int((r[2] - margin) // b), int((r[4] + margin) // b) + 1)
+        return [(r[0], kx, ky) for kx in xs for ky in ys]
 
     def add_all(self, rects):
         for r in rects:
             for k in self.keys(r):
                 self.buckets.setdefault(k, []).append(r)
+            b = self.BUCKET
+            self.by_net.setdefault((r[0], r[5]), []).append((r, int(r[1] // b), int(r[3] // b), int(r[2] // b), int(r[4] // b)))
 
     def near(self, r):
-        for k in self.keys(r, SPACING.get(r[0], 0)):
-            yield from self.buckets.get(k, ())
+        get = self.buckets.get
+        return [b for k in self.keys(r, SPACING.get(r[0], 0)) for b in get(k, ())]
+
+    def clashing(self, r):
+        """The shapes of the index that clash with r (as `clash`, inlined: the router's inner loop)."""
+        s = SPACING.get(r[0])
+        if s is None:
+            return []
+        lim, (layer, x0, y0, x1, y1, net), cut = s - 1e-6, r, r[0] in CUTS
+        return [b for b in self.near(r) if b[5] is not None and not (b[5] == net and (not cut or b[1:5] == r[1:5]))
+                and max(b[1] - x1, x0 - b[3]) < lim and max(b[2] - y1, y0 - b[4]) < lim]
 
     def hits(self, r):
-        return any(clash(r, b) for b in self.near(r))
+        return bool(self.clashing(r))
+
+    def hits_once(self, r):
+        """`hits` for a shape of a net the index does not hold, kept per shape."""
+        if r[:5] not in self.hit:
+            self.hit[r[:5]] = self.hits(r)
+        return self.hit[r[:5]]
 
     def coupling(self, r, net):
-        """r's coupling with the shapes of `net` on its layer and the neighbouring ones."""
-        found = set()
-        for layer in (l for l, k in STACK.items() if abs(k - STACK.get(r[0], -9)) <= 1):
-            for k in self.keys((layer,) + r[1:], COUPLE_NEAR):
-                found.update(b for b in self.buckets.get(k, ()) if b[5] == net)
-        return math.fsum(coupling(r, b) for b in found)     # exact: the same in any set order
+        """r's coupling with the shapes of `net` on its layer and the neighbouring ones (kept
+        per shape and net: the index does not change once built)."""
+        if (r[:5], net) not in self.coupled:
+            self.coupled[r[:5], net] = self.find_coupling(r, net)
+        return self.coupled[r[:5], net]
+
+    def find_coupling(self, r, net):
+        """The shapes of `net` in the buckets near r on its layer and the neighbouring ones
+        (each shape's bucket range kept with it), their coupling with r summed."""
+        (x0, y0, x1, y1), m, b = r[1:5], COUPLE_NEAR, self.BUCKET
+        rx0, rx1, ry0, ry1 = int((x0 - m) // b), int((x1 + m) // b), int((y0 - m) // b), int((y1 + m) // b)
+        found = {s for layer in NEIGHBOUR_LAYERS.get(r[0], ()) for s, kx0, kx1, ky0, ky1 in self.by_net.get((layer, net), ())
+                 if kx0 <= rx1 and kx1 >= rx0 and ky0 <= ry1 and ky1 >= ry0}
+        return math.fsum(coupling(r, s) for s in found)     # exact: the same in any set order
 
     def nets_hit(self, r):
-        return {b[5] for b in self.near(r) if clash(r, b)}
+        return {b[5] for b in self.clashing(r)}
 
 
 class Grid:
@@ -271,11 +421,17 @@ class Grid:
     def __init__(self, xs, fixed, drawn):
         self.xs, self.at, self.fixed, self.legal, self.shapes = xs, {x: i for i, x in enumerate(xs)}, fixed, {}, {}
         self.own = {}                  # net -> its drawn li1 and metal (contacts, gate pads, pin stacks)
-        for r in drawn:
+        self.around = {}               # node -> its neighbours and the steps' lengths
+        for r in sorted(drawn, key=shape_order):       # sorted: a route does not depend on the shapes' order
             if r[0] in ("li1", "met1", "met2"):
                 self.own.setdefault(r[5], []).append(r)
 
     def neighbours(self, node):
+        if node not in self.around:
+            self.around[node] = list(self.find_neighbours(node))
+        return self.around[node]
+
+    def find_neighbours(self, node):
         x, y, m = node
         i = self.at[x]
         for k in (i - 1, i + 1):
@@ -293,7 +449,7 @@ class Grid:
     def rects(self, net, key):
         """Shapes of a step (a, b) or of a terminal's access ("T", x, kind, y)."""
         if (net, key) not in self.shapes:
-            self.shapes[net, key] = [(l, *map(r3, r), net) for l, *r in step_shapes(key)]
+            self.shapes[net, key] = [g + (net,) for g in step_geometry(key)]
         return self.shapes[net, key]
 
     def coupled(self, net, key):
@@ -308,7 +464,7 @@ class Grid:
         return self.legal[net, key]
 
 
-def route_net(grid, others, hist, pres, net, terms):
+def route_net(grid, others, guarded, hist, pres, net, terms):
     """One net as a tree of steps [(key, rects)], grown from its first terminal to the
     nearest unconnected one (a terminal: its alternative contacts, `terminal_groups`); other nets' shapes are allowed at a price. None if a
     terminal cannot be reached at all."""
@@ -317,8 +473,8 @@ def route_net(grid, others, hist, pres, net, terms):
     def cost(key):
         if key not in costs:
             rects = grid.rects(net, key)
-            hit = set().union(*(others.nets_hit(r) for r in rects))
-            couple = grid.coupled(net, key) + coupling_price(others, net, rects)
+            hit = {n for n, index in others if any(index.hits_once(r) for r in rects)}
+            couple = grid.coupled(net, key) + guarded.price(net, key, rects)
             costs[key] = pres * len(hit) + hist.get(key, 0) + couple
         return costs[key]
 
