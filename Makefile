@@ -4,7 +4,7 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # what a cell's build depends on (the margin sweep and the optimiser are not part of it)
-SRC := $(filter-out cavetta/block.py cavetta/compare.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/parasitics.py cavetta/unmet.py cavetta/views/release.py cavetta/views/libread.py data/optimise.yaml data/targets.yaml data/reference_layout.yaml,\
+SRC := $(filter-out cavetta/block.py cavetta/budget.py cavetta/layout/digest.py cavetta/compare.py cavetta/margin.py cavetta/optimise.py cavetta/optimise_report.py cavetta/parasitics.py cavetta/unmet.py cavetta/views/release.py cavetta/views/libread.py data/optimise.yaml data/targets.yaml data/reference_layout.yaml,\
 	$(wildcard cavetta/*.py cavetta/layout/*.py cavetta/verify/*.py cavetta/views/*.py data/*.yaml))
 TOOLS := magic netgen klayout ngspice openroad sta iverilog setarch
 

@@ -1,6 +1,8 @@
 """python -m cavetta cell|char|drc|lvs|extract|sim|report|views|compare|cells|optimise --cell C [--gds FILE]
    python -m cavetta margin noise|crosstalk|hysteresis|hold|all|report [--cell C] [--reduced]
-   python -m cavetta unmet|release [--unmet FILE]"""
+   python -m cavetta unmet|release [--unmet FILE]
+   python -m cavetta layout-digests   (every cell: tests/cases/layout_digests.json from build/gds)
+   python -m cavetta budget record --commit SHA [--cores N] | budget readme"""
 import argparse
 import sys
 
@@ -10,10 +12,18 @@ PER_CELL = ("cell", "char", "drc", "lvs", "extract", "sim")   # commands run onc
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["budget"]:   # CI's minutes and CPU (cavetta/budget.py): its own arguments
+        from . import budget
+        try:
+            return budget.main(argv[1:])
+        except CavettaError as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 2
     ap = argparse.ArgumentParser(prog="cavetta")
     ap.add_argument("command", choices=["cell", "char", "drc", "lvs", "extract", "sim", "report", "views", "compare", "block", "cells",
                                        "optimise", "optimise-report", "margin",
-                                       "unmet", "release"])
+                                       "unmet", "release", "budget", "layout-digests"])
     ap.add_argument("test", nargs="?", choices=["noise", "crosstalk", "hysteresis", "hold", "all", "report", "variant"])
     ap.add_argument("--s", type=float, help="keeper knob of a margin variant")
     ap.add_argument("--reduced", action="store_true", help="margin: coarse s sweep")
@@ -26,6 +36,8 @@ def main(argv=None):
     ap.add_argument("--apply", action="store_true", help="optimise-report: first write the chosen knobs to data/knobs.yaml")
     ap.add_argument("--unmet", help="release: the unmet list to check (default reports/unmet.md)")
     a = ap.parse_args(argv)
+    if a.command == "budget":
+        ap.error("budget comes first with its own arguments: python -m cavetta budget record|readme ...")
     from . import characterise, flow, report, sim, topology
     from .verify import drc, extract, lvs
     from .views import release
@@ -69,6 +81,9 @@ def main(argv=None):
         elif a.command == "release":
             from . import unmet
             return unmet.release(a.unmet or unmet.UNMET)
+        elif a.command == "layout-digests":
+            from .layout import digest
+            digest.write(topology.library_data()["cells"])
         elif a.command == "views":
             release.write_library(a.cell or topology.library_data()["cells"])
         for name in a.cell if a.command in PER_CELL else []:

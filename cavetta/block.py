@@ -141,6 +141,11 @@ def fresh_orfs(target):
 
 
 def run_block():
+    """The block's flow and sign-off; build/block/result.json holds its wall and CPU seconds
+    (`cpu_s`: this process's and its children's, ORFS and the sign-off tools, over the run;
+    the budget of R16/R20, `cavetta/budget.py`)."""
+    from .flow import cpu_seconds
+    c0 = cpu_seconds()
     t0 = fresh_orfs("finish")
     iterations = route_iterations(LOGS / "5_2_route.log")
     gds = BUILD / "block" / f"{DESIGN}.gds"
@@ -156,7 +161,7 @@ def run_block():
     res = {"cells": cell_counts(), "steps_s": step_times(), "area": area(), "route_iterations": iterations,
            "lvs": {"ok": lvs_ok, "result": lvs_text},
            "drc": {k: v[0] for k, v in counts.items()}, "drc_text": {k: v[1][:600] for k, v in counts.items()},
-           "timing": slack, "wall_s": round(time.time() - t0, 1)}
+           "timing": slack, "wall_s": round(time.time() - t0, 1), "cpu_s": round(cpu_seconds() - c0, 1)}
     write_atomic(BUILD / "block" / "result.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
     report(res, sta_out)
     progress(DESIGN, "done", t0)

@@ -1,6 +1,8 @@
 """The per-cell flow: schematic -> layout -> rail keep-out, DRC -> extraction -> LVS -> simulation.
-Each stage is timed; results go to build/results/<cell>.json (written atomically)."""
+Each stage is timed (wall and CPU seconds); results go to build/results/<cell>.json (written
+atomically)."""
 import json
+import resource
 import time
 from pathlib import Path
 
@@ -40,17 +42,28 @@ def device_record(cell):
     return [[d.name, d.model, d.w, d.l, d.nf] for d in cell.devices]
 
 
+def cpu_seconds():
+    """CPU seconds (user and system) of this process and of the children it has waited for:
+    the tools a stage runs are its children (tools.run), so a stage's CPU is the change of
+    this over it."""
+    return sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 class Stages:
-    """Runs and times the stages of one cell's flow, printing progress."""
+    """Runs and times the stages of one cell's flow, printing progress: wall seconds in
+    `times`, CPU seconds in `cpu` (by stage; the budget of R16/R20, `cavetta/budget.py`).
+    The CPU is the process's, so one cell's flow per process (as make runs it)."""
 
     def __init__(self, name):
-        self.name, self.t0, self.times = name, time.time(), {}
+        self.name, self.t0, self.times, self.cpu = name, time.time(), {}, {}
 
     def __call__(self, label, fn):
         progress(self.name, label, self.t0)
-        s = time.time()
+        s, c = time.time(), cpu_seconds()
         out = fn()
         self.times[label] = round(time.time() - s, 2)
+        self.cpu[label] = round(cpu_seconds() - c, 2)
         return out
 
 
@@ -97,7 +110,7 @@ def run_cell(name, overrides=None):
                       "energy_fj": round(r["energies"]["toggle"]["vpwr_fj"] + r["energies"]["toggle"]["clk_fj"], 2)}
                   for c, r in sims.items()}
     res["noise_ps"] = stage("noise", lambda: noise_test(name, rc["tt"]))
-    res["times_s"] = stage.times
+    res["times_s"], res["cpu_s"] = stage.times, stage.cpu
     write_atomic(BUILD / "results" / f"{name}.json", json.dumps(res, indent=1, sort_keys=True) + "\n")
     progress(name, "done", stage.t0)
     return res

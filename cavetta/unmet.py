@@ -9,7 +9,7 @@ from pathlib import Path
 
 import yaml
 
-from . import compare, noise, optimise
+from . import budget, compare, noise, optimise
 from .margin import fmt_ps
 from .tools import BUILD, ROOT, write_atomic
 from .topology import library_data
@@ -92,16 +92,12 @@ def grid_comparison():
             for r in rows] or None
 
 
-def ci_runs():
-    """{cores: minutes} of the CI runs recorded in build/ci (tests/run.py: library, block and tests
-    stages; a run lacking one is not counted)."""
-    runs = {}
-    for p in sorted((BUILD / "ci").glob("run-*cores.json")):
-        r = json.loads(p.read_text())
-        stages = [r.get(k) for k in ("library_s", "block_s", "tests_s")]
-        if None not in stages:
-            runs[r["cores"]] = sum(stages) / 60
-    return runs
+def ci_runs(path=None):
+    """{cores: minutes} of the CI runs stated in the committed record (reports/ci_runs.json,
+    `budget.load`): per core count, the run recorded last, its minutes the wall time of its
+    library, block and tests stages. Never read from build/ci, so that the unmet list is the
+    same whatever run writes it; a missing or garbled record raises."""
+    return {c: budget.minutes(r) for c, r in budget.newest(budget.load(path or budget.RECORD)["runs"]).items()}
 
 
 def measure(figures):

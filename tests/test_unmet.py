@@ -1,17 +1,19 @@
 """The unmet list (R24): data/targets.yaml against SPEC's R20 table, the row generator on
-planted figures just inside and just past each kind of target, and `make release` on lists
-with and without a row."""
+planted figures just inside and just past each kind of target, the CI rows from the committed
+record of CI runs (reports/ci_runs.json), and `make release` on lists with and without a row."""
 import contextlib
 import copy
 import io
+import json
 import re
 import subprocess
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from cavetta import unmet
-from cavetta.tools import ROOT
+from cavetta.tools import ROOT, CavettaError
 
 SPEC = ROOT.parent / "shared" / "SPEC.md"
 # numbers of a figure or target, not those in names (R20, `_1`, dfxtp_1, VDD^2)
@@ -75,7 +77,7 @@ class RowsAtTheTargets(unittest.TestCase):
         "delay": ("dmn_nand2_kj", [("", 0.8, 1.0)], [("", 0.8001, 1.0)]),
         "c_in": ("dmn_nor2_kc", [("", 2.0, 2.0)], [("", 2.001, 2.0)]),
         "c_clk": ("dmn_nand2_kj", [("", 3.0, None)], [("", 3.001, None)]),
-        "e_quiet": ("dmn_aoi21_kc", [("", 6.5, None)], [("", 6.501, None)]),
+        "e_quiet": ("dmn_aoi21_kc", [("", 10.0, None)], [("", 10.001, None)]),
         "area": ("dmn_nand2_kj", [("", 1.75, 1.0)], [("", 1.7501, 1.0)]),
         "noise": ("dmn_oai21_kj", [("tt", 250.0, 250.0), ("ss", float("inf"), float("inf"))],
                   [("tt", 250.0, 250.0), ("ss", 249.999, 250.0)])}
@@ -92,6 +94,9 @@ class RowsAtTheTargets(unittest.TestCase):
         self.assertEqual(len(rows_of("area", {"dmn_nand2_kc": [("", 2.2501, 1.0)]})), 1)
         self.assertEqual(rows_of("c_clk", {"dmn_nand2_kj_2": [("", 4.5, None)]}), [])
         self.assertEqual(len(rows_of("c_clk", {"dmn_nand2_kj_2": [("", 4.501, None)]})), 1)
+        self.assertEqual(rows_of("e_quiet", {"dmn_nand2_kj_2": [("", 15.0, None)]}), [])
+        self.assertEqual(len(rows_of("e_quiet", {"dmn_nand2_kj_2": [("", 15.001, None)]})), 1)
+        self.assertEqual(len(rows_of("e_quiet", {"dmn_nand2_kj": [("", 15.0, None)]})), 1)   # `_1` held to 10 fJ
 
     def test_unmeasured_is_a_row(self):
         self.assertEqual(rows_of("c_clk", {"dmn_nand2_kj": None})[0][2], unmet.NOT_MEASURED)
@@ -115,6 +120,79 @@ class RowsAtTheTargets(unittest.TestCase):
         self.assertEqual(len(rows_of("ci", {8: 30.01, 2: 60.0})), 1)
         self.assertEqual(len(rows_of("ci", {16: 30.0, 4: 60.01})), 1)
         self.assertEqual([r[2] for r in rows_of("ci", {8: 30.0})], [f"2 cores: {unmet.NOT_MEASURED}"])
+
+    def test_ci_each_limit_just_inside_and_just_past(self):
+        """One run past its limit gives its row alone while the other run passes; a run on
+        fewer cores than 8 is held to the 2-core limit, one on more to the 8-core limit."""
+        for runs, row in (({8: 30.0, 2: 60.01}, ("60.01 min on 2 cores", "<= 60 min on 2 cores")),
+                          ({8: 30.01, 2: 60.0}, ("30.01 min on 8 cores", "<= 30 min on 8 cores")),
+                          ({16: 30.01, 2: 60.0}, ("30.01 min on 16 cores", "<= 30 min on 8 cores")),
+                          ({8: 30.0, 7: 60.01}, ("60.01 min on 7 cores", "<= 60 min on 2 cores"))):
+            with self.subTest(runs):
+                self.assertEqual([r[2:] for r in rows_of("ci", runs)], [row])
+        self.assertEqual(rows_of("ci", {16: 30.0, 7: 60.0}), [])
+        self.assertEqual(len(rows_of("ci", {8: 30.0, 7: 30.01, 2: 60.0})), 0)   # 7 cores: the 2-core limit
+        # the slowest run held to a limit is judged, in either order
+        for runs in ({8: 30.0, 16: 30.01, 2: 60.0}, {16: 30.01, 8: 30.0, 2: 60.0}):
+            self.assertEqual([r[2] for r in rows_of("ci", runs)], ["30.01 min on 16 cores"])
+
+
+def record(folder, runs):
+    path = Path(folder) / "ci_runs.json"
+    path.write_text(json.dumps({"runs": runs}))
+    return path
+
+
+def stated(cores, seconds, commit="3a0456d"):
+    """A stated run whose three stages sum to `seconds` of wall time."""
+    return {"source": "stated", "commit": commit, "cores": cores, "date": None, "note": "planted",
+            "wall_s": {"library": seconds - 300, "block": 100, "tests": 200}, "cpu_s": None}
+
+
+class CiRowsFromTheRecord(unittest.TestCase):
+    """The CI rows read their minutes from the committed record (reports/ci_runs.json), never
+    from build/ci: a run's minutes are its stages' wall time; per core count the run recorded
+    last counts; a missing or garbled record fails."""
+
+    def ci_rows(self, path):
+        figures = unmet.targets()
+        return [r for r in unmet.rows(figures, {"ci": unmet.ci_runs(path)}) if r[0] == figures[-1]["figure"]]
+
+    def test_just_inside_and_just_past(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.assertEqual(self.ci_rows(record(d, [stated(8, 1800), stated(2, 3600)])), [])
+            self.assertEqual([r[2] for r in self.ci_rows(record(d, [stated(8, 1800.6), stated(2, 3600)]))],
+                             ["30.01 min on 8 cores"])
+            self.assertEqual([r[2] for r in self.ci_rows(record(d, [stated(8, 1800), stated(2, 3600.6)]))],
+                             ["60.01 min on 2 cores"])
+
+    def test_newest_run_per_cores(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.assertEqual(unmet.ci_runs(record(d, [stated(8, 2400), stated(8, 1800, "bbbbbbb")])), {8: 30.0})
+            self.assertEqual(unmet.ci_runs(record(d, [stated(8, 1800), stated(8, 2400, "bbbbbbb")])), {8: 40.0})
+
+    def test_build_ci_not_read(self):
+        with tempfile.TemporaryDirectory() as d:
+            (Path(d) / "ci").mkdir()
+            (Path(d) / "ci" / "run-8cores.json").write_text(
+                json.dumps({"cores": 8, "library_s": 60, "block_s": 60, "tests_s": 60}))
+            with mock.patch.object(unmet, "BUILD", Path(d)):
+                self.assertEqual(unmet.ci_runs(record(d, [stated(2, 3600)])), {2: 60.0})
+
+    def test_committed_record_read(self):
+        self.assertTrue(unmet.ci_runs())
+
+    def test_missing_or_garbled_record_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaisesRegex(CavettaError, "no record"):
+                unmet.ci_runs(Path(d) / "none.json")
+            garbled = stated(8, 1800)
+            del garbled["wall_s"]["tests"]
+            for text in ("{\"runs\": [", json.dumps({"runs": [garbled]}), json.dumps([])):
+                path = Path(d) / "garbled.json"
+                path.write_text(text)
+                with self.subTest(text), self.assertRaises(CavettaError):
+                    unmet.ci_runs(path)
 
     def test_rows_sorted_as_r20(self):
         figures = unmet.targets()
