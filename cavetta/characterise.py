@@ -13,9 +13,20 @@ Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
   hold_falling  rise: input rising this long after CLK falls leaves Z below 10 % VDD
   max_capacitance of Z (R18): the largest load, rounded down to the step, at which every
                 Z transition stays within max_transition at every table slew
+
+Cost (R20's CI minutes): every `alterparam` takes effect by `reset`, which re-reads the whole
+deck, FET models included, so each session includes only the model bins its netlist's devices
+can select (`bin_models`: the same cards, so the same numbers), and a nominal constraint run
+that another input of the same vector already made is not made again. The session records
+its own CPU (user and system seconds of ngspice and the children it waited for, from
+/proc/<pid>/stat) at the end of each part of the deck (`CPU_PARTS`): build/char/<cell>.json
+"cpu_s", {corner: {part: seconds}}.
 """
+import hashlib
 import itertools
 import json
+import os
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -55,6 +66,17 @@ MAX_TRANSITION = sim.SIGNOFF["library"]["max_transition_ns"] * 1e-9        # R18
 MAX_CAP_STEP_PF = sim.SIGNOFF["library"]["max_capacitance_step_pf"]
 MAX_CAP_ROUNDS = 12      # a bracket of two table loads (<= 0.43 pF) / 2^12 < 0.2 x the step
 MAX_CAP_PASSES = 3       # an arc over max_transition at the value found is bisected in turn
+
+# The parts of a session whose CPU is recorded, in the deck's order: the start (ngspice
+# reading and parsing the models and the netlist), then each part's simulations (each with
+# its `reset`s, which parse the deck again). clk_arcs: CLK->Z delay and transition tables
+# with Z's internal energy (one run per table point, lengthened until settled); clk_pin: the
+# CLK pin's quiet-cycle energy, capacitance and the leakage (one run per slew); input_arcs:
+# input->Z delay and transition tables and the input pin capacitances; constraints: setup
+# and hold bisections; max_capacitance: Z's limit (R18).
+CPU_PARTS = ("load", "clk_arcs", "clk_pin", "input_arcs", "constraints", "max_capacitance")
+MODEL_SCALE = 1e-6        # the models' `.option scale=1.0u`: instance l and w are in um
+BIN_SLACK = 0.01          # a bin is kept when a device is within 1 % of its bounds (a superset)
 
 
 def window(ramp, load_pf):
@@ -98,6 +120,117 @@ def z_arcs(sens):
     return [("CLK", "rise"), ("CLK", "fall")] + [(p, "rise") for p in sens]
 
 
+def cpu_mark(part):
+    """The deck line that records the session's CPU at the end of `part` (`CPU_PARTS`):
+    ngspice's own user and system time and its waited-for children's, in clock ticks
+    (/proc/<pid>/stat fields 14-17; ngspice puts its pid for $$ and runs the backquotes)."""
+    return f'echo CPU {part} `cut -d " " -f 14-17 /proc/$$/stat`'
+
+
+def parse_cpu(text):
+    """{part: CPU seconds} from a session's CPU lines: each part's change since the one
+    before (the first, `load`, counts from the process's start)."""
+    tick = os.sysconf("SC_CLK_TCK")
+    marks = []
+    for line in text.splitlines():
+        f = line.split()
+        if f[:1] == ["CPU"] and len(f) == 6 and f[1] in CPU_PARTS:
+            marks.append((f[1], sum(int(v) for v in f[2:]) / tick))
+    if [p for p, _ in marks] != list(CPU_PARTS):
+        raise ValueError(f"CPU recorded for {[p for p, _ in marks]}, not for each of {list(CPU_PARTS)} "
+                         "(read from /proc/<pid>/stat)")
+    return {p: round(t - (marks[k - 1][1] if k else 0.0), 2) for k, (p, t) in enumerate(marks)}
+
+
+def device_sizes(netlist_text):
+    """{subckt of a sky130_fd_pr device: {(l, w, nf) in m, m, fingers}} of a flat netlist;
+    None for a device whose l or w is not a plain number (all its bins are then kept)."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    out = {}
+    for line in text.splitlines():
+        f = line.split()
+        dev = next((t for t in f[1:] if t.startswith("sky130_fd_pr__")), None) if f[:1] and f[0][0] in "Xx" else None
+        if dev is None:
+            continue
+        p = dict(t.lower().split("=", 1) for t in f if "=" in t)
+        try:
+            size = (float(p["l"]) * MODEL_SCALE, float(p["w"]) * MODEL_SCALE, float(p.get("nf", 1)))
+        except (KeyError, ValueError):
+            size = None
+        out.setdefault(dev.lower(), set()).add(size)
+    return out
+
+
+def bin_fits(card, sizes):
+    """Whether any device of `sizes` may select the bin `card` (its lmin, lmax, wmin, wmax),
+    with W alone or per finger and BIN_SLACK either side: a superset of ngspice's choice."""
+    r = {k.lower(): float(v) for k, v in re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+\d.eE]+)(?=\s|$)", card, re.I)}
+    if len(r) < 4 or None in sizes:
+        return True
+    lo, hi = 1 - BIN_SLACK, 1 + BIN_SLACK
+    return any(r["lmin"] * lo <= l <= r["lmax"] * hi and any(r["wmin"] * lo <= x <= r["wmax"] * hi for x in (w, w / nf))
+               for l, w, nf in sizes)
+
+
+def trimmed_fet_models(text, sizes):
+    """The kit's FET model file `text` with only the subcircuits of `sizes` and, in each, only
+    the `.model` bins one of its devices may select (`bin_fits`); every other line as it is."""
+    lines, out, sub, i = text.splitlines(), [], None, 0
+    while i < len(lines):
+        line = lines[i]
+        low = line[:8].lower()
+        if low.startswith(".subckt"):
+            sub = line.split()[1].lower()
+        if sub is not None and sub not in sizes:
+            sub = None if low.startswith(".ends") else sub
+            i += 1
+            continue
+        if sub is not None and low.startswith(".model"):
+            j = i + 1     # the card: its continuation lines, through comments between them
+            while j < len(lines) and (lines[j][:1] == "+" or not lines[j].strip() or lines[j].lstrip()[:1] == "*"):
+                j += 1
+            while lines[j - 1][:1] != "+" and j > i + 1:
+                j -= 1
+            if bin_fits(" ".join(l.lstrip("+") for l in lines[i:j] if l.lstrip()[:1] != "*"), sizes[sub]):
+                out += lines[i:j]
+            i = j
+            continue
+        if low.startswith(".ends"):
+            sub = None
+        out.append(line)
+        i += 1
+    return "\n".join(out) + "\n"
+
+
+def bin_models(netlist, lib):
+    """The corner's FET models (`sim.fet_models`) for `netlist`: that file with its FET model
+    include pointing at `trimmed_fet_models` of the netlist's devices, both written under
+    build/char/models/ named by the digest of their text. Each `reset` parses the deck
+    again, and each device carries every bin of its subcircuit through that (40-48 per
+    device type): with only the bins its devices may select, a reset of dmn_nand2_kj's deck
+    takes 17 ms of CPU instead of 58. The cards kept are the same text and a superset of
+    those any device selects, so ngspice selects the same card and every number is the same
+    (a card left out that a device selects fails the run: ngspice finds no model for it).
+    A netlist that includes other files keeps the whole model file."""
+    base = sim.fet_models(lib)
+    text = Path(netlist).read_text()
+    lines = base.read_text().splitlines()
+    fets = [k for k, l in enumerate(lines) if re.match(r"\.include\s+\S*/models_fet\.spice\s*$", l)]
+    if len(fets) != 1 or re.search(r"^\s*\.(include|lib)\b", text, re.I | re.M):
+        return base
+    src = Path(lines[fets[0]].split(None, 1)[1].strip())
+    models = f"* {src}: the subcircuits and bins of one netlist's devices\n" + trimmed_fet_models(
+        src.read_text(), device_sizes(text))
+    folder = BUILD / "char" / "models"
+    lines[fets[0]] = f".include {folder / ('models_fet_' + hashlib.sha256(models.encode()).hexdigest()[:16])}.spice"
+    wrapper = "\n".join(lines) + "\n"
+    out = folder / f"{lib}_{hashlib.sha256(wrapper.encode()).hexdigest()[:16]}.spice"
+    for path, body in ((Path(lines[fets[0]].split(None, 1)[1]), models), (out, wrapper)):
+        if not (path.is_file() and path.read_text() == body):   # the same name, the same text
+            write_atomic(path, body)
+    return out
+
+
 def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, limits=True,
          settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None, constraints=True):
     """limits: find Z's max_capacitance (or, given max_capacitance_pf, only check it);
@@ -111,7 +244,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                                                   "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
     # CLK: rises at T_START, falls {st} later. Inputs: static level, or one ramp at {tin}.
     lines = [f"* {cell.name} characterisation {corner}",
-             f".include {sim.fet_models(lib)}",
+             f".include {bin_models(netlist, lib)}",
              f".include {Path(netlist).resolve()}", f".temp {temp:g}", sim.LIMITS,
              ".param rc=83.3p rin=83.3p cl=5f tin=100n st=8n",
              f".param t1={T_START} t2={{{T_START}+rc+st}}",
@@ -122,7 +255,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         lines.append(f"V{p} in_{p} 0 PWL(0 {{{vdd}*s_{p}}} {{tin}} {{{vdd}*s_{p}}} "
                      f"{{tin+rin}} {{{vdd}*(s_{p}+d_{p})}})")
     lines += [f"Xdut {' '.join(pins[p] for p in cell.pins)} {cell.name}", "Cload z 0 {cl}", ".control",
-              "set wr_singlescale", "option numdgt=7",
+              cpu_mark("load"), "set wr_singlescale", "option numdgt=7",
               f"let trtab = vector({len(arcs) * n * m}) * 0"]   # Z transitions of the tables (max_capacitance)
     t_end = lambda r, st: f"{T_START + 2 * (r + st):.4g}"
     tab = lambda a, i, j: (a * n + i) * m + j
@@ -172,6 +305,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                         f"let trtab[{tab(0, i, j)}] = trr", f"let trtab[{tab(1, i, j)}] = trf"]
             lines += settled_run(f"CLKARC {i} {j}", r, vdd, measures,
                                  f"$&dr $&df $&trr $&trf $&qr $&qf {T_START + r / 2:.6g} $&tcf")
+    lines.append(cpu_mark("clk_arcs"))
     # CLK pin: quiet cycle (f = 0) energy and charge, per CLK slew
     for i, s in enumerate(slews):
         r = s * 1e-9 / SLEW_SPAN
@@ -183,6 +317,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                     f"meas tran qc integ iclk from={T_START:.5g} to={T_START + r + 0.3e-9:.5g}",
                     f"meas tran leak avg idd from={0.2 * T_START:.5g} to={0.9 * T_START:.5g}"]   # CLK low
         lines += settled_run(f"CLKPIN {i}", r, 0, measures, "$&qr $&qf $&qc $&leak")
+    lines.append(cpu_mark("clk_pin"))
     # input -> Z arcs (CLK high, the input rises 0.5 ns after CLK) and input pin charge
     t_in = T_START + 0.5e-9
     for a, p in enumerate(sens, start=2):
@@ -200,6 +335,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                           f"meas tran qin integ iin from={t_in:.5g} to={t_in + r + 0.3e-9:.5g}",
                           f"let trtab[{tab(a, i, j)}] = tr",
                           f"echo INARC {p} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
+    lines.append(cpu_mark("input_arcs"))
     # constraints by bisection on the lead of the input edge before the CLK edge
     r_mid = slews[len(slews) // 2] * 1e-9 / SLEW_SPAN
     st = window(r_mid, CONSTRAINT_LOAD_PF) + -LEAD_RANGE[0]
@@ -208,13 +344,17 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
     t_clk50 = T_START + r_mid / 2
     t_fall50 = T_START + r_mid + st + r_mid / 2
     stop = t_end(r_mid, st)
+    nominal = []   # the vectors whose nominal CLK->Z is made: input k's is $dnom<k>
     for p, vec in sens.items() if constraints else ():
-        # nominal CLK->Z with the input long settled
-        lines += setup(vec) + base + run_tran(stop) + [
-            "let d = 1", f"meas tran d when v(z)={half:g} rise=1", f"let dnom = d - {t_clk50:.6g}",
-            "set dnom = \"$&dnom\"", "destroy all"]
+        # nominal CLK->Z with the input long settled: the same run for inputs of one vector
+        if vec not in nominal:
+            nominal.append(vec)
+            lines += setup(vec) + base + run_tran(stop) + [
+                "let d = 1", f"meas tran d when v(z)={half:g} rise=1", f"let dnom = d - {t_clk50:.6g}",
+                f"set dnom{len(nominal) - 1} = \"$&dnom\"", "destroy all"]
+        dnom = f"$dnom{nominal.index(vec)}"
         kinds = (("setup_rise", 1, t_clk50, f"meas tran d when v(z)={half:g} rise=1",
-                  f"d - {t_clk50:.6g} < {1 + PUSHOUT} * $dnom"),
+                  f"d - {t_clk50:.6g} < {1 + PUSHOUT} * {dnom}"),
                  ("setup_fall", 0, t_clk50, f"meas tran d max v(z) from={T_START:.5g} to={t_clk50 + st / 2:.5g}",
                   f"d < {GLITCH * vdd:g}"),
                  ("hold_rise", 1, t_fall50, f"meas tran d max v(z) from={t_fall50 - st / 2:.5g} to={stop}",
@@ -232,9 +372,10 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                                                   f"if {ok}", "set hi = \"$&mid\"", "else",
                                                   "set lo = \"$&mid\"", "end", "destroy all"]
             lines.append(f"echo CONSTR {p} {name} $hi")
+    lines.append(cpu_mark("constraints"))
     if limits:
         lines += max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, max_capacitance_pf)
-    lines += ["echo CHAR_DONE", ".endc", ".end"]
+    lines += [cpu_mark("max_capacitance"), "echo CHAR_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -474,6 +615,7 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
                            f"{corner}: " + " | ".join(log.strip().splitlines()[-4:]))
     try:
         data = parse(log, slews, loads, cell.inputs, vdd, z_arcs(sens))
+        data["cpu_s"] = parse_cpu(log)
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}")
     data |= {"cell": cell_name, "corner": corner, "clk_vector": clk_vector,
@@ -482,7 +624,8 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
 
 
 def run_cell(cell_name):
-    """Every corner in parallel, one ngspice session each; writes build/char/<cell>.json."""
+    """Every corner in parallel, one ngspice session each; writes build/char/<cell>.json:
+    {corner: data} and "cpu_s", {corner: {part: CPU seconds}} (`CPU_PARTS`)."""
     t0 = time.time()
     progress(cell_name, "characterise", t0)
     netlists = extract.rc_paths(cell_name)   # each with its corner's style (R19)
@@ -491,6 +634,7 @@ def run_cell(cell_name):
             raise CavettaError(cell_name, "characterise", "magic", f"no extracted netlist {netlist}")
     with ThreadPoolExecutor(len(netlists)) as pool:
         out = dict(zip(netlists, pool.map(lambda c: characterise(cell_name, netlists[c], c), netlists)))
+    out["cpu_s"] = {c: out[c].pop("cpu_s") for c in netlists}
     write_atomic(BUILD / "char" / f"{cell_name}.json", json.dumps(out, indent=1, sort_keys=True) + "\n")
     progress(cell_name, "characterised", t0)
     return out

@@ -70,7 +70,8 @@ def plot(name, char, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    for corner, d in char.items():
+    for corner in sim.CORNERS:
+        d = char[corner]
         k = len(d["slews_ns"]) // 2
         loads = [l * 1e3 for l in d["loads_pf"]]
         ax.plot(loads, [r * 1e3 for r in d["clk_rise_ns"][k]], "o-", label=f"{corner} rise")
