@@ -112,8 +112,11 @@ def draw_cell(cell, segs):
 
 
 def place_and_route(cell):
-    """The narrowest width at which a placement routes (the first that does), then the
-    best of up to ROUTINGS at that width with pin lanes, if one routes."""
+    """Two passes of `route_cell` over the placements, sharing one RouteMemo (a route problem
+    met again, under other names of the inputs, ends as it did the first time). Pass 1,
+    without pin lanes, finds the narrowest width at which a placement routes; pass 2 seeks
+    up to ROUTINGS routings at that width with pin lanes, skipping the placements that routed
+    in neither pin order without them (a lane only takes room away), and is kept if one routes."""
     memo, failed = RouteMemo(MEMO_ENTRIES), set()
     placed = route_cell(cell, False, routings=1, memo=memo, failed=failed)
     try:
@@ -124,9 +127,14 @@ def place_and_route(cell):
 
 def route_cell(cell, with_lanes, max_width=math.inf, routings=ROUTINGS, memo=None, failed=None):
     """The narrowest placement (up to `max_width`) that routes: the best candidates first
-    as they are, then with one to MAX_WIDEN site boundaries a site wider; for each, the pin
-    orders of `reserve_pins`, inputs low first, then high first. Of up to `routings` that
-    route at the narrowest width, the one whose wiring loads X and Z least."""
+    as they are, then with one to MAX_WIDEN site boundaries a site wider; each placement in
+    the pin orders of `reserve_pins`, inputs low first, then high first, each order adding
+    the routing it finds. The placements of the narrowest width that routes are tried until
+    the routings found number exactly `routings`; a placement that routes in both orders can
+    step past that count, and then every placement of that width is tried (with `routings`
+    1, so pass 1 routes the whole width when its first success routes in both orders). Of
+    the routings found, the one whose wiring loads X and Z least. Without lanes, the
+    placements that routed in neither order are added to `failed`; with lanes, they are skipped."""
     cands = list(itertools.islice((p for p in placements(cell) if gates_clear(p)), MAX_PLACEMENTS))
     for extra in range(MAX_WIDEN + 1):
         tries = []

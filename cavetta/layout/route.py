@@ -355,7 +355,7 @@ class Index:
     BUCKET = 0.5
 
     def __init__(self, rects=()):
-        self.buckets, self.by_net, self.coupled, self.hit = {}, {}, {}, {}
+        self.buckets, self.by_net, self.coupled, self.hit, self.extent = {}, {}, {}, {}, {}
         self.add_all(rects)
 
     def keys(self, r, margin=0.0):
@@ -370,6 +370,8 @@ class Index:
                 self.buckets.setdefault(k, []).append(r)
             b = self.BUCKET
             self.by_net.setdefault((r[0], r[5]), []).append((r, int(r[1] // b), int(r[3] // b), int(r[2] // b), int(r[4] // b)))
+            box = self.extent.setdefault(r[0], list(r[1:5]))
+            box[:] = min(box[0], r[1]), min(box[1], r[2]), max(box[2], r[3]), max(box[3], r[4])
 
     def near(self, r):
         get = self.buckets.get
@@ -388,10 +390,14 @@ class Index:
         return bool(self.clashing(r))
 
     def hits_once(self, r):
-        """`hits` for a shape of a net the index does not hold, kept per shape."""
-        if r[:5] not in self.hit:
-            self.hit[r[:5]] = self.hits(r)
-        return self.hit[r[:5]]
+        """`hits` for a shape of a net the index does not hold, kept per shape; at once False
+        for a shape farther than its layer's spacing from everything the index holds there."""
+        box, s = self.extent.get(r[0]), SPACING.get(r[0])
+        if box is None or s is None or r[1] >= box[2] + s or r[3] <= box[0] - s or r[2] >= box[3] + s or r[4] <= box[1] - s:
+            return False
+        if r not in self.hit:
+            self.hit[r] = self.hits(r)
+        return self.hit[r]
 
     def coupling(self, r, net):
         """r's coupling with the shapes of `net` on its layer and the neighbouring ones (kept
@@ -473,9 +479,14 @@ def route_net(grid, others, guarded, hist, pres, net, terms):
     def cost(key):
         if key not in costs:
             rects = grid.rects(net, key)
-            hit = {n for n, index in others if any(index.hits_once(r) for r in rects)}
+            hit = 0
+            for _, index in others:
+                for r in rects:
+                    if index.hits_once(r):
+                        hit += 1
+                        break
             couple = grid.coupled(net, key) + guarded.price(net, key, rects)
-            costs[key] = pres * len(hit) + hist.get(key, 0) + couple
+            costs[key] = pres * hit + hist.get(key, 0) + couple
         return costs[key]
 
     def access(i):

@@ -116,6 +116,27 @@ pad also gets a lane, the pad's width from the pad to the cell's top or bottom e
 no met2 of the cell enters, so that a block router can also reach the pad in met2 along
 its column. Everything else is OBS in the LEF.
 
+The search's cost (`layout/cell.py`, `layout/route.py`). Most route problems of a cell come
+back: the two pin orders often reserve the same pins, widening at different boundaries often
+gives the same placement, and placements that differ by a permutation of like inputs route
+alike. A `RouteMemo` per cell keeps each problem by its canonical form (the nets other than
+X, Z and the rails renamed in the order of their terminals, the shapes sorted; the router
+reads a net's name only through X, Z and the rails, and sorts each net's own shapes before
+filling its notches), so a problem met again ends as it did the first time: a failure at
+once, a success replayed with the names mapped back; at most `MEMO_ENTRIES` (400) problems
+are kept per cell. A step's price for running beside X and Z is kept while their routes are
+unchanged, each routed net's shapes sit in an index of their own (with the clashes it has
+answered), and the coupling is summed over the same set of shapes as before (`math.fsum`).
+A placement that routed in neither pin order without lanes is not tried with them. Pass 1
+(no lanes) routes the placements of the narrowest width until exactly one routing is found;
+when the first placement that routes does so in both pin orders, the count steps past one
+and the whole width is routed, the least-loading routing kept. That rule is kept as it was
+so that no layout changes: routing the whole width every time gave dmn_nor4_kc another
+layout (all 24 cells laid out alone, `layout.write_gds`). Every cell's GDS is held to the digest
+recorded in `tests/cases/layout_digests.json` beside its schematic's
+(`tests/test_layout_digest.py`; `python -m cavetta layout-digests` rewrites the record when a
+schematic changes): these changes left all 24 GDS byte-identical.
+
 ## Sizing (R5)
 Widths are data (`data/knobs.yaml`): `w_eval` the evaluate stack, `w_foot` the foot (default
 `w_eval`), `w_pre` the precharge pfet, `w_out` the output pfet (the nfet half of it; default
