@@ -1,14 +1,172 @@
 """The cells each damage kind is planted on: fixed lists in tests/cases/faults.yaml, no
-randomness (R22), so every run damages the same cells."""
+randomness (R22), so every run damages the same cells. Also what a test module's process
+shares with the others the test command runs beside it (tests/run.py, R22):
+
+- its run folder (`scratch`): build/tests/<job>/ under the test command, where everything
+  the module writes goes (damaged copies, benches, variants, temporary files: TMPDIR points
+  into it), so that two modules running at once never write the same path; the library's
+  build (results, gds, lef, char, ext, ...) is only read;
+- the job budget (`Pool`): the test command runs at most one job per core, each job holds
+  one token of a pipe of tokens, and each further task a module runs at once takes one more
+  from the pipe and gives it back, so that the modules together run at most one task per
+  core. A module run alone (python -m unittest) runs as many tasks as it has cores."""
 import os
+import select
+import stat
+import tempfile
+import threading
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from functools import lru_cache
+from pathlib import Path
 
 import yaml
 
-from cavetta.tools import ROOT
+from cavetta.tools import BUILD, ROOT
 
 WORKERS = len(os.sched_getaffinity(0))   # one per core this process may use
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
+RUN_ENV = "CAVETTA_TEST_RUN"      # the run folder tests/run.py gives each job
+JOBS_ENV = "CAVETTA_TEST_JOBS"    # "<read fd>,<write fd>" of its pipe of job tokens
+
+
+_made = threading.Lock()
+
+
+def run_folder():
+    """This process's run folder: the test command's for this job, else a fresh one under
+    build/tests/alone/ (a module run on its own), made once."""
+    with _made:
+        return _run_folder()
+
+
+@lru_cache(None)
+def _run_folder():
+    given = os.environ.get(RUN_ENV)
+    if given:
+        folder = Path(given)
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
+    (BUILD / "tests" / "alone").mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=BUILD / "tests" / "alone"))
+
+
+def scratch(*parts):
+    """A folder in this process's run folder (made if missing)."""
+    folder = run_folder().joinpath(*parts)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def overlay(name, read):
+    """A build folder `name` in this process's run folder whose subfolders `read` are links to
+    the library's (only read) and whose others are its own: given as a cavetta module's
+    BUILD, the work folders that module writes beside the library's outputs land here."""
+    root = scratch(name)
+    for sub in read:
+        link = root / sub
+        if not link.is_symlink():
+            link.symlink_to(BUILD / sub, target_is_directory=True)
+    return root
+
+
+class Budget:
+    """Job tokens shared with tests/run.py and the other jobs: the job's own token (taken by
+    its first task at a time) and one byte of the pipe per further task."""
+
+    def __init__(self, read_fd, write_fd):
+        for fd in (read_fd, write_fd):
+            try:
+                if not stat.S_ISFIFO(os.fstat(fd).st_mode):
+                    raise OSError
+            except OSError:
+                raise RuntimeError(f"{JOBS_ENV}: file descriptor {fd} is not a pipe of job tokens") from None
+        self.r, self.w = read_fd, write_fd
+        self.wake_r, self.wake_w = os.pipe()     # the own token given back, for tasks waiting on the pipe
+        os.set_blocking(self.wake_r, False)
+        self.lock, self.own_taken = threading.Lock(), False
+
+    def acquire(self, block=True):
+        """A token: None for the job's own, else the byte taken from the pipe; without
+        `block`, False when none is free."""
+        while True:
+            with self.lock:
+                if not self.own_taken:
+                    self.own_taken = True
+                    return None
+            ready = select.select([self.r, self.wake_r], [], [], None if block else 0)[0]
+            if self.wake_r in ready:
+                try:
+                    os.read(self.wake_r, 64)
+                except BlockingIOError:
+                    pass
+                continue
+            if self.r in ready:
+                try:
+                    token = os.read(self.r, 1)
+                except BlockingIOError:      # another process took it first
+                    continue
+                if not token:
+                    raise RuntimeError(f"{JOBS_ENV}: the pipe of job tokens was closed")
+                return token
+            if not block:
+                return False
+
+    def release(self, token):
+        if token is None:
+            with self.lock:
+                self.own_taken = False
+            os.write(self.wake_w, b"+")
+        else:
+            os.write(self.w, token)
+
+
+class Alone:
+    """The budget of a module run on its own: WORKERS tasks at once."""
+
+    def __init__(self, n):
+        self.sem = threading.BoundedSemaphore(n)
+
+    def acquire(self, block=True):
+        return None if self.sem.acquire(block) else False
+
+    def release(self, token):
+        self.sem.release()
+
+
+@lru_cache(None)
+def _budget():
+    fds = os.environ.get(JOBS_ENV)
+    if not fds:
+        return Alone(WORKERS)
+    r, w = (int(x) for x in fds.split(","))
+    return Budget(r, w)
+
+
+def budget():
+    with _made:
+        return _budget()
+
+
+def on_token(fn, *args, **kwargs):
+    """`fn(*args, **kwargs)` while holding a job token."""
+    token = budget().acquire()
+    try:
+        return fn(*args, **kwargs)
+    finally:
+        budget().release(token)
+
+
+class Pool(ThreadPoolExecutor):
+    """A thread pool (WORKERS threads unless given) whose every task runs on a job token, so
+    that the test command's modules together run one task per core. Its tasks do not start
+    pools of their own on tokens (a task waiting for its own tasks' tokens could wait for
+    ever)."""
+
+    def __init__(self, max_workers=None, *args, **kwargs):
+        super().__init__(max_workers or WORKERS, *args, **kwargs)
+
+    def submit(self, fn, /, *args, **kwargs):
+        return super().submit(on_token, fn, *args, **kwargs)
 
 
 def cells(kind):
@@ -16,10 +174,10 @@ def cells(kind):
 
 
 def each(test, kind, check):
-    """`check(cell)` on every cell of `kind`, as many at a time as this process has cores
-    (threads: the work is in the tools' subprocesses); each cell's outcome, its failed
-    assertion or error, is reported in its own subTest of `test`."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+    """`check(cell)` on every cell of `kind`, one task per job token (threads: the work is in
+    the tools' subprocesses); each cell's outcome, its failed assertion or error, is
+    reported in its own subTest of `test`."""
+    with Pool() as pool:
         done = {c: pool.submit(check, c) for c in cells(kind)}
     for c, future in done.items():
         with test.subTest(cell=c):
@@ -28,6 +186,7 @@ def each(test, kind, check):
 
 def in_processes(fn, kind):
     """`fn(cell)` on every cell of `kind` in processes, for Python work (the router) that
-    threads would run one at a time: {cell: future}, all done; a check reads its cell's."""
-    with ProcessPoolExecutor(WORKERS) as pool:
-        return {c: pool.submit(fn, c) for c in cells(kind)}
+    threads would run one at a time, each on a job token: {cell: future}, all done; a check
+    reads its cell's."""
+    with ProcessPoolExecutor(WORKERS) as procs, Pool() as pool:
+        return {c: pool.submit(lambda c=c: procs.submit(fn, c).result()) for c in cells(kind)}

@@ -40,10 +40,10 @@ from pathlib import Path
 import numpy as np
 
 from cavetta.sim import SIGNOFF, fet_models
-from cavetta.tools import BUILD, CavettaError, run, write_atomic
+from cavetta.tools import CavettaError, run, write_atomic
 from cavetta.views import libread
+from tests import damage
 
-WORK = BUILD / "independent"
 ENERGY_TOLERANCE = 0.10    # R20: energies within 10 %
 SETTLED = 1e-4            # Z within this fraction of VDD of its rail when an energy window ends
 STEP_PF = float(SIGNOFF["library"]["max_capacitance_step_pf"])
@@ -380,8 +380,7 @@ def bench(lib_text, cell_name, corner, netlist, tag="lib"):
     first_step = int(np.floor(cell.max_capacitance / STEP_PF + 1e-6))
     top_step = first_step + SEARCH_ABOVE
     st = stimulus(cell, top_step * STEP_PF, energy_load)
-    wd = WORK / tag / cell_name / corner
-    wd.mkdir(parents=True, exist_ok=True)
+    wd = damage.scratch("independent", tag, cell_name, corner)     # in this process's run folder
     (wd / "energy.txt").unlink(missing_ok=True)
     write_atomic(wd / "bench.sp", deck(cell, corner, netlist, st, energy_load, first_step, top_step))
     proc = run(["ngspice", "-b", "bench.sp"], cell_name, "independent", "ngspice", cwd=wd, check=False)

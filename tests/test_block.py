@@ -13,6 +13,7 @@ import gdstk
 from cavetta import block, topology
 from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc
+from tests import damage
 
 CASES = ROOT / "tests" / "cases"
 BLOCK_V = ROOT / "block" / "cmp4.v"
@@ -121,8 +122,7 @@ class Signoff(unittest.TestCase):
         good = BUILD / "block" / "lvs" / "cmp4_pwr.v"
         text = good.read_text()
         m = re.search(r"dmn_\w+ \w+ \(\.A\((.+?)\),\s*\.B\((.+?)\)", text)
-        bad = BUILD / "block" / "faults" / "cmp4_pwr.v"
-        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad = damage.scratch("block_faults") / "cmp4_pwr.v"      # netgen writes beside it
         bad.write_text(text[:m.start(2)] + m.group(1) + text[m.end(2):])
         ok, summary = block.compare(bad, bad.with_suffix(".lvs.out"))
         self.assertFalse(ok, summary)
@@ -133,8 +133,7 @@ class Signoff(unittest.TestCase):
         wire = next(p for p in top.paths if p.layers[0] == 68)
         (x0, y0), (x1, y1) = wire.to_polygons()[0].bounding_box()
         top.add(gdstk.rectangle((x1 + 0.05, y0), (x1 + 0.4, y1), layer=68, datatype=20))
-        bad = BUILD / "block" / "faults" / "spacing.gds"
-        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad = damage.scratch("block_faults") / "spacing.gds"     # the DRC decks write beside it
         lib.write_gds(str(bad))
         self.assertGreater(drc.magic_count("cmp4", "spacing", bad, "cmp4")[0], 0)
         self.assertGreater(drc.klayout_count("cmp4", "spacing_kl", bad, "cmp4")[0], 0)

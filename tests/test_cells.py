@@ -4,11 +4,12 @@ import datetime
 import json
 import math
 import re
+import shutil
 import unittest
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from statistics import median
+from unittest import mock
 
 import gdstk
 import yaml
@@ -43,12 +44,12 @@ class BuiltCells(unittest.TestCase):
 
 
 def damaged(name, tag, edit):
-    """Copy of the cell's fresh GDS with `edit(cell)` applied, as <name> in build/faults/."""
+    """Copy of the cell's fresh GDS with `edit(cell)` applied, as <name> in faults/<tag>/ of
+    this process's run folder (its checks write beside it)."""
     lib = gdstk.read_gds(str(BUILD / "gds" / f"{name}.gds"))
     cell = lib.top_level()[0]
     edit(cell)
-    out = BUILD / "faults" / tag / f"{name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    out = damage.scratch("faults", tag) / f"{name}.gds"
     lib.write_gds(str(out))
     return out
 
@@ -161,8 +162,7 @@ class KitXor(unittest.TestCase):
         kit = xor.kit_cells()["sky130_fd_sc_hs__nand2_1"].copy(CELL, deep_copy=True)
         lib = gdstk.Library()
         lib.add(kit.flatten())
-        out = BUILD / "faults" / "kit_copy" / f"{CELL}.gds"
-        out.parent.mkdir(parents=True, exist_ok=True)
+        out = damage.scratch("faults", "kit_copy") / f"{CELL}.gds"
         lib.write_gds(str(out))
         self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1"])
 
@@ -171,12 +171,18 @@ class KeeperRemoved(unittest.TestCase):
     """R14: a _kj cell whose keeper is deleted from its extracted netlist fails the noise
     test and the hold test, which its intact netlist passes. The hold test holds Z low for
     HOLD_T at 125 C at every corner of HOLD_CORNERS; the damaged cell fails it if it lets go
-    at one (nand4_kj's four-high stack leaks too little at tt to lose X within 20 us)."""
+    at one (nand4_kj's four-high stack leaks too little at tt to lose X within 20 us). The
+    benches run in this process's run folder (noise.WORK), never the library's build."""
+
+    def setUp(self):
+        work = mock.patch.object(noise, "WORK", damage.scratch("margin"))
+        work.start()
+        self.addCleanup(work.stop)
 
     def test_keeper_removed_caught_by_noise_and_hold_tests(self):
         def check(name):
             rc = margin.library_netlist(name)
-            folder = BUILD / "faults" / "keeper" / name
+            folder = damage.scratch("faults", "keeper", name)
             bad = {c: noise.without_keeper(p, folder / p.name) for c, p in rc.items()}
             for c in rc:
                 self.assertEqual(len(rc[c].read_text().splitlines()) - len(bad[c].read_text().splitlines()), 1)
@@ -185,7 +191,7 @@ class KeeperRemoved(unittest.TestCase):
                 self.assertEqual(margin.hold_time(name, rc[corner], corner), math.inf, (name, corner))
             self.assertTrue(any(margin.hold_time(name, bad[corner], corner) < margin.HOLD_T
                                 for corner in margin.HOLD_CORNERS), name)
-        for corner in margin.HOLD_CORNERS.values():   # the 125 C Vth first: one bench folder each
+        for corner in (*margin.HOLD_CORNERS.values(), sim.CORNERS["tt"]):   # each Vth first: one bench folder each
             margin.vth(corner)
         damage.each(self, "keeper_removed", check)
 
@@ -198,9 +204,8 @@ CAP_TOLERANCE = 0.02       # per-net totals and couplings against the C-only ext
 @lru_cache(None)
 def c_only(name, corner, gds=None):
     """A C-only Magic extraction of cell `name` in `corner`'s style (tests/cases/c_only.tcl),
-    from `gds`, by default the cell's own GDS."""
-    out = BUILD / "tests" / "c_only" / f"{name}_{corner}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    from `gds`, by default the cell's own GDS, into this process's run folder."""
+    out = damage.scratch("c_only") / f"{name}_{corner}.spice"
     drc.run_magic(name, "test c-only", C_ONLY % {"cell": name, "style": sim.SIGNOFF["corners"][corner]["extract_style"]},
                   out.with_suffix(".tcl"), inputs={"in.gds": gds or BUILD / "gds" / f"{name}.gds"}, outputs={"c.spice": out})
     return out.read_text()
@@ -268,7 +273,7 @@ class SingleCaps(unittest.TestCase):
             name, corner = job
             return [f"{name} {corner} {p}" for p in cap_problems(extract.rc_path(name, corner).read_text(),
                                                                   c_only(name, corner))]
-        with ThreadPoolExecutor(damage.WORKERS) as pool:
+        with damage.Pool() as pool:
             problems = [p for ps in pool.map(check, [(c, k) for c in CELLS for k in sim.CORNERS]) for p in ps]
         self.assertEqual(problems, [])
 
@@ -331,8 +336,7 @@ def kit_figures(kit):
     cell = platform_cells()[kit]
     lib = gdstk.Library()
     lib.add(cell, *cell.dependencies(True))
-    gds = BUILD / "tests" / "kit" / f"{kit}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds = damage.scratch("kit") / f"{kit}.gds"
     lib.write_gds(str(gds), timestamp=datetime.datetime(2000, 1, 1))
     return figures(c_only(kit, "tt", gds), signal_pins(kit, gds))
 
@@ -341,7 +345,7 @@ def kit_figures(kit):
 def parasitics_references():
     """({cell: figures}, {kit cell: figures}) at tt, of every cell and of their kit cells."""
     kits = list(dict.fromkeys(map(compare.kit_cell, CELLS)))
-    with ThreadPoolExecutor(damage.WORKERS) as pool:
+    with damage.Pool() as pool:
         return dict(zip(CELLS, pool.map(cell_figures, CELLS))), dict(zip(kits, pool.map(kit_figures, kits)))
 
 
@@ -387,6 +391,17 @@ def parasitics_problems(text, refs, kit_refs):
     return problems
 
 
+def kit_caps(kits):
+    """`parasitics.kit_caps` of each kit cell, with the library's kit extractions
+    (build/kit_ext) copied into this process's run folder, where the kit cells are written
+    (and extracted again if those are not current)."""
+    root = damage.scratch("parasitics")
+    if (BUILD / "kit_ext").is_dir():
+        shutil.copytree(BUILD / "kit_ext", root / "kit_ext", dirs_exist_ok=True)
+    with mock.patch.object(parasitics, "BUILD", root):
+        return {k: parasitics.kit_caps(k) for k in kits}
+
+
 class ParasiticsReport(unittest.TestCase):
     """reports/parasitics.md: each cell's X, Z, X-Z and inputs, its kit cell's output, internal
     node and coupling, and the medians within 1 % of C-only extractions written apart
@@ -401,7 +416,7 @@ class ParasiticsReport(unittest.TestCase):
     def test_planted_figure_errors_are_caught(self):
         refs, kit_refs = parasitics_references()
         caps = parasitics.cell_caps(CELLS)
-        kits = {k: parasitics.kit_caps(k) for k in kit_refs}
+        kits = kit_caps(kit_refs)
 
         def problems(cell, key, factor, kit=False):
             altered = copy.deepcopy(kits if kit else caps)

@@ -1,8 +1,11 @@
 """Bad input gets one clear error and loses nothing (level: command line): each case exits
 non-zero with a message naming the cell, stage and tool, and leaves the cell's outputs
-and the committed views as they were."""
+and the committed views as they were. The commands run on a build folder in this process's
+run folder holding a copy of the library's outputs of the cell (`OUTPUTS`), so that the
+library's build is only read."""
 import hashlib
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -12,15 +15,35 @@ from pathlib import Path
 
 from cavetta import topology
 from cavetta.tools import BUILD, ROOT, CavettaError
+from tests import damage
 
 CELL = "dmn_nand2_kj"
-KEPT = [ROOT / "lib" / "cavetta__tt_025C_1v80.lib", ROOT / "lib" / "cavetta.lef",
-        BUILD / "char" / f"{CELL}.json", BUILD / "results" / f"{CELL}.json",
-        BUILD / "gds" / f"{CELL}.gds", *(BUILD / "ext" / CELL).glob(f"{CELL}_rc_*.spice")]
+VIEWS = [ROOT / "lib" / "cavetta__tt_025C_1v80.lib", ROOT / "lib" / "cavetta.lef"]
+OUTPUTS = [f"char/{CELL}.json", f"results/{CELL}.json", f"gds/{CELL}.gds", f"cdl/{CELL}.cdl", f"ext/{CELL}/*.spice"]
+
+
+def build():
+    """The build folder the commands run on: the library's outputs of CELL, copied once."""
+    folder = damage.scratch("build")
+    for pattern in OUTPUTS:
+        for src in sorted(BUILD.glob(pattern)):
+            dst = folder / src.relative_to(BUILD)
+            if not dst.is_file():
+                dst.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy2(src, dst)
+    return folder
+
+
+def kept():
+    """The committed views and the cell's outputs in `build()` (one of each kind at least)."""
+    outputs = [p for pattern in OUTPUTS for p in sorted(build().glob(pattern))]
+    if len(outputs) < len(OUTPUTS):
+        raise AssertionError(f"the library's outputs of {CELL} are incomplete: {[str(p) for p in outputs]}")
+    return VIEWS + outputs
 
 
 def digest():
-    return {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in KEPT}
+    return {str(p): hashlib.sha256(p.read_bytes()).hexdigest() for p in kept()}
 
 
 def fake_tool(folder, name, script):
@@ -31,7 +54,8 @@ def fake_tool(folder, name, script):
 
 class CommandErrors(unittest.TestCase):
     def cavetta(self, args, env_change=None, drop=()):
-        env = {k: v for k, v in os.environ.items() if k not in drop} | (env_change or {})
+        env = os.environ | {"CAVETTA_BUILD": str(build())}
+        env = {k: v for k, v in env.items() if k not in drop} | (env_change or {})
         before = digest()
         p = subprocess.run([sys.executable, "-m", "cavetta", *args], cwd=ROOT, env=env,
                            capture_output=True, text=True)

@@ -6,7 +6,6 @@ max_capacitance at the table edge, 3 steps above the limit and 3 steps below it.
 import re
 import threading
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 
 from cavetta import topology
 from cavetta.tools import ROOT, CavettaError
@@ -23,10 +22,10 @@ _benches, _lock = {}, threading.Lock()
 
 
 def benches():
-    """{(cell, corner): future of its bench on lib/}, run once, damage.WORKERS at a time."""
+    """{(cell, corner): future of its bench on lib/}, run once, each on a job token."""
     with _lock:
         if not _benches:
-            with ThreadPoolExecutor(damage.WORKERS) as pool:
+            with damage.Pool() as pool:
                 for cell in CELLS:
                     for corner, text in TEXTS.items():
                         _benches[cell, corner] = pool.submit(independent.bench, text, cell, corner,

@@ -7,7 +7,6 @@ import subprocess
 import sys
 import unittest
 from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 
 import yaml
@@ -15,6 +14,7 @@ import yaml
 from cavetta import layout, tech, topology
 from cavetta.layout.templates import template
 from cavetta.tools import BUILD, ROOT
+from tests import damage
 
 CELLS = topology.library_data()["cells"]
 FINGERS = yaml.safe_load((ROOT / "tests" / "cases" / "fingers.yaml").read_text())
@@ -47,11 +47,15 @@ def template_problems(cell, instances):
     return problems
 
 
+def fingers_folder(name):
+    """The build folder of the cell with fingers.yaml's knobs: in this process's run folder."""
+    return damage.scratch("fingers", name)
+
+
 @lru_cache(None)
 def fingered(name):
-    """Every gate of the cell with fingers.yaml's knobs, in build/fingers/<cell>: its results."""
-    folder = BUILD / "fingers" / name
-    folder.mkdir(parents=True, exist_ok=True)
+    """Every gate of the cell with fingers.yaml's knobs, in its own build folder: its results."""
+    folder = fingers_folder(name)
     proc = subprocess.run([sys.executable, "-m", "cavetta", "cell", "--cell", name, "--knobs", json.dumps(FINGERS["knobs"])],
                           cwd=ROOT, env=os.environ | {"CAVETTA_BUILD": str(folder)}, capture_output=True, text=True)
     if proc.returncode:
@@ -60,7 +64,8 @@ def fingered(name):
 
 
 def all_fingered():
-    with ThreadPoolExecutor(len(FINGERS["cells"])) as pool:
+    """The fingered cells built side by side, each on a job token."""
+    with damage.Pool(len(FINGERS["cells"])) as pool:
         return dict(zip(FINGERS["cells"], pool.map(fingered, FINGERS["cells"])))
 
 
@@ -86,7 +91,7 @@ class Templates(unittest.TestCase):
         """Every library cell and each fingered cell: read from the laygo2 design."""
         cases = {c: (topology.build(c), laid_out(c)) for c in CELLS}
         all_fingered()
-        cases |= {f"{c} (fingers)": (topology.build(c, FINGERS["knobs"]), laid_out(c, BUILD / "fingers" / c))
+        cases |= {f"{c} (fingers)": (topology.build(c, FINGERS["knobs"]), laid_out(c, fingers_folder(c)))
                   for c in FINGERS["cells"]}
         for label, (cell, lay) in cases.items():
             with self.subTest(cell=label):

@@ -1,20 +1,33 @@
 """Margin tests (R9-R12) in reduced form (level: margins): one cell per family, s = 0 and
 the library s, at tt. The full sweep is `make margins`; the planted faults the noise, hold
-and function tests must catch are in test_cells."""
+and function tests must catch are in test_cells. Every bench, variant and the sweep's
+results (margin/reduced/<cell>.json, which tests/run.py's summary reads) are written in this
+process's run folder, never the library's build."""
 import json
 import math
 import unittest
+from functools import partial
 from unittest import mock
 
 from cavetta import margin, noise, sim
 from cavetta.tools import BUILD, CavettaError
+from tests import damage
 
 SWEEP = {}
 
 
+def setUpModule():
+    for module in (noise, margin):
+        work = mock.patch.object(module, "WORK", damage.scratch("margin"))
+        work.start()
+        unittest.addModuleCleanup(work.stop)
+
+
 def reduced():
+    """The reduced sweep, its (cell, s) points each on a job token."""
     if not SWEEP:
-        SWEEP.update(margin.sweep(margin.REDUCED_CELLS, reduced=True, workers=3))
+        with mock.patch.object(margin, "measure_point", partial(damage.on_token, margin.measure_point)):
+            SWEEP.update(margin.sweep(margin.REDUCED_CELLS, reduced=True, workers=damage.WORKERS))
     return SWEEP
 
 

@@ -6,8 +6,9 @@ import re
 import unittest
 from unittest import mock
 
-from cavetta import compare, optimise, optimise_report, sim, topology, unmet
+from cavetta import compare, noise, optimise, optimise_report, sim, topology, unmet
 from cavetta.tools import BUILD, ROOT, CavettaError
+from tests import damage
 
 LIM = {"c_clk_ff": 3.0, "e_quiet_fj": 6.5, "c_in_ff": 2.4, "delay_ps": 90.0, "noise_ps": {"tt": 500.0, "ss": 6100.0},
        "noise_gain": 1.2, "width_sites": 10.0}
@@ -221,7 +222,7 @@ class LimitsTest(unittest.TestCase):
 
 class BuildTest(unittest.TestCase):
     def test_a_failing_build_names_its_stage(self):
-        with mock.patch.object(optimise, "OPT", BUILD / "test_opt"):
+        with mock.patch.object(optimise, "OPT", damage.scratch("opt")):
             with self.assertRaises(CavettaError) as e:
                 optimise.build("dmn_nand2_kj", {"s": 1.5})
         self.assertIn("outside [0, 1]", e.exception.message)
@@ -230,7 +231,14 @@ class BuildTest(unittest.TestCase):
 class CommittedSizesTest(unittest.TestCase):
     """The library's cells, measured now by the optimiser's benches on their own extraction,
     have the figures reports/optimise.md gives them after optimisation (the committed knobs
-    are the report's)."""
+    are the report's). The benches run in this process's run folder (optimise.OPT,
+    noise.WORK), never the library's build."""
+
+    def setUp(self):
+        for module, name, folder in ((optimise, "OPT", "opt"), (noise, "WORK", "margin")):
+            work = mock.patch.object(module, name, damage.scratch(folder))
+            work.start()
+            self.addCleanup(work.stop)
 
     def test_report_after_figures_are_the_librarys(self):
         rows = unmet.md_table((ROOT / "reports" / "optimise.md").read_text(), "| cell | knobs before")

@@ -2,12 +2,10 @@
 narrowest and the widest finger its row takes, a long keeper gate), written from its laygo2
 design, passes Magic and KLayout DRC between taps and in the array."""
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 
 from cavetta import layout, tech
 from cavetta.layout import cell as assemble
 from cavetta.topology import Device
-from cavetta.tools import BUILD
 from cavetta.verify import drc
 from tests import damage
 
@@ -29,8 +27,7 @@ def devices():
 
 def check(device):
     width, sh = assemble.primitive(device)
-    gds = BUILD / "primitives" / f"{device.name}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
+    gds = damage.scratch("primitives") / f"{device.name}.gds"     # its checks write beside it
     assemble.design_to_gds(assemble.design(device.name, sh), device.name, width, gds)
     counts = {f"magic {k}": v for k, v in drc.magic_drc(device.name, gds).items()}
     counts |= {f"klayout {k}": v for k, v in drc.klayout_drc(device.name, gds).items()}
@@ -39,7 +36,7 @@ def check(device):
 
 class Primitives(unittest.TestCase):
     def test_each_template_alone_is_drc_clean(self):
-        with ThreadPoolExecutor(damage.WORKERS) as pool:
+        with damage.Pool() as pool:
             results = {d.name: pool.submit(check, d) for d in devices()}
         for name, future in results.items():
             with self.subTest(device=name):

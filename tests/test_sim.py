@@ -1,17 +1,28 @@
-"""ngspice benches and the Verilog model on the nand2 schematics (python -m unittest)."""
+"""ngspice benches and the Verilog model on the nand2 schematics (python -m unittest). The
+schematics, benches, Verilog runs and FET model files are written in this process's run
+folder (sim's and verilog's build folder there), never the library's build."""
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from cavetta import sim, topology, verilog
-from cavetta.tools import BUILD, CavettaError, write_atomic
+from cavetta.tools import CavettaError, write_atomic
+from tests import damage
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ("dmn_nand2_kj", "dmn_nand2_kc")
 RESULTS = {}
 
 
+def setUpModule():
+    for module in (sim, verilog):
+        work = mock.patch.object(module, "BUILD", damage.scratch("build"))
+        work.start()
+        unittest.addModuleCleanup(work.stop)
+
+
 def schematic(cell):
-    path = BUILD / "cdl" / f"{cell}.cdl"
+    path = damage.scratch("cdl") / f"{cell}.cdl"
     write_atomic(path, topology.cdl(topology.build(cell)))
     return path
 
@@ -61,7 +72,7 @@ class FaultTest(unittest.TestCase):
         self.assertIn("vector 1 ", msg)
 
     def test_broken_netlist_raises(self):
-        bad = BUILD / "tmp" / "dmn_nand2_kj_badmodel.cdl"
+        bad = damage.scratch("faults") / "dmn_nand2_kj_badmodel.cdl"
         write_atomic(bad, topology.cdl(topology.build("dmn_nand2_kj")).replace(
             "sky130_fd_pr__nfet_01v8_lvt W=", "no_such_model W=", 1))
         with self.assertRaises(CavettaError) as cm:

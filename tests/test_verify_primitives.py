@@ -5,11 +5,11 @@ import unittest
 
 import gdstk
 
-from cavetta.tools import BUILD, CavettaError, flow_home
+from cavetta.tools import CavettaError, flow_home
 from cavetta.verify import drc, extract, lvs
+from tests import damage
 
 KIT = "sky130_fd_sc_hs__nand2_1"
-TMP = BUILD / "tmp"
 PAD = ((0.105, 1.18), (0.435, 1.55))  # li1 pad of input B; the output Y li1 is 0.17 to its right
 FAULTS = {"nand2_space": ((0.105, 1.18), (0.50, 1.55)),  # gap to Y 0.105 < li.3 0.17
           "nand2_width": ((0.105, 1.18), (0.205, 1.55))}  # width 0.10 < li.1 0.17
@@ -35,9 +35,9 @@ def write_copy(name, pad=None):
         cell.add(gdstk.rectangle(*pad, layer=67, datatype=20))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)
-    TMP.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(TMP / f"{name}.gds"))
-    return TMP / f"{name}.gds"
+    gds = damage.scratch("verify") / f"{name}.gds"     # its checks write beside it
+    lib.write_gds(str(gds))
+    return gds
 
 
 class VerifyPrimitives(unittest.TestCase):
@@ -82,7 +82,7 @@ class VerifyPrimitives(unittest.TestCase):
             self.assertRegex(text, r"(?m)^C\d+ ")
         self.assertNotEqual(*rc_texts)      # two styles, two sets of parasitics
 
-        schem = TMP / f"{KIT}.cdl"
+        schem = damage.scratch("verify") / f"{KIT}.cdl"
         schem.write_text(lvs_text)
         ok, summary = timed("lvs", lvs.lvs, KIT, paths["lvs"], schem)
         self.assertTrue(ok, summary)

@@ -8,7 +8,6 @@ import subprocess
 import sys
 import tempfile
 import unittest
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from unittest import mock
 
@@ -113,7 +112,18 @@ class LefChecks(unittest.TestCase):
             self.assertTrue(openroad_lef_messages(bad))
 
 
+def char_in_run_folder(test):
+    """The characteriser's run folders (build/char/<cell>/<corner>_<tag>) in this process's
+    run folder for the rest of `test`; it reads the library's build/results."""
+    patch = mock.patch.object(characterise, "BUILD", damage.overlay("build", read=("results",)))
+    patch.start()
+    test.addCleanup(patch.stop)
+
+
 class LibertyChecks(unittest.TestCase):
+    def setUp(self):
+        char_in_run_folder(self)
+
     def test_sta_reads_both_and_reports_every_cell(self):
         rc, out = sta_report(LIBS)
         self.assertEqual(rc, 0, out[-800:])
@@ -128,7 +138,7 @@ class LibertyChecks(unittest.TestCase):
 
         def check(c):
             return liberty.check_arc(text, c, "tt", extract.rc_path(c, "tt"))
-        with ThreadPoolExecutor(damage.WORKERS) as pool:
+        with damage.Pool() as pool:
             problems = [p for ps in pool.map(check, CELLS) for p in ps]
         self.assertEqual(problems, [])
 
@@ -159,6 +169,9 @@ class SettledEnergiesAndLimits(unittest.TestCase):
     unsettled, and a max_capacitance at the table's largest load fails its transition check;
     the same short first window, lengthened in rounds, settles with every Z energy positive."""
     CELL, CORNER = "dmn_nand2_kj", "ss"
+
+    def setUp(self):
+        char_in_run_folder(self)
 
     def characterise(self, tag, **kw):
         slews, loads = characterise.table_indices()
@@ -277,8 +290,8 @@ class Reproducible(unittest.TestCase):
 
     def test_rebuild_is_byte_identical(self):
         cells = damage.cells("rebuild")
-        second = BUILD / "rebuild"
-        with ThreadPoolExecutor(damage.WORKERS) as pool:
+        second = damage.scratch("rebuild")
+        with damage.Pool() as pool:
             list(pool.map(lambda c: rebuild(c, second), cells))
         for c in cells:
             first, again = view_bytes(c, BUILD), view_bytes(c, second)
@@ -288,8 +301,7 @@ class Reproducible(unittest.TestCase):
         """Planted: the same cell written with today's date in its GDS header, as gdstk does
         by default, is not byte-identical."""
         c = CELLS[0]
-        dated = BUILD / "faults" / "dated" / f"{c}.gds"
-        dated.parent.mkdir(parents=True, exist_ok=True)
+        dated = damage.scratch("faults", "dated") / f"{c}.gds"
         gdstk.read_gds(str(BUILD / "gds" / f"{c}.gds")).write_gds(str(dated))
         self.assertNotEqual(dated.read_bytes(), (BUILD / "gds" / f"{c}.gds").read_bytes())
 
