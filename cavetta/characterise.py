@@ -11,6 +11,9 @@ Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
   setup_rising  rise: input rising this long before CLK still gives CLK->Z within +10 %
                 fall: input falling this long before CLK leaves Z below 10 % VDD
   hold_falling  rise: input rising this long after CLK falls leaves Z below 10 % VDD
+                Each is the worst (largest) lead over every sensitising vector of the input
+                and every pair of `constraint_slews` (CLK slew, input slew), at the lightest
+                table load, to CONSTRAINT_RESOLUTION (`constraint_lines`).
   max_capacitance of Z (R18): the largest load, rounded down to the step, at which every
                 Z transition stays within max_transition at every table slew
 
@@ -57,10 +60,20 @@ END_BEFORE = 10e-12      # each window's end is read this long before CLK's next
 
 PUSHOUT = 0.10           # setup: CLK->Z may grow by this fraction
 GLITCH = sim.GLITCH      # hold / fall setup: Z stays below this fraction of VDD
-BISECT_STEPS = 8        # 2 ns / 2^8: 8 ps resolution
-LEAD_RANGE = (-1.0e-9, 1.0e-9)
-CONSTRAINT_LOAD_PF = 0.005
 MAX_STEP = "20p"         # caps the time step in the flat parts; edges are step-controlled
+# Constraint search (R23: the worst case over the table's slews). A constraint is a lead of
+# the input's 50 % point on CLK's (before the rising edge for setup, after the falling one
+# for hold), searched within LEAD_RANGE to CONSTRAINT_RESOLUTION. The slews of the search:
+# the table's first, middle and last index, CLK's and the input's each.
+LEAD_RANGE = (-2.0e-9, 2.0e-9)
+CONSTRAINT_RESOLUTION = 1e-12
+LEAD_PROBE, LEAD_PROBE_GROWTH = 8e-12, 4   # first step from a lead tried, its growth
+# Largest time step of a constraint run. setup_rise's verdict is ill-conditioned where the
+# input's edge is slow (CLK->Z moves little with the lead): at a 1.5 ns input slew its
+# boundary came out 20 ps low with 20 ps steps and the same to 0.1 ps with 10, 5 and 2 ps
+# (dmn_aoi21_kc A1, tt). The glitch kinds' boundaries moved by under 0.3 ps from 20 to 5 ps.
+CONSTRAINT_MAX_STEP = {"setup_rise": "10p", "setup_fall": MAX_STEP, "hold_rise": MAX_STEP}
+CONSTRAINT_AFTER = 1e-9      # a run lasts this long after the input's last possible edge
 
 MAX_TRANSITION = sim.SIGNOFF["library"]["max_transition_ns"] * 1e-9        # R18
 MAX_CAP_STEP_PF = sim.SIGNOFF["library"]["max_capacitance_step_pf"]
@@ -95,17 +108,40 @@ def table_indices():
     return [float(f"{v:.4g}") for v in slews], [float(f"{v:.4g}") for v in loads]
 
 
-def sensitising(cell):
-    """Per input: a vector where that input alone decides f (f=1 with it, 0 without)."""
-    out = {}
+def sensitising_vectors(cell):
+    """Per input: every vector where that input alone decides f (f=1 with it, 0 without)."""
+    out = {pin: [] for pin in cell.inputs}
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
         v = dict(zip(cell.inputs, bits))
         for pin in cell.inputs:
-            if pin in out or not v[pin]:
-                continue
-            if topology.function_value(cell, v) and not topology.function_value(cell, v | {pin: 0}):
-                out[pin] = v
+            if v[pin] and topology.function_value(cell, v) and not topology.function_value(cell, v | {pin: 0}):
+                out[pin].append(v)
     return out
+
+
+def sensitising(cell):
+    """Per input: the first vector where that input alone decides f (the arcs' vector)."""
+    return {pin: vecs[0] for pin, vecs in sensitising_vectors(cell).items() if vecs}
+
+
+def constraint_slews(slews):
+    """The slews of the constraint search: the table's first, middle and last (ns)."""
+    return list(dict.fromkeys([slews[0], slews[len(slews) // 2], slews[-1]]))
+
+
+# The search's order of slew pairs (CLK slew, input slew) per kind, by index into
+# `constraint_slews`: the pair where the constraint was largest on the cells measured first
+# (fewer re-searches). The order sets only the cost, never the value.
+CONSTRAINT_ORDER = {"setup_rise": (0, 2), "setup_fall": (0, 0), "hold_rise": (2, 0)}
+CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise")
+
+
+def constraint_points(kind, vectors, slews):
+    """The (vector, CLK slew, input slew) points of one input's `kind` search, in its order."""
+    ends = constraint_slews(slews)
+    first = CONSTRAINT_ORDER[kind]
+    rest = [ij for ij in itertools.product(range(len(ends)), repeat=2) if ij != first]
+    return [(vec, ends[i], ends[j]) for i, j in [first] + rest for vec in vectors]
 
 
 def z_transition(var, edge, vdd):
@@ -247,7 +283,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
              f".include {bin_models(netlist, lib)}",
              f".include {Path(netlist).resolve()}", f".temp {temp:g}", sim.LIMITS,
              ".param rc=83.3p rin=83.3p cl=5f tin=100n st=8n",
-             f".param t1={T_START} t2={{{T_START}+rc+st}}",
+             f".param t1={T_START}", ".param t2={t1+rc+st}",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0",
              f"Vclk clk 0 PWL(0 0 {{t1}} 0 {{t1+rc}} {vdd} {{t2}} {vdd} {{t2+rc}} 0)"]
     for p in cell.inputs:
@@ -257,7 +293,6 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
     lines += [f"Xdut {' '.join(pins[p] for p in cell.pins)} {cell.name}", "Cload z 0 {cl}", ".control",
               cpu_mark("load"), "set wr_singlescale", "option numdgt=7",
               f"let trtab = vector({len(arcs) * n * m}) * 0"]   # Z transitions of the tables (max_capacitance)
-    t_end = lambda r, st: f"{T_START + 2 * (r + st):.4g}"
     tab = lambda a, i, j: (a * n + i) * m + j
 
     def setup(vector, ramp=None, rising=1, tin=100e-9):
@@ -336,47 +371,156 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                           f"let trtab[{tab(a, i, j)}] = tr",
                           f"echo INARC {p} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
     lines.append(cpu_mark("input_arcs"))
-    # constraints by bisection on the lead of the input edge before the CLK edge
-    r_mid = slews[len(slews) // 2] * 1e-9 / SLEW_SPAN
-    st = window(r_mid, CONSTRAINT_LOAD_PF) + -LEAD_RANGE[0]
-    base = [f"alterparam rc={r_mid:.5g}", f"alterparam rin={r_mid:.5g}",
-            f"alterparam cl={CONSTRAINT_LOAD_PF * 1e-12:.5g}", f"alterparam st={st:.5g}"]
-    t_clk50 = T_START + r_mid / 2
-    t_fall50 = T_START + r_mid + st + r_mid / 2
-    stop = t_end(r_mid, st)
-    nominal = []   # the vectors whose nominal CLK->Z is made: input k's is $dnom<k>
-    for p, vec in sens.items() if constraints else ():
-        # nominal CLK->Z with the input long settled: the same run for inputs of one vector
-        if vec not in nominal:
-            nominal.append(vec)
-            lines += setup(vec) + base + run_tran(stop) + [
-                "let d = 1", f"meas tran d when v(z)={half:g} rise=1", f"let dnom = d - {t_clk50:.6g}",
-                f"set dnom{len(nominal) - 1} = \"$&dnom\"", "destroy all"]
-        dnom = f"$dnom{nominal.index(vec)}"
-        kinds = (("setup_rise", 1, t_clk50, f"meas tran d when v(z)={half:g} rise=1",
-                  f"d - {t_clk50:.6g} < {1 + PUSHOUT} * {dnom}"),
-                 ("setup_fall", 0, t_clk50, f"meas tran d max v(z) from={T_START:.5g} to={t_clk50 + st / 2:.5g}",
-                  f"d < {GLITCH * vdd:g}"),
-                 ("hold_rise", 1, t_fall50, f"meas tran d max v(z) from={t_fall50 - st / 2:.5g} to={stop}",
-                  f"d < {GLITCH * vdd:g}"))
-        for name, rising, edge, meas, ok in kinds:
-            sign = "-" if name.startswith("setup") else "+"
-            # lead > 0: input 50 % point before the edge (setup); after the edge (hold)
-            lines += [f"set lo = {LEAD_RANGE[0]:g}", f"set hi = {LEAD_RANGE[1]:g}"]
-            for _ in range(BISECT_STEPS):
-                lines += ["let mid = ($lo + $hi) / 2",
-                          f"let tin = {edge:.6g} {sign} mid - {r_mid / 2:.6g}",
-                          "alterparam tin = $&tin"]
-                lines += [l for l in setup(vec, p, rising, 0) if not l.startswith("alterparam tin")]
-                lines += base + run_tran(stop) + ["let d = 1", meas,
-                                                  f"if {ok}", "set hi = \"$&mid\"", "else",
-                                                  "set lo = \"$&mid\"", "end", "destroy all"]
-            lines.append(f"echo CONSTR {p} {name} $hi")
+    # constraints: per input and kind, the worst lead over its points (`constraint_lines`)
+    if constraints:
+        lines += constraint_lines(vdd, sensitising_vectors(cell), slews, loads[0], setup)
     lines.append(cpu_mark("constraints"))
     if limits:
         lines += max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, max_capacitance_pf)
     lines += [cpu_mark("max_capacitance"), "echo CHAR_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def constraint_lines(vdd, vectors, slews, load_pf, setup):
+    """The constraint search of every input and kind (CONSTRAINT_KINDS), at `load_pf`. Each
+    point (`constraint_points`) is first tried at the largest lead found so far, m (at first
+    LEAD_RANGE's low end); where that fails, leads above m are probed (LEAD_PROBE, growing
+    by LEAD_PROBE_GROWTH, up to LEAD_RANGE's high end) until one passes, then bisected to
+    CONSTRAINT_RESOLUTION, and m becomes the lead that passed. An input's first point after
+    the first input's starts at the previous input's first answer instead, probing down
+    from it while it passes (to LEAD_RANGE's low end) or up while it fails. Each point echoes
+    `CONSTR <pin> <kind> <point> <at_most|found|undecided> <lead>`: at_most, its
+    constraint is at most m; found, its constraint (the least passing lead, to the
+    resolution) raised m; undecided, no lead in LEAD_RANGE passed."""
+    half, lo_end, hi_end = vdd / 2, LEAD_RANGE[0], LEAD_RANGE[1]
+    lines = ["let m = 0", "let lo = 0", "let hi = 0", "let lead = 0", "let step = 0", "let ok = 0",
+             "let found = 0", "let ended = 0"]
+    timing = {}
+
+    def point_timing(r_clk, r_in):
+        """CLK rises at t1 so that the earliest setup edge starts at T_START, stays high st
+        (every hold edge starts after CLK has risen and every setup edge's effect is seen),
+        the 50 % points of CLK's edges, and the stop of setup and hold runs."""
+        t1 = T_START + hi_end + r_in / 2
+        st = max(-lo_end, hi_end) + r_in / 2 + CONSTRAINT_AFTER
+        rise50, fall50 = t1 + r_clk / 2, t1 + r_clk + st + r_clk / 2
+        return t1, st, rise50, fall50, t1 + r_clk + st, fall50 + hi_end + r_in / 2 + CONSTRAINT_AFTER
+
+    def base(r_clk, r_in):
+        t1, st = point_timing(r_clk, r_in)[:2]
+        return [f"alterparam rc={r_clk:.6g}", f"alterparam rin={r_in:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
+                f"alterparam t1={t1:.6g}", f"alterparam st={st:.6g}"]
+
+    # nominal CLK->Z of each vector at each CLK slew, the input settled (setup_rise's reference)
+    for vec in dict.fromkeys(tuple(sorted(v.items())) for vs in vectors.values() for v in vs):
+        for cs in constraint_slews(slews):
+            key = (vec, cs)
+            r_clk = cs * 1e-9 / SLEW_SPAN
+            _, _, rise50, _, stop_setup, _ = point_timing(r_clk, 0.0)
+            timing[key] = f"dnom{len(timing)}"
+            lines += setup(dict(vec)) + base(r_clk, 0.0) + [
+                "reset", f"tran 5p {stop_setup:.6g} 0 {CONSTRAINT_MAX_STEP['setup_rise']}", "let d = 1",
+                f"meas tran d when v(z)={half:g} rise=1", f"let dn = d - {rise50:.6g}",
+                f"set {timing[key]} = \"$&dn\"", f"echo CONSTR_NOMINAL {timing[key]} $&dn", "destroy all"]
+
+    def bisect(trial):   # lo fails, hi passes: halve until within the resolution
+        return [f"while hi - lo gt {CONSTRAINT_RESOLUTION:g}", "let lead = (lo + hi) / 2"] + trial(
+            ["let hi = lead"], ["let lo = lead"]) + ["end"]
+
+    def search_up(trial, tag):   # `lead` (= hi) failed: probe above it, bisect, raise m
+        return [f"let step = {LEAD_PROBE:g}", "let ended = 0", "while (found eq 0) and (ended eq 0)",
+                "let lo = hi", "let lead = lo + step", f"if lead ge {hi_end:g}", f"let lead = {hi_end:g}",
+                "let ended = 1", "end", "let hi = lead"] + trial(["let found = 1"]) + [
+                f"let step = step * {LEAD_PROBE_GROWTH:g}", "end",
+                "if found"] + bisect(trial) + ["let m = hi", f"{tag} found $&m", "else", f"{tag} undecided $&hi", "end"]
+
+    def search_down(trial, tag):   # `lead` (= hi) passed: probe below it, bisect, set m
+        return [f"let step = {LEAD_PROBE:g}", "let ended = 0", "while (found eq 1) and (ended eq 0)",
+                "let lead = hi - step", f"if lead le {lo_end:g}", f"let lead = {lo_end:g}", "let ended = 1",
+                "end"] + trial(["let hi = lead"], ["let lo = lead", "let found = 0"]) + [
+                f"let step = step * {LEAD_PROBE_GROWTH:g}", "end",
+                "if found", "let m = hi", f"{tag} at_most $&m", "else"] + bisect(trial) + [
+                "let m = hi", f"{tag} found $&m", "end"]
+
+    lines += [f"let guess_{kind} = 0" for kind in CONSTRAINT_KINDS]
+    for n_pin, (p, vecs) in enumerate(vectors.items()):
+        for kind in CONSTRAINT_KINDS:
+            rising = kind != "setup_fall"
+            lines += [f"let m = {lo_end:g}"]
+            for k, (vec, cs, ds) in enumerate(constraint_points(kind, vecs, slews)):
+                r_clk, r_in = cs * 1e-9 / SLEW_SPAN, ds * 1e-9 / SLEW_SPAN
+                _, _, rise50, fall50, stop_setup, stop_hold = point_timing(r_clk, r_in)
+                if kind == "hold_rise":
+                    tin, stop = f"{fall50 - r_in / 2:.6g} + lead", stop_hold
+                    meas = [f"meas tran d max v(z) from={rise50:.6g} to={stop:.6g}", f"let ok = d lt {GLITCH * vdd:g}"]
+                elif kind == "setup_fall":
+                    tin, stop = f"{rise50 - r_in / 2:.6g} - lead", stop_setup
+                    meas = [f"meas tran d max v(z) from={T_START:.6g} to={stop:.6g}", f"let ok = d lt {GLITCH * vdd:g}"]
+                else:
+                    dnom = timing[tuple(sorted(vec.items())), cs]
+                    tin, stop = f"{rise50 - r_in / 2:.6g} - lead", stop_setup
+                    meas = [f"meas tran d when v(z)={half:g} rise=1",
+                            f"let ok = (d - {rise50:.6g}) lt {1 + PUSHOUT:g} * ${dnom}"]
+                run = ([f"let tin = {tin}", "alterparam tin = $&tin"]
+                       + [l for l in setup(vec, p, rising, 0) if not l.startswith("alterparam tin")]
+                       + base(r_clk, r_in)
+                       + ["reset", f"tran 5p {stop:.6g} 0 {CONSTRAINT_MAX_STEP[kind]}", "let d = 1"] + meas)
+
+                def trial(on_pass, on_fail=(), run=run):   # one run at `lead`, then its verdict's branch
+                    return run + ["if ok", *on_pass] + (["else", *on_fail] if on_fail else []) + ["end", "destroy all"]
+
+                tag = f"echo CONSTR {p} {kind} {k}"
+                if k == 0 and n_pin > 0:
+                    # the first point from the previous input's first point: probe down or up
+                    lines += [f"let lead = guess_{kind}", "let found = 0"] + trial(["let found = 1"]) + [
+                        "let hi = lead", "if found"] + search_down(trial, tag) + ["else"] + search_up(trial, tag) + [
+                        "end"]
+                else:
+                    # at m, the largest lead so far (at first LEAD_RANGE's low end): passes, or probe up
+                    lines += ["let lead = m", "let found = 0"] + trial(["let found = 1"]) + [
+                        "let hi = lead", "if found", f"{tag} at_most $&m", "else"] + search_up(trial, tag) + ["end"]
+                if k == 0:
+                    lines.append(f"let guess_{kind} = m")
+    return lines + [f"alterparam t1={T_START}"]   # the other parts' CLK
+
+
+def parse_constraints(text, cell_inputs, vectors, slews):
+    """{pin: {kind: lead (s), kind_at: the point that set it}} from the CONSTR lines: each
+    kind's constraint is the greatest lead over its points; every point must have answered
+    (at_most no more than that, or found), none undecided."""
+    got, nominal = {}, {}
+    for line in text.splitlines():
+        f = line.split()
+        if f and f[0] == "CONSTR_NOMINAL":
+            nominal[f[1]] = float(f[2])
+        if f and f[0] == "CONSTR":
+            got.setdefault((f[1], f[2]), {})[int(f[3])] = (f[4], float(f[5]))
+    n_nominal = len(set(tuple(sorted(v.items())) for vs in vectors.values() for v in vs)) * len(constraint_slews(slews))
+    evaluate = max(-LEAD_RANGE[0], LEAD_RANGE[1]) + CONSTRAINT_AFTER   # the nominal run's (`point_timing`)
+    if len(nominal) != n_nominal or not all(0 < d < evaluate for d in nominal.values()):
+        raise ValueError(f"setup's nominal CLK->Z: {len(nominal)} of {n_nominal} runs gave a delay within the "
+                         f"evaluate phase ({sorted(nominal.values())[:3]} s ...)")
+    out = {}
+    for p in cell_inputs:
+        for kind in CONSTRAINT_KINDS:
+            points = constraint_points(kind, vectors[p], slews)
+            answers = got.get((p, kind), {})
+            where = lambda k: (f"{p} {kind} at {points[k][0]}, CLK slew {points[k][1]} ns, "
+                               f"input slew {points[k][2]} ns")
+            missing = [k for k in range(len(points)) if k not in answers]
+            if missing:
+                raise ValueError(f"{len(missing)} of {len(points)} constraint points did not answer: {where(missing[0])}")
+            undecided = [k for k, (how, _) in answers.items() if how == "undecided"]
+            if undecided:
+                raise ValueError(f"no lead within {LEAD_RANGE[0] * 1e9:g}..{LEAD_RANGE[1] * 1e9:g} ns passes: "
+                                 f"{where(undecided[0])}")
+            if any(how not in ("at_most", "found") for how, _ in answers.values()):
+                raise ValueError(f"unreadable constraint answer for {p} {kind}")
+            worst = max(answers, key=lambda k: answers[k][1])
+            vec, cs, ds = points[worst]
+            out.setdefault(p, {})[kind] = answers[worst][1]
+            out[p][f"{kind}_at"] = {"vector": vec, "clk_slew_ns": cs, "input_slew_ns": ds}
+    return out
 
 
 def max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, given_pf):
@@ -498,8 +642,9 @@ def parse_max_capacitance(text, arcs, slews, loads):
     return round(round(cmax / MAX_CAP_STEP_PF) * MAX_CAP_STEP_PF, 6), max(tr.values()) * 1e9
 
 
-def parse(text, slews, loads, inputs, vdd, arcs=None):
-    """arcs: Z's arcs when the session found max_capacitance (`z_arcs`), else None."""
+def parse(text, slews, loads, inputs, vdd, arcs=None, vectors=None):
+    """arcs: Z's arcs when the session found max_capacitance (`z_arcs`), else None;
+    vectors: the sensitising vectors when it searched the constraints, else None."""
     n, m = len(slews), len(loads)
     arrays = {k: np.zeros((n, m)) for k in ("clk_rise", "clk_fall", "clk_rise_tr", "clk_fall_tr",
                                             "e_rise", "e_fall")}
@@ -520,7 +665,7 @@ def parse(text, slews, loads, inputs, vdd, arcs=None):
         arrays["e_fall"][i, j] = qf * vdd
     clkpin = {int(i): settled_or_raise(f, f"CLK quiet cycle at slew {slews[int(i)]} ns", vdd)
               for (i,), f in clkpins.items()}
-    constr = {}
+    constr = parse_constraints(text, inputs, vectors, slews) if vectors is not None else {}
     for line in text.splitlines():
         f = line.split()
         if f and f[0] == "INARC":
@@ -531,8 +676,6 @@ def parse(text, slews, loads, inputs, vdd, arcs=None):
             ins[p]["delay"][i, j], ins[p]["tr"][i, j] = d - t50, tr
             if j == 0:
                 ins[p]["q"].append(q)
-        elif f and f[0] == "CONSTR":
-            constr.setdefault(f[1], {})[f[2]] = float(f[3])
     ns, pj = 1e9, 1e12
     q0 = clkpin[0]
     out = {
@@ -545,7 +688,7 @@ def parse(text, slews, loads, inputs, vdd, arcs=None):
         "clk_quiet_fall_pj": [clkpin[i][1] * vdd * pj for i in range(n)],   # CV^2 is switching power
         "clk_cap_pf": q0[2] / vdd * pj, "leakage_nw": q0[3] * vdd * 1e9,
         "inputs": {p: {"delay_ns": (v["delay"] * ns).tolist(), "tr_ns": (v["tr"] * ns).tolist(),
-                       "cap_pf": v["q"][0] / vdd * pj, **{k: t * ns for k, t in constr.get(p, {}).items()}}
+                       "cap_pf": v["q"][0] / vdd * pj, **{k: t * ns if k in CONSTRAINT_KINDS else t for k, t in constr.get(p, {}).items()}}
                    for p, v in ins.items()},
     }
     if arcs is not None:
@@ -614,7 +757,7 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
         raise CavettaError(cell_name, "characterise", "ngspice",
                            f"{corner}: " + " | ".join(log.strip().splitlines()[-4:]))
     try:
-        data = parse(log, slews, loads, cell.inputs, vdd, z_arcs(sens))
+        data = parse(log, slews, loads, cell.inputs, vdd, z_arcs(sens), sensitising_vectors(cell))
         data["cpu_s"] = parse_cpu(log)
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}")

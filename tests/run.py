@@ -46,9 +46,9 @@ SPLIT = {
 }
 # Jobs started first, the longest expected first: a serial chain (the fingered cells' layout,
 # about 800 s of routing; a rebuild's layout and characterisation), then the most CPU
-# seconds (test_independent's 48 benches, about 2900 s); the others follow in the order of
-# discovery.
-FIRST = ["test_layout.fingered", "test_independent", "test_views.rebuild", "test_cells.faults", "test_primitives",
+# seconds (test_independent's 48 benches, about 2900 s; test_constraints' 8 benches and
+# planted copies); the others follow in the order of discovery.
+FIRST = ["test_layout.fingered", "test_independent", "test_constraints", "test_views.rebuild", "test_cells.faults", "test_primitives",
          "test_margin", "test_optimise", "test_verify_primitives", "test_cells", "test_views.char", "test_views.resim"]
 
 

@@ -37,3 +37,9 @@ capacitance_doubled: {check: single_caps, cells: *all}
 # reports/parasitics.md (tests/test_cells.py ParasiticsReport): the cell's Z 1.1 % heavier
 # (0.9 % passes), its X-Z doubled, its kit cell's coupling doubled, against C-only extractions
 parasitics_report: {check: parasitics_report, cells: *all}
+# Liberty constraints (tests/test_constraints.py, R23): every input, kind, deciding vector and
+# slew pair against tests/constraint_bench.py at both corners, one cell of each function
+# family (nand, nor, aoi, oai), both keepers; planted on copies at tt: one input's constraint
+# 3 ps low, 12 ps high (7 ps passes), the setup edges exchanged
+constraint_bench:   {check: constraints, cells: [dmn_nand2_kj, dmn_nor3_kj, dmn_aoi21_kc, dmn_oai22_kc]}
+constraint_planted: {check: constraints, cells: [dmn_nand2_kj, dmn_aoi21_kc]}

@@ -313,12 +313,39 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   by the function sim), fall on precharge. `Z = CLK & f`, positive unate.
 - **input->Z**: CLK high, the input alone completes f (a sensitising vector) and rises
   0.5 ns after CLK; rise only (an input cannot lower Z while CLK is high).
-- **setup_rising**, at the middle slew and 5 fF, by bisection (10 steps) on the input edge's
-  lead before CLK's 50 % point: *rise* constraint = the least lead at which CLK->Z is within
-  +10 % of its value with the input settled; *fall* constraint = the least lead of a falling
-  input that keeps Z below 10 % VDD.
-- **hold_falling**: rise constraint = the earliest time after CLK falls (negative: before)
-  at which an input may rise without lifting Z above 10 % VDD.
+- **Constraints** (R23: the worst case over the table's slews), one scalar each, as a timer
+  applies it at every slew. A lead is the input's 50 % point before CLK's rising 50 % point
+  (setup) or after CLK's falling 50 % point (hold, negative: before). Each constraint is the
+  largest least-safe lead over every sensitising vector of the input (every vector where it
+  alone decides f) and the 9 pairs of the table's first, middle and last slew (0.01, 0.1225,
+  1.5 ns), CLK's and the input's, at the table's lightest load (0 pF: a lighter Z rises
+  further, 2 ps on dmn_aoi21_kc A1's hold against 5 fF), to 1 ps:
+  - **setup_rising** *rise*: the least lead of a rising input at which CLK->Z is within +10 %
+    of its value with the input settled; *fall*: the least lead of a falling input that
+    keeps Z at or below 10 % VDD.
+  - **hold_falling** *rise*: the least lead after CLK falls at which a rising input leaves Z
+    at or below 10 % VDD.
+
+  The search (`characterise.constraint_lines`, in the same ngspice session): each point is
+  tried first at the largest lead found so far and passes at once where it can; where it
+  fails, leads above are probed (8 ps, growing 4 x per probe, up to 2 ns) and the bracket is
+  bisected to 1 ps. A point with no passing lead within -2..2 ns, or one that does not
+  answer, fails characterisation. setup_rise runs take 10 ps time steps (at a 1.5 ns input
+  slew the CLK->Z pushout changes little with the lead, and 20 ps steps put its boundary
+  20 ps low; 10, 5 and 2 ps agree to 0.1 ps), the others 20 ps (under 0.3 ps from 5 ps).
+  Where the worst case lies (`build/char/<cell>.json`, `<kind>_at`): setup rise at the fast
+  CLK and slow input (a 1.5 ns input must be nearly up when CLK rises: 0.52-0.92 ns on every
+  input), setup fall and hold at the fast input slew, with the fast or the slow CLK. The
+  scalar is pessimistic at other slews: at the middle slews dmn_aoi21_kc A1's setup rise is
+  about -0.01 ns against its 0.81 ns, which the block's timer charges to every path ending at
+  a domino input (worst setup slack 0.075 ns, was 0.916 with the middle-slew value); a table
+  indexed by both slews, as the kit's flops have, would not; it is not built.
+  `tests/test_constraints.py` compares every constraint of four cells (faults.yaml's
+  `constraint_bench`) at both corners with `tests/constraint_bench.py`, a bench written apart
+  (its own stimulus and verdicts, vectors from the Liberty's function, 11 slew pairs of the
+  Liberty's index including two between the searched ones, the lightest load): each must be
+  safe at every point and unsafe at one point 10 ps lower (R23's tolerance); the other 20
+  cells' constraints are not compared. It also runs `../shared/cases/c-liberty-hold`.
 - **power**: Z internal energy per transition (VPWR charge x VDD, less C_load VDD^2 on the
   rise, which STA counts as switching power); CLK pin internal energy in a quiet cycle
   (f=0); pin capacitances from the pin's charge over its edge; leakage with CLK low.
@@ -333,7 +360,7 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
 - **limits** (R18, `data/signoff.yaml`): max_transition 1.5 ns on every pin and as the
   default; Z's max_capacitance is the largest load, rounded down to 0.001 pF, at which every
   Z transition (CLK->Z rise and fall, each input->Z rise) stays within it at every table
-  slew: bracketed by the table, bisected (10 rounds) on the worst arc and slew there, then
+  slew: bracketed by the table, bisected (12 rounds) on the worst arc and slew there, then
   every arc and slew checked at the value, in the same session (an arc still over it is
   bisected in turn). The tables span the hs nand2_8's range (to 0.737 pF), beyond the
   max_capacitance of every cell.
@@ -400,8 +427,9 @@ and CLK capacitance, quiet-cycle clock energy and area from `compare.py` (our tt
 kit's at 0.1 ns, 5 fF); noise widths from `reports/margins.json` (tt, ss); the grid table of
 `reports/optimise.md`; CI minutes from the committed record `reports/ci_runs.json` (the newest
 run on each core count), never from `build/ci`, so the list is the same whatever run writes
-it. The Liberty check against an independent simulation (R23) covers only Z's internal power and max_capacitance so far
-(`tests/independent.py`), so its row stays "not yet measured"; the abutted block has no
+it. The Liberty check against an independent simulation (R23) covers only Z's internal power and max_capacitance
+(`tests/independent.py`, every cell) and the input constraints (`tests/constraint_bench.py`, four
+cells) so far, so its row stays "not yet measured"; the abutted block has no
 measurement yet. `make release` refuses, printing the list, while it holds
 a row (`UNMET=FILE` checks another copy).
 
