@@ -319,7 +319,7 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   largest least-safe lead over every sensitising vector of the input (every vector where it
   alone decides f) and the 9 pairs of the table's first, middle and last slew (0.01, 0.1225,
   1.5 ns), CLK's and the input's, at the table's lightest load (0 pF: a lighter Z rises
-  further, 2 ps on dmn_aoi21_kc A1's hold against 5 fF), to 1 ps:
+  further), to 1 ps:
   - **setup_rising** *rise*: the least lead of a rising input at which CLK->Z is within +10 %
     of its value with the input settled; *fall*: the least lead of a falling input that
     keeps Z at or below 10 % VDD.
@@ -330,16 +330,20 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   tried first at the largest lead found so far and passes at once where it can; where it
   fails, leads above are probed (8 ps, growing 4 x per probe, up to 2 ns) and the bracket is
   bisected to 1 ps. A point with no passing lead within -2..2 ns, or one that does not
-  answer, fails characterisation. setup_rise runs take 10 ps time steps (at a 1.5 ns input
-  slew the CLK->Z pushout changes little with the lead, and 20 ps steps put its boundary
-  20 ps low; 10, 5 and 2 ps agree to 0.1 ps), the others 20 ps (under 0.3 ps from 5 ps).
-  Where the worst case lies (`build/char/<cell>.json`, `<kind>_at`): setup rise at the fast
-  CLK and slow input (a 1.5 ns input must be nearly up when CLK rises: 0.52-0.92 ns on every
-  input), setup fall and hold at the fast input slew, with the fast or the slow CLK. The
-  scalar is pessimistic at other slews: at the middle slews dmn_aoi21_kc A1's setup rise is
-  about -0.01 ns against its 0.81 ns, which the block's timer charges to every path ending at
-  a domino input (worst setup slack 0.075 ns, was 0.916 with the middle-slew value); a table
-  indexed by both slews, as the kit's flops have, would not; it is not built.
+  answer, fails characterisation. setup_rise runs take 10 ps time steps, the others 20 ps:
+  at a 1.5 ns input slew the CLK->Z pushout changes little with the lead, and a bisection of
+  dmn_aoi21_kc A1's setup rise boundary (tt, 0 pF, CLK 0.01 ns) put it 20 ps low with 20 ps
+  steps, while 10, 5 and 2 ps agreed to 0.1 ps; the glitch kinds' boundaries moved by under
+  0.3 ps from 20 to 5 ps (a bench outside the repository, run once on the netlists of
+  0564cd9; it is not kept). Where the worst case lies (`build/char/<cell>.json`,
+  `<kind>_at`, `make library` of 5e427e3): setup rise at the fast CLK and the slow input (a
+  1.5 ns input must be nearly up when CLK rises: 0.52-0.92 ns over every input of both
+  corners), setup fall and hold at the fast input slew, with the fast or the slow CLK. The
+  scalar is pessimistic at other slews (the same bench: dmn_aoi21_kc A1's setup rise at the
+  middle slews is -0.012 ns, against its 0.81 ns), and the block's timer charges it to every
+  path ending at a domino input: worst setup slack 0.075 ns (`make block` of 5e427e3), 0.916
+  with the earlier middle-slew values. A table indexed by both slews, as the kit's flops
+  have, would not charge it; it is not built.
   `tests/test_constraints.py` compares every constraint of four cells (faults.yaml's
   `constraint_bench`) at both corners with `tests/constraint_bench.py`, a bench written apart
   (its own stimulus and verdicts, vectors from the Liberty's function, 11 slew pairs of the
