@@ -129,17 +129,17 @@ def constraint_slews(slews):
     return list(dict.fromkeys([slews[0], slews[len(slews) // 2], slews[-1]]))
 
 
-# The search's order of slew pairs (CLK slew, input slew) per kind, by index into
-# `constraint_slews`: the pair where the constraint was largest on the cells measured first
-# (fewer re-searches). The order sets only the cost, never the value.
-CONSTRAINT_ORDER = {"setup_rise": (0, 2), "setup_fall": (0, 0), "hold_rise": (2, 0)}
+# The search's first slew pair (CLK slew, input slew) per kind, by index into
+# `constraint_slews` (-1: the last): the pair where the constraint was largest on the cells
+# measured first (fewer re-searches). The order sets only the cost, never the value.
+CONSTRAINT_ORDER = {"setup_rise": (0, -1), "setup_fall": (0, 0), "hold_rise": (-1, 0)}
 CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise")
 
 
 def constraint_points(kind, vectors, slews):
     """The (vector, CLK slew, input slew) points of one input's `kind` search, in its order."""
     ends = constraint_slews(slews)
-    first = CONSTRAINT_ORDER[kind]
+    first = tuple(i % len(ends) for i in CONSTRAINT_ORDER[kind])
     rest = [ij for ij in itertools.product(range(len(ends)), repeat=2) if ij != first]
     return [(vec, ends[i], ends[j]) for i, j in [first] + rest for vec in vectors]
 
@@ -706,7 +706,7 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
     wd = BUILD / "char" / cell_name / f"{corner}_{tag}"
     wd.mkdir(parents=True, exist_ok=True)
     write_atomic(wd / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
-                                      dict.fromkeys(cell.inputs, 0), {}, limits=False))
+                                      dict.fromkeys(cell.inputs, 0), {}, limits=False, constraints=False))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "resim", "ngspice", cwd=wd, check=False)
     try:
         d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], [], vdd)

@@ -103,11 +103,16 @@ class CharacteriserReading(unittest.TestCase):
             self.parse(self.answers({}), nominal=False)
 
     def test_search_order_changes_no_point(self):
-        """Every vector and slew pair is searched once, whatever the order."""
-        for k in characterise.CONSTRAINT_KINDS:
-            points = characterise.constraint_points(k, self.vectors["A"], self.slews)
-            ends = characterise.constraint_slews(self.slews)
-            self.assertEqual(sorted((cs, ds) for _, cs, ds in points), sorted((a, b) for a in ends for b in ends))
+        """Every vector and slew pair is searched once, whatever the order, also on tables of
+        one and two slews (a re-simulation's, the corner points')."""
+        for slews in (self.slews, [self.slews[0], self.slews[-1]], [self.slews[3]]):
+            ends = characterise.constraint_slews(slews)
+            self.assertEqual(len(ends), min(len(slews), 3))
+            for k in characterise.CONSTRAINT_KINDS:
+                with self.subTest(slews=len(slews), kind=k):
+                    points = characterise.constraint_points(k, self.vectors["A"], slews)
+                    self.assertEqual(sorted((cs, ds) for _, cs, ds in points),
+                                     sorted((a, b) for a in ends for b in ends))
 
 
 class AgainstIndependentBench(unittest.TestCase):
