@@ -453,102 +453,103 @@ the wall time of its library, block and tests stages).
 | f26adfd | 8 | 2026-12-18 | measured | 10.8 | 6.7 | 14.3 | 31.7 | 30 | 10,450 |
 | f26adfd | 2 | 2026-12-18 | measured | 33.1 | 9.5 | 43.8 | 86.4 | 60 | 9,901 |
 | 9bd7e5c | 2 | 2026-12-18 | measured | 26.4 | 8.4 | 27.6 | 62.3 | 60 | 7,156 |
+| 5f72871 | 8 | 2026-12-18 | measured | 9.0 | 5.6 | 8.0 | 22.6 | 30 | 8,325 |
 
 - 3a0456d, 8 cores: wall seconds by stage as measured on this commit on 8 cores; CPU and the
   run's date not stated.
 - 3a0456d, 2 cores: wall seconds by stage as measured on this commit on 2 cores (taskset -c
   0,1); the whole run 65.9 min wall and 7,225 s CPU, its CPU by stage and its date not stated.
 
-CPU by stage of the newest measured run (9bd7e5c, 2 cores, 2026-12-18; 24 cells, corners tt,
+CPU by stage of the newest measured run (5f72871, 8 cores, 2026-12-18; 24 cells, corners tt,
 ss): the library's stages summed over its cells (the reports, views and comparison after them
 not counted), the block's flow and sign-off, the tests by module.
 
 | stage | CPU s | share of the run's CPU |
 |---|---|---|
-| library: layout | 171 | 2.4 % |
+| library: layout | 215 | 2.6 % |
 | library: rails | 0 | 0.0 % |
-| library: drc_magic | 40 | 0.6 % |
-| library: drc_klayout | 166 | 2.3 % |
-| library: extract | 17 | 0.2 % |
-| library: lvs | 0 | 0.0 % |
-| library: sim | 40 | 0.6 % |
-| library: noise | 106 | 1.5 % |
-| library: characterisation tt | 1,225 | 17.1 % |
-| library: characterisation ss | 1,239 | 17.3 % |
-| library | 3,004 | 42.0 % |
-| block | 864 | 12.1 % |
-| tests: test_block | 14 | 0.2 % |
+| library: drc_magic | 50 | 0.6 % |
+| library: drc_klayout | 198 | 2.4 % |
+| library: extract | 21 | 0.3 % |
+| library: lvs | 1 | 0.0 % |
+| library: sim | 47 | 0.6 % |
+| library: noise | 139 | 1.7 % |
+| library: characterisation tt | 1,644 | 19.7 % |
+| library: characterisation ss | 1,650 | 19.8 % |
+| library | 3,964 | 47.6 % |
+| block | 879 | 10.6 % |
+| tests: test_block | 12 | 0.1 % |
 | tests: test_budget | 2 | 0.0 % |
-| tests: test_cells | 431 | 6.0 % |
-| tests: test_constraints | 342 | 4.8 % |
-| tests: test_errors | 5 | 0.1 % |
-| tests: test_independent | 1,599 | 22.3 % |
-| tests: test_layout | 121 | 1.7 % |
-| tests: test_layout_digest | 0 | 0.0 % |
-| tests: test_margin | 107 | 1.5 % |
-| tests: test_optimise | 78 | 1.1 % |
-| tests: test_primitives | 177 | 2.5 % |
-| tests: test_reproducible | 4 | 0.1 % |
+| tests: test_cells | 415 | 5.0 % |
+| tests: test_constraints | 390 | 4.7 % |
+| tests: test_errors | 8 | 0.1 % |
+| tests: test_independent | 1,674 | 20.1 % |
+| tests: test_layout | 135 | 1.6 % |
+| tests: test_layout_digest | 1 | 0.0 % |
+| tests: test_margin | 109 | 1.3 % |
+| tests: test_optimise | 86 | 1.0 % |
+| tests: test_primitives | 193 | 2.3 % |
+| tests: test_reproducible | 4 | 0.0 % |
 | tests: test_route_memo | 2 | 0.0 % |
-| tests: test_run | 4 | 0.1 % |
+| tests: test_run | 4 | 0.0 % |
 | tests: test_signoff | 1 | 0.0 % |
 | tests: test_sim | 2 | 0.0 % |
-| tests: test_unmet | 2 | 0.0 % |
-| tests: test_verify_primitives | 33 | 0.5 % |
-| tests: test_views | 364 | 5.1 % |
-| tests | 3,288 | 46.0 % |
-| run | 7,156 | 100.0 % |
+| tests: test_unmet | 3 | 0.0 % |
+| tests: test_verify_primitives | 36 | 0.4 % |
+| tests: test_views | 406 | 4.9 % |
+| tests | 3,482 | 41.8 % |
+| run | 8,325 | 100.0 % |
 
 CPU seconds per cell: layout, the rest of its flow (rails to noise), characterisation (every
 corner).
 
 | cell | layout | rest of the flow | characterisation | total |
 |---|---|---|---|---|
-| dmn_aoi211_kc | 12 | 18 | 141 | 171 |
-| dmn_aoi211_kj | 11 | 14 | 121 | 147 |
-| dmn_aoi21_kc | 5 | 16 | 96 | 117 |
-| dmn_aoi21_kj | 2 | 14 | 77 | 94 |
-| dmn_aoi22_kc | 5 | 17 | 172 | 194 |
-| dmn_aoi22_kj | 2 | 15 | 132 | 149 |
-| dmn_nand2_kc | 1 | 14 | 68 | 83 |
-| dmn_nand2_kj | 1 | 14 | 49 | 64 |
-| dmn_nand3_kc | 3 | 16 | 103 | 122 |
-| dmn_nand3_kj | 1 | 15 | 67 | 83 |
-| dmn_nand4_kc | 3 | 19 | 141 | 162 |
-| dmn_nand4_kj | 1 | 17 | 90 | 107 |
-| dmn_nor2_kc | 1 | 13 | 50 | 64 |
-| dmn_nor2_kj | 2 | 14 | 47 | 63 |
-| dmn_nor3_kc | 6 | 16 | 80 | 102 |
-| dmn_nor3_kj | 6 | 14 | 65 | 85 |
-| dmn_nor4_kc | 7 | 16 | 91 | 113 |
-| dmn_nor4_kj | 9 | 14 | 63 | 86 |
-| dmn_oai211_kc | 8 | 19 | 186 | 213 |
-| dmn_oai211_kj | 1 | 14 | 115 | 130 |
-| dmn_oai21_kc | 3 | 17 | 126 | 146 |
-| dmn_oai21_kj | 5 | 12 | 56 | 73 |
-| dmn_oai22_kc | 68 | 17 | 181 | 267 |
-| dmn_oai22_kj | 7 | 14 | 147 | 169 |
+| dmn_aoi211_kc | 14 | 24 | 192 | 230 |
+| dmn_aoi211_kj | 15 | 19 | 165 | 198 |
+| dmn_aoi21_kc | 5 | 19 | 124 | 148 |
+| dmn_aoi21_kj | 3 | 17 | 100 | 120 |
+| dmn_aoi22_kc | 6 | 21 | 221 | 247 |
+| dmn_aoi22_kj | 2 | 17 | 181 | 200 |
+| dmn_nand2_kc | 1 | 17 | 94 | 112 |
+| dmn_nand2_kj | 1 | 15 | 58 | 74 |
+| dmn_nand3_kc | 3 | 20 | 154 | 177 |
+| dmn_nand3_kj | 2 | 16 | 80 | 97 |
+| dmn_nand4_kc | 4 | 25 | 201 | 230 |
+| dmn_nand4_kj | 1 | 17 | 111 | 129 |
+| dmn_nor2_kc | 1 | 17 | 69 | 87 |
+| dmn_nor2_kj | 2 | 15 | 58 | 75 |
+| dmn_nor3_kc | 9 | 19 | 104 | 132 |
+| dmn_nor3_kj | 8 | 16 | 82 | 105 |
+| dmn_nor4_kc | 9 | 19 | 126 | 154 |
+| dmn_nor4_kj | 11 | 15 | 77 | 104 |
+| dmn_oai211_kc | 9 | 25 | 248 | 283 |
+| dmn_oai211_kj | 1 | 18 | 161 | 181 |
+| dmn_oai21_kc | 4 | 20 | 172 | 195 |
+| dmn_oai21_kj | 6 | 15 | 73 | 94 |
+| dmn_oai22_kc | 88 | 34 | 246 | 368 |
+| dmn_oai22_kj | 9 | 18 | 197 | 224 |
 
 Characterisation CPU seconds per corner and entry type, summed over the cells.
 
 | corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | total |
 |---|---|---|---|---|---|---|---|
-| tt | 249 | 9 | 636 | 241 | 2 | 88 | 1,225 |
-| ss | 237 | 9 | 663 | 241 | 2 | 87 | 1,239 |
+| tt | 339 | 13 | 847 | 330 | 2 | 113 | 1,644 |
+| ss | 305 | 12 | 893 | 325 | 2 | 113 | 1,650 |
 
 Projection of CI at 48 cells and three corners. Model: each cell of the run and its `_2` drive
 (costing as the `_1` cell; 48 cells), corners tt, ss, ff (as tt); per cell, the flow's per-cell
 stages once, extract and sim (one session per corner) scaled by the corners, characterisation
 once per corner; the library's wall on N cores = max(its CPU / N, the longest cell's chain:
 per-cell stages, one corner's share of the per-corner stages, its slowest characterisation
-corner, its corners running in parallel) + the run's wall the model does not explain (2 cores:
-1,584 s measured, 1,502 s modelled, 82 s added); block and tests as on the newest run on N
-cores, not scaled.
+corner, its corners running in parallel) + the run's wall the model does not explain (8 cores:
+540 s measured, 495 s modelled, 45 s added); block and tests as on the newest run on N cores,
+not scaled.
 
 | cores | library CPU s | longest chain s | library min | block min | tests min | CI min | limit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 8,514 | 178 | 72.3 | 8.4 | 27.6 | 108.2 | 60 | misses by 48.24 min; largest stage: library, 72.3 min (most of its CPU: characterisation ss, 41 %) |
-| 8 | 8,514 | 178 | 19.1 | 6.7 | 14.3 | 40.1 | 30 | misses by 10.05 min; largest stage: library, 19.1 min (most of its CPU: characterisation ss, 41 %) |
+| 2 | 11,283 | 242 | 94.8 | 8.4 | 27.6 | 130.7 | 60 | misses by 70.70 min; largest stage: library, 94.8 min (most of its CPU: characterisation ss, 42 %) |
+| 8 | 11,283 | 242 | 24.2 | 5.6 | 8.0 | 37.9 | 30 | misses by 7.85 min; largest stage: library, 24.2 min (most of its CPU: characterisation ss, 42 %) |
 <!-- budget: end -->
 
 ## Status
