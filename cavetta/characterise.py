@@ -136,6 +136,12 @@ CONSTRAINT_ORDER = {"setup_rise": (0, -1), "setup_fall": (0, 0), "hold_rise": (-
 CONSTRAINT_KINDS = ("setup_rise", "setup_fall", "hold_rise")
 
 
+def nominal_vectors(vectors):
+    """The distinct vectors of every input's constraint points, each as a sorted tuple: those
+    whose nominal CLK->Z (input settled) setup_rise is judged against."""
+    return list(dict.fromkeys(tuple(sorted(v.items())) for vs in vectors.values() for v in vs))
+
+
 def constraint_points(kind, vectors, slews):
     """The (vector, CLK slew, input slew) points of one input's `kind` search, in its order."""
     ends = constraint_slews(slews)
@@ -412,7 +418,7 @@ def constraint_lines(vdd, vectors, slews, load_pf, setup):
                 f"alterparam t1={t1:.6g}", f"alterparam st={st:.6g}"]
 
     # nominal CLK->Z of each vector at each CLK slew, the input settled (setup_rise's reference)
-    for vec in dict.fromkeys(tuple(sorted(v.items())) for vs in vectors.values() for v in vs):
+    for vec in nominal_vectors(vectors):
         for cs in constraint_slews(slews):
             key = (vec, cs)
             r_clk = cs * 1e-9 / SLEW_SPAN
@@ -493,9 +499,9 @@ def parse_constraints(text, cell_inputs, vectors, slews):
         f = line.split()
         if f and f[0] == "CONSTR_NOMINAL":
             nominal[f[1]] = float(f[2])
-        if f and f[0] == "CONSTR":
+        elif f and f[0] == "CONSTR":
             got.setdefault((f[1], f[2]), {})[int(f[3])] = (f[4], float(f[5]))
-    n_nominal = len(set(tuple(sorted(v.items())) for vs in vectors.values() for v in vs)) * len(constraint_slews(slews))
+    n_nominal = len(nominal_vectors(vectors)) * len(constraint_slews(slews))
     evaluate = max(-LEAD_RANGE[0], LEAD_RANGE[1]) + CONSTRAINT_AFTER   # the nominal run's (`point_timing`)
     if len(nominal) != n_nominal or not all(0 < d < evaluate for d in nominal.values()):
         raise ValueError(f"setup's nominal CLK->Z: {len(nominal)} of {n_nominal} runs gave a delay within the "

@@ -27,7 +27,7 @@ from cavetta.sim import SIGNOFF, fet_models
 from cavetta.tools import CavettaError, run, write_atomic
 from cavetta.views import libread
 from tests import damage
-from tests.independent import function_of, subckt_pins
+from tests.independent import deciding_vectors, edge_time, library_head, slew_thresholds, subckt_pins
 
 KINDS = {"setup_rise": ("setup_rising", "rise_constraint"), "setup_fall": ("setup_rising", "fall_constraint"),
          "hold_rise": ("hold_falling", "rise_constraint")}
@@ -56,14 +56,13 @@ class LibConstraints:
     values: dict             # pin -> kind -> lead (s)
 
     def ramp(self, slew_ns, rising):
-        lower, upper = self.thresholds["rise" if rising else "fall"]
-        return slew_ns * 1e-9 * self.derate / (upper - lower)
+        return edge_time(slew_ns, rising, self.thresholds, self.derate)
 
 
 def read(lib_text, name):
     """The constraints and conditions of cell `name`; raises when any is missing."""
     lib = libread.Library(lib_text)
-    head = libread.parse(lib_text[:re.search(r"\bcell\s*\(", lib_text).start()] + "}").groups[0].attrs
+    head = library_head(lib_text)
     cell = lib.cell(name)
     z = cell.pin("Z")
     arc = next(t for g in z.all("timing") for t in g.groups if t.kind == "cell_rise")
@@ -82,9 +81,7 @@ def read(lib_text, name):
             if len(rows) != 1 or "," in rows[0]:
                 raise ValueError(f"{name} {p} {ttype} {group}: not one scalar value: {rows}")
             values.setdefault(p, {})[kind] = float(rows[0]) * 1e-9
-    thresholds = {e: tuple(float(head[f"slew_{k}_threshold_pct_{e}"]) / 100 for k in ("lower", "upper"))
-                  for e in ("rise", "fall")}
-    return LibConstraints(name, inputs, z.attrs["function"], lib.voltage, index(1), index(2)[0], thresholds,
+    return LibConstraints(name, inputs, z.attrs["function"], lib.voltage, index(1), index(2)[0], slew_thresholds(head),
                           float(head.get("slew_derate_from_library", 1.0)), values)
 
 
@@ -98,13 +95,6 @@ def with_value(lib_text, cell, pin, kind, value_s):
     t0 = lib_text.index(f"timing_type : {ttype};", p0, p1)
     v0 = lib_text.index("values(", lib_text.index(f"{group}(", t0, p1))
     return lib_text[:v0] + f'values("{value_s * 1e9:.6f}")' + lib_text[lib_text.index(")", v0) + 1:]
-
-
-def deciding_vectors(cell):
-    """Per input, every vector (in counting order) where that input alone decides Z."""
-    f = function_of(cell.function, cell.inputs + ["CLK"])
-    vecs = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
-    return {p: [v for v in vecs if v[p] and f(v | {"CLK": 1}) and not f(v | {p: 0, "CLK": 1})] for p in cell.inputs}
 
 
 def slew_pairs(slews):
@@ -216,7 +206,6 @@ def judge(cell, answers, nominal):
 @dataclass
 class Result:
     cell: LibConstraints
-    points: dict             # (pin, kind) -> [Trial at lead 0, one per vector and slew pair]
     nominal: dict            # (vector, CLK slew) -> CLK->Z (s)
     at_value: dict = field(default_factory=dict)   # (pin, kind) -> {Trial at the Liberty's value: Answer}
     below: dict = field(default_factory=dict)      # (pin, kind) -> (Trial TOLERANCE below, Answer) or None
@@ -258,12 +247,10 @@ def bench(lib_text, cell_name, corner, netlist, tag="lib", only=None):
     for p, _ in keys:
         if not vectors[p]:
             raise CavettaError(cell_name, "constraint bench", "liberty", f"no vector where {p} decides Z")
-    points = {(p, k): [Trial(p, k, tuple(v.items()), cs, ds) for v in vectors[p] for cs, ds in pairs]
+    trials = {(p, k): [Trial(p, k, tuple(v.items()), cs, ds, cell.values[p][k]) for v in vectors[p] for cs, ds in pairs]
               for p, k in keys}
     nominal_trials = list(dict.fromkeys(Trial("", "nominal", t.vector, t.clk_slew, t.in_slew)
-                                        for (p, k), ts in points.items() if k == "setup_rise" for t in ts))
-    trials = {key: [Trial(t.pin, t.kind, t.vector, t.clk_slew, t.in_slew, cell.values[t.pin][t.kind]) for t in ts]
-              for key, ts in points.items()}
+                                        for (p, k), ts in trials.items() if k == "setup_rise" for t in ts))
     answers = session(cell, corner, netlist, nominal_trials + [t for ts in trials.values() for t in ts],
                       cell.load, f"{tag}_at")
     nominal = {}
@@ -275,12 +262,10 @@ def bench(lib_text, cell_name, corner, netlist, tag="lib", only=None):
     at_value = {key: {t: answers[t] for t in ts} for key, ts in trials.items()}
     for a in at_value.values():
         judge(cell, a, nominal)
-    result = Result(cell, points, nominal, at_value)
+    result = Result(cell, nominal, at_value, below=dict.fromkeys(trials))
     # TOLERANCE below the value, the points closest to unsafe first, until one is unsafe
     queue = {key: sorted(ts, key=lambda t: margin(at_value[key][t], t, nominal, cell.vdd))
              for key, ts in trials.items() if all(a.safe for a in at_value[key].values())}
-    for key in trials:
-        result.below[key] = None
     rank = 0
     while queue:
         lowered = [Trial(t.pin, t.kind, t.vector, t.clk_slew, t.in_slew, t.lead - TOLERANCE)

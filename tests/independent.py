@@ -82,9 +82,24 @@ class LibCell:
     derate: float            # slew_derate_from_library
 
     def ramp(self, slew_ns, rising):
-        """The 0-100 % time (s) of a linear edge whose table slew is `slew_ns`."""
-        lower, upper = self.thresholds["rise" if rising else "fall"]
-        return slew_ns * 1e-9 * self.derate / (upper - lower)
+        return edge_time(slew_ns, rising, self.thresholds, self.derate)
+
+
+def edge_time(slew_ns, rising, thresholds, derate):
+    """The 0-100 % time (s) of a linear edge whose table slew is `slew_ns`."""
+    lower, upper = thresholds["rise" if rising else "fall"]
+    return slew_ns * 1e-9 * derate / (upper - lower)
+
+
+def library_head(lib_text):
+    """The library group's own attributes (those before its first cell)."""
+    return libread.parse(lib_text[:re.search(r"\bcell\s*\(", lib_text).start()] + "}").groups[0].attrs
+
+
+def slew_thresholds(head):
+    """"rise"/"fall": the slew thresholds (lower, upper) of a library head, fractions of VDD."""
+    return {e: tuple(float(head[f"slew_{k}_threshold_pct_{e}"]) / 100 for k in ("lower", "upper"))
+            for e in ("rise", "fall")}
 
 
 def table_rows(table):
@@ -98,7 +113,7 @@ def table_index(lib, table, k):
 
 def read_cell(lib_text, name):
     lib = libread.Library(lib_text)
-    head = libread.parse(lib_text[:re.search(r"\bcell\s*\(", lib_text).start()] + "}").groups[0].attrs
+    head = library_head(lib_text)
     cell = lib.cell(name)
     z = cell.pin("Z")
     powers = [g for g in z.all("internal_power") if g.attrs.get("related_pin") == "CLK"]
@@ -106,13 +121,11 @@ def read_cell(lib_text, name):
         raise ValueError(f"{name}: {len(powers)} Z internal_power groups related to CLK")
     rise, fall = (next(t for t in powers[0].groups if t.kind == k) for k in ("rise_power", "fall_power"))
     arc = next(t for g in z.all("timing") for t in g.groups if t.kind == "rise_transition")
-    thresholds = {e: tuple(float(head[f"slew_{k}_threshold_pct_{e}"]) / 100 for k in ("lower", "upper"))
-                  for e in ("rise", "fall")}
     return LibCell(name, [p.name for p in cell.all("pin") if p.attrs["direction"] == "input" and p.name != "CLK"],
                    z.attrs["function"], table_index(lib, arc, 1), table_index(lib, rise, 1),
                    table_index(lib, rise, 2), float(z.attrs["max_capacitance"]),
                    float(z.attrs.get("max_transition", head.get("default_max_transition"))),
-                   table_rows(rise), table_rows(fall), lib.voltage, thresholds,
+                   table_rows(rise), table_rows(fall), lib.voltage, slew_thresholds(head),
                    float(head.get("slew_derate_from_library", 1.0)))
 
 
@@ -138,15 +151,15 @@ def evaluating_vectors(cell):
     return [v for v in vecs if f(v | {"CLK": 1})]
 
 
+def deciding_vectors(cell):
+    """Per input, every vector (in counting order) where that input alone decides Z."""
+    f = function_of(cell.function, cell.inputs + ["CLK"])
+    return {p: [v for v in evaluating_vectors(cell) if v[p] and not f(v | {p: 0, "CLK": 1})] for p in cell.inputs}
+
+
 def sensitising(cell):
     """Per input, the first vector (in counting order) where that input alone decides Z."""
-    f = function_of(cell.function, cell.inputs + ["CLK"])
-    out = {}
-    for v in evaluating_vectors(cell):
-        for p in cell.inputs:
-            if p not in out and v[p] and not f(v | {p: 0, "CLK": 1}):
-                out[p] = v
-    return out
+    return {p: vecs[0] for p, vecs in deciding_vectors(cell).items() if vecs}
 
 
 SLOWEST = {}   # a vector argument: the slowest vector, chosen in the session (its levels are parameters)

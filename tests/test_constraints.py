@@ -47,7 +47,7 @@ def constr_lines(answers):
 
 def nominal_lines(cell, slews, delay=1e-10):
     vecs = characterise.sensitising_vectors(cell)
-    n = len(set(tuple(sorted(v.items())) for vs in vecs.values() for v in vs)) * len(characterise.constraint_slews(slews))
+    n = len(characterise.nominal_vectors(vecs)) * len(characterise.constraint_slews(slews))
     return "".join(f"CONSTR_NOMINAL dnom{k} {delay:g}\n" for k in range(n))
 
 
@@ -128,8 +128,9 @@ class AgainstIndependentBench(unittest.TestCase):
             with self.subTest(cell=cell, corner=corner):
                 r = future.result()
                 self.assertEqual(set(r.at_value), {(p, k) for p in r.cell.inputs for k in cb.KINDS})
-                for key, answers in r.at_value.items():
-                    self.assertEqual(len(answers), len(r.points[key]), key)
+                vectors, pairs = cb.deciding_vectors(r.cell), cb.slew_pairs(r.cell.slews)
+                for (p, k), answers in r.at_value.items():
+                    self.assertEqual(len(answers), len(vectors[p]) * len(pairs), (p, k))
 
 
 def planted_bench(cell, plants, tag):
