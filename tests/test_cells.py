@@ -54,6 +54,13 @@ def damaged(name, tag, edit):
     return out
 
 
+def lvs_copy(name, tag, text, suffix=".cdl"):
+    """`text` written as <name><suffix> in faults/lvs/<tag>/ of this process's run folder."""
+    path = damage.scratch("faults", "lvs", tag) / f"{name}{suffix}"
+    path.write_text(text)
+    return path
+
+
 def laid_out(name):
     """build/layout/<cell>.json: the cell's placement and shapes as the flow laid it out."""
     return json.loads((BUILD / "layout" / f"{name}.json").read_text())
@@ -123,6 +130,48 @@ class PlantedFaults(unittest.TestCase):
             wd = check_root(name, gds) / "sim" / name      # not the library's build/sim
             self.assertFalse(sim.run_cell(name, ext["rc"]["tt"], "tt", wd=wd)["function_ok"], name)
         damage.each(self, "inputs_swapped", check)
+
+    def test_device_size_just_past_tolerance_caught_by_lvs(self):
+        """The schematic copy's first device's W, then its L, off by `past` above and below
+        (fail) and by `inside` (pass), against the cell's own extracted netlist."""
+        f = FAULTS["lvs_size"]
+        steps = [(k, 1 + sign * off, off == f["past"]) for k in ("W", "L")
+                 for off in (f["past"], f["inside"]) for sign in (1, -1)]
+
+        def check(name):
+            text = (BUILD / "cdl" / f"{name}.cdl").read_text()
+            device = next(l for l in text.splitlines() if l.startswith("X"))
+            for key, factor, fails in steps:
+                value = float(re.search(rf"\b{key}=(\S+)", device).group(1))
+                bad = device.replace(f"{key}={value:g}", f"{key}={value * factor:.6g}", 1)
+                self.assertNotEqual(bad, device)
+                ok, summary = lvs.lvs(name, BUILD / "ext" / name / f"{name}.spice",
+                                      lvs_copy(name, f"{key}{factor:g}", text.replace(device, bad, 1)))
+                self.assertEqual(ok, not fails, (name, key, factor, summary))
+                self.assertNotIn(str(BUILD / "lvs"), summary)       # the library's report left alone
+        damage.each(self, "lvs_size", check)
+
+    def test_ports_exchanged_in_subckt_line_caught_by_lvs(self):
+        """Two ports exchanged in the `.subckt` line alone: the schematic copy's first input and
+        CLK, the layout copy's first two inputs."""
+        def check(name):
+            cdl = (BUILD / "cdl" / f"{name}.cdl").read_text()
+            lay = (BUILD / "ext" / name / f"{name}.spice").read_text()
+            pins = lvs.subckt_ports(name, BUILD / "cdl" / f"{name}.cdl")
+            for side, (a, b) in (("schematic", (pins[0], "CLK")), ("layout", (pins[0], pins[1]))):
+                text = cdl if side == "schematic" else lay
+                head = next(l for l in text.splitlines() if l.startswith(f".subckt {name} "))
+                swapped = [b if p == a else a if p == b else p for p in head.split()]
+                damaged_text = text.replace(head, " ".join(swapped), 1)
+                self.assertNotEqual(damaged_text, text)
+                path = lvs_copy(name, f"{side}_{a}_{b}", damaged_text, ".cdl" if side == "schematic" else ".spice")
+                args = (BUILD / "ext" / name / f"{name}.spice", path) if side == "schematic" \
+                    else (path, BUILD / "cdl" / f"{name}.cdl")
+                ok, summary = lvs.lvs(name, *args)
+                self.assertFalse(ok, (name, side, a, b, summary))
+                self.assertIn("port order differs", summary)
+                self.assertNotIn(str(BUILD / "lvs"), summary)
+        damage.each(self, "lvs_ports", check)
 
     def test_series_node_cut_caught_by_function(self):
         f = FAULTS["series_node_cut"]

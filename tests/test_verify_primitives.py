@@ -1,15 +1,18 @@
 """Proves the verify stage on a run-time copy of the kit nand2_1 (python -m unittest)."""
 import re
+import shutil
 import time
 import unittest
 
 import gdstk
 
-from cavetta.tools import CavettaError, flow_home
+from cavetta.tools import ROOT, CavettaError, flow_home
 from cavetta.verify import drc, extract, lvs
 from tests import damage
 
 KIT = "sky130_fd_sc_hs__nand2_1"
+LVS_CASE = ROOT.parent / "shared" / "cases" / "c-lvs-ports-and-tolerance"
+LVS_CASE_CELL = "dmn_nand2_kj"
 PAD = ((0.105, 1.18), (0.435, 1.55))  # li1 pad of input B; the output Y li1 is 0.17 to its right
 FAULTS = {"nand2_space": ((0.105, 1.18), (0.50, 1.55)),  # gap to Y 0.105 < li.3 0.17
           "nand2_width": ((0.105, 1.18), (0.205, 1.55))}  # width 0.10 < li.1 0.17
@@ -100,6 +103,57 @@ class VerifyPrimitives(unittest.TestCase):
             schem.write_text("\n".join(bad) + "\n")
             ok, summary = lvs.lvs(KIT, paths["lvs"], schem)
             self.assertFalse(ok, f"{mutate}: {summary}")
+
+
+
+def lvs_case():
+    """A copy of ../shared/cases/c-lvs-ports-and-tolerance in this process's run folder (the
+    gate writes its report beside the layout netlist), and the rows of the case's table:
+    (layout file, schematic file, expected pass)."""
+    folder = damage.scratch("lvs_case")
+    for f in LVS_CASE.iterdir():
+        shutil.copyfile(f, folder / f.name)
+    rows = []
+    for line in (LVS_CASE / "README.md").read_text().splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) == 3 and f[0].endswith(".spice") and f[2].split()[0] in ("pass", "fail"):
+            rows.append((f[0], f[1], f[2].split()[0] == "pass"))
+    return folder, rows
+
+
+class LvsPortsAndTolerance(unittest.TestCase):
+    """../shared/cases/c-lvs-ports-and-tolerance: every row of its table through the cell LVS
+    gate, and its inputs garbled."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder, cls.rows = lvs_case()
+
+    def test_case_rows(self):
+        self.assertEqual(len(self.rows), 7, "the case's table")
+        for lay, sch, expected in self.rows:
+            with self.subTest(layout=lay, schematic=sch):
+                ok, summary = lvs.lvs(LVS_CASE_CELL, self.folder / lay, self.folder / sch)
+                self.assertEqual(ok, expected, summary)
+
+    def test_subckt_line_missing_or_repeated_fails(self):
+        text = (self.folder / "schematic.cdl").read_text()
+        head = next(l for l in text.splitlines() if l.startswith(".subckt"))
+        for tag, garbled in (("missing", text.replace(head, "")), ("repeated", text + text)):
+            with self.subTest(tag):
+                bad = damage.scratch("lvs_case", tag) / "schematic.cdl"
+                bad.write_text(garbled)
+                with self.assertRaises(CavettaError):
+                    lvs.lvs(LVS_CASE_CELL, self.folder / "layout.spice", bad)
+
+    def test_continuation_and_parameters_read(self):
+        """A `.subckt` line split by `+` and ending in parameters gives the same ports."""
+        path = damage.scratch("lvs_case", "split") / "schematic.cdl"
+        text = (self.folder / "schematic.cdl").read_text()
+        head = next(l for l in text.splitlines() if l.startswith(".subckt"))
+        words = head.split()
+        path.write_text(text.replace(head, " ".join(words[:4]) + "\n+ " + " ".join(words[4:]) + " m=1"))
+        self.assertEqual(lvs.subckt_ports(LVS_CASE_CELL, path), words[2:])
 
 
 if __name__ == "__main__":

@@ -10,6 +10,12 @@ spacing_cut:      {check: drc, gap: 0.055, width: 0.5, height: 0.14, rule: "1.2"
 # a met2 line where the cells had one over VGND (and its mirror under VPWR)
 met2_on_rail:     {check: rails, y: 0.115, width: 0.5, height: 0.14, cells: *all}
 contact_removed:  {check: lvs, nets: [X, Z], layer: licon1, cells: *all}   # the only nfet-row contact of X (of Z if X has two)
+# LVS alone, against the cell's own extracted netlist (tests/test_cells.py): on a copy of the
+# schematic, the first device's W, then its L, 1.2 % off above and below (past the kit netgen
+# setup's 1 % tolerance: fails) and 0.8 % off (inside: passes); two ports exchanged in the
+# .subckt line, of a schematic copy (first input and CLK) and of a layout copy (first two inputs)
+lvs_size:         {check: lvs, past: 0.012, inside: 0.008, cells: *all}
+lvs_ports:        {check: lvs, cells: *all}
 # A1 and B1 labels exchanged: the aoi/oai cells (the others have no A1, B1)
 inputs_swapped:   {check: [lvs, sim], pins: [A1, B1],
                    cells: [dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj,

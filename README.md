@@ -47,6 +47,16 @@ folders of different path length under two HOMEs and compares the bytes.
 
 Any GDS can be checked: `python -m cavetta drc|lvs|extract|sim --cell C [--gds FILE]`.
 
+Cell LVS (`verify/lvs.py`) is netgen with the kit's `sky130A_setup.tcl` (W and L within 1 %),
+and the two `.subckt` lines must list the same ports in the same order: netgen pairs top-cell
+pins by name, but a cell netlist is instantiated by position (a user's SPICE or CDL, the
+benches' `Xdut`), so another order would connect A where B is meant. `make test` damages
+copies of every cell's netlists and LVS alone must give the verdict (`tests/cases/faults.yaml`):
+the schematic's first device's W, then its L, 1.2 % off above and below fails and 0.8 % off
+passes; two ports exchanged in the `.subckt` line of the schematic (first input and CLK) or
+of the layout netlist (first two inputs) fails; and every row of
+`../shared/cases/c-lvs-ports-and-tolerance` (`tests/test_verify_primitives.py`).
+
 ## Cell floorplan
 Every device is an instance of a laygo2 template (`cavetta/layout/templates.py`, one per
 device type: `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`), generated from its W, L and
