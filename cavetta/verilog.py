@@ -15,7 +15,7 @@ def expression(tree):
 
 
 def model(cell):
-    """Module <cell>: Z = 0 while CLK is 0; while CLK is 1, Z rises once f is 1 and holds."""
+    """Module <cell>: Z = 0 while CLK is 0; while CLK is 1, Z rises once f is 1 and holds (R7)."""
     sig = cell.inputs + ["CLK", "Z"]
     decl = "\n".join(f"    input  {p};" for p in cell.inputs + ["CLK"])
     pdecl = "\n".join(f"    input  {p};" for p in POWER)
@@ -35,9 +35,12 @@ module {cell.name} (
     reg Z;
     wire f = {expression(cell.network)};  // Z while CLK is 1 (network of {cell.function})
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 """
@@ -89,3 +92,4 @@ def check(cell_name, spice_results, model_text=None):
                 return False, (f"vector {k} {r['inputs']} end of {name}: Verilog Z="
                                f"{got.get((phase, k))}, ngspice Z={want}")
     return True, f"{len(vecs)} vectors agree at every precharge and evaluate end"
+

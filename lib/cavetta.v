@@ -19,9 +19,12 @@ module dmn_nand2_kj (
     reg Z;
     wire f = (A & B);  // Z while CLK is 1 (network of nand2)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -46,9 +49,12 @@ module dmn_nand3_kj (
     reg Z;
     wire f = (A & B & C);  // Z while CLK is 1 (network of nand3)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -74,9 +80,12 @@ module dmn_nand4_kj (
     reg Z;
     wire f = (A & B & C & D);  // Z while CLK is 1 (network of nand4)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -100,9 +109,12 @@ module dmn_nor2_kj (
     reg Z;
     wire f = (A | B);  // Z while CLK is 1 (network of nor2)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -127,9 +139,12 @@ module dmn_nor3_kj (
     reg Z;
     wire f = (A | B | C);  // Z while CLK is 1 (network of nor3)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -155,9 +170,12 @@ module dmn_nor4_kj (
     reg Z;
     wire f = (A | B | C | D);  // Z while CLK is 1 (network of nor4)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -182,9 +200,12 @@ module dmn_aoi21_kj (
     reg Z;
     wire f = ((A1 & A2) | B1);  // Z while CLK is 1 (network of aoi21)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -210,9 +231,12 @@ module dmn_aoi22_kj (
     reg Z;
     wire f = ((A1 & A2) | (B1 & B2));  // Z while CLK is 1 (network of aoi22)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -237,9 +261,12 @@ module dmn_oai21_kj (
     reg Z;
     wire f = ((A1 | A2) & B1);  // Z while CLK is 1 (network of oai21)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -265,9 +292,12 @@ module dmn_oai22_kj (
     reg Z;
     wire f = ((A1 | A2) & (B1 | B2));  // Z while CLK is 1 (network of oai22)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -293,9 +323,12 @@ module dmn_aoi211_kj (
     reg Z;
     wire f = ((A1 & A2) | B1 | C1);  // Z while CLK is 1 (network of aoi211)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -321,9 +354,12 @@ module dmn_oai211_kj (
     reg Z;
     wire f = ((A1 | A2) & B1 & C1);  // Z while CLK is 1 (network of oai211)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -347,9 +383,12 @@ module dmn_nand2_kc (
     reg Z;
     wire f = (A & B);  // Z while CLK is 1 (network of nand2)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -374,9 +413,12 @@ module dmn_nand3_kc (
     reg Z;
     wire f = (A & B & C);  // Z while CLK is 1 (network of nand3)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -402,9 +444,12 @@ module dmn_nand4_kc (
     reg Z;
     wire f = (A & B & C & D);  // Z while CLK is 1 (network of nand4)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -428,9 +473,12 @@ module dmn_nor2_kc (
     reg Z;
     wire f = (A | B);  // Z while CLK is 1 (network of nor2)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -455,9 +503,12 @@ module dmn_nor3_kc (
     reg Z;
     wire f = (A | B | C);  // Z while CLK is 1 (network of nor3)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -483,9 +534,12 @@ module dmn_nor4_kc (
     reg Z;
     wire f = (A | B | C | D);  // Z while CLK is 1 (network of nor4)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -510,9 +564,12 @@ module dmn_aoi21_kc (
     reg Z;
     wire f = ((A1 & A2) | B1);  // Z while CLK is 1 (network of aoi21)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -538,9 +595,12 @@ module dmn_aoi22_kc (
     reg Z;
     wire f = ((A1 & A2) | (B1 & B2));  // Z while CLK is 1 (network of aoi22)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -565,9 +625,12 @@ module dmn_oai21_kc (
     reg Z;
     wire f = ((A1 | A2) & B1);  // Z while CLK is 1 (network of oai21)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -593,9 +656,12 @@ module dmn_oai22_kc (
     reg Z;
     wire f = ((A1 | A2) & (B1 | B2));  // Z while CLK is 1 (network of oai22)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -621,9 +687,12 @@ module dmn_aoi211_kc (
     reg Z;
     wire f = ((A1 & A2) | B1 | C1);  // Z while CLK is 1 (network of aoi211)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
 `timescale 1ns / 1ps
@@ -649,8 +718,11 @@ module dmn_oai211_kc (
     reg Z;
     wire f = ((A1 | A2) & B1 & C1);  // Z while CLK is 1 (network of oai211)
     initial Z = 1'b0;
-    always @(*)                      // non-blocking: a flop clocked on the same edge
-        if (!CLK) Z <= 1'b0;         // precharge        samples Z before it changes
+    // non-blocking: a flop clocked on the same edge samples Z before it changes, and of the
+    // updates in one time step the last, made from the settled CLK and f, is the one Z takes
+    always @(*)
+        if (!CLK) Z <= 1'b0;         // precharge
         else if (f) Z <= 1'b1;       // evaluate, monotonic: holds 1 until CLK falls
+        else Z <= Z;                 // undoes a 1 made from an f not yet settled
 endmodule
 `endcelldefine
