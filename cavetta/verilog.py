@@ -1,8 +1,9 @@
-"""Verilog behavioural model of a footed domino cell, and its check against ngspice."""
+"""Verilog behavioural model of a footed domino cell, its check against ngspice, and a bench
+that runs step tables on the models (R7)."""
 import re
 
 from . import sim, topology
-from .tools import BUILD, write_atomic, run
+from .tools import BUILD, CavettaError, write_atomic, run
 
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
 
@@ -93,3 +94,50 @@ def check(cell_name, spice_results, model_text=None):
                                f"{got.get((phase, k))}, ngspice Z={want}")
     return True, f"{len(vecs)} vectors agree at every precharge and evaluate end"
 
+
+def step_bench(runs):
+    """The bench and its step files ({name: text}) for `runs` ([(cell, [(CLK, {input: value}),
+    ...])]): each run drives its own instance from time 0 with the steps of its file, each
+    step's values applied together and held 1 ns, then 'S <run> <step> <Z>' printed."""
+    decls, blocks, files = [], [], {}
+    for i, (name, steps) in enumerate(runs):
+        pins = topology.build(name).inputs + ["CLK"]
+        files[f"run{i}.mem"] = "".join("".join(str((v | {"CLK": clk})[p]) for p in pins) + "\n" for clk, v in steps)
+        decls += [f"    reg {', '.join(f'r{i}_{p}' for p in pins)};", f"    wire z{i};",
+                  f"    reg [{len(pins) - 1}:0] m{i} [0:{len(steps) - 1}];", f"    integer k{i};",
+                  f"    {name} u{i} ({', '.join(f'.{p}(r{i}_{p})' for p in pins)}, .Z(z{i}));"]
+        blocks.append(f"""    initial begin
+        $readmemb("run{i}.mem", m{i});
+        for (k{i} = 0; k{i} < {len(steps)}; k{i} = k{i} + 1) begin
+            {{{', '.join(f'r{i}_{p}' for p in pins)}}} = m{i}[k{i}];
+            #1 $display("S {i} %0d %b", k{i}, z{i});
+        end
+    end""")
+    return "`timescale 1ns / 1ps\nmodule steps;\n" + "\n".join(decls + blocks) + "\nendmodule\n", files
+
+
+def run_steps(model_text, runs, wd):
+    """Z after every step of each run, all runs in one Icarus simulation of `model_text`:
+    [[Z, ...] per run], each Z as printed ('0', '1', 'x', 'z'). A failed compile or run, a
+    missing or repeated step or an unparsed line raises CavettaError."""
+    write_atomic(wd / "models.v", model_text)
+    bench, files = step_bench(runs)
+    for name, text in files.items():
+        write_atomic(wd / name, text)
+    write_atomic(wd / "steps.v", bench)
+    run(["iverilog", "-g2012", "-o", "steps.vvp", "steps.v", "models.v"], "-", "sim", "iverilog", cwd=wd)
+    out = run(["vvp", "-n", "steps.vvp"], "-", "sim", "iverilog", cwd=wd).stdout
+    got = {}
+    for line in out.splitlines():
+        m = re.fullmatch(r"S (\d+) (\d+) (\S+)", line)
+        if not m or (int(m[1]), int(m[2])) in got:
+            raise CavettaError("-", "sim", "iverilog", f"{'unparsed' if not m else 'repeated'} line {line!r}")
+        got[int(m[1]), int(m[2])] = m[3]
+    for i, (name, steps) in enumerate(runs):
+        missing = [k for k in range(len(steps)) if (i, k) not in got]
+        if missing:
+            raise CavettaError(name, "sim", "iverilog", f"no Z printed for {len(missing)} of {len(steps)} "
+                               f"steps, the first step {missing[0]}")
+    if len(got) != sum(len(steps) for _, steps in runs):
+        raise CavettaError("-", "sim", "iverilog", "Z printed for steps the runs do not have")
+    return [[got[i, k] for k in range(len(steps))] for i, (_, steps) in enumerate(runs)]
