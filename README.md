@@ -216,6 +216,17 @@ ngspice runs once per cell and corner (tt 25 C 1.8 V; ss 100 C 1.6 V) on the cor
 netlist: every input vector, Z < 10 % VDD at the end of precharge, > 90 % (f=1) or < 10 %
 (f=0) at the end of evaluate, no glitch above 10 % VDD when f=0, no dip over 5 % VDD after
 Z passed 50 %. Icarus runs the Verilog model on the same vectors and must agree.
+The Verilog models are also run in Icarus through step tables (`tests/test_verilog.py`, R7):
+each step applies CLK and the inputs together, holds them 1 ns and checks Z, which must be 0
+while CLK is 0 and, while CLK is 1, 1 from the first step where the function is true to the
+end of that evaluate. Every cell runs through every input vector during evaluate and during
+precharge and through input changes exactly at CLK's rise and fall (9,976 steps in all), and
+the four tables of `../shared/cases/c-verilog-evaluate`: `lib/cavetta.v` agrees on every
+step. Seven planted models, each caught on every cell: Z follows f in evaluate, holds or
+follows f in precharge, rises whatever f, reads f only at CLK's edges, rises late, or keeps a
+1 set from f before f settled (the model before `else Z <= Z`). A missing module, a compile
+failure, missing or unparsed output and a missing or garbled table fail the check. One Icarus
+run per model, about 2 s in all (`python -m unittest tests.test_verilog`).
 The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
 models (`sim.fet_models`: the combined library's `.lib` section without its legacy
 discrete, RF and SRAM includes, written to `build/models/`): identical results, and
