@@ -50,10 +50,11 @@ SETTLE_ROUNDS, SETTLE_GROWTH = 3, 2.0   # an unsettled energy window grows this 
 # x VDD of its rail and the VPWR and VGND currents are below SETTLED_I. Left out: at most
 # SETTLED_Z C_L VDD^2 in the load (1e-4 of the load's own switching energy; 0.24 fJ at the
 # largest table load, 0.737 pF, and 1.8 V), and about VDD SETTLED_I tau in the
-# cell's nodes (tau <= 0.1 ns, fF through kOhm), 0.09 fJ, under 1 % of the smallest Z internal
-# energy of the tables (~11 fJ). Leakage (tens of nA at most) and the
-# stack's inner nodes creeping up below threshold after precharge (current ~ 1/t, ~0.3 fJ
-# per doubling of the window) stay below SETTLED_I and are not counted.
+# cell's nodes (tau <= 0.1 ns, fF through kOhm), 0.09 fJ, about 1 % of the smallest Z internal
+# energy of the tables (9.5 fJ tt, 8.0 fJ ss: dmn_nor4_kc's CLK->Z rise in lib/). Leakage
+# (tens of nA at most) and the stack's inner nodes creeping up below threshold after
+# precharge (current ~ 1/t: about the same charge in each doubling of the window) stay below
+# SETTLED_I and are not counted.
 SETTLED_Z = 1e-4
 SETTLED_I = 0.5e-6
 END_BEFORE = 10e-12      # each window's end is read this long before CLK's next edge (or the stop)

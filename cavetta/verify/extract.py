@@ -3,8 +3,10 @@ the Magic style R19 pairs with that corner (data/signoff.yaml), each capacitance
 
 Magic's `extresist` puts the whole capacitance of a resisted net, couplings included, on its
 sub-nodes as capacitance to the substrate, and `ext2spice` then writes the couplings between
-port nets again: Z of dmn_nand2_kj carried 3.43 fF where a C-only extraction has 2.34 fF, and
-couplings to internal nets (X-Z, 0.81 fF) were lost as couplings. So each style is
+port nets again, while couplings to internal nets are lost as couplings: Z of dmn_nand2_kj
+carries 1.957 fF in the extresist netlist as written, 1.181 fF C-only, and its X-Z coupling 0
+against 0.241 fF (`parasitics` on work/rcraw_tt.spice and work/c_tt.spice of `make library`
+at 02b0a4a). So each style is
 extracted twice in one Magic session, C-only (no R, cthresh 0: Magic's own per-net totals,
 each capacitor once) and with extresist (the resistor network), and `single_caps` keeps the
 resistors and devices of the second and the capacitors of the first: a net's capacitance to

@@ -29,7 +29,8 @@ PATH of the tools' and the system's folders, HOME the run folder, C locale, UTC,
 thread), so that no user's dotfiles or variables reach a view. Limits are counts, never
 seconds: each ngspice deck states its iteration limits (`sim.LIMITS`; a step that does not
 converge halves, and a step below ngspice's minimum stops the run, named in the error),
-bisections run a fixed number of rounds, and the block's detailed router stops at
+bisections run a fixed number of rounds (max_capacitance: `characterise.MAX_CAP_ROUNDS`, 12)
+or down to a fixed resolution (constraints: 1 ps), and the block's detailed router stops at
 `DETAILED_ROUTE_END_ITERATION` (`block/config.mk`); a route left with violations there fails
 `make block` naming the count. `tests/test_reproducible.py` extracts one cell from two build
 folders of different path length under two HOMEs and compares the bytes.
@@ -64,7 +65,7 @@ finger count and placed on a laygo2 `PlacementGrid` of the 0.48 um site; a node 
 a site with no gate is an instance of a diffusion template. A template draws its fingers'
 diffusion (neighbouring fingers, and neighbouring devices, share a source or drain
 contact), each finger's gate poly over its diffusion and endcaps at the gate length, then
-at the narrowest poly (0.15 um) to its pad row (a 1 um keeper gate's poly beyond the
+at the narrowest poly (0.15 um) to its pad row (a long keeper gate's poly beyond the
 diffusion loads its net, not the device), the gate pads joined by a poly and li1 bar, and
 the contacts it owns with their li1. A device wider than its row
 takes in one finger (nfet 0.54 um, pfet 0.91 um) is drawn as fingers (`topology.fingers`:
@@ -83,8 +84,9 @@ are those the router checked; `tests/test_primitives.py` writes each template al
 row (each model, one to four fingers, the narrowest and widest finger, long keeper gates)
 and checks it with both DRC tools between taps and in the array.
 
-Gates sit on the site grid, contacts on site edges. nfet fingers 0.37-0.91 um, pfet fingers 2.05-2.96 um,
-nfet gate pads at y=1.185, pfet gate pads at 1.725, one met1 line over each diffusion row
+Gates sit on the site grid, contacts on site edges. nfet fingers within y=0.37-0.91 um, pfet
+fingers within 2.05-2.96 um (`layout/floorplan.py`), nfet gate pads at y=1.185, pfet gate pads
+at 1.725, one met1 line over each diffusion row
 (0.735; 2.145/2.515) and over each pad row, and a met2-only line by each rail (0.395, 2.885).
 No met2 comes within 0.325 um of a rail centre (`tech.M2_RAIL_KEEPOUT`, checked per cell by
 `cavetta/verify/rails.py`): a power grid drops via1 stacks on the rails under its met4
@@ -100,9 +102,10 @@ fingers of one stand on fingers of the other, which the evaluate chain seeks by
 stretching its nodes. A maze router joins nets li1 first, as the kit's cells are routed:
 li1 along the lines and across them at half-site columns, met1 along and across where li1
 cannot pass (gate pads 0.48 um apart leave no li1 track between them), met2 last; each
-step priced by about the capacitance it adds (the kit's Magic tech file: li1 and met1
-load a net alike, ~0.085 fF/um, so length and vias are what cost), and a run of X or Z
-within 0.4 um of the other (on one layer, or over it on the next) priced extra, as other
+step priced by about the capacitance it adds (the kit's Magic tech file, `tech.wire_caps`:
+li1 and met1 load a net alike, ~0.085 fF/um at their minimum widths, so length and vias are
+what cost), and a run of X or Z within 0.4 um of the other (on one layer, or over it on the
+next) priced extra, as other
 nets' runs beside X or Z: X and Z are routed first. Negotiated congestion: nets may
 overlap at a price that rises each round, contested steps grow a history cost, until no
 two nets clash, or the fewest clashes stop falling for two rounds. Gaps under the
@@ -115,14 +118,19 @@ placement is tried with the inputs' pin pads low first, then high first (which l
 several fingers). A placement that does
 not route gets a site more at up to three site boundaries (in a row where a device spans
 the boundary, at that device's end). Keepers (`pfet_01v8_hvt`) stay a site from any
-`pfet_01v8` (hvtp.4). Each signal pin is one met2 pad (0.37 x 0.28 um, the met2 of the
-kit's via2 M2M3_PR_R) on which a block router drops a via2 from met3: a stack of li1, mcon,
-met1, via1 and the pad on a terminal of the net (a gate pad; for Z an output contact),
-reserved before the cell is routed, so that its routes, the pin net's too, keep their
-met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in x or y (two via2 met3
-landings, met3.2): adjacent inputs alternate between the gate pad and a pad 0.63 um
-above it, reached by a met1 stub. Where a placement of the same width still routes, each
-pad also gets a lane, the pad's width from the pad to the cell's top or bottom edge, that
+`pfet_01v8` (hvtp.4). Each signal pin is one met2 pad on which a block router drops a via2
+from met3: a stack of li1, mcon, met1, via1 and the pad on a terminal of the net (a gate
+pad; for Z an output contact), reserved before the cell is routed, so that its routes, the
+pin net's too, keep their met2 0.14 um away. Pads of neighbouring pins are 0.63 um apart in
+x or y (two via2 met3 landings, met3.2): adjacent inputs alternate between the gate pad and
+a pad 0.63 um above it (y=1.815), reached by a met1 stub to a via1 on the pfet pad row
+(1.725). A pad on its own line is the met2 of the kit's via2 M2M3_PR_R, 0.37 x 0.28 um
+(`floorplan.PIN_PAD`); the high pad is grown down over that via1's met2 (to y=1.565), so
+that the two are one pin shape, 0.37 x 0.39 um (`layout/pins.py`, `pin_stacks`). In
+`lib/cavetta.lef` 94 of the 128 signal pins are 0.37 x 0.28 um and 34 are 0.37 x 0.39 um
+(33 inputs, dmn_nand2_kj's B among them, and one CLK). Where a placement of the same width
+still routes, each pad also gets a lane, the pad's width from the pad to the cell's top or
+bottom edge, that
 no met2 of the cell enters, so that a block router can also reach the pad in met2 along
 its column. Everything else is OBS in the LEF.
 
@@ -142,8 +150,8 @@ A placement that routed in neither pin order without lanes is not tried with the
 when the first placement that routes does so in both pin orders, the count steps past one
 and the whole width is routed, the least-loading routing kept. That rule is kept as it was
 so that no layout changes: routing the whole width every time gave dmn_nor4_kc another
-layout (all 24 cells laid out alone, `layout.write_gds`). Every cell's GDS is held to the digest
-recorded in `tests/cases/layout_digests.json` beside its schematic's
+layout (bde5086: all 24 cells laid out alone, `layout.write_gds`). Every cell's GDS is held
+to the digest recorded in `tests/cases/layout_digests.json` beside its schematic's
 (`tests/test_layout_digest.py`; `python -m cavetta layout-digests` rewrites the record when a
 schematic changes): these changes left all 24 GDS byte-identical.
 
@@ -153,33 +161,39 @@ Widths are data (`data/knobs.yaml`): `w_eval` the evaluate stack, `w_foot` the f
 from `t`), any width, drawn as fingers. The keeper's conductance is `s` x the evaluate
 network's (stack and foot in series; pfet/nfet 2:1); below minimum W
 the keeper's L is stretched (and, at W 0.42 um, kept out of L 0.43-0.60 um, where the
-`pfet_01v8_hvt` ss model fails its parameter check: drawn at L 0.61 um instead). Without `w_out` the output inverter has fanout
-`t` over keeper gates plus the 5 fF reference load.
+`pfet_01v8_hvt` ss model fails its parameter check: drawn at L 0.61 um instead, W widened to
+keep W/L; `tech.HVT_BAD_L`, `topology.weak_device`). Without `w_out` the output inverter has
+fanout `t` over keeper gates plus the 5 fF reference load.
 
 The keeper's gate capacitance is a sizing choice. A weak keeper is long, and its gate loads
 whatever drives it; so where the keeper must be weaker than a minimum pfet, the geometry
 with the least gate capacitance at the same strength is used:
 - **`_kj`: two devices in series.** The Z-gated `MPKZ` at its minimum (0.42/0.15 um), in
   series with `MPKW`, an always-on `pfet_01v8_hvt` with its gate on VGND that carries the
-  weakness (series conductance `s` x the evaluate network's). Measured on the schematic at
-  tt (gate charge over a 0-1.8 V ramp; keeper current with X at 0.9 VDD): Z's keeper load
-  falls from 2.08 fF (nand2_kj, one 0.43/1.0 device) to 0.43 fF at the same current (3.93
-  vs 3.95 uA tt, 2.20 vs 2.28 uA ss); with the cells' wiring lumped in, CLK->Z is 9-10 %
-  faster (nand2_kj 188 -> 171 ps, nand4_kj 227 -> 207 ps, nor2_kj 163 -> 147 ps), the
-  energy per cycle 10-11 % lower, and the propagated-noise width (R9) equal or wider
-  (nand2_kj 601 -> 645 ps). The library sizes MPKW from `s` by the series formula
-  (nand2_kj 0.50/1.0 um), about 13 % weaker than that equal-current 0.42/0.72: built and
-  extracted, nand2_kj's R9 width is 560 ps at tt (600 with the single keeper), nor2_kj's
-  190 ps (unchanged), aoi21_kj's 210 ps (200); `reports/margins.md`. The router ties
-  MPKW's gate pad to one of the n row's VGND contacts. The alternatives lose: one device with a shorter L on a wider evaluate stack
-  (w_eval 1.26 um) moves the load onto the inputs (+1 fF) and CLK (+0.8 fF).
+  weakness, so that Z sees only MPKZ's gate. On the devices alone (ngspice, the kit's models;
+  gate charge over a 0-1.8 V ramp with source, drain and body at VDD; current with the gates
+  at 0 V and X at 0.9 VDD): one 0.43/1.0 um device, nand2_kj's single keeper before the
+  change, loads Z with 2.08 fF, MPKZ with 0.43 fF, and the pair MPKZ + a 0.42/0.72 um MPKW
+  carries what the single device does (3.95 vs 3.93 uA tt, 2.28 vs 2.20 uA ss). These are
+  the figures of the study that introduced the pair (c88bf35), measured again at 3e73542
+  with a deck outside the repository (not kept) on `sim.fet_models`' models: the same. The
+  same study, on the schematics of c88bf35 with the cells' wiring lumped in (its bench not
+  kept), found CLK->Z 9-10 % faster, the energy per cycle 10-11 % lower and the
+  propagated-noise width (R9) equal or wider; one device with a shorter L on a wider
+  evaluate stack (w_eval 1.26 um) moved the load onto the inputs (+1 fF) and CLK (+0.8 fF).
+  The library sizes MPKW from `s` by the series formula (MPKZ's and MPKW's W/L in series
+  make the keeper's conductance; `topology.build`): nand2_kj's MPKW is 0.47/0.61 um at
+  s = 0.25 (`lib/cavetta.cdl`). The built cells' R9 widths are in `reports/margins.md` (tt:
+  nand2_kj 700 ps, nor2_kj 180 ps, aoi21_kj 220 ps). The router ties MPKW's gate pad to one
+  of the n row's VGND contacts.
 - **`_kc`: one device per gate, as before.** The CDL keeper's input-gated pfets are nearly
-  off under R9's noise (inputs at VDD/2: 0.02-0.14 uA); what holds X is the charge on the
-  keeper's gates, so smaller keeper gates at the same DC strength lose noise width: with
-  the input-gated pfets at 0.42/0.15 and MPKZ carrying the weakness (knob `r`), nand2_kc's
-  R9 width falls 669 -> 382 ps (tt, wiring lumped) and its current 16 %, though its input
-  load falls 3.48 -> 0.43 fF per input. Trimming `r` and `s` at equal noise margin is the
-  optimiser's job (R5, R8). The schematic (CDL) gives each device's total W and,
+  off under R9's noise (inputs at VDD/2); what holds X is the charge on the keeper's gates,
+  so smaller keeper gates at the same DC strength lose noise width. In the study of c88bf35
+  (tt, wiring lumped), the input-gated pfets at 0.42/0.15 um with MPKZ carrying the
+  weakness (knob `r`) cut nand2_kc's R9 width from 669 to 382 ps, though each input's
+  keeper gate fell from 3.48 fF (0.72/1.0 um, then the cell's) to 0.43 fF (gate charge as
+  above, measured again at 3e73542: the same). Trimming `r` and `s` at equal noise margin is
+  the optimiser's job (R5, R8). The schematic (CDL) gives each device's total W and,
 beyond one finger, `nf`; netgen adds the extracted fingers' widths.
 `python -m cavetta cell --cell C --knobs '{"w_eval": 1.6}'` runs every gate of a sized
 variant in the build folder `CAVETTA_BUILD` names (`tests/cases/fingers.yaml`: nand2_kj and
@@ -195,19 +209,23 @@ characterisation, margins, optimiser) reads that corner's netlist.
 
 Magic's `extresist` puts the whole capacitance of a resisted net, its couplings included, on
 the net's sub-nodes as capacitance to the substrate, and `ext2spice` then writes the
-couplings between port nets a second time (Z of dmn_nand2_kj: 3.43 fF, against 2.34 fF in a
-C-only extraction), while couplings to internal nets (X-Z, 0.81 fF) are lost as couplings.
+couplings between port nets a second time, while couplings to internal nets are lost as
+couplings: Z of dmn_nand2_kj is 1.957 fF in the extresist netlist as written, against 1.181 fF
+C-only, and its X-Z coupling 0 against 0.241 fF (`extract.parasitics` on
+`build/ext/dmn_nand2_kj/work/rcraw_tt.spice` and `c_tt.spice` of `make library` at 02b0a4a).
 So each session extracts twice, C-only (no R, `cthresh 0`) and with `extresist`, and the
 netlist keeps the resistors and devices of the second and the capacitors of the first: a
 net's capacitance to the substrate is spread over its sub-nodes in proportion to
 extresist's sub-node capacitances (which follow where the net's geometry lies), and each
 coupling is one capacitor between one node of each net (its port node, else its largest
-sub-node). We chose this over subtracting the couplings from the sub-node capacitances
-because extresist does not keep the couplings to internal nets at all: the X-Z coupling acts
-as a Miller capacitance on the output inverter, which a grounded capacitance would hide.
-The sub-node resistances are tens to hundreds of ohms, so where along a net a coupling sits
-moves a delay by well under a picosecond. `tests/test_cells.py` (SingleCaps) extracts each
-cell C-only again with its own script and checks every net's total (within 2 %) and that
+sub-node). Subtracting the couplings from the sub-node capacitances would not mend it:
+extresist does not keep the couplings to internal nets at all, and the X-Z coupling acts as
+a Miller capacitance on the output inverter, which a grounded capacitance would hide.
+The sub-node resistances are tens to hundreds of ohms (X's and Z's resistors at most 685 ohm
+each in the 24 cells' tt netlists of `make library` at 02b0a4a), so where along a net a
+coupling sits moves a delay little (well under a picosecond when this was chosen, 875c54c; not
+measured since). `tests/test_cells.py` (SingleCaps) extracts each cell C-only again with its
+own script and checks every net's total (within 2 %) and that
 each coupling is one capacitor; Magic's extresist netlist as written, a coupling written
 twice and Z made 2.1 % heavier fail it (1.9 % passes).
 
@@ -230,7 +248,9 @@ run per model, about 2 s in all (`python -m unittest tests.test_verilog`).
 The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
 models (`sim.fet_models`: the combined library's `.lib` section without its legacy
 discrete, RF and SRAM includes, written to `build/models/`): identical results, and
-ngspice starts in under a second instead of about 10 s.
+ngspice starts in under a second instead of about 10 s (a one-device `.op` deck, tt: 0.2 s
+against 9.2 s with the whole section, at 3e73542; e776b03 gave dmn_nand2_kj's ss function
+sim as 0.5 s against 9.5 s).
 The **noise test** (tt) uses the project's one noise-margin function, `noise.noise_margin`
 (the propagated-noise width, see Margins): the cell's width must be at least
 `noise_test_gain` (1.2, `data/optimise.yaml`) times that of the same RC netlist with the
@@ -299,7 +319,7 @@ variant with a stronger keeper than the library's must pass the function sim fir
   (high, held by the keeper), carries 5 fF of which a share l couples to an aggressor ramping
   VDD -> 0 in 100 ps and 1-l goes to ground; max l with X moving less than Vth. The static
   cell's output Y gets the same. (Z is driven by the output inverter: coupled there, every
-  cell reached l = 1.)
+  cell reached l = 1 in `reports/margins.md` before 581a9d9, whose bench coupled to Z.)
 - **Hysteresis** (`_kc`): inputs tied, 200 ns triangle with CLK high; Z switches up at V_up and
   never back before precharge (nothing pulls X up in evaluate), so the loop spans V_up..0 V.
 - **Hold**: 125 C, CLK high, inputs at DC 0.5 x Vth(125 C) (clean inputs hold microseconds
@@ -329,7 +349,8 @@ differed in its last digits with the caller's HOME).
 | `datasheets/<cell>.md` | one page per cell |
 
 How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews 20-80 %;
-7 slews x 7 loads spanning the hs nand2_1 tables, read from the platform lib):
+7 slews x 7 loads spanning the hs nand2_8's tables, read from the platform lib,
+`tech.HS_REFERENCE_CELL`):
 - **CLK->Z**: rise on evaluate with the input vector of the slowest evaluate path (found
   by the function sim), fall on precharge. `Z = CLK & f`, positive unate.
 - **input->Z**: CLK high, the input alone completes f (a sensitising vector) and rises
@@ -357,14 +378,15 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   steps, while 10, 5 and 2 ps agreed to 0.1 ps; the glitch kinds' boundaries moved by under
   0.3 ps from 20 to 5 ps (a bench outside the repository, run once on the netlists of
   0564cd9; it is not kept). Where the worst case lies (`build/char/<cell>.json`,
-  `<kind>_at`, `make library` of 5e427e3): setup rise at the fast CLK and the slow input (a
+  `<kind>_at`, `make library` of 02b0a4a): setup rise at the fast CLK and the slow input (a
   1.5 ns input must be nearly up when CLK rises: 0.52-0.92 ns over every input of both
-  corners), setup fall and hold at the fast input slew, with the fast or the slow CLK. The
+  corners), setup fall at the fast input and (all but one) the fast CLK, hold at the fast
+  input (all but one) with the fast, middle or slow CLK. The
   scalar is pessimistic at other slews (the same bench: dmn_aoi21_kc A1's setup rise at the
   middle slews is -0.012 ns, against its 0.81 ns), and the block's timer charges it to every
-  path ending at a domino input: worst setup slack 0.075 ns (`make block` of 5e427e3), 0.916
-  with the earlier middle-slew values. A table indexed by both slews, as the kit's flops
-  have, would not charge it; it is not built.
+  path ending at a domino input: worst setup slack 0.075 ns (`reports/block.md`, `make block`
+  of 5e427e3), 0.916 with the earlier middle-slew values (`reports/block.md` before it). A
+  table indexed by both slews, as the kit's flops have, would not charge it; it is not built.
   `tests/test_constraints.py` compares every constraint of four cells (faults.yaml's
   `constraint_bench`) at both corners with `tests/constraint_bench.py`, a bench written apart
   (its own stimulus and verdicts, vectors from the Liberty's function, 11 slew pairs of the
@@ -379,9 +401,12 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   precharge; first 1 ns + 1.5 ramps + 80 ns/pF) is doubled, up to 3 times in the same
   session, until at the end of each Z is within 1e-4 VDD of its rail and the VPWR and VGND
   currents are below 0.5 uA; otherwise characterisation fails naming the point. What is
-  left out is under 0.1 fJ each in the load (C_L VDD dV) and in the cell's nodes, about
-  1 % of the smallest Z internal energy (~11 fJ); not counted, like leakage: the evaluate
-  stack's inner nodes creeping up below threshold after precharge (~0.3 fJ per doubling).
+  left out: in the load C_L VDD dV, at most 1e-4 of C_L VDD^2 (0.24 fJ at the largest table
+  load, 0.737 pF, and 1.8 V), and in the cell's nodes about VDD x 0.5 uA x their time
+  constant; the smallest Z internal energy of the tables is 9.5 fJ at tt, 8.0 fJ at ss
+  (dmn_nor4_kc's CLK->Z rise, `lib/`). Not counted, like leakage: the evaluate stack's inner
+  nodes creeping up below threshold after precharge (a current falling about as 1/t, so about
+  the same charge in every doubling of the window; `characterise.py`, SETTLED_I).
 - **limits** (R18, `data/signoff.yaml`): max_transition 1.5 ns on every pin and as the
   default; Z's max_capacitance is the largest load, rounded down to 0.001 pF, at which every
   Z transition (CLK->Z rise and fall, each input->Z rise) stays within it at every table
@@ -421,7 +446,8 @@ dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_
 they change while CLK is low and stay through evaluate; domino results are captured by
 the same flops on the next falling edge. It instantiates every library cell. Placement pads
 each cell by a site or two: abutted, the 24-cell block routed clean too, but detailed routing
-needed 20 min (instead of 2) to clear met2 spacings at input pads of nand2_kj and aoi22 cells.
+needed 20 min (95 s padded) to clear met2 spacings at input pads of nand2_kj and aoi22 cells
+(found in 42df45d, which added the padding; `block/config.mk`).
 `make block` runs OpenROAD-flow-scripts (`block/config.mk`, sky130hs, our LEF/Liberty/GDS
 through `ADDITIONAL_*`, work in `build/orfs`) to a final GDS, with `block/sky130_lefdef.map`
 so that routing is written on the sky130 GDS layers. Then: Magic drc(full) and KLayout
@@ -437,7 +463,8 @@ reading it, so that they hold whatever write_sdc keeps, and `tests/test_signoff.
 the SDC, that script, the Liberty limits, `data/signoff.yaml` and each extraction's Magic
 style with the spec's R18 and R19 tables. Placement is not timing-driven
 (`GPL_TIMING_DRIVEN=0`): with R18's SDC the timing-driven placement left 3 met2 violations
-at our cells' pins after the router's 20 iterations. The functional test runs the block in
+at our cells' pins after the router's 20 iterations (found in 1356f86, which turned it off;
+`block/config.mk`). The functional test runs the block in
 Icarus with `lib/cavetta.v` and behavioural flop models (`tests/cases/hs_models.v`) against
 a reference model (`tests/cases/tb_cmp4.v`).
 
@@ -580,18 +607,22 @@ aoi211 and oai211, each with both keepers (`data/cells.yaml`), every one sized b
 optimiser (`data/knobs.yaml`, `reports/optimise.md`). Not yet built: R17's `_2` drives.
 Speed: the evaluate delay is within R20's 0.8 x the kit cell's on 4 of the 24 cells
 (nor3 and nor4, both keepers; median 1.04 x, `reports/static.md`); within R20's clock energy
-as it read when they were sized (6.5 fJ; now 10.0 fJ, not yet re-sized under it) the foot stays one finger (0.54 um), since the next width the layout draws for it
-is three fingers (1.26 um, about 8.5 fJ), and the foot in series with the stack bounds the
-evaluate current. The `_kc` nand cells and oai21_kc/oai211_kc do not reach the noise floor
-(R20: the kit cell's propagated-noise width at tt and ss) anywhere in the lattice; they take
-the point nearest to it, at the lattice's strongest keeper.
+as it read when they were sized (6.5 fJ; now 10.0 fJ, not yet re-sized under it) the foot
+stays one finger (at most 0.54 um; `data/optimise.yaml` holds no wider foot), since the next
+width the layout draws for it is three fingers (1.26 um, 2.3 times the foot's gate on CLK),
+and the foot in series with the stack bounds the evaluate current. The `_kc` nand cells and
+oai21_kc/oai211_kc do not reach the
+noise floor (R20: the kit cell's propagated-noise width at tt and ss) anywhere in the
+lattice (`reports/unmet.md`); they take the point nearest to it: r 1.5 and s 0.5, the
+lattice's strongest keeper, but for nand3_kc s 0.4 (`data/knobs.yaml`).
 Figures: `reports/slice.md` (with each cell's sites and X and Z capacitance beside the
 one-finger reference layout, `data/reference_layout.yaml`), `reports/parasitics.md`,
 `lib/datasheets/`. Parasitics (tt, C-only, medians over the 24 cells): X 1.75 fF, Z 1.31 fF,
 X-Z 0.24 fF, against bounds of 1.00, 0.90 and 0.18 fF and the kit cells' 1.02 (internal
 node), 0.42 (output) and 0.11 fF; the optimiser's sizes (a two-finger output inverter,
-wider stacks) raised them from 1.36, 1.19 and 0.17 fF. X spans the evaluate chain from its
-X end to the precharge in the CLK column and the output inverter beside it,
+wider stacks) raised them from 1.36, 1.19 and 0.17 fF (`reports/parasitics.md` at 9451a90).
+X spans the evaluate chain from its X end to the precharge in the CLK column and the output
+inverter beside it,
 and li1 cannot cross the pad rows (gate pads 0.48 um apart), so X and Z climb in met1 or
 around; Z carries the met2 pin stack. A floorplan with X's end under the precharge and
 staggered gate contacts is what would reach them.
@@ -615,13 +646,15 @@ either side of the limit; each must fail.
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
 `make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 9 of the 144
-variants at other s are failing points: 5 find no routed placement
-(aoi21_kc, aoi22_kc and oai22_kc at s=1, aoi211_kc at 0.75 and 1), and, now that the variants
+variants at other s are failing points (the `make margins` run committed in d688304): 5 find
+no routed placement (aoi21_kc, aoi22_kc and oai22_kc at s=1, aoi211_kc at 0.75 and 1), and,
+now that the variants
 take the library's DRC, 4 fail it (KLayout poly.4, poly 0.075 um from diffusion, on
 nand2_kc s=0.75, nand3_kc s=1 and oai21_kc s=0.25: the generator's long keeper gates;
 LU.2/LU.3 on nand4_kc s=0.1, an array of cells over 15 um wide without taps); a variant
 that does not route costs minutes of router time; the hysteresis figure (V_up, no return in
-evaluate) is about as large without the CDL keeper (s=0: 540-720 mV) as with it.
+evaluate) is about as large without the CDL keeper (s=0: 542-779 mV) as with it (the
+library's s: 605-880 mV; `reports/margins.md`).
 
 The block is signed off in `make test` (and so in CI): ORFS to a final GDS with every
 library cell, Magic and KLayout DRC 0, netgen LVS unique match, STA met at 4 ns with R18's
