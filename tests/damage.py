@@ -173,6 +173,20 @@ def cells(kind):
     return FAULTS[kind]["cells"]
 
 
+GATES_CASE = ROOT.parent / "shared" / "cases" / "c-gates-just-past"
+
+
+def gates_case_rows(suffix):
+    """The rows of ../shared/cases/c-gates-just-past's tables whose file ends in `suffix`:
+    [(file, expected pass)], the verdict the first word of the row's last column."""
+    rows = []
+    for line in (GATES_CASE / "README.md").read_text().splitlines():
+        f = [x.strip().strip("`") for x in line.strip().strip("|").split("|")]
+        if len(f) >= 3 and f[0].endswith(suffix) and f[-1].split()[0] in ("pass", "fail"):
+            rows.append((f[0], f[-1].split()[0] == "pass"))
+    return rows
+
+
 def each(test, kind, check):
     """`check(cell)` on every cell of `kind`, one task per job token (threads: the work is in
     the tools' subprocesses); each cell's outcome, its failed assertion or error, is
