@@ -1,6 +1,7 @@
 """The cells each damage kind is planted on: fixed lists in tests/cases/faults.yaml, no
-randomness (R22), so every run damages the same cells. Also what a test module's process
-shares with the others the test command runs beside it (tests/run.py, R22):
+randomness (R22), so every run damages the same cells; the DRC gates' answers read by rule;
+the tables of ../shared/cases/c-gates-just-past. Also what a test module's process shares
+with the others the test command runs beside it (tests/run.py, R22):
 
 - its run folder (`scratch`): build/tests/<job>/ under the test command, where everything
   the module writes goes (damaged copies, benches, variants, temporary files: TMPDIR points
@@ -22,6 +23,7 @@ from pathlib import Path
 import yaml
 
 from cavetta.tools import BUILD, ROOT
+from cavetta.verify import drc
 
 WORKERS = len(os.sched_getaffinity(0))   # one per core this process may use
 FAULTS = yaml.safe_load((ROOT / "tests" / "cases" / "faults.yaml").read_text())
@@ -173,6 +175,29 @@ def cells(kind):
     return FAULTS[kind]["cells"]
 
 
+DRC_TOOLS = {"magic": drc.magic_drc, "klayout": drc.klayout_drc}
+
+
+def drc_answers(cell, gds):
+    """Both DRC gates on `gds` (they write beside it): {tool: {context: (errors, summary)}}."""
+    return {tool: gate(cell, gds) for tool, gate in DRC_TOOLS.items()}
+
+
+def drc_caught(answers, *rules):
+    """Whether every tool of `answers` (drc_answers) reports errors in every context under
+    each of `rules` ({tool: its name of a rule}) and each line of its summary names one."""
+    def caught(names, n, lines):
+        return n > 0 and all(any(r in l for r in names) for l in lines) and all(any(r in l for l in lines) for r in names)
+    return all(caught([r[tool] for r in rules], n, text.splitlines())
+               for tool, ctx in answers.items() for n, text in ctx.values())
+
+
+def drc_counts(answers):
+    """{tool: {context: errors}} of `answers` (drc_answers), to compare with DRC_ZERO."""
+    return {tool: {k: n for k, (n, _) in ctx.items()} for tool, ctx in answers.items()}
+
+
+DRC_ZERO = {tool: {"taps": 0, "array": 0} for tool in DRC_TOOLS}
 GATES_CASE = ROOT.parent / "shared" / "cases" / "c-gates-just-past"
 
 

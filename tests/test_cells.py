@@ -61,6 +61,16 @@ def lvs_copy(name, tag, text, suffix=".cdl"):
     return path
 
 
+def met1_bar(name, kind, gap, height):
+    """faults.yaml `kind`'s floating met1 bar in cell `name`: `length` long, centred `x` from
+    the cell's centre, `height` tall, `gap` below the VPWR rail."""
+    f = FAULTS[kind]
+    width = json.loads((BUILD / "results" / f"{name}.json").read_text())["width_sites"] * tech.SITE_WIDTH
+    x0 = round(width / 2 + f["x"] - f["length"] / 2, 3)
+    y1 = round(tech.ROW_HEIGHT - tech.platform()["rail_half_width"] - gap, 3)
+    return gdstk.rectangle((x0, round(y1 - height, 3)), (x0 + f["length"], y1), *tech.LAYERS["met1"])
+
+
 def laid_out(name):
     """build/layout/<cell>.json: the cell's placement and shapes as the flow laid it out."""
     return json.loads((BUILD / "layout" / f"{name}.json").read_text())
@@ -74,19 +84,31 @@ def same_box(poly, rect):
 class PlantedFaults(unittest.TestCase):
     """R14: each damage kind on its fixed cells (faults.yaml), so a check that knows one cell is found out."""
 
-    def test_spacing_cut_caught_by_both_drc_tools(self):
-        f = FAULTS["spacing_cut"]
-        y0 = tech.platform()["rail_half_width"] + f["gap"]
+    def test_met1_spacing_and_width_cuts_caught_by_both_drc_tools(self):
+        """In one copy of each cell, the spacing_cut bar one grid step nearer the VPWR rail
+        than m1.2 and the width_cut bar one grid step thinner than m1.1: each tool reports
+        both rules, and no other, in both contexts."""
+        self.assertEqual(damage.cells("spacing_cut"), damage.cells("width_cut"))
+        cuts = {"spacing_cut": (tech.M1_SPACE - tech.GRID, tech.M1_WIDTH), "width_cut": (tech.M1_SPACE, tech.M1_WIDTH - tech.GRID)}
 
         def check(name):
-            width = json.loads((BUILD / "results" / f"{name}.json").read_text())["width_sites"] * tech.SITE_WIDTH
-            x0 = round(width / 2 - f["width"] / 2, 3)
-            rect = gdstk.rectangle((x0, y0), (x0 + f["width"], y0 + f["height"]), layer=68, datatype=20)
-            gds = damaged(name, "spacing", lambda c: c.add(rect))
-            for tool in (drc.magic_drc, drc.klayout_drc):
-                counts = tool(name, gds)
-                self.assertTrue(all(n > 0 and f["rule"] in text for n, text in counts.values()),
-                                (name, tool.__name__, counts))
+            gds = damaged(name, "met1_cut", lambda c: c.add(*(met1_bar(name, k, *v) for k, v in cuts.items())))
+            answers = damage.drc_answers(name, gds)
+            self.assertTrue(damage.drc_caught(answers, *(FAULTS[k]["rules"] for k in cuts)), (name, answers))
+        damage.each(self, "spacing_cut", check)
+
+    def test_met1_bars_at_rule_pass_both_drc_tools(self):
+        """Both bars at m1.1 and m1.2, where the cell draws no met1 within m1.2 of them."""
+        layer, datatype = tech.LAYERS["met1"]
+
+        def check(name):
+            bars = [met1_bar(name, k, tech.M1_SPACE, tech.M1_WIDTH) for k in ("spacing_cut", "width_cut")]
+            own = gdstk.read_gds(str(BUILD / "gds" / f"{name}.gds")).top_level()[0].get_polygons(layer=layer, datatype=datatype)
+            for (x0, y0), (x1, y1) in (b.bounding_box() for b in bars):
+                halo = gdstk.rectangle((x0 - tech.M1_SPACE, y0 - tech.M1_SPACE), (x1 + tech.M1_SPACE, y1))  # up to the rail
+                self.assertEqual(gdstk.boolean(own, halo, "and"), [], name)
+            answers = damage.drc_answers(name, damaged(name, "met1_at_rule", lambda c: c.add(*bars)))
+            self.assertEqual(damage.drc_counts(answers), damage.DRC_ZERO, (name, answers))
         damage.each(self, "spacing_cut", check)
 
     def test_met2_on_rail_caught_by_keepout(self):

@@ -2,11 +2,18 @@
 # the check that must catch it, and the fixed cells it is planted on (R22: no random draw;
 # tests/damage.py runs the cells of one kind in parallel). A kind that applies to every
 # function runs on all 24 cells; the others on every cell they apply to.
-spacing_cut:      {check: drc, gap: 0.055, width: 0.5, height: 0.14, rule: "1.2",   # met1 0.055 above the VGND rail (m1.2)
+# Two floating met1 bars `length` long below the VPWR rail, centred `x` from the cell's centre,
+# where the cells draw no met1 within m1.2 of them: m1.1 tall (0.14 um) and m1.2 (0.14 um)
+# from the rail, as cavetta/tech.py states the rules, they pass both DRC tools in both
+# contexts; in one damaged copy the spacing_cut bar one grid step (5 nm) nearer the rail
+# fails m1.2 and the width_cut bar one grid step thinner fails m1.1 (`rules`: each tool's
+# name of the rule; its report names these two and no other)
+spacing_cut:      {check: drc, length: 0.7, x: -0.6, rules: {magic: met1.2, klayout: m1.2},
                    cells: &all [dmn_nand2_kj, dmn_nand3_kj, dmn_nand4_kj, dmn_nor2_kj, dmn_nor3_kj, dmn_nor4_kj,
                             dmn_aoi21_kj, dmn_aoi22_kj, dmn_oai21_kj, dmn_oai22_kj, dmn_aoi211_kj, dmn_oai211_kj,
                             dmn_nand2_kc, dmn_nand3_kc, dmn_nand4_kc, dmn_nor2_kc, dmn_nor3_kc, dmn_nor4_kc,
                             dmn_aoi21_kc, dmn_aoi22_kc, dmn_oai21_kc, dmn_oai22_kc, dmn_aoi211_kc, dmn_oai211_kc]}
+width_cut:        {check: drc, length: 0.7, x: 0.6, rules: {magic: met1.1, klayout: m1.1}, cells: *all}
 # a met2 line where the cells had one over VGND (and its mirror under VPWR)
 met2_on_rail:     {check: rails, y: 0.115, width: 0.5, height: 0.14, cells: *all}
 contact_removed:  {check: lvs, nets: [X, Z], layer: licon1, cells: *all}   # the only nfet-row contact of X (of Z if X has two)
