@@ -16,7 +16,7 @@ LIMIT_CELL = "dmn_nand2_kj"
 # The function gate's limits, fractions of VDD, written here apart from cavetta/sim.py so
 # that a limit loosened there fails: Z below 10 % at the end of precharge; at the end of
 # evaluate above 90 % (f=1) or below 10 % (f=0); at most 10 % all through an f=0 evaluate
-# (glitch); once past half VDD in an f=1 evaluate, never 5 % below its running maximum (dip)
+# (glitch); once past half VDD in an f=1 evaluate, at most 5 % below its running maximum (dip)
 LIMITS = {"precharge": 0.10, "high": 0.90, "low": 0.10, "glitch": 0.10, "dip": 0.05}
 STEP = 0.01     # R21: planted levels 1 % of VDD past each limit (fail) and inside it (pass)
 # each term's words in the bench's reasons
