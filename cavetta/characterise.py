@@ -51,7 +51,7 @@ SETTLE_ROUNDS, SETTLE_GROWTH = 3, 2.0   # an unsettled energy window grows this 
 # SETTLED_Z C_L VDD^2 in the load (1e-4 of the load's own switching energy; 0.24 fJ at the
 # largest table load, 0.737 pF, and 1.8 V), and about VDD SETTLED_I tau in the
 # cell's nodes (tau <= 0.1 ns, fF through kOhm), 0.09 fJ, about 1 % of the smallest Z internal
-# energy of the tables (9.5 fJ tt, 8.0 fJ ss: dmn_nor4_kc's CLK->Z rise in lib/). Leakage
+# energy of the tables (9.4 fJ tt, 8.0 fJ ss: dmn_nor4_kc's CLK->Z rise in lib/). Leakage
 # (tens of nA at most) and the stack's inner nodes creeping up below threshold after
 # precharge (current ~ 1/t: about the same charge in each doubling of the window) stay below
 # SETTLED_I and are not counted.
@@ -62,6 +62,17 @@ END_BEFORE = 10e-12      # each window's end is read this long before CLK's next
 PUSHOUT = 0.10           # setup: CLK->Z may grow by this fraction
 GLITCH = sim.GLITCH      # hold / fall setup: Z stays below this fraction of VDD
 MAX_STEP = "20p"         # caps the time step in the flat parts; edges are step-controlled
+# A table point's largest time step: a sixth of Z's fastest transition at its load (the
+# table's fastest, 30 ps at 0 pF, and 5.7 ns/pF beyond), at most MAX_STEP: a 30 ps transition
+# measured with 20 ps steps came out up to 18 % long, with 5 ps steps within 1 % of 1 ps
+# steps. A pin's charge over a 17 ps edge (the first slew) moves by up to 17 % from 20 ps
+# steps to 1 ps and by 1 % from 2 ps to 1 ps: those runs take CHARGE_MAX_STEP.
+Z_FASTEST_TR, Z_TR_PER_PF, STEPS_PER_TR = 30e-12, 5.7e-9, 6
+CHARGE_MAX_STEP = 1e-12
+# A pin's charge is counted until this long after its edge ends, once the cell has switched
+# (the Miller charge of the node the pin drives included: the slowest input->Z at the first
+# slew and load is 0.42 ns; 0.3 ns left up to 12 % of an input's charge out at ss)
+CHARGE_AFTER = 1e-9
 # Constraint search (R23: the worst case over the table's slews). A constraint is a lead of
 # the input's 50 % point on CLK's (before the rising edge for setup, after the falling one
 # for hold), searched within LEAD_RANGE to CONSTRAINT_RESOLUTION. The slews of the search:
@@ -91,6 +102,11 @@ MAX_CAP_PASSES = 3       # an arc over max_transition at the value found is bise
 CPU_PARTS = ("load", "clk_arcs", "clk_pin", "input_arcs", "constraints", "max_capacitance")
 MODEL_SCALE = 1e-6        # the models' `.option scale=1.0u`: instance l and w are in um
 BIN_SLACK = 0.01          # a bin is kept when a device is within 1 % of its bounds (a superset)
+
+
+def max_step(load_pf):
+    """A table point's largest time step (s) at `load_pf`."""
+    return min(float(MAX_STEP.rstrip("p")) * 1e-12, (Z_FASTEST_TR + Z_TR_PER_PF * load_pf) / STEPS_PER_TR)
 
 
 def window(ramp, load_pf):
@@ -309,10 +325,10 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
             out += [f"alterparam s_{ramp}={0 if rising else 1}", f"alterparam d_{ramp}={1 if rising else -1}"]
         return out + [f"alterparam tin={tin:.5g}"]
 
-    def run_tran(stop):
-        return ["reset", f"tran 5p {stop} 0 {MAX_STEP}"]
+    def run_tran(stop, step):
+        return ["reset", f"tran 5p {stop} 0 {step:.3g}"]
 
-    def settled_run(tag, r, z_rail, measures, echo):
+    def settled_run(tag, r, z_rail, measures, echo, step):
         """One CLK cycle (ramp r) whose energy windows, st long (the const vector `st`, set
         before), grow until the cell has settled at the end of each (Z at `z_rail`, then 0)."""
         tol = SETTLED_Z * vdd
@@ -320,7 +336,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                "alterparam st = $&st", f"let t2 = {T_START + r:.6g} + st",
                f"let tstop = {T_START + 2 * r:.6g} + 2 * st",
                f"let t_eval_end = t2 - {END_BEFORE:g}", f"let t_pre_end = tstop - {END_BEFORE:g}",
-               "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let idd = -i(vdd)", "let iss = i(vss)"]
+               "reset", f"tran 5p $&tstop 0 {step:.3g}", "let idd = -i(vdd)", "let iss = i(vss)"]
         for end, at in (("e", "$&t_eval_end"), ("p", "$&t_pre_end")):
             out += [f"meas tran z{end} find v(z) at={at}", f"meas tran id{end} find idd at={at}",
                     f"meas tran is{end} find iss at={at}"]
@@ -346,7 +362,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                         f"let tcf = t2 + {r / 2:.6g}",
                         f"let trtab[{tab(0, i, j)}] = trr", f"let trtab[{tab(1, i, j)}] = trf"]
             lines += settled_run(f"CLKARC {i} {j}", r, vdd, measures,
-                                 f"$&dr $&df $&trr $&trf $&qr $&qf {T_START + r / 2:.6g} $&tcf")
+                                 f"$&dr $&df $&trr $&trf $&qr $&qf {T_START + r / 2:.6g} $&tcf", max_step(c))
     lines.append(cpu_mark("clk_arcs"))
     # CLK pin: quiet cycle (f = 0) energy and charge, per CLK slew
     for i, s in enumerate(slews):
@@ -356,9 +372,10 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         measures = ["let iclk = -i(vclk)",
                     f"meas tran qr integ idd from={T_START:.5g} to=$&t2",
                     "meas tran qf integ idd from=$&t2 to=$&t_pre_end",
-                    f"meas tran qc integ iclk from={T_START:.5g} to={T_START + r + 0.3e-9:.5g}",
+                    f"meas tran qc integ iclk from={T_START:.5g} to={T_START + r + CHARGE_AFTER:.5g}",
                     f"meas tran leak avg idd from={0.2 * T_START:.5g} to={0.9 * T_START:.5g}"]   # CLK low
-        lines += settled_run(f"CLKPIN {i}", r, 0, measures, "$&qr $&qf $&qc $&leak")
+        lines += settled_run(f"CLKPIN {i}", r, 0, measures, "$&qr $&qf $&qc $&leak",
+                             CHARGE_MAX_STEP if i == 0 else max_step(0.005))   # the pin charge: slew 0
     lines.append(cpu_mark("clk_pin"))
     # input -> Z arcs (CLK high, the input rises 0.5 ns after CLK) and input pin charge
     t_in = T_START + 0.5e-9
@@ -370,11 +387,11 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                 st = window(r, c)
                 lines += setup(vec, p, 1, t_in) + [f"alterparam rin={r:.5g}", "alterparam rc=83.3p",
                                                    f"alterparam cl={c * 1e-12:.5g}", f"alterparam st={st + 1e-9:.5g}"]
-                lines += run_tran(f"{t_in + r + st:.4g}")
+                lines += run_tran(f"{t_in + r + st:.4g}", CHARGE_MAX_STEP if i == j == 0 else max_step(c))
                 lines += ["let d = 1", "let tr = 1", f"let iin = -i(v{p.lower()})",
                           f"meas tran d when v(z)={half:g} rise=1",
                           z_transition("tr", "rise", vdd),
-                          f"meas tran qin integ iin from={t_in:.5g} to={t_in + r + 0.3e-9:.5g}",
+                          f"meas tran qin integ iin from={t_in:.5g} to={t_in + r + CHARGE_AFTER:.5g}",
                           f"let trtab[{tab(a, i, j)}] = tr",
                           f"echo INARC {p} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
     lines.append(cpu_mark("input_arcs"))

@@ -15,6 +15,7 @@ from .tools import BUILD, ROOT, write_atomic
 from .topology import library_data
 
 TARGETS = ROOT / "data" / "targets.yaml"
+FAULTS = ROOT / "tests" / "cases" / "faults.yaml"   # which cells the tests compare
 UNMET = ROOT / "reports" / "unmet.md"
 NOT_MEASURED = "not yet measured"
 HEADER = "| figure | cell | measured | target |"
@@ -92,6 +93,14 @@ def grid_comparison():
             for r in rows] or None
 
 
+def liberty_coverage(cells):
+    """The cells whose Liberty entries `make test` compares with an independent simulation:
+    {"cells": every library cell, "constraints": those of tests/constraint_bench.py}
+    (tests/independent.py compares every other entry type on every cell, both corners)."""
+    compared = yaml.safe_load(FAULTS.read_text())["constraint_bench"]["cells"]
+    return {"cells": list(cells), "constraints": [c for c in cells if c in compared]}
+
+
 def ci_runs(path=None):
     """{cores: minutes} of the CI runs stated in the committed record (reports/ci_runs.json,
     `budget.load`): per core count, the run recorded last, its minutes the wall time of its
@@ -105,7 +114,7 @@ def measure(figures):
     cells = library_data()["cells"]
     corners = next(f["corners"] for f in figures if f["key"] == "noise")
     return {"cells": gate_failures(cells), **liberty_figures(cells), "noise": noise_widths(cells, corners),
-            "optimiser": grid_comparison(), "ci": ci_runs()}
+            "liberty": liberty_coverage(cells), "optimiser": grid_comparison(), "ci": ci_runs()}
 
 
 # --- figures against targets ------------------------------------------------------------------
@@ -187,7 +196,17 @@ def check_ci(spec, runs):
     return out
 
 
-CHECKS = {"cells": check_cells, "optimiser": check_optimiser, "ci": check_ci}
+def check_liberty(spec, coverage):
+    """A row while a cell's constraints are not compared (every other entry type is, at the
+    target's tolerances, in `make test`)."""
+    n, m = len(coverage["constraints"]), len(coverage["cells"])
+    if n == m:
+        return []
+    return [("-", f"every entry type on all {m} cells at both corners but the constraints, compared on "
+                  f"{n} of {m} (tests/cases/faults.yaml)", spec["target"])]
+
+
+CHECKS = {"cells": check_cells, "liberty": check_liberty, "optimiser": check_optimiser, "ci": check_ci}
 
 
 def rows(figures, measured):

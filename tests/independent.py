@@ -1,7 +1,13 @@
-"""An independent bench for the Liberty's Z internal power and Z max_capacitance (R18, R20,
-R23), written apart from the characteriser: its own stimulus, its input vectors from the
-Liberty's own `function` and pin list, its own measurements. One ngspice session per cell
-and corner, on the corner's R+C netlist.
+"""An independent bench for the Liberty's entries (R18, R20, R23), written apart from the
+characteriser: its own stimulus, its input vectors from the Liberty's own `function` and pin
+list, its own measurements. Two ngspice sessions per cell and corner (the main one and the
+table points' at the first load), on the corner's R+C netlist. It measures Z's internal power and max_capacitance, and every other entry type
+at points that tell the table's ends, rise from fall and the two axes apart
+(`entry_problems`): each timing arc's delay and transition at the first and last slew at
+the first load, and at the last load (CLK->Z at every slew, input->Z at the first), the
+pin capacitances, the CLK pin's internal energies at the first and last slew, the leakage,
+the area (the GDS's areaid.standardc), the function (every vector: Z rises where it is true
+and stays low where it is false) and the input arcs' sense (Z rises as an input rises).
 
 Conventions (the README's "How the Liberty is measured"; thresholds the Liberty's own):
 - A table slew s is a linear ramp whose time between the slew thresholds (20-80 %) is s.
@@ -31,12 +37,29 @@ Conventions (the README's "How the Liberty is measured"; thresholds the Liberty'
   SEARCH_ABOVE steps above the Liberty's value (a limit beyond is reported so). The worst
   transition grows with the load, so the Liberty's value M is right when
   limit - 1 step <= M <= limit: every transition at M within max_transition and the worst
-  at M + 2 steps above it."""
+  at M + 2 steps above it.
+- Delays 50-50 % from the driving edge's 50 % point; transitions between the slew
+  thresholds. The vectors: CLK->Z with the slowest vector, input->Z with the first vector
+  (in counting order) where the input alone decides Z.
+- input->Z: CLK rises, and INPUT_AFTER_CLK later the input (the README's 0.5 ns).
+- The table points at the first load start from the operating point (CLK low, the inputs
+  at the point's vector: the cell at rest), one transient each (`point_deck`).
+- Pin capacitance: the charge the pin's source gives over its rising edge at the first
+  slew and CHARGE_AFTER beyond (the cell has switched), over VDD: CLK in a quiet cycle
+  (every input low, Z stays low), an input in its input->Z arc at the first load.
+- The CLK pin's rise_power and fall_power: VDD times the supply's charge over the quiet
+  cycle's CLK rise and CLK fall, each until the next edge (the pin's own C V^2 is not the
+  supply's: a timer counts it as switching power).
+- Leakage: VDD times the supply's current at the operating point with CLK and every
+  input low.
+Units are the Liberty head's own (time, capacitive load, voltage, leakage power; energy
+= capacitive load unit x voltage unit^2)."""
 import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
 import numpy as np
 
 from cavetta.sim import SIGNOFF, fet_models
@@ -45,6 +68,23 @@ from cavetta.views import libread
 from tests import damage
 
 ENERGY_TOLERANCE = 0.10    # R20: energies within 10 %
+# R20: delays, transitions, capacitances within 5 %; energies (and the leakage) within 10 %
+TOLERANCE = {"cell_rise": 0.05, "cell_fall": 0.05, "rise_transition": 0.05, "fall_transition": 0.05,
+             "capacitance": 0.05, "rise_power": ENERGY_TOLERANCE, "fall_power": ENERGY_TOLERANCE,
+             "cell_leakage_power": ENERGY_TOLERANCE, "area": 1e-6}
+CHARGE_AFTER = 1e-9       # a pin's charge is integrated this long past the end of its edge
+INPUT_AFTER_CLK = 0.5e-9  # an input->Z arc's input edge starts this long after CLK's
+# an input->Z arc at the last load: its vector is held this long in precharge before CLK
+# rises (the stack's inner nodes charge through the inputs that are on towards their rest
+# levels, which set how much charge an evaluate removes)
+VECTOR_REST = 20e-9
+# the table points at the first load: CLK rises this long after the operating point, every
+# run with this largest time step (a pin's charge over a 17 ps edge moves by 10 % from 20 ps
+# steps to 2 ps, by 1 % from 2 ps to 1 ps)
+POINT_START, POINT_MAX_STEP = 0.5e-9, 1e-12
+QUIET_PHASE = 10e-9       # a quiet cycle's phases last the ramp and this
+SETTLED_AMP = 0.5e-6      # the supply's current at the end of a quiet phase, at most (A)
+AREA_LAYER = (81, 4)      # areaid.standardc: the cell's outline
 SETTLED = 1e-4            # Z within this fraction of VDD of its rail when an energy window ends
 STEP_PF = float(SIGNOFF["library"]["max_capacitance_step_pf"])
 SETUP = 1e-9              # an edge follows the previous one (inputs set, CLK high) by this
@@ -71,6 +111,7 @@ class LibCell:
     inputs: list             # data inputs, in the Liberty's pin order
     function: str            # Z's function
     slews: list              # ns: index_1 of Z's timing tables
+    loads: list              # pF: their index_2
     power_slews: list        # ns: index_1 of Z's internal_power tables
     power_loads: list        # pF: their index_2
     max_capacitance: float   # pF
@@ -122,7 +163,7 @@ def read_cell(lib_text, name):
     rise, fall = (next(t for t in powers[0].groups if t.kind == k) for k in ("rise_power", "fall_power"))
     arc = next(t for g in z.all("timing") for t in g.groups if t.kind == "rise_transition")
     return LibCell(name, [p.name for p in cell.all("pin") if p.attrs["direction"] == "input" and p.name != "CLK"],
-                   z.attrs["function"], table_index(lib, arc, 1), table_index(lib, rise, 1),
+                   z.attrs["function"], table_index(lib, arc, 1), table_index(lib, arc, 2), table_index(lib, rise, 1),
                    table_index(lib, rise, 2), float(z.attrs["max_capacitance"]),
                    float(z.attrs.get("max_transition", head.get("default_max_transition"))),
                    table_rows(rise), table_rows(fall), lib.voltage, slew_thresholds(head),
@@ -149,6 +190,13 @@ def evaluating_vectors(cell):
     f = function_of(cell.function, cell.inputs + ["CLK"])
     vecs = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
     return [v for v in vecs if f(v | {"CLK": 1})]
+
+
+def falsifying_vectors(cell):
+    """Every input vector with Z = 0 while CLK is high, in counting order."""
+    f = function_of(cell.function, cell.inputs + ["CLK"])
+    vecs = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    return [v for v in vecs if not f(v | {"CLK": 1})]
 
 
 def deciding_vectors(cell):
@@ -196,7 +244,7 @@ class Stimulus:
         self.edge(pin, level, ramp)
         self.t += phase
         self.windows.append(dict(section=section, kind=kind, start=start, end=self.t, ramp=ramp,
-                                 rising=kind != "clk_fall", **tags))
+                                 rising=kind in ("clk_rise", "in_rise"), pin=pin, **tags))
 
     def pwl(self, pin):
         value = lambda level: f"{{{self.vdd:g}*{level}}}" if isinstance(level, str) else f"{level * self.vdd:g}"
@@ -217,34 +265,40 @@ def add_arcs(st, cell, section, vectors, slews, phase_per_pf, load_pf, settle_in
             st.arc(section, "clk_fall", "CLK", 0, fall, phase(fall), slew=s, vector=k)
 
 
-def add_input_arcs(st, cell, sens, load_pf):
-    """Per timing slew, each input's rise with CLK high and the others sensitising it."""
+def add_input_arcs(st, cell, section, sens, slews, load_pf, rest=0.0):
+    """Per slew, each input's rise INPUT_AFTER_CLK after CLK rises, the others sensitising it
+    (set `rest` before CLK rises)."""
     phase = lambda ramp: ramp + PHASE_BASE + TRANSITION_PER_PF * load_pf
-    for s in cell.slews:
+    for s in slews:
         rise = cell.ramp(s, True)
         for p, v in sens.items():
             st.hold(v | {p: 0})
-            st.hold({"CLK": 1})
-            st.arc("transition", "in_rise", p, 1, rise, phase(rise), slew=s, input=p)
+            st.t += rest
+            st.edge("CLK", 1, FIXED_EDGE)
+            st.t += INPUT_AFTER_CLK
+            st.arc(section, "in_rise", p, 1, rise, phase(rise), slew=s, input=p)
             st.hold({"CLK": 0})
             st.t += phase(0)
 
 
 def stimulus(cell, top_load_pf, energy_load_pf):
-    """The session's one stimulus, in three sections, each run at its own loads:
-    rank: every evaluating vector at RANK_SLEW_NS (run at RANK_LOAD_PF);
+    """The session's main stimulus, in sections, each run at its own loads:
+    rank: every evaluating vector at RANK_SLEW_NS, and low: every other vector (run
+      together at RANK_LOAD_PF);
     transition: per timing slew, CLK->Z rise and fall with the slowest vector, then each
       input->Z rise (run at each searched load, up to `top_load_pf`);
-    energy: per power slew, CLK->Z rise and fall with the slowest vector (run at
-      `energy_load_pf`).
+    energy: per power slew, CLK->Z rise and fall with the slowest vector, then each
+      input->Z rise at the first timing slew (run at `energy_load_pf`).
     Before the transition and the energy sections, a wait for Z to settle at any load."""
     st = Stimulus(cell.inputs, cell.vdd)
     add_arcs(st, cell, "rank", evaluating_vectors(cell), [RANK_SLEW_NS], TRANSITION_PER_PF, RANK_LOAD_PF)
+    add_arcs(st, cell, "low", falsifying_vectors(cell), [RANK_SLEW_NS], TRANSITION_PER_PF, RANK_LOAD_PF)
     st.t += PHASE_BASE + ENERGY_PER_PF * top_load_pf
     add_arcs(st, cell, "transition", [SLOWEST], cell.slews, TRANSITION_PER_PF, top_load_pf)
-    add_input_arcs(st, cell, sensitising(cell), top_load_pf)
+    add_input_arcs(st, cell, "transition", sensitising(cell), cell.slews, top_load_pf)
     st.t += PHASE_BASE + ENERGY_PER_PF * energy_load_pf
     add_arcs(st, cell, "energy", [SLOWEST], cell.power_slews, ENERGY_PER_PF, energy_load_pf, settle_inputs=True)
+    add_input_arcs(st, cell, "energy", sensitising(cell), cell.slews[:1], energy_load_pf, rest=VECTOR_REST)
     return st
 
 
@@ -261,14 +315,20 @@ def section(st, name):
 
 def rank_block(cell, st):
     """Control lines: the rank run, each evaluating vector's CLK->Z delay (-1 where Z does
-    not rise), the slowest's index echoed and its levels set as the parameters."""
+    not rise), the slowest's index echoed and its levels set as the parameters; each other
+    vector's highest Z in its evaluate, echoed."""
     lines = [f"alter cload = {RANK_LOAD_PF * 1e-12:g}",
-             f"tran 10p {section(st, 'rank')[-1]['end']:.12g} 0 {TRANSITION_MAX_STEP:g}",
+             f"tran 10p {section(st, 'low')[-1]['end']:.12g} 0 {TRANSITION_MAX_STEP:g}",
              "let slowest = -1", "set slow = -1"]
+    lows = [w for w in section(st, "low") if w["kind"] == "clk_rise"]
+    for w in lows:
+        lines += [f"meas tran zl{w['vector']} max v(z) from={w['start']:.12g} to={w['end']:.12g}"]
+    lines.append("echo LOW " + " ".join(f"$&zl{w['vector']}" for w in lows))
     rises = [w for w in section(st, "rank") if w["kind"] == "clk_rise"]
     for w in rises:
         k = w["vector"]
         lines += [f"let d{k} = -1", f"meas tran d{k} when v(z)={cell.vdd / 2:g} rise=1 td={w['start']:.12g}",
+                  f"if d{k} > {w['end']:.12g}", f"let d{k} = -1", "end",       # a later vector's rise
                   f"if d{k} > 0", f"let d{k} = d{k} - {w['start'] + w['ramp'] / 2:.12g}", "end",
                   f"if d{k} > slowest", f"let slowest = d{k}", f"set slow = {k}", "end"]
     lines.append("echo RANK $slow " + " ".join(f"$&d{w['vector']}" for w in rises))
@@ -293,23 +353,110 @@ def transition_block(cell, windows, t_stop):
     return lines
 
 
-def deck(cell, corner, netlist, st, energy_load, first_step, top_step):
-    """The session: the rank run (which sets the slowest vector), the energy run, then the
-    search of the limit: steps `first_step` and `first_step` + 2 (the Liberty's value and
-    the load R18's rounding must exceed), then bisection between the passing and the
-    failing step (step 0 passes, `top_step` fails by assumption: beyond the search)."""
+def entry_lines(cell, windows, tag, first=0):
+    """Control lines after a run: per window of `windows`, Z's delay from the driving edge's
+    50 % point and its transition (arcs), the driving source's charge over the edge and
+    CHARGE_AFTER (input rises, quiet CLK rises), the supply's charge over the window and its
+    current at the end (quiet cycles); echoed as 'ENTRY tag j delay transition charge
+    supply_charge end_current' (1 where not measured or where Z did not switch)."""
+    lines = []
+    for j, w in enumerate(windows, start=first):
+        names = [f"{x}{tag}{j}" for x in ("d", "t", "q", "e", "i")]
+        d, t, q, e, i = names
+        lines += [f"let {x} = 1" for x in names]
+        end_edge = w["start"] + w["ramp"] + CHARGE_AFTER
+        if w["kind"] in ("clk_rise", "clk_fall", "in_rise"):
+            edge = "rise" if w["rising"] else "fall"
+            lower, upper = (f * cell.vdd for f in cell.thresholds[edge])
+            a, b = (lower, upper) if w["rising"] else (upper, lower)
+            lines += [f"meas tran {d} when v(z)={cell.vdd / 2:g} {edge}=1 td={w['start']:.12g}",
+                      f"if {d} > {w['end']:.12g}", f"let {d} = 1", "end",           # a later window's edge
+                      f"if {d} < 1", f"let {d} = {d} - {w['start'] + w['ramp'] / 2:.12g}", "end",
+                      f"meas tran {t} trig v(z) val={a:.6g} {edge}=1 td={w['start']:.12g} "
+                      f"targ v(z) val={b:.6g} {edge}=1 td={w['start']:.12g}"]
+        if w["kind"] in ("in_rise", "quiet_rise"):
+            lines.append(f"meas tran {q} integ i(v{w['pin'].lower()}) from={w['start']:.12g} to={end_edge:.12g}")
+        if w["kind"] in ("quiet_rise", "quiet_fall"):
+            lines += [f"meas tran {e} integ i(vdd) from={w['start']:.12g} to={w['end']:.12g}",
+                      f"meas tran {i} find i(vdd) at={w['end']:.12g}"]
+        lines.append(f"echo ENTRY {tag} {j} " + " ".join(f"$&{x}" for x in names))
+    return lines
+
+
+def deck_head(cell, corner, netlist, waves, params, load_pf):
+    """A deck's circuit up to `.control`: the cell on `netlist`, each pin of CLK and the inputs
+    driven by its PWL `waves[pin]`, the parameters `params`, `load_pf` on Z."""
     c = SIGNOFF["corners"][corner]
     nets = {p: f"in_{p}" for p in cell.inputs} | {"CLK": "clk", "Z": "z", "VPWR": "vdd", "VPB": "vdd",
                                                  "VGND": "0", "VNB": "0"}
     lines = [f"* independent bench {cell.name} {corner}", f".include {fet_models(c['models'])}",
              f".include {Path(netlist).resolve()}", f".temp {float(c['temp_c']):g}", OPTIONS,
-             ".param " + " ".join(f"{level_param(p)}=0" for p in cell.inputs), f"Vdd vdd 0 {cell.vdd:g}"]
-    lines += [f"V{p} {nets[p]} 0 {st.pwl(p)}" for p in ["CLK", *cell.inputs]]
-    lines += [f"Xdut {' '.join(nets[p] for p in subckt_pins(netlist, cell.name))} {cell.name}",
-              f"Cload z 0 {energy_load:g}p", ".control", "set wr_singlescale"]
+             ".param " + " ".join(f"{k}={v:g}" for k, v in params.items()), f"Vdd vdd 0 {cell.vdd:g}"]
+    lines += [f"V{p} {nets[p]} 0 {waves[p]}" for p in ["CLK", *cell.inputs]]
+    return lines + [f"Xdut {' '.join(nets[p] for p in subckt_pins(netlist, cell.name))} {cell.name}",
+                    f"Cload z 0 {load_pf:g}p", ".control", "set wr_singlescale", "option numdgt=7"]
+
+
+def point_deck(cell, corner, netlist, slowest):
+    """The table points' session at the first timing load, each point a transient of its own
+    from the operating point (the inputs at the point's vector, CLK low: the cell at rest):
+    the leakage (every pin low); per first and last timing slew a quiet cycle (every input
+    low), CLK->Z rise and fall with the vector `slowest`, each input->Z rise (INPUT_AFTER_CLK
+    after CLK rises, the others sensitising it); POINT_MAX_STEP. Returns the deck's text and
+    the windows of its ENTRY lines (tag a)."""
+    vdd, t0 = cell.vdd, POINT_START
+    params = {"rc": FIXED_EDGE, "tc": t0, "rf": FIXED_EDGE, "tf": 1.0}
+    params |= {f"{k}_{p.lower()}": v for p in cell.inputs for k, v in (("s", 0), ("e", 0), ("r", FIXED_EDGE), ("t", 1e-12))}
+    waves = {"CLK": f"PWL(0 0 {{tc}} 0 {{tc+rc}} {vdd:g} {{tf}} {vdd:g} {{tf+rf}} 0)"}
+    waves |= {p: f"PWL(0 {{{vdd:g}*s_{q}}} {{t_{q}}} {{{vdd:g}*s_{q}}} {{t_{q}+r_{q}}} {{{vdd:g}*e_{q}}})"
+              for p in cell.inputs for q in [p.lower()]}
+    lines = deck_head(cell, corner, netlist, waves, params, cell.loads[0])
+    lines += ["op", "let leak = -i(vdd)", "echo LEAK $&leak", "destroy all"]
+    windows = []
+
+    def point(levels, clk, stop, new, edge=None):
+        """One point: the inputs at `levels`, CLK's edges `clk` (rc, tf, rf), `edge` (pin,
+        start, ramp) the input that rises; a transient to `stop` and the ENTRY lines of `new`."""
+        values = clk | {f"{k}_{p.lower()}": levels[p] for p in cell.inputs for k in ("s", "e")}
+        if edge:
+            pin, start, ramp = edge
+            values |= {f"s_{pin.lower()}": 0, f"e_{pin.lower()}": 1, f"t_{pin.lower()}": start,
+                       f"r_{pin.lower()}": ramp}
+        out = [f"alterparam {k}={values.get(k, v):.6g}" for k, v in params.items()]
+        out += ["reset", f"tran 1p {stop + 10e-12:.6g} 0 {POINT_MAX_STEP:g}"]   # each window ends inside the run
+        out += entry_lines(cell, new, "a", len(windows)) + ["destroy all"]
+        windows.extend(new)
+        return out
+
+    for s in (cell.slews[0], cell.slews[-1]):
+        rise, fall = cell.ramp(s, True), cell.ramp(s, False)
+        for kind, vector, phase in (("quiet", dict.fromkeys(cell.inputs, 0), QUIET_PHASE),
+                                    ("clk", slowest, PHASE_BASE)):
+            t_fall = t0 + rise + phase
+            stop = t_fall + fall + phase
+            new = [dict(kind=f"{kind}_rise", pin="CLK", start=t0, ramp=rise, end=t_fall, rising=True, slew=s),
+                   dict(kind=f"{kind}_fall", pin="CLK", start=t_fall, ramp=fall, end=stop, rising=False, slew=s)]
+            lines += point(vector, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
+        for p, v in sensitising(cell).items():
+            start = t0 + INPUT_AFTER_CLK
+            stop = start + rise + PHASE_BASE
+            new = [dict(kind="in_rise", pin=p, input=p, start=start, ramp=rise, end=stop, rising=True, slew=s)]
+            lines += point(v, {"rc": FIXED_EDGE, "tf": 1.0, "rf": FIXED_EDGE}, stop, new, (p, start, rise))
+    lines += ["echo TABLE_DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
+def deck(cell, corner, netlist, st, energy_load, first_step, top_step):
+    """The session: the rank run (which sets the slowest vector), the energy run, then the
+    search of the limit: steps `first_step` and `first_step` + 2 (the Liberty's value and
+    the load R18's rounding must exceed), then bisection between the passing and the
+    failing step (step 0 passes, `top_step` fails by assumption: beyond the search)."""
+    lines = deck_head(cell, corner, netlist, {p: st.pwl(p) for p in ["CLK", *cell.inputs]},
+                      {level_param(p): 0 for p in cell.inputs}, energy_load)
     lines += rank_block(cell, st)
     lines += [f"alter cload = {energy_load * 1e-12:g}", f"tran 10p {st.t:.12g} 0 {ENERGY_MAX_STEP:g}",
-              "wrdata energy.txt v(z) i(vdd)", "destroy all"]
+              "wrdata energy.txt v(z) i(vdd)"]
+    lines += entry_lines(cell, section(st, "energy"), "b") + ["destroy all"]
     lines += ["set lo = 0", f"set hi = {top_step}", "set n = 0", "while $hi - $lo > 1",
               "if $n eq 0", f"set k = {first_step}", "else", "if $n eq 1", f"set k = {first_step + 2}", "else",
               "let mid = floor(($lo + $hi) / 2)", "set k = \"$&mid\"", "end", "end"]
@@ -383,11 +530,15 @@ class Result:
     beyond_search: bool  # every probed load passed: the limit is at least limit_pf
     probes: dict         # load (pF) -> (worst transition ns, its window)
     wave: Wave           # the energy run
-    windows: list        # the energy section's windows
+    windows: list        # the energy section's CLK windows
+    rank_delays: list    # CLK->Z delay (s) of each evaluating vector in the rank run
+    entries: dict        # entry key (`entry_problems`) -> the simulated value, SI units
+    low_peaks: list      # (vector, highest Z in V) of each vector where Z is false
 
 
-def bench(lib_text, cell_name, corner, netlist, tag="lib"):
-    """One ngspice session for one cell and corner of a Liberty text; a Result."""
+def bench(lib_text, cell_name, corner, netlist, gds, tag="lib"):
+    """The two ngspice sessions for one cell and corner of a Liberty text (the area from
+    `gds`); a Result."""
     cell = read_cell(lib_text, cell_name)
     energy_load = cell.power_loads[-1]
     first_step = int(np.floor(cell.max_capacitance / STEP_PF + 1e-6))
@@ -411,9 +562,150 @@ def bench(lib_text, cell_name, corner, netlist, tag="lib"):
         worst_window = transitions[int(np.argmax([float(x) for x in m.group(3).split()]))]
         probes[round(int(m.group(1)) * STEP_PF, 6)] = (float(m.group(2)) * 1e9, worst_window)
     lo, hi = map(int, limit.group(1).split())
-    wave, windows = Wave.load(wd / "energy.txt"), section(st, "energy")
-    return Result(cell, evaluating_vectors(cell)[int(slow)], reference_energies(cell, wave, windows, energy_load),
-                  energy_load, round(lo * STEP_PF, 6), hi == top_step, probes, wave, windows)
+    wave = Wave.load(wd / "energy.txt")
+    windows = [w for w in section(st, "energy") if w["kind"] in ("clk_rise", "clk_fall")]
+    low = re.search(r"^LOW (.*)$", log, re.M)
+    peaks = [float(x) for x in low.group(1).split()] if low else []
+    if len(peaks) != len(falsifying_vectors(cell)):
+        raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: {len(peaks)} low vectors measured, "
+                           f"{len(falsifying_vectors(cell))} expected")
+    vector = evaluating_vectors(cell)[int(slow)]
+    table, table_windows = point_deck(cell, corner, netlist, vector)
+    write_atomic(wd / "table.sp", table)
+    proc = run(["ngspice", "-b", "table.sp"], cell_name, "independent", "ngspice", cwd=wd, check=False)
+    table_log = proc.stdout + proc.stderr
+    write_atomic(wd / "table.log", table_log)
+    if "TABLE_DONE" not in table_log:
+        raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: table points: "
+                           + " | ".join(table_log.strip().splitlines()[-4:]))
+    entries = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner)
+               | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner)
+               | leakage(cell, table_log, corner) | {("area",): gds_area(cell_name, gds)})
+    return Result(cell, vector, reference_energies(cell, wave, windows, energy_load),
+                  energy_load, round(lo * STEP_PF, 6), hi == top_step, probes, wave, windows,
+                  [float(d) for d in delays], entries,
+                  list(zip(falsifying_vectors(cell), peaks)))
+
+
+def gds_area(cell_name, gds):
+    """The area (um2) of the cell's areaid.standardc outline in `gds`."""
+    top = next((c for c in gdstk.read_gds(str(gds)).cells if c.name == cell_name), None)
+    outline = [p for p in (top.polygons if top else []) if (p.layer, p.datatype) == AREA_LAYER]
+    if len(outline) != 1:
+        raise CavettaError(cell_name, "independent", "gdstk", f"{len(outline)} areaid.standardc shapes in {gds}")
+    return abs(outline[0].area()) * 1e-12
+
+
+def leakage(cell, log, corner):
+    """{("cell_leakage_power",): W} from the LEAK line of `log`."""
+    leak = re.search(r"^LEAK (\S+)$", log, re.M)
+    if not leak:
+        raise CavettaError(cell.name, "independent", "ngspice", f"{corner}: no leakage measured")
+    return {("cell_leakage_power",): float(leak.group(1)) * cell.vdd}
+
+
+def measured_entries(cell, windows, log, tag, load, corner):
+    """{entry key: simulated value (s, F, J)} from the ENTRY lines `tag` of `log`, a run of
+    `windows` at `load` (pF): each arc's delay and transition, at the first slew and the
+    first load each pin's capacitance, each quiet cycle's CLK energy. `load` is the timing
+    tables' first or last (the power tables' last too)."""
+    where = f"{corner}, {load} pF"
+    if load != cell.loads[0] and not load == cell.loads[-1] == cell.power_loads[-1]:
+        raise CavettaError(cell.name, "independent", "-", f"{where}: not the first or the last load of "
+                           f"both the timing and the power tables")
+    got = {int(m.group(1)): [float(x) for x in m.group(2).split()]
+           for m in re.finditer(rf"^ENTRY {tag} (\d+) (.*)$", log, re.M)}
+    if sorted(got) != list(range(len(windows))):
+        raise CavettaError(cell.name, "independent", "ngspice", f"{where}: {len(got)} of {len(windows)} "
+                           f"windows measured")
+    arcs = {"clk_rise": ("CLK", "rising_edge", "cell_rise", "rise_transition"),
+            "clk_fall": ("CLK", "falling_edge", "cell_fall", "fall_transition")}
+    out = {}
+    for j, w in enumerate(windows):
+        d, t, q, e, i = got[j]
+        if w["kind"] in ("clk_rise", "clk_fall", "in_rise"):
+            if 1 in (d, t):
+                raise CavettaError(cell.name, "independent", "ngspice", f"{where}: Z did not switch in "
+                                   f"{w['kind']} {w.get('input', '')} at slew {w['slew']} ns")
+            related, kind, delay, transition = arcs.get(w["kind"]) or (w["input"], "combinational",
+                                                                      "cell_rise", "rise_transition")
+            out[("arc", related, kind, delay, w["slew"], load)] = d
+            out[("arc", related, kind, transition, w["slew"], load)] = t
+        if load == cell.loads[0] and w["slew"] == cell.slews[0] and w["kind"] in ("in_rise", "quiet_rise"):
+            out[("capacitance", w["pin"])] = -q / cell.vdd
+        if w["kind"] in ("quiet_rise", "quiet_fall"):
+            if abs(i) > SETTLED_AMP:
+                raise CavettaError(cell.name, "independent", "ngspice", f"{where}: supply current {i:.2e} A at "
+                                   f"the end of {w['kind']} (slew {w['slew']} ns): not settled")
+            out[("clk_power", w["kind"].replace("quiet_", "") + "_power", w["slew"])] = -e * cell.vdd
+    return out
+
+
+def liberty_units(head):
+    """Multipliers to SI of the Liberty head's units: time, capacitance, energy, leakage."""
+    def unit(text, names):
+        m = re.fullmatch(r'"?\s*([\d.]+)\s*([a-zA-Z]+)\s*"?', text.strip())
+        prefix = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+        if not m or m.group(2)[:-len(names)] not in prefix or not m.group(2).endswith(names):
+            raise ValueError(f"Liberty unit {text!r}: not a multiple of {names}")
+        return float(m.group(1)) * prefix[m.group(2)[:-len(names)]]
+    size, name = (x.strip().strip('"') for x in head["capacitive_load_unit"].split(","))
+    cap = float(size) * {"ff": 1e-15, "pf": 1e-12}[name.lower()]
+    volt = unit(head["voltage_unit"], "V")
+    return {"time": unit(head["time_unit"], "s"), "cap": cap, "energy": cap * volt ** 2,
+            "leak": unit(head["leakage_power_unit"], "W")}
+
+
+def liberty_entry(lib, cell, key, units):
+    """The Liberty's value of entry `key` in SI units (`measured_entries`' keys), or raises
+    KeyError naming what the cell lacks."""
+    if key[0] == "area":
+        return float(cell.attrs["area"]) * 1e-12
+    if key[0] == "cell_leakage_power":
+        return float(cell.attrs["cell_leakage_power"]) * units["leak"]
+    if key[0] == "capacitance":
+        return float(cell.pin(key[1]).attrs["capacitance"]) * units["cap"]
+    if key[0] == "clk_power":
+        tables = [t for g in cell.pin("CLK").all("internal_power") for t in g.groups if t.kind == key[1]]
+        if len(tables) != 1:
+            raise KeyError(f"{len(tables)} CLK {key[1]} tables")
+        return lib.lookup(tables[0], key[2], 0.0) * units["energy"]
+    _, related, kind, table, slew, load = key
+    groups = [g for g in cell.pin("Z").all("timing")
+              if g.attrs.get("related_pin") == related and g.attrs.get("timing_type") == kind]
+    tables = [t for g in groups for t in g.groups if t.kind == table]
+    if len(groups) != 1 or len(tables) != 1:
+        raise KeyError(f"{len(groups)} Z {kind} arcs from {related}, {len(tables)} {table} tables in them")
+    return lib.lookup(tables[0], slew, load) * units["time"]
+
+
+def entry_problems(lib_text, cell_name, result):
+    """Each simulated entry of `result` against the Liberty's (TOLERANCE of its kind), the
+    function (Z at or below 10 % VDD on every vector where it is false; the bench raises
+    where Z does not rise on one where it is true) and each input arc's sense (Z rises as
+    the input rises: positive_unate)."""
+    lib = libread.Library(lib_text)
+    cell = lib.cell(cell_name)
+    units = liberty_units(library_head(lib_text))
+    out = []
+    for key, ref in result.entries.items():
+        kind = key[3] if key[0] == "arc" else key[1] if key[0] == "clk_power" else key[0]
+        try:
+            value = liberty_entry(lib, cell, key, units)
+        except (KeyError, StopIteration, ValueError) as e:
+            out.append(f"{cell_name} {key}: not in the Liberty ({e})")
+            continue
+        if not abs(value - ref) <= TOLERANCE[kind] * abs(ref):
+            out.append(f"{cell_name} {key}: Liberty {value:.5g}, independent {ref:.5g} "
+                       f"({(value - ref) / abs(ref):+.1%}, tolerance {TOLERANCE[kind]:.0%})")
+    for p in result.cell.inputs:
+        senses = [g.attrs.get("timing_sense") for g in cell.pin("Z").all("timing") if g.attrs.get("related_pin") == p]
+        if senses != ["positive_unate"]:
+            out.append(f"{cell_name} {p}->Z: timing_sense {senses}, simulated positive_unate (Z rises as {p} rises)")
+    vdd = result.cell.vdd
+    out += [f"{cell_name} Z reaches {peak:.3f} V with {v}, where the function is false"
+            for v, peak in result.low_peaks if peak > 0.1 * vdd]
+    return out
 
 
 def positive_problems(cell):

@@ -1,14 +1,20 @@
-"""The Liberty's Z internal power and Z max_capacitance against tests/independent.py, a bench
-written apart from the characteriser (R18, R20, R23), on every cell at every
-corner, one ngspice session each. Each check is proven by faults planted on a copy of the
-Liberty text: a zero entry, an energy window cut short, entries 11 % off (9 % passes), a
-max_capacitance at the table edge, 3 steps above the limit and 3 steps below it."""
+"""The Liberty against tests/independent.py, a bench written apart from the characteriser
+(R18, R20, R23), on every cell at every corner, one ngspice session each: Z's internal
+power and max_capacitance, and every other entry type at points that tell the tables' ends,
+rise from fall and the axes apart (delays, transitions, pin capacitances, the CLK pin's
+internal energies, leakage, area, function, the input arcs' sense). Each check is proven by
+faults planted on a copy of the Liberty text: a zero entry, an energy window cut short,
+entries 11 % off (9 % passes), a max_capacitance at the table edge, 3 steps above the limit
+and 3 steps below it; for the other entries, on faults.yaml's `liberty_entries` cells, each
+kind's entry past its tolerance either way and halved (inside it passes), CLK's edges
+exchanged, an input arc's sense reversed, a table transposed, a unit changed and the
+function changed."""
 import re
 import threading
 import unittest
 
 from cavetta import topology
-from cavetta.tools import ROOT, CavettaError
+from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import extract
 from cavetta.views import libread, liberty
 from tests import damage, independent
@@ -29,7 +35,7 @@ def benches():
                 for cell in CELLS:
                     for corner, text in TEXTS.items():
                         _benches[cell, corner] = pool.submit(independent.bench, text, cell, corner,
-                                                             extract.rc_path(cell, corner))
+                                                             extract.rc_path(cell, corner), BUILD / "gds" / f"{cell}.gds")
     return _benches
 
 
@@ -83,6 +89,78 @@ def with_far_entry(text, cell, kind, value):
     rows = getattr(independent.read_cell(text, cell), kind).copy()
     rows[-1, -1] = value
     return with_z_power(text, cell, kind, rows)
+
+
+def cell_span(text, cell):
+    return group_span(text, text.index(f'cell ("{cell}")'))
+
+
+def pin_span(text, cell, pin):
+    c0, c1 = cell_span(text, cell)
+    return group_span(text, text.index(f'pin ("{pin}")', c0, c1))
+
+
+def with_attr(text, span, name, value):
+    """A copy with the first `name : ...;` inside `span` set to `value`."""
+    a0 = text.index(f"{name} :", *span)
+    return text[:a0] + f"{name} : {value:.9g};" + text[text.index(";", a0) + 1:]
+
+
+def table_span(text, cell, key):
+    """(start, end) of the table group that holds entry `key` (an arc's or the CLK pin's power)."""
+    if key[0] == "clk_power":
+        p0, p1 = pin_span(text, cell, "CLK")
+        return group_span(text, text.index(f"{key[1]}(", p0, p1))
+    _, related, kind, table = key[:4]
+    z0, z1 = pin_span(text, cell, "Z")
+    for m in re.finditer(r"timing\s*\(\)", text[z0:z1]):
+        g0, g1 = group_span(text, z0 + m.start())
+        body = text[g0:g1]
+        if f'related_pin : "{related}";' in body and f"timing_type : {kind};" in body:
+            return group_span(text, text.index(f"{table}(", g0, g1))
+    raise KeyError(key)
+
+
+def with_rows(text, span, rows):
+    values = "values(" + ", \\\n".join('"' + ", ".join(f"{v:.6f}" for v in row) + '"' for row in rows) + ");"
+    v0 = text.index("values(", *span)
+    return text[:v0] + values + text[text.index(";", v0) + 1:]
+
+
+def with_entry(text, cell, key, value):
+    """A copy of the Liberty text with entry `key` (independent.measured_entries' keys) of
+    `cell` set to `value` (SI units), in the Liberty's own units and table order."""
+    lib = libread.Library(text)
+    units = independent.liberty_units(independent.library_head(text))
+    if key[0] == "area":
+        return with_attr(text, cell_span(text, cell), "area", value * 1e12)
+    if key[0] == "cell_leakage_power":
+        return with_attr(text, cell_span(text, cell), "cell_leakage_power", value / units["leak"])
+    if key[0] == "capacitance":
+        return with_attr(text, pin_span(text, cell, key[1]), "capacitance", value / units["cap"])
+    span = table_span(text, cell, key)
+    group = libread.parse(text[span[0]:span[1]]).groups[0]
+    rows = independent.table_rows(group).tolist()
+    variables = [lib.templates[group.name].attrs[f"variable_{k}"] for k in (1, 2)
+                 if f"variable_{k}" in lib.templates[group.name].attrs]
+    at = {v: key[-2] if key[0] == "arc" else key[2] for v in libread.SLEW_VARS}
+    at |= {v: key[-1] for v in libread.LOAD_VARS}
+    index = [independent.table_index(lib, group, k + 1).index(at[v]) for k, v in enumerate(variables)]
+    i, j = index if len(index) == 2 else (0, index[0])
+    rows[i][j] = value / (units["energy"] if key[0] == "clk_power" else units["time"])
+    return with_rows(text, span, rows)
+
+
+def entry_kind(key):
+    return key[3] if key[0] == "arc" else key[1] if key[0] == "clk_power" else key[0]
+
+
+def agreeing_entries(text, cell, result):
+    """A copy whose simulated entries are the bench's values: the entry check passes on it,
+    and one fault at a time is planted on it."""
+    for key, value in result.entries.items():
+        text = with_entry(text, cell, key, value)
+    return text
 
 
 class ZInternalPower(unittest.TestCase):
@@ -164,6 +242,117 @@ class ZMaxCapacitance(unittest.TestCase):
                 problems = independent.limit_problems(planted, planted.max_capacitance, r)
                 self.assertEqual(bool(problems), caught, f"max_capacitance {value:g} pF: {problems}")
         each(self, check)
+
+
+class LibertyEntries(unittest.TestCase):
+    """Every other entry type against the bench (independent.entry_problems)."""
+
+    def test_entries_match_independent_simulation(self):
+        each(self, lambda cell, corner, r: self.assertEqual(independent.entry_problems(TEXTS[corner], cell, r), []))
+
+    def test_clk_arcs_take_the_slowest_vector(self):
+        """The vector of the CLK arcs is the one with the largest rank delay, on every cell;
+        on the cells whose vectors' delays differ, not the one with the least."""
+        def check(cell, corner, r):
+            vectors = independent.evaluating_vectors(r.cell)
+            delays = r.rank_delays
+            self.assertEqual(len(delays), len(vectors))
+            self.assertEqual(r.vector, vectors[delays.index(max(delays))])
+            if max(delays) > min(delays):
+                self.assertNotEqual(r.vector, vectors[delays.index(min(delays))])
+        each(self, check)
+
+    def test_every_entry_kind_is_measured(self):
+        """Each cell and corner: every arc's delay and transition at the first and last slew of
+        the first load and at the last load, every pin's capacitance, CLK's rise and fall power
+        at both slews, leakage and area."""
+        def check(cell, corner, r):
+            lib = independent.read_cell(TEXTS[corner], cell)
+            kinds = {(k[0], k[1] if len(k) > 1 else None, k[3] if k[0] == "arc" else None) for k in r.entries}
+            arcs = {("arc", "CLK", t) for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            arcs |= {("arc", p, t) for p in lib.inputs for t in ("cell_rise", "rise_transition")}
+            pins = {("capacitance", p, None) for p in ["CLK", *lib.inputs]}
+            power = {("clk_power", t, None) for t in ("rise_power", "fall_power")}
+            self.assertEqual(kinds, arcs | pins | power | {("area", None, None), ("cell_leakage_power", None, None)})
+            for p in ["CLK", *lib.inputs]:
+                points = {(k[4], k[5]) for k in r.entries if k[0] == "arc" and k[1] == p}
+                self.assertLessEqual({(lib.slews[0], lib.loads[0]), (lib.slews[-1], lib.loads[0]),
+                                      (lib.slews[0], lib.loads[-1])}, points, p)
+        each(self, check)
+
+    def planted_cells(self):
+        return {c: benches()[c, "tt"].result() for c in damage.cells("liberty_entries")}
+
+    def test_each_kind_past_its_tolerance_is_caught(self):
+        """On a copy agreeing with the bench, one entry of each kind at a time: 1.2 x its
+        tolerance above and below and halved is caught (that entry alone), 0.8 x passes."""
+        for cell, r in self.planted_cells().items():
+            text = agreeing_entries(TEXTS["tt"], cell, r)
+            self.assertEqual(independent.entry_problems(text, cell, r), [], cell)
+            firsts = {}
+            for key in r.entries:
+                firsts.setdefault(entry_kind(key), key)
+            for kind, key in firsts.items():
+                tol, ref = independent.TOLERANCE[kind], r.entries[key]
+                for factor, caught in ((1 + 1.2 * tol, True), (1 - 1.2 * tol, True), (0.5, True),
+                                       (1 + 0.8 * tol, False), (1 - 0.8 * tol, False)):
+                    with self.subTest(cell=cell, entry=key, factor=factor):
+                        problems = independent.entry_problems(with_entry(text, cell, key, ref * factor), cell, r)
+                        self.assertEqual(len(problems), int(caught), problems)
+                        if caught:
+                            self.assertIn(str(key), problems[0])
+
+    def test_exchanged_edges_sense_axes_and_units_are_caught(self):
+        for cell, r in self.planted_cells().items():
+            text = TEXTS["tt"]
+            z0, z1 = pin_span(text, cell, "Z")
+            c0, c1 = pin_span(text, cell, "CLK")
+            pin = independent.read_cell(text, cell).inputs[0]
+            rising = table_span(text, cell, ("arc", "CLK", "rising_edge", "cell_rise"))
+            rows = independent.table_rows(libread.parse(text[rising[0]:rising[1]]).groups[0])
+            planted = {
+                # CLK's arcs: the rising and falling edges' timing types exchanged
+                "clk_edges": text[:z0] + text[z0:z1].replace("timing_type : rising_edge", "timing_type : @")
+                .replace("timing_type : falling_edge", "timing_type : rising_edge")
+                .replace("timing_type : @", "timing_type : falling_edge") + text[z1:],
+                # the CLK pin's rise_power and fall_power exchanged
+                "clk_power": text[:c0] + text[c0:c1].replace("rise_power(", "@(").replace("fall_power(", "rise_power(")
+                .replace("@(", "fall_power(") + text[c1:],
+                "sense": text[:z0] + re.sub(rf'(related_pin : "{pin}";\s*timing_sense : )positive_unate',
+                                            r"\1negative_unate", text[z0:z1]) + text[z1:],
+                "transposed": with_rows(text, rising, rows.T.tolist()),
+                "leakage_unit": text.replace('leakage_power_unit : "1nW";', 'leakage_power_unit : "1pW";'),
+            }
+            for name, bad in planted.items():
+                with self.subTest(cell=cell, fault=name):
+                    self.assertNotEqual(bad, text)
+                    self.assertTrue(independent.entry_problems(bad, cell, r), name)
+
+    def test_changed_function_is_caught(self):
+        """A nor2's function written as CLK & A: Z rises on a vector the Liberty says is false
+        (B alone); a nand2's written as a nor2's: Z does not rise where it says true."""
+        nor = "dmn_nor2_kj"
+        text = TEXTS["tt"].replace('function : "(CLK & (A | B))";', 'function : "(CLK & A)";', 1)
+        self.assertNotEqual(text, TEXTS["tt"])
+        r = independent.bench(text, nor, "tt", extract.rc_path(nor, "tt"), BUILD / "gds" / f"{nor}.gds", tag="function")
+        problems = independent.entry_problems(text, nor, r)
+        self.assertTrue(any("where the function is false" in p for p in problems), problems)
+        nand = "dmn_nand2_kj"
+        text = TEXTS["tt"].replace('function : "(CLK & (A & B))";', 'function : "(CLK & (A | B))";', 1)
+        self.assertNotEqual(text, TEXTS["tt"])
+        with self.assertRaisesRegex(CavettaError, "did not rise"):
+            independent.bench(text, nand, "tt", extract.rc_path(nand, "tt"), BUILD / "gds" / f"{nand}.gds",
+                              tag="function")
+
+    def test_missing_table_and_garbled_unit_fail(self):
+        cell = damage.cells("liberty_entries")[0]
+        r = self.planted_cells()[cell]
+        text = TEXTS["tt"]
+        span = table_span(text, cell, ("arc", "CLK", "falling_edge", "cell_fall"))
+        problems = independent.entry_problems(text[:span[0]] + text[span[1]:], cell, r)
+        self.assertTrue(any("not in the Liberty" in p and "cell_fall" in p for p in problems), problems)
+        with self.assertRaises(ValueError):
+            independent.entry_problems(text.replace('time_unit : "1ns";', 'time_unit : "1 light-year";'), cell, r)
 
 
 if __name__ == "__main__":

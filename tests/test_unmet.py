@@ -12,7 +12,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from cavetta import unmet
+from cavetta import topology, unmet
 from cavetta.tools import ROOT, CavettaError
 
 SPEC = ROOT.parent / "shared" / "SPEC.md"
@@ -108,6 +108,13 @@ class RowsAtTheTargets(unittest.TestCase):
         self.assertEqual(rows_of("cells", signed), [])
         self.assertEqual(len(rows_of("cells", signed | {"cell0": ["LVS netgen"]})), 2)   # the cell and the count
         self.assertEqual(len(rows_of("cells", signed | {"cell48": None})), 1)            # one more, unbuilt
+
+    def test_liberty(self):
+        cells = [f"cell{i}" for i in range(24)]
+        self.assertEqual(rows_of("liberty", {"cells": cells, "constraints": cells}), [])
+        self.assertEqual(len(rows_of("liberty", {"cells": cells, "constraints": cells[1:]})), 1)
+        self.assertIn("on 4 of 24", rows_of("liberty", unmet.liberty_coverage(
+            topology.library_data()["cells"]))[0][2])
 
     def test_optimiser(self):
         self.assertEqual(rows_of("optimiser", [("a", 2.0, 10.0), ("b", -2.0, 9.0)]), [])

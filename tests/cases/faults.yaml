@@ -56,3 +56,8 @@ parasitics_report: {check: parasitics_report, cells: *all}
 # 3 ps low, 12 ps high (7 ps passes), the setup edges exchanged
 constraint_bench:   {check: constraints, cells: [dmn_nand2_kj, dmn_nor3_kj, dmn_aoi21_kc, dmn_oai22_kc]}
 constraint_planted: {check: constraints, cells: [dmn_nand2_kj, dmn_aoi21_kc]}
+# Liberty entries other than Z's power and limit (tests/test_independent.py LibertyEntries) at
+# tt, on a copy agreeing with tests/independent.py: each kind's entry past its tolerance either
+# way and halved, CLK's edges and power exchanged, an input arc's sense reversed, a table
+# transposed, the leakage unit changed, a table removed
+liberty_entries:  {check: independent, cells: [dmn_nand2_kj, dmn_aoi21_kc]}

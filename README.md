@@ -245,6 +245,20 @@ follows f in precharge, rises whatever f, reads f only at CLK's edges, rises lat
 1 set from f before f settled (the model before `else Z <= Z`). A missing module, a compile
 failure, missing or unparsed output and a missing or garbled table fail the check. One Icarus
 run per model, about 2 s in all (`python -m unittest tests.test_verilog`).
+Each gate is proven one step either side of its limit. Function (`tests/test_sim.py`):
+behavioural stand-ins for dmn_nand2_kj, from one template, through `sim.run_cell` at tt and
+ss: Z at the end of precharge 0.11/0.09 VDD, at the end of an f=1 evaluate 0.89/0.91, of an
+f=0 evaluate 0.11/0.09, a glitch peaking at 0.11/0.09 and a dip of 0.06/0.04 VDD; the first
+of each pair fails, for that term, at the vectors it breaks, the second passes. An f=1 level
+of VDD - 0.17 V fails at ss alone and one of 1.6 V at tt alone. Every row of
+`../shared/cases/c-gates-just-past` runs too. DRC (Magic and KLayout, taps and array
+contexts): on every cell, two floating met1 bars below the VPWR rail at m1.1 and m1.2 pass,
+and one 5 nm grid step nearer the rail or thinner fails m1.2 or m1.1 and nothing else; on a
+copy of the kit nand2_1, li1 0.165 um apart (li.3) and 0.165 um wide (li.1) and met1 0.05 um
+past a via (via.4a) fail, 0.170 and 0.055 um pass, and the case's met1 gaps of 0.135 um
+(fails) and 0.140 um (passes). A garbled or missing input raises. Other layers' rules
+(poly, diff, licon, mcon, met2, implants) and the met2 rail keep-out are proven only by the
+clean library and the kit cell, not one step past.
 The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
 models (`sim.fet_models`: the combined library's `.lib` section without its legacy
 discrete, RF and SRAM includes, written to `build/models/`): identical results, and
@@ -384,8 +398,9 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   input (all but one) with the fast, middle or slow CLK. The
   scalar is pessimistic at other slews (the same bench: dmn_aoi21_kc A1's setup rise at the
   middle slews is -0.012 ns, against its 0.81 ns), and the block's timer charges it to every
-  path ending at a domino input: worst setup slack 0.075 ns (`reports/block.md`, `make block`
-  of 5e427e3), 0.916 with the earlier middle-slew values (`reports/block.md` before it). A
+  path ending at a domino input: worst setup slack 0.068 ns (`reports/block.md` as committed;
+  0.075 ns at 5e427e3, before the light-load entries below were remeasured), 0.916 with the
+  earlier middle-slew values (`reports/block.md` before 5e427e3). A
   table indexed by both slews, as the kit's flops have, would not charge it; it is not built.
   `tests/test_constraints.py` compares every constraint of four cells (faults.yaml's
   `constraint_bench`) at both corners with `tests/constraint_bench.py`, a bench written apart
@@ -395,7 +410,10 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   cells' constraints are not compared. It also runs `../shared/cases/c-liberty-hold`.
 - **power**: Z internal energy per transition (VPWR charge x VDD, less C_load VDD^2 on the
   rise, which STA counts as switching power); CLK pin internal energy in a quiet cycle
-  (f=0); pin capacitances from the pin's charge over its edge; leakage with CLK low.
+  (f=0); pin capacitances: the pin's charge over its rising edge at the first slew and
+  1 ns after it (the cell has switched: the Miller charge of the node the pin drives is
+  counted), over VDD, CLK's in a quiet cycle and an input's in its input->Z arc at the
+  first load; leakage with CLK and every input low.
   Clock energy per cycle = C_CLK VDD^2 + CLK rise + fall internal energy.
   Each energy is integrated over a complete transition: its window (evaluate, then
   precharge; first 1 ns + 1.5 ramps + 80 ns/pF) is doubled, up to 3 times in the same
@@ -403,7 +421,7 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   currents are below 0.5 uA; otherwise characterisation fails naming the point. What is
   left out: in the load C_L VDD dV, at most 1e-4 of C_L VDD^2 (0.24 fJ at the largest table
   load, 0.737 pF, and 1.8 V), and in the cell's nodes about VDD x 0.5 uA x their time
-  constant; the smallest Z internal energy of the tables is 9.5 fJ at tt, 8.0 fJ at ss
+  constant; the smallest Z internal energy of the tables is 9.4 fJ at tt, 8.0 fJ at ss
   (dmn_nor4_kc's CLK->Z rise, `lib/`). Not counted, like leakage: the evaluate stack's inner
   nodes creeping up below threshold after precharge (a current falling about as 1/t, so about
   the same charge in every doubling of the window; `characterise.py`, SETTLED_I).
@@ -605,8 +623,8 @@ Built and signed off (DRC, LVS, extracted sim at tt/ss, noise test, views): all 
 the nand2/3/4, nor2/3/4, aoi21/22 and oai21/22 functions of the first release and R17's
 aoi211 and oai211, each with both keepers (`data/cells.yaml`), every one sized by the
 optimiser (`data/knobs.yaml`, `reports/optimise.md`). Not yet built: R17's `_2` drives.
-Speed: the evaluate delay is within R20's 0.8 x the kit cell's on 4 of the 24 cells
-(nor3 and nor4, both keepers; median 1.04 x, `reports/static.md`); within R20's clock energy
+Speed: the evaluate delay is within R20's 0.8 x the kit cell's on 5 of the 24 cells
+(nor3 and nor4, both keepers, and aoi211_kj; median 1.04 x, `reports/static.md`); within R20's clock energy
 as it read when they were sized (6.5 fJ; now 10.0 fJ, not yet re-sized under it) the foot
 stays one finger (at most 0.54 um; `data/optimise.yaml` holds no wider foot), since the next
 width the layout draws for it is three fingers (1.26 um, 2.3 times the foot's gate on CLK),
@@ -637,12 +655,35 @@ Last, it writes the unmet list (`reports/unmet.md`; its CI rows from `reports/ci
 `.ci/run` prints it.
 
 `tests/independent.py` is a bench written apart from the characteriser (its own stimulus,
-vectors from the Liberty's `function`, its own measurements): one ngspice session
-per cell and corner checks every Z internal-power entry at the largest table load against an
-energy integrated until Z has settled (within 10 %, R20), and Z's max_capacitance against
-R18's rule by a search on both sides of it. `tests/test_independent.py` plants a window cut
-at 96 % VDD, entries 11 % off (9 % passes), a max_capacitance at the table edge and 3 steps
-either side of the limit; each must fail.
+vectors from the Liberty's `function`, its own measurements, the Liberty read in its head's
+own units): two ngspice sessions per cell and corner check every Z internal-power entry at
+the largest table load against an energy integrated until Z has settled (within 10 %, R20),
+Z's max_capacitance against R18's rule by a search on both sides of it, and every other
+entry type within R20's tolerances (5 % for delays, transitions and capacitances, 10 % for
+energies and the leakage): each arc's delay and transition (CLK->Z rise and fall, each
+input->Z rise) at the first and last slew of the first load, one transient per point from
+the operating point at 1 ps steps, and at the last load (CLK->Z at every slew, input->Z at
+the first); each pin's capacitance; the CLK pin's rise and fall power at the first and last
+slew; the leakage at the operating point; the area against the GDS's areaid.standardc; the
+function (Z rises on every vector where it is true and stays at or below 10 % VDD on every
+other) and each input arc's sense. The constraints are compared by
+`tests/constraint_bench.py` (above) on 4 of the 24 cells: a row of the unmet list.
+`tests/test_independent.py` plants a window cut at 96 % VDD, entries 11 % off (9 % passes),
+a max_capacitance at the table edge and 3 steps either side of the limit; and, on copies
+of dmn_nand2_kj's and dmn_aoi21_kc's tt Liberty set to the bench's values, one entry of
+each kind 1.2 x its tolerance off either way and halved (0.8 x passes), CLK's rising and
+falling arcs exchanged, CLK's rise and fall power exchanged, an input arc's sense reversed,
+a table transposed, the leakage unit changed, a table removed, and the function of
+dmn_nor2_kj and of dmn_nand2_kj changed; each must fail.
+
+The check found the light-load entries off: with 20 ps time steps everywhere, Z's
+transitions at 0 pF came out up to 18 % long (dmn_nand2_kj B at tt: 36.0 ps against 30.4 ps
+at 1 ps steps) and the input capacitances up to 17 % low (dmn_oai211_kc A1 at ss), 12 % of
+it from a charge window that ended 0.3 ns after the edge, before the slower cells had
+switched (`lib/` of f59931b against the bench's points). The characteriser now takes a
+sixth of Z's fastest transition at the point's load as its largest time step (5 ps at 0 pF,
+20 ps from 22 fF; `characterise.max_step`), 1 ps for the runs that give a pin's charge, and
+counts that charge until 1 ns after the edge.
 
 The margin tests of the CDL study (propagated noise, crosstalk, hysteresis, hold):
 `make margins`, `reports/margins.md`, all 24 cells at tt and ss. Open points: 9 of the 144
