@@ -8,7 +8,9 @@ their order, and no more jobs and tasks at once than cores."""
 import fcntl
 import io
 import json
+import os
 import re
+import subprocess
 import sys
 import textwrap
 import unittest
@@ -210,6 +212,39 @@ class Budget(unittest.TestCase):
     def test_a_budget_without_its_pipe_is_refused(self):
         with self.assertRaisesRegex(RuntimeError, "not a pipe"):
             damage.Budget(10 ** 6, 10 ** 6 + 1)
+
+
+class CleanTree(unittest.TestCase):
+    """.ci/clean-tree on a scratch repository: clean passes; a committed file changed, one
+    deleted, or a new file fails, naming it."""
+
+    def git(self, repo, *args):
+        subprocess.run(["git", "-C", str(repo), *args], check=True, capture_output=True,
+                       env={"PATH": os.environ["PATH"], "HOME": str(repo), "GIT_AUTHOR_NAME": "t",
+                            "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t", "GIT_COMMITTER_EMAIL": "t@t"})
+
+    def check(self, repo):
+        return subprocess.run(["bash", str(ROOT / ".ci" / "clean-tree"), str(repo)], capture_output=True, text=True)
+
+    def test_clean_passes_and_each_change_fails(self):
+        for change in ("none", "changed", "deleted", "new"):
+            with self.subTest(change):
+                repo = damage.scratch("clean_tree", change)
+                if not (repo / ".git").exists():
+                    self.git(repo, "init", "-q")
+                    (repo / "view.lib").write_text("entry : 1;\n")
+                    self.git(repo, "add", "view.lib")
+                    self.git(repo, "commit", "-q", "-m", "view")
+                if change == "changed":
+                    (repo / "view.lib").write_text("entry : 2;\n")
+                elif change == "deleted":
+                    (repo / "view.lib").unlink()
+                elif change == "new":
+                    (repo / "left.txt").write_text("x\n")
+                out = self.check(repo)
+                self.assertEqual(out.returncode, int(change != "none"), out.stdout + out.stderr)
+                if change != "none":
+                    self.assertIn("left.txt" if change == "new" else "view.lib", out.stdout)
 
 
 if __name__ == "__main__":

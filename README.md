@@ -17,7 +17,10 @@ only cells whose sources changed are rebuilt.
 
 CI (`.ci/run`) installs the Debian packages the project and the flow call where they are
 missing (`apt-get`), runs `make test` with `-j$(nproc)` on a clean clone and prints the unmet
-list at the end; it passes with an empty `HOME` (`HOME=$(mktemp -d) bash .ci/run`). Each run
+list at the end; it passes with an empty `HOME` (`HOME=$(mktemp -d) bash .ci/run`). It fails
+when the run leaves the checkout changed (`.ci/clean-tree`): every view and report the run
+writes again (`lib/`, `reports/`) must equal the committed one, so a changed writer whose
+output was not committed is caught (`tests/test_run.py`). Each run
 prints its minutes by stage and leaves them in `build/ci/` (never committed); a developer adds a
 clean-clone run to the committed record `reports/ci_runs.json` (`python -m cavetta budget record
 --commit SHA`), from which the unmet list's CI rows and "CI's minutes and CPU" below are written.
