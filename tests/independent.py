@@ -79,9 +79,10 @@ INPUT_AFTER_CLK = 0.5e-9  # an input->Z arc's input edge starts this long after 
 # levels, which set how much charge an evaluate removes)
 VECTOR_REST = 20e-9
 # the table points at the first load: CLK rises this long after the operating point, every
-# run with this largest time step (a pin's charge over a 17 ps edge moves by 10 % from 20 ps
-# steps to 2 ps, by 1 % from 2 ps to 1 ps)
-POINT_START, POINT_MAX_STEP = 0.5e-9, 1e-12
+# run with this largest time step (dmn_oai211_kc at ss: transitions within 0.3 % and pin
+# charges within 2 % of 1 ps steps' at a fifth of their CPU; with 20 ps steps transitions
+# came out up to 5 % long)
+POINT_START, POINT_MAX_STEP = 0.5e-9, 5e-12
 QUIET_PHASE = 10e-9       # a quiet cycle's phases last the ramp and this
 SETTLED_AMP = 0.5e-6      # the supply's current at the end of a quiet phase, at most (A)
 AREA_LAYER = (81, 4)      # areaid.standardc: the cell's outline

@@ -665,7 +665,7 @@ Z's max_capacitance against R18's rule by a search on both sides of it, and ever
 entry type within R20's tolerances (5 % for delays, transitions and capacitances, 10 % for
 energies and the leakage): each arc's delay and transition (CLK->Z rise and fall, each
 input->Z rise) at the first and last slew of the first load, one transient per point from
-the operating point at 1 ps steps, and at the last load (CLK->Z at every slew, input->Z at
+the operating point at 5 ps steps, and at the last load (CLK->Z at every slew, input->Z at
 the first); each pin's capacitance; the CLK pin's rise and fall power at the first and last
 slew; the leakage at the operating point; the area against the GDS's areaid.standardc; the
 function (Z rises on every vector where it is true and stays at or below 10 % VDD on every
