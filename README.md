@@ -25,6 +25,16 @@ prints its minutes by stage and leaves them in `build/ci/` (never committed); a 
 clean-clone run to the committed record `reports/ci_runs.json` (`python -m cavetta budget record
 --commit SHA`), from which the unmet list's CI rows and "CI's minutes and CPU" below are written.
 
+CI does not meet R16's 60 minutes on 2 cores, and nothing is left out to get closer: every
+gate runs on every cell. The newest 2-core run measured is 9bd7e5c's, 62.3 min (2.3 over;
+the unmet list's row). The checks added since (every Liberty entry type against the
+independent bench, the characteriser's finer steps at light loads, LVS, DRC and function
+gates one step past their limits on every cell) raise the CPU: a clean-clone run of 7f97a1a
+on 8 cores took 208 min of CPU (library 88, block 17, tests 102) against 139 min for
+5f72871's, so a 2-core run would take about 85-105 min (that CPU over 2 cores, less the
+share 8 busy cores add); no 2-core run of these commits was made. The largest shares are
+the characteriser's constraint search and `tests/test_independent.py`'s 48 benches.
+
 ## Reproducible runs (R22)
 Every tool (Magic, netgen, KLayout, ngspice, OpenROAD, the flow's make) runs through
 `tools.run` in an environment fixed by value, not copied from the caller (`tools.tool_env`:
