@@ -32,7 +32,7 @@ independent bench, the characteriser's finer steps at light loads, LVS, DRC and 
 gates one step past their limits on every cell) raise the CPU: a clean-clone run of 7f97a1a
 on 8 cores took 208 min of CPU (library 88, block 17, tests 102) against 139 min for
 5f72871's, so a 2-core run would take about 85-105 min (that CPU over 2 cores, less the
-share 8 busy cores add); no 2-core run of these commits was made. The largest shares are
+share 8 busy cores add); no 2-core run of these commits was made. A clean-clone run of 922b9e3 on 8 cores (empty HOME) passed in 42.4 min (264 passed; library 19.3, block 8.1, tests 15.0 min; 280 min of CPU, the library's 147 against 88 on 7f97a1a with the same characteriser): it misses the 8-core 30 min too, a row of the unmet list. The largest shares are
 the characteriser's constraint search and `tests/test_independent.py`'s 48 benches.
 
 ## Reproducible runs (R22)
@@ -533,88 +533,90 @@ the wall time of its library, block and tests stages).
 | f26adfd | 2 | 2026-12-18 | measured | 33.1 | 9.5 | 43.8 | 86.4 | 60 | 9,901 |
 | 9bd7e5c | 2 | 2026-12-18 | measured | 26.4 | 8.4 | 27.6 | 62.3 | 60 | 7,156 |
 | 5f72871 | 8 | 2026-12-18 | measured | 9.0 | 5.6 | 8.0 | 22.6 | 30 | 8,325 |
+| 922b9e3 | 8 | 2026-12-18 | measured | 19.3 | 8.1 | 15.0 | 42.4 | 30 | 16,798 |
 
 - 3a0456d, 8 cores: wall seconds by stage as measured on this commit on 8 cores; CPU and the
   run's date not stated.
 - 3a0456d, 2 cores: wall seconds by stage as measured on this commit on 2 cores (taskset -c
   0,1); the whole run 65.9 min wall and 7,225 s CPU, its CPU by stage and its date not stated.
 
-CPU by stage of the newest measured run (5f72871, 8 cores, 2026-12-18; 24 cells, corners tt,
+CPU by stage of the newest measured run (922b9e3, 8 cores, 2026-12-18; 24 cells, corners tt,
 ss): the library's stages summed over its cells (the reports, views and comparison after them
 not counted), the block's flow and sign-off, the tests by module.
 
 | stage | CPU s | share of the run's CPU |
 |---|---|---|
-| library: layout | 215 | 2.6 % |
+| library: layout | 494 | 2.9 % |
 | library: rails | 0 | 0.0 % |
-| library: drc_magic | 50 | 0.6 % |
-| library: drc_klayout | 198 | 2.4 % |
-| library: extract | 21 | 0.3 % |
+| library: drc_magic | 102 | 0.6 % |
+| library: drc_klayout | 543 | 3.2 % |
+| library: extract | 44 | 0.3 % |
 | library: lvs | 1 | 0.0 % |
-| library: sim | 47 | 0.6 % |
-| library: noise | 139 | 1.7 % |
-| library: characterisation tt | 1,644 | 19.7 % |
-| library: characterisation ss | 1,650 | 19.8 % |
-| library | 3,964 | 47.6 % |
-| block | 879 | 10.6 % |
-| tests: test_block | 12 | 0.1 % |
-| tests: test_budget | 2 | 0.0 % |
-| tests: test_cells | 415 | 5.0 % |
-| tests: test_constraints | 390 | 4.7 % |
-| tests: test_errors | 8 | 0.1 % |
-| tests: test_independent | 1,674 | 20.1 % |
-| tests: test_layout | 135 | 1.6 % |
+| library: sim | 106 | 0.6 % |
+| library: noise | 368 | 2.2 % |
+| library: characterisation tt | 3,540 | 21.1 % |
+| library: characterisation ss | 3,593 | 21.4 % |
+| library | 8,790 | 52.3 % |
+| block | 1,262 | 7.5 % |
+| tests: test_block | 14 | 0.1 % |
+| tests: test_budget | 4 | 0.0 % |
+| tests: test_cells | 1,051 | 6.3 % |
+| tests: test_constraints | 682 | 4.1 % |
+| tests: test_errors | 11 | 0.1 % |
+| tests: test_independent | 3,156 | 18.8 % |
+| tests: test_layout | 222 | 1.3 % |
 | tests: test_layout_digest | 1 | 0.0 % |
-| tests: test_margin | 109 | 1.3 % |
-| tests: test_optimise | 86 | 1.0 % |
-| tests: test_primitives | 193 | 2.3 % |
-| tests: test_reproducible | 4 | 0.0 % |
+| tests: test_margin | 192 | 1.1 % |
+| tests: test_optimise | 154 | 0.9 % |
+| tests: test_primitives | 310 | 1.8 % |
+| tests: test_reproducible | 5 | 0.0 % |
 | tests: test_route_memo | 2 | 0.0 % |
-| tests: test_run | 4 | 0.0 % |
-| tests: test_signoff | 1 | 0.0 % |
-| tests: test_sim | 2 | 0.0 % |
-| tests: test_unmet | 3 | 0.0 % |
-| tests: test_verify_primitives | 36 | 0.4 % |
-| tests: test_views | 406 | 4.9 % |
-| tests | 3,482 | 41.8 % |
-| run | 8,325 | 100.0 % |
+| tests: test_run | 28 | 0.2 % |
+| tests: test_signoff | 2 | 0.0 % |
+| tests: test_sim | 11 | 0.1 % |
+| tests: test_unmet | 4 | 0.0 % |
+| tests: test_verify_primitives | 116 | 0.7 % |
+| tests: test_verilog | 3 | 0.0 % |
+| tests: test_views | 778 | 4.6 % |
+| tests | 6,746 | 40.2 % |
+| run | 16,798 | 100.0 % |
 
 CPU seconds per cell: layout, the rest of its flow (rails to noise), characterisation (every
 corner).
 
 | cell | layout | rest of the flow | characterisation | total |
 |---|---|---|---|---|
-| dmn_aoi211_kc | 14 | 24 | 192 | 230 |
-| dmn_aoi211_kj | 15 | 19 | 165 | 198 |
-| dmn_aoi21_kc | 5 | 19 | 124 | 148 |
-| dmn_aoi21_kj | 3 | 17 | 100 | 120 |
-| dmn_aoi22_kc | 6 | 21 | 221 | 247 |
-| dmn_aoi22_kj | 2 | 17 | 181 | 200 |
-| dmn_nand2_kc | 1 | 17 | 94 | 112 |
-| dmn_nand2_kj | 1 | 15 | 58 | 74 |
-| dmn_nand3_kc | 3 | 20 | 154 | 177 |
-| dmn_nand3_kj | 2 | 16 | 80 | 97 |
-| dmn_nand4_kc | 4 | 25 | 201 | 230 |
-| dmn_nand4_kj | 1 | 17 | 111 | 129 |
-| dmn_nor2_kc | 1 | 17 | 69 | 87 |
-| dmn_nor2_kj | 2 | 15 | 58 | 75 |
-| dmn_nor3_kc | 9 | 19 | 104 | 132 |
-| dmn_nor3_kj | 8 | 16 | 82 | 105 |
-| dmn_nor4_kc | 9 | 19 | 126 | 154 |
-| dmn_nor4_kj | 11 | 15 | 77 | 104 |
-| dmn_oai211_kc | 9 | 25 | 248 | 283 |
-| dmn_oai211_kj | 1 | 18 | 161 | 181 |
-| dmn_oai21_kc | 4 | 20 | 172 | 195 |
-| dmn_oai21_kj | 6 | 15 | 73 | 94 |
-| dmn_oai22_kc | 88 | 34 | 246 | 368 |
-| dmn_oai22_kj | 9 | 18 | 197 | 224 |
+| dmn_aoi211_kc | 34 | 56 | 403 | 494 |
+| dmn_aoi211_kj | 36 | 51 | 352 | 439 |
+| dmn_aoi21_kc | 13 | 50 | 278 | 341 |
+| dmn_aoi21_kj | 7 | 42 | 234 | 283 |
+| dmn_aoi22_kc | 15 | 55 | 462 | 531 |
+| dmn_aoi22_kj | 5 | 45 | 397 | 448 |
+| dmn_nand2_kc | 3 | 47 | 200 | 250 |
+| dmn_nand2_kj | 2 | 40 | 145 | 188 |
+| dmn_nand3_kc | 8 | 52 | 330 | 390 |
+| dmn_nand3_kj | 3 | 43 | 200 | 246 |
+| dmn_nand4_kc | 10 | 61 | 445 | 516 |
+| dmn_nand4_kj | 2 | 45 | 273 | 320 |
+| dmn_nor2_kc | 3 | 44 | 158 | 206 |
+| dmn_nor2_kj | 4 | 40 | 140 | 184 |
+| dmn_nor3_kc | 20 | 49 | 243 | 312 |
+| dmn_nor3_kj | 18 | 45 | 197 | 260 |
+| dmn_nor4_kc | 21 | 51 | 276 | 348 |
+| dmn_nor4_kj | 26 | 43 | 192 | 260 |
+| dmn_oai211_kc | 23 | 60 | 434 | 516 |
+| dmn_oai211_kj | 4 | 47 | 341 | 392 |
+| dmn_oai21_kc | 9 | 54 | 368 | 430 |
+| dmn_oai21_kj | 14 | 39 | 170 | 224 |
+| dmn_oai22_kc | 193 | 56 | 473 | 722 |
+| dmn_oai22_kj | 22 | 48 | 421 | 491 |
 
 Characterisation CPU seconds per corner and entry type, summed over the cells.
 
 | corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | total |
 |---|---|---|---|---|---|---|---|
-| tt | 339 | 13 | 847 | 330 | 2 | 113 | 1,644 |
-| ss | 305 | 12 | 893 | 325 | 2 | 113 | 1,650 |
+| tt | 740 | 65 | 1,668 | 843 | 4 | 219 | 3,540 |
+| ss | 716 | 66 | 1,735 | 850 | 4 | 220 | 3,593 |
 
 Projection of CI at 48 cells and three corners. Model: each cell of the run and its `_2` drive
 (costing as the `_1` cell; 48 cells), corners tt, ss, ff (as tt); per cell, the flow's per-cell
@@ -622,13 +624,13 @@ stages once, extract and sim (one session per corner) scaled by the corners, cha
 once per corner; the library's wall on N cores = max(its CPU / N, the longest cell's chain:
 per-cell stages, one corner's share of the per-corner stages, its slowest characterisation
 corner, its corners running in parallel) + the run's wall the model does not explain (8 cores:
-540 s measured, 495 s modelled, 45 s added); block and tests as on the newest run on N cores,
-not scaled.
+1,156 s measured, 1,099 s modelled, 57 s added); block and tests as on the newest run on N
+cores, not scaled.
 
 | cores | library CPU s | longest chain s | library min | block min | tests min | CI min | limit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 11,283 | 242 | 94.8 | 8.4 | 27.6 | 130.7 | 60 | misses by 70.70 min; largest stage: library, 94.8 min (most of its CPU: characterisation ss, 42 %) |
-| 8 | 11,283 | 242 | 24.2 | 5.6 | 8.0 | 37.9 | 30 | misses by 7.85 min; largest stage: library, 24.2 min (most of its CPU: characterisation ss, 42 %) |
+| 2 | 24,809 | 482 | 207.7 | 8.4 | 27.6 | 243.6 | 60 | misses by 183.62 min; largest stage: library, 207.7 min (most of its CPU: characterisation ss, 41 %) |
+| 8 | 24,809 | 482 | 52.6 | 8.1 | 15.0 | 75.7 | 30 | misses by 45.74 min; largest stage: library, 52.6 min (most of its CPU: characterisation ss, 41 %) |
 <!-- budget: end -->
 
 ## Status
