@@ -19,8 +19,9 @@ Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
 
 Cost (R20's CI minutes): every `alterparam` takes effect by `reset`, which re-reads the whole
 deck, FET models included, so each session includes only the model bins its netlist's devices
-can select (`bin_models`: the same cards, so the same numbers), and a nominal constraint run
-that another input of the same vector already made is not made again. The session records
+can select (`bin_models`: the same cards, so the same numbers), a nominal constraint run
+that another input of the same vector already made is not made again, and each constraint
+trial starts at its first edge and stops once its verdict is decided (`trial_timing`). The session records
 its own CPU (user and system seconds of ngspice and the children it waited for, from
 /proc/<pid>/stat) at the end of each part of the deck (`CPU_PARTS`): build/char/<cell>.json
 "cpu_s", {corner: {part: seconds}}.
@@ -85,7 +86,9 @@ LEAD_PROBE, LEAD_PROBE_GROWTH = 8e-12, 4   # first step from a lead tried, its g
 # boundary came out 20 ps low with 20 ps steps and the same to 0.1 ps with 10, 5 and 2 ps
 # (dmn_aoi21_kc A1, tt). The glitch kinds' boundaries moved by under 0.3 ps from 20 to 5 ps.
 CONSTRAINT_MAX_STEP = {"setup_rise": "10p", "setup_fall": MAX_STEP, "hold_rise": MAX_STEP}
-CONSTRAINT_AFTER = 1e-9      # a run lasts this long after the input's last possible edge
+CONSTRAINT_AFTER = 1e-9      # a glitch run lasts this long after the later of CLK's edge and the input's
+SETUP_AFTER = 20e-12         # a setup_rise run lasts this long past CLK->Z's limit
+CONSTRAINT_START = 0.2e-9    # a constraint run's first edge: the cell is at rest (the operating point) until then
 
 MAX_TRANSITION = sim.SIGNOFF["library"]["max_transition_ns"] * 1e-9        # R18
 MAX_CAP_STEP_PF = sim.SIGNOFF["library"]["max_capacitance_step_pf"]
@@ -418,33 +421,55 @@ def constraint_lines(vdd, vectors, slews, load_pf, setup):
     resolution) raised m; undecided, no lead in LEAD_RANGE passed."""
     half, lo_end, hi_end = vdd / 2, LEAD_RANGE[0], LEAD_RANGE[1]
     lines = ["let m = 0", "let lo = 0", "let hi = 0", "let lead = 0", "let step = 0", "let ok = 0",
-             "let found = 0", "let ended = 0"]
+             "let found = 0", "let ended = 0", "let t1v = 0", "let r50 = 0", "let tin = 0", "let tstop = 0",
+             "let edge_end = 0"]
     timing = {}
 
-    def point_timing(r_clk, r_in):
-        """CLK rises at t1 so that the earliest setup edge starts at T_START, stays high st
-        (every hold edge starts after CLK has risen and every setup edge's effect is seen),
-        the 50 % points of CLK's edges, and the stop of setup and hold runs."""
-        t1 = T_START + hi_end + r_in / 2
-        st = max(-lo_end, hi_end) + r_in / 2 + CONSTRAINT_AFTER
-        rise50, fall50 = t1 + r_clk / 2, t1 + r_clk + st + r_clk / 2
-        return t1, st, rise50, fall50, t1 + r_clk + st, fall50 + hi_end + r_in / 2 + CONSTRAINT_AFTER
+    def clk_high(r_in):
+        """How long CLK stays high: an input rising up to -LEAD_RANGE[0] before CLK falls (hold)
+        starts after CLK has risen, and a nominal or setup run ends before CLK falls."""
+        return max(-lo_end, hi_end) + r_in / 2 + CONSTRAINT_AFTER
 
     def base(r_clk, r_in):
-        t1, st = point_timing(r_clk, r_in)[:2]
         return [f"alterparam rc={r_clk:.6g}", f"alterparam rin={r_in:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
-                f"alterparam t1={t1:.6g}", f"alterparam st={st:.6g}"]
+                f"alterparam st={clk_high(r_in):.6g}"]
+
+    def trial_timing(kind, r_clk, r_in, dnom):
+        """A trial's times from its `lead`, its first edge at CONSTRAINT_START: CLK's rise t1, the
+        input's edge tin and the stop tstop. setup_rise stops once CLK->Z has passed its limit
+        (1 + PUSHOUT) x the nominal `dnom`; the glitch kinds CONSTRAINT_AFTER after the later
+        of CLK's edge and the input's."""
+        if kind == "hold_rise":
+            fall50 = CONSTRAINT_START + r_clk + clk_high(r_in) + r_clk / 2
+            out = [f"let t1v = {CONSTRAINT_START:g}", f"let r50 = {CONSTRAINT_START + r_clk / 2:.6g}",
+                   f"let tin = {fall50 - r_in / 2:.6g} + lead", f"let tstop = {fall50 + r_clk / 2:.6g}"]
+        else:
+            out = [f"let t1v = lead + {r_in / 2 - r_clk / 2:.6g}", "if t1v lt 0", "let t1v = 0", "end",
+                   f"let t1v = t1v + {CONSTRAINT_START:g}", f"let r50 = t1v + {r_clk / 2:.6g}",
+                   f"let tin = r50 - {r_in / 2:.6g} - lead", f"let tstop = t1v + {r_clk:.6g}"]
+        if kind == "setup_rise":
+            return out + [f"let tstop = r50 + {1 + PUSHOUT:g} * ${dnom} + {SETUP_AFTER:g}", "alterparam t1 = $&t1v"]
+        return out + [f"let edge_end = tin + {r_in:.6g}", "if edge_end gt tstop", "let tstop = edge_end", "end",
+                      f"let tstop = tstop + {CONSTRAINT_AFTER:g}", "alterparam t1 = $&t1v"]
+
+    def verdict(kind, dnom):
+        """A trial's `ok`: CLK->Z within its limit (setup_rise), else Z below GLITCH from CLK's
+        rise (hold_rise) or the start (setup_fall) to the stop."""
+        if kind == "setup_rise":
+            return [f"meas tran d when v(z)={half:g} rise=1", f"let ok = (d - r50) lt {1 + PUSHOUT:g} * ${dnom}"]
+        start = "$&r50" if kind == "hold_rise" else f"{CONSTRAINT_START:g}"
+        return [f"meas tran d max v(z) from={start} to=$&tstop", f"let ok = d lt {GLITCH * vdd:g}"]
 
     # nominal CLK->Z of each vector at each CLK slew, the input settled (setup_rise's reference)
     for vec in nominal_vectors(vectors):
         for cs in constraint_slews(slews):
             key = (vec, cs)
             r_clk = cs * 1e-9 / SLEW_SPAN
-            _, _, rise50, _, stop_setup, _ = point_timing(r_clk, 0.0)
             timing[key] = f"dnom{len(timing)}"
             lines += setup(dict(vec)) + base(r_clk, 0.0) + [
-                "reset", f"tran 5p {stop_setup:.6g} 0 {CONSTRAINT_MAX_STEP['setup_rise']}", "let d = 1",
-                f"meas tran d when v(z)={half:g} rise=1", f"let dn = d - {rise50:.6g}",
+                f"alterparam t1={CONSTRAINT_START:g}", "reset",
+                f"tran 5p {CONSTRAINT_START + r_clk + clk_high(0.0):.6g} 0 {CONSTRAINT_MAX_STEP['setup_rise']}", "let d = 1",
+                f"meas tran d when v(z)={half:g} rise=1", f"let dn = d - {CONSTRAINT_START + r_clk / 2:.6g}",
                 f"set {timing[key]} = \"$&dn\"", f"echo CONSTR_NOMINAL {timing[key]} $&dn", "destroy all"]
 
     def bisect(trial):   # lo fails, hi passes: halve until within the resolution
@@ -473,22 +498,11 @@ def constraint_lines(vdd, vectors, slews, load_pf, setup):
             lines += [f"let m = {lo_end:g}"]
             for k, (vec, cs, ds) in enumerate(constraint_points(kind, vecs, slews)):
                 r_clk, r_in = cs * 1e-9 / SLEW_SPAN, ds * 1e-9 / SLEW_SPAN
-                _, _, rise50, fall50, stop_setup, stop_hold = point_timing(r_clk, r_in)
-                if kind == "hold_rise":
-                    tin, stop = f"{fall50 - r_in / 2:.6g} + lead", stop_hold
-                    meas = [f"meas tran d max v(z) from={rise50:.6g} to={stop:.6g}", f"let ok = d lt {GLITCH * vdd:g}"]
-                elif kind == "setup_fall":
-                    tin, stop = f"{rise50 - r_in / 2:.6g} - lead", stop_setup
-                    meas = [f"meas tran d max v(z) from={T_START:.6g} to={stop:.6g}", f"let ok = d lt {GLITCH * vdd:g}"]
-                else:
-                    dnom = timing[tuple(sorted(vec.items())), cs]
-                    tin, stop = f"{rise50 - r_in / 2:.6g} - lead", stop_setup
-                    meas = [f"meas tran d when v(z)={half:g} rise=1",
-                            f"let ok = (d - {rise50:.6g}) lt {1 + PUSHOUT:g} * ${dnom}"]
-                run = ([f"let tin = {tin}", "alterparam tin = $&tin"]
-                       + [l for l in setup(vec, p, rising, 0) if not l.startswith("alterparam tin")]
-                       + base(r_clk, r_in)
-                       + ["reset", f"tran 5p {stop:.6g} 0 {CONSTRAINT_MAX_STEP[kind]}", "let d = 1"] + meas)
+                dnom = timing.get((tuple(sorted(vec.items())), cs))
+                run = ([l for l in setup(vec, p, rising, 0) if not l.startswith("alterparam tin")]
+                       + base(r_clk, r_in) + trial_timing(kind, r_clk, r_in, dnom)
+                       + ["alterparam tin = $&tin", "reset", f"tran 5p $&tstop 0 {CONSTRAINT_MAX_STEP[kind]}",
+                          "let d = 1"] + verdict(kind, dnom))
 
                 def trial(on_pass, on_fail=(), run=run):   # one run at `lead`, then its verdict's branch
                     return run + ["if ok", *on_pass] + (["else", *on_fail] if on_fail else []) + ["end", "destroy all"]
@@ -520,7 +534,7 @@ def parse_constraints(text, cell_inputs, vectors, slews):
         elif f and f[0] == "CONSTR":
             got.setdefault((f[1], f[2]), {})[int(f[3])] = (f[4], float(f[5]))
     n_nominal = len(nominal_vectors(vectors)) * len(constraint_slews(slews))
-    evaluate = max(-LEAD_RANGE[0], LEAD_RANGE[1]) + CONSTRAINT_AFTER   # the nominal run's (`point_timing`)
+    evaluate = max(-LEAD_RANGE[0], LEAD_RANGE[1]) + CONSTRAINT_AFTER   # the nominal run's CLK high (`clk_high`)
     if len(nominal) != n_nominal or not all(0 < d < evaluate for d in nominal.values()):
         raise ValueError(f"setup's nominal CLK->Z: {len(nominal)} of {n_nominal} runs gave a delay within the "
                          f"evaluate phase ({sorted(nominal.values())[:3]} s ...)")

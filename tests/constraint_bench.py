@@ -34,6 +34,7 @@ KINDS = {"setup_rise": ("setup_rising", "rise_constraint"), "setup_fall": ("setu
 PUSHOUT, GLITCH = 0.10, 0.10
 TOLERANCE = 10e-12        # R23: constraints within 10 ps
 T_RISE = 4.5e-9           # CLK's rising 50 % point: a setup edge of up to 2 ns lead and 2.5 ns ramp fits before it
+START = 0.2e-9            # each trial moved earlier so that its first edge starts here (`clk_rise`)
 EVALUATE = 4.5e-9         # CLK's 50 % points apart: a late setup edge and its effect fit in it
 HOLD_AFTER = 3e-9         # a hold trial's window ends this long after the input's edge (or CLK's fall)
 # largest time step: a slow input's setup_rise boundary is within 0.1 ps of 2 ps steps' with
@@ -124,19 +125,30 @@ class Answer:
     safe: bool = None
 
 
+def clk_rise(cell, t):
+    """Trial t's CLK rising 50 % point: T_RISE moved earlier so that its first edge (CLK's or
+    the input's) starts at START (the cell rests at its operating point until then)."""
+    edges = [T_RISE - cell.ramp(t.clk_slew, True) / 2]
+    if t.kind in ("setup_rise", "setup_fall"):
+        edges.append(T_RISE - t.lead - cell.ramp(t.in_slew, t.kind == "setup_rise") / 2)
+    return T_RISE - (min(edges) - START)
+
+
 def trial_lines(cell, k, t, load_pf):
     """One transient of trial t (its echo: TRIAL k value)."""
     vdd, vec = cell.vdd, dict(t.vector)
     clk_r, clk_f = cell.ramp(t.clk_slew, True), cell.ramp(t.clk_slew, False)
     rising = t.kind != "setup_fall"
     ramp = cell.ramp(t.in_slew, rising)
-    fall50 = T_RISE + EVALUATE
+    rise50 = clk_rise(cell, t)
+    fall50 = rise50 + EVALUATE
     levels = {p: vec[p] for p in cell.inputs}
-    lines = [f"alterparam cr={clk_r:.6g}", f"alterparam cf={clk_f:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}"]
+    lines = [f"alterparam cr={clk_r:.6g}", f"alterparam cf={clk_f:.6g}", f"alterparam cl={load_pf * 1e-12:.6g}",
+             f"alterparam tr={rise50:.9g}"]
     if t.kind == "nominal":
-        edge, stop = T_RISE, fall50
+        edge, stop = rise50, fall50
     else:
-        edge = (fall50 + t.lead) if t.kind == "hold_rise" else (T_RISE - t.lead)
+        edge = (fall50 + t.lead) if t.kind == "hold_rise" else (rise50 - t.lead)
         levels[t.pin] = 0 if rising else 1
         stop = fall50 if t.kind != "hold_rise" else max(fall50, edge + ramp / 2) + HOLD_AFTER
     for p in cell.inputs:
@@ -147,9 +159,9 @@ def trial_lines(cell, k, t, load_pf):
                   f"alterparam r_{p}={ramp if moves else 1e-10:.6g}"]
     lines += ["reset", f"tran 5p {stop:.9g} 0 {MAX_STEP[t.kind]:g}", "let v = -1"]
     if t.kind in ("nominal", "setup_rise"):
-        lines.append(f"meas tran v when v(z)={vdd / 2:g} rise=1 td={T_RISE - clk_r / 2:.9g}")
+        lines.append(f"meas tran v when v(z)={vdd / 2:g} rise=1 td={rise50 - clk_r / 2:.9g}")
     else:
-        lines.append(f"meas tran v max v(z) from={T_RISE - clk_r / 2:.9g} to={stop:.9g}")
+        lines.append(f"meas tran v max v(z) from={rise50 - clk_r / 2:.9g} to={stop:.9g}")
     return lines + [f"echo TRIAL {k} $&v", "destroy all"]
 
 
@@ -161,9 +173,9 @@ def session(cell, corner, netlist, trials, load_pf, tag):
     lines = [f"* constraint bench {cell.name} {corner}", f".include {fet_models(c['models'])}",
              f".include {Path(netlist).resolve()}", f".temp {float(c['temp_c']):g}",
              ".options itl1=100 itl2=50 itl4=10", f"Vdd vdd 0 {cell.vdd:g}",
-             ".param cr=0.1n cf=0.1n cl=0",
-             f"Vclk clk 0 PWL(0 0 {{{T_RISE:g}-cr/2}} 0 {{{T_RISE:g}+cr/2}} {cell.vdd:g} "
-             f"{{{T_RISE + EVALUATE:g}-cf/2}} {cell.vdd:g} {{{T_RISE + EVALUATE:g}+cf/2}} 0)"]
+             f".param cr=0.1n cf=0.1n cl=0 tr={T_RISE:g}",
+             f"Vclk clk 0 PWL(0 0 {{tr-cr/2}} 0 {{tr+cr/2}} {cell.vdd:g} "
+             f"{{tr+{EVALUATE:g}-cf/2}} {cell.vdd:g} {{tr+{EVALUATE:g}+cf/2}} 0)"]
     for p in cell.inputs:
         lines += [f".param a_{p}=0 b_{p}=0 e_{p}=1n r_{p}=0.1n",
                   f"V{p} {nets[p]} 0 PWL(0 {{a_{p}}} {{e_{p}}} {{a_{p}}} {{e_{p}+r_{p}}} {{b_{p}}})"]
@@ -186,7 +198,7 @@ def session(cell, corner, netlist, trials, load_pf, tag):
     for k, t in enumerate(trials):
         v = got[k]
         if t.kind in ("nominal", "setup_rise"):
-            v = v - T_RISE if v > 0 else None      # Z did not rise: no delay
+            v = v - clk_rise(cell, t) if v > 0 else None      # Z did not rise: no delay
         elif v == -1:
             raise CavettaError(cell.name, "constraint bench", "ngspice", f"{corner}: no Z peak measured in {t}")
         out[t] = Answer(v)

@@ -1,5 +1,6 @@
 """The cells each damage kind is planted on: fixed lists in tests/cases/faults.yaml, no
-randomness (R22), so every run damages the same cells; the DRC gates' answers read by rule;
+randomness (R22), so every run damages the same cells; the DRC gates' answers read by rule,
+of one cell or of many in one run of each tool (`drc_answers_many`);
 the tables of ../shared/cases/c-gates-just-past. Also what a test module's process shares
 with the others the test command runs beside it (tests/run.py, R22):
 
@@ -12,17 +13,20 @@ with the others the test command runs beside it (tests/run.py, R22):
   from the pipe and gives it back, so that the modules together run at most one task per
   core. A module run alone (python -m unittest) runs as many tasks as it has cores."""
 import os
+import re
 import select
 import stat
 import tempfile
 import threading
+import xml.etree.ElementTree as ET
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
 
+import gdstk
 import yaml
 
-from cavetta.tools import BUILD, ROOT
+from cavetta.tools import BUILD, ROOT, CavettaError, pdk_root, run
 from cavetta.verify import drc
 
 WORKERS = len(os.sched_getaffinity(0))   # one per core this process may use
@@ -181,6 +185,118 @@ DRC_TOOLS = {"magic": drc.magic_drc, "klayout": drc.klayout_drc}
 def drc_answers(cell, gds):
     """Both DRC gates on `gds` (they write beside it): {tool: {context: (errors, summary)}}."""
     return {tool: gate(cell, gds) for tool, gate in DRC_TOOLS.items()}
+
+
+BATCH_GAP = 20.0   # um of empty space between two cells' contexts in a batch: beyond every rule's reach
+BATCH_MAGIC = r"""
+if {[catch {
+    drc style drc(full)
+    gds read %(gds)s
+    if {[lsearch -exact [cellname list allcells] %(top)s] < 0} {error "no cell %(top)s in %(gds)s"}
+    load %(top)s
+    select top cell
+    drc check
+    drc catchup
+    set um [cif scale out]
+    foreach {why boxes} [drc listall why] {
+        foreach b $boxes {
+            puts [format "CAVETTA_BOX %%.3f %%.3f %%.3f %%.3f %%s" [expr {[lindex $b 0] * $um}] \
+                [expr {[lindex $b 1] * $um}] [expr {[lindex $b 2] * $um}] [expr {[lindex $b 3] * $um}] $why]
+        }
+    }
+    puts "CAVETTA_DONE"
+} err]} {
+    puts "CAVETTA_ERROR $err"
+}
+quit -noprompt
+"""
+
+
+def drc_answers_many(layouts, tag):
+    """drc_answers of several cells with each tool started once per context: {cell: gds} ->
+    {cell: {tool: {context: (errors, summary)}}}. Each cell's context (drc.build_contexts) is
+    copied into one flat layout per context, the cells BATCH_GAP apart in y, in
+    batch/<tag>/ of this process's run folder; each error goes to the cell whose context
+    holds it, its summary in that context's coordinates. The decks and options are the
+    gates' (drc.klayout_count, drc.magic_count); errors are KLayout's items (with their
+    multiplicity), as the gate counts them, and Magic's error boxes (`drc listall why`), where
+    the gate gives `drc listall count total` (3 against 5 boxes on a met1 cut copy of
+    dmn_nand2_kj): on the met1 bar copies of every cell the same rules, summaries and zero
+    counts as the gates. An error in no cell's context, or a report that does not read, raises."""
+    contexts = {c: drc.build_contexts(c, g) for c, g in layouts.items()}
+    folder = scratch("batch", tag)
+    frames, jobs = {}, []
+    for ctx in ("taps", "array"):
+        top, y, frames[ctx] = gdstk.Cell(f"batch_{ctx}"), 0.0, []
+        for c, paths in contexts.items():
+            src = next(x for x in gdstk.read_gds(str(paths[ctx])).cells if x.name == f"{c}_{ctx}")
+            (_, y0), (_, y1) = src.bounding_box()
+            top.add(*(p.translate(0, y - y0) for p in src.get_polygons()))
+            for label in src.labels:
+                moved = label.copy()
+                moved.origin = (label.origin[0], label.origin[1] + y - y0)
+                top.add(moved)
+            frames[ctx].append((c, y - BATCH_GAP / 2, y + y1 - y0 + BATCH_GAP / 2, y - y0))
+            y += y1 - y0 + BATCH_GAP
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(top)
+        lib.write_gds(str(folder / f"{ctx}.gds"))
+        jobs += [("magic", ctx), ("klayout", ctx)]
+
+    def owner(ctx, x, y, what):
+        for c, lo, hi, dy in frames[ctx]:
+            if lo <= y < hi:
+                return c, dy
+        raise CavettaError(tag, "drc", what.split()[0], f"{ctx}: an error at ({x:.3f}, {y:.3f}) um in no cell's context: {what}")
+
+    def magic(ctx):
+        gds = folder / f"{ctx}.gds"
+        out = drc.run_magic(tag, "drc", BATCH_MAGIC % {"gds": gds, "top": f"batch_{ctx}"}, folder / f"{ctx}_magic.tcl")
+        if "CAVETTA_DONE" not in out:
+            raise CavettaError(tag, "drc", "magic", f"{ctx}: no end of the error list in output")
+        found = {}
+        for *box, why in re.findall(r"^CAVETTA_BOX (\S+) (\S+) (\S+) (\S+) (.*)$", out, re.M):
+            x0, y0, x1, y1 = map(float, box)
+            c, dy = owner(ctx, (x0 + x1) / 2, (y0 + y1) / 2, f"magic {why}")
+            found.setdefault(c, {}).setdefault(why, []).append((x0, y0 - dy))
+        return {c: (sum(map(len, found.get(c, {}).values())),
+                    "\n".join(f"{why}: {len(b)} boxes, first at ({b[0][0]:.3f}, {b[0][1]:.3f}) um"
+                              for why, b in found.get(c, {}).items())) for c in layouts}
+
+    def klayout(ctx):
+        report = folder / f"{ctx}.lyrdb"
+        report.unlink(missing_ok=True)
+        run(["klayout", "-b", "-r", str(pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"),
+             "-rd", f"input={folder / f'{ctx}.gds'}", "-rd", f"top_cell=batch_{ctx}", "-rd", f"report={report}",
+             "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"],
+            tag, "drc", "klayout", cwd=folder / f"{ctx}_klayout")
+        try:
+            items = ET.parse(report).getroot().find("items")
+            if items is None:
+                raise ET.ParseError("no <items>")
+        except (OSError, ET.ParseError) as e:
+            raise CavettaError(tag, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
+        count, lines = dict.fromkeys(layouts, 0), {c: [] for c in layouts}
+        for it in items.iter("item"):
+            rule, value = it.findtext("category").strip("'"), it.findtext("values/value") or ""
+            points = [(float(a), float(b)) for a, b in re.findall(r"(-?[\d.]+),(-?[\d.]+)", value)]
+            if not points:
+                raise CavettaError(tag, "drc", "klayout", f"{ctx}: an item of {rule} without coordinates: {value!r}")
+            x, y = (sum(p[k] for p in points) / len(points) for k in (0, 1))
+            c, dy = owner(ctx, x, y, f"klayout {rule}")
+            count[c] += int(it.findtext("multiplicity") or 1)
+            if len(lines[c]) < 10:
+                lines[c].append(f"{rule}: " + re.sub(r"(-?[\d.]+),(-?[\d.]+)",
+                                                     lambda m: f"{m.group(1)},{float(m.group(2)) - dy:g}", value))
+        return {c: (count[c], "\n".join(lines[c])) for c in layouts}
+
+    with Pool() as pool:
+        done = {(tool, ctx): pool.submit(magic if tool == "magic" else klayout, ctx) for tool, ctx in jobs}
+    out = {c: {tool: {} for tool in DRC_TOOLS} for c in layouts}
+    for (tool, ctx), future in done.items():
+        for c, answer in future.result().items():
+            out[c][tool][ctx] = answer
+    return out
 
 
 def drc_caught(answers, *rules):

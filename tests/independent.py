@@ -33,8 +33,9 @@ Conventions (the README's "How the Liberty is measured"; thresholds the Liberty'
   a capacitor's current over its time points integrates to exactly its change of charge).
 - max_capacitance (R18): the largest load, in steps of the Liberty step, at which every
   transition at every table slew is at most max_transition: searched in the session,
-  first at the Liberty's value and two steps above, then by bisection from zero load to
-  SEARCH_ABOVE steps above the Liberty's value (a limit beyond is reported so). The worst
+  first at the Liberty's value, then by bisection from zero load to SEARCH_ABOVE steps
+  above the Liberty's value (a limit beyond is reported so): where the Liberty's value
+  passes, the next probe is one step above it, so a right value takes two runs. The worst
   transition grows with the load, so the Liberty's value M is right when
   limit - 1 step <= M <= limit: every transition at M within max_transition and the worst
   at M + 2 steps above it.
@@ -91,8 +92,11 @@ STEP_PF = float(SIGNOFF["library"]["max_capacitance_step_pf"])
 SETUP = 1e-9              # an edge follows the previous one (inputs set, CLK high) by this
 FIXED_EDGE = 100e-12      # 0-100 % ramp of the edges that are not the measured arc's
 # Each phase lasts the arc's ramp + base + per-pF x the largest load simulated: Z settles
-# to SETTLED in an energy phase, to well below 1 % in a transition phase.
-PHASE_BASE, ENERGY_PER_PF, TRANSITION_PER_PF = 3e-9, 120e-9, 60e-9
+# to SETTLED in an energy phase, to well below 1 % in a transition phase (30 ns/pF is about
+# 7 time constants of Z at the largest load; against 60 ns/pF every transition, delay and
+# max_capacitance probe moved by under 0.1 ps and every energy by under 0.05 %, at about 70 % of
+# the CPU: dmn_nand2_kj at tt, dmn_oai211_kc at ss)
+PHASE_BASE, ENERGY_PER_PF, TRANSITION_PER_PF = 3e-9, 120e-9, 30e-9
 RANK_SLEW_NS, RANK_LOAD_PF = 0.1, 0.005   # R20's reference point: a light load, where the paths differ
 # ngspice's iteration limits by count (R22), its defaults stated (operating point, DC
 # sweep point, transient time point), and tolerances tighter than its defaults: the rise
@@ -228,16 +232,19 @@ class Stimulus:
         self.windows = []
 
     def edge(self, pin, level, ramp):
+        """Whether `pin` moved (it was not at `level`)."""
         level0 = self.wave[pin][-1][1]
         if level0 != level:
             self.wave[pin] += [(self.t, level0), (self.t + ramp, level)]
+        return level0 != level
 
     def hold(self, vector):
         """Move the pins of `vector` (fixed edges), then wait SETUP; SLOWEST: every input
-        to its parameter."""
-        for p, level in (vector or {p: level_param(p) for p in self.wave if p != "CLK"}).items():
-            self.edge(p, level, FIXED_EDGE)
+        to its parameter. Whether any pin moved."""
+        moved = [self.edge(p, level, FIXED_EDGE)
+                 for p, level in (vector or {p: level_param(p) for p in self.wave if p != "CLK"}).items()]
         self.t += FIXED_EDGE + SETUP
+        return any(moved)
 
     def arc(self, section, kind, pin, level, ramp, phase, **tags):
         """`pin` moves to `level` over `ramp`; the arc's window lasts `phase` from its start."""
@@ -260,8 +267,8 @@ def add_arcs(st, cell, section, vectors, slews, phase_per_pf, load_pf, settle_in
     for s in slews:
         rise, fall = cell.ramp(s, True), cell.ramp(s, False)
         for k, v in enumerate(vectors):
-            st.hold(v)
-            st.t += phase(0) if settle_inputs else 0
+            moved = st.hold(v)
+            st.t += phase(0) if moved and settle_inputs else 0
             st.arc(section, "clk_rise", "CLK", 1, rise, phase(rise), slew=s, vector=k)
             st.arc(section, "clk_fall", "CLK", 0, fall, phase(fall), slew=s, vector=k)
 
@@ -449,9 +456,9 @@ def point_deck(cell, corner, netlist, slowest):
 
 def deck(cell, corner, netlist, st, energy_load, first_step, top_step):
     """The session: the rank run (which sets the slowest vector), the energy run, then the
-    search of the limit: steps `first_step` and `first_step` + 2 (the Liberty's value and
-    the load R18's rounding must exceed), then bisection between the passing and the
-    failing step (step 0 passes, `top_step` fails by assumption: beyond the search)."""
+    search of the limit: step `first_step` (the Liberty's value), then bisection between
+    the passing and the failing step (step 0 passes, `top_step` fails by assumption: beyond
+    the search), which tries `first_step` + 1 next when `first_step` passed."""
     lines = deck_head(cell, corner, netlist, {p: st.pwl(p) for p in ["CLK", *cell.inputs]},
                       {level_param(p): 0 for p in cell.inputs}, energy_load)
     lines += rank_block(cell, st)
@@ -459,8 +466,8 @@ def deck(cell, corner, netlist, st, energy_load, first_step, top_step):
               "wrdata energy.txt v(z) i(vdd)"]
     lines += entry_lines(cell, section(st, "energy"), "b") + ["destroy all"]
     lines += ["set lo = 0", f"set hi = {top_step}", "set n = 0", "while $hi - $lo > 1",
-              "if $n eq 0", f"set k = {first_step}", "else", "if $n eq 1", f"set k = {first_step + 2}", "else",
-              "let mid = floor(($lo + $hi) / 2)", "set k = \"$&mid\"", "end", "end"]
+              "if $n eq 0", f"set k = {first_step}", "else",
+              "let mid = floor(($lo + $hi) / 2)", "set k = \"$&mid\"", "end"]
     lines += transition_block(cell, section(st, "transition"), section(st, "transition")[-1]["end"])
     lines += [f"if worst > {cell.max_transition * 1e-9:g}", "if $k < $hi", "set hi = $k", "end",
               "else", "if $k > $lo", "set lo = $k", "end", "end",

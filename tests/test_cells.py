@@ -91,25 +91,65 @@ class PlantedFaults(unittest.TestCase):
         self.assertEqual(damage.cells("spacing_cut"), damage.cells("width_cut"))
         cuts = {"spacing_cut": (tech.M1_SPACE - tech.GRID, tech.M1_WIDTH), "width_cut": (tech.M1_SPACE, tech.M1_WIDTH - tech.GRID)}
 
-        def check(name):
-            gds = damaged(name, "met1_cut", lambda c: c.add(*(met1_bar(name, k, *v) for k, v in cuts.items())))
-            answers = damage.drc_answers(name, gds)
-            self.assertTrue(damage.drc_caught(answers, *(FAULTS[k]["rules"] for k in cuts)), (name, answers))
-        damage.each(self, "spacing_cut", check)
+        names = damage.cells("spacing_cut")
+        copies = {n: damaged(n, "met1_cut", lambda c, n=n: c.add(*(met1_bar(n, k, *v) for k, v in cuts.items())))
+                  for n in names}
+        answers = damage.drc_answers_many(copies, "met1_cut")
+        for name in names:
+            with self.subTest(cell=name):
+                self.assertTrue(damage.drc_caught(answers[name], *(FAULTS[k]["rules"] for k in cuts)),
+                                (name, answers[name]))
 
     def test_met1_bars_at_rule_pass_both_drc_tools(self):
         """Both bars at m1.1 and m1.2, where the cell draws no met1 within m1.2 of them."""
         layer, datatype = tech.LAYERS["met1"]
-
-        def check(name):
+        names, copies = damage.cells("spacing_cut"), {}
+        for name in names:
             bars = [met1_bar(name, k, tech.M1_SPACE, tech.M1_WIDTH) for k in ("spacing_cut", "width_cut")]
             own = gdstk.read_gds(str(BUILD / "gds" / f"{name}.gds")).top_level()[0].get_polygons(layer=layer, datatype=datatype)
             for (x0, y0), (x1, y1) in (b.bounding_box() for b in bars):
                 halo = gdstk.rectangle((x0 - tech.M1_SPACE, y0 - tech.M1_SPACE), (x1 + tech.M1_SPACE, y1))  # up to the rail
                 self.assertEqual(gdstk.boolean(own, halo, "and"), [], name)
-            answers = damage.drc_answers(name, damaged(name, "met1_at_rule", lambda c: c.add(*bars)))
-            self.assertEqual(damage.drc_counts(answers), damage.DRC_ZERO, (name, answers))
-        damage.each(self, "spacing_cut", check)
+            copies[name] = damaged(name, "met1_at_rule", lambda c, bars=bars: c.add(*bars))
+        answers = damage.drc_answers_many(copies, "met1_at_rule")
+        for name in names:
+            with self.subTest(cell=name):
+                self.assertEqual(damage.drc_counts(answers[name]), damage.DRC_ZERO, (name, answers[name]))
+
+    def test_batched_drc_gives_each_cell_the_gates_answers(self):
+        """damage.drc_answers_many (the batch of the bar tests) against the two gates run on one
+        cell at a time: the met1 cut copy of one cell and the at-rule copy of another in one
+        batch. Each cell gets the gates' rules and summaries, KLayout's counts, and zero where
+        a gate gives zero: the cut cell caught by both rules, the other clean."""
+        cut_cell, clean_cell = damage.cells("spacing_cut")[:2]
+        gap = {"spacing_cut": (tech.M1_SPACE - tech.GRID, tech.M1_WIDTH), "width_cut": (tech.M1_SPACE, tech.M1_WIDTH - tech.GRID)}
+        copies = {cut_cell: damaged(cut_cell, "batch_cut", lambda c: c.add(*(met1_bar(cut_cell, k, *v) for k, v in gap.items()))),
+                  clean_cell: damaged(clean_cell, "batch_at_rule", lambda c: c.add(
+                      *(met1_bar(clean_cell, k, tech.M1_SPACE, tech.M1_WIDTH) for k in gap)))}
+        batched = damage.drc_answers_many(copies, "batch_check")
+        self.assertTrue(damage.drc_caught(batched[cut_cell], *(FAULTS[k]["rules"] for k in gap)), batched[cut_cell])
+        self.assertEqual(damage.drc_counts(batched[clean_cell]), damage.DRC_ZERO, batched[clean_cell])
+        for name, gds in copies.items():
+            alone = damage.drc_answers(name, gds)
+            for tool, contexts in alone.items():
+                for ctx, (n, summary) in contexts.items():
+                    with self.subTest(cell=name, tool=tool, context=ctx):
+                        m, batch_summary = batched[name][tool][ctx]
+                        self.assertEqual((m == 0, batch_summary), (n == 0, summary))
+                        if tool == "klayout":
+                            self.assertEqual(m, n)
+
+    def test_batched_drc_without_its_reports_fails(self):
+        """A batch whose Magic run prints no error list, or whose KLayout run writes no report,
+        raises (never an empty answer)."""
+        name = damage.cells("spacing_cut")[0]
+        copies = {name: BUILD / "gds" / f"{name}.gds"}
+        with mock.patch.object(drc, "run_magic", return_value=""):
+            with self.assertRaisesRegex(CavettaError, "no end of the error list"):
+                damage.drc_answers_many(copies, "batch_no_magic_list")
+        with mock.patch.object(damage, "run"):
+            with self.assertRaisesRegex(CavettaError, "unreadable report"):
+                damage.drc_answers_many(copies, "batch_no_klayout_report")
 
     def test_met2_on_rail_caught_by_keepout(self):
         f = FAULTS["met2_on_rail"]

@@ -6,7 +6,6 @@ import unittest
 from cavetta import layout, tech
 from cavetta.layout import cell as assemble
 from cavetta.topology import Device
-from cavetta.verify import drc
 from tests import damage
 
 RAIL = {"n": "VGND", "p": "VPWR"}
@@ -25,22 +24,19 @@ def devices():
     return out
 
 
-def check(device):
+def template_gds(device):
     width, sh = assemble.primitive(device)
     gds = damage.scratch("primitives") / f"{device.name}.gds"     # its checks write beside it
     assemble.design_to_gds(assemble.design(device.name, sh), device.name, width, gds)
-    counts = {f"magic {k}": v for k, v in drc.magic_drc(device.name, gds).items()}
-    counts |= {f"klayout {k}": v for k, v in drc.klayout_drc(device.name, gds).items()}
-    return {k: (n, text[:300]) for k, (n, text) in counts.items() if n}
+    return gds
 
 
 class Primitives(unittest.TestCase):
     def test_each_template_alone_is_drc_clean(self):
-        with damage.Pool() as pool:
-            results = {d.name: pool.submit(check, d) for d in devices()}
-        for name, future in results.items():
+        answers = damage.drc_answers_many({d.name: template_gds(d) for d in devices()}, "primitives")
+        for name, answer in answers.items():
             with self.subTest(device=name):
-                self.assertEqual(future.result(), {})
+                self.assertEqual(damage.drc_counts(answer), damage.DRC_ZERO, answer)
 
     def test_primitive_has_the_devices_fingers(self):
         for d in devices():

@@ -399,7 +399,14 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   tried first at the largest lead found so far and passes at once where it can; where it
   fails, leads above are probed (8 ps, growing 4 x per probe, up to 2 ns) and the bracket is
   bisected to 1 ps. A point with no passing lead within -2..2 ns, or one that does not
-  answer, fails characterisation. setup_rise runs take 10 ps time steps, the others 20 ps:
+  answer, fails characterisation. Each trial starts from the operating point with its first
+  edge (CLK's or the input's) at 0.2 ns and stops once its verdict is decided: a setup rise
+  trial 20 ps past CLK->Z's limit, a glitch trial 1 ns after the later of CLK's and the
+  input's edge (`characterise.trial_timing`). Against trials that began 2 ns early and ran to
+  the end of evaluate (lib/ of a4e7343), `make library` moved 11 of the 480 constraint values
+  by 1 or 2 ps (the search's resolution) and none further, at 56-57 % of the search's CPU
+  (dmn_nand2_kj tt 13.4 to 7.4 s, dmn_aoi22_kc ss 74 to 42 s, one ngspice session on one core
+  each). setup_rise runs take 10 ps time steps, the others 20 ps:
   at a 1.5 ns input slew the CLK->Z pushout changes little with the lead, and a bisection of
   dmn_aoi21_kc A1's setup rise boundary (tt, 0 pF, CLK 0.01 ns) put it 20 ps low with 20 ps
   steps, while 10, 5 and 2 ps agreed to 0.1 ps; the glitch kinds' boundaries moved by under
