@@ -17,9 +17,11 @@ export NUM_CORES ?= 4
 
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
-# a site or two between neighbours: with cells abutted, detailed routing of the 24-cell
-# block took 20 min to clear met2 spacings at input pads (2 min padded, 6 threads)
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+# sites between neighbours: with cells abutted, detailed routing of the 24-cell block took
+# 20 min to clear met2 spacings at input pads (2 min padded, 6 threads); with 2 sites in
+# global placement it took 7.2 min on 2 cores, most of it in stubborn-tile iterations
+# clearing 19 met2 spacings, and with 3 sites 2.8 min (0 violations after 8 iterations)
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 3
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export ABC_AREA = 1
 # placement by wirelength and density alone, not by slack: with R18's SDC (uncertainty,

@@ -418,8 +418,9 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   input (all but one) with the fast, middle or slow CLK. The
   scalar is pessimistic at other slews (the same bench: dmn_aoi21_kc A1's setup rise at the
   middle slews is -0.012 ns, against its 0.81 ns), and the block's timer charges it to every
-  path ending at a domino input: worst setup slack 0.068 ns (`reports/block.md` as committed;
-  0.075 ns at 5e427e3, before the light-load entries below were remeasured), 0.916 with the
+  path ending at a domino input: worst setup slack 0.063 ns (`reports/block.md` as committed,
+  placed with three sites of padding; 0.068 ns at a4e7343 with two, 0.075 ns at 5e427e3,
+  before the light-load entries below were remeasured), 0.916 with the
   earlier middle-slew values (`reports/block.md` before 5e427e3). A
   table indexed by both slews, as the kit's flops have, would not charge it; it is not built.
   `tests/test_constraints.py` compares every constraint of four cells (faults.yaml's
@@ -483,9 +484,14 @@ heavier passes.
 dual-rail operands launched by negative-edge kit flops (`sky130_fd_sc_hs__dfrtn_1`), so
 they change while CLK is low and stay through evaluate; domino results are captured by
 the same flops on the next falling edge. It instantiates every library cell. Placement pads
-each cell by a site or two: abutted, the 24-cell block routed clean too, but detailed routing
-needed 20 min (95 s padded) to clear met2 spacings at input pads of nand2_kj and aoi22 cells
-(found in 42df45d, which added the padding; `block/config.mk`).
+each cell by three sites (global placement) and one (detailed): abutted, the 24-cell block
+routed clean too, but detailed routing needed 20 min (95 s padded) to clear met2 spacings at
+input pads of nand2_kj and aoi22 cells (found in 42df45d, which added the padding;
+`block/config.mk`). With two sites in global placement it took 7.2 min on 2 cores (a
+clean-clone CI run of a4e7343; its stubborn-tile iterations cleared the last 19 met2
+spacings), with three 2.8 min and no violation after 8 iterations (ORFS `route` with this
+`block/config.mk`, 2 cores, at 4b13385). The input pads' met2 access is the cells' weak
+point that the padding works around; it is not mended in the cells.
 `make block` runs OpenROAD-flow-scripts (`block/config.mk`, sky130hs, our LEF/Liberty/GDS
 through `ADDITIONAL_*`, work in `build/orfs`) to a final GDS, with `block/sky130_lefdef.map`
 so that routing is written on the sky130 GDS layers. Then: Magic drc(full) and KLayout
