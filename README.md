@@ -26,14 +26,21 @@ clean-clone run to the committed record `reports/ci_runs.json` (`python -m cavet
 --commit SHA`), from which the unmet list's CI rows and "CI's minutes and CPU" below are written.
 
 CI does not meet R16's 60 minutes on 2 cores, and nothing is left out to get closer: every
-gate runs on every cell. The newest 2-core run measured is 9bd7e5c's, 62.3 min (2.3 over;
-the unmet list's row). The checks added since (every Liberty entry type against the
-independent bench, the characteriser's finer steps at light loads, LVS, DRC and function
-gates one step past their limits on every cell) raise the CPU: a clean-clone run of 7f97a1a
-on 8 cores took 208 min of CPU (library 88, block 17, tests 102) against 139 min for
-5f72871's, so a 2-core run would take about 85-105 min (that CPU over 2 cores, less the
-share 8 busy cores add); no 2-core run of these commits was made. A clean-clone run of 922b9e3 on 8 cores (empty HOME) passed in 42.4 min (264 passed; library 19.3, block 8.1, tests 15.0 min; 280 min of CPU, the library's 147 against 88 on 7f97a1a with the same characteriser): it misses the 8-core 30 min too, a row of the unmet list. The largest shares are
-the characteriser's constraint search and `tests/test_independent.py`'s 48 benches.
+gate runs on every cell. Clean-clone runs on 2 cores (`taskset -c`, empty HOME, all passed,
+the tree left clean; "CI's minutes and CPU" below): a4e7343 89.0 min (library 38.0, block
+9.4, tests 41.7); 4b13385 69.7 min (32.9, 10.8, 26.0); e824530 63.1 min (32.4, 5.2, 25.5),
+3.1 min over, while the 4b13385 run shared the machine for its first 56 min. Where the
+minutes went down: the constraint trials start at their first edge and stop once decided
+(the search at 56-57 % of its CPU); the independent benches' transition phases at 30 ns/pF,
+their max_capacitance search in 2 runs where the Liberty is right, no idle wait where the
+inputs do not move (test_independent 2,479 to 1,440 s of CPU); the DRC of the met1 bar copies
+and the primitives in one run per tool and context (`damage.drc_answers_many`: the
+test_cells.faults and test_primitives jobs 859 to 245 s of CPU); the block placed with three sites of padding (detailed routing 7.2 to
+2.8 min). Where the rest goes (e824530): the library's characterisation (51 of its 64 min of
+CPU: the constraint search 18, input arcs 15, CLK arcs 13), test_independent's 48 benches (24
+min of CPU), the constraint bench and the rebuilt cells (about 6 min each). On 8 cores the
+newest run, 922b9e3's, took 42.4 min (library 19.3, block 8.1, tests 15.0; 264 passed), over
+R20's 30 min; no 8-core run of these commits was made. Both are rows of the unmet list.
 
 ## Reproducible runs (R22)
 Every tool (Magic, netgen, KLayout, ngspice, OpenROAD, the flow's make) runs through
@@ -547,103 +554,113 @@ the wall time of its library, block and tests stages).
 | 9bd7e5c | 2 | 2026-12-18 | measured | 26.4 | 8.4 | 27.6 | 62.3 | 60 | 7,156 |
 | 5f72871 | 8 | 2026-12-18 | measured | 9.0 | 5.6 | 8.0 | 22.6 | 30 | 8,325 |
 | 922b9e3 | 8 | 2026-12-18 | measured | 19.3 | 8.1 | 15.0 | 42.4 | 30 | 16,798 |
+| a4e7343 | 2 | 2026-12-18 | measured | 38.0 | 9.4 | 41.7 | 89.0 | 60 | 10,361 |
+| 4b13385 | 2 | 2026-12-18 | measured | 32.9 | 10.8 | 26.0 | 69.7 | 60 | 8,071 |
+| e824530 | 2 | 2026-12-18 | measured | 32.4 | 5.2 | 25.5 | 63.1 | 60 | 7,302 |
 
 - 3a0456d, 8 cores: wall seconds by stage as measured on this commit on 8 cores; CPU and the
   run's date not stated.
 - 3a0456d, 2 cores: wall seconds by stage as measured on this commit on 2 cores (taskset -c
   0,1); the whole run 65.9 min wall and 7,225 s CPU, its CPU by stage and its date not stated.
+- a4e7343, 2 cores: taskset -c 0,1, clean clone, empty HOME; the other six cores built the
+  library, the block and ran the tests of a working tree meanwhile (make -j6)
+- 4b13385, 2 cores: taskset -c 0,1, clean clone, empty HOME; meanwhile ORFS block trials and a
+  block build ran on four other cores (its first 15 min), then a second clean-clone run
+  (e824530) on cores 2,3 (to its end)
+- e824530, 2 cores: taskset -c 2,3, clean clone, empty HOME; a second clean-clone run (4b13385)
+  ran on cores 0,1 until its 56th minute
 
-CPU by stage of the newest measured run (922b9e3, 8 cores, 2026-12-18; 24 cells, corners tt,
+CPU by stage of the newest measured run (e824530, 2 cores, 2026-12-18; 24 cells, corners tt,
 ss): the library's stages summed over its cells (the reports, views and comparison after them
 not counted), the block's flow and sign-off, the tests by module.
 
 | stage | CPU s | share of the run's CPU |
 |---|---|---|
-| library: layout | 494 | 2.9 % |
+| library: layout | 246 | 3.4 % |
 | library: rails | 0 | 0.0 % |
-| library: drc_magic | 102 | 0.6 % |
-| library: drc_klayout | 543 | 3.2 % |
-| library: extract | 44 | 0.3 % |
+| library: drc_magic | 55 | 0.8 % |
+| library: drc_klayout | 224 | 3.1 % |
+| library: extract | 24 | 0.3 % |
 | library: lvs | 1 | 0.0 % |
-| library: sim | 106 | 0.6 % |
-| library: noise | 368 | 2.2 % |
-| library: characterisation tt | 3,540 | 21.1 % |
-| library: characterisation ss | 3,593 | 21.4 % |
-| library | 8,790 | 52.3 % |
-| block | 1,262 | 7.5 % |
-| tests: test_block | 14 | 0.1 % |
-| tests: test_budget | 4 | 0.0 % |
-| tests: test_cells | 1,051 | 6.3 % |
-| tests: test_constraints | 682 | 4.1 % |
-| tests: test_errors | 11 | 0.1 % |
-| tests: test_independent | 3,156 | 18.8 % |
-| tests: test_layout | 222 | 1.3 % |
-| tests: test_layout_digest | 1 | 0.0 % |
-| tests: test_margin | 192 | 1.1 % |
-| tests: test_optimise | 154 | 0.9 % |
-| tests: test_primitives | 310 | 1.8 % |
-| tests: test_reproducible | 5 | 0.0 % |
+| library: sim | 58 | 0.8 % |
+| library: noise | 152 | 2.1 % |
+| library: characterisation tt | 1,513 | 20.7 % |
+| library: characterisation ss | 1,542 | 21.1 % |
+| library | 3,815 | 52.2 % |
+| block | 446 | 6.1 % |
+| tests: test_block | 11 | 0.2 % |
+| tests: test_budget | 2 | 0.0 % |
+| tests: test_cells | 262 | 3.6 % |
+| tests: test_constraints | 394 | 5.4 % |
+| tests: test_errors | 5 | 0.1 % |
+| tests: test_independent | 1,440 | 19.7 % |
+| tests: test_layout | 137 | 1.9 % |
+| tests: test_layout_digest | 0 | 0.0 % |
+| tests: test_margin | 106 | 1.5 % |
+| tests: test_optimise | 97 | 1.3 % |
+| tests: test_primitives | 13 | 0.2 % |
+| tests: test_reproducible | 3 | 0.0 % |
 | tests: test_route_memo | 2 | 0.0 % |
-| tests: test_run | 28 | 0.2 % |
-| tests: test_signoff | 2 | 0.0 % |
-| tests: test_sim | 11 | 0.1 % |
-| tests: test_unmet | 4 | 0.0 % |
-| tests: test_verify_primitives | 116 | 0.7 % |
-| tests: test_verilog | 3 | 0.0 % |
-| tests: test_views | 778 | 4.6 % |
-| tests | 6,746 | 40.2 % |
-| run | 16,798 | 100.0 % |
+| tests: test_run | 10 | 0.1 % |
+| tests: test_signoff | 1 | 0.0 % |
+| tests: test_sim | 8 | 0.1 % |
+| tests: test_unmet | 2 | 0.0 % |
+| tests: test_verify_primitives | 97 | 1.3 % |
+| tests: test_verilog | 2 | 0.0 % |
+| tests: test_views | 450 | 6.2 % |
+| tests | 3,041 | 41.6 % |
+| run | 7,302 | 100.0 % |
 
 CPU seconds per cell: layout, the rest of its flow (rails to noise), characterisation (every
 corner).
 
 | cell | layout | rest of the flow | characterisation | total |
 |---|---|---|---|---|
-| dmn_aoi211_kc | 34 | 56 | 403 | 494 |
-| dmn_aoi211_kj | 36 | 51 | 352 | 439 |
-| dmn_aoi21_kc | 13 | 50 | 278 | 341 |
-| dmn_aoi21_kj | 7 | 42 | 234 | 283 |
-| dmn_aoi22_kc | 15 | 55 | 462 | 531 |
-| dmn_aoi22_kj | 5 | 45 | 397 | 448 |
-| dmn_nand2_kc | 3 | 47 | 200 | 250 |
-| dmn_nand2_kj | 2 | 40 | 145 | 188 |
-| dmn_nand3_kc | 8 | 52 | 330 | 390 |
-| dmn_nand3_kj | 3 | 43 | 200 | 246 |
-| dmn_nand4_kc | 10 | 61 | 445 | 516 |
-| dmn_nand4_kj | 2 | 45 | 273 | 320 |
-| dmn_nor2_kc | 3 | 44 | 158 | 206 |
-| dmn_nor2_kj | 4 | 40 | 140 | 184 |
-| dmn_nor3_kc | 20 | 49 | 243 | 312 |
-| dmn_nor3_kj | 18 | 45 | 197 | 260 |
-| dmn_nor4_kc | 21 | 51 | 276 | 348 |
-| dmn_nor4_kj | 26 | 43 | 192 | 260 |
-| dmn_oai211_kc | 23 | 60 | 434 | 516 |
-| dmn_oai211_kj | 4 | 47 | 341 | 392 |
-| dmn_oai21_kc | 9 | 54 | 368 | 430 |
-| dmn_oai21_kj | 14 | 39 | 170 | 224 |
-| dmn_oai22_kc | 193 | 56 | 473 | 722 |
-| dmn_oai22_kj | 22 | 48 | 421 | 491 |
+| dmn_aoi211_kc | 17 | 23 | 176 | 217 |
+| dmn_aoi211_kj | 18 | 21 | 147 | 186 |
+| dmn_aoi21_kc | 6 | 21 | 114 | 141 |
+| dmn_aoi21_kj | 3 | 18 | 97 | 119 |
+| dmn_aoi22_kc | 7 | 23 | 194 | 224 |
+| dmn_aoi22_kj | 2 | 20 | 152 | 174 |
+| dmn_nand2_kc | 1 | 20 | 89 | 111 |
+| dmn_nand2_kj | 1 | 18 | 66 | 85 |
+| dmn_nand3_kc | 4 | 25 | 141 | 170 |
+| dmn_nand3_kj | 2 | 19 | 89 | 110 |
+| dmn_nand4_kc | 5 | 29 | 191 | 225 |
+| dmn_nand4_kj | 1 | 20 | 120 | 141 |
+| dmn_nor2_kc | 2 | 21 | 71 | 94 |
+| dmn_nor2_kj | 2 | 18 | 64 | 84 |
+| dmn_nor3_kc | 10 | 24 | 107 | 141 |
+| dmn_nor3_kj | 9 | 19 | 87 | 115 |
+| dmn_nor4_kc | 11 | 23 | 119 | 153 |
+| dmn_nor4_kj | 13 | 18 | 83 | 114 |
+| dmn_oai211_kc | 11 | 26 | 216 | 252 |
+| dmn_oai211_kj | 2 | 21 | 138 | 160 |
+| dmn_oai21_kc | 4 | 22 | 155 | 182 |
+| dmn_oai21_kj | 7 | 17 | 70 | 94 |
+| dmn_oai22_kc | 93 | 27 | 204 | 324 |
+| dmn_oai22_kj | 11 | 20 | 167 | 199 |
 
 Characterisation CPU seconds per corner and entry type, summed over the cells.
 
 | corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | total |
 |---|---|---|---|---|---|---|---|
-| tt | 740 | 65 | 1,668 | 843 | 4 | 219 | 3,540 |
-| ss | 716 | 66 | 1,735 | 850 | 4 | 220 | 3,593 |
+| tt | 394 | 34 | 515 | 438 | 3 | 130 | 1,513 |
+| ss | 377 | 35 | 557 | 444 | 3 | 127 | 1,542 |
 
 Projection of CI at 48 cells and three corners. Model: each cell of the run and its `_2` drive
 (costing as the `_1` cell; 48 cells), corners tt, ss, ff (as tt); per cell, the flow's per-cell
 stages once, extract and sim (one session per corner) scaled by the corners, characterisation
 once per corner; the library's wall on N cores = max(its CPU / N, the longest cell's chain:
 per-cell stages, one corner's share of the per-corner stages, its slowest characterisation
-corner, its corners running in parallel) + the run's wall the model does not explain (8 cores:
-1,156 s measured, 1,099 s modelled, 57 s added); block and tests as on the newest run on N
+corner, its corners running in parallel) + the run's wall the model does not explain (2 cores:
+1,946 s measured, 1,907 s modelled, 39 s added); block and tests as on the newest run on N
 cores, not scaled.
 
 | cores | library CPU s | longest chain s | library min | block min | tests min | CI min | limit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 24,809 | 482 | 207.7 | 8.4 | 27.6 | 243.6 | 60 | misses by 183.62 min; largest stage: library, 207.7 min (most of its CPU: characterisation ss, 41 %) |
-| 8 | 24,809 | 482 | 52.6 | 8.1 | 15.0 | 75.7 | 30 | misses by 45.74 min; largest stage: library, 52.6 min (most of its CPU: characterisation ss, 41 %) |
+| 2 | 10,738 | 224 | 90.1 | 5.2 | 25.5 | 120.8 | 60 | misses by 60.77 min; largest stage: library, 90.1 min (most of its CPU: characterisation ss, 40 %) |
+| 8 | 10,738 | 224 | 23.0 | 8.1 | 15.0 | 46.1 | 30 | misses by 16.12 min; largest stage: library, 23.0 min (most of its CPU: characterisation ss, 40 %) |
 <!-- budget: end -->
 
 ## Status
