@@ -28,8 +28,9 @@ clean-clone run to the committed record `reports/ci_runs.json` (`python -m cavet
 CI does not meet R16's 60 minutes on 2 cores, and nothing is left out to get closer: every
 gate runs on every cell. Clean-clone runs on 2 cores (`taskset -c`, empty HOME, all passed,
 the tree left clean; "CI's minutes and CPU" below): a4e7343 89.0 min (library 38.0, block
-9.4, tests 41.7); 4b13385 69.7 min (32.9, 10.8, 26.0); e824530 63.1 min (32.4, 5.2, 25.5),
-3.1 min over, while the 4b13385 run shared the machine for its first 56 min. Where the
+9.4, tests 41.7); 4b13385 69.7 min (32.9, 10.8, 26.0); e824530 63.1 min (32.4, 5.2, 25.5)
+while the 4b13385 run shared the machine for its first 56 min; 05b679e (the same code as
+e824530) alone on the machine 61.5 min (31.3, 4.9, 25.3; 266 passed): 1.5 min over. Where the
 minutes went down: the constraint trials start at their first edge and stop once decided
 (the search at 56-57 % of its CPU); the independent benches' transition phases at 30 ns/pF,
 their max_capacitance search in 2 runs where the Liberty is right, no idle wait where the
@@ -557,6 +558,7 @@ the wall time of its library, block and tests stages).
 | a4e7343 | 2 | 2026-12-18 | measured | 38.0 | 9.4 | 41.7 | 89.0 | 60 | 10,361 |
 | 4b13385 | 2 | 2026-12-18 | measured | 32.9 | 10.8 | 26.0 | 69.7 | 60 | 8,071 |
 | e824530 | 2 | 2026-12-18 | measured | 32.4 | 5.2 | 25.5 | 63.1 | 60 | 7,302 |
+| 05b679e | 2 | 2026-12-18 | measured | 31.3 | 4.9 | 25.3 | 61.5 | 60 | 7,132 |
 
 - 3a0456d, 8 cores: wall seconds by stage as measured on this commit on 8 cores; CPU and the
   run's date not stated.
@@ -569,84 +571,85 @@ the wall time of its library, block and tests stages).
   (e824530) on cores 2,3 (to its end)
 - e824530, 2 cores: taskset -c 2,3, clean clone, empty HOME; a second clean-clone run (4b13385)
   ran on cores 0,1 until its 56th minute
+- 05b679e, 2 cores: taskset -c 0,1, clean clone, empty HOME; nothing else ran on the machine
 
-CPU by stage of the newest measured run (e824530, 2 cores, 2026-12-18; 24 cells, corners tt,
+CPU by stage of the newest measured run (05b679e, 2 cores, 2026-12-18; 24 cells, corners tt,
 ss): the library's stages summed over its cells (the reports, views and comparison after them
 not counted), the block's flow and sign-off, the tests by module.
 
 | stage | CPU s | share of the run's CPU |
 |---|---|---|
-| library: layout | 246 | 3.4 % |
+| library: layout | 244 | 3.4 % |
 | library: rails | 0 | 0.0 % |
 | library: drc_magic | 55 | 0.8 % |
-| library: drc_klayout | 224 | 3.1 % |
-| library: extract | 24 | 0.3 % |
+| library: drc_klayout | 223 | 3.1 % |
+| library: extract | 23 | 0.3 % |
 | library: lvs | 1 | 0.0 % |
-| library: sim | 58 | 0.8 % |
-| library: noise | 152 | 2.1 % |
-| library: characterisation tt | 1,513 | 20.7 % |
-| library: characterisation ss | 1,542 | 21.1 % |
-| library | 3,815 | 52.2 % |
-| block | 446 | 6.1 % |
-| tests: test_block | 11 | 0.2 % |
-| tests: test_budget | 2 | 0.0 % |
-| tests: test_cells | 262 | 3.6 % |
-| tests: test_constraints | 394 | 5.4 % |
+| library: sim | 57 | 0.8 % |
+| library: noise | 147 | 2.1 % |
+| library: characterisation tt | 1,451 | 20.3 % |
+| library: characterisation ss | 1,480 | 20.8 % |
+| library | 3,683 | 51.6 % |
+| block | 433 | 6.1 % |
+| tests: test_block | 19 | 0.3 % |
+| tests: test_budget | 3 | 0.0 % |
+| tests: test_cells | 250 | 3.5 % |
+| tests: test_constraints | 371 | 5.2 % |
 | tests: test_errors | 5 | 0.1 % |
-| tests: test_independent | 1,440 | 19.7 % |
-| tests: test_layout | 137 | 1.9 % |
+| tests: test_independent | 1,388 | 19.5 % |
+| tests: test_layout | 126 | 1.8 % |
 | tests: test_layout_digest | 0 | 0.0 % |
-| tests: test_margin | 106 | 1.5 % |
-| tests: test_optimise | 97 | 1.3 % |
+| tests: test_margin | 114 | 1.6 % |
+| tests: test_optimise | 118 | 1.7 % |
 | tests: test_primitives | 13 | 0.2 % |
-| tests: test_reproducible | 3 | 0.0 % |
+| tests: test_reproducible | 4 | 0.1 % |
 | tests: test_route_memo | 2 | 0.0 % |
 | tests: test_run | 10 | 0.1 % |
 | tests: test_signoff | 1 | 0.0 % |
-| tests: test_sim | 8 | 0.1 % |
+| tests: test_sim | 9 | 0.1 % |
 | tests: test_unmet | 2 | 0.0 % |
-| tests: test_verify_primitives | 97 | 1.3 % |
+| tests: test_verify_primitives | 129 | 1.8 % |
 | tests: test_verilog | 2 | 0.0 % |
-| tests: test_views | 450 | 6.2 % |
-| tests | 3,041 | 41.6 % |
-| run | 7,302 | 100.0 % |
+| tests: test_views | 450 | 6.3 % |
+| tests | 3,017 | 42.3 % |
+| run | 7,132 | 100.0 % |
 
 CPU seconds per cell: layout, the rest of its flow (rails to noise), characterisation (every
 corner).
 
 | cell | layout | rest of the flow | characterisation | total |
 |---|---|---|---|---|
-| dmn_aoi211_kc | 17 | 23 | 176 | 217 |
-| dmn_aoi211_kj | 18 | 21 | 147 | 186 |
-| dmn_aoi21_kc | 6 | 21 | 114 | 141 |
-| dmn_aoi21_kj | 3 | 18 | 97 | 119 |
-| dmn_aoi22_kc | 7 | 23 | 194 | 224 |
-| dmn_aoi22_kj | 2 | 20 | 152 | 174 |
-| dmn_nand2_kc | 1 | 20 | 89 | 111 |
-| dmn_nand2_kj | 1 | 18 | 66 | 85 |
-| dmn_nand3_kc | 4 | 25 | 141 | 170 |
-| dmn_nand3_kj | 2 | 19 | 89 | 110 |
-| dmn_nand4_kc | 5 | 29 | 191 | 225 |
-| dmn_nand4_kj | 1 | 20 | 120 | 141 |
-| dmn_nor2_kc | 2 | 21 | 71 | 94 |
-| dmn_nor2_kj | 2 | 18 | 64 | 84 |
-| dmn_nor3_kc | 10 | 24 | 107 | 141 |
-| dmn_nor3_kj | 9 | 19 | 87 | 115 |
-| dmn_nor4_kc | 11 | 23 | 119 | 153 |
-| dmn_nor4_kj | 13 | 18 | 83 | 114 |
-| dmn_oai211_kc | 11 | 26 | 216 | 252 |
-| dmn_oai211_kj | 2 | 21 | 138 | 160 |
-| dmn_oai21_kc | 4 | 22 | 155 | 182 |
-| dmn_oai21_kj | 7 | 17 | 70 | 94 |
-| dmn_oai22_kc | 93 | 27 | 204 | 324 |
-| dmn_oai22_kj | 11 | 20 | 167 | 199 |
+| dmn_aoi211_kc | 17 | 23 | 175 | 214 |
+| dmn_aoi211_kj | 17 | 17 | 134 | 168 |
+| dmn_aoi21_kc | 9 | 23 | 107 | 138 |
+| dmn_aoi21_kj | 4 | 21 | 94 | 119 |
+| dmn_aoi22_kc | 11 | 22 | 176 | 209 |
+| dmn_aoi22_kj | 3 | 23 | 147 | 172 |
+| dmn_nand2_kc | 1 | 18 | 85 | 104 |
+| dmn_nand2_kj | 1 | 16 | 66 | 84 |
+| dmn_nand3_kc | 4 | 22 | 139 | 165 |
+| dmn_nand3_kj | 2 | 17 | 89 | 108 |
+| dmn_nand4_kc | 4 | 33 | 187 | 225 |
+| dmn_nand4_kj | 1 | 22 | 117 | 140 |
+| dmn_nor2_kc | 3 | 24 | 66 | 93 |
+| dmn_nor2_kj | 2 | 18 | 65 | 86 |
+| dmn_nor3_kc | 9 | 20 | 100 | 129 |
+| dmn_nor3_kj | 9 | 20 | 88 | 117 |
+| dmn_nor4_kc | 10 | 20 | 110 | 140 |
+| dmn_nor4_kj | 13 | 19 | 80 | 112 |
+| dmn_oai211_kc | 10 | 25 | 205 | 241 |
+| dmn_oai211_kj | 2 | 18 | 131 | 151 |
+| dmn_oai21_kc | 4 | 20 | 143 | 167 |
+| dmn_oai21_kj | 7 | 17 | 68 | 93 |
+| dmn_oai22_kc | 90 | 28 | 207 | 325 |
+| dmn_oai22_kj | 11 | 20 | 151 | 182 |
 
 Characterisation CPU seconds per corner and entry type, summed over the cells.
 
 | corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | total |
 |---|---|---|---|---|---|---|---|
-| tt | 394 | 34 | 515 | 438 | 3 | 130 | 1,513 |
-| ss | 377 | 35 | 557 | 444 | 3 | 127 | 1,542 |
+| tt | 377 | 33 | 493 | 422 | 2 | 125 | 1,451 |
+| ss | 362 | 34 | 530 | 431 | 3 | 121 | 1,480 |
 
 Projection of CI at 48 cells and three corners. Model: each cell of the run and its `_2` drive
 (costing as the `_1` cell; 48 cells), corners tt, ss, ff (as tt); per cell, the flow's per-cell
@@ -654,13 +657,13 @@ stages once, extract and sim (one session per corner) scaled by the corners, cha
 once per corner; the library's wall on N cores = max(its CPU / N, the longest cell's chain:
 per-cell stages, one corner's share of the per-corner stages, its slowest characterisation
 corner, its corners running in parallel) + the run's wall the model does not explain (2 cores:
-1,946 s measured, 1,907 s modelled, 39 s added); block and tests as on the newest run on N
+1,878 s measured, 1,841 s modelled, 37 s added); block and tests as on the newest run on N
 cores, not scaled.
 
 | cores | library CPU s | longest chain s | library min | block min | tests min | CI min | limit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 10,738 | 224 | 90.1 | 5.2 | 25.5 | 120.8 | 60 | misses by 60.77 min; largest stage: library, 90.1 min (most of its CPU: characterisation ss, 40 %) |
-| 8 | 10,738 | 224 | 23.0 | 8.1 | 15.0 | 46.1 | 30 | misses by 16.12 min; largest stage: library, 23.0 min (most of its CPU: characterisation ss, 40 %) |
+| 2 | 10,349 | 221 | 86.9 | 4.9 | 25.3 | 117.1 | 60 | misses by 57.05 min; largest stage: library, 86.9 min (most of its CPU: characterisation ss, 40 %) |
+| 8 | 10,349 | 221 | 22.2 | 8.1 | 15.0 | 45.3 | 30 | misses by 15.28 min; largest stage: library, 22.2 min (most of its CPU: characterisation ss, 40 %) |
 <!-- budget: end -->
 
 ## Status
