@@ -5,7 +5,10 @@ control language. Results: build/char/<cell>.json.
 
 Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
   CLK->Z   rise (evaluate, sensitising vector of the slowest path) and fall (precharge)
-  input->Z rise: the input rises while CLK is high, the only way an input moves Z
+  input->Z rise: the input rises while CLK is high, the only way an input moves Z, once per
+           vector of the other inputs where it alone decides f; each table entry is the
+           largest over those vectors (`worst_over_vectors`): an arc without a `when`
+           condition holds whatever the other inputs are
   energies per transition from the VPWR supply; the CLK pin's own energy in a quiet cycle.
            Each window is lengthened in rounds until the cell has settled at its end.
   setup_rising  rise: input rising this long before CLK still gives CLK->Z within +10 %
@@ -139,9 +142,14 @@ def sensitising_vectors(cell):
     return out
 
 
-def sensitising(cell):
-    """Per input: the first vector where that input alone decides f (the arcs' vector)."""
-    return {pin: vecs[0] for pin, vecs in sensitising_vectors(cell).items() if vecs}
+def input_arc_vectors(cell):
+    """Per input that has one: its input->Z arcs' vectors (`sensitising_vectors`)."""
+    return {pin: vecs for pin, vecs in sensitising_vectors(cell).items() if vecs}
+
+
+def worst_over_vectors(tables):
+    """The elementwise largest of one entry's tables (or values), one per vector."""
+    return np.max(np.asarray(tables, dtype=float), axis=0)
 
 
 def constraint_slews(slews):
@@ -178,8 +186,9 @@ def z_transition(var, edge, vdd):
 
 def z_arcs(sens):
     """Z's transitions that bound max_capacitance, in the order of the deck's arc indices:
-    CLK->Z rise and fall, each input->Z rise."""
-    return [("CLK", "rise"), ("CLK", "fall")] + [(p, "rise") for p in sens]
+    (pin, edge, the other inputs' vector): CLK->Z rise and fall, each input->Z rise with
+    each of its vectors (`sens`: {input: [vector]})."""
+    return [("CLK", "rise", None), ("CLK", "fall", None)] + [(p, "rise", v) for p, vecs in sens.items() for v in vecs]
 
 
 def cpu_mark(part):
@@ -380,10 +389,11 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         lines += settled_run(f"CLKPIN {i}", r, 0, measures, "$&qr $&qf $&qc $&leak",
                              CHARGE_MAX_STEP if i == 0 else max_step(0.005))   # the pin charge: slew 0
     lines.append(cpu_mark("clk_pin"))
-    # input -> Z arcs (CLK high, the input rises 0.5 ns after CLK) and input pin charge
+    # input -> Z arcs (CLK high, the input rises 0.5 ns after CLK, each vector of the others)
+    # and input pin charge
     t_in = T_START + 0.5e-9
-    for a, p in enumerate(sens, start=2):
-        vec = sens[p]
+    for a, (p, _, vec) in enumerate(arcs[2:], start=2):
+        k = sens[p].index(vec)
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
                 r = s * 1e-9 / SLEW_SPAN
@@ -396,14 +406,14 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                           z_transition("tr", "rise", vdd),
                           f"meas tran qin integ iin from={t_in:.5g} to={t_in + r + CHARGE_AFTER:.5g}",
                           f"let trtab[{tab(a, i, j)}] = tr",
-                          f"echo INARC {p} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
+                          f"echo INARC {p} {k} {i} {j} $&d $&tr $&qin {t_in + r / 2:.6g}", "destroy all"]
     lines.append(cpu_mark("input_arcs"))
     # constraints: per input and kind, the worst lead over its points (`constraint_lines`)
     if constraints:
-        lines += constraint_lines(vdd, sensitising_vectors(cell), slews, loads[0], setup)
+        lines += constraint_lines(vdd, sens, slews, loads[0], setup)
     lines.append(cpu_mark("constraints"))
     if limits:
-        lines += max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, max_capacitance_pf)
+        lines += max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, max_capacitance_pf)
     lines += [cpu_mark("max_capacitance"), "echo CHAR_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -561,7 +571,7 @@ def parse_constraints(text, cell_inputs, vectors, slews):
     return out
 
 
-def max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, given_pf):
+def max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, given_pf):
     """Z's max_capacitance (R18): bracketed by the first table load at which a Z transition
     exceeds max_transition, bisected on the worst arc and slew there, rounded down to the
     step, then every arc checked at every slew; an arc still over max_transition is bisected
@@ -586,16 +596,16 @@ def max_capacitance_lines(arcs, slews, loads, clk_vector, sens, setup, vdd, give
             z_transition("trf", "fall", vdd),
             "let tz_rise = trr", "let tz_fall = trf", "destroy all"]
 
-    def input_run(p):   # p->Z at (ramp, load): tz_rise
-        return setup(sens[p], p, 1, t_in) + window_lines() + [
+    def input_run(p, vec):   # p->Z with `vec` at (ramp, load): tz_rise
+        return setup(vec, p, 1, t_in) + window_lines() + [
             "alterparam rin = $&ramp", "alterparam rc=83.3p", "let st1 = st + 1e-9", "alterparam st = $&st1",
             f"let tstop = {t_in:g} + ramp + st", "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let tr = 1",
             z_transition("tr", "rise", vdd),
             "let tz_rise = tr", "destroy all"]
 
     # each run and the arcs it measures: {arc index: the vector holding its transition}
-    runs = [(clk_run(), {0: "tz_rise", 1: "tz_fall"})] + [(input_run(p), {a: "tz_rise"})
-                                                          for a, p in enumerate(sens, start=2)]
+    runs = [(clk_run(), {0: "tz_rise", 1: "tz_fall"})] + [(input_run(p, vec), {a: "tz_rise"})
+                                                          for a, (p, _, vec) in enumerate(arcs[2:], start=2)]
     # every arc at every slew, at load cmax: the worst arc over max_transition in fa, fi
     check = ["let load = cmax", "let fa = -1", f"let ftr = {MAX_TRANSITION:g}", "let i = 0", f"while i lt {n}",
              "let ramp = ramps[i]"]
@@ -671,22 +681,28 @@ def parse_max_capacitance(text, arcs, slews, loads):
     if len(last) != len(arcs) * len(slews):
         raise ValueError(f"max_capacitance checked on {len(last)} of {len(arcs) * len(slews)} arcs and slews")
     cmax = float(found[()][0])
-    tr = {(arcs[int(float(a))], slews[int(float(i))]): float(t) for _, a, i, t in last}
-    over = [f"{pin}->Z {edge} at slew {s} ns: {t * 1e9:.4f} ns" for ((pin, edge), s), t in tr.items()
-            if t > MAX_TRANSITION]
+    tr = {(int(float(a)), int(float(i))): float(t) for _, a, i, t in last}   # (arc index, slew index)
+    if len(tr) != len(last):
+        raise ValueError(f"max_capacitance checked on {len(tr)} distinct arcs and slews of {len(last)} lines")
+    over = [f"{arcs[a][0]}->Z {arcs[a][1]}{f' with {arcs[a][2]}' if arcs[a][2] else ''} at slew {slews[i]} ns: "
+            f"{t * 1e9:.4f} ns" for (a, i), t in tr.items() if t > MAX_TRANSITION]
     if over:
         raise ValueError(f"at max_capacitance {cmax:g} pF, over max_transition ({MAX_TRANSITION * 1e9:g} ns): "
                          + "; ".join(over))
     return round(round(cmax / MAX_CAP_STEP_PF) * MAX_CAP_STEP_PF, 6), max(tr.values()) * 1e9
 
 
-def parse(text, slews, loads, inputs, vdd, arcs=None, vectors=None):
-    """arcs: Z's arcs when the session found max_capacitance (`z_arcs`), else None;
-    vectors: the sensitising vectors when it searched the constraints, else None."""
+def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False):
+    """sens: the input arcs' vectors ({input: [vector]}, `input_arc_vectors`); arcs: Z's
+    arcs when the session found max_capacitance (`z_arcs`), else None; constraints: whether
+    it searched the constraints (over the same vectors)."""
     n, m = len(slews), len(loads)
+    inputs = list(sens)
     arrays = {k: np.zeros((n, m)) for k in ("clk_rise", "clk_fall", "clk_rise_tr", "clk_fall_tr",
                                             "e_rise", "e_fall")}
-    ins = {p: {"delay": np.zeros((n, m)), "tr": np.zeros((n, m)), "q": []} for p in inputs}
+    ins = {p: {"delay": np.zeros((len(sens[p]), n, m)), "tr": np.zeros((len(sens[p]), n, m)),
+               "q": np.zeros(len(sens[p]))} for p in inputs}
+    seen = set()
     clkarcs, clkpins = last_lines(text, "CLKARC", 2), last_lines(text, "CLKPIN", 1)
     if len(clkarcs) != n * m or len(clkpins) != n:
         raise ValueError("incomplete sweep")
@@ -703,17 +719,24 @@ def parse(text, slews, loads, inputs, vdd, arcs=None, vectors=None):
         arrays["e_fall"][i, j] = qf * vdd
     clkpin = {int(i): settled_or_raise(f, f"CLK quiet cycle at slew {slews[int(i)]} ns", vdd)
               for (i,), f in clkpins.items()}
-    constr = parse_constraints(text, inputs, vectors, slews) if vectors is not None else {}
+    constr = parse_constraints(text, inputs, sens, slews) if constraints else {}
     for line in text.splitlines():
         f = line.split()
         if f and f[0] == "INARC":
-            p, i, j = f[1], int(f[2]), int(f[3])
-            d, tr, q, t50 = map(float, f[4:8])
+            p, k, i, j = f[1], int(f[2]), int(f[3]), int(f[4])
+            d, tr, q, t50 = map(float, f[5:9])
             if d == 1 or tr == 1:
-                raise ValueError(f"{p}->Z at slew {slews[i]} ns, load {loads[j]} pF: Z did not rise")
-            ins[p]["delay"][i, j], ins[p]["tr"][i, j] = d - t50, tr
-            if j == 0:
-                ins[p]["q"].append(q)
+                raise ValueError(f"{p}->Z with {sens[p][k]} at slew {slews[i]} ns, load {loads[j]} pF: Z did not rise")
+            ins[p]["delay"][k, i, j], ins[p]["tr"][k, i, j] = d - t50, tr
+            if i == j == 0:
+                ins[p]["q"][k] = q
+            seen.add((p, k, i, j))
+    missing = [(p, k, i, j) for p in inputs for k in range(len(sens[p])) for i in range(n) for j in range(m)
+               if (p, k, i, j) not in seen]
+    if missing:
+        p, k, i, j = missing[0]
+        raise ValueError(f"{len(missing)} input->Z points not measured, the first {p} with {sens[p][k]} at slew "
+                         f"{slews[i]} ns, load {loads[j]} pF")
     ns, pj = 1e9, 1e12
     q0 = clkpin[0]
     out = {
@@ -725,8 +748,10 @@ def parse(text, slews, loads, inputs, vdd, arcs=None, vectors=None):
         "clk_quiet_rise_pj": [clkpin[i][0] * vdd * pj for i in range(n)],   # supply only: the pin's
         "clk_quiet_fall_pj": [clkpin[i][1] * vdd * pj for i in range(n)],   # CV^2 is switching power
         "clk_cap_pf": q0[2] / vdd * pj, "leakage_nw": q0[3] * vdd * 1e9,
-        "inputs": {p: {"delay_ns": (v["delay"] * ns).tolist(), "tr_ns": (v["tr"] * ns).tolist(),
-                       "cap_pf": v["q"][0] / vdd * pj, **{k: t * ns if k in CONSTRAINT_KINDS else t for k, t in constr.get(p, {}).items()}}
+        "inputs": {p: {"delay_ns": (worst_over_vectors(v["delay"]) * ns).tolist(),
+                       "tr_ns": (worst_over_vectors(v["tr"]) * ns).tolist(),
+                       "cap_pf": float(worst_over_vectors(v["q"])) / vdd * pj,
+                       **{k: t * ns if k in CONSTRAINT_KINDS else t for k, t in constr.get(p, {}).items()}}
                    for p, v in ins.items()},
     }
     if arcs is not None:
@@ -747,7 +772,7 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
                                       dict.fromkeys(cell.inputs, 0), {}, limits=False, constraints=False))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "resim", "ngspice", cwd=wd, check=False)
     try:
-        d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], [], vdd)
+        d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], vdd, {})
     except ValueError as e:
         raise CavettaError(cell_name, "resim", "ngspice", f"{corner}: {e}")
     return d["clk_rise_ns"][0][0], d["clk_cap_pf"]
@@ -759,13 +784,13 @@ def point(cell_name, netlist, corner, clk_vector, slew_ns, load_pf, wd):
     figures R20 reads from a Liberty, for a netlist that has none (the optimiser's)."""
     cell = topology.build(cell_name)
     _, _, vdd = sim.CORNERS[corner]
-    sens = sensitising(cell)
+    sens = input_arc_vectors(cell)
     Path(wd).mkdir(parents=True, exist_ok=True)
     write_atomic(Path(wd) / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
                                             dict.fromkeys(cell.inputs, 0), sens, limits=False, constraints=False))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
     try:
-        return parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], cell.inputs, vdd)
+        return parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], vdd, sens)
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}: " + first_lines(proc.stderr, 2))
 
@@ -779,7 +804,7 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
     _, _, vdd = sim.CORNERS[corner]
     if slews is None:
         slews, loads = table_indices()
-    sens = sensitising(cell)
+    sens = input_arc_vectors(cell)
     res = json.loads((BUILD / "results" / f"{cell_name}.json").read_text())
     vecs = sim.sequence(cell)[0]
     clk_vector = vecs[res["sim"][corner]["eval_vector"]]
@@ -795,7 +820,7 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
         raise CavettaError(cell_name, "characterise", "ngspice",
                            f"{corner}: " + " | ".join(log.strip().splitlines()[-4:]))
     try:
-        data = parse(log, slews, loads, cell.inputs, vdd, z_arcs(sens), sensitising_vectors(cell))
+        data = parse(log, slews, loads, vdd, sens, z_arcs(sens), constraints=True)
         data["cpu_s"] = parse_cpu(log)
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}")

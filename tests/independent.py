@@ -40,8 +40,11 @@ Conventions (the README's "How the Liberty is measured"; thresholds the Liberty'
   limit - 1 step <= M <= limit: every transition at M within max_transition and the worst
   at M + 2 steps above it.
 - Delays 50-50 % from the driving edge's 50 % point; transitions between the slew
-  thresholds. The vectors: CLK->Z with the slowest vector, input->Z with the first vector
-  (in counting order) where the input alone decides Z.
+  thresholds. The vectors: CLK->Z with the slowest vector; input->Z with every vector
+  where the input alone decides Z, one arc each. An input->Z table has no `when`
+  condition, so a timer applies it whatever the other inputs are: its reference at a point
+  is the largest delay (and transition, and pin charge) over those vectors
+  (`worst_entries`); every vector's own value is kept (Result.measured).
 - input->Z: CLK rises, and INPUT_AFTER_CLK later the input (the README's 0.5 ns).
 - The table points at the first load start from the operating point (CLK low, the inputs
   at the point's vector: the cell at rest), one transient each (`point_deck`).
@@ -210,11 +213,6 @@ def deciding_vectors(cell):
     return {p: [v for v in evaluating_vectors(cell) if v[p] and not f(v | {p: 0, "CLK": 1})] for p in cell.inputs}
 
 
-def sensitising(cell):
-    """Per input, the first vector (in counting order) where that input alone decides Z."""
-    return {p: vecs[0] for p, vecs in deciding_vectors(cell).items() if vecs}
-
-
 SLOWEST = {}   # a vector argument: the slowest vector, chosen in the session (its levels are parameters)
 
 
@@ -273,20 +271,21 @@ def add_arcs(st, cell, section, vectors, slews, phase_per_pf, load_pf, settle_in
             st.arc(section, "clk_fall", "CLK", 0, fall, phase(fall), slew=s, vector=k)
 
 
-def add_input_arcs(st, cell, section, sens, slews, load_pf, rest=0.0):
-    """Per slew, each input's rise INPUT_AFTER_CLK after CLK rises, the others sensitising it
-    (set `rest` before CLK rises)."""
+def add_input_arcs(st, cell, section, slews, load_pf, rest=0.0):
+    """Per slew, each input's rise INPUT_AFTER_CLK after CLK rises, once per vector of the
+    others where it alone decides Z (set `rest` before CLK rises)."""
     phase = lambda ramp: ramp + PHASE_BASE + TRANSITION_PER_PF * load_pf
     for s in slews:
         rise = cell.ramp(s, True)
-        for p, v in sens.items():
-            st.hold(v | {p: 0})
-            st.t += rest
-            st.edge("CLK", 1, FIXED_EDGE)
-            st.t += INPUT_AFTER_CLK
-            st.arc(section, "in_rise", p, 1, rise, phase(rise), slew=s, input=p)
-            st.hold({"CLK": 0})
-            st.t += phase(0)
+        for p, vectors in deciding_vectors(cell).items():
+            for v in vectors:
+                st.hold(v | {p: 0})
+                st.t += rest
+                st.edge("CLK", 1, FIXED_EDGE)
+                st.t += INPUT_AFTER_CLK
+                st.arc(section, "in_rise", p, 1, rise, phase(rise), slew=s, input=p, levels=v)
+                st.hold({"CLK": 0})
+                st.t += phase(0)
 
 
 def stimulus(cell, top_load_pf, energy_load_pf):
@@ -294,19 +293,19 @@ def stimulus(cell, top_load_pf, energy_load_pf):
     rank: every evaluating vector at RANK_SLEW_NS, and low: every other vector (run
       together at RANK_LOAD_PF);
     transition: per timing slew, CLK->Z rise and fall with the slowest vector, then each
-      input->Z rise (run at each searched load, up to `top_load_pf`);
+      input->Z rise with each of its vectors (run at each searched load, up to `top_load_pf`);
     energy: per power slew, CLK->Z rise and fall with the slowest vector, then each
-      input->Z rise at the first timing slew (run at `energy_load_pf`).
+      input->Z rise with each of its vectors at the first timing slew (run at `energy_load_pf`).
     Before the transition and the energy sections, a wait for Z to settle at any load."""
     st = Stimulus(cell.inputs, cell.vdd)
     add_arcs(st, cell, "rank", evaluating_vectors(cell), [RANK_SLEW_NS], TRANSITION_PER_PF, RANK_LOAD_PF)
     add_arcs(st, cell, "low", falsifying_vectors(cell), [RANK_SLEW_NS], TRANSITION_PER_PF, RANK_LOAD_PF)
     st.t += PHASE_BASE + ENERGY_PER_PF * top_load_pf
     add_arcs(st, cell, "transition", [SLOWEST], cell.slews, TRANSITION_PER_PF, top_load_pf)
-    add_input_arcs(st, cell, "transition", sensitising(cell), cell.slews, top_load_pf)
+    add_input_arcs(st, cell, "transition", cell.slews, top_load_pf)
     st.t += PHASE_BASE + ENERGY_PER_PF * energy_load_pf
     add_arcs(st, cell, "energy", [SLOWEST], cell.power_slews, ENERGY_PER_PF, energy_load_pf, settle_inputs=True)
-    add_input_arcs(st, cell, "energy", sensitising(cell), cell.slews[:1], energy_load_pf, rest=VECTOR_REST)
+    add_input_arcs(st, cell, "energy", cell.slews[:1], energy_load_pf, rest=VECTOR_REST)
     return st
 
 
@@ -405,37 +404,60 @@ def deck_head(cell, corner, netlist, waves, params, load_pf):
                     f"Cload z 0 {load_pf:g}p", ".control", "set wr_singlescale", "option numdgt=7"]
 
 
-def point_deck(cell, corner, netlist, slowest):
-    """The table points' session at the first timing load, each point a transient of its own
-    from the operating point (the inputs at the point's vector, CLK low: the cell at rest):
-    the leakage (every pin low); per first and last timing slew a quiet cycle (every input
-    low), CLK->Z rise and fall with the vector `slowest`, each input->Z rise (INPUT_AFTER_CLK
-    after CLK rises, the others sensitising it); POINT_MAX_STEP. Returns the deck's text and
-    the windows of its ENTRY lines (tag a)."""
-    vdd, t0 = cell.vdd, POINT_START
-    params = {"rc": FIXED_EDGE, "tc": t0, "rf": FIXED_EDGE, "tf": 1.0}
-    params |= {f"{k}_{p.lower()}": v for p in cell.inputs for k, v in (("s", 0), ("e", 0), ("r", FIXED_EDGE), ("t", 1e-12))}
-    waves = {"CLK": f"PWL(0 0 {{tc}} 0 {{tc+rc}} {vdd:g} {{tf}} {vdd:g} {{tf+rf}} 0)"}
-    waves |= {p: f"PWL(0 {{{vdd:g}*s_{q}}} {{t_{q}}} {{{vdd:g}*s_{q}}} {{t_{q}+r_{q}}} {{{vdd:g}*e_{q}}})"
-              for p in cell.inputs for q in [p.lower()]}
-    lines = deck_head(cell, corner, netlist, waves, params, cell.loads[0])
-    lines += ["op", "let leak = -i(vdd)", "echo LEAK $&leak", "destroy all"]
-    windows = []
+class PointDeck:
+    """A session of table points at one load, each point a transient of its own from the
+    operating point (the inputs at the point's vector, CLK low: the cell at rest), with
+    POINT_MAX_STEP; `windows` holds the windows of its ENTRY lines (tag a)."""
 
-    def point(levels, clk, stop, new, edge=None):
+    def __init__(self, cell, corner, netlist, load_pf):
+        vdd = cell.vdd
+        self.cell, self.windows = cell, []
+        self.params = {"rc": FIXED_EDGE, "tc": POINT_START, "rf": FIXED_EDGE, "tf": 1.0}
+        self.params |= {f"{k}_{p.lower()}": v for p in cell.inputs
+                        for k, v in (("s", 0), ("e", 0), ("r", FIXED_EDGE), ("t", 1e-12))}
+        waves = {"CLK": f"PWL(0 0 {{tc}} 0 {{tc+rc}} {vdd:g} {{tf}} {vdd:g} {{tf+rf}} 0)"}
+        waves |= {p: f"PWL(0 {{{vdd:g}*s_{q}}} {{t_{q}}} {{{vdd:g}*s_{q}}} {{t_{q}+r_{q}}} {{{vdd:g}*e_{q}}})"
+                  for p in cell.inputs for q in [p.lower()]}
+        self.lines = deck_head(cell, corner, netlist, waves, self.params, load_pf)
+
+    def point(self, levels, clk, stop, new, edge=None):
         """One point: the inputs at `levels`, CLK's edges `clk` (rc, tf, rf), `edge` (pin,
         start, ramp) the input that rises; a transient to `stop` and the ENTRY lines of `new`."""
+        cell = self.cell
         values = clk | {f"{k}_{p.lower()}": levels[p] for p in cell.inputs for k in ("s", "e")}
         if edge:
             pin, start, ramp = edge
             values |= {f"s_{pin.lower()}": 0, f"e_{pin.lower()}": 1, f"t_{pin.lower()}": start,
                        f"r_{pin.lower()}": ramp}
-        out = [f"alterparam {k}={values.get(k, v):.6g}" for k, v in params.items()]
-        out += ["reset", f"tran 1p {stop + 10e-12:.6g} 0 {POINT_MAX_STEP:g}"]   # each window ends inside the run
-        out += entry_lines(cell, new, "a", len(windows)) + ["destroy all"]
-        windows.extend(new)
-        return out
+        self.lines += [f"alterparam {k}={values.get(k, v):.6g}" for k, v in self.params.items()]
+        self.lines += ["reset", f"tran 1p {stop + 10e-12:.6g} 0 {POINT_MAX_STEP:g}"]   # each window ends inside the run
+        self.lines += entry_lines(cell, new, "a", len(self.windows)) + ["destroy all"]
+        self.windows.extend(new)
 
+    def input_arcs(self, slew, pins):
+        """Each input of `pins` rising INPUT_AFTER_CLK after CLK rises, once per vector of
+        the others where it alone decides Z."""
+        rise = self.cell.ramp(slew, True)
+        start = POINT_START + INPUT_AFTER_CLK
+        stop = start + rise + PHASE_BASE
+        for p in pins:
+            for v in deciding_vectors(self.cell)[p]:
+                new = [dict(kind="in_rise", pin=p, input=p, levels=v, start=start, ramp=rise, end=stop,
+                            rising=True, slew=slew)]
+                self.point(v, {"rc": FIXED_EDGE, "tf": 1.0, "rf": FIXED_EDGE}, stop, new, (p, start, rise))
+
+    def text(self):
+        return "\n".join(self.lines + ["echo TABLE_DONE", ".endc", ".end"]) + "\n"
+
+
+def point_deck(cell, corner, netlist, slowest):
+    """The table points' session at the first timing load (`PointDeck`): the leakage (every
+    pin low); per first and last timing slew a quiet cycle (every input low), CLK->Z rise
+    and fall with the vector `slowest`, each input->Z rise with each of its vectors.
+    Returns the deck's text and the windows of its ENTRY lines (tag a)."""
+    deck = PointDeck(cell, corner, netlist, cell.loads[0])
+    deck.lines += ["op", "let leak = -i(vdd)", "echo LEAK $&leak", "destroy all"]
+    t0 = POINT_START
     for s in (cell.slews[0], cell.slews[-1]):
         rise, fall = cell.ramp(s, True), cell.ramp(s, False)
         for kind, vector, phase in (("quiet", dict.fromkeys(cell.inputs, 0), QUIET_PHASE),
@@ -444,14 +466,26 @@ def point_deck(cell, corner, netlist, slowest):
             stop = t_fall + fall + phase
             new = [dict(kind=f"{kind}_rise", pin="CLK", start=t0, ramp=rise, end=t_fall, rising=True, slew=s),
                    dict(kind=f"{kind}_fall", pin="CLK", start=t_fall, ramp=fall, end=stop, rising=False, slew=s)]
-            lines += point(vector, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
-        for p, v in sensitising(cell).items():
-            start = t0 + INPUT_AFTER_CLK
-            stop = start + rise + PHASE_BASE
-            new = [dict(kind="in_rise", pin=p, input=p, start=start, ramp=rise, end=stop, rising=True, slew=s)]
-            lines += point(v, {"rc": FIXED_EDGE, "tf": 1.0, "rf": FIXED_EDGE}, stop, new, (p, start, rise))
-    lines += ["echo TABLE_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
+            deck.point(vector, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
+        deck.input_arcs(s, cell.inputs)
+    return deck.text(), deck.windows
+
+
+def input_arc_delays(cell, corner, netlist, pin, slew_ns, load_pf, tag):
+    """`pin`->Z's delay (s) at one slew and load, anywhere in the table, with each vector of
+    the other inputs where `pin` alone decides Z (`PointDeck`): [(levels, delay)]."""
+    points = PointDeck(cell, corner, netlist, load_pf)
+    points.input_arcs(slew_ns, [pin])
+    wd = damage.scratch("independent", tag, cell.name, corner)
+    write_atomic(wd / "arcs.sp", points.text())
+    proc = run(["ngspice", "-b", "arcs.sp"], cell.name, "independent", "ngspice", cwd=wd, check=False)
+    log = proc.stdout + proc.stderr
+    got = {int(m.group(1)): float(m.group(2).split()[0]) for m in re.finditer(r"^ENTRY a (\d+) (.*)$", log, re.M)}
+    if "TABLE_DONE" not in log or sorted(got) != list(range(len(points.windows))) or 1.0 in got.values():
+        raise CavettaError(cell.name, "independent", "ngspice", f"{corner}: {pin}->Z at {slew_ns} ns, {load_pf} pF: "
+                           f"{len(got)} of {len(points.windows)} delays measured (1: Z did not rise) | "
+                           + " | ".join(log.strip().splitlines()[-4:]))
+    return [(w["levels"], got[j]) for j, w in enumerate(points.windows)]
 
 
 def deck(cell, corner, netlist, st, energy_load, first_step, top_step):
@@ -540,7 +574,8 @@ class Result:
     wave: Wave           # the energy run
     windows: list        # the energy section's CLK windows
     rank_delays: list    # CLK->Z delay (s) of each evaluating vector in the rank run
-    entries: dict        # entry key (`entry_problems`) -> the simulated value, SI units
+    entries: dict        # entry key (`entry_problems`) -> the simulated value, SI units (`worst_entries`)
+    measured: dict       # entry key -> [(the other inputs' levels or None, value)]: every vector's own
     low_peaks: list      # (vector, highest Z in V) of each vector where Z is false
 
 
@@ -586,13 +621,20 @@ def bench(lib_text, cell_name, corner, netlist, gds, tag="lib"):
     if "TABLE_DONE" not in table_log:
         raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: table points: "
                            + " | ".join(table_log.strip().splitlines()[-4:]))
-    entries = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner)
-               | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner)
-               | leakage(cell, table_log, corner) | {("area",): gds_area(cell_name, gds)})
+    measured = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner)
+                | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner)
+                | leakage(cell, table_log, corner) | {("area",): [(None, gds_area(cell_name, gds))]})
     return Result(cell, vector, reference_energies(cell, wave, windows, energy_load),
                   energy_load, round(lo * STEP_PF, 6), hi == top_step, probes, wave, windows,
-                  [float(d) for d in delays], entries,
+                  [float(d) for d in delays], worst_entries(measured), measured,
                   list(zip(falsifying_vectors(cell), peaks)))
+
+
+def worst_entries(measured):
+    """{entry key: the largest of its values} of `measured` ({key: [(levels, value)]}): a
+    table entry without a `when` condition holds whatever the other inputs are, so it is the
+    slowest vector's (the largest delay and transition; the largest pin charge)."""
+    return {key: max(value for _, value in values) for key, values in measured.items()}
 
 
 def gds_area(cell_name, gds):
@@ -609,14 +651,15 @@ def leakage(cell, log, corner):
     leak = re.search(r"^LEAK (\S+)$", log, re.M)
     if not leak:
         raise CavettaError(cell.name, "independent", "ngspice", f"{corner}: no leakage measured")
-    return {("cell_leakage_power",): float(leak.group(1)) * cell.vdd}
+    return {("cell_leakage_power",): [(None, float(leak.group(1)) * cell.vdd)]}
 
 
 def measured_entries(cell, windows, log, tag, load, corner):
-    """{entry key: simulated value (s, F, J)} from the ENTRY lines `tag` of `log`, a run of
-    `windows` at `load` (pF): each arc's delay and transition, at the first slew and the
-    first load each pin's capacitance, each quiet cycle's CLK energy. `load` is the timing
-    tables' first or last (the power tables' last too)."""
+    """{entry key: [(the other inputs' levels or None, simulated value (s, F, J))]} from the
+    ENTRY lines `tag` of `log`, a run of `windows` at `load` (pF): each arc's delay and
+    transition (an input's, once per vector), at the first slew and the first load each
+    pin's capacitance, each quiet cycle's CLK energy. `load` is the timing tables' first or
+    last (the power tables' last too)."""
     where = f"{corner}, {load} pF"
     if load != cell.loads[0] and not load == cell.loads[-1] == cell.power_loads[-1]:
         raise CavettaError(cell.name, "independent", "-", f"{where}: not the first or the last load of "
@@ -631,21 +674,22 @@ def measured_entries(cell, windows, log, tag, load, corner):
     out = {}
     for j, w in enumerate(windows):
         d, t, q, e, i = got[j]
+        add = lambda key, value: out.setdefault(key, []).append((w.get("levels"), value))
         if w["kind"] in ("clk_rise", "clk_fall", "in_rise"):
             if 1 in (d, t):
                 raise CavettaError(cell.name, "independent", "ngspice", f"{where}: Z did not switch in "
                                    f"{w['kind']} {w.get('input', '')} at slew {w['slew']} ns")
             related, kind, delay, transition = arcs.get(w["kind"]) or (w["input"], "combinational",
                                                                       "cell_rise", "rise_transition")
-            out[("arc", related, kind, delay, w["slew"], load)] = d
-            out[("arc", related, kind, transition, w["slew"], load)] = t
+            add(("arc", related, kind, delay, w["slew"], load), d)
+            add(("arc", related, kind, transition, w["slew"], load), t)
         if load == cell.loads[0] and w["slew"] == cell.slews[0] and w["kind"] in ("in_rise", "quiet_rise"):
-            out[("capacitance", w["pin"])] = -q / cell.vdd
+            add(("capacitance", w["pin"]), -q / cell.vdd)
         if w["kind"] in ("quiet_rise", "quiet_fall"):
             if abs(i) > SETTLED_AMP:
                 raise CavettaError(cell.name, "independent", "ngspice", f"{where}: supply current {i:.2e} A at "
                                    f"the end of {w['kind']} (slew {w['slew']} ns): not settled")
-            out[("clk_power", w["kind"].replace("quiet_", "") + "_power", w["slew"])] = -e * cell.vdd
+            add(("clk_power", w["kind"].replace("quiet_", "") + "_power", w["slew"]), -e * cell.vdd)
     return out
 
 

@@ -8,7 +8,8 @@ entries 11 % off (9 % passes), a max_capacitance at the table edge, 3 steps abov
 and 3 steps below it; for the other entries, on faults.yaml's `liberty_entries` cells, each
 kind's entry past its tolerance either way and halved (inside it passes), CLK's edges
 exchanged, an input arc's sense reversed, a table transposed, a unit changed and the
-function changed."""
+function changed; an input->Z entry set to its fastest vector's delay where the vectors
+differ by more than the tolerance. Also the rows of ../shared/cases/c-liberty-input-arcs."""
 import re
 import threading
 import unittest
@@ -24,6 +25,7 @@ CELLS = topology.library_data()["cells"]
 # lib/ read once: every test sees the same text
 TEXTS = {corner: (ROOT / "lib" / f"{name}.lib").read_text() for corner, name in liberty.LIB_NAMES.items()}
 CUT_AT = 0.96    # a rise window cut short: it ends when Z reaches this fraction of VDD
+INPUT_ARCS_CASE = ROOT.parent / "shared" / "cases" / "c-liberty-input-arcs"
 _benches, _lock = {}, threading.Lock()
 
 
@@ -278,7 +280,37 @@ class LibertyEntries(unittest.TestCase):
                 points = {(k[4], k[5]) for k in r.entries if k[0] == "arc" and k[1] == p}
                 self.assertLessEqual({(lib.slews[0], lib.loads[0]), (lib.slews[-1], lib.loads[0]),
                                       (lib.slews[0], lib.loads[-1])}, points, p)
+            vectors = independent.deciding_vectors(lib)
+            for key, values in r.measured.items():
+                if key[0] == "arc" and key[1] != "CLK":
+                    self.assertEqual([v for v, _ in values], vectors[key[1]], key)
         each(self, check)
+
+    def test_worst_entry_is_the_largest_in_either_order(self):
+        slow, fast = {"A": 1, "B": 0}, {"A": 1, "B": 1}
+        key = ("arc", "A", "combinational", "cell_rise", 0.01, 0.0)
+        for values in ([(slow, 2.0e-10), (fast, 1.0e-10)], [(fast, 1.0e-10), (slow, 2.0e-10)]):
+            self.assertEqual(independent.worst_entries({key: values}), {key: 2.0e-10})
+
+    def test_an_input_arc_of_a_faster_vector_is_caught(self):
+        """Each cell and corner whose input vectors' delays at a table point differ by more
+        than the tolerance: the Liberty entry set to the fastest vector's delay is caught (that
+        entry alone), the slowest's passes."""
+        planted = 0
+        for (cell, corner), future in benches().items():
+            r = future.result()
+            spread = {key: values for key, values in r.measured.items() if key[0] == "arc" and key[3] == "cell_rise"
+                      and min(v for _, v in values) < (1 - independent.TOLERANCE["cell_rise"]) * r.entries[key]}
+            if not spread:
+                continue
+            key = max(spread, key=lambda k: r.entries[k] / min(v for _, v in spread[k]))
+            text = agreeing_entries(TEXTS[corner], cell, r)
+            for value, caught in ((min(v for _, v in spread[key]), True), (r.entries[key], False)):
+                with self.subTest(cell=cell, corner=corner, entry=key, value=value):
+                    problems = independent.entry_problems(with_entry(text, cell, key, value), cell, r)
+                    self.assertEqual(len(problems), int(caught), problems)
+            planted += 1
+        self.assertGreater(planted, 0, "no cell whose input vectors differ by more than the tolerance")
 
     def planted_cells(self):
         return {c: benches()[c, "tt"].result() for c in damage.cells("liberty_entries")}
@@ -353,6 +385,66 @@ class LibertyEntries(unittest.TestCase):
         self.assertTrue(any("not in the Liberty" in p and "cell_fall" in p for p in problems), problems)
         with self.assertRaises(ValueError):
             independent.entry_problems(text.replace('time_unit : "1ns";', 'time_unit : "1 light-year";'), cell, r)
+
+
+def input_arc_rows():
+    """The rows of ../shared/cases/c-liberty-input-arcs's table: (cell, corner, input, slew
+    ns, load pF)."""
+    rows = []
+    for line in (INPUT_ARCS_CASE / "README.md").read_text().splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) >= 5 and f[0].startswith("dmn_"):
+            rows.append((f[0], f[1], f[2], float(f[3]), float(f[4])))
+    return rows
+
+
+def liberty_input_delay(corner, cell, pin, slew, load):
+    """The Liberty's pin->Z cell_rise at (slew ns, load pF), interpolated, in s."""
+    text = TEXTS[corner]
+    span = table_span(text, cell, ("arc", pin, "combinational", "cell_rise"))
+    lib = libread.Library(text)
+    units = independent.liberty_units(independent.library_head(text))
+    return lib.lookup(libread.parse(text[span[0]:span[1]]).groups[0], slew, load) * units["time"]
+
+
+def below_slowest(value, delays):
+    """Whether a table entry `value` (s) is below the slowest of `delays` ([(levels, s)]) by
+    more than R20's tolerance: a timer that applies it to the slowest vector is optimistic."""
+    return value < (1 - independent.TOLERANCE["cell_rise"]) * max(d for _, d in delays)
+
+
+class InputArcsCase(unittest.TestCase):
+    """../shared/cases/c-liberty-input-arcs: at each row's point the input->Z cell_rise of
+    lib/ is at least the slowest vector's delay, less R20's 5 %, every vector measured by
+    `independent.input_arc_delays` on the cell's own RC netlist of the corner, and at tt on
+    the case's second extraction of the cell where it has one."""
+
+    def test_case_rows(self):
+        rows = input_arc_rows()
+        self.assertEqual(len(rows), 5, "the case's table")
+        for cell, corner, pin, slew, load in rows:
+            lib_cell = independent.read_cell(TEXTS[corner], cell)
+            netlists = [extract.rc_path(cell, corner)]
+            if corner == "tt" and (INPUT_ARCS_CASE / f"{cell}.pex.spice").is_file():
+                netlists.append(INPUT_ARCS_CASE / f"{cell}.pex.spice")
+            value = liberty_input_delay(corner, cell, pin, slew, load)
+            for netlist in netlists:
+                with self.subTest(cell=cell, corner=corner, pin=pin, slew=slew, load=load, netlist=netlist.name):
+                    delays = independent.input_arc_delays(lib_cell, corner, netlist, pin, slew, load,
+                                                          f"case_{netlist.stem}_{pin}_{slew}_{load}")
+                    self.assertEqual([v for v, _ in delays], independent.deciding_vectors(lib_cell)[pin])
+                    self.assertFalse(below_slowest(value, delays), f"Liberty {value * 1e12:.1f} ps; "
+                                     + ", ".join(f"{v}: {d * 1e12:.1f} ps" for v, d in delays))
+                    if netlist.name.endswith(".pex.spice"):
+                        continue
+                    # the row tells the vectors apart: the first vector's delay in the Liberty is caught
+                    self.assertTrue(below_slowest(delays[0][1], delays), delays)
+
+    def test_missing_case_netlist_fails(self):
+        lib_cell = independent.read_cell(TEXTS["tt"], "dmn_aoi21_kj")
+        with self.assertRaises((CavettaError, OSError, ValueError)):
+            independent.input_arc_delays(lib_cell, "tt", INPUT_ARCS_CASE / "no_such.pex.spice", "B1", 0.01, 0.0,
+                                         "case_missing")
 
 
 if __name__ == "__main__":

@@ -198,6 +198,43 @@ class SettledEnergiesAndLimits(unittest.TestCase):
             self.characterise("max_capacitance_at_edge", max_capacitance_pf=edge)
 
 
+class InputArcReading(unittest.TestCase):
+    """characterise.parse on made-up logs of one table point of dmn_aoi21_kj, whose B1 has
+    three vectors (A1 A2 = 00, 01, 10): each input->Z entry is the largest over them."""
+    CELL = "dmn_aoi21_kj"
+    VDD = 1.8
+
+    def log(self, b1, skip=None):
+        """A log with B1's (delay, transition, charge) per vector `b1`, every other input at
+        (0.1 ns, 0.05 ns, 1 fC); the INARC line `skip` (pin, vector) left out."""
+        cell = topology.build(self.CELL)
+        sens = characterise.input_arc_vectors(cell)
+        settled = "0 1 1e-08 1.8 0 0 0 0 0"
+        lines = [f"CLKARC 0 0 {settled} 2e-10 3e-10 5e-11 5e-11 1e-13 1e-13 0 1e-09",
+                 f"CLKPIN 0 {settled} 1e-14 1e-14 2e-15 1e-09"]
+        for p, vecs in sens.items():
+            for k in range(len(vecs)):
+                d, tr, q = b1[k] if p == "B1" else (1e-10, 5e-11, 1e-15)
+                if (p, k) != skip:
+                    lines.append(f"INARC {p} {k} 0 0 {d + 1e-9:g} {tr:g} {q:g} 1e-09")
+        return "\n".join(lines) + "\n", sens
+
+    def test_slowest_vector_in_either_order(self):
+        fast, slow = (1.0e-10, 4e-11, 1.0e-15), (1.2e-10, 6e-11, 1.1e-15)
+        for b1 in ([slow, fast, fast], [fast, fast, slow]):
+            with self.subTest(b1=b1):
+                text, sens = self.log(b1)
+                got = characterise.parse(text, [0.01], [0.0], self.VDD, sens)["inputs"]["B1"]
+                self.assertAlmostEqual(got["delay_ns"][0][0], 0.12)
+                self.assertAlmostEqual(got["tr_ns"][0][0], 0.06)
+                self.assertAlmostEqual(got["cap_pf"], 1.1e-15 / self.VDD * 1e12)
+
+    def test_missing_vector_fails(self):
+        text, sens = self.log([(1e-10, 5e-11, 1e-15)] * 3, skip=("B1", 2))
+        with self.assertRaisesRegex(ValueError, r"1 input->Z points not measured, the first B1 with"):
+            characterise.parse(text, [0.01], [0.0], self.VDD, sens)
+
+
 def sta_rise_delays(cells_pins, slew, load):
     """OpenSTA's delay of every rising `pin ^ -> out ^` arc, one instance per (cell, pin,
     out), its input at `slew` ns and its output at `load` pF: {(cell, pin): sorted delays}."""

@@ -388,8 +388,15 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
 `tech.HS_REFERENCE_CELL`):
 - **CLK->Z**: rise on evaluate with the input vector of the slowest evaluate path (found
   by the function sim), fall on precharge. `Z = CLK & f`, positive unate.
-- **input->Z**: CLK high, the input alone completes f (a sensitising vector) and rises
-  0.5 ns after CLK; rise only (an input cannot lower Z while CLK is high).
+- **input->Z**: CLK high, the input rises 0.5 ns after CLK, once per sensitising vector
+  (every vector of the other inputs where it alone completes f: 1 to 3 per input, 136 arcs
+  for the 80 inputs); rise only (an input cannot lower Z while CLK is high). The arc has no
+  `when` condition, so a timer applies it whatever the other inputs are: each delay and
+  transition entry is the largest over the vectors at that point, and the input's
+  capacitance the largest charge (`characterise.worst_over_vectors`). The vectors differ:
+  the inner nodes of the stack that the other inputs connect to the dynamic node must be
+  discharged too (dmn_oai22_kj A2 at tt, 0.01 ns and 0 pF: 98.3 ps with B1=0 B2=1, 106.7 ps
+  with B1=1 B2=0; an arc measured with the first vector alone was up to 8.7 % fast).
 - **Constraints** (R23: the worst case over the table's slews), one scalar each, as a timer
   applies it at every slew. A lead is the input's 50 % point before CLK's rising 50 % point
   (setup) or after CLK's falling 50 % point (hold, negative: before). Each constraint is the
@@ -456,7 +463,7 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   the same charge in every doubling of the window; `characterise.py`, SETTLED_I).
 - **limits** (R18, `data/signoff.yaml`): max_transition 1.5 ns on every pin and as the
   default; Z's max_capacitance is the largest load, rounded down to 0.001 pF, at which every
-  Z transition (CLK->Z rise and fall, each input->Z rise) stays within it at every table
+  Z transition (CLK->Z rise and fall, each input->Z rise with each of its vectors) stays within it at every table
   slew: bracketed by the table, bisected (12 rounds) on the worst arc and slew there, then
   every arc and slew checked at the value, in the same session (an arc still over it is
   bisected in turn). The tables span the hs nand2_8's range (to 0.737 pF), beyond the
@@ -709,7 +716,8 @@ the largest table load against an energy integrated until Z has settled (within 
 Z's max_capacitance against R18's rule by a search on both sides of it, and every other
 entry type within R20's tolerances (5 % for delays, transitions and capacitances, 10 % for
 energies and the leakage): each arc's delay and transition (CLK->Z rise and fall, each
-input->Z rise) at the first and last slew of the first load, one transient per point from
+input->Z rise with every vector where the input alone decides Z, the largest of them
+compared) at the first and last slew of the first load, one transient per point from
 the operating point at 5 ps steps, and at the last load (CLK->Z at every slew, input->Z at
 the first); each pin's capacitance; the CLK pin's rise and fall power at the first and last
 slew; the leakage at the operating point; the area against the GDS's areaid.standardc; the
@@ -722,7 +730,13 @@ of dmn_nand2_kj's and dmn_aoi21_kc's tt Liberty set to the bench's values, one e
 each kind 1.2 x its tolerance off either way and halved (0.8 x passes), CLK's rising and
 falling arcs exchanged, CLK's rise and fall power exchanged, an input arc's sense reversed,
 a table transposed, the leakage unit changed, a table removed, and the function of
-dmn_nor2_kj and of dmn_nand2_kj changed; each must fail.
+dmn_nor2_kj and of dmn_nand2_kj changed; and, on every cell and corner whose input vectors'
+delays at a compared point differ by more than 5 %, the entry set to the fastest vector's
+delay (the slowest's passes); each must fail. It also runs `../shared/cases/c-liberty-input-arcs`:
+at each row's point (interpolated where it lies between the indices) the input->Z cell_rise
+must be at least the slowest vector's delay less 5 %, every vector simulated on the cell's
+own RC netlist and, at tt, on the case's second extraction; on the cell's own netlist the
+first vector's delay must fall below that (the row tells the vectors apart).
 
 The check found the light-load entries off: with 20 ps time steps everywhere, Z's
 transitions at 0 pF came out up to 18 % long (dmn_nand2_kj B at tt: 36.0 ps against 30.4 ps
