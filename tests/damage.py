@@ -18,7 +18,6 @@ import select
 import stat
 import tempfile
 import threading
-import xml.etree.ElementTree as ET
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
@@ -26,7 +25,7 @@ from pathlib import Path
 import gdstk
 import yaml
 
-from cavetta.tools import BUILD, ROOT, CavettaError, pdk_root, run
+from cavetta.tools import BUILD, ROOT, CavettaError
 from cavetta.verify import drc
 
 WORKERS = len(os.sched_getaffinity(0))   # one per core this process may use
@@ -188,37 +187,13 @@ def drc_answers(cell, gds):
 
 
 BATCH_GAP = 20.0   # um of empty space between two cells' contexts in a batch: beyond every rule's reach
-BATCH_MAGIC = r"""
-if {[catch {
-    drc style drc(full)
-    gds read %(gds)s
-    if {[lsearch -exact [cellname list allcells] %(top)s] < 0} {error "no cell %(top)s in %(gds)s"}
-    load %(top)s
-    select top cell
-    drc check
-    drc catchup
-    set um [cif scale out]
-    foreach {why boxes} [drc listall why] {
-        foreach b $boxes {
-            puts [format "CAVETTA_BOX %%.3f %%.3f %%.3f %%.3f %%s" [expr {[lindex $b 0] * $um}] \
-                [expr {[lindex $b 1] * $um}] [expr {[lindex $b 2] * $um}] [expr {[lindex $b 3] * $um}] $why]
-        }
-    }
-    puts "CAVETTA_DONE"
-} err]} {
-    puts "CAVETTA_ERROR $err"
-}
-quit -noprompt
-"""
-
-
 def drc_answers_many(layouts, tag):
     """drc_answers of several cells with each tool started once per context: {cell: gds} ->
     {cell: {tool: {context: (errors, summary)}}}. Each cell's context (drc.build_contexts) is
     copied into one flat layout per context, the cells BATCH_GAP apart in y, in
     batch/<tag>/ of this process's run folder; each error goes to the cell whose context
-    holds it, its summary in that context's coordinates. The decks and options are the
-    gates' (drc.klayout_count, drc.magic_count); errors are KLayout's items (with their
+    holds it, its summary in that context's coordinates. Each tool runs through the gates' own
+    calls (drc.magic_report, drc.klayout_items); errors are KLayout's items (with their
     multiplicity), as the gate counts them, and Magic's error boxes (`drc listall why`), where
     the gate gives `drc listall count total` (3 against 5 boxes on a met1 cut copy of
     dmn_nand2_kj): on the met1 bar copies of every cell the same rules, summaries and zero
@@ -250,13 +225,8 @@ def drc_answers_many(layouts, tag):
         raise CavettaError(tag, "drc", what.split()[0], f"{ctx}: an error at ({x:.3f}, {y:.3f}) um in no cell's context: {what}")
 
     def magic(ctx):
-        gds = folder / f"{ctx}.gds"
-        out = drc.run_magic(tag, "drc", BATCH_MAGIC % {"gds": gds, "top": f"batch_{ctx}"}, folder / f"{ctx}_magic.tcl")
-        if "CAVETTA_DONE" not in out:
-            raise CavettaError(tag, "drc", "magic", f"{ctx}: no end of the error list in output")
         found = {}
-        for *box, why in re.findall(r"^CAVETTA_BOX (\S+) (\S+) (\S+) (\S+) (.*)$", out, re.M):
-            x0, y0, x1, y1 = map(float, box)
+        for x0, y0, x1, y1, why in drc.magic_report(tag, ctx, folder / f"{ctx}.gds", f"batch_{ctx}")[2]:
             c, dy = owner(ctx, (x0 + x1) / 2, (y0 + y1) / 2, f"magic {why}")
             found.setdefault(c, {}).setdefault(why, []).append((x0, y0 - dy))
         return {c: (sum(map(len, found.get(c, {}).values())),
@@ -264,27 +234,15 @@ def drc_answers_many(layouts, tag):
                               for why, b in found.get(c, {}).items())) for c in layouts}
 
     def klayout(ctx):
-        report = folder / f"{ctx}.lyrdb"
-        report.unlink(missing_ok=True)
-        run(["klayout", "-b", "-r", str(pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"),
-             "-rd", f"input={folder / f'{ctx}.gds'}", "-rd", f"top_cell=batch_{ctx}", "-rd", f"report={report}",
-             "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"],
-            tag, "drc", "klayout", cwd=folder / f"{ctx}_klayout")
-        try:
-            items = ET.parse(report).getroot().find("items")
-            if items is None:
-                raise ET.ParseError("no <items>")
-        except (OSError, ET.ParseError) as e:
-            raise CavettaError(tag, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
         count, lines = dict.fromkeys(layouts, 0), {c: [] for c in layouts}
-        for it in items.iter("item"):
-            rule, value = it.findtext("category").strip("'"), it.findtext("values/value") or ""
+        for rule, n, value in drc.klayout_items(tag, ctx, folder / f"{ctx}.gds", f"batch_{ctx}"):
+            value = value or ""
             points = [(float(a), float(b)) for a, b in re.findall(r"(-?[\d.]+),(-?[\d.]+)", value)]
             if not points:
                 raise CavettaError(tag, "drc", "klayout", f"{ctx}: an item of {rule} without coordinates: {value!r}")
             x, y = (sum(p[k] for p in points) / len(points) for k in (0, 1))
             c, dy = owner(ctx, x, y, f"klayout {rule}")
-            count[c] += int(it.findtext("multiplicity") or 1)
+            count[c] += n
             if len(lines[c]) < 10:
                 lines[c].append(f"{rule}: " + re.sub(r"(-?[\d.]+),(-?[\d.]+)",
                                                      lambda m: f"{m.group(1)},{float(m.group(2)) - dy:g}", value))

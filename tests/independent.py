@@ -110,6 +110,11 @@ OPTIONS = ".options itl1=100 itl2=50 itl4=10 reltol=1e-4 abstol=1e-15 vntol=1e-7
 # step moves it by 11-15 ps).
 ENERGY_MAX_STEP, TRANSITION_MAX_STEP = 50e-12, 20e-12
 SEARCH_ABOVE = 3          # steps searched above the Liberty's max_capacitance
+# Two benches' transitions near max_transition agree to about this (ns): this bench's own moved
+# by 0.2 ps from 50 to 20 ps steps. A Liberty max_capacitance one step above the limit found
+# here, whose worst transition there is over max_transition by less, is not refused: a
+# boundary that neither bench resolves (one load step moves the transition by several ps).
+TRANSITION_RESOLUTION_NS = 0.2e-3
 
 
 @dataclass
@@ -576,6 +581,7 @@ class Result:
     rank_delays: list    # CLK->Z delay (s) of each evaluating vector in the rank run
     entries: dict        # entry key (`entry_problems`) -> the simulated value, SI units (`worst_entries`)
     measured: dict       # entry key -> [(the other inputs' levels or None, value)]: every vector's own
+    dead_arcs: list      # (input, levels, slew ns, load pF) of each input->Z run where Z did not rise
     low_peaks: list      # (vector, highest Z in V) of each vector where Z is false
 
 
@@ -621,12 +627,13 @@ def bench(lib_text, cell_name, corner, netlist, gds, tag="lib"):
     if "TABLE_DONE" not in table_log:
         raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: table points: "
                            + " | ".join(table_log.strip().splitlines()[-4:]))
-    measured = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner)
-                | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner)
+    dead_arcs = []
+    measured = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner, dead_arcs)
+                | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner, dead_arcs)
                 | leakage(cell, table_log, corner) | {("area",): [(None, gds_area(cell_name, gds))]})
     return Result(cell, vector, reference_energies(cell, wave, windows, energy_load),
                   energy_load, round(lo * STEP_PF, 6), hi == top_step, probes, wave, windows,
-                  [float(d) for d in delays], worst_entries(measured), measured,
+                  [float(d) for d in delays], worst_entries(measured), measured, dead_arcs,
                   list(zip(falsifying_vectors(cell), peaks)))
 
 
@@ -654,12 +661,13 @@ def leakage(cell, log, corner):
     return {("cell_leakage_power",): [(None, float(leak.group(1)) * cell.vdd)]}
 
 
-def measured_entries(cell, windows, log, tag, load, corner):
+def measured_entries(cell, windows, log, tag, load, corner, dead_arcs):
     """{entry key: [(the other inputs' levels or None, simulated value (s, F, J))]} from the
     ENTRY lines `tag` of `log`, a run of `windows` at `load` (pF): each arc's delay and
     transition (an input's, once per vector), at the first slew and the first load each
     pin's capacitance, each quiet cycle's CLK energy. `load` is the timing tables' first or
-    last (the power tables' last too)."""
+    last (the power tables' last too). An input->Z run where Z does not rise (its vector
+    from the Liberty's function, which the cell does not follow) goes to `dead_arcs`."""
     where = f"{corner}, {load} pF"
     if load != cell.loads[0] and not load == cell.loads[-1] == cell.power_loads[-1]:
         raise CavettaError(cell.name, "independent", "-", f"{where}: not the first or the last load of "
@@ -675,6 +683,9 @@ def measured_entries(cell, windows, log, tag, load, corner):
     for j, w in enumerate(windows):
         d, t, q, e, i = got[j]
         add = lambda key, value: out.setdefault(key, []).append((w.get("levels"), value))
+        if w["kind"] == "in_rise" and 1 in (d, t):
+            dead_arcs.append((w["input"], w["levels"], w["slew"], load))
+            continue
         if w["kind"] in ("clk_rise", "clk_fall", "in_rise"):
             if 1 in (d, t):
                 raise CavettaError(cell.name, "independent", "ngspice", f"{where}: Z did not switch in "
@@ -757,6 +768,8 @@ def entry_problems(lib_text, cell_name, result):
     vdd = result.cell.vdd
     out += [f"{cell_name} Z reaches {peak:.3f} V with {v}, where the function is false"
             for v, peak in result.low_peaks if peak > 0.1 * vdd]
+    out += [f"{cell_name} {p}->Z with {levels} at slew {s} ns, {load} pF: Z did not rise, where the function "
+            f"says {p} alone decides it" for p, levels, s, load in result.dead_arcs]
     return out
 
 
@@ -783,7 +796,8 @@ def energy_problems(cell, reference):
 def limit_problems(cell, max_capacitance, result):
     """R18: `max_capacitance` is a whole number of steps, and the independent limit or one
     step below it (every transition within max_transition at it, the worst above it two
-    steps higher)."""
+    steps higher); one step above the limit passes where its worst transition, probed, is
+    over max_transition by at most TRANSITION_RESOLUTION_NS."""
     limit, step, eps = result.limit_pf, STEP_PF, 1e-9
     where = f"{cell.name} Z max_capacitance {max_capacitance:g} pF"
     out = []
@@ -792,11 +806,13 @@ def limit_problems(cell, max_capacitance, result):
     if result.beyond_search:
         out.append(f"{where}: every transition within {cell.max_transition} ns up to {limit:g} pF, "
                    f"the end of the search ({SEARCH_ABOVE} steps above)")
-    elif max_capacitance > limit + eps:
+    elif max_capacitance > limit + eps and not (
+            max_capacitance <= limit + step + eps and round(max_capacitance, 6) in result.probes
+            and result.probes[round(max_capacitance, 6)][0] <= cell.max_transition + TRANSITION_RESOLUTION_NS):
         below = max(load for load in result.probes if load <= max_capacitance + eps)
         worst, w = result.probes[below]
         out.append(f"{where}: above {limit:g} pF, the largest load with every transition within "
-                   f"{cell.max_transition} ns (at {below:g} pF the worst is {worst:.3f} ns, {w['kind']} at "
+                   f"{cell.max_transition} ns (at {below:g} pF the worst is {worst:.5f} ns, {w['kind']} at "
                    f"slew {w['slew']} ns)")
     elif max_capacitance < limit - step - eps:
         out.append(f"{where}: not the largest; every transition is within {cell.max_transition} ns up to {limit:g} pF")

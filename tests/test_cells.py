@@ -145,9 +145,10 @@ class PlantedFaults(unittest.TestCase):
         name = damage.cells("spacing_cut")[0]
         copies = {name: BUILD / "gds" / f"{name}.gds"}
         with mock.patch.object(drc, "run_magic", return_value=""):
-            with self.assertRaisesRegex(CavettaError, "no end of the error list"):
+            with self.assertRaisesRegex(CavettaError, "no readable error count and list"):
                 damage.drc_answers_many(copies, "batch_no_magic_list")
-        with mock.patch.object(damage, "run"):
+        tool_run = drc.run
+        with mock.patch.object(drc, "run", lambda cmd, *a, **k: None if cmd[0] == "klayout" else tool_run(cmd, *a, **k)):
             with self.assertRaisesRegex(CavettaError, "unreadable report"):
                 damage.drc_answers_many(copies, "batch_no_klayout_report")
 

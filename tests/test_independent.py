@@ -12,6 +12,7 @@ function changed; an input->Z entry set to its fastest vector's delay where the 
 differ by more than the tolerance. Also the rows of ../shared/cases/c-liberty-input-arcs."""
 import re
 import threading
+import types
 import unittest
 
 from cavetta import topology
@@ -246,6 +247,23 @@ class ZMaxCapacitance(unittest.TestCase):
         each(self, check)
 
 
+class ZMaxCapacitanceBoundary(unittest.TestCase):
+    def test_one_step_above_within_the_resolution(self):
+        """A Liberty value one step above the bench's limit: passes where the worst transition
+        there is over max_transition by the benches' resolution or less, fails just past it;
+        two steps above fails whatever the probe."""
+        cell = type("Cell", (), {"name": "c", "max_transition": 1.5})
+        limit, res = 0.197, independent.TRANSITION_RESOLUTION_NS
+        window = {"kind": "in_rise", "slew": 1.5}
+        for over, caught in ((res, False), (res + 1e-6, True), (0.0005, True)):
+            for above in (1, 2):
+                m = round(limit + above * STEP_PF, 6)
+                r = types.SimpleNamespace(limit_pf=limit, beyond_search=False,
+                                          probes={limit: (1.4999, window), m: (1.5 + over, window)})
+                with self.subTest(over=over, above=above):
+                    self.assertEqual(bool(independent.limit_problems(cell, m, r)), caught or above == 2)
+
+
 class LibertyEntries(unittest.TestCase):
     """Every other entry type against the bench (independent.entry_problems)."""
 
@@ -362,13 +380,16 @@ class LibertyEntries(unittest.TestCase):
 
     def test_changed_function_is_caught(self):
         """A nor2's function written as CLK & A: Z rises on a vector the Liberty says is false
-        (B alone); a nand2's written as a nor2's: Z does not rise where it says true."""
+        (B alone), and A's rise with B high (a vector where the Liberty says A alone decides
+        Z) leaves Z where it was; a nand2's written as a nor2's: Z does not rise where it
+        says true."""
         nor = "dmn_nor2_kj"
         text = TEXTS["tt"].replace('function : "(CLK & (A | B))";', 'function : "(CLK & A)";', 1)
         self.assertNotEqual(text, TEXTS["tt"])
         r = independent.bench(text, nor, "tt", extract.rc_path(nor, "tt"), BUILD / "gds" / f"{nor}.gds", tag="function")
         problems = independent.entry_problems(text, nor, r)
         self.assertTrue(any("where the function is false" in p for p in problems), problems)
+        self.assertTrue(any("A->Z with {'A': 1, 'B': 1} at slew" in p and "did not rise" in p for p in problems), problems)
         nand = "dmn_nand2_kj"
         text = TEXTS["tt"].replace('function : "(CLK & (A & B))";', 'function : "(CLK & (A | B))";', 1)
         self.assertNotEqual(text, TEXTS["tt"])

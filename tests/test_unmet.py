@@ -1,6 +1,7 @@
 """The unmet list (R24): data/targets.yaml against SPEC's R20 table, the row generator on
 planted figures just inside and just past each kind of target, the CI rows from the committed
-record of CI runs (reports/ci_runs.json), and `make release` on lists with and without a row."""
+record of CI runs (reports/ci_runs.json), R21's DRC rule rows, and `make release` on lists
+with and without a row."""
 import contextlib
 import copy
 import io
@@ -12,8 +13,10 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from cavetta import topology, unmet
-from cavetta.tools import ROOT, CavettaError
+import gdstk
+
+from cavetta import tech, topology, unmet
+from cavetta.tools import BUILD, ROOT, CavettaError
 
 SPEC = ROOT.parent / "shared" / "SPEC.md"
 # numbers of a figure or target, not those in names (R20, `_1`, dfxtp_1, VDD^2)
@@ -69,6 +72,38 @@ def rows_of(key, measured):
     figures = unmet.targets()
     text = next(f["figure"] for f in figures if f["key"] == key)
     return [r for r in unmet.rows(figures, {key: measured}) if r[0] == text]
+
+
+class DrcRuleRows(unittest.TestCase):
+    """R21's DRC rules: a row per rule without its case, none for one with it."""
+    RULES = [("poly", "spacing", "poly.2"), ("poly", "width", "poly.1a"), ("via", "enclosure", "m2.4")]
+
+    def test_row_per_rule_not_planted(self):
+        for planted, missing in ((["poly.2", "poly.1a", "m2.4"], []), (["poly.2", "m2.4"], ["poly.1a"]),
+                                 ([], ["poly.2", "poly.1a", "m2.4"])):
+            with self.subTest(planted=planted):
+                rows = unmet.drc_rows(self.RULES, planted)
+                self.assertEqual([r[2].split(": ")[1].split()[0] for r in rows], missing)
+
+    def test_misspelt_case_fails(self):
+        with self.assertRaisesRegex(ValueError, "poly.2a"):
+            unmet.drc_rows(self.RULES, ["poly.2a"])
+
+    def test_every_layer_the_cells_draw_has_rules(self):
+        """The layers of build/gds/<cell>.gds (but the outline, areaid and pins) are those of
+        data/targets.yaml's drc_rules."""
+        names = {v: k for k, v in tech.LAYERS.items()}
+        drawn = set()
+        for cell in topology.library_data()["cells"]:
+            for c in gdstk.read_gds(str(BUILD / "gds" / f"{cell}.gds")).cells:
+                drawn |= {names.get((p.layer, p.datatype), (p.layer, p.datatype)) for p in c.get_polygons()}
+        drawn -= {"areaid.standardc", "met1.pin", "met2.pin", (236, 0)}
+        self.assertEqual(drawn, {layer for layer, _, _ in unmet.drc_rules()})
+
+    def test_committed_list_has_each_rule_row(self):
+        text = (ROOT / "reports" / "unmet.md").read_text()
+        for row in unmet.drc_rows(unmet.drc_rules(), unmet.drc_rule_cases()):
+            self.assertIn(f"| {' | '.join(row)} |", text)
 
 
 class RowsAtTheTargets(unittest.TestCase):

@@ -7,12 +7,21 @@ from pathlib import Path
 
 import gdstk
 
-from cavetta import tech
+from cavetta import tech, unmet
 from cavetta.tools import ROOT, CavettaError, flow_home
-from cavetta.verify import drc, extract, lvs
+from cavetta.verify import drc, extract, lvs, rails
 from tests import damage
 
 KIT = "sky130_fd_sc_hs__nand2_1"
+FILL = "sky130_fd_sc_hs__fill_8"   # rails, wells and implants (nsdm below y 1.655, nwell and psdm above)
+DRC_CASE = ROOT.parent / "shared" / "cases" / "c-drc-rules-just-past"
+# rules of the kit's decks that the generator relies on but tech.py does not name
+NWELL_WIDTH = 0.84         # (nwell.1)
+DIFF_WIDTH = 0.15          # (difftap.1)
+IMPLANT = 0.38             # (nsdm.1, nsdm.2, psdm.1, psdm.2, lvtn.1a, lvtn.2, hvtp.1, hvtp.2:
+                           # the KLayout deck's; Magic has no implant width or spacing rule)
+NPC = 0.27                 # (npc.1, npc.2: the KLayout deck's)
+LI_MCON_ENC = 0.0          # (ct.4: the KLayout deck's)
 LVS_CASE = ROOT.parent / "shared" / "cases" / "c-lvs-ports-and-tolerance"
 LVS_CASE_CELL = "dmn_nand2_kj"
 PAD = ((0.105, 1.18), (0.435, 1.55))  # li1 pad of input B; the output Y li1 is 0.17 to its right
@@ -47,14 +56,164 @@ def via_enclosure(below):
                     rect((x - h - tech.M2_VIA_ENC2, y - h - tech.M2_VIA_ENC2), (m2, m2), "met2")]}
 
 
-# R21: each rule planted one grid step past (fails under that rule in both tools, both
-# contexts) and at the rule (passes): kind: (edit, rule value, each tool's name of the rule)
-RULES = {"li_space": (li_gap, tech.LI_SPACE, {"magic": "li.3", "klayout": "li.3"}),
-         "li_width": (li_tab, tech.LI_WIDTH, {"magic": "li.1", "klayout": "li.1"}),
-         "via_enclosure": (via_enclosure, tech.M1_VIA_ENC, {"magic": "via.4a", "klayout": "via.4a"})}
-# copy name: (its edit, the rule's names, at the rule)
-PLANTED = {f"nand2_{kind}_{round(value * 1000):04d}": (edit(value), names, value == rule)
-           for kind, (edit, rule, names) in RULES.items() for value in (round(rule - tech.GRID, 3), rule)}
+def fill_rect(x0, y0, x1, y1, layer):
+    return gdstk.rectangle((round(x0, 3), round(y0, 3)), (round(x1, 3), round(y1, 3)), *tech.LAYERS[layer])
+
+
+def licon_space(gap):
+    """Two licons `gap` apart on one n-diffusion (licon.5c beyond them), one li1 over both (li.5)."""
+    x, y, e = 0.8, 0.6, tech.LICON_DIFF_ENC2
+    x2 = x + e + tech.LICON + gap
+    return {"add": [fill_rect(x, y, x2 + tech.LICON + e, y + tech.LICON + 2 * e, "diff"),
+                    fill_rect(x + e, y + e, x + e + tech.LICON, y + e + tech.LICON, "licon1"),
+                    fill_rect(x2, y + e, x2 + tech.LICON, y + e + tech.LICON, "licon1"),
+                    fill_rect(x + e - tech.LI_LICON_ENC2, y + e, x2 + tech.LICON + tech.LI_LICON_ENC2,
+                              y + e + tech.LICON, "li1")]}
+
+
+def mcon_space(gap):
+    """Two mcons `gap` apart on one li1 and one met1 (m1.4, m1.5)."""
+    x, y = 0.8, 0.7
+    x2 = x + tech.MCON + gap
+    return {"add": [fill_rect(x, y, x2 + tech.MCON, y + tech.MCON, "li1"),
+                    fill_rect(x, y, x + tech.MCON, y + tech.MCON, "mcon"),
+                    fill_rect(x2, y, x2 + tech.MCON, y + tech.MCON, "mcon"),
+                    fill_rect(x - tech.M1_MCON_ENC2, y - tech.M1_MCON_ENC, x2 + tech.MCON + tech.M1_MCON_ENC2,
+                              y + tech.MCON + tech.M1_MCON_ENC, "met1")]}
+
+
+def tap_space(gap):
+    """Two contacted p-taps `gap` apart in a psdm island cut out of the nsdm (difftap.3)."""
+    island = fill_rect(0.9, 0.35, 2.9, 1.655, "psdm")
+    shapes = [island]
+    for x in (1.1, 1.51 + gap):
+        shapes += [fill_rect(x, 0.6, x + 0.41, 1.01, "tap"), fill_rect(x + 0.12, 0.72, x + 0.29, 0.89, "licon1"),
+                   fill_rect(x + 0.12, 0.64, x + 0.29, 0.97, "li1")]
+    return {"add": shapes, "cut": ("nsdm", island)}
+
+
+def nwell_tab(width):
+    """A nwell tab `width` wide hanging 0.66 um below the cell's nwell (nwell.1)."""
+    return {"add": [fill_rect(1.5, 1.0, 1.5 + width, 1.7, "nwell")]}
+
+
+def nsdm_slot(gap):
+    """The cell's nsdm cut through by a slot `gap` wide (nsdm.1)."""
+    return {"cut": ("nsdm", fill_rect(1.5, -0.3, 1.5 + gap, 1.7, "nsdm"))}
+
+
+def implant_strip(layer, y0, y1):
+    """The cell's `layer` (nsdm below, psdm above) cut to leave a strip `width` wide between two
+    0.5 um slots."""
+    return lambda width: {"cut": (layer, fill_rect(1.0, y0, 1.5, y1, layer), fill_rect(1.5 + width, y0, 2.0 + width, y1, layer))}
+
+
+def psdm_slot(gap):
+    """The cell's psdm cut through by a slot `gap` wide (psdm.1)."""
+    return {"cut": ("psdm", fill_rect(1.5, 1.6, 1.5 + gap, 3.6, "psdm"))}
+
+
+def bar(layer, y0=0.6, y1=1.2):
+    """A floating `layer` bar `width` wide."""
+    return lambda width: {"add": [fill_rect(0.8, y0, 0.8 + width, y1, layer)]}
+
+
+def bar_pair(layer, y0=0.6, y1=1.2, width=0.4):
+    """Two floating `layer` bars `gap` apart."""
+    return lambda gap: {"add": [fill_rect(0.8, y0, 0.8 + width, y1, layer),
+                                fill_rect(0.8 + width + gap, y0, 0.8 + 2 * width + gap, y1, layer)]}
+
+
+def via_stack(size=tech.VIA, gap=None, m2_below=tech.M2_VIA_ENC):
+    """A via (two, `gap` apart) `size` square, met1 via.5a beyond it left and right and well
+    above, met2 m2.5 beyond it left and right and `m2_below` below it (m2.4)."""
+    x, y = 0.9, 1.0
+    xs = [x] if gap is None else [x, round(x + size + gap, 3)]
+    e1, e2 = tech.M1_VIA_ENC2, tech.M2_VIA_ENC2
+    return {"add": [fill_rect(v, y, v + size, y + size, "via") for v in xs] + [
+        fill_rect(x - e1, y - tech.M1_VIA_ENC, xs[-1] + size + e1, y + size + 0.3, "met1"),
+        fill_rect(x - e2, y - m2_below, xs[-1] + size + e2, y + size + tech.M2_VIA_ENC, "met2")]}
+
+
+def mcon_stack(size=tech.MCON, m1_below=tech.M1_MCON_ENC, li_below=LI_MCON_ENC):
+    """An mcon `size` square on a li1 pad reaching `li_below` below it (ct.4) and a met1 pad
+    m1.5 beyond it left and right and `m1_below` below it (m1.4), both 0.5 um tall."""
+    x, y = 0.9, 0.8
+    return {"add": [fill_rect(x, y - li_below, x + tech.MCON, y + 0.5, "li1"), fill_rect(x, y, x + size, y + size, "mcon"),
+                    fill_rect(x - tech.M1_MCON_ENC2, y - m1_below, x + size + tech.M1_MCON_ENC2, y + 0.5, "met1")]}
+
+
+def diff_contact(size=tech.LICON, diff_below=tech.LICON_DIFF_ENC):
+    """A licon `size` square on an n-diffusion licon.5c beyond it left and right and
+    `diff_below` below it (licon.5a), under a li1 pad li.5 beyond it left and right."""
+    x, y = 0.9, 0.7
+    e = tech.LICON_DIFF_ENC2
+    return {"add": [fill_rect(x - e, y - diff_below, x + size + e, y + size + tech.LICON_DIFF_ENC, "diff"),
+                    fill_rect(x, y, x + size, y + size, "licon1"),
+                    fill_rect(x - tech.LI_LICON_ENC2, y, x + size + tech.LI_LICON_ENC2, y + 0.3, "li1")]}
+
+
+def poly_contact(poly_below):
+    """A licon on a poly pad reaching `poly_below` below it (licon.8) and licon.8a elsewhere,
+    under npc (licon.15) and a li1 pad li.5 beyond it left and right."""
+    x, y, e = 0.9, 0.8, tech.LICON_POLY_ENC2
+    return {"add": [fill_rect(x - e, y - poly_below, x + tech.LICON + e, y + tech.LICON + e, "poly"),
+                    fill_rect(x, y, x + tech.LICON, y + tech.LICON, "licon1"),
+                    fill_rect(x - tech.NPC_LICON_ENC, y - tech.NPC_LICON_ENC, x + tech.LICON + tech.NPC_LICON_ENC,
+                              y + tech.LICON + tech.NPC_LICON_ENC, "npc"),
+                    fill_rect(x - tech.LI_LICON_ENC2, y, x + tech.LICON + tech.LI_LICON_ENC2, y + tech.LICON, "li1")]}
+
+
+def nwell_pdiff(gap):
+    """A p-diffusion (under the cell's psdm) `gap` above the nwell's lower edge (difftap.8)."""
+    return {"add": [fill_rect(1.0, 1.66 + gap, 1.6, 1.66 + gap + 0.42, "diff")]}
+
+
+# R21: each rule planted one grid step past (fails under that rule in each tool that has it,
+# both contexts; clean in a tool that has none) and at the rule (passes): kind: (the kit cell
+# copied, edit, rule value, each tool's name of the rule)
+RULES = {"li_space": (KIT, li_gap, tech.LI_SPACE, {"magic": "li.3", "klayout": "li.3"}),
+         "li_width": (KIT, li_tab, tech.LI_WIDTH, {"magic": "li.1", "klayout": "li.1"}),
+         "via_enclosure": (KIT, via_enclosure, tech.M1_VIA_ENC, {"magic": "via.4a", "klayout": "via.4a"}),
+         "licon_space": (FILL, licon_space, tech.LICON_SPACE, {"magic": "licon.2", "klayout": "licon.2"}),
+         "mcon_space": (FILL, mcon_space, tech.MCON_SPACE, {"magic": "mcon.2", "klayout": "ct.2"}),
+         "tap_space": (FILL, tap_space, tech.DIFF_SPACE, {"magic": "diff/tap.3", "klayout": "difftap.3"}),
+         "nwell_width": (FILL, nwell_tab, NWELL_WIDTH, {"magic": "nwell.1", "klayout": "nwell.1"}),
+         "nsdm_space": (FILL, nsdm_slot, IMPLANT, {"klayout": "nsdm.1"}),
+         "nsdm_width": (FILL, implant_strip("nsdm", -0.3, 1.7), IMPLANT, {"klayout": "nsdm.2"}),
+         "psdm_space": (FILL, psdm_slot, IMPLANT, {"klayout": "psdm.1"}),
+         "psdm_width": (FILL, implant_strip("psdm", 1.6, 3.6), IMPLANT, {"klayout": "psdm.2"}),
+         "poly_width": (FILL, bar("poly"), tech.POLY_WIDTH, {"magic": "poly.1a", "klayout": "poly.1a"}),
+         "diff_width": (FILL, bar("diff"), DIFF_WIDTH, {"magic": "diff/tap.1", "klayout": "difftap.1"}),
+         "met2_width": (FILL, bar("met2", 1.0, 1.6), tech.M2_WIDTH, {"magic": "met2.1", "klayout": "m2.1"}),
+         "npc_width": (FILL, bar("npc"), NPC, {"klayout": "npc.1"}),
+         "npc_space": (FILL, bar_pair("npc", width=0.3), NPC, {"klayout": "npc.2"}),
+         "lvtn_width": (FILL, bar("lvtn", 0.5), IMPLANT, {"klayout": "lvtn.1a"}),
+         "lvtn_space": (FILL, bar_pair("lvtn", 0.5), IMPLANT, {"klayout": "lvtn.2"}),
+         "hvtp_width": (FILL, bar("hvtp", 2.0, 2.8), IMPLANT, {"klayout": "hvtp.1"}),
+         "hvtp_space": (FILL, bar_pair("hvtp", 2.0, 2.8), IMPLANT, {"klayout": "hvtp.2"}),
+         "via_space": (FILL, lambda g: via_stack(gap=g), tech.VIA_SPACE, {"magic": "via.2", "klayout": "via.2"}),
+         "via_width": (FILL, lambda w: via_stack(size=w), tech.VIA, {"magic": "via.1a", "klayout": "via.1a"}),
+         "met2_via_enclosure": (FILL, lambda e: via_stack(m2_below=e), tech.M2_VIA_ENC, {"magic": "met2.4", "klayout": "m2.4"}),
+         "mcon_width": (FILL, lambda w: mcon_stack(size=w), tech.MCON, {"magic": "mcon.1", "klayout": "ct.1"}),
+         "met1_mcon_enclosure": (FILL, lambda e: mcon_stack(m1_below=e), tech.M1_MCON_ENC, {"magic": "met1.4", "klayout": "m1.4"}),
+         "li_mcon_enclosure": (FILL, lambda e: mcon_stack(li_below=e), LI_MCON_ENC, {"klayout": "ct.4"}),
+         "licon_width": (FILL, lambda w: diff_contact(size=w), tech.LICON, {"magic": "licon.1", "klayout": "licon.3"}),
+         "diff_licon_enclosure": (FILL, lambda e: diff_contact(diff_below=e), tech.LICON_DIFF_ENC, {"magic": "licon.5a"}),
+         "poly_licon_enclosure": (FILL, poly_contact, tech.LICON_POLY_ENC, {"magic": "licon.8"}),
+         "nwell_pdiff_enclosure": (FILL, nwell_pdiff, tech.NWELL_PDIFF_ENC, {"magic": "diff/tap.8"})}
+# each kind's rule by its name in data/targets.yaml's `drc_rules` (tests/cases/drc_rule_cases.yaml)
+RULE_IDS = {"li_space": "li.3", "li_width": "li.1", "via_enclosure": "via.4a", "licon_space": "licon.2",
+            "mcon_space": "ct.2", "tap_space": "difftap.3", "nwell_width": "nwell.1", "nsdm_space": "nsdm.1",
+            "nsdm_width": "nsdm.2", "psdm_space": "psdm.1", "psdm_width": "psdm.2", "poly_width": "poly.1a",
+            "diff_width": "difftap.1", "met2_width": "m2.1", "npc_width": "npc.1", "npc_space": "npc.2",
+            "lvtn_width": "lvtn.1a", "lvtn_space": "lvtn.2", "hvtp_width": "hvtp.1", "hvtp_space": "hvtp.2",
+            "via_space": "via.2", "via_width": "via.1a", "met2_via_enclosure": "m2.4", "mcon_width": "ct.1",
+            "met1_mcon_enclosure": "m1.4", "li_mcon_enclosure": "ct.4", "licon_width": "licon.1",
+            "diff_licon_enclosure": "licon.5a", "poly_licon_enclosure": "licon.8", "nwell_pdiff_enclosure": "difftap.8"}
+# copy name: (the kit cell copied, its edit, the rule's names, at the rule)
+PLANTED = {f"{base.split('__')[1]}_{kind}_{round(value * 1000):04d}".replace("-", "m"): (base, edit(value), names, value == rule)
+           for kind, (base, edit, rule, names) in RULES.items() for value in (round(rule - tech.GRID, 3), rule)}
 
 
 def timed(name, fn, *args):
@@ -64,11 +223,18 @@ def timed(name, fn, *args):
     return out
 
 
-def write_copy(name, pad=None, add=()):
+def write_copy(name, pad=None, add=(), cut=None, base=KIT):
+    """A flat copy of the kit cell `base` named `name`, `add` added, `cut` (layer, shapes...)
+    cut out of that layer, input B's li1 pad replaced by `pad`; written in this process's run folder."""
     src = next(c for c in gdstk.read_gds(str(flow_home() / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds")).cells
-               if c.name == KIT)
+               if c.name == base)
     cell = src.copy(name)
     cell.add(*add)
+    if cut:
+        layer, *shapes = cut
+        old = [p for p in cell.polygons if (p.layer, p.datatype) == tech.LAYERS[layer]]
+        cell.remove(*old)
+        cell.add(*gdstk.boolean(old, shapes, "not", layer=tech.LAYERS[layer][0], datatype=tech.LAYERS[layer][1]))
     if pad:
         old = [p for p in cell.polygons if (p.layer, p.datatype) == (67, 20)
                and all(abs(a - b) < 1e-6 for a, b in zip(p.bounding_box()[0] + p.bounding_box()[1], PAD[0] + PAD[1]))]
@@ -86,7 +252,7 @@ class VerifyPrimitives(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.gds = write_copy(KIT)
-        cls.planted = {n: write_copy(n, **edit) for n, (edit, _, _) in PLANTED.items()}
+        cls.planted = {n: write_copy(n, base=base, **edit) for n, (base, edit, _, _) in PLANTED.items()}
 
     @classmethod
     def tearDownClass(cls):
@@ -100,21 +266,39 @@ class VerifyPrimitives(unittest.TestCase):
                 self.assertEqual(count, 0, f"{fn.__name__} {name}: {text}")
 
     def planted_answers(self, at_rule):
-        names = [n for n, (_, _, at) in PLANTED.items() if at == at_rule]
-        with damage.Pool() as pool:
-            return dict(zip(names, pool.map(lambda n: damage.drc_answers(n, self.planted[n]), names)))
+        """The gates' answers on the copies one step past (or at) each rule, each tool run once
+        per context on all of them (damage.drc_answers_many)."""
+        names = [n for n, (_, _, _, at) in PLANTED.items() if at == at_rule]
+        return damage.drc_answers_many({n: self.planted[n] for n in names}, "at_rule" if at_rule else "past_rule")
 
     def test_drc_one_step_past_each_rule_caught(self):
         """li1 0.165 um from li1 (li.3), a li1 tab 0.165 um wide (li.1), met1 0.05 um past a
-        via (via.4a): each tool reports the rule, and no other, in both contexts."""
+        via (via.4a) on the nand2_1 copy; on the fill_8 copy two licons 0.165 um apart
+        (licon.2), two mcons 0.185 um apart (ct.2), two p-taps 0.265 um apart (difftap.3), a
+        nwell tab 0.835 um wide (nwell.1), nsdm 0.375 um from nsdm (nsdm.1): each tool that
+        has the rule reports it, and no other, in both contexts; Magic, which has no implant
+        spacing rule, nothing for nsdm."""
         for name, answers in self.planted_answers(False).items():
-            with self.subTest(name):
-                self.assertTrue(damage.drc_caught(answers, PLANTED[name][1]), answers)
+            names = PLANTED[name][2]
+            for tool, contexts in answers.items():
+                with self.subTest(name, tool=tool):
+                    if tool in names:
+                        self.assertTrue(damage.drc_caught({tool: contexts}, names), contexts)
+                    else:
+                        self.assertEqual(damage.drc_counts({tool: contexts})[tool], damage.DRC_ZERO[tool], contexts)
 
     def test_drc_at_each_rule_passes(self):
         for name, answers in self.planted_answers(True).items():
             with self.subTest(name):
                 self.assertEqual(damage.drc_counts(answers), damage.DRC_ZERO, answers)
+
+    def test_planted_rules_are_those_listed(self):
+        """tests/cases/drc_rule_cases.yaml (the unmet list's source) lists the rules planted
+        here, in the case and by faults.yaml's met1 bars, and no other."""
+        bars = {damage.FAULTS[k]["rules"]["klayout"] for k in ("spacing_cut", "width_cut")}
+        planted = set(RULE_IDS.values()) | set(DRC_CASE_RULES.values()) | bars
+        self.assertEqual(set(RULE_IDS), set(RULES))
+        self.assertEqual(planted - {"LU.2"}, set(unmet.drc_rule_cases()))
 
     def test_magic_missing_cell_raises(self):
         with self.assertRaises(CavettaError):
@@ -237,6 +421,79 @@ class GatesCaseDrc(unittest.TestCase):
                     gate(Path(f).stem, self.folder / "no_such.gds")
                 with self.assertRaises((CavettaError, OSError)):
                     gate(Path(f).stem, garbled)
+
+
+# ../shared/cases/c-drc-rules-just-past: each file's expected verdicts, {tool: {context: the
+# tool's name of the rule that fails, None: clean}}, and whether the rail keep-out refuses it
+CLEAN = {"taps": None, "array": None}
+DRC_CASE_ROWS = {
+    "c_poly_space_0205": ({"magic": dict.fromkeys(CLEAN, "poly.2"), "klayout": dict.fromkeys(CLEAN, "poly.2")}, False),
+    "c_poly_space_0210": ({"magic": CLEAN, "klayout": CLEAN}, False),
+    "c_diff_space_0265": ({"magic": dict.fromkeys(CLEAN, "diff/tap.3"), "klayout": dict.fromkeys(CLEAN, "difftap.3")}, False),
+    "c_diff_space_0270": ({"magic": CLEAN, "klayout": CLEAN}, False),
+    "c_m2_space_0135": ({"magic": dict.fromkeys(CLEAN, "met2.2"), "klayout": dict.fromkeys(CLEAN, "m2.2")}, False),
+    "c_m2_space_0140": ({"magic": CLEAN, "klayout": CLEAN}, False),
+    # clean alone between taps, fails abutted to itself
+    "c_abut_m1_0065": ({"magic": {"taps": None, "array": "met1.2"}, "klayout": {"taps": None, "array": "m1.2"}}, False),
+    "c_abut_m1_0070": ({"magic": CLEAN, "klayout": CLEAN}, False),
+    # Magic drc(full) only; no tap within reach in the array context
+    "c_lu_ndiff_14760": ({"magic": {"taps": None, "array": "LU.2"}, "klayout": CLEAN}, False),
+    "c_lu_ndiff_14765": ({"magic": dict.fromkeys(CLEAN, "LU.2"), "klayout": CLEAN}, False),
+    "c_rail_m2_0320": ({"magic": CLEAN, "klayout": CLEAN}, True),
+    "c_rail_m2_0325": ({"magic": CLEAN, "klayout": CLEAN}, False),
+}
+
+
+# each row's rule by its name in data/targets.yaml's `drc_rules` (LU.2 is beyond them)
+DRC_CASE_RULES = {"c_poly_space": "poly.2", "c_diff_space": "difftap.3", "c_m2_space": "m2.2", "c_abut_m1": "m1.2",
+                  "c_lu_ndiff": "LU.2", "c_rail_m2": "met2 rail keep-out"}
+
+
+class DrcRulesCase(unittest.TestCase):
+    """../shared/cases/c-drc-rules-just-past: each file through the product's DRC gates
+    (drc.magic_drc, drc.klayout_drc: each tool's verdict in each context on its own) and its
+    rail keep-out (rails.met2_near_rails), copied to this process's run folder (the gates
+    write beside their input); a file removed or garbled fails each."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = damage.scratch("drc_rules_case")
+        for stem in DRC_CASE_ROWS:
+            shutil.copyfile(DRC_CASE / f"{stem}.gds", cls.folder / f"{stem}.gds")
+
+    def test_case_lists_these_files(self):
+        listed = set(re.findall(r"^\| `(c_\w+)\.gds` \|", (DRC_CASE / "README.md").read_text(), re.M))
+        self.assertEqual(listed, set(DRC_CASE_ROWS))
+        self.assertEqual({stem.rsplit("_", 1)[0] for stem in DRC_CASE_ROWS}, set(DRC_CASE_RULES))
+
+    def test_case_rows(self):
+        stems = list(DRC_CASE_ROWS)
+        with damage.Pool() as pool:
+            answers = dict(zip(stems, pool.map(lambda s: damage.drc_answers(s, self.folder / f"{s}.gds"), stems)))
+        for stem, (expected, near_rail) in DRC_CASE_ROWS.items():
+            with self.subTest(stem, gate="rails"):
+                self.assertEqual(bool(rails.met2_near_rails(self.folder / f"{stem}.gds")), near_rail)
+            for tool, contexts in expected.items():
+                for ctx, rule in contexts.items():
+                    with self.subTest(stem, tool=tool, context=ctx):
+                        n, summary = answers[stem][tool][ctx]
+                        if rule is None:
+                            self.assertEqual(n, 0, summary)
+                        else:
+                            self.assertGreater(n, 0, f"{rule} not reported")
+                            self.assertTrue(all(rule in line for line in summary.splitlines()), summary)
+
+    def test_missing_or_garbled_gds_fails(self):
+        stem = "c_rail_m2_0320"
+        garbled = damage.scratch("drc_rules_case", "garbled") / f"{stem}.gds"
+        garbled.write_bytes((self.folder / f"{stem}.gds").read_bytes()[:-40])      # the end of the file cut off
+        gates = {**damage.DRC_TOOLS, "rails": lambda name, gds: rails.met2_near_rails(gds)}
+        for name, gate in gates.items():
+            with self.subTest(name):
+                with self.assertRaises((CavettaError, OSError)):
+                    gate(stem, self.folder / "no_such.gds")
+                with self.assertRaises((CavettaError, OSError)):
+                    gate(stem, garbled)
 
 
 if __name__ == "__main__":

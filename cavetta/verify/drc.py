@@ -99,7 +99,12 @@ if {[catch {
         set b [lindex $boxes 0]
         puts [format "CAVETTA_WHY %%s: %%d boxes, first at (%%.3f, %%.3f) um" $why [llength $boxes] \
             [expr {[lindex $b 0] * $um}] [expr {[lindex $b 1] * $um}]]
+        foreach b $boxes {
+            puts [format "CAVETTA_BOX %%.3f %%.3f %%.3f %%.3f %%s" [expr {[lindex $b 0] * $um}] \
+                [expr {[lindex $b 1] * $um}] [expr {[lindex $b 2] * $um}] [expr {[lindex $b 3] * $um}] $why]
+        }
     }
+    puts "CAVETTA_DONE"
 } err]} {
     puts "CAVETTA_ERROR $err"
 }
@@ -160,15 +165,25 @@ def run_magic(cell, stage, script, path, inputs=None, outputs=None):
     return proc.stdout
 
 
-def magic_count(cell, ctx, path, top):
-    """Magic drc(full) error count and summary of `top` in the GDS at `path`."""
+def magic_report(cell, ctx, path, top):
+    """Magic drc(full) of `top` in the GDS at `path`, flattened: its error count (`drc listall
+    count total`), the summary (one line per rule) and every error box [(x0, y0, x1, y1, rule)]
+    in um. An output without the count, the end of the list, or boxes where it counts errors
+    (or none where it counts none) raises."""
     out = run_magic(cell, "drc", MAGIC_DRC % {"gds": path, "top": top},
                     Path(path).parent / f"{ctx}_magic.tcl")
     counts = re.findall(r"^CAVETTA_COUNT (\d+)\s*$", out, re.M)
     whys = re.findall(r"^CAVETTA_WHY (.*)$", out, re.M)
-    if len(counts) != 1 or (int(counts[0]) == 0) != (not whys):
-        raise CavettaError(cell, "drc", "magic", f"{ctx}: no readable error count in output")
-    return int(counts[0]), "\n".join(whys)
+    boxes = [(*map(float, box), why) for *box, why in
+             re.findall(r"^CAVETTA_BOX (\S+) (\S+) (\S+) (\S+) (.*)$", out, re.M)]
+    if len(counts) != 1 or "CAVETTA_DONE" not in out or len({int(counts[0]) == 0, not whys, not boxes}) != 1:
+        raise CavettaError(cell, "drc", "magic", f"{ctx}: no readable error count and list in output")
+    return int(counts[0]), "\n".join(whys), boxes
+
+
+def magic_count(cell, ctx, path, top):
+    """Magic drc(full) error count and summary of `top` in the GDS at `path`."""
+    return magic_report(cell, ctx, path, top)[:2]
 
 
 def magic_drc(cell, gds=None):
@@ -176,8 +191,9 @@ def magic_drc(cell, gds=None):
     return _parallel(lambda ctx, path, top: magic_count(cell, ctx, path, top), _contexts(cell, gds))
 
 
-def klayout_count(cell, ctx, path, top):
-    """KLayout sky130A_mr.drc (feol, beol, offgrid) error count and summary of `top`."""
+def klayout_items(cell, ctx, path, top):
+    """KLayout sky130A_mr.drc (feol, beol, offgrid) of `top` in the GDS at `path`: its
+    report's items [(rule, multiplicity, value text)]; a report that does not read raises."""
     deck = pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
     report = Path(path).parent / f"{ctx}.lyrdb"
     report.unlink(missing_ok=True)
@@ -190,13 +206,14 @@ def klayout_count(cell, ctx, path, top):
             raise ET.ParseError("no <items>")
     except (OSError, ET.ParseError) as e:
         raise CavettaError(cell, "drc", "klayout", f"{ctx}: unreadable report {report}: {e}")
-    count, lines = 0, []
-    for it in items.iter("item"):
-        n = int(it.findtext("multiplicity") or 1)
-        count += n
-        if len(lines) < 10:
-            lines.append(f"{it.findtext('category').strip(chr(39))}: {it.findtext('values/value')}")
-    return count, "\n".join(lines)
+    return [(it.findtext("category").strip("'"), int(it.findtext("multiplicity") or 1), it.findtext("values/value"))
+            for it in items.iter("item")]
+
+
+def klayout_count(cell, ctx, path, top):
+    """KLayout sky130A_mr.drc (feol, beol, offgrid) error count and summary of `top`."""
+    items = klayout_items(cell, ctx, path, top)
+    return sum(n for _, n, _ in items), "\n".join(f"{rule}: {value}" for rule, _, value in items[:10])
 
 
 def klayout_drc(cell, gds=None):

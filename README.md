@@ -273,13 +273,35 @@ f=0 evaluate 0.11/0.09, a glitch peaking at 0.11/0.09 and a dip of 0.06/0.04 VDD
 of each pair fails, for that term, at the vectors it breaks, the second passes. An f=1 level
 of VDD - 0.17 V fails at ss alone and one of 1.6 V at tt alone. Every row of
 `../shared/cases/c-gates-just-past` runs too. DRC (Magic and KLayout, taps and array
-contexts): on every cell, two floating met1 bars below the VPWR rail at m1.1 and m1.2 pass,
-and one 5 nm grid step nearer the rail or thinner fails m1.2 or m1.1 and nothing else; on a
-copy of the kit nand2_1, li1 0.165 um apart (li.3) and 0.165 um wide (li.1) and met1 0.05 um
-past a via (via.4a) fail, 0.170 and 0.055 um pass, and the case's met1 gaps of 0.135 um
-(fails) and 0.140 um (passes). A garbled or missing input raises. Other layers' rules
-(poly, diff, licon, mcon, met2, implants) and the met2 rail keep-out are proven only by the
-clean library and the kit cell, not one step past.
+contexts, each tool and context judged on its own): on every cell, two floating met1 bars
+below the VPWR rail at m1.1 and m1.2 pass, and one 5 nm grid step nearer the rail or thinner
+fails m1.2 or m1.1 and nothing else. On copies of kit cells (`tests/test_verify_primitives.py`,
+all copies in one run per tool and context) one rule each, 5 nm past the rule (fails that rule
+alone, in each tool that has it, in both contexts; a tool without the rule must report
+nothing) and at it (passes): on the nand2_1, li.3, li.1 and via.4a; on the fill_8 (rails,
+wells and implants only), the spacing and width of poly (poly.2 from the case, poly.1a),
+diffusion (difftap.3 between diffusions and between contacted p-taps, difftap.1), licon
+(licon.2, licon.1), mcon (ct.2, ct.1), via (via.2, via.1a), met2 (m2.2 from the case, m2.1),
+npc, nsdm, psdm, lvtn and hvtp (KLayout alone: Magic has no rule on these layers), nwell.1;
+and the enclosures licon.5a (diffusion) and licon.8 (poly) (Magic alone), ct.4 (li1 of mcon,
+KLayout alone), m1.4, m2.4 and difftap.8 (nwell of p-diffusion, Magic alone).
+`../shared/cases/c-drc-rules-just-past` runs through the same gates one file at a time, and
+through the rail keep-out: poly.2 (0.205/0.210 um), difftap.3 (0.265/0.270), m2.2
+(0.135/0.140), a cell clean alone between taps whose met1 bars come 0.130 um apart when it
+abuts itself (the array context must fail m1.2) against 0.140 (passes), an n-diffusion 5 nm
+past the 15 um latch-up reach of the tap cells (Magic's drc(full)-only LU.2 fails in the taps
+context; KLayout has no such rule) against one at the reach, and met2 5 nm inside the
+0.325 um rail keep-out (refused) against one at its edge. Three weakened gates were each run
+on a copy against these tests (`python -m unittest tests.test_verify_primitives`) and failed
+them: KLayout with `feol=0` (18 rows: poly, diffusion, tap, licon, npc, nwell and implant
+rules), Magic in `drc(fast)` (the LU.2 rows) and an array context without the cell abutted to
+itself (the 0.130 um row). A garbled or missing input
+raises. Not built, each a row of the unmet list (`drc_rules` in `data/targets.yaml` against
+`tests/cases/drc_rule_cases.yaml`): li.5, licon.15 (npc of a poly contact: neither tool
+reported a copy 5 nm short), nwell.2a (a copy with its nwell cut also failed nwell.1),
+nsd.5a, psd.5a (no report from either tool), lvtn.4b and hvtp.4; nor Magic's other
+drc(full)-only rules, licon.16 (every tap contacted: a p-tap without a licon gave no error
+in either style) and nwell.4.
 The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
 models (`sim.fet_models`: the combined library's `.lib` section without its legacy
 discrete, RF and SRAM includes, written to `build/models/`): identical results, and
@@ -433,8 +455,9 @@ How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews
   input (all but one) with the fast, middle or slow CLK. The
   scalar is pessimistic at other slews (the same bench: dmn_aoi21_kc A1's setup rise at the
   middle slews is -0.012 ns, against its 0.81 ns), and the block's timer charges it to every
-  path ending at a domino input: worst setup slack 0.063 ns (`reports/block.md` as committed,
-  placed with three sites of padding; 0.068 ns at a4e7343 with two, 0.075 ns at 5e427e3,
+  path ending at a domino input: worst setup slack 0.079 ns (`reports/block.md` as committed,
+  rebuilt with the input->Z tables of every sensitising vector; 0.063 ns at e824530, placed
+  with three sites of padding; 0.068 ns at a4e7343 with two, 0.075 ns at 5e427e3,
   before the light-load entries below were remeasured), 0.916 with the
   earlier middle-slew values (`reports/block.md` before 5e427e3). A
   table indexed by both slews, as the kit's flops have, would not charge it; it is not built.
