@@ -276,7 +276,7 @@ class KitXor(unittest.TestCase):
         lib.add(kit.flatten())
         out = damage.scratch("faults", "kit_copy") / f"{CELL}.gds"
         lib.write_gds(str(out))
-        self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1"])
+        self.assertEqual(xor.equal_kit_cells(CELL, out), ["sky130_fd_sc_hs__nand2_1 (as drawn)"])
 
 
 class KeeperRemoved(unittest.TestCase):

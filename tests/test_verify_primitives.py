@@ -9,12 +9,13 @@ import gdstk
 
 from cavetta import tech, unmet
 from cavetta.tools import ROOT, CavettaError, flow_home
-from cavetta.verify import drc, extract, lvs, rails
+from cavetta.verify import drc, extract, lvs, rails, xor
 from tests import damage
 
 KIT = "sky130_fd_sc_hs__nand2_1"
 FILL = "sky130_fd_sc_hs__fill_8"   # rails, wells and implants (nsdm below y 1.655, nwell and psdm above)
 DRC_CASE = ROOT.parent / "shared" / "cases" / "c-drc-rules-just-past"
+XOR_CASE = ROOT.parent / "shared" / "cases" / "c-xor-kit-orientations"
 # rules of the kit's decks that the generator relies on but tech.py does not name
 NWELL_WIDTH = 0.84         # (nwell.1)
 DIFF_WIDTH = 0.15          # (difftap.1)
@@ -494,6 +495,55 @@ class DrcRulesCase(unittest.TestCase):
                     gate(stem, self.folder / "no_such.gds")
                 with self.assertRaises((CavettaError, OSError)):
                     gate(stem, garbled)
+
+
+class XorKitOrientationsCase(unittest.TestCase):
+    """../shared/cases/c-xor-kit-orientations: each file, a kit cell copied flat in one
+    orientation and renamed, is found equal to its kit cell in that orientation by the
+    kit-XOR gate (xor.equal_kit_cells); a copy of a kit cell mirrored here is caught beside
+    the copy as drawn, and a file removed or garbled raises."""
+
+    def rows(self):
+        out = []
+        for line in (XOR_CASE / "README.md").read_text().splitlines():
+            f = [x.strip().strip("`") for x in line.strip().strip("|").split("|")]
+            if len(f) >= 4 and f[0].endswith(".gds"):
+                out.append((f[0], f"sky130_fd_sc_hs__{f[1]}", f[2]))
+        return out
+
+    def test_case_rows(self):
+        rows = self.rows()
+        self.assertEqual(len(rows), 8, "the case's table")
+        for f, kit, orientation in rows:
+            with self.subTest(f):
+                self.assertEqual(xor.equal_kit_cells(Path(f).stem, XOR_CASE / f), [f"{kit} ({orientation})"])
+
+    def test_each_orientation_of_a_copy_is_caught(self):
+        """nand2_1 copied here in each of the four orientations, its outline at the origin."""
+        src = xor.kit_cells()[KIT].copy("flipped", deep_copy=True).flatten()
+        (x0, y0), (x1, y1) = xor.outline(src)
+        for orientation, (lr, tb) in xor.ORIENTATIONS.items():
+            cell = src.copy("flipped", deep_copy=True)
+            for p in [*cell.polygons]:
+                if lr:
+                    p.mirror(((x0 + x1) / 2, 0), ((x0 + x1) / 2, 1))
+                if tb:
+                    p.mirror((0, (y0 + y1) / 2), (1, (y0 + y1) / 2))
+            lib = gdstk.Library(unit=1e-6, precision=1e-9)
+            lib.add(cell)
+            gds = damage.scratch("xor", orientation.replace(" ", "_")) / "flipped.gds"
+            lib.write_gds(str(gds))
+            with self.subTest(orientation):
+                self.assertEqual(xor.equal_kit_cells("flipped", gds), [f"{KIT} ({orientation})"])
+
+    def test_missing_or_garbled_gds_raises(self):
+        f = self.rows()[0][0]
+        garbled = damage.scratch("xor", "garbled") / f
+        garbled.write_bytes((XOR_CASE / f).read_bytes()[:-40])
+        for path in (XOR_CASE / "no_such.gds", garbled):
+            with self.subTest(path.name):
+                with self.assertRaises((CavettaError, OSError)):
+                    xor.equal_kit_cells(Path(f).stem, path)
 
 
 if __name__ == "__main__":

@@ -302,6 +302,14 @@ reported a copy 5 nm short), nwell.2a (a copy with its nwell cut also failed nwe
 nsd.5a, psd.5a (no report from either tool), lvtn.4b and hvtp.4; nor Magic's other
 drc(full)-only rules, licon.16 (every tap contacted: a p-tap without a licon gave no error
 in either style) and nwell.4.
+Kit XOR (`cavetta/verify/xor.py`, run on every cell by `tests/test_cells.py`): the cell's diffusion, poly and met1,
+its outline at the origin, XOR'd with every kit cell of the platform GDS of the same width in
+each of the four orientations a row allows (as drawn, mirrored left-right, mirrored
+top-bottom, rotated 180 degrees: a placer flips any cell, the LEF says `SYMMETRY X Y`); an
+XOR under 1e-4 um2 on all three layers names the kit cell and the orientation, and fails the
+cell. `../shared/cases/c-xor-kit-orientations` (nand2_1 and a21oi_1 copied flat in each
+orientation) and nand2_1 flipped at run time must each be named in their orientation; a
+missing or garbled file raises.
 The decks of `sim.py`, the characteriser and the margin benches load only the corner's FET
 models (`sim.fet_models`: the combined library's `.lib` section without its legacy
 discrete, RF and SRAM includes, written to `build/models/`): identical results, and
