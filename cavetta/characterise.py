@@ -4,7 +4,11 @@ cell has settled, and finds the constraints and Z's max_capacitance by bisection
 control language. Results: build/char/<cell>.json.
 
 Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
-  CLK->Z   rise (evaluate, sensitising vector of the slowest path) and fall (precharge)
+  CLK->Z   rise (evaluate) and fall (precharge) with the slowest vector: every vector that
+           evaluates Z to 1 is simulated first at the datasheet's point, each from the
+           operating point with the inputs held at it (`screen_lines`), and the one with the
+           largest rise is the CLK arcs' vector; the largest rise and fall there are the
+           datasheet's figures (build/char/<cell>.json "datasheet")
   input->Z rise: the input rises while CLK is high, the only way an input moves Z, once per
            vector of the other inputs where it alone decides f; each table entry is the
            largest over those vectors (`worst_over_vectors`): an arc without a `when`
@@ -93,6 +97,9 @@ CONSTRAINT_AFTER = 1e-9      # a glitch run lasts this long after the later of C
 SETUP_AFTER = 20e-12         # a setup_rise run lasts this long past CLK->Z's limit
 CONSTRAINT_START = 0.2e-9    # a constraint run's first edge: the cell is at rest (the operating point) until then
 
+# The datasheet's point: R20's light load and CLK's edge as the function bench's (sim.SLEW,
+# 0-100 %), here as a 20-80 % slew
+SCREEN_SLEW_NS, SCREEN_LOAD_PF = round(sim.SLEW * SLEW_SPAN * 1e9, 6), 0.005
 MAX_TRANSITION = sim.SIGNOFF["library"]["max_transition_ns"] * 1e-9        # R18
 MAX_CAP_STEP_PF = sim.SIGNOFF["library"]["max_capacitance_step_pf"]
 MAX_CAP_ROUNDS = 12      # a bracket of two table loads (<= 0.43 pF) / 2^12 < 0.2 x the step
@@ -140,6 +147,12 @@ def sensitising_vectors(cell):
             if v[pin] and topology.function_value(cell, v) and not topology.function_value(cell, v | {pin: 0}):
                 out[pin].append(v)
     return out
+
+
+def evaluating_vectors(cell):
+    """Every vector where f = 1 (Z rises in evaluate), in counting order."""
+    vectors = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    return [v for v in vectors if topology.function_value(cell, v)]
 
 
 def input_arc_vectors(cell):
@@ -304,9 +317,10 @@ def bin_models(netlist, lib):
 
 def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, limits=True,
          settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None, constraints=True):
-    """limits: find Z's max_capacitance (or, given max_capacitance_pf, only check it);
-    settle_rounds: how often an unsettled energy window is lengthened; constraints: find
-    the setup and hold times."""
+    """clk_vector: the CLK arcs' vector, or None: the slowest of `screen_lines`; limits: find
+    Z's max_capacitance (or, given max_capacitance_pf, only check it); settle_rounds: how
+    often an unsettled energy window is lengthened; constraints: find the setup and hold
+    times."""
     lib, temp, vdd = sim.CORNERS[corner]
     half = vdd / 2
     n, m = len(slews), len(loads)
@@ -359,6 +373,9 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                            f"let st = {SETTLE_GROWTH:g} * st", "let round = round + 1", "end"]
         return out
 
+    if clk_vector is None:   # the slowest vector, chosen here: its levels in the vectors vs_<pin>
+        lines += screen_lines(cell, vdd, setup)
+        clk_vector = {p: f"$&vs_{p}" for p in cell.inputs}
     # CLK -> Z arcs and transition energies
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
@@ -416,6 +433,52 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         lines += max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, max_capacitance_pf)
     lines += [cpu_mark("max_capacitance"), "echo CHAR_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def screen_lines(cell, vdd, setup):
+    """Every vector of `evaluating_vectors` at the datasheet's point (SCREEN_SLEW_NS,
+    SCREEN_LOAD_PF), each a run of its own from the operating point (the inputs held at it,
+    CLK low): its CLK->Z rise and, CLK falling after the evaluate, fall, echoed `SCREEN k
+    rise fall` (s; 1 where Z did not switch); the levels of the one with the largest rise
+    set into the vectors vs_<pin> and its index echoed `SCREEN_SLOW k`."""
+    r, c = SCREEN_SLEW_NS * 1e-9 / SLEW_SPAN, SCREEN_LOAD_PF
+    st = window(r, c)
+    half = vdd / 2
+    lines = ["let worst = -1", "let slow = -1"] + [f"let vs_{p} = 0" for p in cell.inputs]
+    for k, v in enumerate(evaluating_vectors(cell)):
+        lines += setup(v) + [f"alterparam rc={r:.5g}", f"alterparam cl={c * 1e-12:.5g}", f"alterparam st={st:.5g}",
+                             "reset", f"tran 5p {T_START + 2 * (r + st):.5g} 0 {max_step(c):.3g}",
+                             "let dr = 1", "let df = 1",
+                             f"meas tran dr when v(z)={half:g} rise=1", f"meas tran df when v(z)={half:g} fall=1",
+                             f"let rise = dr - {T_START + r / 2:.6g}", f"let fall = df - {T_START + r + st + r / 2:.6g}",
+                             f"echo SCREEN {k} $&rise $&fall $&dr $&df",
+                             "if (dr lt 1) and (rise gt worst)", "let worst = rise", f"let slow = {k}",
+                             *[f"let vs_{p} = {v[p]}" for p in cell.inputs], "end", "destroy all"]
+    return lines + ["echo SCREEN_SLOW $&slow"]
+
+
+def parse_screen(text, vectors):
+    """The screen's figures (`screen_lines`): {"vector": the CLK arcs' vector (the largest
+    rise), "rise_ns", "fall_ns": the largest over `vectors`, their vectors, the point}; a
+    vector not measured, a Z that did not switch or a chosen vector that is not the slowest
+    raises."""
+    got = last_lines(text, "SCREEN", 1)
+    slow = last_lines(text, "SCREEN_SLOW", 0)
+    if sorted(int(k) for (k,) in got) != list(range(len(vectors))) or not slow:
+        raise ValueError(f"the screen measured {len(got)} of {len(vectors)} vectors")
+    rise, fall = [], []
+    for k in range(len(vectors)):
+        r, f, dr, df = map(float, got[(str(k),)])
+        if 1 in (dr, df):
+            raise ValueError(f"the screen: Z did not switch with {vectors[k]}")
+        rise.append(r)
+        fall.append(f)
+    k_rise, k_fall = int(np.argmax(rise)), int(np.argmax(fall))
+    if int(float(slow[()][0])) != k_rise:
+        raise ValueError(f"the screen chose {slow[()][0]}, not the slowest {k_rise}")
+    return {"vector": vectors[k_rise], "slew_ns": SCREEN_SLEW_NS, "load_pf": SCREEN_LOAD_PF,
+            "rise_ns": rise[k_rise] * 1e9, "rise_vector": vectors[k_rise],
+            "fall_ns": fall[k_fall] * 1e9, "fall_vector": vectors[k_fall]}
 
 
 def constraint_lines(vdd, vectors, slews, load_pf, setup):
@@ -692,10 +755,11 @@ def parse_max_capacitance(text, arcs, slews, loads):
     return round(round(cmax / MAX_CAP_STEP_PF) * MAX_CAP_STEP_PF, 6), max(tr.values()) * 1e9
 
 
-def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False):
+def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False, screened=None):
     """sens: the input arcs' vectors ({input: [vector]}, `input_arc_vectors`); arcs: Z's
     arcs when the session found max_capacitance (`z_arcs`), else None; constraints: whether
-    it searched the constraints (over the same vectors)."""
+    it searched the constraints (over the same vectors); screened: the vectors of its
+    screen (`screen_lines`), else None."""
     n, m = len(slews), len(loads)
     inputs = list(sens)
     arrays = {k: np.zeros((n, m)) for k in ("clk_rise", "clk_fall", "clk_rise_tr", "clk_fall_tr",
@@ -756,6 +820,9 @@ def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False):
     }
     if arcs is not None:
         out["max_capacitance_pf"], out["max_capacitance_tr_ns"] = parse_max_capacitance(text, arcs, slews, loads)
+    if screened is not None:
+        out["datasheet"] = parse_screen(text, screened)
+        out["clk_vector"] = out["datasheet"].pop("vector")
     return out
 
 
@@ -764,8 +831,7 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
     session: the check of a Liberty table entry between its indices."""
     cell = topology.build(cell_name)
     _, _, vdd = sim.CORNERS[corner]
-    res = json.loads((BUILD / "results" / f"{cell_name}.json").read_text())
-    clk_vector = sim.sequence(cell)[0][res["sim"][corner]["eval_vector"]]
+    clk_vector = json.loads((BUILD / "char" / f"{cell_name}.json").read_text())[corner]["clk_vector"]
     wd = BUILD / "char" / cell_name / f"{corner}_{tag}"
     wd.mkdir(parents=True, exist_ok=True)
     write_atomic(wd / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
@@ -806,12 +872,10 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
         slews, loads = table_indices()
     sens = input_arc_vectors(cell)
     res = json.loads((BUILD / "results" / f"{cell_name}.json").read_text())
-    vecs = sim.sequence(cell)[0]
-    clk_vector = vecs[res["sim"][corner]["eval_vector"]]
     quiet_vector = dict.fromkeys(cell.inputs, 0)
     wd = BUILD / "char" / cell_name / (f"{corner}_{tag}" if tag else corner)
     wd.mkdir(parents=True, exist_ok=True)
-    write_atomic(wd / "char.sp", deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens,
+    write_atomic(wd / "char.sp", deck(cell, netlist, corner, slews, loads, None, quiet_vector, sens,
                                       settle_rounds=settle_rounds, max_capacitance_pf=max_capacitance_pf))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
@@ -820,12 +884,11 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
         raise CavettaError(cell_name, "characterise", "ngspice",
                            f"{corner}: " + " | ".join(log.strip().splitlines()[-4:]))
     try:
-        data = parse(log, slews, loads, vdd, sens, z_arcs(sens), constraints=True)
+        data = parse(log, slews, loads, vdd, sens, z_arcs(sens), constraints=True, screened=evaluating_vectors(cell))
         data["cpu_s"] = parse_cpu(log)
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}")
-    data |= {"cell": cell_name, "corner": corner, "clk_vector": clk_vector,
-             "sensitising": sens, "area_um2": round(res["width_sites"] * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)}
+    data |= {"cell": cell_name, "corner": corner, "sensitising": sens, "area_um2": round(res["width_sites"] * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)}
     return data
 
 

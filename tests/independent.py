@@ -40,11 +40,16 @@ Conventions (the README's "How the Liberty is measured"; thresholds the Liberty'
   limit - 1 step <= M <= limit: every transition at M within max_transition and the worst
   at M + 2 steps above it.
 - Delays 50-50 % from the driving edge's 50 % point; transitions between the slew
-  thresholds. The vectors: CLK->Z with the slowest vector; input->Z with every vector
-  where the input alone decides Z, one arc each. An input->Z table has no `when`
-  condition, so a timer applies it whatever the other inputs are: its reference at a point
-  is the largest delay (and transition, and pin charge) over those vectors
+  thresholds. The vectors: CLK->Z at the table points of the first load with every vector
+  that evaluates Z (each from rest, the inputs held), elsewhere with the slowest vector;
+  input->Z with every vector where the input alone decides Z, one arc each. A table has no
+  `when` condition, so a timer applies it whatever the other inputs are: its reference at
+  a point is the largest delay (and transition, and pin charge) over those vectors
   (`worst_entries`); every vector's own value is kept (Result.measured).
+- A datasheet's corner table (`datasheet_bench`): CLK->Z rise and fall at 0.03 ns and 5 fF,
+  the largest over every vector that evaluates Z, each from rest with the inputs held; the
+  CLK pin's capacitance as above; the leakage; the energy of a cycle with every input high
+  after one, the supply's and the CLK source's.
 - input->Z: CLK rises, and INPUT_AFTER_CLK later the input (the README's 0.5 ns).
 - The table points at the first load start from the operating point (CLK low, the inputs
   at the point's vector: the cell at rest), one transient each (`point_deck`).
@@ -455,22 +460,25 @@ class PointDeck:
         return "\n".join(self.lines + ["echo TABLE_DONE", ".endc", ".end"]) + "\n"
 
 
-def point_deck(cell, corner, netlist, slowest):
+def point_deck(cell, corner, netlist):
     """The table points' session at the first timing load (`PointDeck`): the leakage (every
     pin low); per first and last timing slew a quiet cycle (every input low), CLK->Z rise
-    and fall with the vector `slowest`, each input->Z rise with each of its vectors.
+    and fall with each evaluating vector, each input->Z rise with each of its vectors.
     Returns the deck's text and the windows of its ENTRY lines (tag a)."""
     deck = PointDeck(cell, corner, netlist, cell.loads[0])
     deck.lines += ["op", "let leak = -i(vdd)", "echo LEAK $&leak", "destroy all"]
     t0 = POINT_START
     for s in (cell.slews[0], cell.slews[-1]):
         rise, fall = cell.ramp(s, True), cell.ramp(s, False)
-        for kind, vector, phase in (("quiet", dict.fromkeys(cell.inputs, 0), QUIET_PHASE),
-                                    ("clk", slowest, PHASE_BASE)):
+        for kind, vector, phase in [("quiet", dict.fromkeys(cell.inputs, 0), QUIET_PHASE)] + [
+                ("clk", v, PHASE_BASE) for v in evaluating_vectors(cell)]:
             t_fall = t0 + rise + phase
             stop = t_fall + fall + phase
-            new = [dict(kind=f"{kind}_rise", pin="CLK", start=t0, ramp=rise, end=t_fall, rising=True, slew=s),
-                   dict(kind=f"{kind}_fall", pin="CLK", start=t_fall, ramp=fall, end=stop, rising=False, slew=s)]
+            levels = vector if kind == "clk" else None
+            new = [dict(kind=f"{kind}_rise", pin="CLK", start=t0, ramp=rise, end=t_fall, rising=True, slew=s,
+                        levels=levels),
+                   dict(kind=f"{kind}_fall", pin="CLK", start=t_fall, ramp=fall, end=stop, rising=False, slew=s,
+                        levels=levels)]
             deck.point(vector, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
         deck.input_arcs(s, cell.inputs)
     return deck.text(), deck.windows
@@ -619,7 +627,7 @@ def bench(lib_text, cell_name, corner, netlist, gds, tag="lib"):
         raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: {len(peaks)} low vectors measured, "
                            f"{len(falsifying_vectors(cell))} expected")
     vector = evaluating_vectors(cell)[int(slow)]
-    table, table_windows = point_deck(cell, corner, netlist, vector)
+    table, table_windows = point_deck(cell, corner, netlist)
     write_atomic(wd / "table.sp", table)
     proc = run(["ngspice", "-b", "table.sp"], cell_name, "independent", "ngspice", cwd=wd, check=False)
     table_log = proc.stdout + proc.stderr
@@ -642,6 +650,129 @@ def worst_entries(measured):
     table entry without a `when` condition holds whatever the other inputs are, so it is the
     slowest vector's (the largest delay and transition; the largest pin charge)."""
     return {key: max(value for _, value in values) for key, values in measured.items()}
+
+
+# A datasheet's corner table (lib/datasheets/<cell>.md): its columns, each figure's point
+# and R20's tolerance (5 % for delays and capacitances, 10 % for energies and leakage)
+DATASHEET_HEAD = ("corner", "CLK cap (fF)", "CLK->Z rise @5 fF (ps)", "CLK->Z fall @5 fF (ps)",
+                  "energy/cycle, Z toggling, 5 fF (fJ)", "leakage (nW)")
+DATASHEET_TOLERANCE = dict(zip(DATASHEET_HEAD[1:], (0.05, 0.05, 0.05, ENERGY_TOLERANCE, ENERGY_TOLERANCE)))
+DATASHEET_SLEW_NS, DATASHEET_LOAD_PF = 0.03, 0.005   # CLK's edge (20-80 %, a 50 ps ramp) and Z's load
+ENERGY_CYCLE = 2e-9       # the energy's cycle: CLK low (precharge), then high (evaluate), each half
+
+
+@dataclass
+class Datasheet:
+    figures: dict        # DATASHEET_HEAD's column -> the value in the column's unit
+    measured: dict       # rise and fall column -> [(vector, value)]: every evaluating vector's own
+
+
+def datasheet_bench(cell, corner, netlist, tag):
+    """The datasheet's figures, measured here on `netlist`: CLK->Z rise and fall at
+    DATASHEET_SLEW_NS and DATASHEET_LOAD_PF, each evaluating vector a run of its own from
+    the operating point (the inputs held at it, CLK low), the largest of each (a datasheet
+    states the cell's worst case); CLK's charge over its rise at the first timing slew and
+    CHARGE_AFTER beyond, every input low, over VDD; the leakage at the operating point with
+    every pin low; and VDD times the supply's charge plus the CLK source's energy over one
+    ENERGY_CYCLE with every input high, after a cycle with every input high."""
+    points = PointDeck(cell, corner, netlist, DATASHEET_LOAD_PF)
+    points.lines += ["op", "let leak = -i(vdd)", "echo LEAK $&leak", "destroy all"]
+    t0 = POINT_START
+    rise = cell.ramp(cell.slews[0], True)
+    quiet = [dict(kind="quiet_rise", pin="CLK", start=t0, ramp=rise, end=t0 + rise + QUIET_PHASE, rising=True,
+                  slew=cell.slews[0])]
+    points.point(dict.fromkeys(cell.inputs, 0), {"rc": rise, "tf": 1.0, "rf": FIXED_EDGE}, quiet[0]["end"], quiet)
+    rise, fall = cell.ramp(DATASHEET_SLEW_NS, True), cell.ramp(DATASHEET_SLEW_NS, False)
+    t_fall = t0 + rise + PHASE_BASE
+    stop = t_fall + fall + PHASE_BASE
+    for v in evaluating_vectors(cell):
+        new = [dict(kind="clk_rise", pin="CLK", start=t0, ramp=rise, end=t_fall, rising=True, levels=v),
+               dict(kind="clk_fall", pin="CLK", start=t_fall, ramp=fall, end=stop, rising=False, levels=v)]
+        points.point(v, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
+    wd = damage.scratch("datasheet", tag, cell.name, corner)
+    write_atomic(wd / "points.sp", points.text())
+    log = ngspice_log(cell, corner, wd, "points.sp", "TABLE_DONE")
+    got = {int(m.group(1)): [float(x) for x in m.group(2).split()] for m in re.finditer(r"^ENTRY a (\d+) (.*)$", log, re.M)}
+    if sorted(got) != list(range(len(points.windows))):
+        raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: {len(got)} of {len(points.windows)} windows measured")
+    measured = {"CLK->Z rise @5 fF (ps)": [], "CLK->Z fall @5 fF (ps)": []}
+    for j, w in enumerate(points.windows):
+        d, _, q, _, _ = got[j]
+        if w["kind"] == "quiet_rise":
+            cap = -q / cell.vdd
+            continue
+        if d == 1:
+            raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: Z did not switch in {w['kind']} with {w['levels']}")
+        measured["CLK->Z rise @5 fF (ps)" if w["kind"] == "clk_rise" else "CLK->Z fall @5 fF (ps)"].append((w["levels"], d * 1e12))
+    energy = cycle_energy(cell, corner, netlist, wd)
+    figures = {"CLK cap (fF)": cap * 1e15, **worst_entries(measured),
+               "energy/cycle, Z toggling, 5 fF (fJ)": energy * 1e15,
+               "leakage (nW)": leakage(cell, log, corner)[("cell_leakage_power",)][0][1] * 1e9}
+    return Datasheet(figures, measured)
+
+
+def cycle_energy(cell, corner, netlist, wd):
+    """VDD times the supply's charge plus the CLK source's energy (J) over the second of two
+    ENERGY_CYCLEs with every input high (CLK's edges DATASHEET_SLEW_NS, DATASHEET_LOAD_PF on Z)."""
+    rise, fall = cell.ramp(DATASHEET_SLEW_NS, True), cell.ramp(DATASHEET_SLEW_NS, False)
+    half, vdd = ENERGY_CYCLE / 2, cell.vdd
+    edges = [(half, rise, vdd), (2 * half, fall, 0), (3 * half, rise, vdd), (4 * half, fall, 0)]
+    clk = "PWL(0 0 " + " ".join(f"{t:.6g} {vdd if level == 0 else 0:g} {t + r:.6g} {level:g}" for t, r, level in edges) + ")"
+    waves = {"CLK": clk, **{p: f"DC {vdd:g}" for p in cell.inputs}}
+    lines = deck_head(cell, corner, netlist, waves, {"unused": 0}, DATASHEET_LOAD_PF)
+    lines += [f"tran 1p {4 * half:.6g} 0 {POINT_MAX_STEP:g}", "let pclk = -v(clk) * i(vclk)",
+              f"meas tran qdd integ i(vdd) from={2 * half:.6g} to={4 * half:.6g}",
+              f"meas tran eclk integ pclk from={2 * half:.6g} to={4 * half:.6g}",
+              "echo ENERGY $&qdd $&eclk", "echo TABLE_DONE", ".endc", ".end"]
+    write_atomic(wd / "energy.sp", "\n".join(lines) + "\n")
+    log = ngspice_log(cell, corner, wd, "energy.sp", "TABLE_DONE")
+    m = re.search(r"^ENERGY (\S+) (\S+)$", log, re.M)
+    if not m:
+        raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: no cycle energy measured")
+    return -float(m.group(1)) * vdd + float(m.group(2))
+
+
+def ngspice_log(cell, corner, wd, deck_name, done):
+    """ngspice's output of the deck `deck_name` in `wd`; raises where it does not print `done`."""
+    proc = run(["ngspice", "-b", deck_name], cell.name, "datasheet", "ngspice", cwd=wd, check=False)
+    log = proc.stdout + proc.stderr
+    write_atomic(wd / f"{deck_name}.log", log)
+    if done not in log:
+        raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: {deck_name}: " + " | ".join(log.strip().splitlines()[-4:]))
+    return log
+
+
+def datasheet_rows(md_text):
+    """{corner: {column: value}} of a datasheet's corner table; raises where its head is not
+    DATASHEET_HEAD or a value does not read."""
+    lines = md_text.splitlines()
+    head = next((k for k, l in enumerate(lines) if l.startswith("| corner |")), None)
+    if head is None:
+        raise ValueError("no corner table")
+    columns = tuple(x.strip() for x in lines[head].strip().strip("|").split("|"))
+    if columns != DATASHEET_HEAD:
+        raise ValueError(f"the corner table's columns are {columns}, not {DATASHEET_HEAD}")
+    out = {}
+    for line in lines[head + 2:]:
+        if not line.startswith("|"):
+            break
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        out[f[0]] = {c: float(v) for c, v in zip(DATASHEET_HEAD[1:], f[1:], strict=True)}
+    return out
+
+
+def datasheet_problems(md_text, corner, bench):
+    """Each figure of the datasheet's `corner` row against the bench's (DATASHEET_TOLERANCE)."""
+    row = datasheet_rows(md_text).get(corner)
+    if row is None:
+        return [f"no {corner} row"]
+    out = []
+    for column, tol in DATASHEET_TOLERANCE.items():
+        ref = bench.figures[column]
+        if not abs(row[column] - ref) <= tol * abs(ref):
+            out.append(f"{corner} {column}: datasheet {row[column]:g}, independent {ref:.4g} "
+                       f"({(row[column] - ref) / abs(ref):+.1%}, tolerance {tol:.0%})")
+    return out
 
 
 def gds_area(cell_name, gds):

@@ -27,6 +27,9 @@ CELLS = topology.library_data()["cells"]
 TEXTS = {corner: (ROOT / "lib" / f"{name}.lib").read_text() for corner, name in liberty.LIB_NAMES.items()}
 CUT_AT = 0.96    # a rise window cut short: it ends when Z reaches this fraction of VDD
 INPUT_ARCS_CASE = ROOT.parent / "shared" / "cases" / "c-liberty-input-arcs"
+DATASHEET_CASE = ROOT.parent / "shared" / "cases" / "c-datasheet-figures"
+CASE_AGREEMENT = 0.01    # this bench against the case's, each figure (the same definitions)
+_datasheets = {}
 _benches, _lock = {}, threading.Lock()
 
 
@@ -40,6 +43,31 @@ def benches():
                         _benches[cell, corner] = pool.submit(independent.bench, text, cell, corner,
                                                              extract.rc_path(cell, corner), BUILD / "gds" / f"{cell}.gds")
     return _benches
+
+
+def datasheet_benches():
+    """{(cell, corner): future of independent.datasheet_bench on the cell's RC netlist}, run once."""
+    with _lock:
+        if not _datasheets:
+            with damage.Pool() as pool:
+                for cell in CELLS:
+                    for corner, text in TEXTS.items():
+                        _datasheets[cell, corner] = pool.submit(independent.datasheet_bench, independent.read_cell(
+                            text, cell), corner, extract.rc_path(cell, corner), "lib")
+    return _datasheets
+
+
+def datasheet_text(cell):
+    return (ROOT / "lib" / "datasheets" / f"{cell}.md").read_text()
+
+
+def with_datasheet_row(text, corner, values):
+    """A copy of a datasheet's text with its `corner` row holding `values` ({column: value})."""
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(f"| {corner} |"))
+    row = independent.datasheet_rows(text)[corner] | values
+    lines[k] = f"| {corner} | " + " | ".join(f"{row[c]:g}" for c in independent.DATASHEET_HEAD[1:]) + " |"
+    return "\n".join(lines) + "\n"
 
 
 def each(test, check):
@@ -302,6 +330,8 @@ class LibertyEntries(unittest.TestCase):
             for key, values in r.measured.items():
                 if key[0] == "arc" and key[1] != "CLK":
                     self.assertEqual([v for v, _ in values], vectors[key[1]], key)
+                elif key[0] == "arc" and key[5] == lib.loads[0]:
+                    self.assertEqual([v for v, _ in values], independent.evaluating_vectors(lib), key)
         each(self, check)
 
     def test_worst_entry_is_the_largest_in_either_order(self):
@@ -311,9 +341,9 @@ class LibertyEntries(unittest.TestCase):
             self.assertEqual(independent.worst_entries({key: values}), {key: 2.0e-10})
 
     def test_an_input_arc_of_a_faster_vector_is_caught(self):
-        """Each cell and corner whose input vectors' delays at a table point differ by more
-        than the tolerance: the Liberty entry set to the fastest vector's delay is caught (that
-        entry alone), the slowest's passes."""
+        """Each cell and corner whose vectors' rise delays (an input's, or CLK's at the first
+        load) at a table point differ by more than the tolerance: the Liberty entry set to the
+        fastest vector's delay is caught (that entry alone), the slowest's passes."""
         planted = 0
         for (cell, corner), future in benches().items():
             r = future.result()
@@ -406,6 +436,113 @@ class LibertyEntries(unittest.TestCase):
         self.assertTrue(any("not in the Liberty" in p and "cell_fall" in p for p in problems), problems)
         with self.assertRaises(ValueError):
             independent.entry_problems(text.replace('time_unit : "1ns";', 'time_unit : "1 light-year";'), cell, r)
+
+
+RISE, FALL = independent.DATASHEET_HEAD[2:4]
+
+
+class Datasheets(unittest.TestCase):
+    """lib/datasheets/<cell>.md (R23): each figure of each corner row against
+    independent.datasheet_bench on the cell's RC netlist of the corner (R20's tolerances);
+    planted on copies of the text: the rise and fall exchanged, each figure doubled and
+    halved, the fastest vector's rise or fall in place of the slowest; a table without its
+    head or with a value that does not read; and the rows of ../shared/cases/c-datasheet-figures."""
+
+    def test_figures_match_independent_bench(self):
+        for (cell, corner), future in datasheet_benches().items():
+            with self.subTest(cell=cell, corner=corner):
+                self.assertEqual(independent.datasheet_problems(datasheet_text(cell), corner, future.result()), [])
+
+    def test_slowest_vector_in_either_order(self):
+        """The rise and fall figures are the largest of the vectors' (a planted bench result
+        in both orders)."""
+        slow, fast = {"A": 1, "B": 0}, {"A": 1, "B": 1}
+        for order in ([(slow, 120.0), (fast, 100.0)], [(fast, 100.0), (slow, 120.0)]):
+            self.assertEqual(independent.worst_entries({RISE: order}), {RISE: 120.0})
+
+    def test_planted_datasheets_are_caught(self):
+        """On every cell and corner: each figure doubled or halved is caught (that figure
+        alone); the rise and fall exchanged where they differ by more than twice the
+        tolerance; the fastest vector's rise or fall where the vectors differ by more than it."""
+        vectors_apart = 0
+        for (cell, corner), future in datasheet_benches().items():
+            bench, text = future.result(), datasheet_text(cell)
+            agreeing = with_datasheet_row(text, corner, bench.figures)
+            self.assertEqual(independent.datasheet_problems(agreeing, corner, bench), [])
+            for column, ref in bench.figures.items():
+                for factor in (2.0, 0.5):
+                    with self.subTest(cell=cell, corner=corner, column=column, factor=factor):
+                        problems = independent.datasheet_problems(with_datasheet_row(agreeing, corner, {column: ref * factor}),
+                                                                  corner, bench)
+                        self.assertEqual(len(problems), 1, problems)
+                        self.assertIn(column, problems[0])
+            rise, fall = bench.figures[RISE], bench.figures[FALL]
+            if abs(rise - fall) > 2 * independent.DATASHEET_TOLERANCE[RISE] * max(rise, fall):
+                with self.subTest(cell=cell, corner=corner, fault="rise and fall exchanged"):
+                    self.assertTrue(independent.datasheet_problems(
+                        with_datasheet_row(agreeing, corner, {RISE: fall, FALL: rise}), corner, bench))
+            for column in (RISE, FALL):
+                fastest = min(v for _, v in bench.measured[column])
+                if fastest < (1 - independent.DATASHEET_TOLERANCE[column]) * bench.figures[column]:
+                    vectors_apart += 1
+                    with self.subTest(cell=cell, corner=corner, fault=f"fastest vector's {column}"):
+                        self.assertTrue(independent.datasheet_problems(
+                            with_datasheet_row(agreeing, corner, {column: fastest}), corner, bench))
+        self.assertGreater(vectors_apart, 0, "no cell whose vectors differ by more than the tolerance")
+
+    def test_missing_head_or_garbled_value_fails(self):
+        cell, corner = "dmn_nand2_kj", "tt"
+        bench = datasheet_benches()[cell, corner].result()
+        text = datasheet_text(cell)
+        for bad in (text.replace("| corner |", "| corners |", 1), text.replace(RISE, "CLK->Z rise (ps)", 1),
+                    re.sub(r"^\| tt \| [\d.]+", "| tt | n/a", text, flags=re.M)):
+            with self.subTest(bad=bad[:0]):
+                self.assertNotEqual(bad, text)
+                with self.assertRaises(ValueError):
+                    independent.datasheet_problems(bad, corner, bench)
+
+    def test_slice_report_states_the_datasheets(self):
+        """reports/slice.md's CLK cap, CLK->Z rise and energy (tt/ss) of every cell are its
+        datasheet's figures, so that the check above holds for them too."""
+        seen = set()
+        for line in (ROOT / "reports" / "slice.md").read_text().splitlines():
+            f = [x.strip() for x in line.strip().strip("|").split("|")]
+            if not f[0].startswith("dmn_"):
+                continue
+            seen.add(f[0])
+            rows = independent.datasheet_rows(datasheet_text(f[0]))
+            for k, column in ((4, "CLK cap (fF)"), (5, RISE), (6, independent.DATASHEET_HEAD[4])):
+                with self.subTest(cell=f[0], column=column):
+                    self.assertEqual(tuple(map(float, f[k].split("/"))), (rows["tt"][column], rows["ss"][column]))
+        self.assertEqual(seen, set(CELLS))
+
+    def test_case_rows(self):
+        """Each row: the committed datasheet within R20's tolerance of this bench, and this
+        bench within CASE_AGREEMENT of the case's own figures."""
+        rows = datasheet_case_rows()
+        self.assertEqual(len(rows), 11, "the case's table, figure by figure")
+        for cell, corner, column, datasheet, case_bench in rows:
+            bench = datasheet_benches()[cell, corner].result()
+            with self.subTest(cell=cell, corner=corner, column=column):
+                self.assertEqual([p for p in independent.datasheet_problems(datasheet_text(cell), corner, bench)
+                                  if column in p], [])
+                self.assertLessEqual(abs(bench.figures[column] - case_bench), CASE_AGREEMENT * case_bench,
+                                     f"this bench {bench.figures[column]:.4g}, the case's {case_bench:g}")
+
+
+def datasheet_case_rows():
+    """The figures of ../shared/cases/c-datasheet-figures's table: (cell, corner, datasheet
+    column, the committed datasheet's figure then, the case bench's figure)."""
+    names = {"CLK cap": "CLK cap (fF)", "CLK->Z rise": RISE, "rise": RISE, "CLK->Z fall": FALL, "fall": FALL,
+             "energy": independent.DATASHEET_HEAD[4], "leakage": independent.DATASHEET_HEAD[5]}
+    number = lambda text: float(re.match(r"\s*([-\d.]+)", text).group(1))
+    rows = []
+    for line in (DATASHEET_CASE / "README.md").read_text().splitlines():
+        f = [x.strip() for x in line.strip().strip("|").split("|")]
+        if len(f) >= 5 and f[0].startswith("dmn_"):
+            for name, ds, bench in zip(*(x.split(" / ") for x in f[2:5])):
+                rows.append((f[0], f[1], names[name.strip()], number(ds), number(bench)))
+    return rows
 
 
 def input_arc_rows():

@@ -411,13 +411,16 @@ differed in its last digits with the caller's HOME).
 | `cavetta__tt_025C_1v80.lib`, `cavetta__ss_100C_1v60.lib` | `cavetta/characterise.py`: ngspice on the Magic RC netlist, one session per cell and corner |
 | `cavetta.v` | behavioural models, power pins under `USE_POWER_PINS` |
 | `cavetta.cdl` | the topology's schematics (those used for LVS) |
-| `datasheets/<cell>.md` | one page per cell |
+| `datasheets/<cell>.md` | one page per cell: CLK cap and leakage the Liberty's, CLK->Z rise and fall the worst case over every evaluating vector held from rest (the characteriser's screen), the energy of a toggling cycle (the function bench) |
 
 How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews 20-80 %;
 7 slews x 7 loads spanning the hs nand2_8's tables, read from the platform lib,
 `tech.HS_REFERENCE_CELL`):
-- **CLK->Z**: rise on evaluate with the input vector of the slowest evaluate path (found
-  by the function sim), fall on precharge. `Z = CLK & f`, positive unate.
+- **CLK->Z**: rise on evaluate, fall on precharge, with the slowest vector: the session first
+  simulates every vector that evaluates Z (1 to 15 per cell, 136 in all) at the datasheet's
+  point (CLK 0.03 ns 20-80 %, 5 fF), each from rest with the inputs held at it
+  (`characterise.screen_lines`), and the tables take the vector of the largest rise. The
+  largest rise and fall there are the datasheet's figures. `Z = CLK & f`, positive unate.
 - **input->Z**: CLK high, the input rises 0.5 ns after CLK, once per sensitising vector
   (every vector of the other inputs where it alone completes f: 1 to 3 per input, 136 arcs
   for the 80 inputs); rise only (an input cannot lower Z while CLK is high). The arc has no
@@ -763,7 +766,17 @@ falling arcs exchanged, CLK's rise and fall power exchanged, an input arc's sens
 a table transposed, the leakage unit changed, a table removed, and the function of
 dmn_nor2_kj and of dmn_nand2_kj changed; and, on every cell and corner whose input vectors'
 delays at a compared point differ by more than 5 %, the entry set to the fastest vector's
-delay (the slowest's passes); each must fail. It also runs `../shared/cases/c-liberty-input-arcs`:
+delay (the slowest's passes); each must fail. The CLK->Z entries at the first load are
+compared with the largest over every vector that evaluates Z, each from rest. Each
+datasheet's corner table is compared, figure by figure, with `independent.datasheet_bench`
+(CLK->Z rise and fall at 0.03 ns and 5 fF, the largest over every evaluating vector held from
+rest; the CLK pin's charge; the leakage; a toggling cycle's energy, the supply's and the CLK
+source's) within R20's tolerances, and `reports/slice.md`'s CLK cap, rise and energy must be
+the datasheets'; planted on copies of the text: each figure doubled and halved (that figure
+alone fails), rise and fall exchanged, and the fastest vector's rise or fall where the
+vectors differ by more than 5 %; a table without its head or with a value that does not read
+raises; and `../shared/cases/c-datasheet-figures` runs row by row (each figure of the
+committed datasheet against this bench, and this bench within 1 % of the case's). It also runs `../shared/cases/c-liberty-input-arcs`:
 at each row's point (interpolated where it lies between the indices) the input->Z cell_rise
 must be at least the slowest vector's delay less 5 %, every vector simulated on the cell's
 own RC netlist and, at tt, on the case's second extraction; on the cell's own netlist the
