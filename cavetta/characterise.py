@@ -4,11 +4,14 @@ cell has settled, and finds the constraints and Z's max_capacitance by bisection
 control language. Results: build/char/<cell>.json.
 
 Measured (slews are 20-80 % times, delays 50 %-50 %, as the hs Liberty):
-  CLK->Z   rise (evaluate) and fall (precharge) with the slowest vector: every vector that
-           evaluates Z to 1 is simulated first at the datasheet's point, each from the
-           operating point with the inputs held at it (`screen_lines`), and the one with the
-           largest rise is the CLK arcs' vector; the largest rise and fall there are the
-           datasheet's figures (build/char/<cell>.json "datasheet")
+  CLK->Z   rise (evaluate) and fall (precharge), each table entry the largest over the CLK
+           arcs' vectors: a session of its own first simulates every vector that evaluates
+           Z to 1, each from the operating point with the inputs held at it, at the
+           datasheet's point and the tables' four corners (`screen`); the vector of the
+           largest rise at the datasheet's point (whose runs also give the energies) and
+           each vector that is the slowest of a delay or a transition at one of those points
+           are the CLK arcs' vectors; the largest rise and fall at the datasheet's point are
+           the datasheet's figures (build/char/<cell>.json "datasheet")
   input->Z rise: the input rises while CLK is high, the only way an input moves Z, once per
            vector of the other inputs where it alone decides f; each table entry is the
            largest over those vectors (`worst_over_vectors`): an arc without a `when`
@@ -30,8 +33,8 @@ can select (`bin_models`: the same cards, so the same numbers), a nominal constr
 that another input of the same vector already made is not made again, and each constraint
 trial starts at its first edge and stops once its verdict is decided (`trial_timing`). The session records
 its own CPU (user and system seconds of ngspice and the children it waited for, from
-/proc/<pid>/stat) at the end of each part of the deck (`CPU_PARTS`): build/char/<cell>.json
-"cpu_s", {corner: {part: seconds}}.
+/proc/<pid>/stat) at the end of each part of the deck (`CPU_PARTS`, and the screen's session
+as "screen"): build/char/<cell>.json "cpu_s", {corner: {part: seconds}}.
 """
 import hashlib
 import itertools
@@ -113,6 +116,7 @@ MAX_CAP_PASSES = 3       # an arc over max_transition at the value found is bise
 # input->Z delay and transition tables and the input pin capacitances; constraints: setup
 # and hold bisections; max_capacitance: Z's limit (R18).
 CPU_PARTS = ("load", "clk_arcs", "clk_pin", "input_arcs", "constraints", "max_capacitance")
+SCREEN_CPU_PARTS = ("load", "screen")
 MODEL_SCALE = 1e-6        # the models' `.option scale=1.0u`: instance l and w are in um
 BIN_SLACK = 0.01          # a bin is kept when a device is within 1 % of its bounds (a superset)
 
@@ -211,17 +215,17 @@ def cpu_mark(part):
     return f'echo CPU {part} `cut -d " " -f 14-17 /proc/$$/stat`'
 
 
-def parse_cpu(text):
-    """{part: CPU seconds} from a session's CPU lines: each part's change since the one
-    before (the first, `load`, counts from the process's start)."""
+def parse_cpu(text, parts=CPU_PARTS):
+    """{part: CPU seconds} from a session's CPU lines, one per `parts`: each part's change
+    since the one before (the first, `load`, counts from the process's start)."""
     tick = os.sysconf("SC_CLK_TCK")
     marks = []
     for line in text.splitlines():
         f = line.split()
-        if f[:1] == ["CPU"] and len(f) == 6 and f[1] in CPU_PARTS:
+        if f[:1] == ["CPU"] and len(f) == 6 and f[1] in parts:
             marks.append((f[1], sum(int(v) for v in f[2:]) / tick))
-    if [p for p, _ in marks] != list(CPU_PARTS):
-        raise ValueError(f"CPU recorded for {[p for p, _ in marks]}, not for each of {list(CPU_PARTS)} "
+    if [p for p, _ in marks] != list(parts):
+        raise ValueError(f"CPU recorded for {[p for p, _ in marks]}, not for each of {list(parts)} "
                          "(read from /proc/<pid>/stat)")
     return {p: round(t - (marks[k - 1][1] if k else 0.0), 2) for k, (p, t) in enumerate(marks)}
 
@@ -315,19 +319,12 @@ def bin_models(netlist, lib):
     return out
 
 
-def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, limits=True,
-         settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None, constraints=True):
-    """clk_vector: the CLK arcs' vector, or None: the slowest of `screen_lines`; limits: find
-    Z's max_capacitance (or, given max_capacitance_pf, only check it); settle_rounds: how
-    often an unsettled energy window is lengthened; constraints: find the setup and hold
-    times."""
+def deck_head(cell, netlist, corner):
+    """A session's netlist and the start of its control block: the cell, its load, CLK (rises
+    at T_START, falls {st} later) and each input (a static level, or one ramp at {tin})."""
     lib, temp, vdd = sim.CORNERS[corner]
-    half = vdd / 2
-    n, m = len(slews), len(loads)
-    arcs = z_arcs(sens)
     pins = {p: f"in_{p}" for p in cell.inputs} | {"CLK": "clk", "Z": "z", "VPWR": "vdd",
                                                   "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-    # CLK: rises at T_START, falls {st} later. Inputs: static level, or one ramp at {tin}.
     lines = [f"* {cell.name} characterisation {corner}",
              f".include {bin_models(netlist, lib)}",
              f".include {Path(netlist).resolve()}", f".temp {temp:g}", sim.LIMITS,
@@ -339,17 +336,35 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         lines.append(f".param s_{p}=0 d_{p}=0")   # static level, and 1 if it ramps
         lines.append(f"V{p} in_{p} 0 PWL(0 {{{vdd}*s_{p}}} {{tin}} {{{vdd}*s_{p}}} "
                      f"{{tin+rin}} {{{vdd}*(s_{p}+d_{p})}})")
-    lines += [f"Xdut {' '.join(pins[p] for p in cell.pins)} {cell.name}", "Cload z 0 {cl}", ".control",
-              cpu_mark("load"), "set wr_singlescale", "option numdgt=7",
-              f"let trtab = vector({len(arcs) * n * m}) * 0"]   # Z transitions of the tables (max_capacitance)
+    return lines + [f"Xdut {' '.join(pins[p] for p in cell.pins)} {cell.name}", "Cload z 0 {cl}", ".control",
+                    cpu_mark("load"), "set wr_singlescale", "option numdgt=7"]
+
+
+def setup_lines(cell, vector, ramp=None, rising=1, tin=100e-9):
+    """The inputs held at `vector`, `ramp` (an input) rising or falling at `tin`."""
+    out = [f"alterparam {k}={v}" for k, v in (
+        [(f"s_{p}", vector[p]) for p in cell.inputs] + [(f"d_{p}", 0) for p in cell.inputs])]
+    if ramp:
+        out += [f"alterparam s_{ramp}={0 if rising else 1}", f"alterparam d_{ramp}={1 if rising else -1}"]
+    return out + [f"alterparam tin={tin:.5g}"]
+
+
+def deck(cell, netlist, corner, slews, loads, clk_vectors, quiet_vector, sens, limits=True,
+         settle_rounds=SETTLE_ROUNDS, max_capacitance_pf=None, constraints=True):
+    """clk_vectors: the CLK arcs' vectors (`parse_screen`), each table entry the largest
+    over them; the first's runs also give the transition energies. limits: find Z's
+    max_capacitance (or, given max_capacitance_pf, only check it); settle_rounds: how often
+    an unsettled energy window is lengthened; constraints: find the setup and hold times."""
+    _, _, vdd = sim.CORNERS[corner]
+    half = vdd / 2
+    n, m = len(slews), len(loads)
+    arcs = z_arcs(sens)
+    lines = deck_head(cell, netlist, corner) + [
+        f"let trtab = vector({len(arcs) * n * m}) * 0"]   # Z transitions of the tables (max_capacitance)
     tab = lambda a, i, j: (a * n + i) * m + j
 
     def setup(vector, ramp=None, rising=1, tin=100e-9):
-        out = [f"alterparam {k}={v}" for k, v in (
-            [(f"s_{p}", vector[p]) for p in cell.inputs] + [(f"d_{p}", 0) for p in cell.inputs])]
-        if ramp:
-            out += [f"alterparam s_{ramp}={0 if rising else 1}", f"alterparam d_{ramp}={1 if rising else -1}"]
-        return out + [f"alterparam tin={tin:.5g}"]
+        return setup_lines(cell, vector, ramp, rising, tin)
 
     def run_tran(stop, step):
         return ["reset", f"tran 5p {stop} 0 {step:.3g}"]
@@ -373,15 +388,12 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                            f"let st = {SETTLE_GROWTH:g} * st", "let round = round + 1", "end"]
         return out
 
-    if clk_vector is None:   # the slowest vector, chosen here: its levels in the vectors vs_<pin>
-        lines += screen_lines(cell, vdd, setup)
-        clk_vector = {p: f"$&vs_{p}" for p in cell.inputs}
-    # CLK -> Z arcs and transition energies
+    # CLK -> Z arcs and transition energies (the first vector), then the other vectors' arcs
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             r = s * 1e-9 / SLEW_SPAN
-            lines += setup(clk_vector) + [f"alterparam rc={r:.5g}", f"alterparam cl={c * 1e-12:.5g}",
-                                          f"let st = {first_energy_window(r, c):.5g}"]
+            lines += setup(clk_vectors[0]) + [f"alterparam rc={r:.5g}", f"alterparam cl={c * 1e-12:.5g}",
+                                              f"let st = {first_energy_window(r, c):.5g}"]
             measures = ["let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
                         f"meas tran dr when v(z)={half:g} rise=1", f"meas tran df when v(z)={half:g} fall=1",
                         z_transition("trr", "rise", vdd),
@@ -392,6 +404,11 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
                         f"let trtab[{tab(0, i, j)}] = trr", f"let trtab[{tab(1, i, j)}] = trf"]
             lines += settled_run(f"CLKARC {i} {j}", r, vdd, measures,
                                  f"$&dr $&df $&trr $&trf $&qr $&qf {T_START + r / 2:.6g} $&tcf", max_step(c))
+            for k, v in enumerate(clk_vectors[1:], start=1):
+                lines += setup(v) + clk_run_lines(r, c, vdd) + [
+                    f"echo CLKVEC {k} {i} {j} $&rise $&fall $&trr $&trf",
+                    f"if trr gt trtab[{tab(0, i, j)}]", f"let trtab[{tab(0, i, j)}] = trr", "end",
+                    f"if trf gt trtab[{tab(1, i, j)}]", f"let trtab[{tab(1, i, j)}] = trf", "end", "destroy all"]
     lines.append(cpu_mark("clk_arcs"))
     # CLK pin: quiet cycle (f = 0) energy and charge, per CLK slew
     for i, s in enumerate(slews):
@@ -430,55 +447,90 @@ def deck(cell, netlist, corner, slews, loads, clk_vector, quiet_vector, sens, li
         lines += constraint_lines(vdd, sens, slews, loads[0], setup)
     lines.append(cpu_mark("constraints"))
     if limits:
-        lines += max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, max_capacitance_pf)
+        lines += max_capacitance_lines(arcs, slews, loads, clk_vectors, setup, vdd, max_capacitance_pf)
     lines += [cpu_mark("max_capacitance"), "echo CHAR_DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def screen_lines(cell, vdd, setup):
-    """Every vector of `evaluating_vectors` at the datasheet's point (SCREEN_SLEW_NS,
-    SCREEN_LOAD_PF), each a run of its own from the operating point (the inputs held at it,
-    CLK low): its CLK->Z rise and, CLK falling after the evaluate, fall, echoed `SCREEN k
-    rise fall` (s; 1 where Z did not switch); the levels of the one with the largest rise
-    set into the vectors vs_<pin> and its index echoed `SCREEN_SLOW k`."""
-    r, c = SCREEN_SLEW_NS * 1e-9 / SLEW_SPAN, SCREEN_LOAD_PF
-    st = window(r, c)
-    half = vdd / 2
-    lines = ["let worst = -1", "let slow = -1"] + [f"let vs_{p} = 0" for p in cell.inputs]
-    for k, v in enumerate(evaluating_vectors(cell)):
-        lines += setup(v) + [f"alterparam rc={r:.5g}", f"alterparam cl={c * 1e-12:.5g}", f"alterparam st={st:.5g}",
-                             "reset", f"tran 5p {T_START + 2 * (r + st):.5g} 0 {max_step(c):.3g}",
-                             "let dr = 1", "let df = 1",
-                             f"meas tran dr when v(z)={half:g} rise=1", f"meas tran df when v(z)={half:g} fall=1",
-                             f"let rise = dr - {T_START + r / 2:.6g}", f"let fall = df - {T_START + r + st + r / 2:.6g}",
-                             f"echo SCREEN {k} $&rise $&fall $&dr $&df",
-                             "if (dr lt 1) and (rise gt worst)", "let worst = rise", f"let slow = {k}",
-                             *[f"let vs_{p} = {v[p]}" for p in cell.inputs], "end", "destroy all"]
-    return lines + ["echo SCREEN_SLOW $&slow"]
+def clk_run_lines(r, load_pf, vdd):
+    """One CLK cycle (ramp r, `load_pf` on Z) from the operating point, the inputs as set:
+    CLK->Z rise and fall delays (s) into rise, fall and Z's transitions into trr, trf (1
+    where Z did not switch)."""
+    st = window(r, load_pf)
+    t_eval, t_pre = T_START + r / 2, T_START + r + st + r / 2
+    return [f"alterparam rc={r:.5g}", f"alterparam cl={load_pf * 1e-12:.5g}", f"alterparam st={st:.5g}",
+            "reset", f"tran 5p {T_START + 2 * (r + st):.5g} 0 {max_step(load_pf):.3g}",
+            "let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
+            f"meas tran dr when v(z)={vdd / 2:g} rise=1", f"meas tran df when v(z)={vdd / 2:g} fall=1",
+            z_transition("trr", "rise", vdd), z_transition("trf", "fall", vdd),
+            f"let rise = dr - {t_eval:.6g}", f"let fall = df - {t_pre:.6g}",
+            "if dr eq 1", "let rise = 1", "end", "if df eq 1", "let fall = 1", "end"]
 
 
-def parse_screen(text, vectors):
-    """The screen's figures (`screen_lines`): {"vector": the CLK arcs' vector (the largest
-    rise), "rise_ns", "fall_ns": the largest over `vectors`, their vectors, the point}; a
-    vector not measured, a Z that did not switch or a chosen vector that is not the slowest
-    raises."""
-    got = last_lines(text, "SCREEN", 1)
-    slow = last_lines(text, "SCREEN_SLOW", 0)
-    if sorted(int(k) for (k,) in got) != list(range(len(vectors))) or not slow:
-        raise ValueError(f"the screen measured {len(got)} of {len(vectors)} vectors")
-    rise, fall = [], []
-    for k in range(len(vectors)):
-        r, f, dr, df = map(float, got[(str(k),)])
-        if 1 in (dr, df):
-            raise ValueError(f"the screen: Z did not switch with {vectors[k]}")
-        rise.append(r)
-        fall.append(f)
-    k_rise, k_fall = int(np.argmax(rise)), int(np.argmax(fall))
-    if int(float(slow[()][0])) != k_rise:
-        raise ValueError(f"the screen chose {slow[()][0]}, not the slowest {k_rise}")
-    return {"vector": vectors[k_rise], "slew_ns": SCREEN_SLEW_NS, "load_pf": SCREEN_LOAD_PF,
-            "rise_ns": rise[k_rise] * 1e9, "rise_vector": vectors[k_rise],
-            "fall_ns": fall[k_fall] * 1e9, "fall_vector": vectors[k_fall]}
+def screen_points(slews, loads):
+    """The screen's (slew ns, load pF): the datasheet's point, then the tables' corners."""
+    points = [(SCREEN_SLEW_NS, SCREEN_LOAD_PF)]
+    for p in ((slews[0], loads[0]), (slews[-1], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[-1])):
+        if p not in points:
+            points.append(p)
+    return points
+
+
+def screen_deck(cell, netlist, corner, points):
+    """Every vector of `evaluating_vectors` at each of `points`, each a run of its own from
+    the operating point (the inputs held at it, CLK low): `SCREEN point vector rise fall
+    rise_tr fall_tr` (s; 1 where Z did not switch)."""
+    _, _, vdd = sim.CORNERS[corner]
+    lines = deck_head(cell, netlist, corner)
+    for q, (slew, load) in enumerate(points):
+        for k, v in enumerate(evaluating_vectors(cell)):
+            lines += setup_lines(cell, v) + clk_run_lines(slew * 1e-9 / SLEW_SPAN, load, vdd) + [
+                f"echo SCREEN {q} {k} $&rise $&fall $&trr $&trf", "destroy all"]
+    return "\n".join(lines + [cpu_mark("screen"), "echo SCREEN_DONE", ".endc", ".end"]) + "\n"
+
+
+def parse_screen(text, vectors, points):
+    """The screen (`screen_deck`): {"clk_vectors": the CLK arcs' vectors: first the one of the
+    largest rise at the datasheet's point (points[0]), then each other that is the slowest of
+    a delay or a transition at some point; "datasheet": the largest rise and fall over
+    `vectors` at points[0], their vectors, the point}. A vector or point not measured, or a Z
+    that did not switch, raises."""
+    got = last_lines(text, "SCREEN", 2)
+    want = {(str(q), str(k)) for q in range(len(points)) for k in range(len(vectors))}
+    if set(got) != want:
+        raise ValueError(f"the screen measured {len(set(got) & want)} of {len(want)} vector points")
+    figures = np.zeros((len(points), len(vectors), 4))
+    for (q, k), fields in got.items():
+        figures[int(q), int(k)] = [float(x) for x in fields[:4]]
+        if 1 in figures[int(q), int(k)]:
+            slew, load = points[int(q)]
+            raise ValueError(f"the screen: Z did not switch with {vectors[int(k)]} at slew {slew} ns, load {load} pF")
+    chosen = [int(np.argmax(figures[0, :, 0]))]
+    for k in np.argmax(figures, axis=1).flatten():
+        if int(k) not in chosen:
+            chosen.append(int(k))
+    k_rise, k_fall = chosen[0], int(np.argmax(figures[0, :, 1]))
+    return {"clk_vectors": [vectors[k] for k in chosen],
+            "datasheet": {"slew_ns": points[0][0], "load_pf": points[0][1],
+                          "rise_ns": float(figures[0, k_rise, 0]) * 1e9, "rise_vector": vectors[k_rise],
+                          "fall_ns": float(figures[0, k_fall, 1]) * 1e9, "fall_vector": vectors[k_fall]}}
+
+
+def screen(cell, netlist, corner, slews, loads, wd):
+    """The screen's session in `wd` (`screen_deck`, `parse_screen`)."""
+    points = screen_points(slews, loads)
+    write_atomic(wd / "screen.sp", screen_deck(cell, netlist, corner, points))
+    proc = run(["ngspice", "-b", "screen.sp"], cell.name, "characterise", "ngspice", cwd=wd, check=False)
+    log = proc.stdout + proc.stderr
+    write_atomic(wd / "screen.log", log)
+    if "SCREEN_DONE" not in log:
+        raise CavettaError(cell.name, "characterise", "ngspice", f"{corner}: the screen: " + " | ".join(log.strip().splitlines()[-4:]))
+    try:
+        out = parse_screen(log, evaluating_vectors(cell), points)
+    except ValueError as e:
+        raise CavettaError(cell.name, "characterise", "ngspice", f"{corner}: {e}")
+    out["cpu_s"] = sum(parse_cpu(log, SCREEN_CPU_PARTS).values())
+    return out
 
 
 def constraint_lines(vdd, vectors, slews, load_pf, setup):
@@ -634,7 +686,7 @@ def parse_constraints(text, cell_inputs, vectors, slews):
     return out
 
 
-def max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, given_pf):
+def max_capacitance_lines(arcs, slews, loads, clk_vectors, setup, vdd, given_pf):
     """Z's max_capacitance (R18): bracketed by the first table load at which a Z transition
     exceeds max_transition, bisected on the worst arc and slew there, rounded down to the
     step, then every arc checked at every slew; an arc still over max_transition is bisected
@@ -651,13 +703,17 @@ def max_capacitance_lines(arcs, slews, loads, clk_vector, setup, vdd, given_pf):
         return [f"let st = {WINDOW_BASE:g} + 1.5 * ramp + {WINDOW_PER_PF:g} * load", "let clf = load * 1e-12",
                 "alterparam cl = $&clf"]
 
-    def clk_run():   # CLK->Z at (ramp, load): tz_rise, tz_fall
-        return setup(clk_vector) + window_lines() + [
-            "alterparam rc = $&ramp", "alterparam st = $&st", f"let tstop = {T_START:g} + 2 * (ramp + st)",
-            "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let trr = 1", "let trf = 1",
-            z_transition("trr", "rise", vdd),
-            z_transition("trf", "fall", vdd),
-            "let tz_rise = trr", "let tz_fall = trf", "destroy all"]
+    def clk_run():   # CLK->Z at (ramp, load): tz_rise, tz_fall, the largest over clk_vectors
+        out = ["let tz_rise = 0", "let tz_fall = 0"]
+        for v in clk_vectors:
+            out += setup(v) + window_lines() + [
+                "alterparam rc = $&ramp", "alterparam st = $&st", f"let tstop = {T_START:g} + 2 * (ramp + st)",
+                "reset", f"tran 5p $&tstop 0 {MAX_STEP}", "let trr = 1", "let trf = 1",
+                z_transition("trr", "rise", vdd),
+                z_transition("trf", "fall", vdd),
+                "if trr gt tz_rise", "let tz_rise = trr", "end", "if trf gt tz_fall", "let tz_fall = trf", "end",
+                "destroy all"]
+        return out
 
     def input_run(p, vec):   # p->Z with `vec` at (ramp, load): tz_rise
         return setup(vec, p, 1, t_in) + window_lines() + [
@@ -755,11 +811,11 @@ def parse_max_capacitance(text, arcs, slews, loads):
     return round(round(cmax / MAX_CAP_STEP_PF) * MAX_CAP_STEP_PF, 6), max(tr.values()) * 1e9
 
 
-def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False, screened=None):
+def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False, clk_vectors=1):
     """sens: the input arcs' vectors ({input: [vector]}, `input_arc_vectors`); arcs: Z's
     arcs when the session found max_capacitance (`z_arcs`), else None; constraints: whether
-    it searched the constraints (over the same vectors); screened: the vectors of its
-    screen (`screen_lines`), else None."""
+    it searched the constraints (over the same vectors); clk_vectors: how many vectors the
+    CLK arcs have (each CLK->Z entry the largest over them)."""
     n, m = len(slews), len(loads)
     inputs = list(sens)
     arrays = {k: np.zeros((n, m)) for k in ("clk_rise", "clk_fall", "clk_rise_tr", "clk_fall_tr",
@@ -781,6 +837,18 @@ def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False, screened=
         cl = loads[j] * 1e-12
         arrays["e_rise"][i, j] = qr * vdd - cl * vdd ** 2       # the load's CV^2 is switching power
         arrays["e_fall"][i, j] = qf * vdd
+    clkvecs = last_lines(text, "CLKVEC", 3)
+    for k in range(1, clk_vectors):
+        for i in range(n):
+            for j in range(m):
+                fields = clkvecs.get((str(k), str(i), str(j)))
+                if fields is None:
+                    raise ValueError(f"CLK arc with vector {k} at slew {slews[i]} ns, load {loads[j]} pF not measured")
+                values = [float(x) for x in fields[:4]]
+                if 1 in values:
+                    raise ValueError(f"CLK arc with vector {k} at slew {slews[i]} ns, load {loads[j]} pF: Z did not switch")
+                for key, value in zip(("clk_rise", "clk_fall", "clk_rise_tr", "clk_fall_tr"), values):
+                    arrays[key][i, j] = max(arrays[key][i, j], value)
     clkpin = {int(i): settled_or_raise(f, f"CLK quiet cycle at slew {slews[int(i)]} ns", vdd)
               for (i,), f in clkpins.items()}
     constr = parse_constraints(text, inputs, sens, slews) if constraints else {}
@@ -820,9 +888,6 @@ def parse(text, slews, loads, vdd, sens, arcs=None, constraints=False, screened=
     }
     if arcs is not None:
         out["max_capacitance_pf"], out["max_capacitance_tr_ns"] = parse_max_capacitance(text, arcs, slews, loads)
-    if screened is not None:
-        out["datasheet"] = parse_screen(text, screened)
-        out["clk_vector"] = out["datasheet"].pop("vector")
     return out
 
 
@@ -831,14 +896,14 @@ def resimulate(cell_name, netlist, corner, slew_ns, load_pf, tag="resim"):
     session: the check of a Liberty table entry between its indices."""
     cell = topology.build(cell_name)
     _, _, vdd = sim.CORNERS[corner]
-    clk_vector = json.loads((BUILD / "char" / f"{cell_name}.json").read_text())[corner]["clk_vector"]
+    clk_vectors = json.loads((BUILD / "char" / f"{cell_name}.json").read_text())[corner]["clk_vectors"]
     wd = BUILD / "char" / cell_name / f"{corner}_{tag}"
     wd.mkdir(parents=True, exist_ok=True)
-    write_atomic(wd / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
+    write_atomic(wd / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vectors,
                                       dict.fromkeys(cell.inputs, 0), {}, limits=False, constraints=False))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "resim", "ngspice", cwd=wd, check=False)
     try:
-        d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], vdd, {})
+        d = parse(proc.stdout + proc.stderr, [slew_ns], [load_pf], vdd, {}, clk_vectors=len(clk_vectors))
     except ValueError as e:
         raise CavettaError(cell_name, "resim", "ngspice", f"{corner}: {e}")
     return d["clk_rise_ns"][0][0], d["clk_cap_pf"]
@@ -852,7 +917,7 @@ def point(cell_name, netlist, corner, clk_vector, slew_ns, load_pf, wd):
     _, _, vdd = sim.CORNERS[corner]
     sens = input_arc_vectors(cell)
     Path(wd).mkdir(parents=True, exist_ok=True)
-    write_atomic(Path(wd) / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], clk_vector,
+    write_atomic(Path(wd) / "char.sp", deck(cell, netlist, corner, [slew_ns], [load_pf], [clk_vector],
                                             dict.fromkeys(cell.inputs, 0), sens, limits=False, constraints=False))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
     try:
@@ -863,7 +928,8 @@ def point(cell_name, netlist, corner, clk_vector, slew_ns, load_pf, wd):
 
 def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_rounds=SETTLE_ROUNDS,
                  max_capacitance_pf=None, tag=None):
-    """One session: the tables (default `table_indices`), constraints and max_capacitance.
+    """The screen's session (`screen`: the CLK arcs' vectors and the datasheet's CLK->Z), then
+    one session: the tables (default `table_indices`), constraints and max_capacitance.
     settle_rounds and max_capacitance_pf (checked instead of found) plant faults in tests;
     tag names the run folder beside the corner's."""
     cell = topology.build(cell_name)
@@ -875,7 +941,9 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
     quiet_vector = dict.fromkeys(cell.inputs, 0)
     wd = BUILD / "char" / cell_name / (f"{corner}_{tag}" if tag else corner)
     wd.mkdir(parents=True, exist_ok=True)
-    write_atomic(wd / "char.sp", deck(cell, netlist, corner, slews, loads, None, quiet_vector, sens,
+    screened = screen(cell, netlist, corner, slews, loads, wd)
+    clk_vectors = screened["clk_vectors"]
+    write_atomic(wd / "char.sp", deck(cell, netlist, corner, slews, loads, clk_vectors, quiet_vector, sens,
                                       settle_rounds=settle_rounds, max_capacitance_pf=max_capacitance_pf))
     proc = run(["ngspice", "-b", "char.sp"], cell_name, "characterise", "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
@@ -884,11 +952,12 @@ def characterise(cell_name, netlist, corner, slews=None, loads=None, settle_roun
         raise CavettaError(cell_name, "characterise", "ngspice",
                            f"{corner}: " + " | ".join(log.strip().splitlines()[-4:]))
     try:
-        data = parse(log, slews, loads, vdd, sens, z_arcs(sens), constraints=True, screened=evaluating_vectors(cell))
-        data["cpu_s"] = parse_cpu(log)
+        data = parse(log, slews, loads, vdd, sens, z_arcs(sens), constraints=True, clk_vectors=len(clk_vectors))
+        data["cpu_s"] = parse_cpu(log) | {"screen": screened["cpu_s"]}
     except ValueError as e:
         raise CavettaError(cell_name, "characterise", "ngspice", f"{corner}: {e}")
-    data |= {"cell": cell_name, "corner": corner, "sensitising": sens, "area_um2": round(res["width_sites"] * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)}
+    data |= {"cell": cell_name, "corner": corner, "clk_vectors": clk_vectors, "datasheet": screened["datasheet"],
+             "sensitising": sens, "area_um2": round(res["width_sites"] * tech.SITE_WIDTH * tech.ROW_HEIGHT, 4)}
     return data
 
 

@@ -114,8 +114,15 @@ class LefChecks(unittest.TestCase):
 
 def char_in_run_folder(test):
     """The characteriser's run folders (build/char/<cell>/<corner>_<tag>) in this process's
-    run folder for the rest of `test`; it reads the library's build/results."""
-    patch = mock.patch.object(characterise, "BUILD", damage.overlay("build", read=("results",)))
+    run folder for the rest of `test`; it reads the library's build/results and
+    build/char/<cell>.json (the CLK arcs' vectors)."""
+    build = damage.overlay("build", read=("results",))
+    (build / "char").mkdir(exist_ok=True)
+    for made in (BUILD / "char").glob("*.json"):
+        link = build / "char" / made.name
+        if not link.is_symlink():
+            link.symlink_to(made)
+    patch = mock.patch.object(characterise, "BUILD", build)
     patch.start()
     test.addCleanup(patch.stop)
 
@@ -233,6 +240,66 @@ class InputArcReading(unittest.TestCase):
         text, sens = self.log([(1e-10, 5e-11, 1e-15)] * 3, skip=("B1", 2))
         with self.assertRaisesRegex(ValueError, r"1 input->Z points not measured, the first B1 with"):
             characterise.parse(text, [0.01], [0.0], self.VDD, sens)
+
+
+class ClkArcReading(unittest.TestCase):
+    """characterise.parse and parse_screen on made-up logs of dmn_nor2_kj (three vectors
+    evaluate Z): each CLK->Z entry is the largest over the CLK arcs' vectors, and the screen
+    names the vector of the largest rise first, then each other slowest."""
+    CELL = "dmn_nor2_kj"
+    VDD = 1.8
+    SETTLED = "0 1 1e-08 1.8 0 0 0 0 0"
+
+    def log(self, first, second, skip=False):
+        """CLK->Z (rise, fall, rise transition, fall transition) of the first vector (the
+        settled run's) and of a second (a CLKVEC line, left out if `skip`)."""
+        r, f, trr, trf = first
+        lines = [f"CLKARC 0 0 {self.SETTLED} {r + 1e-9:g} {f + 3e-9:g} {trr:g} {trf:g} 1e-13 1e-13 1e-09 3e-09",
+                 f"CLKPIN 0 {self.SETTLED} 1e-14 1e-14 2e-15 1e-09"]
+        if not skip:
+            lines.append("CLKVEC 1 0 0 " + " ".join(f"{x:g}" for x in second))
+        return "\n".join(lines) + "\n"
+
+    def test_largest_over_vectors_in_either_order(self):
+        slow_rise, slow_fall = (1.2e-10, 1.0e-10, 4e-11, 3e-11), (1.0e-10, 1.5e-10, 3e-11, 5e-11)
+        for first, second in ((slow_rise, slow_fall), (slow_fall, slow_rise)):
+            with self.subTest(first=first):
+                got = characterise.parse(self.log(first, second), [0.01], [0.0], self.VDD, {}, clk_vectors=2)
+                self.assertEqual([round(got[k][0][0], 6) for k in ("clk_rise_ns", "clk_fall_ns", "clk_rise_tr_ns",
+                                                                    "clk_fall_tr_ns")], [0.12, 0.15, 0.04, 0.05])
+
+    def test_missing_or_unswitched_vector_fails(self):
+        one = (1e-10, 1e-10, 3e-11, 3e-11)
+        with self.assertRaisesRegex(ValueError, "CLK arc with vector 1 .* not measured"):
+            characterise.parse(self.log(one, one, skip=True), [0.01], [0.0], self.VDD, {}, clk_vectors=2)
+        with self.assertRaisesRegex(ValueError, "CLK arc with vector 1 .* Z did not switch"):
+            characterise.parse(self.log(one, (1, 1e-10, 1, 3e-11)), [0.01], [0.0], self.VDD, {}, clk_vectors=2)
+
+    def screen_log(self, figures, skip=None):
+        """SCREEN lines: figures[point][vector] = (rise, fall, rise transition, fall transition)."""
+        return "".join(f"SCREEN {q} {k} " + " ".join(f"{x:g}" for x in v) + "\n"
+                       for q, row in enumerate(figures) for k, v in enumerate(row) if (q, k) != skip)
+
+    def test_screen_names_the_slowest_vectors(self):
+        cell = topology.build(self.CELL)
+        vectors = characterise.evaluating_vectors(cell)
+        points = [(0.03, 0.005), (0.01, 0.0)]
+        base = (1.0e-10, 1.0e-10, 3e-11, 3e-11)
+        for rise_at, fall_at in ((0, 2), (2, 0)):
+            figures = [[base] * 3, [base] * 3]
+            figures[0][rise_at] = (1.3e-10, 1.0e-10, 3e-11, 3e-11)
+            figures[0][fall_at] = (1.0e-10, 1.4e-10, 3e-11, 3e-11)
+            figures[1][1] = (1.0e-10, 1.0e-10, 3.5e-11, 3e-11)   # slowest rise transition at the other point
+            with self.subTest(rise_at=rise_at):
+                got = characterise.parse_screen(self.screen_log(figures), vectors, points)
+                self.assertEqual(got["clk_vectors"], [vectors[rise_at], vectors[fall_at], vectors[1]])
+                d = got["datasheet"]
+                self.assertEqual((round(d["rise_ns"], 6), d["rise_vector"], round(d["fall_ns"], 6), d["fall_vector"]),
+                                 (0.13, vectors[rise_at], 0.14, vectors[fall_at]))
+        with self.assertRaisesRegex(ValueError, "the screen measured 5 of 6"):
+            characterise.parse_screen(self.screen_log([[base] * 3] * 2, skip=(1, 2)), vectors, points)
+        with self.assertRaisesRegex(ValueError, "Z did not switch"):
+            characterise.parse_screen(self.screen_log([[base, base, (1, 1e-10, 1, 3e-11)], [base] * 3]), vectors, points)
 
 
 def sta_rise_delays(cells_pins, slew, load):

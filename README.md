@@ -416,11 +416,17 @@ differed in its last digits with the caller's HOME).
 How the Liberty is measured (thresholds as the hs Liberty: delays 50-50 %, slews 20-80 %;
 7 slews x 7 loads spanning the hs nand2_8's tables, read from the platform lib,
 `tech.HS_REFERENCE_CELL`):
-- **CLK->Z**: rise on evaluate, fall on precharge, with the slowest vector: the session first
-  simulates every vector that evaluates Z (1 to 15 per cell, 136 in all) at the datasheet's
-  point (CLK 0.03 ns 20-80 %, 5 fF), each from rest with the inputs held at it
-  (`characterise.screen_lines`), and the tables take the vector of the largest rise. The
-  largest rise and fall there are the datasheet's figures. `Z = CLK & f`, positive unate.
+- **CLK->Z**: rise on evaluate, fall on precharge. The arcs have no `when` condition, so each
+  entry is the largest over the slowest vectors: a session of its own (`characterise.screen`)
+  first simulates every vector that evaluates Z (1 to 15 per cell, 136 in all), each from
+  rest with the inputs held at it, at the datasheet's point (CLK 0.03 ns 20-80 %, 5 fF) and
+  at the tables' four corners; the vector of the largest rise at the datasheet's point (its
+  runs also give the energies) and every vector that is the slowest of a delay or a
+  transition at one of those points are the arcs' vectors, and the tables are simulated with
+  each. They differ: dmn_nor4_kj evaluates slowest with one input high and precharges
+  slowest with all four high, which leave the foot's node on the dynamic node (tt, 0.01 ns,
+  0 pF: fall 186.1 ps against 165.7 ps with the rise's vector alone). The largest rise and
+  fall at the datasheet's point are the datasheet's figures. `Z = CLK & f`, positive unate.
 - **input->Z**: CLK high, the input rises 0.5 ns after CLK, once per sensitising vector
   (every vector of the other inputs where it alone completes f: 1 to 3 per input, 136 arcs
   for the 80 inputs); rise only (an input cannot lower Z while CLK is high). The arc has no
@@ -767,7 +773,8 @@ a table transposed, the leakage unit changed, a table removed, and the function 
 dmn_nor2_kj and of dmn_nand2_kj changed; and, on every cell and corner whose input vectors'
 delays at a compared point differ by more than 5 %, the entry set to the fastest vector's
 delay (the slowest's passes); each must fail. The CLK->Z entries at the first load are
-compared with the largest over every vector that evaluates Z, each from rest. Each
+compared with the largest over every vector that evaluates Z, each from rest (with the
+rise's vector alone the Liberty's falls were up to 11 % fast: dmn_nor4_kj tt, 0.01 ns). Each
 datasheet's corner table is compared, figure by figure, with `independent.datasheet_bench`
 (CLK->Z rise and fall at 0.03 ns and 5 fF, the largest over every evaluating vector held from
 rest; the CLK pin's charge; the leakage; a toggling cycle's energy, the supply's and the CLK
