@@ -408,7 +408,7 @@ differed in its last digits with the caller's HOME).
 | file | from |
 |---|---|
 | `cavetta.lef` | the drawn shapes: each signal pin is its met2 pin pad (also a GDS pin shape, datatype 16), rails as in the hs LEF, merged OBS for the rest of li1/met1/met2 and the mcon/via cuts. VPB/VNB have no LEF port (our cells have no well pin shapes; taps tie the wells). |
-| `cavetta__tt_025C_1v80.lib`, `cavetta__ss_100C_1v60.lib` | `cavetta/characterise.py`: ngspice on the Magic RC netlist, one session per cell and corner |
+| `cavetta__tt_025C_1v80.lib`, `cavetta__ss_100C_1v60.lib` | `cavetta/characterise.py`: ngspice on the Magic RC netlist, per cell and corner a screen of the input vectors and one session for the tables |
 | `cavetta.v` | behavioural models, power pins under `USE_POWER_PINS` |
 | `cavetta.cdl` | the topology's schematics (those used for LVS) |
 | `datasheets/<cell>.md` | one page per cell: CLK cap and leakage the Liberty's, CLK->Z rise and fall the worst case over every evaluating vector held from rest (the characteriser's screen), the energy of a toggling cycle (the function bench) |
