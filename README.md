@@ -30,16 +30,22 @@ gate runs on every cell. Clean-clone runs on 2 cores (`taskset -c`, empty HOME, 
 the tree left clean; "CI's minutes and CPU" below): a4e7343 89.0 min (library 38.0, block
 9.4, tests 41.7); 4b13385 69.7 min (32.9, 10.8, 26.0); e824530 63.1 min (32.4, 5.2, 25.5)
 while the 4b13385 run shared the machine for its first 56 min; 05b679e (the same code as
-e824530) alone on the machine 61.5 min (31.3, 4.9, 25.3; 266 passed): 1.5 min over. Where the
-minutes went down: the constraint trials start at their first edge and stop once decided
+e824530) alone on the machine 61.5 min (31.3, 4.9, 25.3; 266 passed): 1.5 min over; dbe86b9
+85.9 min (42.8, 4.5, 38.7; 293 passed): 25.9 min over. From 05b679e to dbe86b9 the CPU grew
+by the checks and vectors R23 asks for: characterisation 2,931 to 4,235 s (every
+sensitising vector of each input arc, every slowest vector of the CLK arcs and the screen
+that finds them), test_independent 1,388 to 2,483 s (every vector of each arc, the
+datasheets' bench), test_verify_primitives 129 to 252 s (the DRC rules one step past). Earlier, where
+the minutes went down: the constraint trials start at their first edge and stop once decided
 (the search at 56-57 % of its CPU); the independent benches' transition phases at 30 ns/pF,
 their max_capacitance search in 2 runs where the Liberty is right, no idle wait where the
 inputs do not move (test_independent 2,479 to 1,440 s of CPU); the DRC of the met1 bar copies
 and the primitives in one run per tool and context (`damage.drc_answers_many`: the
 test_cells.faults and test_primitives jobs 859 to 245 s of CPU); the block placed with three sites of padding (detailed routing 7.2 to
-2.8 min). Where the rest goes (e824530): the library's characterisation (51 of its 64 min of
-CPU: the constraint search 18, input arcs 15, CLK arcs 13), test_independent's 48 benches (24
-min of CPU), the constraint bench and the rebuilt cells (about 6 min each). On 8 cores the
+2.8 min). Where the rest goes (dbe86b9): the library's characterisation (71 of its 84 min of CPU: input
+arcs 23, CLK arcs 20, the constraint search 15, max_capacitance 6, the screen 5.5),
+test_independent's benches (41 min of CPU), the rebuilt cells (10 min) and the constraint
+bench (6 min). On 8 cores the
 newest run, 922b9e3's, took 42.4 min (library 19.3, block 8.1, tests 15.0; 264 passed), over
 R20's 30 min; no 8-core run of these commits was made. Both are rows of the unmet list.
 
@@ -606,6 +612,7 @@ the wall time of its library, block and tests stages).
 | 4b13385 | 2 | 2026-12-18 | measured | 32.9 | 10.8 | 26.0 | 69.7 | 60 | 8,071 |
 | e824530 | 2 | 2026-12-18 | measured | 32.4 | 5.2 | 25.5 | 63.1 | 60 | 7,302 |
 | 05b679e | 2 | 2026-12-18 | measured | 31.3 | 4.9 | 25.3 | 61.5 | 60 | 7,132 |
+| dbe86b9 | 2 | 2026-12-20 | measured | 42.8 | 4.5 | 38.7 | 85.9 | 60 | 9,995 |
 
 - 3a0456d, 8 cores: wall seconds by stage as measured on this commit on 8 cores; CPU and the
   run's date not stated.
@@ -619,84 +626,86 @@ the wall time of its library, block and tests stages).
 - e824530, 2 cores: taskset -c 2,3, clean clone, empty HOME; a second clean-clone run (4b13385)
   ran on cores 0,1 until its 56th minute
 - 05b679e, 2 cores: taskset -c 0,1, clean clone, empty HOME; nothing else ran on the machine
+- dbe86b9, 2 cores: taskset -c 0,1, clean clone, empty HOME; the rest of the machine idle but
+  for about two minutes of its library stage, when one test class ran on cores 2-7
 
-CPU by stage of the newest measured run (05b679e, 2 cores, 2026-12-18; 24 cells, corners tt,
+CPU by stage of the newest measured run (dbe86b9, 2 cores, 2026-12-20; 24 cells, corners tt,
 ss): the library's stages summed over its cells (the reports, views and comparison after them
 not counted), the block's flow and sign-off, the tests by module.
 
 | stage | CPU s | share of the run's CPU |
 |---|---|---|
-| library: layout | 244 | 3.4 % |
+| library: layout | 230 | 2.3 % |
 | library: rails | 0 | 0.0 % |
-| library: drc_magic | 55 | 0.8 % |
-| library: drc_klayout | 223 | 3.1 % |
-| library: extract | 23 | 0.3 % |
+| library: drc_magic | 64 | 0.6 % |
+| library: drc_klayout | 266 | 2.7 % |
+| library: extract | 27 | 0.3 % |
 | library: lvs | 1 | 0.0 % |
-| library: sim | 57 | 0.8 % |
-| library: noise | 147 | 2.1 % |
-| library: characterisation tt | 1,451 | 20.3 % |
-| library: characterisation ss | 1,480 | 20.8 % |
-| library | 3,683 | 51.6 % |
-| block | 433 | 6.1 % |
-| tests: test_block | 19 | 0.3 % |
+| library: sim | 57 | 0.6 % |
+| library: noise | 150 | 1.5 % |
+| library: characterisation tt | 2,061 | 20.6 % |
+| library: characterisation ss | 2,174 | 21.8 % |
+| library | 5,031 | 50.3 % |
+| block | 389 | 3.9 % |
+| tests: test_block | 14 | 0.1 % |
 | tests: test_budget | 3 | 0.0 % |
-| tests: test_cells | 250 | 3.5 % |
-| tests: test_constraints | 371 | 5.2 % |
-| tests: test_errors | 5 | 0.1 % |
-| tests: test_independent | 1,388 | 19.5 % |
-| tests: test_layout | 126 | 1.8 % |
+| tests: test_cells | 307 | 3.1 % |
+| tests: test_constraints | 375 | 3.7 % |
+| tests: test_errors | 6 | 0.1 % |
+| tests: test_independent | 2,483 | 24.8 % |
+| tests: test_layout | 151 | 1.5 % |
 | tests: test_layout_digest | 0 | 0.0 % |
-| tests: test_margin | 114 | 1.6 % |
-| tests: test_optimise | 118 | 1.7 % |
-| tests: test_primitives | 13 | 0.2 % |
-| tests: test_reproducible | 4 | 0.1 % |
+| tests: test_margin | 132 | 1.3 % |
+| tests: test_optimise | 99 | 1.0 % |
+| tests: test_primitives | 17 | 0.2 % |
+| tests: test_reproducible | 3 | 0.0 % |
 | tests: test_route_memo | 2 | 0.0 % |
-| tests: test_run | 10 | 0.1 % |
+| tests: test_run | 13 | 0.1 % |
 | tests: test_signoff | 1 | 0.0 % |
-| tests: test_sim | 9 | 0.1 % |
+| tests: test_sim | 10 | 0.1 % |
 | tests: test_unmet | 2 | 0.0 % |
-| tests: test_verify_primitives | 129 | 1.8 % |
+| tests: test_verify_primitives | 252 | 2.5 % |
 | tests: test_verilog | 2 | 0.0 % |
-| tests: test_views | 450 | 6.3 % |
-| tests | 3,017 | 42.3 % |
-| run | 7,132 | 100.0 % |
+| tests: test_views | 702 | 7.0 % |
+| tests | 4,575 | 45.8 % |
+| run | 9,995 | 100.0 % |
 
 CPU seconds per cell: layout, the rest of its flow (rails to noise), characterisation (every
 corner).
 
 | cell | layout | rest of the flow | characterisation | total |
 |---|---|---|---|---|
-| dmn_aoi211_kc | 17 | 23 | 175 | 214 |
-| dmn_aoi211_kj | 17 | 17 | 134 | 168 |
-| dmn_aoi21_kc | 9 | 23 | 107 | 138 |
-| dmn_aoi21_kj | 4 | 21 | 94 | 119 |
-| dmn_aoi22_kc | 11 | 22 | 176 | 209 |
-| dmn_aoi22_kj | 3 | 23 | 147 | 172 |
-| dmn_nand2_kc | 1 | 18 | 85 | 104 |
-| dmn_nand2_kj | 1 | 16 | 66 | 84 |
-| dmn_nand3_kc | 4 | 22 | 139 | 165 |
-| dmn_nand3_kj | 2 | 17 | 89 | 108 |
-| dmn_nand4_kc | 4 | 33 | 187 | 225 |
-| dmn_nand4_kj | 1 | 22 | 117 | 140 |
-| dmn_nor2_kc | 3 | 24 | 66 | 93 |
-| dmn_nor2_kj | 2 | 18 | 65 | 86 |
-| dmn_nor3_kc | 9 | 20 | 100 | 129 |
-| dmn_nor3_kj | 9 | 20 | 88 | 117 |
-| dmn_nor4_kc | 10 | 20 | 110 | 140 |
-| dmn_nor4_kj | 13 | 19 | 80 | 112 |
-| dmn_oai211_kc | 10 | 25 | 205 | 241 |
-| dmn_oai211_kj | 2 | 18 | 131 | 151 |
-| dmn_oai21_kc | 4 | 20 | 143 | 167 |
-| dmn_oai21_kj | 7 | 17 | 68 | 93 |
-| dmn_oai22_kc | 90 | 28 | 207 | 325 |
-| dmn_oai22_kj | 11 | 20 | 151 | 182 |
+| dmn_aoi211_kc | 14 | 20 | 321 | 355 |
+| dmn_aoi211_kj | 19 | 23 | 257 | 299 |
+| dmn_aoi21_kc | 6 | 22 | 193 | 222 |
+| dmn_aoi21_kj | 3 | 21 | 149 | 173 |
+| dmn_aoi22_kc | 8 | 24 | 320 | 353 |
+| dmn_aoi22_kj | 2 | 20 | 263 | 285 |
+| dmn_nand2_kc | 2 | 24 | 69 | 94 |
+| dmn_nand2_kj | 2 | 26 | 61 | 88 |
+| dmn_nand3_kc | 3 | 26 | 106 | 136 |
+| dmn_nand3_kj | 2 | 27 | 83 | 113 |
+| dmn_nand4_kc | 5 | 30 | 147 | 182 |
+| dmn_nand4_kj | 1 | 29 | 114 | 144 |
+| dmn_nor2_kc | 1 | 21 | 70 | 92 |
+| dmn_nor2_kj | 3 | 24 | 83 | 110 |
+| dmn_nor3_kc | 9 | 21 | 144 | 174 |
+| dmn_nor3_kj | 10 | 24 | 127 | 162 |
+| dmn_nor4_kc | 9 | 21 | 186 | 217 |
+| dmn_nor4_kj | 15 | 25 | 134 | 174 |
+| dmn_oai211_kc | 9 | 22 | 304 | 335 |
+| dmn_oai211_kj | 2 | 26 | 168 | 196 |
+| dmn_oai21_kc | 4 | 22 | 171 | 197 |
+| dmn_oai21_kj | 6 | 19 | 81 | 106 |
+| dmn_oai22_kc | 83 | 23 | 380 | 486 |
+| dmn_oai22_kj | 10 | 25 | 302 | 337 |
 
 Characterisation CPU seconds per corner and entry type, summed over the cells.
 
-| corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | total |
-|---|---|---|---|---|---|---|---|
-| tt | 377 | 33 | 493 | 422 | 2 | 125 | 1,451 |
-| ss | 362 | 34 | 530 | 431 | 3 | 121 | 1,480 |
+| corner | clk_arcs | clk_pin | constraints | input_arcs | load | max_capacitance | screen | total |
+|---|---|---|---|---|---|---|---|---|
+| tt | 555 | 31 | 443 | 689 | 3 | 175 | 166 | 2,061 |
+| ss | 627 | 31 | 474 | 683 | 3 | 193 | 164 | 2,174 |
 
 Projection of CI at 48 cells and three corners. Model: each cell of the run and its `_2` drive
 (costing as the `_1` cell; 48 cells), corners tt, ss, ff (as tt); per cell, the flow's per-cell
@@ -704,13 +713,13 @@ stages once, extract and sim (one session per corner) scaled by the corners, cha
 once per corner; the library's wall on N cores = max(its CPU / N, the longest cell's chain:
 per-cell stages, one corner's share of the per-corner stages, its slowest characterisation
 corner, its corners running in parallel) + the run's wall the model does not explain (2 cores:
-1,878 s measured, 1,841 s modelled, 37 s added); block and tests as on the newest run on N
+2,568 s measured, 2,515 s modelled, 53 s added); block and tests as on the newest run on N
 cores, not scaled.
 
 | cores | library CPU s | longest chain s | library min | block min | tests min | CI min | limit | verdict |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 10,349 | 221 | 86.9 | 4.9 | 25.3 | 117.1 | 60 | misses by 57.05 min; largest stage: library, 86.9 min (most of its CPU: characterisation ss, 40 %) |
-| 8 | 10,349 | 221 | 22.2 | 8.1 | 15.0 | 45.3 | 30 | misses by 15.28 min; largest stage: library, 22.2 min (most of its CPU: characterisation ss, 40 %) |
+| 2 | 14,268 | 304 | 119.8 | 4.5 | 38.7 | 162.9 | 60 | misses by 102.91 min; largest stage: library, 119.8 min (most of its CPU: characterisation ss, 43 %) |
+| 8 | 14,268 | 304 | 30.6 | 8.1 | 15.0 | 53.7 | 30 | misses by 23.71 min; largest stage: library, 30.6 min (most of its CPU: characterisation ss, 43 %) |
 <!-- budget: end -->
 
 ## Status
