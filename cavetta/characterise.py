@@ -36,6 +36,7 @@ its own CPU (user and system seconds of ngspice and the children it waited for, 
 /proc/<pid>/stat) at the end of each part of the deck (`CPU_PARTS`, and the screen's session
 as "screen"): build/char/<cell>.json "cpu_s", {corner: {part: seconds}}.
 """
+import functools
 import hashlib
 import itertools
 import json
@@ -145,10 +146,9 @@ def table_indices():
 def sensitising_vectors(cell):
     """Per input: every vector where that input alone decides f (f=1 with it, 0 without)."""
     out = {pin: [] for pin in cell.inputs}
-    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
-        v = dict(zip(cell.inputs, bits))
+    for v in evaluating_vectors(cell):
         for pin in cell.inputs:
-            if v[pin] and topology.function_value(cell, v) and not topology.function_value(cell, v | {pin: 0}):
+            if v[pin] and not topology.function_value(cell, v | {pin: 0}):
                 out[pin].append(v)
     return out
 
@@ -363,8 +363,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vectors, quiet_vector, sens, l
         f"let trtab = vector({len(arcs) * n * m}) * 0"]   # Z transitions of the tables (max_capacitance)
     tab = lambda a, i, j: (a * n + i) * m + j
 
-    def setup(vector, ramp=None, rising=1, tin=100e-9):
-        return setup_lines(cell, vector, ramp, rising, tin)
+    setup = functools.partial(setup_lines, cell)
 
     def run_tran(stop, step):
         return ["reset", f"tran 5p {stop} 0 {step:.3g}"]
@@ -394,10 +393,7 @@ def deck(cell, netlist, corner, slews, loads, clk_vectors, quiet_vector, sens, l
             r = s * 1e-9 / SLEW_SPAN
             lines += setup(clk_vectors[0]) + [f"alterparam rc={r:.5g}", f"alterparam cl={c * 1e-12:.5g}",
                                               f"let st = {first_energy_window(r, c):.5g}"]
-            measures = ["let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
-                        f"meas tran dr when v(z)={half:g} rise=1", f"meas tran df when v(z)={half:g} fall=1",
-                        z_transition("trr", "rise", vdd),
-                        z_transition("trf", "fall", vdd),
+            measures = clk_edge_lines(vdd) + [
                         f"meas tran qr integ idd from={T_START:.5g} to=$&t2",
                         "meas tran qf integ idd from=$&t2 to=$&t_pre_end",
                         f"let tcf = t2 + {r / 2:.6g}",
@@ -452,6 +448,14 @@ def deck(cell, netlist, corner, slews, loads, clk_vectors, quiet_vector, sens, l
     return "\n".join(lines) + "\n"
 
 
+def clk_edge_lines(vdd):
+    """Z's CLK->Z edges of a run: the times of its 50 % rise and fall into dr, df and its
+    transitions into trr, trf (each 1 where Z did not switch)."""
+    return ["let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
+            f"meas tran dr when v(z)={vdd / 2:g} rise=1", f"meas tran df when v(z)={vdd / 2:g} fall=1",
+            z_transition("trr", "rise", vdd), z_transition("trf", "fall", vdd)]
+
+
 def clk_run_lines(r, load_pf, vdd):
     """One CLK cycle (ramp r, `load_pf` on Z) from the operating point, the inputs as set:
     CLK->Z rise and fall delays (s) into rise, fall and Z's transitions into trr, trf (1
@@ -459,10 +463,7 @@ def clk_run_lines(r, load_pf, vdd):
     st = window(r, load_pf)
     t_eval, t_pre = T_START + r / 2, T_START + r + st + r / 2
     return [f"alterparam rc={r:.5g}", f"alterparam cl={load_pf * 1e-12:.5g}", f"alterparam st={st:.5g}",
-            "reset", f"tran 5p {T_START + 2 * (r + st):.5g} 0 {max_step(load_pf):.3g}",
-            "let dr = 1", "let df = 1", "let trr = 1", "let trf = 1",
-            f"meas tran dr when v(z)={vdd / 2:g} rise=1", f"meas tran df when v(z)={vdd / 2:g} fall=1",
-            z_transition("trr", "rise", vdd), z_transition("trf", "fall", vdd),
+            "reset", f"tran 5p {T_START + 2 * (r + st):.5g} 0 {max_step(load_pf):.3g}", *clk_edge_lines(vdd),
             f"let rise = dr - {t_eval:.6g}", f"let fall = df - {t_pre:.6g}",
             "if dr eq 1", "let rise = 1", "end", "if df eq 1", "let fall = 1", "end"]
 

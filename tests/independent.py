@@ -629,12 +629,7 @@ def bench(lib_text, cell_name, corner, netlist, gds, tag="lib"):
     vector = evaluating_vectors(cell)[int(slow)]
     table, table_windows = point_deck(cell, corner, netlist)
     write_atomic(wd / "table.sp", table)
-    proc = run(["ngspice", "-b", "table.sp"], cell_name, "independent", "ngspice", cwd=wd, check=False)
-    table_log = proc.stdout + proc.stderr
-    write_atomic(wd / "table.log", table_log)
-    if "TABLE_DONE" not in table_log:
-        raise CavettaError(cell_name, "independent", "ngspice", f"{corner}: table points: "
-                           + " | ".join(table_log.strip().splitlines()[-4:]))
+    table_log = ngspice_log(cell, corner, wd, "table.sp", "TABLE_DONE", "independent")
     dead_arcs = []
     measured = (measured_entries(cell, table_windows, table_log, "a", cell.loads[0], corner, dead_arcs)
                 | measured_entries(cell, section(st, "energy"), log, "b", cell.loads[-1], corner, dead_arcs)
@@ -691,7 +686,7 @@ def datasheet_bench(cell, corner, netlist, tag):
         points.point(v, {"rc": rise, "tf": t_fall, "rf": fall}, stop, new)
     wd = damage.scratch("datasheet", tag, cell.name, corner)
     write_atomic(wd / "points.sp", points.text())
-    log = ngspice_log(cell, corner, wd, "points.sp", "TABLE_DONE")
+    log = ngspice_log(cell, corner, wd, "points.sp", "TABLE_DONE", "datasheet")
     got = {int(m.group(1)): [float(x) for x in m.group(2).split()] for m in re.finditer(r"^ENTRY a (\d+) (.*)$", log, re.M)}
     if sorted(got) != list(range(len(points.windows))):
         raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: {len(got)} of {len(points.windows)} windows measured")
@@ -725,20 +720,21 @@ def cycle_energy(cell, corner, netlist, wd):
               f"meas tran eclk integ pclk from={2 * half:.6g} to={4 * half:.6g}",
               "echo ENERGY $&qdd $&eclk", "echo TABLE_DONE", ".endc", ".end"]
     write_atomic(wd / "energy.sp", "\n".join(lines) + "\n")
-    log = ngspice_log(cell, corner, wd, "energy.sp", "TABLE_DONE")
+    log = ngspice_log(cell, corner, wd, "energy.sp", "TABLE_DONE", "datasheet")
     m = re.search(r"^ENERGY (\S+) (\S+)$", log, re.M)
     if not m:
         raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: no cycle energy measured")
     return -float(m.group(1)) * vdd + float(m.group(2))
 
 
-def ngspice_log(cell, corner, wd, deck_name, done):
-    """ngspice's output of the deck `deck_name` in `wd`; raises where it does not print `done`."""
-    proc = run(["ngspice", "-b", deck_name], cell.name, "datasheet", "ngspice", cwd=wd, check=False)
+def ngspice_log(cell, corner, wd, deck_name, done, stage):
+    """ngspice's output of the deck `deck_name` in `wd` (kept beside it); raises, naming
+    `stage`, where it does not print `done`."""
+    proc = run(["ngspice", "-b", deck_name], cell.name, stage, "ngspice", cwd=wd, check=False)
     log = proc.stdout + proc.stderr
     write_atomic(wd / f"{deck_name}.log", log)
     if done not in log:
-        raise CavettaError(cell.name, "datasheet", "ngspice", f"{corner}: {deck_name}: " + " | ".join(log.strip().splitlines()[-4:]))
+        raise CavettaError(cell.name, stage, "ngspice", f"{corner}: {deck_name}: " + " | ".join(log.strip().splitlines()[-4:]))
     return log
 
 

@@ -33,28 +33,28 @@ _datasheets = {}
 _benches, _lock = {}, threading.Lock()
 
 
-def benches():
-    """{(cell, corner): future of its bench on lib/}, run once, each on a job token."""
+def each_cell_and_corner(store, submit):
+    """`store` filled once with {(cell, corner): submit(pool, cell, corner, Liberty text)},
+    each a future on a job token."""
     with _lock:
-        if not _benches:
+        if not store:
             with damage.Pool() as pool:
                 for cell in CELLS:
                     for corner, text in TEXTS.items():
-                        _benches[cell, corner] = pool.submit(independent.bench, text, cell, corner,
-                                                             extract.rc_path(cell, corner), BUILD / "gds" / f"{cell}.gds")
-    return _benches
+                        store[cell, corner] = submit(pool, cell, corner, text)
+    return store
+
+
+def benches():
+    """{(cell, corner): future of its bench on lib/}, run once."""
+    return each_cell_and_corner(_benches, lambda pool, cell, corner, text: pool.submit(
+        independent.bench, text, cell, corner, extract.rc_path(cell, corner), BUILD / "gds" / f"{cell}.gds"))
 
 
 def datasheet_benches():
     """{(cell, corner): future of independent.datasheet_bench on the cell's RC netlist}, run once."""
-    with _lock:
-        if not _datasheets:
-            with damage.Pool() as pool:
-                for cell in CELLS:
-                    for corner, text in TEXTS.items():
-                        _datasheets[cell, corner] = pool.submit(independent.datasheet_bench, independent.read_cell(
-                            text, cell), corner, extract.rc_path(cell, corner), "lib")
-    return _datasheets
+    return each_cell_and_corner(_datasheets, lambda pool, cell, corner, text: pool.submit(
+        independent.datasheet_bench, independent.read_cell(text, cell), corner, extract.rc_path(cell, corner), "lib"))
 
 
 def datasheet_text(cell):
